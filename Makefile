@@ -1,0 +1,61 @@
+# Canlume
+PYTHON ?= python3
+CORNER ?= tt
+DECK = $(PYTHON) bench/rundeck.py
+BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
+
+.PHONY: all test loop loop-behavioural osc pump opamp servo pulse vtoi pfd clkgate outbuf dividers bias window design signoff lock clean
+
+all: test loop
+
+# Unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole loop on transistors at one corner, with its plot
+loop:
+	$(PYTHON) bench/loop.py --corner $(CORNER)
+	$(PYTHON) bench/plot_loop.py build/loop/$(CORNER)/loop_wave.txt build/loop/$(CORNER)/lock_transient.png --title "Whole loop on transistors, $(CORNER)"
+
+# Whole loop on behavioural blocks, for loop studies
+loop-behavioural:
+	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural bias,pfd,pump,vco,div2,divn,window,clkgate,outbuf
+
+# Row benches run by hand at one corner
+osc:
+	$(DECK) bench/osc.sp --corner $(CORNER) > /dev/null
+	SIGNOFF_DIR=build/design/osc_$(CORNER) $(PYTHON) bench/osc_post.py
+
+pump:
+	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
+	SIGNOFF_DIR=build/design/pump_$(CORNER) $(PYTHON) bench/pump_post.py
+
+# Design benches
+opamp servo pulse vtoi pfd clkgate outbuf dividers bias window:
+	$(DECK) bench/$(DESIGN_DECK_$@).sp --corner $(CORNER) | grep -E '^[a-z_0-9]+ += ' || (echo "$@: no figures" && false)
+
+DESIGN_DECK_opamp = opamp
+DESIGN_DECK_servo = pump_servo
+DESIGN_DECK_pulse = pump_pulse
+DESIGN_DECK_vtoi = vtoi_loop
+DESIGN_DECK_pfd = pfd
+DESIGN_DECK_clkgate = clkgate
+DESIGN_DECK_outbuf = outbuf
+DESIGN_DECK_dividers = dividers
+DESIGN_DECK_bias = bias
+DESIGN_DECK_window = window
+
+design: opamp servo pulse vtoi pfd clkgate outbuf dividers bias window
+
+# Sign-off of every configuration
+signoff:
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

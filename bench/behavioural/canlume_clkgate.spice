@@ -1,0 +1,4 @@
+* Behavioural clock gate
+.subckt canlume_clkgate vdd vss osc enable rst_n gated
+bgate gated vss v = v(osc)*(v(enable)/v(vdd))*(v(rst_n)/v(vdd))
+.ends

@@ -1,0 +1,47 @@
+Canlume charge pump current match
+.include $ROOT/netlist/canlume_bias.spice
+.include $ROOT/netlist/canlume_pump.spice
+
+* supply and bias
+vsupply vdd 0 {vdd}
+vbiassupply vddbias 0 {vdd}
+vpd pd 0 0
+XBIAS vddbias 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+
+* switch drives, up on
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vpreset preset 0 0
+
+* ladder tap and held control voltage
+vmidpoint tap 0 {vdd/2}
+rladder tap vmid 50k
+vcontrol vctrl 0 0.6
+
+XPUMP vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* sweep with up on
+dc vcontrol 0.40 0.82 0.01
+let i_up = i(vcontrol)
+
+* sweep with down on
+let supply = v(vdd)[0]
+alter vup dc=0
+alter vupb dc=$&supply
+alter vdn dc=$&supply
+alter vdnb dc=0
+dc vcontrol 0.40 0.82 0.01
+let i_dn = -i(vcontrol)
+let i_up = dc1.i_up
+let i_supply = -i(vsupply)
+
+wrdata pump_currents.txt v(vctrl) i_up i_dn i_supply
+echo "pump sweeps written to pump_currents.txt"
+.endc
+.end

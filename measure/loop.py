@@ -1,0 +1,161 @@
+"""Loop lock, spur and phase figures"""
+
+import numpy as np
+
+from .checks import ascending, edges, number, same_length, vector, whole
+
+
+def _output_grid(ref_edges, out_edges, n, cycles):
+    """Output edges of the last reference periods placed on the ideal n x f_ref grid.
+
+    Returns the reference window, each kept edge's grid index (0 at the
+    window start) and its deviation from that grid point in seconds.
+    """
+    n = whole("n", n, 1)
+    cycles = whole("cycles", cycles, 1)
+    reference = edges("ref_edges", ref_edges)
+    output = edges("out_edges", out_edges)
+    if reference.size < cycles + 1:
+        raise ValueError(f"ref_edges: {cycles} cycles need {cycles + 1} edges, got {reference.size}")
+    window = reference[-cycles - 1:]
+    inside = (output >= window[0]) & (output < window[-1])
+    if not inside.any():
+        raise ValueError(f"out_edges: no edges between {window[0]} and {window[-1]} s")
+
+    # place each edge in its reference period
+    steps = np.diff(window) / n
+    period = np.clip(np.searchsorted(window, output, side="right") - 1, 0, cycles - 1)
+    phase = (output - window[period]) / steps[period]
+
+    # Centre the grid on a common offset found on the circle, because with an
+    # offset near half an output period the nearest grid point flips with jitter.
+    centre = _circular_centre(phase[inside] - np.round(phase[inside]))
+    index = np.round(phase - centre).astype(int) + period * n
+    deviation = (phase - (index - period * n)) * steps[period]
+
+    # keep the grid points of the window
+    kept = (index >= 0) & (index < n * cycles)
+    return window, index[kept], deviation[kept]
+
+
+def _circular_centre(fraction):
+    """Centre of the shortest arc holding every fraction of a cycle."""
+    ordered = np.sort(fraction)
+    gaps = np.append(np.diff(ordered), ordered[0] + 1 - ordered[-1])
+    widest = int(np.argmax(gaps))
+    if widest == ordered.size - 1:
+        return (ordered[0] + ordered[-1]) / 2
+    centre = (ordered[widest + 1] + ordered[widest] + 1) / 2
+    return centre - np.round(centre)
+
+
+def lock_error(ref_edges, out_edges, n, cycles=10):
+    """Largest deviation in seconds of the output edges from the n x f_ref grid.
+
+    Works over the last `cycles` reference periods, after removing the one
+    offset common to every edge. Returns inf when the output does not put
+    exactly one edge on each grid point (wrong ratio, missing or extra edges).
+    """
+    _, index, deviation = _output_grid(ref_edges, out_edges, n, cycles)
+    if not np.array_equal(index, np.arange(int(n) * int(cycles))):
+        return float("inf")
+    return float((deviation.max() - deviation.min()) / 2)
+
+
+def spur_dbc(ref_edges, out_edges, n, cycles=10):
+    """Reference spur in dBc at the output from edge times, floored at -200 dBc.
+
+    Takes the f_ref Fourier component of the edge deviations over the last
+    `cycles` reference periods as a phase modulation of index beta and returns
+    20 log10(beta/2).
+    """
+    n = whole("n", n, 1)
+    if n < 3:
+        raise ValueError(f"n: {n} output edges a period cannot resolve the f_ref component, needs n >= 3")
+    window, index, deviation = _output_grid(ref_edges, out_edges, n, cycles)
+    if not np.array_equal(index, np.arange(n * int(cycles))):
+        raise ValueError(f"out_edges: {index.size} edges on {n * int(cycles)} grid points, the output is not locked at n x f_ref")
+
+    # take the f_ref component over whole periods
+    angle = 2 * np.pi * index / n
+    amplitude = abs(2 / index.size * np.sum(deviation * np.exp(-1j * angle)))
+
+    # convert to a sideband level
+    reference = (window.size - 1) / (window[-1] - window[0])
+    beta = 2 * np.pi * n * reference * amplitude
+    if beta <= 0:
+        return -200.0
+    return float(max(20 * np.log10(beta / 2), -200.0))
+
+
+def _pairs(fixed, moving, period):
+    """Nearest moving edge for each fixed edge, within the moving edges' reach.
+
+    Fixed edges more than half a period outside the moving edges are dropped,
+    because at the ends of a run their nearest partner belongs to another cycle.
+    """
+    reach = (fixed >= moving[0] - period / 2) & (fixed <= moving[-1] + period / 2)
+    fixed = fixed[reach]
+    after = np.clip(np.searchsorted(moving, fixed), 1, moving.size - 1)
+    before = after - 1
+    nearest = np.where(np.abs(moving[after] - fixed) < np.abs(moving[before] - fixed), after, before)
+    return fixed, moving[nearest]
+
+
+def static_phase(ref_edges, fb_edges, cycles=10):
+    """Mean of fb edge minus nearest ref edge in seconds over the last `cycles`, positive when fb is late."""
+    cycles = whole("cycles", cycles, 1)
+    reference = edges("ref_edges", ref_edges, least=2)
+    feedback = edges("fb_edges", fb_edges)
+
+    # pair each fb edge with its ref edge
+    feedback, reference = _pairs(feedback, reference, np.median(np.diff(reference)))
+    if feedback.size < cycles:
+        raise ValueError(f"fb_edges: {cycles} cycles need {cycles} fb edges beside ref edges, got {feedback.size}")
+    return float(np.mean(feedback[-cycles:] - reference[-cycles:]))
+
+
+def phase_error_series(ref_edges, fb_edges):
+    """Times of the ref edges and fb minus ref at each, positive when fb is late.
+
+    Each ref edge is paired with its nearest fb edge. Ref edges more than half
+    a period outside the fb edges are left out.
+    """
+    reference = edges("ref_edges", ref_edges, least=2)
+    feedback = edges("fb_edges", fb_edges, least=2)
+    reference, feedback = _pairs(reference, feedback, np.median(np.diff(reference)))
+    if reference.size == 0:
+        raise ValueError("no ref edges lie beside the fb edges")
+    return reference, feedback - reference
+
+
+def settling(t, err, tolerance, start):
+    """Peak |err| after start and the time after start from which |err| stays below tolerance.
+
+    The time is counted from start, interpolated where |err| last falls
+    through the tolerance, and None when the data ends outside it.
+    """
+    time = ascending("t", t)
+    error = np.abs(vector("err", err))
+    same_length(t=time, err=error)
+    tolerance = number("tolerance", tolerance)
+    start = number("start", start)
+    if tolerance <= 0:
+        raise ValueError(f"tolerance: must be positive, got {tolerance}")
+
+    # keep the samples from start on
+    after = time >= start
+    if not after.any():
+        raise ValueError(f"start: {start} s lies after the data, which ends at {time[-1]} s")
+    time, error = time[after], error[after]
+    peak = float(error.max())
+
+    # find the last excursion
+    outside = np.flatnonzero(error >= tolerance)
+    if outside.size == 0:
+        return peak, 0.0
+    last = int(outside[-1])
+    if last == error.size - 1:
+        return peak, None
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return peak, float(time[last] + fraction * (time[last + 1] - time[last]) - start)

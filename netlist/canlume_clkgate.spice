@@ -1,0 +1,79 @@
+* Canlume glitch-free clock gate
+
+* Static flop, rising edge, asynchronous clear
+.subckt canlume_clkgate_flop vdd vss d q clk clkb rst_n rst
+
+* Master, transparent while clk is low
+XMTN d clkb a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XMTP d clk a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XMAP1 b a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XMAP2 b rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XMAN1 b a ma vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ stacked pull-down
+XMAN2 ma rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ stacked pull-down
+XMFN af b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
+XMFP af b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
+XMKN af clk a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
+XMKP af clkb a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+
+* Slave, transparent while clk is high
+XSTN b clk c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XSTP b clkb c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XSAP1 sa rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ stacked pull-up
+XSAP2 q c sa vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ stacked pull-up
+XSAN1 q c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XSAN2 q rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XSFN cf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
+XSFP cf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
+XSKN cf clkb c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
+XSKP cf clk c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+.ends canlume_clkgate_flop
+
+.subckt canlume_clkgate vdd vss osc enable rst_n gated
+
+* Local clock and reset phases
+XCBN clkb osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
+XCBP clkb osc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
+XCKN clk clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
+XCKP clk clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
+XRSN rst rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XRSP rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+
+* Retime reset into the high phase of osc
+* The second flop and the latch input may only change while the latch is opaque. A reset edge close to the falling edge of osc then has half a period to settle before the latch closes.
+XRTN rst_n clk rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XRTP rst_n clkb rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XRIN rst_holdb rst_hold vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives four gates of the second flop
+XRIP rst_holdb rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives four gates of the second flop
+XRFN rst_holdf rst_holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
+XRFP rst_holdf rst_holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
+XRKN rst_holdf clkb rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
+XRKP rst_holdf clk rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+
+* Two-flop synchronizer for enable
+XSYNC1 vdd vss enable sync1 clk clkb rst_n rst canlume_clkgate_flop
+XSYNC2 vdd vss sync1 sync2 clk clkb rst_hold rst_holdb canlume_clkgate_flop
+
+* Latch, transparent while osc is low
+* The latch has no clear of its own. The cleared second flop reaches it in the next low phase of osc, so a pulse in flight completes.
+XLTN sync2 clkb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XLTP sync2 clk hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XLIN holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XLIP holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XLFN holdf holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
+XLFP holdf holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
+XLKN holdf clk hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
+XLKP holdf clkb hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+
+* Gate osc with the latched enable
+XGAP1 gatedb osc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ balances the stacked pull-down
+XGAP2 gatedb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ balances the stacked pull-down
+XGAN1 gatedb osc ga vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ osc on the output side for speed
+XGAN2 ga hold vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked pull-down
+XGON gated gatedb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ drives the output buffer input
+XGOP gated gatedb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ drives the output buffer input
+
+* Wire loads
+XCW1 clk vss cparasitic c=3f $ clock route over three cells
+XCW2 clkb vss cparasitic c=3f $ clock route over three cells
+XCW3 gated vss cparasitic c=2f $ local route
+.ends canlume_clkgate
