@@ -3,8 +3,6 @@
 .include $ROOT/netlist/canlume_divn.spice
 
 * set the run
-* The deck runner writes its --param lines above these, and the later line wins, so
-* change them with the dividers sweep script.
 .param fin=900e6
 .param ratio=3
 .param start=0
@@ -95,7 +93,7 @@ meas tran half_max max v(half) from=$&tfb1 to=$&tfb4
 meas tran half_min min v(half) from=$&tfb1 to=$&tfb4
 meas tran th1 when v(half)=$&mid rise=1 td=$&tfb1
 meas tran th2 when v(half)=$&mid rise=2 td=$&tfb1
-meas tran th3 when v(half)=$&mid fall=2 td=$&tfb1
+meas tran th3 when v(half)=$&mid fall=1 td=$&th1
 let half_count = (th2-th1)*fin
 let half_duty = (th3-th1)/(th2-th1)
 let half_ok = (half_max gt 0.95*vsupply) * (half_min lt 0.05*vsupply) * (abs(half_count-2) lt 0.05)

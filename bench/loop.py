@@ -47,7 +47,7 @@ class Setting:
             self.behavioural = []
         else:
             self.corner = args.corner
-            self.folder = ROOT / "build" / "loop" / args.corner
+            self.folder = Path(args.folder) if args.folder else ROOT / "build" / "loop" / args.corner
             self.folder.mkdir(parents=True, exist_ok=True)
             self.vdd = rundeck.corners()[args.corner]["vdd"]
             self.header = rundeck.header(args.corner)
@@ -79,10 +79,12 @@ class Setting:
         environment = os.environ | {"OMP_NUM_THREADS": "1"}
         if not self.signoff:
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
-        text = done.stdout + done.stderr
-        path.with_suffix(".log").write_text(text)
+        # Write the log as ngspice runs, so a long run can be followed
+        log_path = path.with_suffix(".log")
+        with open(log_path, "w") as stream:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=environment,
+                                  stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        text = log_path.read_text()
         bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal"))
                or "Timestep too small" in line or "simulation(s) aborted" in line]
         if done.returncode != 0 or bad:
@@ -408,6 +410,7 @@ def main():
     parser.add_argument("--ratio", type=int, default=18, choices=sorted(RATIOS))
     parser.add_argument("--stop", type=float, default=2.4e-6)
     parser.add_argument("--step-at", type=float, default=0.8e-6)
+    parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
     args = parser.parse_args()
     setting = Setting(args)

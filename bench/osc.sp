@@ -1,7 +1,7 @@
 * Canlume oscillator tuning range
 .include $ROOT/netlist/canlume_bias.spice
 .include $ROOT/netlist/canlume_vco.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * segment timing: 32 codes at each of five Vctrl points
 .param start=30n segment=24n settle_time=7n window=16n

@@ -20,6 +20,7 @@ vmidpoint tap 0 {vdd/2}
 rladder tap vmid 50k
 vcontrol vctrl 0 0.6
 
+* pump under test
 XPUMP vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 
 .control
@@ -29,6 +30,7 @@ set wr_vecnames
 * sweep with up on
 dc vcontrol 0.40 0.82 0.01
 let i_up = i(vcontrol)
+set up_plot = $curplot
 
 * sweep with down on
 let supply = v(vdd)[0]
@@ -38,7 +40,7 @@ alter vdn dc=$&supply
 alter vdnb dc=0
 dc vcontrol 0.40 0.82 0.01
 let i_dn = -i(vcontrol)
-let i_up = dc1.i_up
+let i_up = {$up_plot}.i_up
 let i_supply = -i(vsupply)
 
 wrdata pump_currents.txt v(vctrl) i_up i_dn i_supply

@@ -41,17 +41,18 @@ XCOTHER vctrl 0 cparasitic c=0.2p
 .control
 tran 50p 2.2u
 
-* pump current from the charge of a 10 ns pulse
+* take the pump current from the charge of the 10 ns pulse
+* Integrate each pulse over 90 ns, so the charge that first lands on the pump's own vctrl capacitance has mostly reached the filter.
 meas tran q_long integ i(vmeter) from=2.098u to=2.19u
 let icp = q_long/10n
 let icp_ua = icp*1e6
-* charge of single pulses
+echo "icp_ua = $&icp_ua"
+
+* measure single pulses against Icp x width
 meas tran q_up_05 integ i(vmeter) from=1.498u to=1.59u
 meas tran q_up_10 integ i(vmeter) from=1.598u to=1.69u
 meas tran q_dn_05 integ i(vmeter) from=1.698u to=1.79u
 meas tran q_dn_10 integ i(vmeter) from=1.798u to=1.89u
-meas tran q_lock integ i(vmeter) from=1.898u to=1.99u
-meas tran q_idle integ i(vmeter) from=1.99u to=2.09u
 let q_up_05_fc = q_up_05*1e15
 let q_up_10_fc = q_up_10*1e15
 let q_dn_05_fc = -q_dn_05*1e15
@@ -62,27 +63,50 @@ let ratio_up_05 = q_up_05/(icp*0.5n)
 let ratio_up_10 = q_up_10/(icp*1n)
 let ratio_dn_05 = -q_dn_05/(icp*0.5n)
 let ratio_dn_10 = -q_dn_10/(icp*1n)
+echo "q_ideal_05_fc = $&q_ideal_05_fc"
+echo "q_up_05_fc = $&q_up_05_fc"
+echo "q_dn_05_fc = $&q_dn_05_fc"
+echo "q_ideal_10_fc = $&q_ideal_10_fc"
+echo "q_up_10_fc = $&q_up_10_fc"
+echo "q_dn_10_fc = $&q_dn_10_fc"
+echo "ratio_up_05 = $&ratio_up_05"
+echo "ratio_up_10 = $&ratio_up_10"
+echo "ratio_dn_05 = $&ratio_dn_05"
+echo "ratio_dn_10 = $&ratio_dn_10"
+
+* measure the net charge of the locked state and of idle cycles
+meas tran q_lock integ i(vmeter) from=1.898u to=1.99u
+meas tran q_idle integ i(vmeter) from=1.99u to=2.09u
 let q_lock_fc = q_lock*1e15/5
 let q_idle_fc = q_idle*1e15/5
 let lock_offset_ps = q_lock/5/icp*1e12
-print icp_ua q_ideal_05_fc q_ideal_10_fc
-print q_up_05_fc q_up_10_fc q_dn_05_fc q_dn_10_fc
-print ratio_up_05 ratio_up_10 ratio_dn_05 ratio_dn_10
-print q_lock_fc q_idle_fc lock_offset_ps
-* preset settling and supply current
+echo "q_lock_fc = $&q_lock_fc"
+echo "q_idle_fc = $&q_idle_fc"
+echo "lock_offset_ps = $&lock_offset_ps"
+
+* check preset settling from the discharged filter
 meas tran vctrl_preset_1us find v(vctrl) at=1u
 meas tran zero_preset_1us find v(xfilter.zero) at=1u
 meas tran vmid_level find v(vmid) at=1.1u
-meas tran i_idle_ua avg i(vsupply) from=2.0u to=2.09u
-meas tran i_lock_ua avg i(vsupply) from=1.9u to=1.99u
-let preset_error_mv = (zero_preset_1us - vmid_level)*1e3
-let idle_ua = -i_idle_ua*1e6
-let lock_ua = -i_lock_ua*1e6
-print preset_error_mv idle_ua lock_ua
+let preset_vctrl_error_mv = (vctrl_preset_1us - vmid_level)*1e3
+let preset_zero_error_mv = (zero_preset_1us - vmid_level)*1e3
+echo "preset_vctrl_error_mv = $&preset_vctrl_error_mv"
+echo "preset_zero_error_mv = $&preset_zero_error_mv"
+
+* measure the supply current and the dump node swing
+meas tran i_idle avg i(vsupply) from=2.0u to=2.09u
+meas tran i_lock avg i(vsupply) from=1.9u to=1.99u
 meas tran dump_max max v(xpump.dump) from=1.45u to=2.2u
 meas tran dump_min min v(xpump.dump) from=1.45u to=2.2u
+let idle_ua = -i_idle*1e6
+let lock_ua = -i_lock*1e6
+echo "idle_ua = $&idle_ua"
+echo "lock_ua = $&lock_ua"
+
+* write the waveforms
 set wr_singlescale
 set wr_vecnames
 wrdata pump_pulse.txt v(vctrl) i(vmeter) v(up) v(dn) v(xpump.dump) v(xpump.xcore.pu) v(xpump.xcore.nd)
+echo "pulse waveforms written to pump_pulse.txt"
 .endc
 .end

@@ -65,6 +65,7 @@ def prepare(deck, corner, folder, vdd=None, temp=None, params=()):
     """Write the deck with the corner's header into its run folder."""
     text = Path(deck).read_text()
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+    text = re.sub(r"\$PDK_ROOT\b|\$\{PDK_ROOT\}", os.environ.get("PDK_ROOT", ""), text)
     title, _, body = text.partition("\n")
     # Drop the deck's own model lines, so the corner's are the only ones.
     body = "\n".join(line for line in body.split("\n") if not re.match(r"(?i)\s*\.lib\s", line))

@@ -3,7 +3,7 @@
 .subckt canlume_outbuf vdd vss in out
 
 * Input stage
-XN1 mid1 in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input load about 2 fF on gated
+XN1 mid1 in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ keeps the load on gated under 4 fF
 XP1 mid1 in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twice n for mid-swing threshold
 
 * Taper by about three

@@ -19,9 +19,9 @@ XMPQ ibq vbp vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 uA, half a finger of the up m
 XMNQ ibq ibq vss vss sg13_lv_nmos w=2u l=1u $ ib_amp reference size, so the amplifier runs at an eighth
 
 * up source
-XMP1 pu1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ 0.3 % sigma against the replica, about 0.12 V overdrive
+XMP1 pu1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ 0.4 % sigma against the replica, about 0.1 V overdrive
 XMP2 pu vbpc pu1 vdd sg13_lv_pmos w=64u l=0.5u ng=8 $ wide for a low drop
-XCWPU pu vss cparasitic c=5f
+XCWPU pu vss cparasitic c=5f $ wire to the four switches
 
 * up switches
 XSUP1 pu upb vctrl vdd sg13_lv_pmos w=6u l=0.13u $ under 40 mV at 20 uA with its pair
@@ -30,9 +30,9 @@ XSUP2 pu up dump vdd sg13_lv_pmos w=6u l=0.13u $ same as the vctrl side
 XSUN2 pu upb dump vss sg13_lv_nmos w=3u l=0.13u $ same as the vctrl side
 
 * down sink
-XMN1 nd1 vgn vss vss sg13_lv_nmos w=24u l=3u ng=6 $ 0.8 % sigma against the replica
+XMN1 nd1 vgn vss vss sg13_lv_nmos w=24u l=3u ng=6 $ 0.9 % sigma against the replica, about 0.1 V overdrive
 XMN2 nd vbnc nd1 vss sg13_lv_nmos w=24u l=0.5u ng=6 $ wide for a low drop
-XCWND nd vss cparasitic c=5f
+XCWND nd vss cparasitic c=5f $ wire to the four switches
 
 * down switches
 XSDN1 nd dn vctrl vss sg13_lv_nmos w=3u l=0.13u $ carries the current at low Vctrl
@@ -49,12 +49,12 @@ XSRN2 nr vdd rep vss sg13_lv_nmos w=3u l=0.13u $ copy of a down switch
 XSRP2 nr vss rep vdd sg13_lv_pmos w=6u l=0.13u $ copy of a down switch
 XMN2R nr vbnc nr1 vss sg13_lv_nmos w=24u l=0.5u ng=6 $ copy of the down cascode
 XMN1R nr1 vgn vss vss sg13_lv_nmos w=24u l=3u ng=6 $ copy of the down mirror
-XCWREP rep vss cparasitic c=5f
+XCWREP rep vss cparasitic c=5f $ wire to the amplifier input
 
 * servo compensation
 XRZ vgn vz vss rppd w=1u l=30u $ nulling resistor, about 8 kohm, zero near the second pole
-XCC vz rep cap_cmim w=58u l=58u $ Miller capacitor, 5 pF, over 60 deg at ss
-XCWGN vgn vss cparasitic c=5f
+XCC vz rep cap_cmim w=58u l=58u $ Miller capacitor, 5 pF, 70 deg at ss
+XCWGN vgn vss cparasitic c=5f $ wire across both down mirrors
 .ends canlume_pump_core
 
 .subckt canlume_pump vdd vss up upb dn dnb ib_pump ib_amp preset vmid vctrl
@@ -82,7 +82,7 @@ XMXP2 vmid presetb bufin vdd sg13_lv_pmos w=1u l=0.13u $ only a gate load behind
 * dump buffer
 XDUMP vdd vss bufin dump dump ib_amp canlume_opamp
 XCD dump vss cap_cmim w=25u l=25u $ holds the dump node through a 20 uA step
-XCWDUMP dump vss cparasitic c=5f
+XCWDUMP dump vss cparasitic c=5f $ wire to the dump switches
 
 * preset join, vctrl to the dump node
 XMJN vctrl preset dump vss sg13_lv_nmos w=8u l=0.13u $ small against the 19 kohm filter resistor

@@ -31,7 +31,7 @@ XMDR ring1 pd vss vss sg13_lv_nmos w=1u l=0.13u $ parks the ring and the squarer
 
 * three-stage ring on the starved rail
 * The ring runs at minimum length, because twice the length raises the rail above the sources' headroom at 1.14 V.
-XMP1 ring2 ring1 rail rail sg13_lv_pmos w=80u l=0.13u ng=8 $ sets the rail near 0.85 V at 1.6 mA
+XMP1 ring2 ring1 rail rail sg13_lv_pmos w=80u l=0.13u ng=8 $ sets the rail near 0.76 V at 1.6 mA
 XMN1 ring2 ring1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 $ balances the pull-up for equal edges
 XMP2 ring3 ring2 rail rail sg13_lv_pmos w=80u l=0.13u ng=8 $ as stage 1
 XMN2 ring3 ring2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 $ as stage 1
@@ -92,4 +92,5 @@ XRV sense vss vss rppd w=2u l=22u $ 3 kohm, low so the sense pole sits far above
 XCW1 sense vss cparasitic c=5f
 XMRV rail gate vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 $ four copies of XMV, 0.8 mA at 0.6 V
 XMDG gate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u $ overrides the op-amp output in power-down
+XMCG vdd gate vdd vdd sg13_lv_pmos w=60u l=45u ng=6 $ about 25 pF, brings the loop crossover under the op-amp's second pole
 .ends canlume_vco_vtoi

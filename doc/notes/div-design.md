@@ -51,13 +51,13 @@ All figures come from schematic simulation of the dividers testbench, with a pul
 
 At tt and 900 MHz the divide-by-two draws 47 uW and the counter 35 to 40 uW. The fb rising edge takes 88 ps (10 to 90 %) at tt and 120 ps at ss. Half has a duty cycle of 51 to 56 %. While powered down with osc still running, both cells together draw less than 300 nW at every corner run (the highest at ff, 125 C).
 
-The chain still counted correctly at ss with osc at 3.0 GHz and failed at 3.3 GHz. At ff, 1.26 V and 125 C, where the TSPC dynamic nodes leak most, it counted correctly down to 25 MHz, the lowest rate run.
+The chain still counted correctly at ss with osc at 3.0 GHz (ratios 00 and 11, half duty cycle 60 %) and miscounted at 3.3 GHz (ratio 11). At ff, 1.26 V and 125 C, where the TSPC dynamic nodes leak most, it counted correctly down to 25 MHz, the lowest rate run.
 
 Started from each of the 16 counter states at ratio 11 and at ratio 00, with the divide-by-two dynamic nodes set to mid-supply and no power-down, the first fb period was already correct every time.
 
 ## Running the testbench
 
-You run one corner with the deck runner, for example `python3 bench/rundeck.py bench/dividers.sp --corner ss`, at the default 900 MHz and ratio 11. The deck prints `ratio_ok`, `first_ok`, `half_ok`, `delay_ps`, `power_uw` and the figures behind them. You change the input frequency, the ratio or the start state with the dividers sweep script, because the runner's `--param` cannot override a setting the deck defines.
+You run one corner with the deck runner, for example `python3 bench/rundeck.py bench/dividers.sp --corner ss`, at the default 900 MHz and ratio 11. The deck prints `ratio_ok`, `first_ok`, `half_ok`, `delay_ps`, `power_uw` and the figures behind them. You change the input frequency, the ratio or the start state with `--param` (for example `--param fin=1.8e9 --param ratio=0`), or run a whole plan with the dividers sweep script.
 
 | command | runs |
 |---|---|

@@ -27,6 +27,6 @@ The figures below come from `bench/outbuf.sp` on the schematic, with a 900 MHz i
 | ss | 102.6 | 96.2 | 50.1 | 405 | 258 |
 | ff | 52.2 | 49.9 | 50.0 | 504 | 134 |
 
-About 260 uW of the power at tt is the 200 fF load itself (C V^2 f). The edge limit of 120 ps at ss leaves about 17 ps of margin, so you should not shrink the output stage further without rerunning the ss corner.
+The input loads `gated` with 3.6 fF at tt, measured from a 200 ps ramp. About 260 uW of the power at tt is the 200 fF load itself (C V^2 f). The edge limit of 120 ps at ss leaves about 17 ps of margin, so you should not shrink the output stage further without rerunning the ss corner.
 
 The first sizing used a 16 um and 32 um output stage. It gave 60 ps edges and 506 uW at tt, well past the edge need, so every stage after the first was scaled down by a quarter.

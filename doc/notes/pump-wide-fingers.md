@@ -10,4 +10,4 @@ The SG13G2 PMOS model loses current per micron when a single finger is wider tha
 
 ## Fix
 
-Every ratioed pair in the pump is drawn from the same finger. The up mirror is four 8 um fingers and its reference is one 8 um finger, and the down mirror and its replica use 4 um fingers. Ratios that cross finger widths (the cascode bias branches) are used only where their current is not critical.
+Every ratioed pair in the pump is drawn from the same finger. The up mirror is eight 8 um fingers and its reference is two 8 um fingers, and the down mirror and its replica use 4 um fingers. Ratios that cross finger widths (the servo amplifier bias) are used only where their current is not critical.
