@@ -4,7 +4,7 @@ CORNER ?= tt
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all test loop loop-behavioural osc pump opamp servo pulse vtoi pfd clkgate outbuf dividers bias window design signoff lock clean
+.PHONY: all test loop loop-behavioural osc pump wake opamp servo pulse vtoi pfd clkgate outbuf dividers bias window design signoff lock clean
 
 all: test loop
 
@@ -30,8 +30,19 @@ pump:
 	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/pump_$(CORNER) $(PYTHON) bench/pump_post.py
 
+# Oscillator wake from power-down, with and without the filter bypass
+wake:
+	$(DECK) bench/vco_wake.sp --corner $(CORNER) > /dev/null
+	SIGNOFF_DIR=build/design/vco_wake_$(CORNER) $(PYTHON) bench/vco_wake_post.py
+
 # Design benches
-opamp servo pulse vtoi pfd clkgate outbuf dividers bias window:
+clkgate:
+	$(PYTHON) bench/clkgate_sweep.py --corner $(CORNER)
+
+dividers:
+	$(PYTHON) bench/dividers_sweep.py --corner $(CORNER)
+
+opamp servo pulse vtoi pfd outbuf bias window:
 	$(DECK) bench/$(DESIGN_DECK_$@).sp --corner $(CORNER) | grep -E '^[a-z_0-9]+ += ' || (echo "$@: no figures" && false)
 
 DESIGN_DECK_opamp = opamp
@@ -39,13 +50,11 @@ DESIGN_DECK_servo = pump_servo
 DESIGN_DECK_pulse = pump_pulse
 DESIGN_DECK_vtoi = vtoi_loop
 DESIGN_DECK_pfd = pfd
-DESIGN_DECK_clkgate = clkgate
 DESIGN_DECK_outbuf = outbuf
-DESIGN_DECK_dividers = dividers
 DESIGN_DECK_bias = bias
 DESIGN_DECK_window = window
 
-design: opamp servo pulse vtoi pfd clkgate outbuf dividers bias window
+design: opamp servo pulse vtoi wake pfd clkgate outbuf dividers bias window
 
 # Sign-off of every configuration
 signoff:

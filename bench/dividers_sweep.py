@@ -43,7 +43,7 @@ def figures(log):
 def main():
     parser = argparse.ArgumentParser(description="Run the dividers testbench over corners and ratios.")
     parser.add_argument("--set", action="append", default=[], help="NAME=VALUE for every run")
-    parser.add_argument("--corner", help="run only this corner from the plan")
+    parser.add_argument("--corner", help="run only this corner of the sweep")
     parser.add_argument("--states", type=int, help="start the counter from each of its 16 states at this ratio instead, at tt")
     args = parser.parse_args()
     common = dict(item.split("=", 1) for item in args.set)

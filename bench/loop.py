@@ -105,6 +105,28 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(BAND_BITS))]
 
 
+def oscillator_edges(setting, name, title, drives, stop):
+    """Run the oscillator alone with its bias cell and a divider-like load, and return its rising edges."""
+    pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    body = f"""
+vsupply vdd 0 {setting.vdd}
+rctrl vctrlsrc vctrl 1k
+{drives}
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+xvco vdd 0 pd settle vctrl ib_osc ib_amp {pins} osc canlume_vco
+xload half osc vdd 0 sg13g2_inv_1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:.4e} 0 20p
+wrdata {name}.txt v(osc)
+.endc
+"""
+    setting.simulate(setting.deck(name, title, body), 20)
+    table = measure.read_table(setting.folder / f"{name}.txt")
+    return measure.crossings(table["scale"], table["v(osc)"], setting.vdd / 2)
+
+
 def oscillator_point(setting, target):
     """Band and Vctrl that put the oscillator on the target, from two short runs of the oscillator alone."""
     vdd = setting.vdd
@@ -113,7 +135,7 @@ def oscillator_point(setting, target):
     pins = [f"band{bit}" for bit in reversed(range(BAND_BITS))]
 
     # Step every band at mid-window
-    sources = []
+    drives = ["vctrlsrc vctrlsrc 0 0.6", level_sources(["pd", "settle"], [0, 0], vdd)]
     for index, pin in enumerate(pins):
         weight = 2 ** (BAND_BITS - 1 - index)
         points = ["0 0"]
@@ -121,27 +143,9 @@ def oscillator_point(setting, target):
             level = vdd * ((code // weight) & 1)
             start = code * segment
             points.append(f"{start + 0.1e-9:.4e} {level:g} {start + segment:.4e} {level:g}")
-        sources.append(f"v{pin}src {pin}src 0 pwl({' '.join(points)})")
-        sources.append(f"r{pin} {pin}src {pin} 1k")
-    body = f"""
-vsupply vdd 0 {vdd}
-vctrlsrc vctrlsrc 0 0.6
-rctrl vctrlsrc vctrl 1k
-{level_sources(["pd", "settle"], [0, 0], vdd)}
-{chr(10).join(sources)}
-xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
-xvco vdd 0 pd settle vctrl ib_osc ib_amp {' '.join(pins)} osc canlume_vco
-xload half osc vdd 0 sg13g2_inv_1
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p {len(bands) * segment:.4e} 0 20p
-wrdata bands.txt v(osc)
-.endc
-"""
-    setting.simulate(setting.deck("bands", "Oscillator bands at mid-window", body), 20)
-    table = measure.read_table(setting.folder / "bands.txt")
-    edges = measure.crossings(table["scale"], table["v(osc)"], vdd / 2)
+        drives.append(f"v{pin}src {pin}src 0 pwl({' '.join(points)})")
+        drives.append(f"r{pin} {pin}src {pin} 1k")
+    edges = oscillator_edges(setting, "bands", "Oscillator bands at mid-window", "\n".join(drives), len(bands) * segment)
     at_mid = np.array([measure.window_frequency(edges, code * segment + 10e-9, (code + 1) * segment) for code in bands])
     code = int(np.argmin(abs(at_mid - target)))
     log(f"band {code} runs at {at_mid[code] / 1e6:.1f} MHz with Vctrl at 0.6 V")
@@ -150,24 +154,8 @@ wrdata bands.txt v(osc)
     volts = [0.45, 0.525, 0.6, 0.675, 0.75]
     hold = 60e-9
     points = " ".join(f"{index * hold + 0.2e-9:.4e} {volt} {(index + 1) * hold:.4e} {volt}" for index, volt in enumerate(volts))
-    body = f"""
-vsupply vdd 0 {vdd}
-vctrlsrc vctrlsrc 0 pwl(0 {volts[0]} {points})
-rctrl vctrlsrc vctrl 1k
-{level_sources(["pd", "settle"] + pins, [0, 0] + band_bits(code), vdd)}
-xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
-xvco vdd 0 pd settle vctrl ib_osc ib_amp {' '.join(pins)} osc canlume_vco
-xload half osc vdd 0 sg13g2_inv_1
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p {len(volts) * hold:.4e} 0 20p
-wrdata tuning.txt v(osc)
-.endc
-"""
-    setting.simulate(setting.deck("tuning", "Oscillator tuning in one band", body), 20)
-    table = measure.read_table(setting.folder / "tuning.txt")
-    edges = measure.crossings(table["scale"], table["v(osc)"], vdd / 2)
+    drives = f"vctrlsrc vctrlsrc 0 pwl(0 {volts[0]} {points})\n" + level_sources(["pd", "settle"] + pins, [0, 0] + band_bits(code), vdd)
+    edges = oscillator_edges(setting, "tuning", "Oscillator tuning in one band", drives, len(volts) * hold)
     freq = np.array([measure.window_frequency(edges, index * hold + 25e-9, (index + 1) * hold) for index in range(len(volts))])
     log("tuning " + ", ".join(f"{volt} V {value / 1e6:.1f} MHz" for volt, value in zip(volts, freq)))
     if not freq.min() <= target <= freq.max():
@@ -453,7 +441,9 @@ def main():
     print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     print(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
     print(f"spur_dbc = {figures['spur']:.1f}")
-    print(f"static_phase_ps = {figures['static'] * 1e12:.2f}")
+    # The row bounds the size of the static phase error; the sign says which edge leads
+    print(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
+    print(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
     print(f"step_peak_ps = {figures['peak'] * 1e12:.1f}")
     if figures["settle"] is None:

@@ -83,12 +83,12 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - The reset pulse is budgeted at 400 ps (300 ps at ff, 550 ps at ss).
      - ``make pfd`` prints the reset pulse. The stretch row static_phase is printed by the loop bench.
    * - R2-1
-     - The open loop behind the phase-margin row left out the V-to-I pole, worth about 5 deg, so the row could print 56 deg while the loop has 49 deg at a slow corner.
+     - The open loop behind the phase-margin row left out the V-to-I pole. With the measured tt values (Icp 19 uA, R 18.9 kohm, C1 17 pF, 1.0 pF on vctrl, Kvco 603 MHz/V, N 18, 10 ns sampling and 0.5 ns divider delay) the open loop computed from its transfer function gives 56.4 deg without that pole, 52.3 deg with the measured 25.8 MHz pole at Vctrl 0.6 V, 50.8 deg with the 18.6 MHz pole at 0.40 V, and 47.9 deg with the 12.2 MHz pole measured at ss, taking the tt loop gain. The case holds.
      - serious
-     - The model's open loop must include the measured V-to-I pole, and the filter or the V-to-I bandwidth is budgeted so that 50 deg holds at every corner.
-     - ``make vtoi`` measures the pole. The row phase_margin waits for the model.
+     - The model's open loop must include the measured V-to-I pole at each corner and Vctrl. If the margin then misses 50 deg, the V-to-I bandwidth is raised or the filter zero is moved down.
+     - ``make vtoi`` measures the pole at tt, ss and ff. The row phase_margin stays pending until the model is built.
    * - R2-2
-     - Nothing controlled the bypass of the 30 kHz bias filter. After a wake from power-down without bypass, the ring runs 35 to 45 % slow while bit 4 is decided, and the search cannot recover.
+     - Nothing controlled the bypass of the 30 kHz bias filter. After a wake from power-down without bypass, the ring runs slow while bit 4 is decided, and the search cannot recover. The oscillator woken from power-down at band 26 with settle held low runs at 58, 55 and 59 % of its final frequency (tt, ss, ff) at the end of the 1.28 us wait, so the case holds. With settle high during the wait it is within 1 % 0.5 us after power-down ends.
      - serious
      - canlume_vco has a settle input that shorts the filter resistor. The sequencer must raise it during every bias wait, power-down exit included.
-     - The wake-up bench of the oscillator. The sequencer's part waits for the logic.
+     - ``make wake`` (tt, ss, ff). The sequencer's part waits for the logic.

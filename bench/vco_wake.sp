@@ -1,0 +1,46 @@
+* Canlume oscillator wake from power-down
+.include $ROOT/netlist/canlume_bias.spice
+.include $ROOT/netlist/canlume_vco.spice
+
+* wake timing, settle held for 64 reference cycles
+.param wake=200n wait=1.28u
+
+* band code 26 and Vctrl at 0.6 V
+vhigh high 0 {vdd}
+vtune tune 0 0.6
+
+* copy A, settle bypass through the wait
+vdd_a vdd_a 0 {vdd}
+vpd_a pd_a_in 0 pwl(0 {vdd} {wake} {vdd} {wake+100p} 0)
+rpd_a pd_a_in pd_a 1k
+vsettle_a settle_a_in 0 pwl(0 {vdd} {wake+wait} {vdd} {wake+wait+100p} 0)
+rsettle_a settle_a_in settle_a 1k
+rtune_a tune vctrl_a 1k
+xbias_a vdd_a 0 pd_a ib_pump_a ib_amp_a ib_cmp_a ib_osc_a canlume_bias
+xvco_a vdd_a 0 pd_a settle_a vctrl_a ib_osc_a ib_amp_a high high 0 high 0 osc_a canlume_vco
+cload_a osc_a 0 15f
+
+* copy B, settle never asserted
+vdd_b vdd_b 0 {vdd}
+vpd_b pd_b_in 0 pwl(0 {vdd} {wake} {vdd} {wake+100p} 0)
+rpd_b pd_b_in pd_b 1k
+rsettle_b settle_b 0 1k
+rtune_b tune vctrl_b 1k
+xbias_b vdd_b 0 pd_b ib_pump_b ib_amp_b ib_cmp_b ib_osc_b canlume_bias
+xvco_b vdd_b 0 pd_b settle_b vctrl_b ib_osc_b ib_amp_b high high 0 high 0 osc_b canlume_vco
+cload_b osc_b 0 15f
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "running the wake of both copies to 3 us"
+tran 20p 3u 0 20p
+wrdata vco_wake.txt v(osc_a) v(osc_b) v(xvco_a.fix) v(xvco_b.fix)
+echo "waveforms written to vco_wake.txt"
+meas tran fix_wait_a find v(xvco_a.fix) at=1.48u
+meas tran fix_wait_b find v(xvco_b.fix) at=1.48u
+meas tran fix_end_a find v(xvco_a.fix) at=3u
+meas tran fix_end_b find v(xvco_b.fix) at=3u
+shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print('cpu_s', '=', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
+.endc
+.end

@@ -16,7 +16,40 @@ Canlume is an integer-N charge-pump PLL delivered as IP on SG13G2. It multiplies
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/canlume.toml` on 2026-12-21. The whole loop at the typical corner is one transistor deck. At the slow and fast corners the loop bench uses the two-run method, because the whole deck takes 33 minutes of CPU a corner (see `doc/notes/loop-cpu-time.md`). There, lock error, spur and static phase come from the settling run, whose oscillator and dividers are behavioural and fitted to the transistor benches of that corner, and the count and correction come from ten reference cycles with every block on transistors.
+
+| Row | Limit | Result | Worst case | Bench and run |
+|---|---|---|---|---|
+| range_low | at most 600 MHz | 524 MHz | ff, 1.26 V, 125 °C | osc, 18 conditions |
+| range_high | at least 900 MHz | 1010 MHz | ss, 1.14 V, -40 °C | osc, 18 conditions |
+| band_overlap | at least 30 % | 53.6 % | ss, 1.26 V, 125 °C | osc, 18 conditions |
+| pump_mismatch | at most 5 % | 0.029 % | ss, 1.26 V, 125 °C | pump, 18 conditions |
+| pump_mismatch_samples | at most 5 % | 2.35 % | tt, worst of 20 mismatch samples | pump |
+| lock_typical | at most 25 ps | 0.41 ps | tt | loop, whole transistor deck |
+| lock | at most 25 ps | 0.41 ps (tt), 7.75 ps (ss), 1.96 ps (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
+| ref_spur | at most -35 dBc | -68.6 dBc (tt), -48.7 dBc (ss), -53.2 dBc (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
+| power | at most 20 mW | 3.56 mW | tt, 900 MHz, 200 fF load | loop, whole transistor deck |
+| static_phase (stretch) | at most 20 ps | 64 ps (tt), 64 ps (ss), 141 ps (ff), unmet | ff | loop: whole deck at tt, settling run at ss and ff |
+| agree_peak, agree_settle | at most 20 % | not measured | | the loop model is not built yet |
+| jitter, bandwidth_low, bandwidth_high, phase_margin, lock_time, drift_track, drift_hold | | not measured | | the loop model and the logic are not built yet |
+| logic_bench, logic_cases, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | the logic is not built yet |
+
+Other figures of the same runs:
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Band for 900 MHz | 26 | 28 | 23 | loop, oscillator runs |
+| Vctrl at the start, V | 0.606 | 0.584 | 0.590 | loop, oscillator runs |
+| Kvco at 900 MHz, MHz/V | 603 | 530 | 646 | loop, oscillator runs |
+| Pump current at 0.6 V, uA | 19.0 to 20.3 | 13.8 to 17.8 | 20.9 to 24.7 | pump, both supplies and three temperatures |
+| Settling after the 1 ns step to 20 ps, ns | 794 | 1037 | 775 | loop |
+| CPU of the loop runs, s | 1988 (whole deck) | 223 + 273 | 250 + 288 | loop (ten-cycle + settling) |
+
+The lock transient below is the whole transistor deck of that sign-off run at tt (schematic), and the tuning curves from `make osc CORNER=tt` (schematic).
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Running it
 

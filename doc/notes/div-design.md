@@ -64,4 +64,4 @@ You run one corner with the deck runner, for example `python3 bench/rundeck.py b
 | `python3 bench/dividers_sweep.py` | every ratio at tt 900 MHz, ss 1.8 GHz and ff 400 MHz, ratio 11 at the two crossed corners |
 | `python3 bench/dividers_sweep.py --corner ss` | the ss rows only |
 | `python3 bench/dividers_sweep.py --states 3` | ratio 11 at tt from each of the 16 counter states |
-| `python3 bench/dividers_sweep.py --set fin=2.4e9` | the plan with every run at 2.4 GHz |
+| `python3 bench/dividers_sweep.py --set fin=2.4e9` | the whole sweep with every run at 2.4 GHz |

@@ -29,4 +29,4 @@ The gate of the fixed copy (XMF) is filtered by 470 kohm and about 10 pF of NMOS
 
 ## Bands
 
-At the typical corner the bands run from 326 MHz (code 0, 0.45 V) to 1372 MHz (code 31, 0.75 V), the largest step is 7.8 %, and the least overlap is 64 %. 900 MHz falls on code 26 at 0.604 V, where Kvco is 595 MHz/V. The bands sit low at the typical corner because the constant-gm fixed current rises strongly with temperature, and ff at 125 C runs about 1.5 times faster than tt.
+At the typical corner the bands run from 326 MHz (code 0, 0.45 V) to 1372 MHz (code 31, 0.75 V), the largest step is 7.8 %, and the least overlap is 64 %. 900 MHz falls on code 26 at 0.604 V, where Kvco is 595 MHz/V. The bands sit low at the typical corner because the constant-gm fixed current rises strongly with temperature, and ff at 125 C runs about 1.6 times faster than tt.
