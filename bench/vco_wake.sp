@@ -33,14 +33,14 @@ cload_b osc_b 0 15f
 .control
 set wr_singlescale
 set wr_vecnames
-echo "running the wake of both copies to 3 us"
-tran 20p 3u 0 20p
+echo "running the wake of both copies to 2.2 us"
+tran 40p 2.2u 0 40p
 wrdata vco_wake.txt v(osc_a) v(osc_b) v(xvco_a.fix) v(xvco_b.fix)
 echo "waveforms written to vco_wake.txt"
 meas tran fix_wait_a find v(xvco_a.fix) at=1.48u
 meas tran fix_wait_b find v(xvco_b.fix) at=1.48u
-meas tran fix_end_a find v(xvco_a.fix) at=3u
-meas tran fix_end_b find v(xvco_b.fix) at=3u
+meas tran fix_end_a find v(xvco_a.fix) at=2.2u
+meas tran fix_end_b find v(xvco_b.fix) at=2.2u
 shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print('cpu_s', '=', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -25,6 +25,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | band_overlap | at least 30 % | 53.6 % | ss, 1.26 V, 125 °C | osc, 18 conditions |
 | pump_mismatch | at most 5 % | 0.029 % | ss, 1.26 V, 125 °C | pump, 18 conditions |
 | pump_mismatch_samples | at most 5 % | 2.35 % | tt, worst of 20 mismatch samples | pump |
+| wake_settled (project row) | 99 to 101 % | 100.12 % at tt in `signoff sim` | tt | wake, oscillator from power-down with settle high through the bias wait |
 | lock_typical | at most 25 ps | 0.41 ps | tt | loop, whole transistor deck |
 | lock | at most 25 ps | 0.41 ps (tt), 7.75 ps (ss), 1.96 ps (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
 | ref_spur | at most -35 dBc | -68.6 dBc (tt), -48.7 dBc (ss), -53.2 dBc (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
