@@ -62,11 +62,11 @@ The tests:
 
     make test
 
-Each block has a design bench (`make opamp`, `make servo`, `make vtoi`, `make pfd`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), and the row benches run by hand with `make osc` and `make pump`. Every bench takes `CORNER=tt|ss|ff`.
+Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), and the row benches run by hand with `make osc` and `make pump`. Every bench takes `CORNER=tt|ss|ff`.
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump and loop benches at the typical, slow and fast corners, runs the pump's fixed-seed mismatch samples and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake and loop benches at the typical, slow and fast corners, runs the pump's fixed-seed mismatch samples and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list.
 
 ## Requirements
 
