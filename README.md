@@ -52,6 +52,24 @@ The lock transient below is the whole transistor deck of that sign-off run at tt
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
+## Blocks
+
+Each block is one hand-written subcircuit in `netlist/`. The figures come from the block's design bench at the typical corner on the schematic, run with the make target named beside it.
+
+| Cell | Contents | Figures at tt | Run |
+|---|---|---|---|
+| canlume_bias | constant-gm core with start-up, V/R pump reference on an rppd matched to the filter resistor | ib_amp 10.2 uA, ib_pump 20.0 uA, start 33 ns (65 ns worst corner), 124 uW | `make bias` |
+| canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW | `make opamp` |
+| canlume_pump | cascoded mirrors with drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 19.0 uA, servo margin 70 deg or more at tt, ss and ff, 196 uW | `make pump`, `make servo`, `make pulse` |
+| canlume_filter | 18.9 kohm rppd in series with 17 pF, 0.1 pF shunt cap_cmim | zero at 495 kHz | |
+| canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 603 MHz/V, V-to-I margin 67 deg, 2.6 mW | `make osc`, `make vtoi`, `make wake` |
+| canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
+| canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
+| canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
+| canlume_pfd | two sg13g2_dfrbp_2 with an a21oi reset, samplers clocked through RC delays | reset pulse 386 ps (281 ps at ff, 546 ps at ss), 38 uW | `make pfd` |
+| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n | no runt for enable or reset at 12 phases, shortest pulse 0.48 of a period | `make clkgate` |
+| canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
+
 ## Running it
 
 The main job is the whole loop on transistors at the typical corner, with its lock-transient plot in `build/loop/tt/lock_transient.png`:
