@@ -16,7 +16,7 @@ Canlume is an integer-N charge-pump PLL delivered as IP on SG13G2. It multiplies
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/canlume.toml` on 2026-12-21. The whole loop at the typical corner is one transistor deck. At the slow and fast corners the loop bench uses the two-run method, because the whole deck took 1368 s to 2160 s of CPU at the typical corner in three runs, depending on the machine's load, which reaches the 30 minutes a corner at which two runs may serve in its place (see `doc/notes/loop-cpu-time.md`). There, lock error, spur and static phase come from the settling run, whose oscillator and dividers are behavioural and fitted to the transistor benches of that corner, and the count and correction come from ten reference cycles with every block on transistors.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/canlume.toml` on 2026-12-21. The whole loop at the typical corner is one transistor deck. At the slow and fast corners the loop bench uses the two-run method, because the whole deck took 1350 s to 2160 s of CPU at the typical corner in four runs, depending on the machine's load, which reaches the 30 minutes a corner at which two runs may serve in its place (see `doc/notes/loop-cpu-time.md`). There, lock error, spur and static phase come from the settling run, whose oscillator and dividers are behavioural and fitted to the transistor benches of that corner, and the count and correction come from ten reference cycles with every block on transistors.
 
 | Row | Limit | Result | Worst case | Bench and run |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Other figures of the same runs:
 | Kvco at 900 MHz, MHz/V | 603 | 530 | 646 | loop, oscillator runs |
 | Pump current at 0.6 V, uA | 19.0 to 20.3 | 13.8 to 17.8 | 20.9 to 24.7 | pump, both supplies and three temperatures |
 | Settling after the 1 ns step to 20 ps, ns | 794 | 1037 | 775 | loop |
-| CPU of the loop runs, s | 1368 (whole deck) | 142 + 182 | 172 + 205 | loop (ten-cycle + settling), last clean-clone CI run |
+| CPU of the loop runs, s | 1368 (whole deck) | 142 + 182 | 172 + 205 | loop (ten-cycle + settling), first clean-clone CI run; a second gave 1350, 149 + 191 and 179 + 204 |
 
 The lock transient below is the whole transistor deck of that sign-off run at tt (schematic), and the tuning curves from `make osc CORNER=tt` (schematic).
 
