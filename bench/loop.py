@@ -2,9 +2,7 @@
 """Whole-loop bench"""
 
 import argparse
-import os
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,9 +15,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import rundeck  # noqa: E402
+from setting import Setting  # noqa: E402
 
-CELLS = ["bias", "pfd", "pump", "filter", "vco", "div2", "divn", "window", "clkgate", "outbuf"]
-STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF = 50e6
 RATIOS = {12: "0 0", 14: "0 1", 16: "1 0", 18: "1 1"}
 BAND_BITS = 5
@@ -31,65 +28,6 @@ VCO_INPUT_F = "100f"
 
 def log(message):
     print(f"loop: {message}", flush=True)
-
-
-class Setting:
-    """Where the bench runs and what it simulates."""
-
-    def __init__(self, args):
-        self.signoff = "SIGNOFF_DIR" in os.environ
-        if self.signoff:
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-            self.behavioural = []
-        else:
-            self.corner = args.corner
-            self.folder = Path(args.folder) if args.folder else ROOT / "build" / "loop" / args.corner
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.vdd = rundeck.corners()[args.corner]["vdd"]
-            self.header = rundeck.header(args.corner)
-            self.behavioural = [name for name in args.behavioural.split(",") if name]
-            unknown = set(self.behavioural) - set(CELLS)
-            if unknown:
-                raise SystemExit(f"loop: no such block {sorted(unknown)}")
-            lines = []
-            for name in CELLS:
-                place = "bench/behavioural" if name in self.behavioural else "netlist"
-                lines.append(f'.include "{ROOT / place / f"canlume_{name}.spice"}"')
-            self.cells = "\n".join(lines) + "\n"
-        if not self.signoff:
-            rundeck.spiceinit(self.folder)
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk or not Path(pdk, STDCELL).is_file():
-            raise SystemExit("loop: PDK_ROOT does not hold the SG13G2 standard cells")
-        self.stdcell = Path(pdk, STDCELL)
-
-    def deck(self, name, title, body):
-        """Write a deck with the corner's models and the cells, and return its path."""
-        text = f"* {title}\n{self.header}\n{self.cells}.include \"{self.stdcell}\"\n{body}\n.end\n"
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        return path
-
-    def simulate(self, path, minutes):
-        """Run ngspice on one deck and return its log, failing on any error."""
-        environment = os.environ | {"OMP_NUM_THREADS": "1"}
-        if not self.signoff:
-            environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        # Write the log as ngspice runs, so a long run can be followed
-        log_path = path.with_suffix(".log")
-        with open(log_path, "w") as stream:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=environment,
-                                  stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
-        text = log_path.read_text()
-        bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal"))
-               or "Timestep too small" in line or "simulation(s) aborted" in line]
-        if done.returncode != 0 or bad:
-            raise SystemExit(f"loop: ngspice failed on {path.name}: {bad[0] if bad else done.returncode}")
-        return text
 
 
 def level_sources(pins, levels, vdd):
@@ -401,7 +339,7 @@ def main():
     parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
     args = parser.parse_args()
-    setting = Setting(args)
+    setting = Setting("loop", args.corner, args.folder, args.behavioural)
     method = args.method or ("whole" if setting.corner == "tt" else "split")
     if method == "split" and setting.behavioural:
         raise SystemExit("loop: the two-run method takes its oscillator and dividers from the transistor benches")
