@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import argparse
+import copy
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import rundeck  # noqa: E402
+from setting import Setting  # noqa: E402
+
+
+def package():
+    """The model package, loaded by path because this file shares its name and bench/ may come first."""
+    found = sys.modules.get("model")
+    if found is not None and hasattr(found, "__path__"):
+        return found
+    spec = importlib.util.spec_from_file_location("model", ROOT / "model" / "__init__.py",
+                                                  submodule_search_locations=[str(ROOT / "model")])
+    loaded = importlib.util.module_from_spec(spec)
+    sys.modules["model"] = loaded
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+model = package()
+
+FREF = 50e6
+RATIOS = (12, 14, 16, 18)
+WINDOW = (0.45, 0.6, 0.75)
+TEMPS = (-40, 27, 125)
+GROUPS = ("freq", "pump", "pulse", "divider", "filter", "vtoi", "preset", "window")
+FIGURE = re.compile(r"(?m)^\s*([a-z_0-9]+)\s+=\s+([-+0-9.eE]+)\s*$")
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def corner_temp(setting):
+    """Temperature of the setting's corner."""
+    if setting.signoff:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(rundeck.corners()[setting.corner]["temp"])
+
+
+def child(setting, name, temp=None):
+    """A copy of the setting that runs in its own subfolder, at another temperature if asked."""
+    other = copy.copy(setting)
+    other.folder = setting.folder / name
+    other.folder.mkdir(parents=True, exist_ok=True)
+    if not setting.signoff:
+        rundeck.spiceinit(other.folder)
+    if temp is not None:
+        other.header, found = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", setting.header)
+        if found != 1:
+            raise SystemExit(f"model: the corner header sets the temperature {found} times, so {name} cannot move it")
+    return other
+
+
+def figures(text, names, deck):
+    """Figures printed as name = number, failing on any that is missing."""
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise SystemExit(f"model: {deck} printed no {', '.join(missing)}")
+    return found
+
+
+def bench_body(path):
+    """A bench deck without its title, its own includes and its .end, for Setting.deck."""
+    lines = Path(path).read_text().split("\n")[1:]
+    kept = [line for line in lines if not re.match(r"(?i)\s*\.(include|lib|end)\s*($|\s)", line)]
+    return "\n".join(kept)
+
+
+# Oscillator tuning table
+def oscillator_table(setting, temp):
+    """f(band, V) at one temperature from the osc bench and its table writer."""
+    run = child(setting, f"osc_{temp:+d}", temp)
+    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc.sp")), 30)
+    post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(run.folder)}, timeout=300)
+    if post.returncode != 0:
+        raise SystemExit(f"model: osc_post failed at {temp} C: {post.stderr.strip()[-300:]}")
+    table = {}
+    for number, line in enumerate((run.folder / "osc_table.csv").read_text().split("\n")[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split(",")
+        try:
+            table[(int(fields[0]), float(fields[1]))] = float(fields[2]) * 1e6
+        except (IndexError, ValueError):
+            raise SystemExit(f"model: osc_table.csv at {temp} C line {number} is garbled: {line!r}") from None
+    bands = sorted({band for band, _ in table})
+    points = sorted({point for _, point in table})
+    try:
+        freq = [[table[(band, point)] for point in points] for band in bands]
+    except KeyError as key:
+        raise SystemExit(f"model: osc_table.csv at {temp} C lacks {key}") from None
+    log(f"oscillator table at {temp} C: {len(bands)} bands, {freq[0][0] / 1e6:.0f} to {freq[-1][-1] / 1e6:.0f} MHz")
+    return {"points": points, "freq": freq, "temp": temp}
+
+
+# Pump currents against Vctrl
+def pump_currents(setting):
+    run = child(setting, "pump")
+    run.simulate(run.deck("pump", "Pump currents against Vctrl", bench_body(ROOT / "bench" / "pump.sp")), 10)
+    table = measure.read_table(run.folder / "pump_currents.txt")
+    vctrl, up, down = table["v(vctrl)"], np.abs(table["i_up"]), np.abs(table["i_dn"])
+    if vctrl.size < 10 or vctrl.min() > 0.45 or vctrl.max() < 0.75:
+        raise SystemExit("model: the pump sweep does not cover 0.45 to 0.75 V")
+    log(f"pump {np.interp(0.6, vctrl, up) * 1e6:.2f} uA up, {np.interp(0.6, vctrl, down) * 1e6:.2f} uA down at 0.6 V")
+    return {"pump_vctrl": vctrl.tolist(), "i_up": up.tolist(), "i_dn": down.tolist()}
+
+
+# PFD reset overlap and sampler threshold, loaded by the pump
+PULSE_DECK = """
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+vpreset preset 0 0
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+vhold vctrl 0 0.6
+vtap tap 0 {vdd/2}
+rtap tap vmid 50k
+vref refsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rref refsrc refin 1k
+xrefa refn refin vdd 0 sg13g2_inv_1
+xrefb ref refn vdd 0 sg13g2_inv_2
+vfb fbsrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rfb fbsrc fbin 1k
+xfba fbn fbin vdd 0 sg13g2_inv_1
+xfbb fb fbn vdd 0 sg13g2_inv_2
+venable enable 0 pwl(0 0 2n 0 2.1n {vdd})
+xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
+xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
+.control
+tran 20p 36n 0 20p
+let half = v(vdd)[0] / 2
+meas tran up_width trig v(up) val=half rise=2 targ v(up) val=half fall=2
+meas tran dn_width trig v(dn) val=half rise=2 targ v(dn) val=half fall=2
+meas tran sample_delay trig v(ref) val=half rise=2 targ v(xpfd.ref_late) val=half rise=2
+meas tran clock_to_up trig v(ref) val=half rise=2 targ v(up) val=half rise=2
+echo "up_width = $&up_width"
+echo "dn_width = $&dn_width"
+echo "sample_delay = $&sample_delay"
+echo "clock_to_up = $&clock_to_up"
+.endc
+"""
+
+
+def reset_pulse(setting):
+    run = child(setting, "pulse")
+    text = run.simulate(run.deck("pulse", "PFD reset overlap into the pump", PULSE_DECK), 10)
+    found = figures(text, ["up_width", "dn_width", "sample_delay", "clock_to_up"], "the pulse deck")
+    pulse = (found["up_width"] + found["dn_width"]) / 2
+    threshold = found["sample_delay"] - found["clock_to_up"] - pulse
+    log(f"reset pulse {pulse * 1e12:.0f} ps, late and early past {threshold * 1e12:.0f} ps")
+    return {"reset_pulse": pulse, "late_threshold": threshold}
+
+
+# Divider delay, osc edge to fb edge
+def divider_delay(setting):
+    run = child(setting, "dividers")
+    text = run.simulate(run.deck("dividers", "Divider delay at 900 MHz", bench_body(ROOT / "bench" / "dividers.sp")), 10)
+    found = figures(text, ["delay_ps", "ratio_ok"], "the dividers deck")
+    if found["ratio_ok"] != 1:
+        raise SystemExit("model: the dividers do not divide by 18 at 900 MHz")
+    log(f"divider delay {found['delay_ps']:.0f} ps")
+    return {"divider_delay": found["delay_ps"] * 1e-12}
+
+
+# Filter values and the capacitance on vctrl with every block attached
+FILTER_DECK = """
+vfilter alone 0 dc 0.6 ac 1
+xalone alone 0 canlume_filter
+vsupply vdd 0 {vdd}
+vcontrol vctrl 0 dc 0.6 ac 1
+rpd pd 0 1k
+rsettle settle 0 1k
+rpreset preset 0 1k
+renable enable 0 1k
+rgate gate_enable 0 1k
+rrst rst_n 0 1k
+rratio1 ratio1 vdd 1k
+rratio0 ratio0 vdd 1k
+rref ref 0 1k
+xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 vdd vdd 0 vdd 0
++ clk_out fb late early hi lo vctrl canlume_core
+cload clk_out 0 200f
+.control
+ac lin 1 500k 500k
+let filter_re = real(-i(vfilter))
+let filter_im = imag(-i(vfilter))
+let zero_re = real(v(xalone.zero))
+let zero_im = imag(v(xalone.zero))
+echo "filter_re = $&filter_re"
+echo "filter_im = $&filter_im"
+echo "zero_re = $&zero_re"
+echo "zero_im = $&zero_im"
+ac lin 1 1meg 1meg
+let load_filter_im = imag(-i(vfilter))
+let load_core_im = imag(-i(vcontrol))
+echo "load_filter_im = $&load_filter_im"
+echo "load_core_im = $&load_core_im"
+.endc
+"""
+
+
+def filter_values(setting):
+    """R, C1 and C2 of the filter alone, and the capacitance on vctrl inside canlume_core.
+
+    With 1 V across the filter at 500 kHz, the current is j w C2 plus
+    (1 - Vz)/R, and (1 - Vz)/R charges C1 through Vz, which gives all three.
+    """
+    run = child(setting, "filter")
+    body = f'.include "{ROOT / "netlist" / "canlume_core.spice"}"\n' + FILTER_DECK
+    text = run.simulate(run.deck("filter", "Filter values and the load on vctrl", body), 10)
+    names = ["filter_re", "filter_im", "zero_re", "zero_im", "load_filter_im", "load_core_im"]
+    found = figures(text, names, "the filter deck")
+    current = complex(found["filter_re"], found["filter_im"])
+    zero = complex(found["zero_re"], found["zero_im"])
+    across = 1 - zero
+    w = 2 * math.pi * 500e3
+    resistor = across.real / current.real
+    c1 = (across / (1j * w * resistor * zero)).real
+    c2 = (current.imag - across.imag / resistor) / w
+    total = (found["load_core_im"] - found["load_filter_im"]) / (2 * math.pi * 1e6) + c2
+    if not (resistor > 0 and c1 > 0 and c2 > 0 and total > c2):
+        raise SystemExit(f"model: the filter deck gave R {resistor:g}, C1 {c1:g}, C2 {c2:g}, total {total:g}")
+    log(f"filter R {resistor / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e15:.0f} fF, {total * 1e12:.3f} pF on vctrl in all")
+    return {"r_filter": resistor, "c1": c1, "c_vctrl": total, "c2": c2}
+
+
+# V-to-I pole at three Vctrl points
+VTOI_DECK = """
+.param vc=0.6
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+vcontrol vctrl 0 dc {vc} ac 1
+vrail rail 0 {rail}
+xamp vdd 0 sense vctrl gate ib_amp canlume_opamp
+xsense vdd 0 vdd gate sense rail canlume_vco_vtoi
+.control
+POINTS
+.endc
+"""
+
+
+VTOI_POINT = """alterparam vc={volts}
+reset
+ac dec 100 10k 1g
+let gain = db(i(vrail))
+meas ac gain_dc find gain at=10k
+let corner = gain_dc - 3
+meas ac pole when gain=$&corner
+echo "pole_{name} = $&pole"
+destroy all
+"""
+
+
+def vtoi_pole(setting):
+    """The V-to-I's closed-loop pole, Vctrl to ring current, with the rail held where the ring runs."""
+    run = child(setting, "vtoi")
+    rail = re.search(r"(?m)^\.param .*\brail_dc=([0-9.]+)", (ROOT / "bench" / "vtoi_loop.sp").read_text())
+    if not rail:
+        raise SystemExit("model: bench/vtoi_loop.sp sets no rail_dc")
+    steps = "".join(VTOI_POINT.format(volts=point, name=round(point * 100)) for point in WINDOW)
+    body = VTOI_DECK.replace("POINTS", steps).replace("{rail}", rail[1])
+    text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10)
+    names = [f"pole_{round(point * 100)}" for point in WINDOW]
+    found = figures(text, names, "the V-to-I deck")
+    poles = [found[name] for name in names]
+    log("V-to-I pole " + ", ".join(f"{pole / 1e6:.1f} MHz at {point} V" for pole, point in zip(poles, WINDOW)))
+    return {"vtoi_pole": poles, "vtoi_vctrl": list(WINDOW)}
+
+
+# Preset source, vmid and the window trips
+PRESET_DECK = """
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vpreset preset 0 {vdd}
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
+xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
+iprobe 0 vctrl dc 0 ac 1
+.control
+op
+let vmid = v(vmid)
+echo "vmid = $&vmid"
+ac lin 1 1k 1k
+let preset_r = real(v(vctrl))
+echo "preset_r = $&preset_r"
+.endc
+"""
+
+WINDOW_DECK = """
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+vramp ramp 0 pwl(0 0.35 1u 0.35 11u 0.85 21u 0.35)
+rramp ramp vctrl 1k
+xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
+chi hi 0 10f
+clo lo 0 10f
+.control
+tran 2n 21u 0 2n
+let half = v(vdd)[0] / 2
+meas tran hi_set find v(vctrl) when v(hi)=half rise=1
+meas tran hi_clear find v(vctrl) when v(hi)=half fall=1
+meas tran lo_clear find v(vctrl) when v(lo)=half fall=1
+meas tran lo_set find v(vctrl) when v(lo)=half rise=1 td=11u
+echo "hi_set = $&hi_set"
+echo "hi_clear = $&hi_clear"
+echo "lo_set = $&lo_set"
+echo "lo_clear = $&lo_clear"
+.endc
+"""
+
+
+def preset_source(setting):
+    run = child(setting, "preset")
+    text = run.simulate(run.deck("preset", "Preset source and vmid", PRESET_DECK), 10)
+    found = figures(text, ["vmid", "preset_r"], "the preset deck")
+    log(f"preset drives vctrl to {found['vmid']:.3f} V through {found['preset_r']:.0f} ohm")
+    return {"vmid": found["vmid"], "preset_r": found["preset_r"]}
+
+
+def window_trips(setting):
+    run = child(setting, "window")
+    text = run.simulate(run.deck("window", "Window trips on a slow ramp", WINDOW_DECK), 10)
+    found = figures(text, ["hi_set", "hi_clear", "lo_set", "lo_clear"], "the window deck")
+    log(f"window trips lo {found['lo_set']:.3f}/{found['lo_clear']:.3f} V, hi {found['hi_set']:.3f}/{found['hi_clear']:.3f} V")
+    return {"trip_lo": found["lo_set"], "trip_lo_release": found["lo_clear"],
+            "trip_hi": found["hi_set"], "trip_hi_release": found["hi_clear"]}
+
+
+def characterise(setting, temps=TEMPS, jobs=2, need=None):
+    """Block simulations at the setting's corner, as model.Parameters.
+
+    need limits the work to some of GROUPS; the frequency table is then
+    taken at the given temps only. Unmeasured preset and window figures
+    are NaN, and the other groups are always needed by the loop.
+    """
+    need = set(GROUPS if need is None else need)
+    unknown = need - set(GROUPS)
+    if unknown:
+        raise SystemExit(f"model: no such parameter group {sorted(unknown)}")
+    need |= {"freq", "pump", "pulse", "divider", "filter", "vtoi"}
+    tasks = [(oscillator_table, (setting, int(temp))) for temp in temps]
+    tasks += [(function, (setting,)) for group, function in (
+        ("pump", pump_currents), ("pulse", reset_pulse), ("divider", divider_delay), ("filter", filter_values),
+        ("vtoi", vtoi_pole), ("preset", preset_source), ("window", window_trips)) if group in need]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = [pool.submit(function, *arguments) for function, arguments in tasks]
+        results = [job.result() for job in running]
+    tables = [result for result in results if "freq" in result]
+    merged = {}
+    for result in results:
+        if "freq" not in result:
+            merged.update(result)
+    if any(table["points"] != tables[0]["points"] for table in tables):
+        raise SystemExit("model: the oscillator tables disagree on their Vctrl points")
+    order = sorted(range(len(tables)), key=lambda index: tables[index]["temp"])
+    source = {"c2": merged.pop("c2")}
+    return model.Parameters(
+        corner=setting.corner, vdd=setting.vdd, temp=corner_temp(setting), fref=FREF,
+        vctrl_points=tables[0]["points"], temps=[float(tables[index]["temp"]) for index in order],
+        freq=[tables[index]["freq"] for index in order], source=source, **merged)
+
+
+def loop_figures(params):
+    """Bandwidth and phase margin over every band that serves a rate, at three window points each."""
+    rows = []
+    temps = sorted(set(params.temps) | {params.temp})
+    for ratio in RATIOS:
+        target = ratio * FREF
+        for band in model.serving_bands(params, target):
+            # The band holds the rate over the Vctrl range that temperature moves it through
+            reach = [model.lock_vctrl(params, band, target, temp) for temp in temps]
+            reach = [volts for volts in reach if volts is not None]
+            low, high = max(min(reach), WINDOW[0]), min(max(reach), WINDOW[-1])
+            for point in sorted({float(np.clip(volts, low, high)) for volts in WINDOW}):
+                bandwidth, phase = model.openloop.margin(params, ratio, band, point)
+                rows.append((bandwidth, phase, ratio, band, point))
+    if not rows:
+        raise SystemExit("model: no band serves any rate")
+    return rows
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def jitter_estimate(setting, params):
+    """The jitter helper's estimate; a missing module fails the bench, never a number."""
+    path = ROOT / "bench" / "jitter.py"
+    if not path.is_file():
+        raise SystemExit("model: bench/jitter.py is missing, so the typical corner has no jitter estimate")
+    spec = importlib.util.spec_from_file_location("jitter", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.estimate(setting, params, ratio=18, jobs=2)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop model at one corner, from its block simulations.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="run folder, build/model/CORNER by default")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--no-jitter", action="store_true", help="leave the jitter estimate out (prints no jitter figure)")
+    args = parser.parse_args()
+    setting = Setting("model", args.corner, args.folder)
+    started = time.time()
+    log(f"corner {setting.corner}, vdd {setting.vdd} V, {corner_temp(setting):g} C, block simulations in {setting.folder}")
+
+    # Measure the blocks
+    params = characterise(setting, jobs=args.jobs)
+    params.to_json(setting.folder / "parameters.json")
+    log(f"parameters written to {setting.folder / 'parameters.json'}")
+
+    # Open loop over every serving band
+    rows = loop_figures(params)
+    slowest = min(rows, key=lambda row: row[0])
+    fastest = max(rows, key=lambda row: row[0])
+    weakest = min(rows, key=lambda row: row[1])
+    log(f"{len(rows)} cases over {len({(row[2], row[3]) for row in rows})} rate and band pairs")
+    print(f"bw_min_mhz = {slowest[0] / 1e6:.3f}")
+    print(f"bw_max_mhz = {fastest[0] / 1e6:.3f}")
+    print(f"pm_min_deg = {weakest[1]:.2f}")
+    for name, row in (("bw_min", slowest), ("bw_max", fastest), ("pm_min", weakest)):
+        print(f"{name}_rate_mhz = {row[2] * FREF / 1e6:.0f}")
+        print(f"{name}_band = {row[3]}")
+        print(f"{name}_vctrl_v = {row[4]:.4f}")
+
+    # Parameters measured at this corner
+    band = min(model.serving_bands(params, 18 * FREF), key=lambda code: abs(model.lock_vctrl(params, code, 18 * FREF) - 0.6))
+    locked = model.lock_vctrl(params, band, 18 * FREF)
+    print(f"band_900 = {band}")
+    print(f"vctrl_900_v = {locked:.4f}")
+    print(f"kvco_900_mhz_per_v = {model.kvco(params, band, locked) / 1e6:.1f}")
+    print(f"icp_ua = {model.openloop.pump_current(params, 0.6) * 1e6:.3f}")
+    print(f"c_vctrl_pf = {params.c_vctrl * 1e12:.4f}")
+    print(f"r_filter_kohm = {params.r_filter / 1e3:.3f}")
+    print(f"c1_pf = {params.c1 * 1e12:.3f}")
+    for point, pole in zip(params.vtoi_vctrl, params.vtoi_pole):
+        print(f"vtoi_pole_{round(point * 100):03d}_mhz = {pole / 1e6:.2f}")
+    print(f"reset_pulse_ps = {params.reset_pulse * 1e12:.1f}")
+    print(f"divider_delay_ps = {params.divider_delay * 1e12:.1f}")
+    print(f"preset_r_ohm = {params.preset_r:.0f}")
+    print(f"vmid_v = {params.vmid:.4f}")
+    print(f"trip_lo_v = {params.trip_lo:.4f}")
+    print(f"trip_hi_v = {params.trip_hi:.4f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+    # Jitter at the typical corner only
+    if setting.corner == "tt" and not args.no_jitter:
+        estimate = jitter_estimate(setting, params)
+        print(f"jitter_ps = {estimate['jitter_ps']:.3f}")
+        for name, share in estimate["sources"].items():
+            print(f"jitter_{name}_ps = {share:.3f}")
+        print(f"cpu_with_jitter_s = {cpu_seconds():.0f}")
+    log(f"done in {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

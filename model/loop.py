@@ -1,0 +1,195 @@
+"""Sampled loop, one reference cycle a step"""
+
+import math
+
+import numpy as np
+
+from . import filter as loopfilter
+from . import oscillator
+from .openloop import vtoi_pole
+
+SUBSTEPS = 16
+
+
+class Loop:
+    """The loop from the PFD round to the divider, with the logic's pins as inputs.
+
+    State: vctrl and vzero (C1's node) in volts, phase (fb edge minus ref
+    edge in seconds, positive when fb is late) and ring (the V-to-I pole's
+    output, the Vctrl that the ring's current follows).
+    """
+
+    def __init__(self, params, ratio, band, temp=None):
+        self.params = params
+        self.ratio = ratio
+        self.band = band
+        self.temp = params.temp if temp is None else temp
+        self.period = 1 / params.fref
+        start = params.vmid if math.isfinite(params.vmid) else float(np.mean(params.vctrl_points))
+        self.vctrl = start
+        self.vzero = start
+        self.ring = start
+        self.phase = 0.0
+        self.hi = 0
+        self.lo = 0
+
+    def frequency(self, volts):
+        return oscillator.frequency(self.params, self.band, volts, self.temp)
+
+    def _currents(self):
+        """Up and down pump currents at the present Vctrl."""
+        params = self.params
+        return (float(np.interp(self.vctrl, params.pump_vctrl, params.i_up)),
+                float(np.interp(self.vctrl, params.pump_vctrl, params.i_dn)))
+
+    def _pulses(self):
+        """Pump intervals of this cycle as (duration, current), from the phase error and the reset overlap."""
+        up, down = self._currents()
+        reset = self.params.reset_pulse
+        lead = min(abs(self.phase), self.period - reset)
+        if self.phase >= 0:
+            return [(lead, up), (reset, up - down)]
+        return [(lead, -down), (reset, up - down)]
+
+    def _advance(self, current, duration, pole):
+        """Move vctrl, vzero and ring exactly over one interval; return the ring's mean over it."""
+        a, b, e, tau = loopfilter.trajectory(self.params, self.vctrl, self.vzero, current)
+        tp = 1 / (2 * math.pi * pole)
+        # Ring follows a + b t + e exp(-t/tau) through one pole
+        hold = e / (1 - tp / tau) if abs(tau - tp) > 1e-6 * tau else None
+        start = a - b * tp + (hold if hold is not None else 0.0)
+        rest = self.ring - start
+        if hold is None:
+            # Equal time constants: the exponential's response is e t / tp exp(-t/tp)
+            ring_end = a + b * (duration - tp) + (rest + e * duration / tp) * math.exp(-duration / tp)
+            area = a * duration + b * (duration ** 2 / 2 - tp * duration) + rest * tp * (1 - math.exp(-duration / tp)) \
+                + e * (tp - (tp + duration) * math.exp(-duration / tp))
+        else:
+            ring_end = a + b * (duration - tp) + hold * math.exp(-duration / tau) + rest * math.exp(-duration / tp)
+            area = a * duration + b * (duration ** 2 / 2 - tp * duration) + hold * tau * (1 - math.exp(-duration / tau)) \
+                + rest * tp * (1 - math.exp(-duration / tp))
+        self.vctrl, self.vzero = loopfilter.advance(self.params, self.vctrl, self.vzero, current, duration)
+        self.ring = ring_end
+        return area / duration if duration > 0 else ring_end
+
+    def _window(self):
+        """Window comparators with their hysteresis."""
+        params = self.params
+        release_hi = params.trip_hi_release if math.isfinite(params.trip_hi_release) else params.trip_hi
+        release_lo = params.trip_lo_release if math.isfinite(params.trip_lo_release) else params.trip_lo
+        if self.vctrl > params.trip_hi:
+            self.hi = 1
+        elif self.vctrl < release_hi:
+            self.hi = 0
+        if self.vctrl < params.trip_lo:
+            self.lo = 1
+        elif self.vctrl > release_lo:
+            self.lo = 0
+
+    def cycle(self, pd=0, settle=0, preset=0, enable=1, ratio=None, band=None):
+        """Advance one reference cycle; return the fb count, late, early, hi and lo of that cycle."""
+        params = self.params
+        if ratio is not None:
+            self.ratio = ratio
+        if band is not None:
+            self.band = band
+        if preset and not (math.isfinite(params.preset_r) and math.isfinite(params.vmid)):
+            raise ValueError("the parameters hold no preset source, so the loop cannot be preset")
+        pole = vtoi_pole(params, self.vctrl)
+        threshold = params.late_threshold if math.isfinite(params.late_threshold) else 0.8e-9
+        pumping = enable and not preset and not pd
+        late = int(pumping and self.phase > threshold)
+        early = int(pumping and -self.phase > threshold)
+
+        # Oscillator phase, in osc cycles since the edge that launched this cycle's fb edge
+        start_frequency = 0.0 if pd else self.frequency(self.ring)
+        theta = start_frequency * (params.divider_delay - self.phase)
+
+        # Pump pulses, then the rest of the cycle in equal sub-steps
+        intervals = self._pulses() if pumping else []
+        used = sum(duration for duration, _ in intervals)
+        intervals += [((self.period - used) / SUBSTEPS, 0.0)] * SUBSTEPS
+        times, phases = [0.0], [theta]
+        for duration, current in intervals:
+            if duration <= 0:
+                continue
+            if preset and not pd:
+                ring = self._preset_step(duration, pole)
+            else:
+                ring = self._advance(current, duration, pole)
+            theta += 0.0 if pd else self.frequency(ring) * duration
+            times.append(times[-1] + duration)
+            phases.append(theta)
+        times, phases = np.array(times), np.array(phases)
+
+        # fb edges: the divider fires at each multiple of the ratio, one divider delay later
+        count = 0
+        if not pd:
+            earliest = phases[0] - start_frequency * params.divider_delay
+            latest = float(np.interp(self.period - params.divider_delay, times, phases))
+            count = math.ceil(latest / self.ratio) - math.ceil(earliest / self.ratio)
+            end_frequency = self.frequency(self.ring)
+            if phases[-1] >= self.ratio:
+                launch = self._edge_time(times, phases, self.ratio, start_frequency)
+            else:
+                launch = self.period + (self.ratio - phases[-1]) / end_frequency
+            self.phase = launch + params.divider_delay - self.period
+            # The PFD remembers at most one edge, so a slip pairs fb with the next reference edge
+            while self.phase > self.period:
+                self.phase -= self.period
+            while self.phase < -self.period:
+                self.phase += self.period
+        self._window()
+        return {"count": count, "late": late, "early": early, "hi": self.hi, "lo": self.lo}
+
+    def _edge_time(self, times, phases, target, start_frequency):
+        """Time at which the oscillator phase reaches target cycles, linear inside each sub-step."""
+        if target <= phases[0]:
+            return times[0] - (phases[0] - target) / start_frequency if start_frequency > 0 else -math.inf
+        index = int(np.searchsorted(phases, target))
+        share = (target - phases[index - 1]) / (phases[index] - phases[index - 1])
+        return times[index - 1] + share * (times[index] - times[index - 1])
+
+    def _preset_step(self, duration, pole):
+        """vctrl driven from vmid through the preset's source; ring follows through its pole."""
+        begin = self.vctrl
+        self.vctrl, self.vzero = loopfilter.preset_advance(self.params, self.vctrl, self.vzero, duration)
+        tp = 1 / (2 * math.pi * pole)
+        mean_drive = (begin + self.vctrl) / 2
+        previous = self.ring
+        self.ring = mean_drive + (previous - mean_drive) * math.exp(-duration / tp)
+        return (previous + self.ring) / 2
+
+
+def static_phase(params, vctrl):
+    """Phase error (fb minus ref, s) at which the pump's net charge is zero, from its mismatch at vctrl."""
+    up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
+    down = float(np.interp(vctrl, params.pump_vctrl, params.i_dn))
+    # up (phase + reset) = down reset for a late fb; down (|phase| + reset) = up reset for an early one
+    if down >= up:
+        return params.reset_pulse * (down / up - 1)
+    return -params.reset_pulse * (up / down - 1)
+
+
+def step_response(params, ratio, band, vctrl, vzero, phase, step, cycles, temp=None):
+    """Phase error (fb minus ref, s) at each reference edge after the reference is delayed by step at time 0.
+
+    The loop starts in lock at the model's own Vctrl for the rate, because
+    f(V) bows off any interpolation by 0.1 to 0.4 %, which would otherwise
+    start the model off frequency. The given vctrl - vzero is kept.
+    """
+    loop = Loop(params, ratio, band, temp)
+    target = ratio * params.fref
+    locked = oscillator.lock_vctrl(params, band, target, loop.temp, near=vzero)
+    if locked is None:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the Vctrl sweep")
+    loop.vzero = locked
+    loop.vctrl = locked + (vctrl - vzero)
+    loop.ring = locked
+    loop.phase = phase - step
+    times, errors = [], []
+    for index in range(cycles):
+        times.append(index * loop.period + step)
+        errors.append(loop.phase)
+        loop.cycle()
+    return np.array(times), np.array(errors)

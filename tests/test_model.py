@@ -1,0 +1,165 @@
+"""Loop model tests"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+import model
+from model import filter as loopfilter
+from model.loop import Loop, step_response
+
+
+def linear_loop(**changes):
+    """Parameters of a linear loop: one band, f = 900 MHz + 600 MHz/V (V - 0.6), matched pump."""
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    values = dict(
+        corner="test", vdd=1.2, temp=27.0, fref=50e6, vctrl_points=points, temps=[27.0],
+        freq=[[[900e6 + 600e6 * (point - 0.6) for point in points]]],
+        pump_vctrl=[0.3, 0.9], i_up=[20e-6, 20e-6], i_dn=[20e-6, 20e-6],
+        reset_pulse=0.0, divider_delay=0.0, r_filter=10e3, c1=10e-12, c_vctrl=1e-12,
+        vtoi_pole=[1e13, 1e13, 1e13], preset_r=1e3, vmid=0.6, trip_lo=0.45, trip_hi=0.75,
+    )
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def textbook(params, ratio=18):
+    """Pump current that puts the crossover of the third-order loop at the zero times sqrt(b), and the margin there."""
+    b = 1 + params.c1 / params.c_vctrl
+    zero = 1 / (params.r_filter * params.c1)
+    crossing = zero * math.sqrt(b)
+    series = params.c1 * params.c_vctrl / (params.c1 + params.c_vctrl)
+    gain = 600e6
+    current = ratio * crossing ** 2 * (params.c1 + params.c_vctrl) * abs(1 + 1j * crossing * params.r_filter * series) \
+        / (gain * abs(1 + 1j * crossing * params.r_filter * params.c1))
+    return current, crossing / (2 * math.pi), math.degrees(math.atan((b - 1) / (2 * math.sqrt(b))))
+
+
+def test_open_loop_matches_textbook_third_order():
+    print("open loop against the third-order closed form")
+    base = linear_loop(fref=1e15)
+    current, bandwidth, phase = textbook(base)
+    params = linear_loop(fref=1e15, i_up=[current] * 2, i_dn=[current] * 2)
+    found_bandwidth, found_phase = model.openloop.margin(params, 18, 0, 0.6)
+    assert found_bandwidth == pytest.approx(bandwidth, rel=1e-3)
+    assert found_phase == pytest.approx(phase, abs=0.05)
+    assert phase == pytest.approx(56.44, abs=0.01)
+
+
+def test_open_loop_delay_costs_its_phase():
+    print("open loop with the divider and sampling delays")
+    current, bandwidth, phase = textbook(linear_loop())
+    params = linear_loop(fref=50e6, divider_delay=1e-9, i_up=[current] * 2, i_dn=[current] * 2)
+    found_bandwidth, found_phase = model.openloop.margin(params, 18, 0, 0.6)
+    lost = math.degrees(2 * math.pi * bandwidth * (1e-9 + 10e-9))
+    assert found_bandwidth == pytest.approx(bandwidth, rel=1e-3)
+    assert found_phase == pytest.approx(phase - lost, abs=0.05)
+
+
+def test_open_loop_gain_is_negative_real_far_below_the_zero():
+    print("open loop sign")
+    gain = model.openloop.loop_gain(linear_loop(fref=1e15), 18, 0, 0.6, np.array([100.0]))
+    assert gain[0].real < 0
+    assert abs(gain[0].imag) < 1e-3 * abs(gain[0].real)
+
+
+def test_sampled_step_matches_second_order():
+    print("sampled loop against the continuous second-order step")
+    natural, damping, ratio, c1 = 2 * math.pi * 200e3, 0.5, 18, 100e-12
+    current = natural ** 2 * ratio * c1 / 600e6
+    resistor = 2 * damping / (natural * c1)
+    params = linear_loop(c1=c1, c_vctrl=0.01e-12, r_filter=resistor, i_up=[current] * 2, i_dn=[current] * 2)
+    step = 1e-9
+    times, errors = step_response(params, ratio, 0, 0.6, 0.6, 0.0, step, 400)
+    t = times - step
+    damped = natural * math.sqrt(1 - damping ** 2)
+    expected = -step * np.exp(-damping * natural * t) * (np.cos(damped * t) - damping * natural / damped * np.sin(damped * t))
+    assert errors[0] == pytest.approx(-step)
+    assert np.max(np.abs(errors - expected)) < 0.03 * step
+    assert np.max(errors) > 0.1 * step
+
+
+def test_filter_advance_matches_charge_balance():
+    print("filter against a hand-worked charge balance")
+    params = linear_loop(r_filter=10e3, c1=10e-12, c_vctrl=1e-12)
+    vctrl, vzero = loopfilter.advance(params, 0.5, 0.5, 20e-6, 1e-9)
+    vctrl, vzero = loopfilter.advance(params, vctrl, vzero, 0.0, 1e-6)
+    # 20 fC shared by 11 pF
+    assert vctrl == pytest.approx(0.5 + 20e-15 / 11e-12, abs=1e-9)
+    assert vzero == pytest.approx(vctrl, abs=1e-9)
+
+    # One series time constant: 20 uA x 10 kohm x 10/11 across R, times 1 - 1/e
+    tau = 10e3 * 10e-12 / 11
+    vctrl, vzero = loopfilter.advance(params, 0.5, 0.5, 20e-6, tau)
+    assert vctrl - vzero == pytest.approx(20e-6 * 10e3 * 10 / 11 * (1 - math.exp(-1)), rel=1e-9)
+    assert 1e-12 * (vctrl - 0.5) + 10e-12 * (vzero - 0.5) == pytest.approx(20e-6 * tau, rel=1e-9)
+
+
+def test_preset_pulls_both_nodes_to_vmid():
+    print("preset towards vmid")
+    params = linear_loop(preset_r=2e3, vmid=0.6)
+    vctrl, vzero = loopfilter.preset_advance(params, 0.0, 0.0, 1e-9)
+    assert 0.1 < vctrl < 0.6 and vzero < 0.01
+    vctrl, vzero = loopfilter.preset_advance(params, 0.0, 0.0, 10e-6)
+    assert vctrl == pytest.approx(0.6, abs=1e-6) and vzero == pytest.approx(0.6, abs=1e-6)
+
+
+def test_late_feedback_raises_vctrl_and_counts_one_edge():
+    print("sign of the correction and the fb count")
+    params = linear_loop(c1=100e-12, r_filter=8e3, reset_pulse=0.4e-9, divider_delay=0.46e-9)
+    loop = Loop(params, 18, 0)
+    loop.vctrl = loop.vzero = loop.ring = 0.6
+    loop.phase = 0.5e-9
+    found = loop.cycle()
+    assert loop.vzero > 0.6
+    assert found["count"] == 1
+    loop.phase = -0.5e-9
+    loop.vctrl = loop.vzero = loop.ring = 0.6
+    loop.cycle()
+    assert loop.vzero < 0.6
+
+
+def test_parameters_round_trip(tmp_path):
+    print("parameter file round trip")
+    params = linear_loop()
+    path = tmp_path / "parameters.json"
+    params.to_json(path)
+    again = model.Parameters.from_json(path)
+    assert again.freq == params.freq and again.c1 == params.c1
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    print("missing parameter file")
+    with pytest.raises(FileNotFoundError, match="no file"):
+        model.Parameters.from_json(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    print("garbled parameter files")
+    path = tmp_path / "parameters.json"
+    path.write_text("{ corner: tt")
+    with pytest.raises(ValueError, match="not JSON"):
+        model.Parameters.from_json(path)
+
+    linear_loop().to_json(path)
+    data = json.loads(path.read_text())
+    del data["c_vctrl"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="lacks c_vctrl"):
+        model.Parameters.from_json(path)
+
+    linear_loop().to_json(path)
+    data = json.loads(path.read_text())
+    data["freq"] = [[900e6, 1e9]]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="freq"):
+        model.Parameters.from_json(path)
+
+    linear_loop().to_json(path)
+    data = json.loads(path.read_text())
+    data["r_filter"] = "19k"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="r_filter"):
+        model.Parameters.from_json(path)
