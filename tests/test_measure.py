@@ -248,7 +248,7 @@ def test_kvco_garbled(vctrl, freq, at, message):
 def pump_sweep(errors):
     vctrl = np.linspace(0.3, 0.9, 13)
     up = np.full(13, 20e-6)
-    down = -20e-6 * (1 + np.asarray(errors))
+    down = 20e-6 * (1 + np.asarray(errors))
     return vctrl, up, down
 
 
@@ -276,18 +276,74 @@ def test_mismatch_pct_worst_last():
     assert measure.mismatch_pct(vctrl, up, down) == pytest.approx(expected_mismatch(-0.04), rel=1e-9)
 
 
-def test_mismatch_pct_sign_free_and_own_window():
+def test_mismatch_pct_own_window():
     errors = np.zeros(13)
     errors[2] = 0.1
     vctrl, up, down = pump_sweep(errors)
-    assert measure.mismatch_pct(vctrl, -up, -down) == pytest.approx(0.0, abs=1e-12)
+    assert measure.mismatch_pct(vctrl, up, down) == pytest.approx(0.0, abs=1e-12)
     assert measure.mismatch_pct(vctrl, up, down, low=0.35, high=0.4) == pytest.approx(expected_mismatch(0.1), rel=1e-9)
+
+
+def test_mismatch_pct_descending_sweep():
+    errors = np.zeros(13)
+    errors[8] = -0.03
+    vctrl, up, down = pump_sweep(errors)
+    result = measure.mismatch_pct(vctrl[::-1], up[::-1], down[::-1])
+    assert result == pytest.approx(expected_mismatch(-0.03), rel=1e-9)
+
+
+def test_mismatch_pct_window_between_points():
+    errors = np.zeros(13)
+    errors[2] = 0.2
+    errors[3] = 0.01
+    vctrl, up, down = pump_sweep(errors)
+    assert measure.mismatch_pct(vctrl, up, down, low=0.42, high=0.73) == pytest.approx(expected_mismatch(0.01), rel=1e-9)
+
+
+def test_mismatch_pct_sweep_stops_short():
+    vctrl, up, down = pump_sweep(np.zeros(13))
+    short = vctrl <= 0.6 + 1e-12
+    with pytest.raises(ValueError, match="does not cover the window"):
+        measure.mismatch_pct(vctrl[short], up[short], down[short])
+
+
+def test_mismatch_pct_single_point():
+    with pytest.raises(ValueError, match="does not cover the window"):
+        measure.mismatch_pct([0.45], [20e-6], [20e-6])
+
+
+def test_mismatch_pct_sweep_gap():
+    vctrl, up, down = pump_sweep(np.zeros(13))
+    kept = np.ones(13, dtype=bool)
+    kept[7] = False
+    with pytest.raises(ValueError, match="gap from 0.6.* to 0.7.* V"):
+        measure.mismatch_pct(vctrl[kept], up[kept], down[kept])
+    assert measure.mismatch_pct(vctrl[kept], up[kept], down[kept], step=0.1) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("flip, name", [("up", "i_up"), ("down", "i_dn")])
+def test_mismatch_pct_opposite_signs(flip, name):
+    vctrl, up, down = pump_sweep(np.zeros(13))
+    if flip == "up":
+        up = -up
+    else:
+        down = -down
+    with pytest.raises(ValueError, match=f"{name}: negative current .* at Vctrl 0.45 V"):
+        measure.mismatch_pct(vctrl, up, down)
+
+
+def test_mismatch_pct_swapped_pump():
+    vctrl, up, down = pump_sweep(np.zeros(13))
+    with pytest.raises(ValueError, match="i_up: negative current"):
+        measure.mismatch_pct(vctrl, -up, -down)
 
 
 def test_mismatch_pct_garbled():
     vctrl, up, down = pump_sweep(np.zeros(13))
-    with pytest.raises(ValueError, match="no Vctrl points"):
+    with pytest.raises(ValueError, match="does not cover the window"):
         measure.mismatch_pct(vctrl, up, down, low=1.0, high=1.1)
+    with pytest.raises(ValueError, match="no Vctrl points"):
+        measure.mismatch_pct(vctrl, up, down, low=0.62, high=0.63)
     dead = down.copy()
     dead[6] = 0.0
     with pytest.raises(ValueError, match="i_dn: zero current at Vctrl 0.6"):
@@ -300,6 +356,8 @@ def test_mismatch_pct_garbled():
         measure.mismatch_pct(vctrl[:-1], up, down)
     with pytest.raises(ValueError, match="below low"):
         measure.mismatch_pct(vctrl, up, down, low=0.75, high=0.45)
+    with pytest.raises(ValueError, match="step: must be positive"):
+        measure.mismatch_pct(vctrl, up, down, step=0)
 
 
 # lock_error
