@@ -23,6 +23,11 @@ vcontrol vctrl 0 0.6
 * pump under test
 XPUMP vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 
+* copy of the V/R resistor at the sense voltage
+* Keep it drawn as XRP in canlume_bias. Its current is the V/R reference that the pump current is held to.
+evr vrcopy 0 xbias.sense 0 1
+XRVR vrcopy 0 0 rppd w=2u l=147u
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,8 +47,9 @@ dc vcontrol 0.40 0.82 0.01
 let i_dn = -i(vcontrol)
 let i_up = {$up_plot}.i_up
 let i_supply = -i(vsupply)
+let i_vr = -i(evr)
 
-wrdata pump_currents.txt v(vctrl) i_up i_dn i_supply
+wrdata pump_currents.txt v(vctrl) i_up i_dn i_supply i_vr
 echo "pump sweeps written to pump_currents.txt"
 .endc
 .end
