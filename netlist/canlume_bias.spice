@@ -47,7 +47,8 @@ XMPR sense drive vdd vdd sg13_lv_pmos w=4u l=2u $ 20 uA, narrow so drive stays n
 * Draw the V/R resistor exactly like the loop filter resistor (rppd, 2 um wide), so their ratio holds over process and temperature.
 XRP sense vss vss rppd w=2u l=147u $ 19 kohm, drawn as the filter resistor
 XMPP ib_pump drive vdd vdd sg13_lv_pmos w=4u l=2u $ copy of XMPR
-XMNP ib_pump ib_pump vss vss sg13_lv_nmos w=4u l=1u $ ib_pump reference diode
+* Draw the ib_pump diode from the pump's own 1 um by 8 um nmos finger. A copy in narrower fingers runs up to 25 % low, and the long channel keeps the copies' higher drain voltage from adding current.
+XMNP ib_pump ib_pump vss vss sg13_lv_nmos w=8u l=8u ng=8 $ eight fingers, 2.5 uA each
 
 * power-down clamps
 XMDC pcore pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ core off

@@ -4,23 +4,24 @@
 .subckt canlume_pump_core vdd vss up upb dn dnb ib_pump ibq vgn rep dump vctrl
 
 * pmos reference, wide-swing
-XMNR1 vbp ib_pump vss vss sg13_lv_nmos w=1u l=1u $ 5 uA, a quarter of the pump current
-XMPR2 vbp vbpc pref vdd sg13_lv_pmos w=16u l=0.5u ng=2 $ two fingers of the up cascode
-XMPR1 pref vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 $ two fingers of the up mirror
+* Build every copy of ib_pump from the bias cell's 1 um by 8 um nmos finger and every pmos mirror from one 4 um by 2 um finger, and set the ratios by finger count only.
+XMNR1 vbp ib_pump vss vss sg13_lv_nmos w=2u l=8u ng=2 $ 5 uA, two of the eight ib_pump diode fingers
+XMPR2 vbp vbpc pref vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ four fingers of the up cascode
+XMPR1 pref vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ four fingers of the up mirror
 
 * cascode gate voltages
-XMNB1 vbpc ib_pump vss vss sg13_lv_nmos w=0.5u l=1u $ 2.5 uA
+XMNB1 vbpc ib_pump vss vss sg13_lv_nmos w=1u l=8u $ 2.5 uA, one ib_pump diode finger
 XMPB1 vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u $ leaves about 0.2 V across the up mirror
-XMPB2 vbnc vbp vdd vdd sg13_lv_pmos w=8u l=2u $ 2.5 uA, one finger of the up mirror
+XMPB2 vbnc vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ 2.5 uA, two fingers of the up mirror
 XMNB2 vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u $ leaves about 0.17 V across the down mirror
 
 * servo amplifier bias at an eighth of ib_amp
-XMPQ ibq vbp vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 uA, half a finger of the up mirror
+XMPQ ibq vbp vdd vdd sg13_lv_pmos w=4u l=2u $ 1.25 uA, one finger of the up mirror
 XMNQ ibq ibq vss vss sg13_lv_nmos w=2u l=1u $ ib_amp reference size, so the amplifier runs at an eighth
 
 * up source
-XMP1 pu1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ 0.4 % sigma against the replica, about 0.1 V overdrive
-XMP2 pu vbpc pu1 vdd sg13_lv_pmos w=64u l=0.5u ng=8 $ wide for a low drop
+XMP1 pu1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ 0.4 % sigma against the replica, about 0.1 V overdrive
+XMP2 pu vbpc pu1 vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ wide for a low drop
 XCWPU pu vss cparasitic c=5f $ wire to the four switches
 
 * up switches
@@ -41,8 +42,8 @@ XSDN2 nd dnb dump vss sg13_lv_nmos w=3u l=0.13u $ same as the vctrl side
 XSDP2 nd dn dump vdd sg13_lv_pmos w=6u l=0.13u $ same as the vctrl side
 
 * replica stacks, switches always on
-XMP1R pr1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=8 $ copy of the up mirror
-XMP2R pr vbpc pr1 vdd sg13_lv_pmos w=64u l=0.5u ng=8 $ copy of the up cascode
+XMP1R pr1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ copy of the up mirror
+XMP2R pr vbpc pr1 vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ copy of the up cascode
 XSRP1 pr vss rep vdd sg13_lv_pmos w=6u l=0.13u $ copy of an up switch
 XSRN1 pr vdd rep vss sg13_lv_nmos w=3u l=0.13u $ copy of an up switch
 XSRN2 nr vdd rep vss sg13_lv_nmos w=3u l=0.13u $ copy of a down switch
