@@ -30,13 +30,15 @@ def corners():
     return found
 
 
-def header(corner, vdd=None, temp=None):
-    """Model sections, temperature and supply of one corner."""
+def header(corner, vdd=None, temp=None, process=None, res=None, cap=None, hbt=None):
+    """Model sections, temperature and supply of one corner, any of them overridden."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk, MODELS).is_dir():
         raise SystemExit("rundeck: PDK_ROOT does not hold the SG13G2 models")
     folder = Path(pdk, MODELS)
-    setting = corners()[corner]
+    setting = dict(corners()[corner])
+    overrides = {"process": process, "res": res, "cap": cap, "hbt": hbt}
+    setting |= {name: value for name, value in overrides.items() if value is not None}
     process = setting["process"]
     dio = process if process in ("ss", "ff") else "tt"
     lines = [
@@ -61,7 +63,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def prepare(deck, corner, folder, vdd=None, temp=None, params=()):
+def prepare(deck, corner, folder, vdd=None, temp=None, params=(), **models):
     """Write the deck with the corner's header into its run folder."""
     text = Path(deck).read_text()
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
@@ -77,14 +79,17 @@ def prepare(deck, corner, folder, vdd=None, temp=None, params=()):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / Path(deck).name
-    path.write_text(f"{title}\n{header(corner, vdd, temp)}{body}")
+    path.write_text(f"{title}\n{header(corner, vdd, temp, **models)}{body}")
     return path
 
 
-def run(deck, corner="tt", folder=None, vdd=None, temp=None, params=(), timeout=3600):
-    """Run one deck at one corner and return its log text."""
+def run(deck, corner="tt", folder=None, vdd=None, temp=None, params=(), timeout=3600, **models):
+    """Run one deck at one corner and return its log text.
+
+    models may hold process, res, cap and hbt, each replacing the corner's own section.
+    """
     folder = Path(folder or ROOT / "build" / "design" / f"{Path(deck).stem}_{corner}")
-    path = prepare(deck, corner, folder, vdd, temp, params)
+    path = prepare(deck, corner, folder, vdd, temp, params, **models)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
@@ -103,10 +108,14 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--folder")
+    parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"], help="transistor section in place of the corner's")
+    for name in ("res", "cap", "hbt"):
+        parser.add_argument(f"--{name}", choices=["typ", "bcs", "wcs"], help=f"{name} section in place of the corner's")
     args = parser.parse_args()
     params = [item.split("=", 1) for item in args.param]
+    models = {"process": args.process, "res": args.res, "cap": args.cap, "hbt": args.hbt}
     try:
-        log = run(args.deck, args.corner, args.folder, args.vdd, args.temp, params)
+        log = run(args.deck, args.corner, args.folder, args.vdd, args.temp, params, **models)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
         print(error, file=sys.stderr)
         return 1

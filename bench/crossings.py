@@ -1,0 +1,555 @@
+#!/usr/bin/env python3
+"""Block benches at the crossings"""
+
+import argparse
+import concurrent.futures
+import datetime
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rundeck  # noqa: E402
+
+ROOT = rundeck.ROOT
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+
+BUILD = ROOT / "build" / "crossings"
+SNAPSHOT = BUILD / "snapshot"
+RESULTS = BUILD / "results.json"
+DOC = ROOT / "doc" / "crossings.md"
+WORKERS = 2
+
+# Crossings that the sign-off corners leave out. hbt stays with its process, since no block holds an HBT.
+CROSSINGS = {
+    "cold_slow": {"corner": "ss", "temp": -40, "res": "typ", "cap": "typ",
+                  "label": "ss, 1.14 V, -40 C, passives typ"},
+    "hot_fast_low": {"corner": "ff", "vdd": 1.14, "temp": 125, "res": "typ", "cap": "typ",
+                     "label": "ff, 1.14 V, 125 C, passives typ"},
+    "fast_wcs": {"corner": "ff", "res": "wcs", "cap": "wcs",
+                 "label": "ff, 1.26 V, -40 C, rppd and cap_cmim wcs"},
+    "slow_bcs": {"corner": "ss", "res": "bcs", "cap": "bcs",
+                 "label": "ss, 1.14 V, 125 C, rppd and cap_cmim bcs"},
+}
+REFERENCE = {"tt": {"corner": "tt", "label": "tt, 1.2 V, 27 C"}}
+
+DECKS = ["bias", "opamp", "pump", "pump_servo", "filter_values", "vtoi_loop", "osc_ends", "dividers",
+         "window", "pfd", "clkgate", "outbuf"]
+CLKGATE_PHASES = 8
+CLKGATE_MHZ = 900
+DIVIDER_RATIOS = (0, 3)
+DIVIDER_MARGIN = 1.2
+TIMEOUT = 40 * 60
+
+
+def setting(name):
+    """Corner, supply, temperature and model sections of one crossing."""
+    crossing = (CROSSINGS | REFERENCE)[name]
+    base = rundeck.corners()[crossing["corner"]]
+    full = dict(base)
+    full |= {key: crossing[key] for key in ("vdd", "temp", "res", "cap", "hbt") if key in crossing}
+    return full
+
+
+def vdd_of(name):
+    return setting(name)["vdd"]
+
+
+# Limits, each beside the figure that it judges. low and high may depend on the crossing's supply.
+CHECKS = [
+    ("canlume_bias", "bias", "start_ns", None, 1000, "starts within 1 us at every corner (plan, bias budget)"),
+    ("canlume_bias", "bias", "restart_ns", None, 1000, "starts within 1 us at every corner (plan, bias budget)"),
+    ("canlume_opamp", "opamp", "gain_db", 50, None, "gain 50 dB (plan, op-amp budget)"),
+    ("canlume_opamp", "opamp", "gain_cm04_db", 50, None, "gain 50 dB over CM 0.4 to 0.8 V (plan, op-amp budget)"),
+    ("canlume_opamp", "opamp", "gain_cm08_db", 50, None, "gain 50 dB over CM 0.4 to 0.8 V (plan, op-amp budget)"),
+    ("canlume_opamp", "opamp", "offset_max_mv", None, 5, "offset 5 mV (plan, op-amp budget)"),
+    ("canlume_pump", "pump", "mismatch_pct", None, 3, "mismatch 3 % worst (plan, pump budget)"),
+    ("canlume_pump", "pump", "mismatch_ladder_pct", None, 3, "matched from 0.43 to 0.79 V (plan, pump budget)"),
+    ("canlume_pump", "pump_servo", "servo_pm_deg", 60, None, "servo margin 60 deg, Vctrl 0.40 to 0.82 V (review row 2)"),
+    ("canlume_filter", "filter_values", "icp_r_norm", 0.9, 1.1,
+     "Icp x R moves only with vdd (plan); a 13 % drift is a serious fault (review row L1)"),
+    ("canlume_vco", "osc_ends", "low_mhz", None, 600, "row range_low"),
+    ("canlume_vco", "osc_ends", "high_mhz", 900, None, "row range_high"),
+    ("canlume_vco", "vtoi_loop", "vtoi_pm_deg", 60, None, "V-to-I margin 60 deg, Vctrl 0.40 to 0.82 V (review row 2)"),
+    ("canlume_div2", "dividers", "half_ok", 1, 1, "works to 1.2 x the highest band (plan, div2 budget)"),
+    ("canlume_divn", "dividers", "ratio_ok", 1, 1, "works to 1.2 x the highest band (plan, divn budget)"),
+    ("canlume_divn", "dividers", "first_ok", 1, 1, "first fb period right after power-down (divn design)"),
+    ("canlume_window", "window", "hi_rise_v", lambda v: 0.625 * v - 0.025, lambda v: 0.625 * v + 0.025,
+     "trip within 25 mV of its tap, 0.625 of vdd (plan, window budget)"),
+    ("canlume_window", "window", "hi_fall_v", lambda v: 0.625 * v - 0.025, lambda v: 0.625 * v + 0.025,
+     "trip within 25 mV of its tap, 0.625 of vdd (plan, window budget)"),
+    ("canlume_window", "window", "lo_rise_v", lambda v: 0.375 * v - 0.025, lambda v: 0.375 * v + 0.025,
+     "trip within 25 mV of its tap, 0.375 of vdd (plan, window budget)"),
+    ("canlume_window", "window", "lo_fall_v", lambda v: 0.375 * v - 0.025, lambda v: 0.375 * v + 0.025,
+     "trip within 25 mV of its tap, 0.375 of vdd (plan, window budget)"),
+    ("canlume_pfd", "pfd", "reset_ps@phase 0", 300, 550, "reset pulse at least 300 ps at ff, 550 ps at ss (plan)"),
+    ("canlume_pfd", "pfd", "net_ps@phase 100p", 80, 120, "no dead zone, slope within 20 % (plan, PFD budget)"),
+    ("canlume_pfd", "pfd", "net_ps@phase -100p", -120, -80, "no dead zone, slope within 20 % (plan, PFD budget)"),
+    ("canlume_pfd", "pfd", "late@phase 1n", 1, 1, "late set within a 1 ns window (plan, PFD budget)"),
+    ("canlume_pfd", "pfd", "early@phase -1n", 1, 1, "early set within a 1 ns window (plan, PFD budget)"),
+    ("canlume_pfd", "pfd", "late@phase 0", 0, 0, "no flag at zero phase error"),
+    ("canlume_pfd", "pfd", "early@phase 0", 0, 0, "no flag at zero phase error"),
+    ("canlume_clkgate", "clkgate", "runts", 0, 0, "no glitch for any enable or reset timing (plan, clock gate budget)"),
+    ("canlume_clkgate", "clkgate", "min_pulse_share", 0.4, None,
+     "no glitch for any enable or reset timing, and the ring's own duty reaches 41 % (plan, clock gate budget)"),
+    ("canlume_outbuf", "outbuf", "rise_ps", None, 120, "edges below 120 ps at ss (plan, buffer budget)"),
+    ("canlume_outbuf", "outbuf", "fall_ps", None, 120, "edges below 120 ps at ss (plan, buffer budget)"),
+    ("canlume_outbuf", "outbuf", "duty_pct", 45, 55, "duty 45 to 55 % (plan, buffer budget)"),
+]
+
+# Figures printed beside the judged ones, for the reader
+SHOWN = {
+    "bias": ["iamp_ua", "iosc_ua", "power_uw"],
+    "opamp": ["gbw_mhz", "pm_deg", "noise_nv", "power_uw"],
+    "pump": ["icp_ua", "icp_ratio"],
+    "pump_servo": ["servo_ugf_mhz"],
+    "filter_values": ["r1_kohm", "c1_pf", "zero_khz", "icp_r_v"],
+    "osc_ends": [],
+    "vtoi_loop": ["vtoi_pole_mhz"],
+    "dividers": ["fin_mhz", "delay_ps", "power_uw"],
+    "window": ["delay_ns", "power_uw"],
+    "pfd": ["power_uw@phase 0"],
+    "clkgate": ["min_pulse_ps"],
+    "outbuf": ["power_uw"],
+}
+
+# Causes of failures, once they are known, keyed by block and crossing ("*" for every crossing)
+CAUSES = {}
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from=|at=|targ=)")
+
+
+def figures(log, marker=None):
+    """Figures printed as name = number, keyed name@point after a marker line that names the point."""
+    found = {}
+    point = None
+    for line in log.splitlines():
+        if marker:
+            match = re.match(marker, line.strip())
+            if match:
+                point = f"{match[1]} {match[2]}"
+                continue
+        match = FIGURE.match(line)
+        if match:
+            name = f"{match[1]}@{point}" if point is not None else match[1]
+            found[name] = float(match[2])
+    return found
+
+
+def snapshot():
+    """Copy the netlists and decks, so a run never mixes two versions of a block."""
+    if SNAPSHOT.exists():
+        shutil.rmtree(SNAPSHOT)
+    (SNAPSHOT / "bench").mkdir(parents=True)
+    shutil.copytree(ROOT / "netlist", SNAPSHOT / "netlist")
+    for name in DECKS:
+        text = (ROOT / "bench" / f"{name}.sp").read_text()
+        text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(SNAPSHOT), text)
+        (SNAPSHOT / "bench" / f"{name}.sp").write_text(text)
+
+
+def source_state():
+    """Commit of the checkout and the files of netlist/ and bench/ that differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--", "netlist", "bench", "measure"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    return commit, changed
+
+
+def simulate(deck, crossing, folder, params=()):
+    """Run one snapshot deck at one crossing and return its log."""
+    full = setting(crossing)
+    crossing_setting = (CROSSINGS | REFERENCE)[crossing]
+    return rundeck.run(SNAPSHOT / "bench" / f"{deck}.sp", crossing_setting["corner"], folder, full["vdd"], full["temp"],
+                       params, TIMEOUT, process=full["process"], res=full["res"], cap=full["cap"], hbt=full["hbt"])
+
+
+def post(script, folder):
+    """Run a bench's own post-processing script on its run folder."""
+    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / script)], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    (folder / f"{Path(script).stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"{script} failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    return done.stdout
+
+
+# Benches, each returning its figures
+
+def run_plain(deck, marker=None):
+    def job(crossing, folder, needs):
+        return figures(simulate(deck, crossing, folder), marker)
+    return job
+
+
+def run_pump(crossing, folder, needs):
+    simulate("pump", crossing, folder)
+    return figures(post("pump_post.py", folder))
+
+
+def run_filter(crossing, folder, needs):
+    found = figures(simulate("filter_values", crossing, folder))
+    icp = needs[f"pump/{crossing}"]["icp_ua"]
+    reference = needs["pump/tt"]["icp_ua"] * needs["filter_values/tt"]["r1_kohm"] / vdd_of("tt")
+    found["icp_r_v"] = icp * found["r1_kohm"] * 1e-3
+    found["icp_r_norm"] = icp * found["r1_kohm"] / vdd_of(crossing) / reference
+    return found
+
+
+def run_osc_ends(crossing, folder, needs):
+    simulate("osc_ends", crossing, folder)
+    table = measure.read_table(folder / "osc_ends.txt")
+    found = {}
+    for name, column in (("low_mhz", "v(osc_low)"), ("high_mhz", "v(osc_high)")):
+        wave = table[column]
+        edges = measure.crossings(table["scale"], wave, 0.5 * (wave.max() + wave.min()), "rise")
+        found[name] = measure.window_frequency(edges, 50e-9, 150e-9) / 1e6
+    return found
+
+
+def run_dividers(ratio):
+    def job(crossing, folder, needs):
+        fin = DIVIDER_MARGIN * needs[f"osc_ends/{crossing}"]["high_mhz"] * 1e6
+        found = figures(simulate("dividers", crossing, folder, [("fin", f"{fin:.6g}"), ("ratio", str(ratio))]))
+        found["fin_mhz"] = fin / 1e6
+        return found
+    return job
+
+
+def run_clkgate(crossing, folder, needs):
+    command = [sys.executable, str(Path(__file__).resolve()), "--clkgate-sweep", crossing, str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT * 2)
+    (folder / "clkgate_sweep.log").write_text(done.stdout + done.stderr)
+    found = figures(done.stdout.replace(" frequency_mhz", "\nfrequency_mhz"))
+
+    # Keep the figures of a sweep that judged itself failed, since the limits here judge them again.
+    if done.returncode != 0 and not {"runts", "min_pulse_share"} <= set(found):
+        raise RuntimeError(f"clkgate_sweep failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    return found
+
+
+def clkgate_sweep(crossing, folder):
+    """Run the clock-gate sweep's own code at one crossing, inside this process."""
+    folder = Path(folder)
+    known = rundeck.corners
+    full = setting(crossing)
+    rundeck.corners = lambda: known() | {crossing: full}
+    plain = rundeck.run
+
+    def redirected(deck, corner, target=None, *args, **keywords):
+        return plain(deck, corner, folder / Path(target).name, *args, **keywords)
+
+    rundeck.run = redirected
+    import clkgate_sweep as sweep
+    sweep.DECK = SNAPSHOT / "bench" / "clkgate.sp"
+    sys.argv = ["clkgate_sweep.py", "--corner", crossing, "--phases", str(CLKGATE_PHASES),
+                "--frequency", f"{CLKGATE_MHZ * 1e6:g}"]
+    return sweep.main()
+
+
+def jobs(crossings):
+    """Every bench run, as (key, function, needs)."""
+    plan = []
+    for crossing in crossings:
+        plan += [
+            (f"clkgate/{crossing}", run_clkgate, []),
+            (f"pfd/{crossing}", run_plain("pfd", r"^case (phase) = (\S+)$"), []),
+            (f"osc_ends/{crossing}", run_osc_ends, []),
+            (f"window/{crossing}", run_plain("window"), []),
+            (f"opamp/{crossing}", run_plain("opamp"), []),
+            (f"pump_servo/{crossing}", run_plain("pump_servo", r"^(vctrl) = (\S+)$"), []),
+            (f"bias/{crossing}", run_plain("bias"), []),
+            (f"outbuf/{crossing}", run_plain("outbuf"), []),
+            (f"vtoi_loop/{crossing}", run_plain("vtoi_loop", r"^(vctrl) = (\S+)$"), []),
+            (f"pump/{crossing}", run_pump, []),
+        ]
+        plan += [(f"dividers_ratio{ratio}/{crossing}", run_dividers(ratio), [f"osc_ends/{crossing}"]) for ratio in DIVIDER_RATIOS]
+        plan.append((f"filter_values/{crossing}", run_filter, [f"pump/{crossing}", "pump/tt", "filter_values/tt"]))
+    plan += [("pump/tt", run_pump, []), ("filter_values/tt", run_plain("filter_values"), [])]
+    return plan
+
+
+def execute(plan, results, workers):
+    """Run the plan on at most workers simulators, each job once its needs are done."""
+    waiting = list(plan)
+    running = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        while waiting or running:
+            for entry in list(waiting):
+                key, function, needs = entry
+                if len(running) >= workers:
+                    break
+                if any(need not in results for need in needs):
+                    continue
+                waiting.remove(entry)
+                failed = [need for need in needs if results[need]["status"] != "ok"]
+                if failed:
+                    results[key] = {"status": "failed", "error": f"needs {', '.join(failed)}, which failed", "figures": {}}
+                    print(f"skipped {key}: {results[key]['error']}", flush=True)
+                    continue
+                bench, crossing = key.split("/")
+                folder = BUILD / crossing / bench
+                folder.mkdir(parents=True, exist_ok=True)
+                inputs = {need: results[need]["figures"] for need in needs}
+                print(f"started {key}", flush=True)
+                running[pool.submit(timed, function, crossing, folder, inputs)] = key
+            if not running:
+                if waiting:
+                    raise SystemExit(f"crossings: jobs wait on needs that never run: {[entry[0] for entry in waiting]}")
+                break
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                key = running.pop(future)
+                results[key] = future.result()
+                state = results[key]
+                note = "" if state["status"] == "ok" else f": {state['error']}"
+                print(f"finished {key} in {state['wall_s']:.0f} s, {state['status']}{note}", flush=True)
+                save(results)
+
+
+def timed(function, crossing, folder, inputs):
+    start = time.monotonic()
+    try:
+        found = function(crossing, folder, inputs)
+        state = {"status": "ok", "error": "", "figures": found}
+    except Exception as error:  # every failure of a bench is a result, never a pass
+        state = {"status": "failed", "error": f"{type(error).__name__}: {error}", "figures": {}}
+    state["wall_s"] = time.monotonic() - start
+    return state
+
+
+def save(results, extra=None):
+    data = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
+    data["jobs"] = results
+    data |= extra or {}
+    RESULTS.write_text(json.dumps(data, indent=1, sort_keys=True))
+
+
+# Verdicts
+
+def bench_keys(bench, crossing):
+    if bench == "dividers":
+        return [f"dividers_ratio{ratio}/{crossing}" for ratio in DIVIDER_RATIOS]
+    return [f"{bench}/{crossing}"]
+
+
+def values(results, bench, crossing, figure):
+    """Every value of a figure at one crossing, as (where, value), over points and runs."""
+    found = []
+    for key in bench_keys(bench, crossing):
+        state = results.get(key, {})
+        tag = key.split("/")[0].replace("dividers_", "")
+        for name, value in state.get("figures", {}).items():
+            base, _, point = name.partition("@")
+            if name == figure or ("@" not in figure and base == figure and point):
+                where = ", ".join(part for part in (tag if bench == "dividers" else "", point if "@" not in figure else "") if part)
+                found.append((where, value))
+    return found
+
+
+def limit_value(limit, crossing):
+    return limit(vdd_of(crossing)) if callable(limit) else limit
+
+
+def judge(found, low, high):
+    """Pass and the worst value, or a failure when nothing was printed."""
+    if not found:
+        return False, None
+    def distance(value):
+        if math.isnan(value):
+            return math.inf
+        room = []
+        if low is not None:
+            room.append(low - value)
+        if high is not None:
+            room.append(value - high)
+        return max(room)
+    worst = max(found, key=lambda item: distance(item[1]))
+    return distance(worst[1]) <= 1e-12, worst
+
+
+def number(value):
+    if value is None:
+        return "none"
+    if abs(value) >= 100 or value == int(value):
+        return f"{value:.0f}"
+    return f"{value:.3g}"
+
+
+def shown(figure):
+    name, _, point = figure.partition("@")
+    return f"{name} at {point}" if point else name
+
+
+def bound(low, high):
+    if low is not None and high is not None:
+        return f"= {number(low)}" if low == high else f"{number(low)} to {number(high)}"
+    return f">= {number(low)}" if low is not None else f"<= {number(high)}"
+
+
+def verdicts(results, crossings):
+    """One row per block and crossing, with its figures and failures."""
+    rows = []
+    blocks = sorted({check[0] for check in CHECKS}, key=lambda block: [check[0] for check in CHECKS].index(block))
+    for block in blocks:
+        checks = [check for check in CHECKS if check[0] == block]
+        benches = list(dict.fromkeys(check[1] for check in checks))
+        for crossing in crossings:
+            parts, failures, broken = [], [], set()
+            for bench in benches:
+                for key in bench_keys(bench, crossing):
+                    state = results.get(key, {"error": "not run"})
+                    if state.get("status") != "ok":
+                        broken.add(bench)
+                        failures.append(f"{key.split('/')[0]} did not finish ({state['error']})")
+            for _, bench, figure, low, high, source in checks:
+                low, high = limit_value(low, crossing), limit_value(high, crossing)
+                passed, worst = judge(values(results, bench, crossing, figure), low, high)
+                if worst is None:
+                    parts.append(f"{shown(figure)} not printed")
+                    if bench not in broken:
+                        failures.append(f"{shown(figure)} not printed")
+                    continue
+                where = f" ({worst[0]})" if worst[0] else ""
+                mark = "" if passed else " **FAIL**"
+                parts.append(f"{shown(figure)} {number(worst[1])}{where} [{bound(low, high)}]{mark}")
+                if not passed:
+                    failures.append(f"{shown(figure)} {number(worst[1])}{where} against {bound(low, high)}, {source}")
+            for bench in benches:
+                for figure in SHOWN.get(bench, []):
+                    found = values(results, bench, crossing, figure)
+                    if found:
+                        least = min(found, key=lambda item: item[1])
+                        parts.append(f"{shown(figure)} {number(least[1])}" + (f" ({least[0]})" if least[0] and len(found) > 1 else ""))
+            rows.append({"block": block, "benches": benches, "crossing": crossing, "figures": parts,
+                         "failures": list(dict.fromkeys(failures))})
+    return rows
+
+
+def cause(block, crossing):
+    return CAUSES.get((block, crossing)) or CAUSES.get((block, "*"))
+
+
+def report(crossings):
+    """Write doc/crossings.md from the saved results."""
+    data = json.loads(RESULTS.read_text())
+    results = data["jobs"]
+    rows = verdicts(results, crossings)
+    failed = [row for row in rows if row["failures"]]
+    lines = [
+        "Generated by bench/crossings.py (`make crossings`) from the results of its run. Edit the script, not this file.",
+        "",
+        "# Blocks at the crossings",
+        "",
+        "The three sign-off corners pair slow transistors with high temperature and wcs passives, and fast transistors "
+        "with low temperature and bcs passives. The specification's ranges allow other pairings, so every block's "
+        "shortest bench is run once more at the four crossings below, outside CI. Every figure comes from the "
+        "schematic netlists, simulated by `make crossings` (bench/crossings.py).",
+        "",
+        "| Crossing | Process | vdd (V) | Temperature (C) | rppd, cap_cmim |",
+        "|---|---|---|---|---|",
+    ]
+    for name in crossings:
+        full = setting(name)
+        lines.append(f"| {name} | {full['process']} | {full['vdd']} | {full['temp']} | {full['res']}, {full['cap']} |")
+    lines += [
+        "",
+        "Each figure is judged against the block's budget in the plan, the design review or the row that it feeds. "
+        "The limit stands in brackets after the figure, and a multi-point figure shows its worst point. A bench that "
+        "does not finish, or a figure that it does not print, fails the row.",
+        "",
+        f"The run used commit {data['commit']} of the checkout, on {data['started']}.",
+    ]
+    if data["changed"]:
+        lines.append("These files of netlist/, bench/ and measure/ differed from that commit and were run as they stood: "
+                     + ", ".join(f"`{path}`" for path in data["changed"]) + ".")
+    lines += [
+        f"The run took {data['cpu_s']:.0f} s of CPU in all and {data['wall_s']:.0f} s of wall time on "
+        f"{data['workers']} simulators.",
+        "",
+        "## Results",
+        "",
+        "| Block | Bench | Crossing | Figures | Verdict |",
+        "|---|---|---|---|---|",
+    ]
+    for row in rows:
+        verdict = "fail" if row["failures"] else "pass"
+        lines.append(f"| {row['block']} | {', '.join(row['benches'])} | {row['crossing']} | "
+                     f"{'; '.join(row['figures'])} | {verdict} |")
+    lines += ["", "## Failures", ""]
+    if not failed:
+        lines.append("Every block met its limits at every crossing.")
+    for row in failed:
+        lines.append(f"- {row['block']} at {row['crossing']}: {'; '.join(row['failures'])}.")
+        known = cause(row["block"], row["crossing"])
+        lines.append(f"  Cause: {known}" if known else "  Cause: not traced yet.")
+    lines += [
+        "",
+        "## Running it",
+        "",
+        "`make crossings` runs every bench at every crossing and rewrites this file. The raw logs are kept under "
+        "build/crossings/, one folder a crossing and bench. `python3 bench/crossings.py --report` rewrites this file "
+        "from the saved results without simulating. One bench at one crossing runs by hand through the deck runner, "
+        "for example:",
+        "",
+        "    python3 bench/rundeck.py bench/opamp.sp --corner ff --vdd 1.14 --temp 125 --res typ --cap typ",
+        "",
+    ]
+    DOC.write_text("\n".join(lines))
+    print(f"wrote {DOC.relative_to(ROOT)}: {len(rows)} rows, {len(failed)} failing")
+    return len(failed)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run every block's shortest bench at the crossings of the ranges.")
+    parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS), help="run only this crossing")
+    parser.add_argument("--bench", action="append", help="run only this bench (key before the slash)")
+    parser.add_argument("--workers", type=int, choices=[1, 2], default=WORKERS, help="simulators run at once")
+    parser.add_argument("--report", action="store_true", help="rewrite the document from the saved results")
+    parser.add_argument("--clkgate-sweep", nargs=2, metavar=("CROSSING", "FOLDER"), help=argparse.SUPPRESS)
+    args = parser.parse_args()
+    if args.clkgate_sweep:
+        return clkgate_sweep(*args.clkgate_sweep)
+    crossings = args.crossing or list(CROSSINGS)
+    if args.report:
+        report(crossings)
+        return 0
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    commit, changed = source_state()
+    print(f"commit {commit}, {len(changed)} changed files under netlist/, bench/ and measure/", flush=True)
+    snapshot()
+    plan = jobs(crossings)
+    if args.bench:
+        wanted = set(args.bench)
+        keep = {entry[0] for entry in plan if entry[0].split("/")[0] in wanted}
+        needed = {need for entry in plan if entry[0] in keep for need in entry[2]}
+        plan = [entry for entry in plan if entry[0] in keep | needed]
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    RESULTS.unlink(missing_ok=True)
+    save({}, {"commit": commit, "changed": changed, "started": started})
+    print(f"running {len(plan)} benches on at most {args.workers} simulators", flush=True)
+    clock = time.monotonic()
+    results = {}
+    execute(plan, results, args.workers)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    extra = {"cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.monotonic() - clock, "workers": args.workers}
+    save(results, extra)
+    print(f"cpu_s = {extra['cpu_s']:.0f}", flush=True)
+    print(f"wall_s = {extra['wall_s']:.0f}", flush=True)
+    failures = report(crossings)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
