@@ -15,7 +15,7 @@ Both amplifier inputs sense vctrl through a 26 kohm resistor, which keeps their 
 | vdd, vss | supply | 1.14 to 1.26 V |
 | up, upb | input | up current to vctrl while up is high, to the dump node while upb is high |
 | dn, dnb | input | down current from vctrl while dn is high, from the dump node while dnb is high |
-| ib_pump | bias | gate voltage of the 20 uA ib_pump reference, drives 1.5 um of NMOS gate (l=1u) |
+| ib_pump | bias | gate voltage of the 20 uA ib_pump reference (eight 1 um by 8 um fingers), drives three such fingers |
 | ib_amp | bias | gate voltage of the 10 uA ib_amp reference, drives the dump buffer's bias |
 | preset | input | high joins vctrl to the buffered vmid |
 | vmid | input | ladder tap at vdd/2, sees only an amplifier gate |
@@ -29,24 +29,25 @@ All figures come from schematic simulation.
 
 | Figure | Value | Deck and conditions |
 |---|---|---|
-| Up/down mismatch, Vctrl 0.45 to 0.75 V | 0.0013 to 0.029 % | `bench/pump.sp`, tt, ss, ff at 1.14 and 1.26 V, -40, 27 and 125 C |
-| Up/down mismatch, Vctrl 0.43 to 0.79 V | below 0.03 % | same runs |
-| Up/down mismatch, 20 mismatch samples | 1.65 % worst | `bench/pump.sp`, tt, mos_tt_mismatch, seeds 1 to 20 |
-| Pump current at Vctrl 0.6 V | 19.0 uA | `bench/pump.sp`, tt |
-| Pump current range | 13.8 to 24.7 uA | the 18 conditions above |
+| Up/down mismatch, Vctrl 0.45 to 0.75 V | 0.0014 to 0.029 % | `bench/pump.sp`, tt, ss, ff at 1.14 and 1.26 V, -40, 27 and 125 C |
+| Up/down mismatch, Vctrl 0.43 to 0.79 V | 0.030 % worst | same runs |
+| Up/down mismatch, 20 mismatch samples | 2.25 % worst | `signoff sim signoff/canlume.toml pump --corner tt --samples 20` |
+| Pump current at Vctrl 0.6 V | 20.3 uA | `bench/pump.sp`, tt |
+| Pump current over the V/R current | 0.999 to 1.030 | `bench/pump.sp`, the 18 conditions above |
+| Pump current range | 16.8 to 24.5 uA | the 18 conditions above |
 | Servo crossover | 1.9 to 10.3 MHz | `bench/pump_servo.sp`, tt, ss, ff, Vctrl 0.40 to 0.82 V |
-| Servo phase margin | 70.2 deg worst (ss, 0.82 V) | same runs |
-| Charge of 0.5 ns and 1 ns pulses | 0.998 to 1.015 times Icp x width | `bench/pump_pulse.sp`, tt |
-| Charge of 0.5 ns and 1 ns pulses | 0.935 to 1.044 times Icp x width | `bench/pump_pulse.sp`, ss and ff |
-| Net charge of 400 ps up and down pulses together | +0.21 fC a cycle (12 ps of Icp) | `bench/pump_pulse.sp`, tt |
-| Net charge of 400 ps up and down pulses together | +0.005 fC (ss) and +0.25 fC (ff) a cycle, 0.4 and 12 ps of Icp | `bench/pump_pulse.sp`, ss and ff |
-| Supply current, both switches off | 163 uA (196 uW at 1.2 V) | `bench/pump_pulse.sp`, tt |
-| Supply current, both switches off | 158 uA (ss, 1.14 V) and 183 uA (ff, 1.26 V) | `bench/pump_pulse.sp`, ss and ff |
+| Servo phase margin | 71.4 deg worst (ss, 0.82 V) | same runs |
+| Charge of 0.5 ns and 1 ns pulses | 0.969 to 0.997 times Icp x width | `bench/pump_pulse.sp`, tt |
+| Charge of 0.5 ns and 1 ns pulses | 0.937 to 1.013 times Icp x width | `bench/pump_pulse.sp`, ss and ff |
+| Net charge of 400 ps up and down pulses together | +0.55 fC a cycle (30 ps of Icp) | `bench/pump_pulse.sp`, tt |
+| Net charge of 400 ps up and down pulses together | +0.28 fC (ss) and +0.61 fC (ff) a cycle, 19 and 28 ps of Icp | `bench/pump_pulse.sp`, ss and ff |
+| Supply current, both switches off | 167 uA (201 uW at 1.2 V) | `bench/pump_pulse.sp`, tt |
+| Supply current, both switches off | 162 uA (ss, 1.14 V) and 184 uA (ff, 1.26 V) | `bench/pump_pulse.sp`, ss and ff |
 | Capacitance on vctrl | 0.56 pF below 3 MHz, 48 fF at 100 MHz | small-signal, tt |
 
-In `bench/pump_pulse.sp` Icp is the charge of a 10 ns up pulse over 10 ns (17.2 uA at tt), counted at the pump's vctrl port over a 90 ns window. A copy of the deck with Vctrl held by a source instead of the filter gives 19.0 uA and ratios of 0.978 to 1.001 at tt. The cause of the 10 % difference with the filter load was not isolated.
+In `bench/pump_pulse.sp` Icp is the charge of a 10 ns up pulse over 10 ns (18.1 uA at tt), counted at the pump's vctrl port over a 90 ns window. It reads about 10 % below the current of `bench/pump.sp`, where a source holds Vctrl, and the cause of the difference with the filter load was not isolated. The pulse figures were run with `make pulse` after the unit-finger repair. The same deck with the netlists from before that repair gives +0.47 fC and 28 ps at tt, so the rise from the 0.21 fC first recorded here does not come from the repair, and its cause was not looked for.
 
-The pump current follows ib_pump, so its spread over the conditions is mostly that of the bias cell's V/R reference. The servo crossover is fixed by the servo amplifier netlist as well as by the Miller network, so you should rerun `bench/pump_servo.sp` at ss and ff after any change to canlume_opamp.
+The pump current follows ib_pump, so its spread over the conditions is that of the bias cell's V/R reference. Every device that copies it is built from one finger, as `doc/notes/pump-reference-fingers.md` explains, and you should keep it so. The servo crossover is fixed by the servo amplifier netlist as well as by the Miller network, so you should rerun `bench/pump_servo.sp` at ss and ff after any change to canlume_opamp.
 
 ## Preset
 
