@@ -16,7 +16,7 @@ XCWC ib_cmp 0 cparasitic c=50f
 XCWO ib_osc 0 cparasitic c=50f
 
 * read each output through a mirror into 0.6 V
-XLP drainpump ib_pump 0 0 sg13_lv_nmos w=4u l=1u
+XLP drainpump ib_pump 0 0 sg13_lv_nmos w=8u l=8u ng=8
 XLA drainamp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 XLC draincmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u
 XLO drainosc ib_osc 0 0 sg13_lv_nmos w=4u l=1u
@@ -26,7 +26,7 @@ VSC draincmp 0 0.6
 VSO drainosc 0 0.6
 
 * read the diode currents with a mirror held at the diode voltage
-XKP keeppump ib_pump 0 0 sg13_lv_nmos w=4u l=1u
+XKP keeppump ib_pump 0 0 sg13_lv_nmos w=8u l=8u ng=8
 XKA keepamp ib_amp 0 0 sg13_lv_nmos w=2u l=1u
 XKC keepcmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u
 XKO keeposc ib_osc 0 0 sg13_lv_nmos w=4u l=1u

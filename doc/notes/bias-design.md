@@ -10,7 +10,7 @@ The core degeneration resistor is rppd too, so the core current follows 1/(mobil
 |---|---|---|
 | vdd, vss | supply | 1.14 V to 1.26 V |
 | pd | input | power-down, active high |
-| ib_pump | bias | gate of a diode w=4u l=1u, 20 uA at tt, V/R |
+| ib_pump | bias | gate of a diode of eight 1 um by 8 um fingers, 20 uA at tt, V/R |
 | ib_amp | bias | gate of a diode w=2u l=1u, 10 uA at tt, constant-gm |
 | ib_cmp | bias | gate of a diode w=1u l=1u, 5 uA at tt, constant-gm |
 | ib_osc | bias | gate of a diode w=4u l=1u, 20 uA at tt, constant-gm |
@@ -34,11 +34,13 @@ The figures below come from the schematic testbench `bench/bias.sp`. The supply 
 | ff, 1.26 V, 125 C | 15.36 | 7.68 | 30.74 | 23.08 | 21 | 35 | 172 |
 | ff, 1.14 V, 125 C | 14.74 | 7.37 | 29.49 | 20.72 | 28 | 41 | 145 |
 
+The ib_pump diode was later rebuilt from eight 1 um by 8 um fingers, the pump's unit finger (see `pump-reference-fingers.md`), and the testbench's ib_pump copies with it. The table above was run with the first diode of one 4 um by 1 um finger. With the new diode, `make bias` (schematic) reads ib_pump at 20.05, 16.61 and 24.00 uA into 0.6 V at tt, ss and ff, and the start-up takes 69, 106 and 42 ns, longer than before because the two full-size copies in the testbench add gate capacitance on ib_pump. Every start stays far inside 1 us.
+
 The currents in the table are diode currents. A receiving mirror with its drain at 0.6 V carries about 5 % more on ib_amp, ib_cmp and ib_osc and about 7 % more on ib_pump (at tt 10.84, 5.40, 21.78 and 21.41 uA), because l=1u devices still show channel-length modulation.
 
 ib_pump follows vdd/R. The ss row is low because the wcs rppd sheet is 10 % high and vdd is 5 % low, and the ff row is high for the opposite reasons. The amplifier offset adds up to 1.5 % at ss. The constant-gm outputs span 0.73 to 1.51 of their typical value, with temperature as the main cause.
 
-In power-down the supply power is 8 nW at tt and 0.73 uW at ff and 125 C. The current left in a receiving mirror is its own leakage (0.5 nA at tt, 140 nA on the w=4u ib_pump copy at ff and 125 C).
+In power-down the supply power is 8 nW at tt and 0.73 uW at ff and 125 C. The current left in a receiving mirror is its own leakage (0.5 nA at tt, 140 nA on the first, w=4u ib_pump copy at ff and 125 C).
 
 The power is within the 150 uW budget at 1.2 V and tt. At ff, 1.26 V and 125 C it reaches 172 uW, because the constant-gm current rises by half.
 
