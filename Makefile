@@ -21,6 +21,12 @@ loop:
 loop-behavioural:
 	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural bias,pfd,pump,vco,div2,divn,window,clkgate,outbuf
 
+# Random jitter estimate at 900 MHz, with its phase noise plot
+.PHONY: jitter
+jitter:
+	$(PYTHON) bench/jitter.py --corner $(CORNER)
+	$(PYTHON) bench/plot_noise.py build/jitter/$(CORNER)/jitter/estimate.json build/jitter/$(CORNER)/phase_noise.png --title "Phase noise at 900 MHz, $(CORNER), estimate from the schematic"
+
 # Row benches run by hand at one corner
 osc:
 	$(DECK) bench/osc.sp --corner $(CORNER) > /dev/null
