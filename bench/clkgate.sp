@@ -28,7 +28,11 @@ renable ensrc enable 1k
 vrst rstsrc 0 pwl(0 0 2n 0 {2n+edge} {vdd} {trstfall+phase} {vdd} {trstfall+phase+edge} 0)
 rrst rstsrc rst_n 1k
 
-xgate vddg 0 osc enable rst_n gated canlume_clkgate
+* Start-up clear off, as after the bias wait
+rpd pd 0 1k
+rsettle settle 0 1k
+
+xgate vddg 0 pd settle osc enable rst_n gated canlume_clkgate
 
 * Output buffer as the load
 xbuf vdd 0 gated out canlume_outbuf

@@ -28,37 +28,52 @@ XSKN cf clkb c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
 XSKP cf clk c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
 .ends canlume_clkgate_flop
 
-.subckt canlume_clkgate vdd vss osc enable rst_n gated
+.subckt canlume_clkgate vdd vss pd settle osc enable rst_n gated
 
 * Local clock and reset phases
 XCBN clkb osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
 XCBP clkb osc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
 XCKN clk clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
 XCKP clk clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
-XRSN rst rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XRSP rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+
+* Start-up clear while the ring starts
+* pd or settle clears the gate at once, because a stopped ring never clocks the retimed clear. The logic raises them only with the gate closed, so no pulse is cut.
+XSTP1 sp pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up
+XSTP2 startb settle sp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up
+XSTN1 startb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XSTN2 startb settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XRSP1 rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XRSP2 rst startb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XRSN1 rst rst_n rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
+XRSN2 rs startb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
+XRCN clear_n rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the first flop and the retiming gate
+XRCP clear_n rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives the first flop and the retiming gate
 
 * Retime reset into the high phase of osc
-* The second flop and the latch input may only change while the latch is opaque. A reset edge close to the falling edge of osc then has half a period to settle before the latch closes.
-XRTN rst_n clk rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XRTP rst_n clkb rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XRIN rst_holdb rst_hold vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives four gates of the second flop
-XRIP rst_holdb rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives four gates of the second flop
+* The second flop and the latch input may only change while the latch is opaque. A reset edge close to the falling edge of osc then has half a period to settle before the latch closes. The inverter in its loop is a NAND with startb, so the start-up clear reaches the second flop and rst_hold in either phase of osc.
+XRTN clear_n clk rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XRTP clear_n clkb rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
+XRIP1 rst_holdb rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives four gates of the second flop
+XRIP2 rst_holdb startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ start-up clear
+XRIN1 rst_holdb rst_hold ri vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked pull-down
+XRIN2 ri startb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked pull-down
 XRFN rst_holdf rst_holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
 XRFP rst_holdf rst_holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
 XRKN rst_holdf clkb rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
 XRKP rst_holdf clk rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
 
 * Two-flop synchronizer for enable
-XSYNC1 vdd vss enable sync1 clk clkb rst_n rst canlume_clkgate_flop
+XSYNC1 vdd vss enable sync1 clk clkb clear_n rst canlume_clkgate_flop
 XSYNC2 vdd vss sync1 sync2 clk clkb rst_hold rst_holdb canlume_clkgate_flop
 
 * Latch, transparent while osc is low
-* The latch has no clear of its own. The cleared second flop reaches it in the next low phase of osc, so a pulse in flight completes.
+* rst_n never clears the latch directly. The cleared second flop reaches it in the next low phase of osc, so a pulse in flight completes. Only the start-up clear acts at once, through the NAND in the keeper loop.
 XLTN sync2 clkb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
 XLTP sync2 clk hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XLIN holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XLIP holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XLIP1 holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
+XLIP2 holdb startb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ start-up clear
+XLIN1 holdb hold li vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
+XLIN2 li startb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
 XLFN holdf holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
 XLFP holdf holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
 XLKN holdf clk hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate

@@ -17,7 +17,7 @@ xdiv2 vdd vss pd osc half canlume_div2
 xdivn vdd vss pd half ratio1 ratio0 fb canlume_divn
 
 * output path
-xgate vdd vss osc gate_enable rst_n gated canlume_clkgate
+xgate vdd vss pd settle osc gate_enable rst_n gated canlume_clkgate
 xbuf vdd vss gated clk_out canlume_outbuf
 
 * estimated wire loads
