@@ -10,6 +10,10 @@ import rundeck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "clkgate.sp"
+GATE = "$ROOT/netlist/canlume_clkgate.spice"
+
+# Shortest whole pulse, as a share of the period, that the gate may give
+WHOLE_SHARE = 0.4
 
 # Event times of the deck and the end of each event's window, in seconds
 WINDOWS = {
@@ -71,15 +75,26 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--phases", type=int, default=12)
     parser.add_argument("--frequency", type=float, default=900e6)
+    parser.add_argument("--folder", help="run folder, build/clkgate/sweep_CORNER_MHZ by default")
+    parser.add_argument("--gate", help="another clock gate netlist with the same ports, for comparison")
     args = parser.parse_args()
+    base = Path(args.folder) if args.folder else ROOT / "build" / "clkgate" / f"sweep_{args.corner}_{args.frequency / 1e6:.0f}"
+    deck = DECK
+    if args.gate:
+        text = DECK.read_text()
+        if GATE not in text:
+            raise SystemExit(f"clkgate_sweep: {DECK.name} does not include {GATE}")
+        deck = base / "source" / DECK.name
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(text.replace(GATE, str(Path(args.gate).resolve())))
     period = 1 / args.frequency
     supply = rundeck.corners()[args.corner]["vdd"]
     worst = float("inf")
     total_runts = 0
     for step in range(args.phases):
         phase = step * period / args.phases
-        folder = ROOT / "build" / "design" / f"clkgate_{args.corner}_{args.frequency / 1e6:.0f}_{step:02d}"
-        log = rundeck.run(DECK, args.corner, folder, params=[("phase", f"{phase:.4e}"), ("period", f"{period:.6e}")])
+        folder = base / f"phase{step:02d}"
+        log = rundeck.run(deck, args.corner, folder, params=[("phase", f"{phase:.4e}"), ("period", f"{period:.6e}")])
         power = next(line for line in log.splitlines() if line.startswith("power_uw"))
         rows = [line.split() for line in (folder / "gated.txt").read_text().splitlines() if line.strip()]
         times = [float(row[0]) for row in rows]
@@ -100,6 +115,11 @@ def main():
     print(f"min_pulse_ps = {worst * 1e12:.1f}")
     print(f"min_pulse_share = {worst / period:.3f}")
     print(f"runts = {total_runts}")
+
+    # fail on a runt or a cut pulse
+    if total_runts or worst / period < WHOLE_SHARE:
+        print(f"FAIL clkgate sweep: {total_runts} runts, shortest pulse {worst / period:.3f} of a period")
+        return 1
     return 0
 
 
