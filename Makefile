@@ -44,6 +44,7 @@ wake:
 # Design benches
 clkgate:
 	$(PYTHON) bench/clkgate_sweep.py --corner $(CORNER)
+	$(PYTHON) bench/clkgate_power_on.py --corner $(CORNER)
 
 dividers:
 	$(PYTHON) bench/dividers_sweep.py --corner $(CORNER)
