@@ -389,6 +389,16 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None):
         freq=[tables[index]["freq"] for index in order], source=source, **merged)
 
 
+def lock_point(params, band, target, temp):
+    """Vctrl at which the band locks the target at a temperature, held to the window."""
+    ends = model.frequency(params, band, [WINDOW[0], WINDOW[-1]], temp)
+    if target <= min(ends):
+        return WINDOW[0]
+    if target >= max(ends):
+        return WINDOW[-1]
+    return model.lock_vctrl(params, band, target, temp)
+
+
 def loop_figures(params):
     """Bandwidth and phase margin over every band that serves a rate, at three window points each."""
     rows = []
@@ -397,9 +407,8 @@ def loop_figures(params):
         target = ratio * FREF
         for band in model.serving_bands(params, target):
             # The band holds the rate over the Vctrl range that temperature moves it through
-            reach = [model.lock_vctrl(params, band, target, temp) for temp in temps]
-            reach = [volts for volts in reach if volts is not None]
-            low, high = max(min(reach), WINDOW[0]), min(max(reach), WINDOW[-1])
+            reach = [lock_point(params, band, target, temp) for temp in temps]
+            low, high = min(reach), max(reach)
             for point in sorted({float(np.clip(volts, low, high)) for volts in WINDOW}):
                 bandwidth, phase = model.openloop.margin(params, ratio, band, point)
                 rows.append((bandwidth, phase, ratio, band, point))
@@ -430,6 +439,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", help="run folder, build/model/CORNER by default")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--temps", help="comma list of the tuning table's temperatures, -40,27,125 by default")
     parser.add_argument("--no-jitter", action="store_true", help="leave the jitter estimate out (prints no jitter figure)")
     args = parser.parse_args()
     setting = Setting("model", args.corner, args.folder)
@@ -437,7 +447,8 @@ def main():
     log(f"corner {setting.corner}, vdd {setting.vdd} V, {corner_temp(setting):g} C, block simulations in {setting.folder}")
 
     # Measure the blocks
-    params = characterise(setting, jobs=args.jobs)
+    temps = tuple(int(value) for value in args.temps.split(",")) if args.temps else TEMPS
+    params = characterise(setting, temps=temps, jobs=args.jobs)
     params.to_json(setting.folder / "parameters.json")
     log(f"parameters written to {setting.folder / 'parameters.json'}")
 

@@ -1,0 +1,40 @@
+# Loop model
+
+The model is a sampled description of the canlume loop that steps once per reference cycle. It takes every figure from block simulations of one corner, so it follows the schematic at that corner and carries no typed-in design value. `bench/model.py` makes those simulations and writes them to `parameters.json` in its run folder, and you can load that file again with `model.Parameters.from_json`.
+
+## Parameters
+
+`model.Parameters` holds the figures of one corner in SI units. Each one comes from a short simulation that `bench/model.py` runs through the corner's models and netlists.
+
+| Field | Meaning | Simulation |
+|---|---|---|
+| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc.sp` at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv` |
+| pump_vctrl, i_up, i_dn | pump currents against Vctrl, as magnitudes | `bench/pump.sp` |
+| reset_pulse | up and dn overlap at zero phase error | PFD driving the pump, real-edged ref and fb |
+| late_threshold | phase error past which late or early is set | the same run, from the sampler delay |
+| divider_delay | osc edge to fb edge | `bench/dividers.sp` at 900 MHz |
+| r_filter, c1 | filter resistor and integrating capacitor | AC run of canlume_filter alone at 500 kHz |
+| c_vctrl | every capacitance on vctrl, C2 included | AC run of canlume_core at 1 MHz, less the filter's R and C1 branch |
+| vtoi_pole | the V-to-I's closed-loop pole at 0.45, 0.6 and 0.75 V | AC run of the op-amp and canlume_vco_vtoi, Vctrl to ring current |
+| preset_r, vmid | source resistance and voltage that drive vctrl while preset is high | AC run of the pump and window with preset high |
+| trip_lo, trip_hi and their releases | window comparator trips | slow Vctrl ramp through the window |
+
+A missing, non-numeric or misshapen field stops `from_json` with a message that names it. The preset and window figures may be NaN when only the loop dynamics are needed.
+
+## Open loop
+
+`model.openloop.loop_gain(params, ratio, band, vctrl, freq)` gives T(j2πf) at the PFD as
+
+T = Icp/2π · Z(s) · 2π Kvco / (s N) · 1/(1 + s/ωp) · exp(-s (t_div + T_ref/2)),
+
+where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope of the five-point f(V) (`model.kvco`), ωp is the V-to-I pole at that Vctrl and Icp is the mean of the up and down currents. `model.openloop.margin` returns the unity-gain frequency and the phase margin there.
+
+## Sampled loop
+
+`model.loop.Loop(params, ratio, band)` advances one reference cycle per `cycle()` call. In each cycle the pump runs for the phase error plus the reset overlap, with Iup(V) and Idn(V) taken at the cycle's Vctrl. The filter's two capacitors are advanced in closed form over the pulse and then over 16 sub-steps of the rest of the cycle. The V-to-I pole is advanced in closed form alongside, and the oscillator phase is summed from f(band, V, T) over those sub-steps. The divider fires at every N oscillator cycles and its edge leaves one divider delay later. While preset is high, the PFD is off and vctrl is pulled to vmid through the preset's source resistance. While pd is high, the ring stops. `cycle()` returns the fb count and the late, early, hi and lo flags that a logic bench reads.
+
+`model.loop.step_response` starts the loop in lock and delays the reference by a step. It locks at the model's own Vctrl for the rate and keeps the given vctrl - vzero, because a start even 0.1 % off frequency moves the overshoot by about 30 %.
+
+## Limits
+
+The PFD is a phase detector that remembers one edge, so a cycle slip pairs fb with the next reference edge. Random noise is not in this model, and the jitter estimate is in `model/noise.py` and `bench/jitter.py`.
