@@ -10,10 +10,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import band_figures, crossings, read_table, window_frequency  # noqa: E402
+from measure import band_figures, crossings, read_table  # noqa: E402
+from measure.edges import paired_frequency  # noqa: E402
+from measure.vco import band_codes, tuning_table  # noqa: E402
 
 VCTRL = (0.45, 0.525, 0.6, 0.675, 0.75)
 BANDS = 32
+BITS = 5
 
 
 def supply_current(columns):
@@ -22,6 +25,14 @@ def supply_current(columns):
         if name in columns:
             return -columns[name]
     return None
+
+
+def average(time, value, start, stop):
+    """Mean of value over [start, stop], interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.trapezoid(values, times) / (stop - start)
 
 
 def main():
@@ -38,34 +49,45 @@ def main():
     starts = crossings(time, window, 0.5, "rise")
     stops = crossings(time, window, 0.5, "fall")
     count = len(VCTRL) * BANDS
-    if len(starts) < count or len(stops) < count:
-        raise SystemExit(f"osc_post: found {len(starts)} windows, expected {count}")
+    if len(starts) != count or len(stops) != count or (stops <= starts).any():
+        raise SystemExit(f"osc_post: found {len(starts)} window starts and {len(stops)} stops, expected {count} windows")
     print(f"found {count} segments")
 
-    # measure each segment
-    edges = crossings(time, osc, 0.5 * (osc.max() + osc.min()), "rise")
-    table = np.zeros((BANDS, len(VCTRL)))
-    drawn = np.zeros((BANDS, len(VCTRL)))
-    for index in range(count):
-        point, band = divmod(index, BANDS)
-        table[band, point] = window_frequency(edges, starts[index], stops[index]) / 1e6
+    # read the band code and Vctrl in the middle of each window
+    middle = 0.5 * (starts + stops)
+    levels = [columns[f"v(band{index})"] for index in range(BITS)]
+    bits = [np.interp(middle, time, level) for level in levels]
+    codes = band_codes(bits, min(level.min() for level in levels), max(level.max() for level in levels))
+    vctrl = np.interp(middle, time, columns["v(vctrl)"])
+
+    # measure each window
+    level = 0.5 * (osc.max() + osc.min())
+    rises = crossings(time, osc, level, "rise")
+    falls = crossings(time, osc, level, "fall")
+    frequency = np.zeros(count)
+    drawn = np.zeros(count)
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        frequency[index] = paired_frequency(rises, falls, start, stop) / 1e6
         if current is not None:
-            inside = (time >= starts[index]) & (time <= stops[index])
-            drawn[band, point] = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
+            # average the supply current over whole periods only
+            inside = rises[(rises >= start) & (rises <= stop)]
+            drawn[index] = average(time, current, inside[0], inside[-1]) * 1e3
+    table = tuning_table(frequency, codes, vctrl, VCTRL, BANDS)
+    supply = tuning_table(drawn, codes, vctrl, VCTRL, BANDS)
 
     # write the tuning table
     with open(folder / "osc_table.csv", "w") as handle:
         handle.write("band,vctrl,mhz,ma\n")
         for band in range(BANDS):
-            for point, vctrl in enumerate(VCTRL):
-                handle.write(f"{band},{vctrl},{table[band, point]:.2f},{drawn[band, point]:.3f}\n")
+            for point, voltage in enumerate(VCTRL):
+                handle.write(f"{band},{voltage},{table[band, point]:.2f},{supply[band, point]:.3f}\n")
     print(f"wrote {folder / 'osc_table.csv'}")
 
     # report the figures
     figures = band_figures(table)
-    middle = VCTRL.index(0.6)
-    steps = table[1:, middle] / table[:-1, middle] - 1
-    span = (table[:, -1] - table[:, 0]) / table[:, middle] / (VCTRL[-1] - VCTRL[0])
+    middle_point = VCTRL.index(0.6)
+    steps = table[1:, middle_point] / table[:-1, middle_point] - 1
+    span = (table[:, -1] - table[:, 0]) / table[:, middle_point] / (VCTRL[-1] - VCTRL[0])
     print(f"low_mhz = {figures['low_mhz']:.2f}")
     print(f"high_mhz = {figures['high_mhz']:.2f}")
     print(f"overlap_pct = {figures['overlap_pct']:.2f}")

@@ -44,3 +44,27 @@ def window_frequency(edges, start, stop):
     if inside.size < 3:
         raise ValueError(f"window [{start}, {stop}]: needs at least 3 edges, found {inside.size}")
     return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def paired_frequency(rises, falls, start, stop):
+    """Frequency in Hz from the rising and the falling edges inside [start, stop].
+
+    Each kind must give at least one whole period. The periods of both kinds
+    are pooled, so a duty cycle off 50 % does not bias the result.
+    """
+    start = number("start", start)
+    stop = number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"window: stop {stop} must follow start {start}")
+
+    # take whole periods of each edge kind
+    periods = 0
+    span = 0.0
+    for name, values in (("rises", rises), ("falls", falls)):
+        times = edge_times(name, values)
+        inside = times[(times >= start) & (times <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"window [{start}, {stop}]: needs at least 2 {name}, found {inside.size}")
+        periods += inside.size - 1
+        span += inside[-1] - inside[0]
+    return float(periods / span)

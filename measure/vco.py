@@ -67,3 +67,62 @@ def kvco(vctrl, freq, at):
         weight = ((at - others[0]) + (at - others[1])) / ((x[index] - others[0]) * (x[index] - others[1]))
         slope += y[index] * weight
     return float(slope)
+
+
+def band_codes(bits, low, high):
+    """Band code of each sample from its bit levels, bit 0 first.
+
+    A bit reads high above the middle of low and high. A sample within a
+    quarter of the swing of that middle is mid-edge and raises.
+    """
+    low = number("low", low)
+    high = number("high", high)
+    if high <= low:
+        raise ValueError(f"bits: high {high} must lie above low {low}")
+    if len(bits) < 1:
+        raise ValueError("bits: needs at least 1 bit")
+    levels = [vector(f"bit {index}", values) for index, values in enumerate(bits)]
+    same_length(**{f"bit {index}": level for index, level in enumerate(levels)})
+
+    # read each bit against the middle
+    middle = 0.5 * (low + high)
+    margin = 0.25 * (high - low)
+    codes = np.zeros(levels[0].size, dtype=int)
+    for index, level in enumerate(levels):
+        unclear = np.abs(level - middle) < margin
+        if unclear.any():
+            sample = int(np.flatnonzero(unclear)[0])
+            raise ValueError(f"bit {index}: {level[sample]} at sample {sample} lies mid-edge")
+        codes += (level > middle).astype(int) << index
+    return codes
+
+
+def tuning_table(frequency, codes, vctrl, points, bands, tolerance=0.005):
+    """Readings placed at [band][Vctrl point], each cell filled exactly once.
+
+    Each reading's Vctrl must lie within tolerance (V) of one of points.
+    """
+    frequency = vector("frequency", frequency)
+    vctrl = vector("vctrl", vctrl)
+    codes = vector("codes", codes)
+    points = vector("points", points, least=1)
+    same_length(frequency=frequency, codes=codes, vctrl=vctrl)
+    tolerance = number("tolerance", tolerance)
+    if (codes != np.round(codes)).any() or codes.min() < 0 or codes.max() >= bands:
+        raise ValueError(f"codes: expected whole codes 0 to {bands - 1}")
+
+    # place each reading at its nearest point
+    table = np.full((bands, points.size), np.nan)
+    for reading, code, voltage in zip(frequency, codes.astype(int), vctrl):
+        point = int(np.argmin(np.abs(points - voltage)))
+        if abs(points[point] - voltage) > tolerance:
+            raise ValueError(f"vctrl: {voltage} V lies off every point by more than {tolerance} V")
+        if not np.isnan(table[code, point]):
+            raise ValueError(f"band {code} at {points[point]} V read twice")
+        table[code, point] = reading
+
+    # check that every cell was read
+    if np.isnan(table).any():
+        code, point = np.argwhere(np.isnan(table))[0]
+        raise ValueError(f"band {code} at {points[point]} V never read")
+    return table
