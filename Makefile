@@ -63,6 +63,11 @@ DESIGN_DECK_window = window
 
 design: opamp servo pulse vtoi wake pfd clkgate outbuf dividers bias window
 
+# Each block's shortest bench at the crossings that the three corners leave out, outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) bench/crossings.py
+
 # Sign-off of every configuration
 signoff:
 	@for config in signoff/*.toml; do \
