@@ -102,7 +102,7 @@ def oscillator_body(setting, band, vctrl_line, loaded=True):
     changes nothing there, and they take its input capacitance alone.
     """
     load = """xdiv2 vdd 0 pd osc half canlume_div2
-xgate vdd 0 osc enable rst_n gated canlume_clkgate
+xgate vdd 0 pd settle osc enable rst_n gated canlume_clkgate
 xwireosc osc 0 cparasitic c=15f
 xwirehalf half 0 cparasitic c=8f
 xwiregated gated 0 cparasitic c=10f"""
@@ -367,14 +367,16 @@ write pump_sweep.raw
     return on_grid(frequency, total)
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    """CPU time of this process and its finished simulations."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def estimate(setting, params, ratio=18, jobs=2):
     """Random jitter estimate at the rate's lock point, from the schematic, with each source's share."""
-    started = children_cpu()
+    started = cpu_seconds()
     run = child(setting, "jitter")
     band, vctrl, kvco = lock_point(params, ratio)
     target = ratio * params.fref
@@ -416,7 +418,7 @@ def estimate(setting, params, ratio=18, jobs=2):
     shares = {name: noise.jitter(GRID, value / 2, f_out, LOW, HIGH) * 1e12 for name, value in closed.items()}
     jitter_ps = noise.jitter(GRID, total / 2, f_out, LOW, HIGH) * 1e12
     at_1mhz = float(np.exp(np.interp(math.log(1e6), np.log(GRID), np.log(free["ring"] / 2))))
-    cpu = children_cpu() - started
+    cpu = cpu_seconds() - started
     figures = {
         "f_out_mhz": f_out / 1e6, "band": band, "vctrl_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
         "vtoi_gain_ms": gain * 1e3, "icp_ua": icp * 1e6, "pump_duty_pct": duty * 100,

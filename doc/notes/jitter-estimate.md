@@ -1,0 +1,77 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter of canlume is an estimate. It combines the ring's impulse sensitivity function (ISF), taken from charge kicks in one transient, with device noise from `.noise` at bias points of the cycle and at the lock point, and shapes every source through the open loop of the model. Every figure below is an estimate from the schematic. The jitter of a noiseless transient is never given as random jitter.
+
+## Running it
+
+The model bench calls `estimate()` from `bench/jitter.py` at the typical corner and prints `jitter_ps` with one `jitter_<source>_ps` line for each source. To run the estimate alone at a corner, with the block simulations it needs and the plot:
+
+    make jitter CORNER=tt
+
+`python3 bench/jitter.py --corner tt --params FILE` skips the block simulations and takes the model parameters from a JSON file written by `model.Parameters.to_json`. The data behind the plot are written to `estimate.json` in the run folder, and `bench/plot_noise.py` draws them.
+
+## Method
+
+### Lock point
+
+The band and Vctrl for 900 MHz come from the model parameters at the corner's own temperature, chosen as the model bench chooses them (the serving band whose lock Vctrl lies nearest 0.6 V). A 20 ns run of the ring at 50 steps a cycle measures the frequency, and Vctrl is trimmed once through Kvco when it is more than 0.1 % off. The kick run at 200 steps a cycle reads about 0.1 % faster. The ring runs with its bias cell, loaded by canlume_div2, canlume_clkgate and the core's wire capacitors.
+
+### Impulse sensitivity
+
+One transient at 200 steps a cycle (trap) carries 30 kicks, ten on each ring node. A kick is a 5 fC trapezoid 10 ps long, against a stage delay near 185 ps. The kicks are four cycles apart and interleaved over the nodes, so that their phases, each read from the kicked node's own rising edge, spread over the cycle. The output edges from eight cycles before the first kick are fitted as a cubic in the edge count plus one step at each kick, leaving out two cycles after each kick. Each step is the kick's lasting shift, and h(x) = -2 pi shift / (T q) in rad/C.
+
+The three nodes are pooled into one ISF, which then serves every node at its own phase. This rests on the ring's symmetry: the three stages and banks are alike, and only ring1 carries more, the squarer input and the power-down clamp, a few femtofarads of gate against the node's bank and stage. Each node's kicks are checked against the curve of the other two, and the noise densities below are taken on every node without symmetry.
+
+### Ring device noise
+
+At 16 bias points spread evenly over one cycle before the first kick, the three ring nodes and the rail are held by sources at the transient's voltages. `.noise` (default sparse solver, since KLU breaks `.noise`) gives the current density into each node's source. The kit's PSP devices report their flicker part by name, so white and flicker are separated exactly. The white part is read at the oscillation frequency, where the bank's series resistance also counts. The flicker part is kept at each offset frequency.
+
+The free-running phase noise, one-sided, is
+
+- white: S_phi(f) = sum over nodes of mean over x of h(x)^2 S_i(x), over (2 pi f)^2,
+- flicker: S_phi(f) = sum over nodes of (mean over x of h(x) sqrt(S_flicker(x, f)))^2, over (2 pi f)^2,
+
+and L(f) = S_phi(f) / 2.
+
+### Noise at the oscillator input
+
+A deck at the lock point holds the ring nodes and the rail at the rail's mean voltage, so that the ring draws no current and the rail source carries only the sources' current. The pump (idle), filter, window comparators and the 40 fF vctrl wire sit on vctrl, which a 1 GH inductor anchors at DC. `.noise` of the rail current is split by instance into the filter resistor, the V-to-I op-amp, the V-to-I sense devices (XMV, XRV, XMRV), the fixed-current chain behind the bias cell and the bias cell itself. A DC sweep of Vctrl in the same deck gives the V-to-I gain, which refers each part to Vctrl, and Kvco turns it into phase: S_phi(f) = Kvco^2 S_v(f) / f^2.
+
+### Pump
+
+A third deck holds vctrl at the lock point with both pump switches on, as during the reset pulse, and `.noise` gives the pump's output current density. It counts for the reset pulse's share of each reference period, S_phi = S_i x (reset pulse x fref) x (2 pi / Icp)^2 at the phase detector.
+
+### Loop
+
+T(f) comes from `model.openloop.loop_gain` at the lock point, with the divider and sampling delays and the V-to-I pole. The ring and the input sources are shaped by |1/(1+T)|^2 and the pump by |N T/(1+T)|^2 with N = 18. The reference is noiseless. The jitter is sqrt(2 x integral of L(f) from 10 kHz to 25 MHz) / (2 pi f_out), and each source's share is its own integral.
+
+## Results
+
+The estimate at the typical corner comes from `python3 bench/jitter.py --corner tt` on the schematic. Its block figures came from the model bench's `characterise` at tt and 27 C, and were written to `parameters.json` in the run folder. The first attempt stopped when canlume_clkgate gained its pd and settle ports, and the estimate was then run again from that file with `--params`. The ring ran at 901.4 MHz in band 26 at 0.604 V, where Kvco is 600.8 MHz/V, and the open loop crosses at 1.95 MHz with 51.9 degrees of margin.
+
+| Source | Share | Figure behind it | Plan's budget |
+|---|---|---|---|
+| fixed current mirror | 6.40 ps | 60 nV/rtHz at the input at 1 MHz | not budgeted |
+| ring | 4.23 ps | free-running L(1 MHz) -94.7 dBc/Hz, 85 % of it flicker | 4.3 ps at -96 dBc/Hz |
+| V-to-I sense devices | 3.63 ps | 34 nV/rtHz at 1 MHz | not budgeted |
+| charge pump | 1.89 ps | Icp 20.3 uA, on for 2.16 % of each period | 1 ps |
+| filter resistor | 1.86 ps | 16.7 nV/rtHz | 2.1 ps |
+| bias cell | 1.10 ps | 8.1 nV/rtHz at 1 MHz, behind the 470 kohm and 10 pF filter | 0.7 ps |
+| V-to-I amplifier | 1.00 ps | 8.2 nV/rtHz at 1 MHz | 1.2 ps |
+| other at the input | 0.54 ps | window comparators and the idle pump | |
+| total, rss | 9.03 ps | closed-loop L(1 MHz) -93.5 dBc/Hz | 5.1 ps |
+
+The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains.
+
+The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.35e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.3 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 15.9 fs against shifts of up to 3.1 ps. The estimate took 244 s of CPU after the block simulations, most of it in the kick transient.
+
+![Phase noise at tt](../plots/phase_noise_tt.png)
+
+## What the estimate leaves out
+
+- The noise of the PFD, the dividers, the clock gate and the output buffer, supply noise, and the reference.
+- The ring's noise at the rail node within the cycle. The rail sources are treated as a slow current through Kvco, which holds well below the oscillation frequency.
+- Each ring node's flicker is taken as one source with the node's total density, as the method sets. Upconverting each device on its own, with its own modulation over the cycle, could give a different flicker share. It was not computed.
+- The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
+- The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
+- Kick size: 10 fC kicks in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range.
