@@ -131,10 +131,17 @@ tran {step:.4e} {stop:.5e} 0 {step:.4e}
 wrdata {name}.txt v(osc) v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.rail)
 .endc
 """
+    clear(setting, [f"{name}.txt"])
     setting.simulate(setting.deck(name, f"Ring {name}", body), 30)
     table = measure.read_table(setting.folder / f"{name}.txt")
     return {"time": table["scale"], "osc": table["v(osc)"], "rail": table["v(xvco.rail)"],
             **{node: table[f"v(xvco.{node})"] for node in NODES}}
+
+
+def clear(setting, names):
+    """Remove the outputs of an earlier run, so a run that writes nothing can never be read as this one."""
+    for name in names:
+        (setting.folder / name).unlink(missing_ok=True)
 
 
 def rising(wave, name, level):
@@ -230,7 +237,7 @@ def impulse_sensitivity(setting, band, vctrl, kvco, target):
 
 
 def noise_control(runs):
-    """Control lines for a list of (output, file, sweep) noise runs, writing each spectrum."""
+    """Control lines for (output, file, sweep, setup lines) noise runs, writing each spectrum."""
     lines = [".control", "set filetype=ascii"]
     for index, (output, path, sweep, setup) in enumerate(runs):
         lines += setup
@@ -289,6 +296,7 @@ vnoise nin 0 dc 0 ac 1
 .options sparse
 {noise_control(runs)}
 """
+    clear(setting, [path for _, path, _, _ in runs])
     setting.simulate(setting.deck("ring_noise", "Ring node noise at the bias points", body), 20)
     white = np.empty((len(NODES), len(bias)))
     flicker = np.empty((len(NODES), len(bias), GRID.size))
@@ -328,6 +336,7 @@ setplot noise1
 write input_sweep.raw
 .endc
 """
+    clear(setting, ["input_sweep.raw"])
     text = setting.simulate(setting.deck("input_noise", "Noise at the oscillator input", body), 20)
     gain = [float(line.split("=")[1]) for line in text.split("\n") if line.startswith("vtoi_gain =")]
     if len(gain) != 1 or not gain[0] > 0:
@@ -362,6 +371,7 @@ setplot noise1
 write pump_sweep.raw
 .endc
 """
+    clear(setting, ["pump_sweep.raw"])
     setting.simulate(setting.deck("pump_noise", "Pump noise with both switches on", body), 20)
     frequency, total, _, _ = spectrum(setting.folder / "pump_sweep.raw")
     return on_grid(frequency, total)
@@ -428,7 +438,7 @@ def estimate(setting, params, ratio=18, jobs=2):
         "cpu_s": cpu,
     }
     for name, current in sources.items():
-        figures[f"input_{name}_nv_1mhz"] = math.sqrt(float(np.interp(6.0, np.log10(GRID), current)) ) / gain * 1e9
+        figures[f"input_{name}_nv_1mhz"] = math.sqrt(float(np.interp(6.0, np.log10(GRID), current))) / gain * 1e9
 
     # Keep the data for the plot and the note
     curves = {"freq": GRID.tolist(), **{name: noise.dbc(value / 2).tolist() for name, value in closed.items()},
