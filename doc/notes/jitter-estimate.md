@@ -75,3 +75,4 @@ The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.35e12 rad
 - The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
 - The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
 - Kick size: 10 fC kicks in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range.
+- Bias points: the noise decks rerun with 32 bias points in place of 16, on the same kick transient of the tt run, gave the ring's share as 4.230 ps against 4.228 ps.
