@@ -67,6 +67,10 @@ The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.35e12 rad
 
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
+## Checks
+
+Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the same kick transient of the tt run, gave the ring's share as 4.230 ps against 4.228 ps.
+
 ## What the estimate leaves out
 
 - The noise of the PFD, the dividers, the clock gate and the output buffer, supply noise, and the reference.
@@ -74,5 +78,3 @@ The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.35e12 rad
 - Each ring node's flicker is taken as one source with the node's total density, as the method sets. Upconverting each device on its own, with its own modulation over the cycle, could give a different flicker share. It was not computed.
 - The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
 - The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
-- Kick size: 10 fC kicks in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range.
-- Bias points: the noise decks rerun with 32 bias points in place of 16, on the same kick transient of the tt run, gave the ring's share as 4.230 ps against 4.228 ps.
