@@ -71,10 +71,12 @@ The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.35e12 rad
 
 Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the same kick transient of the tt run, gave the ring's share as 4.230 ps against 4.228 ps.
 
+Upconverting each device's flicker on its own, from the per-device parts of the same `.noise` runs of the tt run, gives 20 % more flicker phase noise than the node totals. The ring's share then becomes 4.55 ps, its free-running L(1 MHz) -94.0 dBc/Hz and the total 9.18 ps. The printed estimate keeps the node totals of the method.
+
 ## What the estimate leaves out
 
 - The noise of the PFD, the dividers, the clock gate and the output buffer, supply noise, and the reference.
 - The ring's noise at the rail node within the cycle. The rail sources are treated as a slow current through Kvco, which holds well below the oscillation frequency.
-- Each ring node's flicker is taken as one source with the node's total density, as the method sets. Upconverting each device on its own, with its own modulation over the cycle, could give a different flicker share. It was not computed.
+- Each ring node's flicker is taken as one source with the node's total density, as the method sets, although its devices are independent (see Checks).
 - The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
 - The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
