@@ -9,6 +9,7 @@ The block is built from its own transistors only. Each flop is a transmission-ga
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V core supply |
+| pd, settle | input | start-up clear, active high, from the power-down and bias-wait outputs of the logic |
 | osc | input | oscillator clock, up to 1.1 GHz |
 | enable | input | asynchronous request for clock, active high |
 | rst_n | input | asynchronous reset, active low |
@@ -18,29 +19,35 @@ The block is built from its own transistors only. Each flop is a transmission-ga
 
 After `enable` rises, the first pulse on `gated` starts on the third rising edge of `osc`. After `enable` falls, `gated` stops after two or three more pulses. These latencies follow from the two retiming flops and are not trimmed.
 
-When `rst_n` falls, the first flop is cleared at once. The second flop is cleared through a latch that is transparent while `osc` is high. A pulse in flight always completes, and at most one more whole pulse follows, so `gated` is low within 1.5 `osc` periods. The latch itself has no clear, because clearing it while `osc` is high would cut a pulse short. If `osc` is held high at power-up, `gated` follows the latch's power-up state until `osc` toggles, so the oscillator should hold `osc` low while it is powered down.
+When `rst_n` falls, the first flop is cleared at once. The second flop is cleared through a latch that is transparent while `osc` is high. A pulse in flight always completes, and at most one more whole pulse follows, so `gated` is low within 1.5 `osc` periods. `rst_n` does not clear the latch itself, because clearing it while `osc` is high would cut a pulse short.
+
+While `pd` or `settle` is high, the gate is cleared at once in either phase of `osc`: the first flop through its clear, the retiming latch and the second flop through a NAND in the retiming latch's loop, and the output latch through a NAND in its own loop. A stopped or starting ring never clocks the retimed clear, so this is what holds `gated` low at power-on and at the wake from power-down (see `clkgate-power-on.md`). The clear is not retimed and would cut a pulse in flight, so `pd` and `settle` may only rise while the gate is closed. The logic closes the gate 4 cycles before it raises `pd`, and `settle` only rises in a bias wait, with the gate enable low. When `settle` falls, the first flop is released at once and the second flop at the next high phase of `osc`, both with `enable` low.
 
 ## Results
 
-The figures below come from `bench/clkgate_sweep.py`, which runs `bench/clkgate.sp` on the schematic once per phase. `osc` is 900 MHz through 1 kohm and an inverter pair, `gated` drives `canlume_outbuf` with 200 fF, and `enable` and `rst_n` have 80 ps edges through 1 kohm. In every run `enable` rises, falls and rises again, and then `rst_n` falls, each event shifted by the same phase against `osc`. The phase steps through one osc period (12 steps at tt, 8 at ss and ff). The shortest pulses count every whole high and low pulse of `gated` from one period before each event to the end of its window. A runt is a turning point of `gated` between 15 % and 85 % of the supply.
+The figures below come from `bench/clkgate_sweep.py` on the netlist with the start-up clear, run by `make clkgate CORNER=tt` and by `python3 bench/clkgate_sweep.py --corner ss --phases 8` (and ff). It runs `bench/clkgate.sp` on the schematic once per phase. `osc` is 900 MHz through 1 kohm and an inverter pair, `gated` drives `canlume_outbuf` with 200 fF, and `enable` and `rst_n` have 80 ps edges through 1 kohm. In every run `enable` rises, falls and rises again, and then `rst_n` falls, each event shifted by the same phase against `osc`. The phase steps through one osc period (12 steps at tt, 8 at ss and ff). The shortest pulses count every whole high and low pulse of `gated` from one period before each event to the end of its window. A runt is a turning point of `gated` between 15 % and 85 % of the supply.
 
 | Corner | Phases | Shortest high (ps) | Shortest low (ps) | Worst share of period | Runts | Power enabled (uW) | Power disabled (uW) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 576.7 | 534.0 | 0.481 | 0 | 47.9 | 28.2 |
-| ss | 8 | 583.2 | 525.6 | 0.473 | 0 | 43.3 | 25.6 |
-| ff | 8 | 568.6 | 542.5 | 0.488 | 0 | 53.0 | 31.0 |
+| tt | 12 | 576.7 | 534.1 | 0.481 | 0 | 47.6 | 27.9 |
+| ss | 8 | 581.9 | 525.7 | 0.473 | 0 | 43.1 | 25.4 |
+| ff | 8 | 568.6 | 542.4 | 0.488 | 0 | 52.7 | 30.7 |
 
-A run of the same sweep at 1.3 GHz and ss (8 phases, `--frequency 1.3e9`) gave 394 ps shortest high, 355 ps shortest low (0.461 of the period) and no runts. There the first pulse after `enable` rises is 20 ps shorter than the rest. The cause was not traced further. The likely one is the latch output settling close to the rising edge of `osc`.
+The reset latency is about 0.2 ns longer than before the start-up clear was added, because `rst_n` now reaches the retiming latch through a NAND and an inverter. It stays under 1.5 periods of `osc`.
+
+On the netlist before the start-up clear, a run of the same sweep at 1.3 GHz and ss (8 phases, `--frequency 1.3e9`) gave 394 ps shortest high, 355 ps shortest low (0.461 of the period) and no runts. There the first pulse after `enable` rises is 20 ps shorter than the rest. The cause was not traced further. The likely one is the latch output settling close to the rising edge of `osc`. This run was not repeated on the present netlist.
 
 At 900 MHz the shortest pulses are the ordinary half periods of `osc`. The 52 % high time comes from the source inverter pair and the gating NAND, not from the events.
 
 | Event | tt | ss | ff |
 |---|---|---|---|
-| `enable` rise to first rising edge of `gated` (ns) | 2.32 to 3.33 | 2.41 to 3.38 | 2.33 to 3.30 |
+| `enable` rise to first rising edge of `gated` (ns) | 2.32 to 3.33 | 2.41 to 3.39 | 2.33 to 3.30 |
 | `enable` fall to last falling edge of `gated` (ns) | 1.84 to 2.85 | 1.94 to 2.91 | 1.84 to 2.81 |
-| `rst_n` fall to last falling edge of `gated` (ns) | 0.10 to 1.11 | 0.11 to 1.08 | 0.15 to 1.12 |
+| `rst_n` fall to last falling edge of `gated` (ns) | 0.28 to 1.30 | 0.38 to 1.36 | 0.29 to 1.26 |
 
 Power is the block's own supply at 900 MHz, over four periods with `enable` high and over three periods with `enable` low. The flops and latches are clocked all the time, so more than half of it remains when `enable` is low.
+
+The power-on case, `bench/clkgate_power_on.py`, is described with its figures in `clkgate-power-on.md`. Both run in `make clkgate`.
 
 ## Connection
 
@@ -48,6 +55,7 @@ Power is the block's own supply at 900 MHz, over four periods with `enable` high
 |---|---|
 | osc | 4.3 fF |
 | enable | 3.3 fF |
-| rst_n | 2.8 fF |
+| rst_n | 2.8 fF, measured before the start-up clear was added (now one NAND input) |
+| pd, settle | not measured (one NOR input each) |
 
 `gated` is driven by a 0.8 um and 1.6 um inverter and is meant to drive `canlume_outbuf` (3.6 fF) over a short route. The block draws no bias current.
