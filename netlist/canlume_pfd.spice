@@ -3,19 +3,27 @@
 .subckt canlume_pfd vdd vss ref fb enable up upb dn dnb late early
 
 * Tri-state detector flops
-XUP up upq ref vdd reset_b vdd vss sg13g2_dfrbp_2 $ double drive for the switch load and a short reset pulse
-XDN dn dnq fb vdd reset_b vdd vss sg13g2_dfrbp_2 $ double drive for the switch load and a short reset pulse
+XUP upq upqn ref vdd reset_b vdd vss sg13g2_dfrbp_2 $ double drive for a short reset pulse
+XDN dnq dnqn fb vdd reset_b vdd vss sg13g2_dfrbp_2 $ double drive for a short reset pulse
 
 * Reset when both are high, or while disabled
-XENB enable_b enable vdd vss sg13g2_inv_1 $ static path
-XRST reset_b up dn enable_b vdd vss sg13g2_a21oi_2 $ one stage into four reset pins sets the pulse
+* The chain after the NAND is sized for 300 ps of pulse at ff. Gates and the flop's own RESET_B to Q scale alike, so tt lands near 420 ps.
+XNAND both_b upq dnq vdd vss sg13g2_nand2_2 $ double drive trims about 12 ps at tt
+XDLY1 reset both_b enable vdd vss sg13g2_nand2_1 $ chain stage, also holds reset while disabled
+XDLY2 reset_b reset vdd vss sg13g2_inv_2 $ chain stage into four reset pins
 
-* Complements through pass gates
-* The pass gate delays Q_N by about one inverter, so upb crosses up near mid-swing.
-XTUN upq vdd upb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matches Q_N to Q skew
-XTUP upq vss upb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matches Q_N to Q skew
-XTDN dnq vdd dnb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matches Q_N to Q skew
-XTDP dnq vss dnb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matches Q_N to Q skew
+* Switch drivers
+* Both outputs of a pair are taken from Q and end in an inv_2, so their edges are sharp and their widths match. Q_N is left open because its pulse is wider than Q's, and complements taken from it put 0.9 fC a cycle on vctrl at tt.
+XIUP upi upq vdd vss sg13g2_inv_1 $ second inversion of the true path
+XBUP up upi vdd vss sg13g2_inv_2 $ drives XSUN1 and XSUP2 with the wire
+XTUN upq vdd upd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ pass gate in place of the inv_1 delay
+XTUP upq vss upd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ wide, sets the upb low width equal to the up width
+XBUPB upb upd vdd vss sg13g2_inv_2 $ drives XSUP1 and XSUN2 with the wire
+XIDN dni dnq vdd vss sg13g2_inv_1 $ second inversion of the true path
+XBDN dn dni vdd vss sg13g2_inv_2 $ drives XSDN1 and XSDP2 with the wire
+XTDN dnq vdd dnd vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ pass gate in place of the inv_1 delay
+XTDP dnq vss dnd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ wide, sets the dnb low width equal to the dn width
+XBDNB dnb dnd vdd vss sg13g2_inv_2 $ drives XSDP1 and XSDN2 with the wire
 
 * Delayed sampling clocks
 * Most of the delay is an rppd-cmim RC, which moves less over corners than gates do. The window of the samplers then stays between 0.5 ns and 1 ns of phase error at every corner.
@@ -29,11 +37,13 @@ XFBC fb_rc vss cap_cmim w=8u l=8u $ about 100 fF, RC near 1.3 ns
 XFBB2 fb_late fb_rc vdd vss sg13g2_buf_1 $ squares the RC edge
 
 * Late and early samplers
-XLATE late ref_late up enable vdd vss sg13g2_dfrbpq_1 $ light load on up
-XEARLY early fb_late dn enable vdd vss sg13g2_dfrbpq_1 $ light load on dn
+XLATE late ref_late upq enable vdd vss sg13g2_dfrbpq_1 $ light load on Q
+XEARLY early fb_late dnq enable vdd vss sg13g2_dfrbpq_1 $ light load on Q
 
 * Wire loads
 XCW1 reset_b vss cparasitic c=3f $ route to both flops
-XCW2 up vss cparasitic c=2f $ local route
-XCW3 dn vss cparasitic c=2f $ local route
+XCW4 both_b vss cparasitic c=1f
+XCW5 reset vss cparasitic c=1f
+XCW2 upq vss cparasitic c=2f $ local route
+XCW3 dnq vss cparasitic c=2f $ local route
 .ends canlume_pfd
