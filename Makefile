@@ -4,7 +4,7 @@ CORNER ?= tt
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all test loop loop-behavioural osc pump wake opamp servo pulse vtoi pfd clkgate outbuf dividers bias window design signoff lock clean
+.PHONY: all test loop loop-behavioural osc pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design signoff lock clean
 
 all: test loop
 
@@ -49,6 +49,9 @@ clkgate:
 dividers:
 	$(PYTHON) bench/dividers_sweep.py --corner $(CORNER)
 
+pfdpump:
+	$(PYTHON) bench/pfd_pump.py --corner $(CORNER)
+
 opamp servo pulse vtoi pfd outbuf bias window:
 	$(DECK) bench/$(DESIGN_DECK_$@).sp --corner $(CORNER) | grep -E '^[a-z_0-9]+ += ' || (echo "$@: no figures" && false)
 
@@ -61,7 +64,7 @@ DESIGN_DECK_outbuf = outbuf
 DESIGN_DECK_bias = bias
 DESIGN_DECK_window = window
 
-design: opamp servo pulse vtoi wake pfd clkgate outbuf dividers bias window
+design: opamp servo pulse vtoi wake pfd pfdpump clkgate outbuf dividers bias window
 
 # Each block's shortest bench at the crossings that the three corners leave out, outside CI
 .PHONY: crossings
