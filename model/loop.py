@@ -33,6 +33,16 @@ class Loop:
         self.hi = 0
         self.lo = 0
 
+    @property
+    def phase(self):
+        return self._phase
+
+    @phase.setter
+    def phase(self, value):
+        """Set the phase error and place the oscillator's phase to match it."""
+        self._phase = value
+        self._osc = self.frequency(self.ring) * (self.params.divider_delay - value)
+
     def frequency(self, volts):
         return oscillator.frequency(self.params, self.band, volts, self.temp)
 
@@ -46,6 +56,8 @@ class Loop:
         """Pump intervals of this cycle as (duration, current), from the phase error and the reset overlap."""
         up, down = self._currents()
         reset = self.params.reset_pulse
+        if self.phase >= self.period:
+            return [(self.period, up)]
         lead = min(abs(self.phase), self.period - reset)
         if self.phase >= 0:
             return [(lead, up), (reset, up - down)]
@@ -101,9 +113,9 @@ class Loop:
         late = int(pumping and self.phase > threshold)
         early = int(pumping and -self.phase > threshold)
 
-        # Oscillator phase, in osc cycles since the edge that launched this cycle's fb edge
+        # Oscillator phase, in osc cycles since the edge that launched the fb edge paired with this ref edge
         start_frequency = 0.0 if pd else self.frequency(self.ring)
-        theta = start_frequency * (params.divider_delay - self.phase)
+        theta = self._osc
 
         # Pump pulses, then the rest of the cycle in equal sub-steps
         intervals = self._pulses() if pumping else []
@@ -122,30 +134,46 @@ class Loop:
             phases.append(theta)
         times, phases = np.array(times), np.array(phases)
 
-        # fb edges: the divider fires at each multiple of the ratio, one divider delay later
+        # Count fb edges: the divider launches one at each multiple of the ratio, one divider delay early
         count = 0
         if not pd:
-            earliest = phases[0] - start_frequency * params.divider_delay
-            latest = float(np.interp(self.period - params.divider_delay, times, phases))
+            delay = params.divider_delay
+            earliest = phases[0] - start_frequency * delay
+            latest = float(np.interp(self.period - delay, times, phases))
             count = math.ceil(latest / self.ratio) - math.ceil(earliest / self.ratio)
-            end_frequency = self.frequency(self.ring)
-            if phases[-1] >= self.ratio:
-                launch = self._edge_time(times, phases, self.ratio, start_frequency)
-            else:
-                launch = self.period + (self.ratio - phases[-1]) / end_frequency
-            self.phase = launch + params.divider_delay - self.period
-            # The PFD remembers at most one edge, so a slip pairs fb with the next reference edge
-            while self.phase > self.period:
-                self.phase -= self.period
-            while self.phase < -self.period:
-                self.phase += self.period
+            self._pair(times, phases, start_frequency, self.frequency(self.ring))
         self._window()
         return {"count": count, "late": late, "early": early, "hi": self.hi, "lo": self.lo}
 
-    def _edge_time(self, times, phases, target, start_frequency):
-        """Time at which the oscillator phase reaches target cycles, linear inside each sub-step."""
+    def _pair(self, times, phases, start_frequency, end_frequency):
+        """Pick the fb edge that the tri-state PFD pairs with the next ref edge.
+
+        The paired edge stays paired while it has not arrived by the next ref
+        edge, which the PFD then ignores. Otherwise the next pair is the first
+        later fb edge that comes after this cycle's reset, because extra fb
+        edges while dn is on are ignored.
+        """
+        delay = self.params.divider_delay
+
+        def arrival(multiple):
+            return self._edge_time(times, phases, multiple * self.ratio, start_frequency, end_frequency) + delay
+
+        paired = arrival(0)
+        if paired > self.period:
+            chosen = 0
+        else:
+            chosen = 1
+            while arrival(chosen) <= max(paired, 0.0):
+                chosen += 1
+        self._phase = arrival(chosen) - self.period
+        self._osc = phases[-1] - chosen * self.ratio
+
+    def _edge_time(self, times, phases, target, start_frequency, end_frequency):
+        """Time at which the oscillator phase reaches target cycles, straight inside each sub-step and outside the cycle."""
         if target <= phases[0]:
             return times[0] - (phases[0] - target) / start_frequency if start_frequency > 0 else -math.inf
+        if target > phases[-1]:
+            return times[-1] + (target - phases[-1]) / end_frequency if end_frequency > 0 else math.inf
         index = int(np.searchsorted(phases, target))
         share = (target - phases[index - 1]) / (phases[index] - phases[index - 1])
         return times[index - 1] + share * (times[index] - times[index - 1])

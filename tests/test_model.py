@@ -163,3 +163,15 @@ def test_garbled_parameter_file_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError, match="r_filter"):
         model.Parameters.from_json(path)
+
+
+def test_fb_count_follows_the_frequency_off_lock():
+    print("fb count with the loop preset off frequency")
+    params = linear_loop(c1=100e-12, r_filter=8e3, preset_r=1e3, vmid=0.6)
+    for ratio, expected in ((24, 48), (12, 96)):
+        loop = Loop(params, ratio, 0)
+        for _ in range(8):
+            loop.cycle(preset=1, enable=0)
+        counts = [loop.cycle(preset=1, enable=0)["count"] for _ in range(64)]
+        assert abs(sum(counts) - expected) <= 1
+        assert set(counts) <= ({0, 1} if ratio == 24 else {1, 2})
