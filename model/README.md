@@ -37,4 +37,4 @@ where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope
 
 ## Limits
 
-The PFD is a phase detector that remembers one edge, so a cycle slip pairs fb with the next reference edge. Random noise is not in this model, and the jitter estimate is in `model/noise.py` and `bench/jitter.py`.
+The PFD pairs edges as a tri-state detector does: a ref edge that comes while up is still on is ignored, and so is an extra fb edge while dn is on, so the fb count and the pull-in hold far from lock. The oscillator curve goes on straight outside the measured Vctrl points and the pump currents are held at their end values there. Random noise is not in this model, and the jitter estimate is in `model/noise.py` and `bench/jitter.py`.
