@@ -31,6 +31,7 @@ jitter:
 osc:
 	$(DECK) bench/osc.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/osc_$(CORNER) $(PYTHON) bench/osc_post.py
+	$(PYTHON) bench/plot_tuning.py build/design/osc_$(CORNER)/osc_table.csv build/design/osc_$(CORNER)/tuning_$(CORNER).png --title "Tuning curves, $(CORNER) (schematic)"
 
 pump:
 	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
