@@ -159,3 +159,66 @@ def settling(t, err, tolerance, start):
         return peak, None
     fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
     return peak, float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def count_faults(counts, fb_per_reference, ratio, cycles=10):
+    """Faults in the feedback count of a short transistor run, an empty list when it is right.
+
+    counts holds the osc edges in each feedback period, and fb_per_reference
+    the fb edges within half a period of each reference edge.
+    """
+    ratio = whole("ratio", ratio, 1)
+    cycles = whole("cycles", cycles, 1)
+    periods = [whole(f"counts[{index}]", count, 0) for index, count in enumerate(vector("counts", counts, least=0))]
+    edges_seen = [whole(f"fb_per_reference[{index}]", count, 0)
+                  for index, count in enumerate(vector("fb_per_reference", fb_per_reference, least=0))]
+
+    # check every feedback period and every reference cycle
+    faults = []
+    if len(periods) < cycles:
+        faults.append(f"{len(periods)} feedback periods, {cycles} needed")
+    wrong = sorted({count for count in periods if count != ratio})
+    if wrong:
+        faults.append(f"feedback periods of {wrong} osc edges, {ratio} expected")
+    if len(edges_seen) < cycles:
+        faults.append(f"{len(edges_seen)} reference cycles, {cycles} needed")
+    missed = [index for index, count in enumerate(edges_seen) if count != 1]
+    if missed:
+        faults.append(f"reference cycles {missed} hold {[edges_seen[index] for index in missed]} fb edges, 1 expected")
+    return faults
+
+
+def correction_faults(late_step, early_step):
+    """Faults in the sign of the loop's correction, an empty list when it is right.
+
+    late_step and early_step are the changes of the integrating capacitor's
+    voltage with the reference late (fb leads, so it must fall) and early
+    (it must rise).
+    """
+    late_step = number("late_step", late_step)
+    early_step = number("early_step", early_step)
+    faults = []
+    if not late_step < 0:
+        faults.append(f"C1 moved {late_step * 1e3:+.3f} mV with the reference late, so it must fall")
+    if not early_step > 0:
+        faults.append(f"C1 moved {early_step * 1e3:+.3f} mV with the reference early, so it must rise")
+    return faults
+
+
+def overshoot(err):
+    """Largest excursion of err past zero, against the sign of its first sample.
+
+    After a phase step the error starts at the step and decays through zero,
+    so the peak of the opposite sign is the loop's overshoot. Returns 0 when
+    err never crosses zero.
+    """
+    error = vector("err", err, least=2)
+    if error[0] == 0:
+        raise ValueError("err: the first sample is zero, so the step has no sign")
+
+    # look past the first zero crossing
+    beyond = -np.sign(error[0]) * error
+    crossed = np.flatnonzero(beyond > 0)
+    if crossed.size == 0:
+        return 0.0
+    return float(beyond[crossed[0]:].max())

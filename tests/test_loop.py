@@ -1,0 +1,116 @@
+"""Loop check tests"""
+
+import numpy as np
+import pytest
+
+from measure import loop
+
+
+# count_faults
+
+def test_count_faults_right_count():
+    assert loop.count_faults([18] * 11, [1] * 10, 18) == []
+
+
+def test_count_faults_seventeen_first_and_last():
+    print("count_faults: a divider counting 17 in the first or the last period")
+    first = loop.count_faults([17] + [18] * 10, [1] * 10, 18)
+    last = loop.count_faults([18] * 10 + [17], [1] * 10, 18)
+    assert first == last == ["feedback periods of [17] osc edges, 18 expected"]
+
+
+def test_count_faults_every_period_seventeen():
+    assert loop.count_faults([17] * 11, [1] * 10, 18) == ["feedback periods of [17] osc edges, 18 expected"]
+    assert loop.count_faults([17] * 11, [1] * 10, 17) == []
+
+
+def test_count_faults_missing_and_extra_fb_edges():
+    faults = loop.count_faults([18] * 11, [1, 1, 0, 1, 1, 1, 1, 1, 1, 2], 18)
+    assert faults == ["reference cycles [2, 9] hold [0, 2] fb edges, 1 expected"]
+
+
+def test_count_faults_short_run():
+    faults = loop.count_faults([18] * 4, [1] * 4, 18)
+    assert faults == ["4 feedback periods, 10 needed", "4 reference cycles, 10 needed"]
+    assert loop.count_faults([], [], 18, cycles=1) == ["0 feedback periods, 1 needed", "0 reference cycles, 1 needed"]
+
+
+@pytest.mark.parametrize("counts, fb, ratio, message", [
+    ([18, 17.5], [1], 18, r"counts\[1\]: expected a whole number"),
+    ([18, float("nan")], [1], 18, "counts: non-finite"),
+    ([18, -1], [1], 18, "must be at least 0"),
+    ("garbled", [1], 18, "counts: not a numeric array"),
+    ([[18, 18]], [1], 18, "counts: expected a 1-D array"),
+    ([18], [1], 0, "ratio: must be at least 1"),
+    ([18], None, 18, "fb_per_reference: expected a 1-D array"),
+])
+def test_count_faults_garbled(counts, fb, ratio, message):
+    with pytest.raises(ValueError, match=message):
+        loop.count_faults(counts, fb, ratio)
+
+
+# correction_faults
+
+def test_correction_faults_right_signs():
+    assert loop.correction_faults(-0.8e-3, 0.7e-3) == []
+
+
+def test_correction_faults_equal_signs():
+    print("correction_faults: both runs moving C1 the same way")
+    falling = loop.correction_faults(-0.8e-3, -0.1e-3)
+    rising = loop.correction_faults(0.1e-3, 0.8e-3)
+    assert falling == ["C1 moved -0.100 mV with the reference early, so it must rise"]
+    assert rising == ["C1 moved +0.100 mV with the reference late, so it must fall"]
+
+
+def test_correction_faults_swapped_signs():
+    assert len(loop.correction_faults(0.8e-3, -0.7e-3)) == 2
+
+
+def test_correction_faults_no_movement():
+    assert len(loop.correction_faults(0.0, 0.0)) == 2
+
+
+@pytest.mark.parametrize("late, early, message", [
+    (float("nan"), 1e-3, "late_step: non-finite"),
+    (-1e-3, "up", "early_step: not a number"),
+    ([-1e-3], 1e-3, "late_step: expected a scalar"),
+])
+def test_correction_faults_garbled(late, early, message):
+    with pytest.raises(ValueError, match=message):
+        loop.correction_faults(late, early)
+
+
+# overshoot
+
+def damped_step(size):
+    """Phase error after a step of size that swings past zero by 0.3 of it."""
+    return size * np.array([1, 0.6, 0.2, -0.15, -0.3, -0.2, -0.05, 0.02, 0.01, 0.0])
+
+
+def test_overshoot_late_and_early_steps():
+    print("overshoot: a 1 ns step of each sign")
+    assert loop.overshoot(damped_step(-1e-9)) == pytest.approx(0.3e-9, rel=1e-9)
+    assert loop.overshoot(damped_step(1e-9)) == pytest.approx(0.3e-9, rel=1e-9)
+
+
+def test_overshoot_largest_past_zero_first_and_last():
+    err = np.array([-1e-9, -0.4e-9, 0.1e-9, 0.25e-9, 0.05e-9, -0.02e-9, 0.2e-9])
+    assert loop.overshoot(err) == pytest.approx(0.25e-9)
+    assert loop.overshoot(np.append(err, 0.3e-9)) == pytest.approx(0.3e-9)
+    assert loop.overshoot(np.array([-1e-9, 0.3e-9, 0.1e-9, 0.25e-9])) == pytest.approx(0.3e-9)
+
+
+def test_overshoot_ignores_the_step_itself():
+    assert loop.overshoot(np.array([-1e-9, -0.5e-9, -0.1e-9, -0.01e-9])) == 0.0
+
+
+@pytest.mark.parametrize("err, message", [
+    ([1e-9], "needs at least 2 points"),
+    ([0.0, 1e-9], "first sample is zero"),
+    ([1e-9, float("nan")], "err: non-finite"),
+    ("garbled", "err: not a numeric array"),
+])
+def test_overshoot_garbled(err, message):
+    with pytest.raises(ValueError, match=message):
+        loop.overshoot(err)
