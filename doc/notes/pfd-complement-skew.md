@@ -10,4 +10,4 @@ The pump's switch gates and their wire load each complement with about 20 fF, tw
 
 ## Drivers from Q
 
-Each output now ends in a `sg13g2_inv_2`, and both outputs of a pair are taken from Q. The true output goes through a `sg13g2_inv_1` and the complement through the pass gate, whose PMOS is 0.8 um so that the complement's low pulse lines up with the true pulse. Q_N is left open. In the same bench the complement edges take 46 to 56 ps, upb falls 7 ps after up rises and rises 18 ps after up falls, and the zero-phase charge is within 0.13 fC over 0.45 to 0.75 V at tt. The figures of every corner are in `doc/notes/pfd-design.md`.
+Each output now ends in a `sg13g2_inv_2`, and both outputs of a pair are taken from Q. The true output goes through a `sg13g2_inv_1` and the complement through the pass gate, whose PMOS is 0.8 um, the width at which the pair put no net charge on vctrl at tt. Q_N is left open. In the same bench the complement edges take 46 to 56 ps, upb falls 7 ps after up rises and rises 18 ps after up falls, and the zero-phase charge is within 0.13 fC over 0.45 to 0.75 V at tt. The figures of every corner are in `doc/notes/pfd-design.md`.
