@@ -2,6 +2,12 @@
 """Whole-loop bench"""
 
 import argparse
+import concurrent.futures
+import importlib.util
+import json
+import math
+import multiprocessing
+import re
 import resource
 import sys
 import time
@@ -10,11 +16,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# Put the root ahead of bench/, so that "model" is the model package and not bench/model.py
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-import rundeck  # noqa: E402
+import model  # noqa: E402
+from measure import loop  # noqa: E402
 from setting import Setting  # noqa: E402
 
 FREF = 50e6
@@ -22,8 +30,14 @@ RATIOS = {12: "0 0", 14: "0 1", 16: "1 0", 18: "1 1"}
 BAND_BITS = 5
 PRERUN = 100e-9
 PRERUN_EDGE = 60e-9
-# Input capacitance of the V-to-I amplifier on vctrl, left out with the behavioural oscillator
-VCO_INPUT_F = "100f"
+STEP = 1e-9
+SETTLED = 20e-12
+WAVE = "loop_wave.txt"
+RUN = "loop_run.json"
+# Method by corner, from the whole deck's CPU time at each corner
+METHOD = {"tt": "whole", "ss": "split", "ff": "split"}
+# Block figures that the model's step response needs, the tuning table at the corner's own temperature only
+NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
 
 def log(message):
@@ -149,7 +163,7 @@ xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
 
 
-def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved):
+def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE):
     """The whole loop on transistors with its bench and the 200 fF load."""
     pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     return f"""
@@ -166,13 +180,13 @@ cload clk_out 0 200f
 set wr_singlescale
 set wr_vecnames
 tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}
-wrdata loop_wave.txt {saved}
+wrdata {wave} {saved}
 rusage traniter tranpoints trantime
 .endc
 """
 
 
-def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at):
+def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, pole, c_input):
     """The settling run: PFD, pump, filter, bias and window on transistors, oscillator and dividers behavioural."""
     vdd = setting.vdd
     volts, freq = curve
@@ -183,7 +197,6 @@ def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at):
     values = [max(low, 1e6), *freq, high]
     table = " ".join(f"v{index}={volt:g} f{index}={value:.6e}" for index, (volt, value) in enumerate(zip(points, values)))
     chain = ROOT / "bench" / "behavioural" / "canlume_chain.spice"
-    ratio_levels = RATIOS[ratio].split()
     return f"""
 .include "{chain}"
 vsupply vdd 0 {vdd}
@@ -196,26 +209,39 @@ xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
 xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 xfilter vctrl 0 canlume_filter
 xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
-xchain vctrl osc fb canlume_chain {table} ratio={ratio // 2} delay={delay:.4e} vhigh={vdd}
-* input loads of the oscillator and the dividers that the behavioural chain leaves out
-cvco vctrl 0 {VCO_INPUT_F}
+xchain vctrl osc fb canlume_chain {table} ratio={ratio // 2} delay={delay:.4e} pole={pole:.4e} vhigh={vdd}
+* the oscillator's share of the vctrl capacitance, and the divider's input on fb, which the chain leaves out
+cvco vctrl 0 {c_input:.4e}
 cfb fb 0 15f
 .ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f}
-.save v(ref) v(fb) v(osc) v(vctrl) i(vsupply)
+.save v(ref) v(fb) v(osc) v(vctrl) v(xfilter.zero) i(vsupply)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p {stop:.4e} 0 200p
-wrdata loop_wave.txt v(ref) v(fb) v(osc) v(vctrl) i(vsupply)
+wrdata {WAVE} v(ref) v(fb) v(osc) v(vctrl) v(xfilter.zero) i(vsupply)
 rusage traniter tranpoints trantime
 .endc
 """
 
 
+def cpu_now():
+    """CPU seconds of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(setting, path, minutes):
+    """Run one deck and return the CPU seconds of the runs that finished meanwhile."""
+    before = cpu_now()
+    setting.simulate(path, minutes)
+    return cpu_now() - before
+
+
 def feedback_phase(setting, deck_text, name, title):
     """Run the deck with the PFD disabled and return the first feedback edge after the bias wait."""
     setting.simulate(setting.deck(name, title, deck_text), 60)
-    table = measure.read_table(setting.folder / "loop_wave.txt")
+    table = measure.read_table(setting.folder / WAVE)
     fb = measure.crossings(table["scale"], table["v(fb)"], setting.vdd / 2)
     fb = fb[fb > PRERUN_EDGE]
     if len(fb) < 1:
@@ -223,110 +249,345 @@ def feedback_phase(setting, deck_text, name, title):
     return fb[0]
 
 
-def loop_figures(setting, ratio, first, step_at, output):
-    """Figures of a run that locked and took the reference step."""
-    table = measure.read_table(setting.folder / "loop_wave.txt")
+def step_edge(ref_edges, step_at):
+    """Index of the first reference edge that the step delays."""
+    period = 1 / FREF
+    gaps = np.flatnonzero((np.diff(ref_edges) > period + STEP / 2) & (ref_edges[1:] > step_at - period))
+    if gaps.size == 0:
+        raise SystemExit(f"loop: no reference edge after {step_at * 1e9:.0f} ns is {STEP * 1e9:.0f} ns late")
+    return int(gaps[0]) + 1
+
+
+def loop_figures(setting, ratio, step_at, output, zero):
+    """Figures of a run that locked and took the reference step, and its state just before the step."""
+    table = measure.read_table(setting.folder / WAVE)
     t = table["scale"]
     half = setting.vdd / 2
     ref_edges = measure.crossings(t, table["v(ref)"], half)
     fb_edges = measure.crossings(t, table["v(fb)"], half)
     out_edges = measure.crossings(t, table[output], half)
-    ref_edges = ref_edges[ref_edges > first - 1e-9]
-    static = measure.static_phase(ref_edges, fb_edges, cycles=10)
     times, errors = measure.phase_error_series(ref_edges, fb_edges)
-    after = times >= step_at
-    peak, settle = measure.settling(times[after] - step_at, errors[after] - static, 20e-12, 0.0)
+    static = measure.static_phase(ref_edges, fb_edges, cycles=10)
+
+    # Read the state one nanosecond ahead of the undelayed edge, clear of the pump's pulses
+    index = step_edge(times, step_at)
+    origin = times[index] - STEP
+    state = {
+        "vctrl": float(np.interp(origin - 1e-9, t, table["v(vctrl)"])),
+        "vzero": float(np.interp(origin - 1e-9, t, table[zero])),
+        "phase": float(errors[index - 1]),
+        "origin": float(origin),
+    }
+
+    # Judge the step from the undelayed edge time
+    after = times[index:] - origin
+    deviation = errors[index:] - static
+    peak, settle = measure.settling(after, deviation, SETTLED, 0.0)
     tail = ref_edges[-11]
+    state["vzero_end"] = float(np.mean(table[zero][t > tail]))
     return {
         "lock": measure.lock_error(ref_edges, out_edges, ratio, cycles=10),
         "spur": measure.spur_dbc(ref_edges, out_edges, ratio, cycles=10),
         "static": static,
         "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, tail, ref_edges[-1]),
         "peak": peak,
+        "overshoot": loop.overshoot(deviation),
         "settle": settle,
+        "cycles": int(after.size),
         "vctrl_end": float(np.mean(table["v(vctrl)"][t > tail])),
+        "state": state,
+        "response": (after, deviation),
     }
 
 
-def cpu_seconds(function, *args):
-    """CPU time of the simulator runs that a call makes."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = function(*args)
-    return result, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+def characterise_child(setting, jobs):
+    """The model's block simulations, with the CPU seconds that they took."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    bench_model = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench_model)
+    params = bench_model.characterise(setting, temps=(bench_model.corner_temp(setting),), jobs=jobs, need=NEED)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return params, cpu_now() + own.ru_utime + own.ru_stime
+
+
+def start_characterise(pool, setting, jobs):
+    """Start characterise() in the pool's process, so that its CPU is counted apart from the deck's."""
+    log(f"characterising the blocks for the model, {jobs} run{'s' if jobs > 1 else ''} at once")
+    return pool.submit(characterise_child, setting, jobs)
+
+
+def new_pool():
+    """A one-process pool, started before any simulation thread."""
+    pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
+    pool.submit(int).result()
+    return pool
 
 
 def whole_run(setting, args, code, vctrl):
     """The whole loop on transistors: pull in from 1 ns, step by 1 ns at step_at, end at stop."""
-    saved = "v(ref) v(fb) v(clk_out) v(vctrl) i(vsupply)"
+    saved = "v(ref) v(fb) v(clk_out) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
 
     # Find the feedback phase
     text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
     fb = feedback_phase(setting, text, "prerun", "Whole loop, feedback phase with the PFD disabled")
-    first = fb + 1e-9
+    first = fb + STEP
     log(f"feedback edge at {fb * 1e9:.3f} ns, reference set 1 ns late at {first * 1e9:.3f} ns")
 
-    # Run the loop
-    rises = reference_edges(first, args.stop, args.step_at, 1e-9)
+    # Run the deck, and characterise the blocks beside it
+    rises = reference_edges(first, args.stop, args.step_at, STEP)
     text = whole_deck(setting, code, vctrl, args.ratio, rises, args.stop, fb - 5e-9, maxstep, saved)
-    _, cpu = cpu_seconds(setting.simulate, setting.deck("loop", "Whole loop on transistors", text), 180)
-    log(f"whole run took {cpu:.0f} s of CPU")
-    figures = loop_figures(setting, args.ratio, first, args.step_at, "v(clk_out)")
-    figures["cpu"] = cpu
+    path = setting.deck("loop", "Whole loop on transistors", text)
+    pool = new_pool()
+    with concurrent.futures.ThreadPoolExecutor(1) as threads:
+        deck = threads.submit(timed, setting, path, 180)
+        beside = args.compare and args.jobs > 1
+        characterised = start_characterise(pool, setting, 1) if beside else None
+        cpu = deck.result()
+    log(f"whole deck took {cpu:.0f} s of CPU")
+    if args.compare and not beside:
+        characterised = start_characterise(pool, setting, 1)
+    params, model_cpu = None, None
+    if characterised:
+        # Keep the deck's figures when the characterisation fails, and leave the comparison out
+        try:
+            params, model_cpu = characterised.result()
+        except (Exception, SystemExit) as error:
+            log(f"the block characterisation failed, so the model is not compared: {error}")
+    pool.shutdown()
+    figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
+    figures.update(cpu=cpu, params=params, model_cpu=model_cpu, run="whole deck")
     return figures
 
 
-def ten_cycle_run(setting, args, code, vctrl):
-    """Ten reference cycles on transistors started in lock with the reference 0.3 ns late."""
-    saved = "v(ref) v(fb) v(xcore.osc) v(clk_out) v(vctrl) i(vsupply)"
+def cycle_run(setting, args, code, vctrl, fb, offset, name):
+    """Run ten reference cycles on transistors with the reference offset from the feedback edge."""
+    saved = "v(ref) v(fb) v(xcore.osc) v(xcore.xfilter.zero) v(clk_out) v(vctrl) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
-    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    fb = feedback_phase(setting, text, "prerun", "Whole loop, feedback phase with the PFD disabled")
-    first = fb + 0.3e-9
+    first = fb + offset
     stop = first + 10.5 / FREF
     rises = reference_edges(first, stop, 1.0, 0.0)
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, saved)
-    _, cpu = cpu_seconds(setting.simulate, setting.deck("cycles", "Ten reference cycles on transistors", text), 60)
-    log(f"ten-cycle run took {cpu:.0f} s of CPU")
+    wave = f"{name}_wave.txt"
+    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, saved, wave)
+    setting.simulate(setting.deck(name, f"Ten reference cycles on transistors, reference {offset * 1e9:+.1f} ns", text), 60)
 
-    # Count and correction
-    table = measure.read_table(setting.folder / "loop_wave.txt")
+    # Count the osc edges of every feedback period
+    table = measure.read_table(setting.folder / wave)
     t = table["scale"]
     half = setting.vdd / 2
     ref_edges = measure.crossings(t, table["v(ref)"], half)
     ref_edges = ref_edges[ref_edges > first - 1e-9]
     fb_edges = measure.crossings(t, table["v(fb)"], half)
-    osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
     fb_edges = fb_edges[fb_edges > fb - 1e-9]
+    osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
     counts = [int(np.sum((osc_edges > low) & (osc_edges <= high))) for low, high in zip(fb_edges[:-1], fb_edges[1:])]
-    per_cycle = [int(np.sum((fb_edges > low - 0.5 / FREF) & (fb_edges <= low + 0.5 / FREF))) for low in ref_edges[:10]]
-    count_ok = len(counts) >= 10 and all(count == args.ratio for count in counts) and all(count == 1 for count in per_cycle)
-    vctrl_wave = table["v(vctrl)"]
-    start = float(np.interp(first - 1e-9, t, vctrl_wave))
-    after = float(np.interp(ref_edges[3], t, vctrl_wave))
-    # The reference is late, so the loop must slow the oscillator: Vctrl falls
-    correction_ok = after < start
+    per_cycle = [int(np.sum((fb_edges > edge - 0.5 / FREF) & (fb_edges <= edge + 0.5 / FREF))) for edge in ref_edges[:10]]
+
+    # Read C1 before the first pulse and before the fourth reference edge
+    zero = table["v(xcore.xfilter.zero)"]
+    before = float(np.interp(min(first, fb) - 2e-9, t, zero))
+    later = float(np.interp(first + 3 / FREF - 2e-9, t, zero))
     delays = [osc_edges[osc_edges < edge][-1] for edge in fb_edges if np.any(osc_edges < edge)]
-    delay = float(np.median(fb_edges[-len(delays):] - np.array(delays)))
-    power = measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1])
-    log(f"osc edges a feedback period {sorted(set(counts))}, Vctrl {start:.4f} V to {after:.4f} V after three cycles, "
-        f"osc-to-fb delay {delay * 1e12:.0f} ps")
-    return {"count_ok": count_ok, "correction_ok": correction_ok, "delay": delay, "power": power, "cpu": cpu,
-            "vctrl_step_mv": (after - start) * 1e3}
+    return {
+        "counts": counts,
+        "per_cycle": per_cycle,
+        "step": later - before,
+        "delay": float(np.median(fb_edges[-len(delays):] - np.array(delays))),
+        "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
+    }
 
 
-def settling_run(setting, args, vctrl, curve, delay):
+def ten_cycle_run(setting, args, code, vctrl):
+    """Ten reference cycles on transistors from lock, with the reference 0.3 ns late and 0.3 ns early."""
+    saved = "v(ref) v(fb) v(clk_out) v(vctrl) i(vsupply)"
+    maxstep = 1 / (args.ratio * FREF * 50)
+    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    fb = feedback_phase(setting, text, "prerun", "Whole loop, feedback phase with the PFD disabled")
+
+    # Run both offsets
+    before = cpu_now()
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as threads:
+        late = threads.submit(cycle_run, setting, args, code, vctrl, fb, 0.3e-9, "cycles_late")
+        early = threads.submit(cycle_run, setting, args, code, vctrl, fb, -0.3e-9, "cycles_early")
+        late, early = late.result(), early.result()
+    cpu = cpu_now() - before
+    log(f"ten-cycle runs took {cpu:.0f} s of CPU")
+
+    # Judge the count and the correction
+    faults = []
+    for run, name in ((late, "late"), (early, "early")):
+        faults += [f"reference {name}: {fault}" for fault in loop.count_faults(run["counts"], run["per_cycle"], args.ratio)]
+    faults += loop.correction_faults(late["step"], early["step"])
+    log(f"osc edges a feedback period {sorted(set(late['counts'] + early['counts']))}, "
+        f"C1 moved {late['step'] * 1e3:+.3f} mV with the reference late and {early['step'] * 1e3:+.3f} mV early "
+        f"in three cycles, osc-to-fb delay {late['delay'] * 1e12:.0f} ps")
+    return {"faults": faults, "late_mv": late["step"] * 1e3, "early_mv": early["step"] * 1e3,
+            "delay": late["delay"], "power": late["power"], "cpu": cpu}
+
+
+LOAD_DECK = """
+vfilter alone 0 dc 0.6 ac 1
+xalone alone 0 canlume_filter
+vsupply vdd 0 {vdd}
+vcontrol vctrl 0 dc 0.6 ac 1
+rpd pd 0 1k
+rpreset preset 0 1k
+renable enable 0 1k
+rref ref 0 1k
+rfb fb 0 1k
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
+xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
+xfilter vctrl 0 canlume_filter
+xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
+.control
+ac lin 1 1meg 1meg
+let alone_im = imag(-i(vfilter))
+let blocks_im = imag(-i(vcontrol))
+echo "alone_im = $&alone_im"
+echo "blocks_im = $&blocks_im"
+.endc
+"""
+
+
+def oscillator_input(setting, params):
+    """Capacitance on vctrl that the settling run's chain leaves out: the model's total less the settling run's own."""
+    text = setting.simulate(setting.deck("settling_load", "Load on vctrl of the settling run's blocks", LOAD_DECK), 10)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(alone_im|blocks_im) = (\S+)$", text)}
+    if set(found) != {"alone_im", "blocks_im"}:
+        raise SystemExit("loop: the load deck printed no alone_im or blocks_im")
+    own = params.source["c2"] + (found["blocks_im"] - found["alone_im"]) / (2 * math.pi * 1e6)
+    missing = params.c_vctrl - own
+    if not 0 < missing < params.c_vctrl:
+        raise SystemExit(f"loop: the settling run's blocks load vctrl with {own * 1e15:.0f} fF "
+                         f"against {params.c_vctrl * 1e15:.0f} fF in the whole core")
+    return missing
+
+
+def vtoi_pole(params, vctrl):
+    """The V-to-I pole at vctrl, interpolated between the measured points."""
+    return float(np.interp(vctrl, params.vtoi_vctrl, params.vtoi_pole))
+
+
+def settling_run(setting, args, vctrl, curve, delay, params):
     """Settling run with the behavioural oscillator and dividers fitted at this corner."""
-    text = settling_deck(setting, curve, delay, args.ratio, vctrl, [], PRERUN, 1.0)
+    pole = vtoi_pole(params, vctrl)
+    c_input = oscillator_input(setting, params)
+    log(f"settling run's chain: V-to-I pole {pole / 1e6:.1f} MHz, {c_input * 1e15:.0f} fF on vctrl for the oscillator")
+    settings = (curve, delay, args.ratio, vctrl)
+    text = settling_deck(setting, *settings, [], PRERUN, 1.0, pole, c_input)
     fb = feedback_phase(setting, text, "settling_prerun", "Settling run, feedback phase with the PFD disabled")
-    first = fb + 1e-9
-    rises = reference_edges(first, args.stop, args.step_at, 1e-9)
-    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, args.stop, fb - 5e-9)
-    _, cpu = cpu_seconds(setting.simulate, setting.deck("settling", "Settling run, behavioural oscillator and dividers", text), 120)
+    first = fb + STEP
+    rises = reference_edges(first, args.stop, args.step_at, STEP)
+    text = settling_deck(setting, *settings, rises, args.stop, fb - 5e-9, pole, c_input)
+    cpu = timed(setting, setting.deck("settling", "Settling run, behavioural oscillator and dividers", text), 120)
     log(f"settling run took {cpu:.0f} s of CPU")
-    figures = loop_figures(setting, args.ratio, first, args.step_at, "v(osc)")
-    figures["cpu"] = cpu
+    figures = loop_figures(setting, args.ratio, args.step_at, "v(osc)", "v(xfilter.zero)")
+    figures.update(cpu=cpu, run="settling run")
     return figures
+
+
+def sampled_run(params, ratio, code, vzero, vctrl, phase, cycles):
+    """Phase errors of the model's sampled loop from one state, a reference edge each."""
+    sampled = model.loop.Loop(params, ratio, code)
+    sampled.vzero, sampled.vctrl, sampled.ring, sampled.phase = vzero, vctrl, vctrl, phase
+    errors = []
+    for _ in range(cycles):
+        errors.append(sampled.phase)
+        sampled.cycle()
+    return np.array(errors)
+
+
+def compare(params, ratio, code, figures):
+    """The model's response to the same step from the run's own state, against the run's."""
+    state, cycles = figures["state"], figures["cycles"]
+
+    # Hand the model the run's distance from its own static phase, placed on the model's static phase
+    # The static phases differ, so the run's raw phase would add a step that the run never took
+    vctrl, vzero = state["vctrl"], state["vzero"]
+    _, resting = model.loop.step_response(params, ratio, code, vctrl, vzero, 0.0, 0.0, cycles)
+    static = float(np.mean(resting[-10:]))
+    phase = state["phase"] - figures["static"] + static
+    times, errors = model.loop.step_response(params, ratio, code, vctrl, vzero, phase, STEP, cycles)
+    deviation = errors - float(np.mean(errors[-10:]))
+    peak, settle = measure.settling(times, deviation, SETTLED, 0.0)
+
+    # Log the model started with C1 as far from its lock as the run's C1 is from its end
+    # step_response() puts C1 on the model's lock, which drops what the run has left to settle at the step
+    lock = model.lock_vctrl(params, code, ratio * params.fref, near=vzero)
+    offset = vzero - state["vzero_end"]
+    start = lock + offset
+    shifted = sampled_run(params, ratio, code, start, start + vctrl - vzero, phase - STEP, cycles)
+    shifted = shifted - float(np.mean(shifted[-10:]))
+    shifted_settle = measure.settling(times, shifted, SETTLED, 0.0)[1]
+    log(f"model with C1 {offset * 1e3:+.2f} mV off its lock, as the run's C1 is from its end: overshoot "
+        f"{loop.overshoot(shifted) * 1e12:.1f} ps, settling "
+        + (f"{shifted_settle * 1e9:.1f} ns" if shifted_settle is not None else "never"))
+    return {"peak": peak, "overshoot": loop.overshoot(deviation), "settle": settle, "static": static,
+            "response": (times, deviation)}
+
+
+def sampled_run(params, ratio, code, vzero, vctrl, phase, cycles):
+    """Phase errors of the model's sampled loop from one state, a reference edge each."""
+    sampled = model.loop.Loop(params, ratio, code)
+    sampled.vzero, sampled.vctrl, sampled.ring, sampled.phase = vzero, vctrl, vzero, phase
+    errors = []
+    for _ in range(cycles):
+        errors.append(sampled.phase)
+        sampled.cycle()
+    return np.array(errors)
+
+
+def percent(model_value, transistor_value):
+    return 100 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
+def report_comparison(setting, figures, result):
+    """Print the agreement figures, and return False when one of them is missing."""
+    run = figures["run"]
+    state = figures["state"]
+
+    # Keep both responses for the plot
+    (times, errors), (model_times, model_errors) = figures["response"], result["response"]
+    count = min(times.size, model_times.size)
+    rows = np.column_stack([times[:count], errors[:count], model_times[:count], model_errors[:count]])
+    np.savetxt(setting.folder / "step_response.txt", rows, fmt="%.6e",
+               header=f"time_s {run.replace(' ', '_')}_s model_time_s model_s", comments="")
+
+    log(f"model started from the {run}'s state {state['origin'] * 1e9:.1f} ns in: Vctrl {state['vctrl']:.4f} V, "
+        f"C1 {state['vzero']:.4f} V, fb {state['phase'] * 1e12:+.1f} ps from ref "
+        f"({(state['phase'] - figures['static']) * 1e12:+.1f} ps from the run's static phase)")
+    log(f"overshoot {figures['overshoot'] * 1e12:.1f} ps ({run}), {result['overshoot'] * 1e12:.1f} ps (model)")
+    print(f"step_overshoot_ps = {figures['overshoot'] * 1e12:.1f}")
+    print(f"model_overshoot_ps = {result['overshoot'] * 1e12:.1f}")
+    print(f"model_peak_ps = {result['peak'] * 1e12:.1f}")
+    print(f"model_static_ps = {result['static'] * 1e12:.2f}")
+    complete = True
+    if figures["overshoot"] > 0:
+        print(f"peak_error_pct = {percent(result['overshoot'], figures['overshoot']):.1f}")
+    else:
+        log(f"the {run} does not overshoot, so peak_error_pct has no base")
+        complete = False
+    if result["settle"] is None:
+        log("the model's phase error never stays within 20 ps")
+        complete = False
+    else:
+        log(f"settling {result['settle'] * 1e9:.1f} ns (model)")
+        print(f"model_settle_ns = {result['settle'] * 1e9:.1f}")
+        if figures["settle"]:
+            print(f"settle_error_pct = {percent(result['settle'], figures['settle']):.1f}")
+        else:
+            complete = False
+    return complete
+
+
+def record(setting, args, code, vctrl, figures):
+    """Keep what --compare-only needs beside the run's wave."""
+    data = {"corner": setting.corner, "ratio": args.ratio, "band": code, "vctrl": vctrl,
+            "step_at": args.step_at, "run": figures["run"]}
+    (setting.folder / RUN).write_text(json.dumps(data, indent=1) + "\n")
+    if figures.get("params") is not None:
+        figures["params"].to_json(setting.folder / "model_parameters.json")
 
 
 def main():
@@ -338,16 +599,24 @@ def main():
     parser.add_argument("--step-at", type=float, default=0.8e-6)
     parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
+                        help="ngspice runs at once: the deck beside the characterisation, or the two ten-cycle runs")
+    parser.add_argument("--no-compare", dest="compare", action="store_false", help="leave out the model")
+    parser.add_argument("--compare-only", action="store_true", help="compare the model with the run already in the folder")
     args = parser.parse_args()
     setting = Setting("loop", args.corner, args.folder, args.behavioural)
-    method = args.method or ("whole" if setting.corner == "tt" else "split")
+    if args.compare_only:
+        return compare_only(setting, args)
+    method = args.method or METHOD.get(setting.corner, "whole")
     if method == "split" and setting.behavioural:
         raise SystemExit("loop: the two-run method takes its oscillator and dividers from the transistor benches")
+    if setting.behavioural:
+        args.compare = False
     target = args.ratio * FREF
     started = time.time()
     log(f"corner {setting.corner}, {target / 1e6:.0f} MHz, "
         + (f"behavioural blocks {','.join(setting.behavioural)}" if setting.behavioural else "transistor netlists")
-        + f", {'whole deck' if method == 'whole' else 'settling run and ten-cycle run'}")
+        + f", {'whole deck' if method == 'whole' else 'settling run and ten-cycle runs'}")
 
     # Find the oscillator's operating point
     if "vco" in setting.behavioural:
@@ -365,16 +634,25 @@ def main():
         print(f"cpu_s = {figures['cpu']:.0f}")
     else:
         cycles = ten_cycle_run(setting, args, code, vctrl)
-        print(f"cycles_count_ok = {int(cycles['count_ok'])}")
-        print(f"cycles_correction_ok = {int(cycles['correction_ok'])}")
-        print(f"cycles_vctrl_step_mv = {cycles['vctrl_step_mv']:.3f}")
+        print(f"cycles_late_c1_mv = {cycles['late_mv']:.3f}")
+        print(f"cycles_early_c1_mv = {cycles['early_mv']:.3f}")
         print(f"divider_delay_ps = {cycles['delay'] * 1e12:.0f}")
         print(f"cycles_cpu_s = {cycles['cpu']:.0f}")
-        figures = settling_run(setting, args, vctrl, curve, cycles["delay"])
-        figures["power"] = cycles["power"]
+        if cycles["faults"]:
+            for fault in cycles["faults"]:
+                log(f"ten-cycle runs: {fault}")
+            raise SystemExit("loop: the ten-cycle transistor runs show a wrong count or correction, so no lock figure is given")
+        log("ten-cycle runs: every feedback period counts right, and C1 moves against the reference's offset")
+        with new_pool() as pool:
+            params, model_cpu = start_characterise(pool, setting, args.jobs).result()
+        figures = settling_run(setting, args, vctrl, curve, cycles["delay"], params)
+        figures.update(power=cycles["power"], params=params, model_cpu=model_cpu)
         log("lock error, spur, static phase and the step response come from the settling run, "
             "with behavioural oscillator and dividers fitted at this corner; power comes from the ten-cycle transistor run")
         print(f"settling_cpu_s = {figures['cpu']:.0f}")
+    if figures.get("model_cpu") is not None:
+        print(f"characterise_cpu_s = {figures['model_cpu']:.0f}")
+    record(setting, args, code, vctrl, figures)
 
     print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     print(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
@@ -383,13 +661,48 @@ def main():
     print(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
     print(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
+    complete = step_figures(figures)
+    if args.compare and figures.get("params") is None:
+        complete = False
+    elif args.compare:
+        complete &= report_comparison(setting, figures, compare(figures["params"], args.ratio, code, figures))
+    log(f"done in {time.time() - started:.0f} s")
+    return 0 if complete else 1
+
+
+def step_figures(figures):
+    """Print the run's own step response, and return False when it never settles."""
+    log(f"step response from the {figures['run']}")
     print(f"step_peak_ps = {figures['peak'] * 1e12:.1f}")
     if figures["settle"] is None:
         log("the phase error after the step never stays within 20 ps")
+        return False
+    print(f"step_settle_ns = {figures['settle'] * 1e9:.1f}")
+    return True
+
+
+def compare_only(setting, args):
+    """Compare the model with a finished run in the folder, characterising the blocks again unless they are kept."""
+    kept = json.loads((setting.folder / RUN).read_text())
+    if kept["corner"] != setting.corner:
+        raise SystemExit(f"loop: the run in {setting.folder} is at {kept['corner']}, not {setting.corner}")
+
+    stored = setting.folder / "model_parameters.json"
+    if stored.is_file():
+        params = model.Parameters.from_json(stored)
+        log(f"model parameters from {stored.name}")
     else:
-        print(f"step_settle_ns = {figures['settle'] * 1e9:.1f}")
-    log(f"done in {time.time() - started:.0f} s")
-    return 0
+        with new_pool() as pool:
+            params, model_cpu = start_characterise(pool, setting, args.jobs).result()
+        params.to_json(stored)
+        print(f"characterise_cpu_s = {model_cpu:.0f}")
+    output = "v(clk_out)" if kept["run"] == "whole deck" else "v(osc)"
+    zero = "v(xcore.xfilter.zero)" if kept["run"] == "whole deck" else "v(xfilter.zero)"
+    figures = loop_figures(setting, kept["ratio"], kept["step_at"], output, zero)
+    figures["run"] = kept["run"]
+    complete = step_figures(figures)
+    complete &= report_comparison(setting, figures, compare(params, kept["ratio"], kept["band"], figures))
+    return 0 if complete else 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,14 @@
 * Behavioural oscillator and dividers
 .subckt canlume_chain vctrl osc fb params: v0=0 v1=0.45 v2=0.525 v3=0.6 v4=0.675 v5=0.75 v6=1.2
-+ f0=0 f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 ratio=9 delay=300p vhigh=1.2
-aosc vctrl dosc chain_osc
++ f0=0 f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 ratio=9 delay=300p pole=10e6 vhigh=1.2
+
+* V-to-I pole
+* The buffer keeps the RC off vctrl, whose own load is placed beside the chain at the measured value.
+ebuffer drive 0 vctrl 0 1
+rpole drive control 1k
+cpole control 0 {1 / (2 * 3.14159265 * 1000 * pole)}
+
+aosc control dosc chain_osc
 adiv2 dosc dhalf chain_half
 adivn dhalf dfb chain_count
 aout [dosc dfb] [osc fb] chain_dac
