@@ -18,7 +18,7 @@ The margin is least where the bandwidth is highest, because the delay's cost gro
 
 C1 was enlarged from 106.5 um to 139 um square (29 pF), and the resistor stays at 147 um (19 kohm). The larger C1 puts the zero near 290 kHz and widens the spread between the zero and the third pole, while the crossover stays where Icp x R sets it. The V-to-I was left as it is, because its own loop keeps only 61.5 deg at ff and 0.82 V (`make vtoi CORNER=ff`), so a faster V-to-I would break its 60 deg limit there.
 
-A shorter resistor was tried first. With R at 125 um (16.2 kohm) and C1 at 126 um (24 pF), the sign-off runs gave 55.4, 55.8 and 54.1 deg at tt, ss and ff, because the lower crossover also cuts what the delay and the V-to-I pole cost. The lower bandwidth lets more of the noise at the oscillator input through, however, and the jitter estimate at tt rose from 9.00 ps to 9.57 ps against the 10 ps limit. Both figures come from the jitter bench's free-running noise at tt (`python3 bench/jitter.py --corner tt --params ...`, schematic), closed once with each filter. The trade over the two values is shown below (model, tt jitter and least margin of each corner, tuning tables from the runs of the first table).
+A shorter resistor was tried first. With R at 125 um (16.2 kohm) and C1 at 126 um (24 pF), the sign-off runs gave 55.4, 55.8 and 54.1 deg at tt, ss and ff, because the lower crossover also cuts what the delay and the V-to-I pole cost. The lower bandwidth lets more of the noise at the oscillator input through, however, and the jitter estimate at tt rose from 9.00 ps to 9.57 ps against the 10 ps limit. Both figures come from the jitter bench's free-running noise at tt (`python3 bench/jitter.py --corner tt --params ...`, schematic), closed once with each filter. The trade between R and C1 is shown below (model, tt jitter and least margin of each corner, tuning tables from the runs of the first table).
 
 | R | C1 | Jitter at tt | Least margin tt, ss, ff |
 |---|---|---|---|
