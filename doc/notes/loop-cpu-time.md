@@ -1,14 +1,25 @@
-# Whole loop: the typical deck is near 30 minutes of CPU
+# Whole loop: CPU time of the whole deck at each corner
 
-The whole-loop deck at 900 MHz with every block on transistors (2.4 us at 50 steps an output cycle) took 2160 s of CPU at the typical corner in a first `make loop` run with a larger C2, 1988 s in the first sign-off run, and 1368 s and 1350 s in two clean-clone CI runs. The first two ran while seven other simulations shared the machine, so the figure moves with the load. The deck has not been timed at the slow and fast corners.
+The whole-loop deck at 900 MHz with every block on transistors (2.4 us at 50 steps an output cycle) was run once at the slow and once at the fast corner with `python3 bench/loop.py --corner ss --method whole` and `--corner ff --method whole`, side by side, while the other simulations on the machine kept the load average at 8 to 10.6 on its 8 cores. Each ngspice run got about 75 % of a core. The figures below come from the schematic netlists of that time (the loop filter at 19 kohm and 17 pF).
 
-The cost is about 12 to 20 ms a time point for roughly 110,000 time points. Every time point solves the whole circuit, so the 900 MHz edges of the ring, the dividers and the clock gate set the step for the PFD, the pump and the bias cell too. The PSP models of the kit are costly to evaluate, and the PFD's kit flip-flops and the divider's static flip-flops hold most of the devices.
+| Corner | CPU of the deck | CPU of the bench | Wall time | Lock error | Spur | Static phase (fb early) | Power | Settling after the 1 ns step |
+|---|---|---|---|---|---|---|---|---|
+| ss | 2974 s | 3287 s | 67 min | 0.71 ps | -78.7 dBc | 5.94 ps | 3.23 mW | 715 ns |
+| ff | 3406 s | 3743 s | 75 min | 1.12 ps | -62.2 dBc | 72.3 ps | 4.03 mW | 646 ns |
+| tt | 2687 s | 3304 s | 55 min | 0.83 ps | -70.4 dBc | 32.4 ps | 3.57 mW | 918 ns |
+| tt, first sign-off | 1350 s and 1368 s | | | 0.41 ps | -68.6 dBc | 64 ps | 3.56 mW | 794 ns |
 
-Because the deck reaches the 30 minutes a corner at which two runs may serve in its place, the loop bench runs the whole deck at the typical corner only, where the row lock_typical needs every block on transistors. At the slow and fast corners it runs the two runs that replace it:
+The tt row comes from `python3 bench/loop.py --corner tt --jobs 1`, run later with the filter at 16.2 kohm and 24 pF while the load average was 4 to 6, and the row below it from the two clean-clone CI runs of the first sign-off (`signoff run`, same deck). The bench now counts the settling time from the undelayed reference edge at which the step falls. Counted from 0.8 us, as the bench did before, the ss and ff waves give 732 ns and 659 ns, and the first sign-off's 794 ns is counted that way. The tt bench CPU includes 346 s of block simulations for the model, run after the deck.
 
-| Run | What is on transistors | What it shows | CPU (ss, ff), first clean-clone CI run |
-|---|---|---|---|
-| ten-cycle run | every block | the osc count a feedback period, the sign of the correction for a reference 0.3 ns late, the divider delay and the power | 142 s, 172 s |
-| settling run | PFD, pump, filter, bias and window | lock from 1 ns, the 1 ns step at 0.8 us, lock error, spur and static phase | 182 s, 205 s |
+The bench's CPU adds the oscillator runs and the pre-run to the deck. The deck advanced by about 50 ns of simulated time per CPU minute at ss and 40 to 45 ns at ff, against about 107 ns at tt in the clean-clone runs. The tt deck of this session advanced by 54 ns per CPU minute, half its clean-clone rate, so the load alone can double the CPU time. How much of the ss and ff cost is the corner itself has not been traced.
 
-The settling run drives the PFD from a behavioural oscillator and dividers. The oscillator follows the five-point f(Vctrl) of the band measured at that corner, and the dividers carry the delay measured in the ten-cycle run. Each figure that the loop bench prints says which run made it. `python3 bench/loop.py --method split` runs the two runs at the typical corner too.
+## Method by corner
+
+Two runs may stand in for the whole deck only where it would take over 30 minutes of CPU a corner. Both the slow and the fast deck took 50 to 57 minutes, so `bench/loop.py` uses the two-run method at ss and ff and the whole deck at tt (the `METHOD` table). At tt the deck stayed under 30 minutes in both CI runs but took 45 minutes on the loaded machine, so it sits near the limit. It stays whole there because the row lock_typical needs every block on transistors at tt. Use `--method whole` to run the whole deck at any corner by hand.
+
+| Corner | Method | Runs |
+|---|---|---|
+| tt | whole deck | oscillator runs, pre-run, whole deck, with the model's block simulations beside it |
+| ss, ff | two runs | oscillator runs, pre-run, two ten-cycle runs (reference 0.3 ns late and 0.3 ns early), block simulations, settling run |
+
+The ten-cycle runs and the settling run are described in `loop-two-run-checks.md`.

@@ -1,0 +1,40 @@
+# Whole loop: checks of the two-run method
+
+At the slow and fast corners the whole deck takes over 30 minutes of CPU (`loop-cpu-time.md`), so two runs stand in for it. The ten-cycle runs show, with every block on transistors, that the divider counts right and that the loop corrects in the right direction. The settling run gives the lock error, the spur, the static phase and the step response, with the PFD, pump, filter, bias and window on transistors and a behavioural oscillator and dividers fitted to that corner. If the ten-cycle runs fail, the bench prints no lock figure and exits non-zero.
+
+## Ten-cycle runs
+
+Both runs start from the band and Vctrl where the oscillator bench puts 900 MHz, with C1 at the same voltage. The first reference edge is placed 0.3 ns after the feedback edge found by the pre-run in one run, and 0.3 ns before it in the other. Each run lasts ten reference cycles.
+
+| Check | Rule | Fails on |
+|---|---|---|
+| count | every feedback period holds exactly N osc edges, and each of the first ten reference cycles has exactly one fb edge within half a period, over at least ten periods, in both runs | a divider that counts 17, a missing or extra fb edge, a short run |
+| correction | C1's voltage (`xcore.xfilter.zero`), read 2 ns before the first pulse and 2 ns before the fourth reference edge, falls with the reference late and rises with it early | equal signs, swapped signs, no movement |
+
+`measure.loop.count_faults` and `measure.loop.correction_faults` make the decision, and `tests/test_loop.py` covers both with a count of 17 in the first and last period and with equal and swapped signs.
+
+## Faults in the first version
+
+The first version printed the count and the sign as figures that no row judged, so a divider counting 17 would still have left the lock row at the settling run's 7.75 ps. It also read the sign on vctrl 0.2 ns into a dn pulse, whose own dip (about 4 mV) outweighs three cycles of correction (about 0.8 mV). C1's node sits behind the filter resistor, so a pulse moves it by far less than a cycle's net charge does. Running the reference both late and early cancels any drift common to both runs, such as leakage or a start slightly off frequency.
+
+The settling run's chain also had no V-to-I pole and stood 100 fF on vctrl for the oscillator, where the op-amp bench measured 257 to 296 fF. The chain now takes the pole measured by the model's block simulations at the corner's start Vctrl as a buffered RC on its control input. The capacitance on vctrl is the model's total with every block attached (`c_vctrl`) less what the settling run's own blocks put there, which the bench measures in a short AC run (`settling_load`).
+
+## Figures
+The figures come from the schematic netlists, from `python3 bench/loop.py --corner ss --jobs 1` and `--corner ff --jobs 1` on the loaded machine. The filter changed between the two runs, so ss ran with 16.2 kohm and 24 pF and ff with 19 kohm and 29 pF. The whole ff bench took 1848 s of CPU and 31 minutes.
+
+| Figure | ss | ff |
+|---|---|---|
+| osc edges a feedback period, both runs | 18 | 18 |
+| C1 after three cycles, reference late | -0.537 mV | -0.733 mV |
+| C1 after three cycles, reference early | +0.209 mV | +0.327 mV |
+| osc-to-fb delay | 726 ps | 364 ps |
+| V-to-I pole in the chain | 16.1 MHz | 37.8 MHz |
+| oscillator's share of the vctrl load in the chain | 318 fF | 289 fF |
+| lock error (settling run) | 4.01 ps | 1.25 ps |
+| spur (settling run) | -59.2 dBc | -60.2 dBc |
+| static phase, fb early (settling run) | 13.3 ps | 28.9 ps |
+| power (ten-cycle run, reference late) | 3.23 mW | 4.00 mW |
+| settling after the 1 ns step (settling run) | 1150 ns | 925 ns |
+| CPU: ten-cycle runs, block simulations, settling run | 591 s, 220 s, 361 s | 732 s, 333 s, 470 s |
+
+At ss the bench stopped after the block simulations on a fault of its own (the load deck's print), and the settling run and the comparison were finished from the same run folder by calling the bench's functions after the fix. The early run's margin is small. Its phase error starts near +0.2 ns rather than +0.3 ns and falls by about 80 ps a cycle, because the ring in the whole core runs about 0.4 % faster than the oscillator alone at the start Vctrl. The late run's error grows from -0.39 to -0.61 ns for the same reason.
