@@ -54,4 +54,4 @@ The pump itself was not changed, so its DC mismatch (`make pump`) and its servo 
 
 ## Still open
 
-The whole loop has not been rerun with the new PFD, so the row static_phase still shows 64 ps at tt and 141 ps at ff from the sign-off run. From the bench's charge at 0.6 V, near where the loop locks, the loop should lock within about 4 ps of zero at tt, 3 ps at ss and 9 ps at ff. That is an estimate from the schematic bench, not a loop figure. The next sign-off run gives the row.
+The whole loop has not been rerun with the new PFD, so the row static_phase still shows 64 ps at tt and 141 ps at ff from the sign-off run. From the bench's charge at 0.6 V, near where the loop locks, the loop should lock within about 4 ps of zero at tt, 3 ps at ss and 9 ps at ff. That is an estimate from the schematic bench, not a loop figure. A whole-deck run at tt (`python3 bench/loop.py --corner tt --method whole`) was started with the new PFD and stopped unfinished after 35 minutes of CPU, so it gave no figure. The next sign-off run gives the row.
