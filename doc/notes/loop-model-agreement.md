@@ -1,0 +1,53 @@
+# Whole loop: model against transistors after the 1 ns step
+
+## Method
+
+The loop bench compares its own run with the model after the 1 ns reference step at 0.8 us. It reads the run's state 1 ns before the undelayed reference edge at which the step falls: Vctrl, C1's node and the phase error of the cycle before. It then calls `model.loop.step_response` with the parameters that `characterise()` of `bench/model.py` measured at the same corner, beside or after the run. The corner's tuning table is taken at its own temperature only.
+
+The run and the model do not rest at the same static phase, so the model gets the run's distance from its own static phase, placed on the model's static phase (found by a model run without a step). Both responses are then measured the same way, as the error less its mean over the last ten cycles, from the undelayed edge:
+
+| Figure | Definition |
+|---|---|
+| `step_overshoot_ps`, `model_overshoot_ps` | largest excursion past zero, against the sign of the step |
+| `step_settle_ns`, `model_settle_ns` | time after which the error stays within 20 ps (`measure.settling`) |
+| `peak_error_pct` | 100 x abs(model - run) / run, of the overshoot |
+| `settle_error_pct` | 100 x abs(model - run) / run, of the settling time |
+
+The first error after the step is the step itself in both, 1 ns from the static phase, so the peak that can disagree is the overshoot. `step_peak_ps` and `model_peak_ps` give the largest error for reference. The bench writes both responses to `step_response.txt`, and `bench/plot_loop.py --step` draws them.
+
+## Figures
+
+The runs below come from the schematic netlists. The settling runs are those of `loop-two-run-checks.md`, each compared with the bench's own block simulations of the same netlists. The whole decks at ss and ff are the timing runs of `loop-cpu-time.md` (filter at 19 kohm and 17 pF), compared with `--compare-only` against parameters that `bench/model.py` had measured with that filter at the same corner. The rows that the specification judges at ss and ff are those of the settling runs.
+
+The tt row is the whole deck of `loop-cpu-time.md` (filter at 16.2 kohm and 24 pF). The netlists changed during its 55 minutes (a larger filter and a reset delay chain in the PFD), so the block simulations that the bench ran after the deck measured other circuits, and the comparison that it printed is void. The row above compares the same wave with block simulations of a copy of the netlists as the deck had loaded them, made with `--compare-only`.
+
+| Run | Distance from its static phase at the step | Overshoot, run and model | peak_error_pct | Settling, run and model | settle_error_pct |
+|---|---|---|---|---|---|
+| settling run, ss | +88.6 ps | 192.8 ps, 143.6 ps | 25.5 | 1150 ns, 1064 ns | 7.5 |
+| settling run, ff | +36.3 ps | 145.1 ps, 115.5 ps | 20.4 | 925 ns, 862 ns | 6.8 |
+| whole deck, ss | -41.4 ps | 197.3 ps, 194.9 ps | 1.2 | 715 ns, 970 ns | 35.7 |
+| whole deck, ff | -1.7 ps | 196.6 ps, 195.3 ps | 0.7 | 646 ns, 672 ns | 4.1 |
+| whole deck, tt | -14.1 ps | 166.4 ps, 164.2 ps | 1.3 | 918 ns, 948 ns | 3.3 |
+
+## Unsettled runs disagree
+
+The model agrees with the typical and fast whole decks within 5 %, where the runs sat 14 ps and 1.7 ps from their static phase at the step. It misses the overshoot of both settling runs (26 % at ss, 20.4 % at ff) and the settling time of the whole deck at ss (36 %). In each of these runs the loop had not settled from its own pull-in when the step came. The pull-in starts with the reference 1 ns late and, in the whole deck, with the ring about 0.6 % off frequency (Vctrl moved from 0.584 V at the start to 0.574 V at the end), and at ss a 1 ns error takes 0.7 to 1.15 us to come within 20 ps (the step's own settling in the two runs). At 0.8 us the whole deck was still 41 ps from its static phase and C1 was 1.25 mV above its final value. The settling run was 89 ps away with C1 0.86 mV below.
+
+`model.loop.step_response` takes the phase but places C1 on the model's own lock Vctrl, so the part of the pull-in that the run had still to settle is lost. The bench logs a second model run that starts the same sampled loop with C1 as far from its lock as the run's C1 is from its end:
+
+| Run | Overshoot, model with C1 offset | Settling, model with C1 offset |
+|---|---|---|
+| settling run, ss | 180.9 ps (6 % from the run) | 1104 ns (4 %) |
+| settling run, ff | 135.2 ps (7 %) | 903 ns (2 %) |
+| whole deck, ss | 146.5 ps (26 %) | 919 ns (29 %) |
+| whole deck, ff | 225.8 ps (15 %) | 688 ns (7 %) |
+
+This repairs both settling runs, whose behavioural ring cannot drift, but not the whole decks. There C1's final value is a poor reference, because C1 still moved by about 1 mV after the ff deck had settled in phase, so the ring's frequency at a given Vctrl drifts over the run. The model's tuning curve is static.
+
+These causes were also checked against the whole deck at ss with the model alone and ruled out as the main cause, since no single scaling fits the run's response: pump current or Kvco from 1.0 to 1.5 times, the filter resistor from 0.8 to 1.4 times, C1 from 0.6 to 1.0 times, the vctrl capacitance at half and twice, the V-to-I pole removed, the reset overlap removed, and the model started 8 to 12.5 mV off frequency so that it reaches the run's 41 ps at the step. The run's error 60 ns after the step matches the model within 2 ps, and the run then swings back faster than the model and leaves a tail of about 40 ps that decays over 0.5 us. The vctrl dips during the 1 ns pulses are 2.1 to 2.3 times the dip that Icp over c_vctrl predicts at both corners, which suggests that part of c_vctrl (the pump's op-amp inputs behind their 26 kohm resistors) is not there at the time scale of a pulse.
+
+## Next steps
+
+The row agree_peak is not met at ss and ff, where the settling runs judge it. The state at the step needs one of two repairs, and neither eases a limit:
+- Give the model a way to start from the run's full state, with C1's distance from the lock Vctrl at that moment, which the run can measure with a short extra run that holds the phase.
+- Step the reference only once the run has settled (a later step and a longer run, which costs CPU at tt), or start the pull-in from the Vctrl that the pre-run measures in the whole core instead of the oscillator alone, so that only the 1 ns phase has to settle.
