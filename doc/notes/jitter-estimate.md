@@ -47,31 +47,31 @@ T(f) comes from `model.openloop.loop_gain` at the lock point, with the divider a
 
 ## Results
 
-The estimate at the typical corner comes from `python3 bench/jitter.py --corner tt` on the schematic, with the filter at 16.2 kohm and 23.9 pF. Its block figures came from the model bench's `characterise` at tt and 27 C. The ring ran at 901.5 MHz in band 26 at 0.604 V, where Kvco is 600.8 MHz/V, and the open loop crosses at 1.70 MHz with 56.9 degrees of margin.
+The estimate at the typical corner comes from the model bench on the schematic, run as `flock /tmp/canlume-signoff.lock signoff sim signoff/canlume.toml model --corner tt`, with the filter at 19.0 kohm and 29.0 pF. The model bench printed jitter_ps = 9.097 and the shares below. The ring ran at 901.5 MHz in band 26 at 0.604 V, where Kvco is 600.8 MHz/V, and the open loop crosses at 1.96 MHz with 57.3 degrees of margin.
 
 | Source | Share | Figure behind it | Plan's budget |
 |---|---|---|---|
-| fixed current mirror | 6.83 ps | 60 nV/rtHz at the input at 1 MHz | not budgeted |
-| ring | 4.59 ps | free-running L(1 MHz) -94.7 dBc/Hz, 85 % of it flicker | 4.3 ps at -96 dBc/Hz |
-| V-to-I sense devices | 3.85 ps | 34 nV/rtHz at 1 MHz | not budgeted |
-| filter resistor | 1.82 ps | 15.7 nV/rtHz | 2.1 ps |
-| charge pump | 1.68 ps | Icp 20.3 uA, on for 2.16 % of each period | 1 ps |
-| bias cell | 1.36 ps | 8.0 nV/rtHz at 1 MHz, behind the 470 kohm and 10 pF filter | 0.7 ps |
-| V-to-I amplifier | 1.02 ps | 8.2 nV/rtHz at 1 MHz | 1.2 ps |
-| other at the input | 0.47 ps | window comparators and the idle pump | |
-| total, rss | 9.59 ps | closed-loop L(1 MHz) -92.4 dBc/Hz | 5.1 ps |
+| fixed current mirror | 6.43 ps | 60 nV/rtHz at the input at 1 MHz | not budgeted |
+| ring | 4.28 ps | free-running L(1 MHz) -94.7 dBc/Hz, 85 % of it flicker | 4.3 ps at -96 dBc/Hz |
+| V-to-I sense devices | 3.62 ps | 34 nV/rtHz at 1 MHz | not budgeted |
+| filter resistor | 1.84 ps | 17.1 nV/rtHz | 2.1 ps |
+| charge pump | 1.82 ps | Icp 20.3 uA, on for 2.16 % of each period | 1 ps |
+| bias cell | 1.45 ps | 8.1 nV/rtHz at 1 MHz, behind the 470 kohm and 10 pF filter | 0.7 ps |
+| V-to-I amplifier | 0.97 ps | 8.2 nV/rtHz at 1 MHz | 1.2 ps |
+| other at the input | 0.53 ps | window comparators and the idle pump | |
+| total, rss | 9.10 ps | closed-loop L(1 MHz) -94.0 dBc/Hz | 5.1 ps |
 
-The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. An earlier run with the filter at 19.0 kohm and 17.1 pF, where the loop crossed at 1.95 MHz, gave 9.03 ps.
+The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. The filter moved twice during this work, and the same estimate gave 9.03 ps with 19.0 kohm and 17.1 pF (crossing at 1.95 MHz) and 9.59 ps with 16.2 kohm and 23.9 pF (crossing at 1.70 MHz), each from `python3 bench/jitter.py --corner tt`.
 
-The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.34e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.5 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 16.6 fs against shifts of up to 3.1 ps. The estimate took 161 s of CPU after the block simulations (397 s with them), most of it in the kick transient.
+The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.34e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.5 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 16.6 fs against shifts of up to 3.1 ps. The estimate took 232 s of CPU inside the model bench, most of it in the kick transient, and the whole model bench 973 s.
 
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
 ## Checks
 
-Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the kick transient of the tt run above, gave the ring's share as 4.60 ps against 4.59 ps.
+Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the kick transient of the standalone run with the 16.2 kohm filter, gave the ring's share as 4.60 ps against 4.59 ps.
 
-Upconverting each device's flicker on its own, from the per-device parts of the same `.noise` runs, gives 20 % more flicker phase noise than the node totals. The ring's share then becomes 4.95 ps, its free-running L(1 MHz) -94.0 dBc/Hz and the total 9.76 ps. The printed estimate keeps the node totals of the method.
+Upconverting each device's flicker on its own, from the per-device parts of the same `.noise` runs, gives 20 % more flicker phase noise than the node totals. In that run the ring's share then becomes 4.95 ps in place of 4.59 ps, its free-running L(1 MHz) -94.0 dBc/Hz and the total 9.76 ps in place of 9.59 ps. The printed estimate keeps the node totals of the method.
 
 ## What the estimate leaves out
 
