@@ -61,7 +61,7 @@ The estimate at the typical corner comes from the model bench on the schematic, 
 | other at the input | 0.53 ps | window comparators and the idle pump | |
 | total, rss | 9.10 ps | closed-loop L(1 MHz) -94.0 dBc/Hz | 5.1 ps |
 
-The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. The filter moved twice during this work, and the same estimate gave 9.03 ps with 19.0 kohm and 17.1 pF (crossing at 1.95 MHz) and 9.59 ps with 16.2 kohm and 23.9 pF (crossing at 1.70 MHz), each from `python3 bench/jitter.py --corner tt`.
+The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. The filter moved twice during this work, and the same estimate gave 9.03 ps with 19.0 kohm and 17.1 pF (crossing at 1.95 MHz) and 9.59 ps with 16.2 kohm and 23.9 pF (crossing at 1.70 MHz), each from `python3 bench/jitter.py --corner tt` (the first rerun with `--params` from the parameters.json that its block simulations wrote, after canlume_clkgate gained its pd and settle ports).
 
 The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.34e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.5 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 16.6 fs against shifts of up to 3.1 ps. The estimate took 232 s of CPU inside the model bench, most of it in the kick transient, and the whole model bench 973 s.
 
