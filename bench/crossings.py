@@ -123,8 +123,41 @@ SHOWN = {
     "outbuf": ["power_uw"],
 }
 
+# What each bench runs, for the page
+BENCHES = {
+    "bias": "bench/bias.sp, supply ramp and a power-down pulse",
+    "opamp": "bench/opamp.sp, follower at CM 0.4, 0.6 and 0.8 V on a 10 uA bench bias",
+    "pump": "bench/pump.sp and bench/pump_post.py, DC sweep of both currents over Vctrl 0.40 to 0.82 V",
+    "pump_servo": "bench/pump_servo.sp, servo loop gain at Vctrl 0.40, 0.45, 0.60, 0.75 and 0.82 V",
+    "filter_values": "bench/filter_values.sp, R1, C1 and C2 from the admittance at 100 Hz and 10 MHz, "
+                     "with icp_ua of the pump bench, normalised to vdd/1.2 and to the tt run",
+    "osc_ends": "bench/osc_ends.sp, band 0 at Vctrl 0.45 V and band 31 at 0.75 V for 150 ns, frequency from 50 to 150 ns",
+    "vtoi_loop": "bench/vtoi_loop.sp, V-to-I loop gain at Vctrl 0.40, 0.6 and 0.82 V",
+    "dividers": f"bench/dividers.sp at {DIVIDER_MARGIN} times high_mhz of the same crossing, ratios "
+                f"{' and '.join(str(ratio) for ratio in DIVIDER_RATIOS)}",
+    "window": "bench/window.sp, slow Vctrl sweep and steps on a 5 uA bench bias",
+    "pfd": "bench/pfd.sp, phase errors 0, +-100 ps, +-500 ps and +-1 ns",
+    "clkgate": f"bench/clkgate_sweep.py, {CLKGATE_PHASES} phases at {CLKGATE_MHZ} MHz",
+    "outbuf": "bench/outbuf.sp, 900 MHz into 200 fF",
+}
+
 # Causes of failures, once they are known, keyed by block and crossing ("*" for every crossing)
-CAUSES = {}
+OPAMP_HEADROOM = ("The cause is known and not new to the crossings. At 1.14 V and 125 C a follower output at 0.8 V "
+                  "leaves too little headroom for the PMOS folding source and cascode, in every process corner and at "
+                  "the ss sign-off corner too (doc/notes/opamp-high-cm-headroom.md, doc/notes/crossings-opamp.md).")
+PFD_RESET = ("The cause is known. The reset chain is sized to keep 300 ps at ff, and the gates and the flops' RESET_B "
+             "to Q scale alike, so every ss pairing lands near 600 ps, as the ss sign-off corner does "
+             "(doc/notes/pfd-reset-pulse.md, doc/notes/crossings-pfd.md).")
+CAUSES = {
+    ("canlume_opamp", "hot_fast_low"): OPAMP_HEADROOM,
+    ("canlume_opamp", "slow_bcs"): OPAMP_HEADROOM,
+    ("canlume_pfd", "cold_slow"): PFD_RESET,
+    ("canlume_pfd", "slow_bcs"): PFD_RESET,
+    ("canlume_pfd", "fast_wcs"): (
+        "The cause is the pairing itself. The samplers' clocks are delayed by an rppd and cap_cmim RC, 1540 ps at "
+        "wcs against 1122 ps at the ff corner's bcs, while the flops and the reset pulse are those of ff, so the "
+        "threshold rises to between 1.0 and 1.1 ns (doc/notes/crossings-pfd.md)."),
+}
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from=|at=|targ=)")
 
@@ -468,6 +501,14 @@ def report():
     lines += [
         "",
         "The hbt section stays with the process, because no block holds an HBT.",
+        "",
+        "Each bench runs once at each crossing.",
+        "",
+        "| Bench | What runs |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {text} |" for name, text in BENCHES.items()]
+    lines += [
         "",
         "## Results",
         "",
