@@ -25,13 +25,14 @@ The tt row is the whole deck of `loop-cpu-time.md` (filter at 16.2 kohm and 24 p
 |---|---|---|---|---|---|
 | settling run, ss | +88.6 ps | 192.8 ps, 143.6 ps | 25.5 | 1150 ns, 1064 ns | 7.5 |
 | settling run, ff | +36.3 ps | 145.1 ps, 115.5 ps | 20.4 | 925 ns, 862 ns | 6.8 |
+| settling run, ss, second run | +46.4 ps | 145.7 ps, 99.3 ps | 31.9 | 1114 ns, 1027 ns | 7.8 |
 | whole deck, ss | -41.4 ps | 197.3 ps, 194.9 ps | 1.2 | 715 ns, 970 ns | 35.7 |
 | whole deck, ff | -1.7 ps | 196.6 ps, 195.3 ps | 0.7 | 646 ns, 672 ns | 4.1 |
 | whole deck, tt | -14.1 ps | 166.4 ps, 164.2 ps | 1.3 | 918 ns, 948 ns | 3.3 |
 
 ## Unsettled runs disagree
 
-The model agrees with the typical and fast whole decks within 5 %, where the runs sat 14 ps and 1.7 ps from their static phase at the step. It misses the overshoot of both settling runs (26 % at ss, 20.4 % at ff) and the settling time of the whole deck at ss (36 %). In each of these runs the loop had not settled from its own pull-in when the step came. The pull-in starts with the reference 1 ns late and, in the whole deck, with the ring about 0.6 % off frequency (Vctrl moved from 0.584 V at the start to 0.574 V at the end), and at ss a 1 ns error takes 0.7 to 1.15 us to come within 20 ps (the step's own settling in the two runs). At 0.8 us the whole deck was still 41 ps from its static phase and C1 was 1.25 mV above its final value. The settling run was 89 ps away with C1 0.86 mV below.
+The model agrees with the typical and fast whole decks within 5 %, where the runs sat 14 ps and 1.7 ps from their static phase at the step. It misses the overshoot of every settling run (26 % and 32 % at ss, 20.4 % at ff) and the settling time of the whole deck at ss (36 %). In each of these runs the loop had not settled from its own pull-in when the step came. The pull-in starts with the reference 1 ns late and, in the whole deck, with the ring about 0.6 % off frequency (Vctrl moved from 0.584 V at the start to 0.574 V at the end), and at ss a 1 ns error takes 0.7 to 1.15 us to come within 20 ps (the step's own settling in the two runs). At 0.8 us the whole deck was still 41 ps from its static phase and C1 was 1.25 mV above its final value. The settling run was 89 ps away with C1 0.86 mV below.
 
 `model.loop.step_response` takes the phase but places C1 on the model's own lock Vctrl, so the part of the pull-in that the run had still to settle is lost. The bench logs a second model run that starts the same sampled loop with C1 as far from its lock as the run's C1 is from its end:
 
@@ -39,10 +40,11 @@ The model agrees with the typical and fast whole decks within 5 %, where the run
 |---|---|---|
 | settling run, ss | 180.9 ps (6 % from the run) | 1104 ns (4 %) |
 | settling run, ff | 135.2 ps (7 %) | 903 ns (2 %) |
+| settling run, ss, second run | 126.3 ps (13 %) | 1093 ns (2 %) |
 | whole deck, ss | 146.5 ps (26 %) | 919 ns (29 %) |
 | whole deck, ff | 225.8 ps (15 %) | 688 ns (7 %) |
 
-This repairs both settling runs, whose behavioural ring cannot drift, but not the whole decks. There C1's final value is a poor reference, because C1 still moved by about 1 mV after the ff deck had settled in phase, so the ring's frequency at a given Vctrl drifts over the run. The model's tuning curve is static.
+This brings the settling runs, whose behavioural ring cannot drift, within 13 %, but not the whole decks. There C1's final value is a poor reference, because C1 still moved by about 1 mV after the ff deck had settled in phase, so the ring's frequency at a given Vctrl drifts over the run. The model's tuning curve is static.
 
 These causes were also checked against the whole deck at ss with the model alone and ruled out as the main cause, since no single scaling fits the run's response: pump current or Kvco from 1.0 to 1.5 times, the filter resistor from 0.8 to 1.4 times, C1 from 0.6 to 1.0 times, the vctrl capacitance at half and twice, the V-to-I pole removed, the reset overlap removed, and the model started 8 to 12.5 mV off frequency so that it reaches the run's 41 ps at the step. The run's error 60 ns after the step matches the model within 2 ps, and the run then swings back faster than the model and leaves a tail of about 40 ps that decays over 0.5 us. The vctrl dips during the 1 ns pulses are 2.1 to 2.3 times the dip that Icp over c_vctrl predicts at both corners, which suggests that part of c_vctrl (the pump's op-amp inputs behind their 26 kohm resistors) is not there at the time scale of a pulse.
 

@@ -20,21 +20,21 @@ The first version printed the count and the sign as figures that no row judged, 
 The settling run's chain also had no V-to-I pole and stood 100 fF on vctrl for the oscillator, where the op-amp bench measured 257 to 296 fF. The chain now takes the pole measured by the model's block simulations at the corner's start Vctrl as a buffered RC on its control input. The capacitance on vctrl is the model's total with every block attached (`c_vctrl`) less what the settling run's own blocks put there, which the bench measures in a short AC run (`settling_load`).
 
 ## Figures
-The figures come from the schematic netlists, from `python3 bench/loop.py --corner ss --jobs 1` and `--corner ff --jobs 1` on the loaded machine. The filter changed between the two runs, so ss ran with 16.2 kohm and 24 pF and ff with 19 kohm and 29 pF. The whole ff bench took 1848 s of CPU and 31 minutes.
+The figures come from the schematic netlists, from `python3 bench/loop.py --corner ss --jobs 1` and `--corner ff --jobs 1` on the loaded machine. The filter changed between the two runs, so ss ran with 16.2 kohm and 24 pF and ff with 19 kohm and 29 pF. The whole ff bench took 1848 s of CPU and 31 minutes. The second ss run is the final bench from start to end with the 19 kohm and 29 pF filter and the PFD with its reset delay chain, and took 1626 s of CPU and 27 minutes.
 
-| Figure | ss | ff |
-|---|---|---|
-| osc edges a feedback period, both runs | 18 | 18 |
-| C1 after three cycles, reference late | -0.537 mV | -0.733 mV |
-| C1 after three cycles, reference early | +0.209 mV | +0.327 mV |
-| osc-to-fb delay | 726 ps | 364 ps |
-| V-to-I pole in the chain | 16.1 MHz | 37.8 MHz |
-| oscillator's share of the vctrl load in the chain | 318 fF | 289 fF |
-| lock error (settling run) | 4.01 ps | 1.25 ps |
-| spur (settling run) | -59.2 dBc | -60.2 dBc |
-| static phase, fb early (settling run) | 13.3 ps | 28.9 ps |
-| power (ten-cycle run, reference late) | 3.23 mW | 4.00 mW |
-| settling after the 1 ns step (settling run) | 1150 ns | 925 ns |
-| CPU: ten-cycle runs, block simulations, settling run | 591 s, 220 s, 361 s | 732 s, 333 s, 470 s |
+| Figure | ss | ff | ss, second run |
+|---|---|---|---|
+| osc edges a feedback period, both runs | 18 | 18 | 18 |
+| C1 after three cycles, reference late | -0.537 mV | -0.733 mV | -0.417 mV |
+| C1 after three cycles, reference early | +0.209 mV | +0.327 mV | +0.165 mV |
+| osc-to-fb delay | 726 ps | 364 ps | 726 ps |
+| V-to-I pole in the chain | 16.1 MHz | 37.8 MHz | 16.1 MHz |
+| oscillator's share of the vctrl load in the chain | 318 fF | 289 fF | 318 fF |
+| lock error (settling run) | 4.01 ps | 1.25 ps | 5.01 ps |
+| spur (settling run) | -59.2 dBc | -60.2 dBc | -56.5 dBc |
+| static phase (settling run) | 13.3 ps, fb early | 28.9 ps, fb early | 1.94 ps, fb late |
+| power (ten-cycle run, reference late) | 3.23 mW | 4.00 mW | 3.22 mW |
+| settling after the 1 ns step (settling run) | 1150 ns | 925 ns | 1114 ns |
+| CPU: ten-cycle runs, block simulations, settling run | 591 s, 220 s, 361 s | 732 s, 333 s, 470 s | 613 s, 217 s, 461 s |
 
 At ss the bench stopped after the block simulations on a fault of its own (the load deck's print), and the settling run and the comparison were finished from the same run folder by calling the bench's functions after the fix. The early run's margin is small. Its phase error starts near +0.2 ns rather than +0.3 ns and falls by about 80 ps a cycle, because the ring in the whole core runs about 0.4 % faster than the oscillator alone at the start Vctrl. The late run's error grows from -0.39 to -0.61 ns for the same reason.
