@@ -24,7 +24,7 @@ import model  # noqa: E402
 import model.noise as noise  # noqa: E402
 import rundeck  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
-from setting import Setting  # noqa: E402
+from setting import Setting, level_sources  # noqa: E402
 
 BAND_BITS = 5
 NODES = ("ring1", "ring2", "ring3")
@@ -86,15 +86,6 @@ def lock_point(params, ratio):
     return band, vctrl, model.kvco(params, band, vctrl)
 
 
-def statics(pins, levels, vdd):
-    """Static inputs as sources through 1 kohm."""
-    lines = []
-    for pin, level in zip(pins, levels):
-        lines.append(f"v{pin}src {pin}src 0 {vdd * level:g}")
-        lines.append(f"r{pin} {pin}src {pin} 1k")
-    return "\n".join(lines)
-
-
 def oscillator_body(setting, band, vctrl_line, loaded=True):
     """The oscillator with its bias cell, loaded by the divider and the clock gate as in the core.
 
@@ -110,7 +101,7 @@ xwiregated gated 0 cparasitic c=10f"""
     pins = [f"band{bit}" for bit in reversed(range(BAND_BITS))]
     return f"""
 vsupply vdd 0 {setting.vdd}
-{statics(["pd", "settle", "enable", "rst_n"] + pins, [0, 0, 0, 1] + bits, setting.vdd)}
+{level_sources(["pd", "settle", "enable", "rst_n"] + pins, [0, 0, 0, 1] + bits, setting.vdd)}
 {vctrl_line}
 xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
 xvco vdd 0 pd settle vctrl ib_osc ib_amp {" ".join(pins)} osc canlume_vco
@@ -314,7 +305,7 @@ def input_noise(setting, band, vctrl, rail):
     holds = "\n".join(f"vhold{node} xvco.{node} 0 dc {rail:.6f}" for node in NODES)
     body = oscillator_body(setting, band, f"vctrlsrc vctrlsrc 0 {vctrl:.6f}\nlctrl vctrlsrc vctrl 1g", loaded=False) + f"""
 * pump idle, filter and window on vctrl as in the core
-{statics(["up", "upb", "dn", "dnb", "preset"], [0, 1, 0, 1, 0], setting.vdd)}
+{level_sources(["up", "upb", "dn", "dnb", "preset"], [0, 1, 0, 1, 0], setting.vdd)}
 xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 xfilter vctrl 0 canlume_filter
 xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
@@ -355,7 +346,7 @@ def pump_noise(setting, vctrl):
     """Output current noise of the pump with both switches on, on GRID."""
     body = f"""
 vsupply vdd 0 {setting.vdd}
-{statics(["pd", "up", "upb", "dn", "dnb", "preset"], [0, 1, 0, 1, 0, 0], setting.vdd)}
+{level_sources(["pd", "up", "upb", "dn", "dnb", "preset"], [0, 1, 0, 1, 0, 0], setting.vdd)}
 xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
 xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window

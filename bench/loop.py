@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import model  # noqa: E402
 from measure import loop  # noqa: E402
-from setting import Setting  # noqa: E402
+from setting import Setting, level_sources  # noqa: E402
 
 FREF = 50e6
 RATIOS = {12: "0 0", 14: "0 1", 16: "1 0", 18: "1 1"}
@@ -36,21 +36,16 @@ WAVE = "loop_wave.txt"
 RUN = "loop_run.json"
 # Method by corner, from the whole deck's CPU time at each corner
 METHOD = {"tt": "whole", "ss": "split", "ff": "split"}
+# The settling run is cheap, so its step waits until the pull-in from the start has settled at the slow corner.
+# At 0.8 us the slow corner's settling run was still 89 ps from its static phase, which the model cannot see.
+STEP_AT = {"whole": 0.8e-6, "split": 1.6e-6}
+AFTER_STEP = 1.6e-6
 # Block figures that the model's step response needs, the tuning table at the corner's own temperature only
 NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
 
 def log(message):
     print(f"loop: {message}", flush=True)
-
-
-def level_sources(pins, levels, vdd):
-    """Static control inputs as sources through 1 kohm."""
-    lines = []
-    for pin, level in zip(pins, levels):
-        lines.append(f"v{pin}src {pin}src 0 {vdd * level:g}")
-        lines.append(f"r{pin} {pin}src {pin} 1k")
-    return "\n".join(lines)
 
 
 def band_bits(code):
@@ -487,17 +482,6 @@ def settling_run(setting, args, vctrl, curve, delay, params):
     return figures
 
 
-def sampled_run(params, ratio, code, vzero, vctrl, phase, cycles):
-    """Phase errors of the model's sampled loop from one state, a reference edge each."""
-    sampled = model.loop.Loop(params, ratio, code)
-    sampled.vzero, sampled.vctrl, sampled.ring, sampled.phase = vzero, vctrl, vctrl, phase
-    errors = []
-    for _ in range(cycles):
-        errors.append(sampled.phase)
-        sampled.cycle()
-    return np.array(errors)
-
-
 def compare(params, ratio, code, figures):
     """The model's response to the same step from the run's own state, against the run's."""
     state, cycles = figures["state"], figures["cycles"]
@@ -595,8 +579,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", default="", help="comma list of blocks to take from bench/behavioural")
     parser.add_argument("--ratio", type=int, default=18, choices=sorted(RATIOS))
-    parser.add_argument("--stop", type=float, default=2.4e-6)
-    parser.add_argument("--step-at", type=float, default=0.8e-6)
+    parser.add_argument("--stop", type=float, help="end of the run, 1.6 us after the step by default")
+    parser.add_argument("--step-at", type=float, help="time of the 1 ns reference step, by method by default")
     parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
@@ -610,6 +594,10 @@ def main():
     method = args.method or METHOD.get(setting.corner, "whole")
     if method == "split" and setting.behavioural:
         raise SystemExit("loop: the two-run method takes its oscillator and dividers from the transistor benches")
+    if args.step_at is None:
+        args.step_at = STEP_AT[method]
+    if args.stop is None:
+        args.stop = args.step_at + AFTER_STEP
     if setting.behavioural:
         args.compare = False
     target = args.ratio * FREF

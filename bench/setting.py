@@ -11,6 +11,15 @@ CELLS = ["bias", "pfd", "pump", "filter", "vco", "div2", "divn", "window", "clkg
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+def level_sources(pins, levels, vdd):
+    """Static control inputs as sources through 1 kohm."""
+    lines = []
+    for pin, level in zip(pins, levels):
+        lines.append(f"v{pin}src {pin}src 0 {vdd * level:g}")
+        lines.append(f"r{pin} {pin}src {pin} 1k")
+    return "\n".join(lines)
+
+
 class Setting:
     """Where the bench runs and what it simulates."""
 
