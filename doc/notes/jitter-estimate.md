@@ -80,3 +80,9 @@ Upconverting each device's flicker on its own, from the per-device parts of the 
 - Each ring node's flicker is taken as one source with the node's total density, as the method sets, although its devices are independent (see Checks).
 - The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
 - The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
+
+## Planted fault
+
+`tests/faults/fixed_current_filter_short.patch` draws the fixed oscillator current's filter resistor at 9 um for 900 um (about 4.7 kohm for 470 kohm), so the bias filter's corner moves from under 30 kHz to about 3 MHz. The sign-off plants it in a copy of the project and reruns the row jitter. On a patched copy, `python3 bench/model.py --corner tt --temps 27` (schematic parameters) gave an estimate of 22.3 ps, with the bias cell's share at 20.2 ps against 1.45 ps in the clean design.
+
+A fault on the phase margin was tried first: the loop filter resistor drawn at a tenth of its length gave 9.4 deg on a patched copy at tt. It is not in the sign-off, because a fault reruns its row at every corner it names, and the model bench at three corners costs about half an hour of CPU, while the jitter row runs at tt alone.
