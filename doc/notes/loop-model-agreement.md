@@ -48,8 +48,13 @@ This brings the settling runs, whose behavioural ring cannot drift, within 13 %,
 
 These causes were also checked against the whole deck at ss with the model alone and ruled out as the main cause, since no single scaling fits the run's response: pump current or Kvco from 1.0 to 1.5 times, the filter resistor from 0.8 to 1.4 times, C1 from 0.6 to 1.0 times, the vctrl capacitance at half and twice, the V-to-I pole removed, the reset overlap removed, and the model started 8 to 12.5 mV off frequency so that it reaches the run's 41 ps at the step. The run's error 60 ns after the step matches the model within 2 ps, and the run then swings back faster than the model and leaves a tail of about 40 ps that decays over 0.5 us. The vctrl dips during the 1 ns pulses are 2.1 to 2.3 times the dip that Icp over c_vctrl predicts at both corners, which suggests that part of c_vctrl (the pump's op-amp inputs behind their 26 kohm resistors) is not there at the time scale of a pulse.
 
-## Next steps
+## Fix: step the settling run after its pull-in
 
-The row agree_peak is not met at ss and ff, where the settling runs judge it. The state at the step needs one of two repairs, and neither eases a limit:
-- Give the model a way to start from the run's full state, with C1's distance from the lock Vctrl at that moment, which the run can measure with a short extra run that holds the phase.
-- Step the reference only once the run has settled (a later step and a longer run, which costs CPU at tt), or start the pull-in from the Vctrl that the pre-run measures in the whole core instead of the oscillator alone, so that only the 1 ns phase has to settle.
+The settling run is cheap, so its reference step now comes at 1.6 us and the run ends 1.6 us later, at 3.2 us (`STEP_AT` in `bench/loop.py`). The pull-in from the 1 ns start has then settled at the slow corner, and the model sees the same state as the run. The whole deck at tt keeps its step at 0.8 us, because its CPU time is near the 30 minutes a corner. The figures below come from `python3 bench/loop.py --corner ss --jobs 1` and `--corner ff --jobs 1` with the final netlists (filter 19 kohm and 29 pF), on the schematic.
+
+| Run | Distance from its static phase at the step | Overshoot, run and model | peak_error_pct | Settling, run and model | settle_error_pct |
+|---|---|---|---|---|---|
+| settling run, ss | -1.5 ps | 116.8 ps, 104.3 ps | 10.7 | 1088 ns, 1042 ns | 4.3 |
+| settling run, ff | +0.1 ps | 127.6 ps, 119.8 ps | 6.1 | 891 ns, 873 ns | 2.1 |
+
+The settling run costs 615 s of CPU at ff with the later step, against 470 s before.
