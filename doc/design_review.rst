@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2. The last column names the test or run that covers each fault now, or the part that will cover it once it is built. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, and a review of the first closed loop added L1 to L9. The last column names the test or run that covers each fault now, or the part that will cover it once it is built. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - A loop deck started from a Vctrl interpolated between oscillator points starts 0.1 to 0.4 % off frequency, which moves the overshoot by up to 30 %, so the model comparison fails with a correct model.
      - serious
      - The deck pulls into lock first, and a real-edged reference steps by 1 ns at 0.8 us. The model starts from the deck's state at the step.
-     - The loop bench (``bench/loop.py``). The rows agree_peak and agree_settle wait for the model.
+     - The rows agree_peak and agree_settle at every corner (bench loop): the model starts from the run's own state at the step.
    * - 4
      - With the PFD and pump running against a resistive vmid tap during the band search, the loop pulls fb onto ref for any nearby band, and the search ends at the far edge.
      - fatal
@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - The oscillator rows need 32 bands, five Vctrl points and three temperatures at each corner, far over the CI time if each point is a run.
      - serious
      - One transient per condition steps the bank and Vctrl.
-     - The osc bench prints its CPU time at every condition.
+     - The osc bench prints cpu_s at every condition (``doc/notes/vco-bench-runtime.md``).
    * - 7
      - A stopped reference freezes every reference-clocked detector while clk_out drifts with clock good still high.
      - serious
@@ -66,29 +66,74 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - The fixed oscillator current carried unfiltered bias noise, worth 18 to 25 ps of jitter.
      - fatal
      - The fixed current is low-passed below 30 kHz, with a bypass while settle is high, and the V-to-I amplifier is held to 10 nV/rtHz.
-     - ``make opamp`` prints the amplifier noise. The row jitter waits for the model.
+     - The row jitter at tt (bench model), which prints the share of each source: the fixed-current mirror, the ring, the V-to-I devices and amplifier, the filter resistor, the pump and the bias cell (``doc/notes/jitter-estimate.md``). The fault fixed_current_filter_short, a bias filter resistor drawn a hundredth of its length, must fail it.
    * - 12
      - The whole loop deck has many fast edges a cycle and was estimated at 40 min a corner.
      - serious
      - The typical deck is timed first, and the loop bench runs only the block runs that it needs.
-     - The loop bench prints cpu_s at every corner.
+     - The loop bench prints cpu_s at every corner. The whole deck took 2974 s and 3406 s of CPU at ss and ff, so two runs stand in there (``doc/notes/loop-cpu-time.md``).
    * - 13
      - The op-amps and comparators add about 0.3 pF on vctrl beside C2, and the V-to-I adds a pole, which together move the overshoot by up to 27 %.
      - serious
      - C2 is 1 pF less the load on vctrl, and the model takes the total capacitance and the V-to-I's measured response.
-     - agree_peak and agree_settle (wait for the model).
+     - agree_peak and agree_settle at every corner. The model takes c_vctrl and the V-to-I pole from the block simulations of bench model.
    * - 14
      - A 250 ps reset pulse cannot come from sg13g2_dfrbp_1, whose RESET_B to Q alone is 0.29 ns.
      - minor
      - The reset pulse is budgeted at 400 ps (300 ps at ff, 550 ps at ss).
-     - ``make pfd`` prints the reset pulse. The stretch row static_phase is printed by the loop bench.
+     - ``make pfd`` prints the reset pulse (430 ps at tt, 311 ps at ff, 606 ps at ss after L3), ``make pfdpump`` the charge at zero phase error, and the loop bench the stretch row static_phase.
    * - R2-1
      - The open loop behind the phase-margin row left out the V-to-I pole. With the measured tt values (Icp 19 uA, R 18.9 kohm, C1 17 pF, 1.0 pF on vctrl, Kvco 603 MHz/V, N 18, 10 ns sampling and 0.5 ns divider delay) the open loop computed from its transfer function gives 56.4 deg without that pole, 52.3 deg with the measured 25.8 MHz pole at Vctrl 0.6 V, 50.8 deg with the 18.6 MHz pole at 0.40 V, and 47.9 deg with the 12.2 MHz pole measured at ss, taking the tt loop gain. The case holds.
      - serious
      - The model's open loop must include the measured V-to-I pole at each corner and Vctrl. If the margin then misses 50 deg, the V-to-I bandwidth is raised or the filter zero is moved down.
-     - ``make vtoi`` measures the pole at tt, ss and ff. The row phase_margin stays pending until the model is built.
+     - The row phase_margin at every corner (bench model), with the measured V-to-I pole at Vctrl 0.45, 0.6 and 0.75 V. Repaired in L2.
    * - R2-2
      - Nothing controlled the bypass of the 30 kHz bias filter. After a wake from power-down without bypass, the ring runs slow while bit 4 is decided, and the search cannot recover. The oscillator woken from power-down at band 26 with settle held low runs at 58, 55 and 59 % of its final frequency (tt, ss, ff) at the end of the 1.28 us wait, so the case holds. With settle high during the wait it is within 1 % 0.5 us after power-down ends.
      - serious
      - canlume_vco has a settle input that shorts the filter resistor. The sequencer must raise it during every bias wait, power-down exit included.
      - The project's row wake_settled (bench wake, every corner) and ``make wake``. The sequencer's part waits for the logic.
+   * - L1
+     - At ss and 1.14 V the pump gave 13.8 uA at -40 C where its V/R reference set 17.4 uA, and the ratio rose to 0.93 at 125 C, so Icp x R drifted 17 % over temperature. The ib_pump diode was one 4 um finger, copied into 1 um and 0.5 um fingers whose threshold shift depends on corner and temperature.
+     - serious
+     - Every device of the pump current chain is built from one finger (NMOS 1 um by 8 um, PMOS 4 um by 2 um), with ratios by finger count. The pump now gives 0.999 to 1.030 of the V/R current over the 18 conditions (``doc/notes/pump-reference-fingers.md``).
+     - The pump bench prints ivr_ua and icp_ratio beside icp_ua at every condition of pump_mismatch. The rows bandwidth_low and bandwidth_high.
+   * - L2
+     - With the measured V-to-I pole in the open loop, the margin after L1 was 49.9 deg at tt, 50.7 deg at ss and 49.0 deg at ff.
+     - serious
+     - C1 was raised from 17 pF to 29 pF, with the filter resistor kept at 19 kohm so that it stays drawn as the pump's V/R resistor. The model gives 53.5 deg or more at every corner (``doc/notes/loop-phase-margin.md``).
+     - The row phase_margin at every corner, over every band that serves a rate, at Vctrl 0.45, 0.6 and 0.75 V.
+   * - L3
+     - The PFD had no delay chain in its reset, and its reset pulse at ff was 281 ps against the 300 ps budgeted.
+     - serious
+     - A NAND of the two Q outputs drives RESET_B through a two-stage chain. The pulse is 430 ps at tt, 311 ps at ff and 606 ps at ss, above the 550 ps expected there, because the chain keeps the ff floor.
+     - ``make pfd`` (reset pulse) and ``make pfdpump``: charge against phase error from -200 to +200 ps at tt, ss and ff, monotonic with a slope of 1.06 to 1.09 of Icp through zero, and the charge at zero phase error at Vctrl 0.45, 0.6 and 0.75 V.
+   * - L4
+     - At power-on the clock gate's keepers could settle with hold high while the ring was stopped, so the ring's first pulse passed to clk_out under reset.
+     - serious
+     - pd and settle, through a NOR, clear every state of the gate at once while the ring starts. The retimed clear by rst_n is kept, so a reset never cuts a pulse in flight.
+     - ``make clkgate`` at tt, ss and ff: the phase sweep and the power-on case from a stopped ring with a ramping rail, from both initial states of the keepers (``doc/notes/clkgate-power-on.md``).
+   * - L5
+     - At ss and ff nothing judged the ten-cycle transistor run, so a divider that counted 17 would have left the lock row met. The correction's sign was read inside a dn pulse. The whole deck had never been run at ss or ff.
+     - serious
+     - The loop bench prints no lock figure and fails when the count or the correction is wrong. The correction is read on C1's node with the reference 0.3 ns late and 0.3 ns early, which must give opposite signs. The whole deck was timed at 2974 s (ss) and 3406 s (ff) of CPU, so two runs stand in there, and the settling run's oscillator carries the V-to-I pole and vctrl load measured at its corner.
+     - The loop bench at ss and ff (rows lock, ref_spur, agree_peak, agree_settle). ``tests/test_loop.py`` covers a count of 17 and equal or swapped signs.
+   * - L6
+     - mismatch_pct gave 0.0 % for a sweep that stopped at 0.60 V, for a single point, and for up and down currents of opposite sign.
+     - serious
+     - The sweep must reach both ends of the window with no gap over one step, and both currents must have the sign that the pump bench sets up.
+     - Unit tests with those three inputs, and the fault pump_replica_finger, which must fail pump_mismatch.
+   * - L7
+     - The osc bench read band 0 7 to 23 ns after each Vctrl step, while the V-to-I settles with a time constant of up to 13 ns, so band 0 read up to 2.3 % low.
+     - serious
+     - Band 0 is held 80 ns after each Vctrl step, and each band gets the wait that it needs. Every reading is within 0.1 % of reference runs with 128 ns waits (``doc/notes/vco-bench-settling.md``).
+     - The rows range_low, range_high and band_overlap.
+   * - L8
+     - The whole loop locked with fb 64 ps ahead of ref at tt, so about 1.2 fC reached vctrl every cycle at zero phase error, from a path not traced.
+     - minor
+     - The PFD's complement outputs drove the pump switches with 173 to 241 ps edges, so the mirror drains floated at each edge. Both outputs of each pair now come from Q and end in a kit inverter (``doc/notes/loop-static-phase.md``).
+     - ``make pfdpump`` (charge at zero phase error) and the stretch row static_phase.
+   * - L9
+     - The README gave wake_settled at tt only, a CPU time that the clean-clone runs did not reach, loop figures without their run, and two mismatch-sample figures.
+     - minor
+     - Every figure of the README's results table is taken from one sign-off run and names its bench, corner and run.
+     - The README's results table.
