@@ -424,7 +424,7 @@ def cpu_seconds():
 
 
 def jitter_estimate(setting, params):
-    """The jitter helper's estimate; a missing module fails the bench, never a number."""
+    """The jitter estimate of bench/jitter.py; a missing module fails the bench, never a number."""
     path = ROOT / "bench" / "jitter.py"
     if not path.is_file():
         raise SystemExit("model: bench/jitter.py is missing, so the typical corner has no jitter estimate")

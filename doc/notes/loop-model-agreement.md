@@ -58,3 +58,7 @@ The settling run is cheap, so its reference step now comes at 1.6 us and the run
 | settling run, ff | +0.1 ps | 127.6 ps, 119.8 ps | 6.1 | 891 ns, 873 ns | 2.1 |
 
 The settling run costs 615 s of CPU at ff with the later step, against 470 s before.
+
+## Typical corner in the clean-clone CI run
+
+The whole deck at tt, with the final filter (19 kohm, 29 pF) and its step still at 0.8 us, gave peak_error_pct = 26.6 and settle_error_pct = 12.3 in the clean-clone run of `.ci/run` on 2026-12-22 (schematic, 2659 s of CPU for the deck). The larger C1 slows the pull-in, so the deck is further from its static phase at the step than with the first filter, which is the cause found above for the settling runs. The row agree_peak stays open at tt (first attempt). The next attempt is to start the tt deck nearer lock (the pull-in from the Vctrl that the pre-run measures in the whole core) rather than to step later, because the deck's CPU time is already near 45 minutes.
