@@ -14,43 +14,83 @@ Canlume is an integer-N charge-pump PLL delivered as IP on SG13G2. It multiplies
  bias: constant-gm core, V/R pump reference, filtered fixed oscillator current
 ```
 
+A sampled z-domain model of the loop (`model/`) takes every figure from block simulations at the corner and gives the loop's bandwidth, phase margin and jitter estimate. The SystemVerilog logic (sequencer, band search, lock detectors, drift tracker and registers) is not built yet.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/canlume.toml` on 2026-12-21. The whole loop at the typical corner is one transistor deck. At the slow and fast corners the loop bench uses the two-run method, because the whole deck took 1350 s to 2160 s of CPU at the typical corner in four runs, depending on the machine's load, which reaches the 30 minutes a corner at which two runs may serve in its place (see `doc/notes/loop-cpu-time.md`). There, lock error, spur and static phase come from the settling run, whose oscillator and dividers are behavioural and fitted to the transistor benches of that corner, and the count and correction come from ten reference cycles with every block on transistors.
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there, although its CPU time is near or over 30 minutes on a loaded machine (2659 s in this run). Lock error, spur, static phase and the step response then come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches, with its reference step at 1.6 us after the pull-in has settled. The count, the correction and the power come from two ten-cycle runs with every block on transistors (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
 
-| Row | Limit | Result | Worst case | Bench and run |
+| Row | Limit | tt | ss | ff | Worst case | Bench and run |
+|---|---|---|---|---|---|---|
+| range_low | at most 600 MHz | 390.6 MHz | 298.59 MHz | 512 MHz | ff, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
+| range_high | at least 900 MHz | 1239.77 MHz | 1013.02 MHz | 1529.57 MHz | ss, 1.14 V, -40 °C | osc, 6 conditions a corner (schematic) |
+| band_overlap | at least 30 % | 55.06 % | 53.83 % | 57.46 % | ss, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
+| pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
+| pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
+| wake_settled (project row) | 99 to 101 % | 100.12 % | 100.08 % | 100.18 % | | wake (schematic) |
+| lock_typical | at most 25 ps | 1.41 ps | | | | loop, whole deck (schematic) |
+| lock | at most 25 ps | 1.41 ps | 4.89 ps | 1.79 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| ref_spur | at most -35 dBc | -70.2 dBc | -57.3 dBc | -59.4 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop, whole deck (schematic) |
+| agree_peak | at most 20 % | 26.6 % | 10.7 % | 6.1 % | tt, unmet (signoff/pending) | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| agree_settle | at most 20 % | 12.3 % | 4.3 % | 2.1 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| static_phase (stretch) | at most 20 ps | 27.3 ps | 2.3 ps | 29.6 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
+| bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
+| phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
+| jitter | at most 10 ps | 9.10 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity, schematic parameters |
+| lock_time, drift_track, drift_hold (stretch) | | not measured | | | | need the logic around the model |
+| logic_bench, logic_cases, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the logic is not built yet |
+
+The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
+
+| Source | Share (ps rms) |
+|---|---|
+| Fixed oscillator current mirror | 6.43 |
+| Ring | 4.28 |
+| V-to-I sense devices | 3.62 |
+| Filter resistor | 1.84 |
+| Charge pump | 1.82 |
+| Bias cell | 1.45 |
+| V-to-I amplifier | 0.97 |
+| Other noise at the oscillator input | 0.53 |
+| Total (rss) | 9.10 |
+
+Other figures of the same run:
+
+| Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| range_low | at most 600 MHz | 524 MHz | ff, 1.26 V, 125 °C | osc, 18 conditions |
-| range_high | at least 900 MHz | 1010 MHz | ss, 1.14 V, -40 °C | osc, 18 conditions |
-| band_overlap | at least 30 % | 53.6 % | ss, 1.26 V, 125 °C | osc, 18 conditions |
-| pump_mismatch | at most 5 % | 0.029 % | ss, 1.26 V, 125 °C | pump, 18 conditions |
-| pump_mismatch_samples | at most 5 % | 2.35 % | tt, worst of 20 mismatch samples | pump |
-| wake_settled (project row) | 99 to 101 % | 100.12 % at tt in `signoff sim` | tt | wake, oscillator from power-down with settle high through the bias wait |
-| lock_typical | at most 25 ps | 0.41 ps | tt | loop, whole transistor deck |
-| lock | at most 25 ps | 0.41 ps (tt), 7.75 ps (ss), 1.96 ps (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
-| ref_spur | at most -35 dBc | -68.6 dBc (tt), -48.7 dBc (ss), -53.2 dBc (ff) | ss | loop: whole deck at tt, settling run at ss and ff |
-| power | at most 20 mW | 3.56 mW | tt, 900 MHz, 200 fF load | loop, whole transistor deck |
-| static_phase (stretch) | at most 20 ps | 64 ps (tt), 64 ps (ss), 141 ps (ff), unmet | ff | loop: whole deck at tt, settling run at ss and ff |
-| agree_peak, agree_settle | at most 20 % | not measured | | the loop model is not built yet |
-| jitter, bandwidth_low, bandwidth_high, phase_margin, lock_time, drift_track, drift_hold | | not measured | | the loop model and the logic are not built yet |
-| logic_bench, logic_cases, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | the logic is not built yet |
+| Band for 900 MHz | 26 | 28 | 23 | loop |
+| Vctrl at the start, V | 0.606 | 0.584 | 0.590 | loop |
+| Vctrl at the end, V | 0.600 | 0.584 | 0.589 | loop |
+| Kvco at 900 MHz, MHz/V | 601 | 536 | 644 | model |
+| Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
+| Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
+| C1, pF | 29.0 | 32.0 | 26.1 | model |
+| Capacitance on vctrl, pF | 0.99 | 1.05 | 0.96 | model |
+| V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
+| Reset pulse, ps | 432 | 607 | 313 | model |
+| Divider delay, ps | 460 | 663 | 333 | model |
+| Overshoot after the 1 ns step, ps (run) | 91.7 | 116.8 | 127.6 | loop |
+| Overshoot after the 1 ns step, ps (model) | 116.0 | 104.3 | 119.8 | loop |
+| Settling to 20 ps after the step, ns (run) | 871 | 1088 | 891 | loop |
+| Settling to 20 ps after the step, ns (model) | 979 | 1042 | 873 | loop |
+| C1 in three cycles, reference late, mV |  | -0.417 | -0.733 | loop |
+| C1 in three cycles, reference early, mV |  | 0.165 | 0.327 | loop |
+| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.22 | 4.00 | loop |
+| CPU of the whole deck, s | 2659 |  |  | loop |
+| CPU of the ten-cycle runs, s |  | 742 | 852 | loop |
+| CPU of the settling run, s |  | 551 | 559 | loop |
+| CPU of the loop's block simulations, s | 308 | 295 | 370 | loop |
+| CPU of the model bench, s | 747 | 680 | 896 | model |
 
-Other figures of the same runs:
-
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Band for 900 MHz | 26 | 28 | 23 | loop, oscillator runs |
-| Vctrl at the start, V | 0.606 | 0.584 | 0.590 | loop, oscillator runs |
-| Kvco at 900 MHz, MHz/V | 603 | 530 | 646 | loop, oscillator runs |
-| Pump current at 0.6 V, uA | 19.0 to 20.3 | 13.8 to 17.8 | 20.9 to 24.7 | pump, both supplies and three temperatures |
-| Settling after the 1 ns step to 20 ps, ns | 794 | 1037 | 775 | loop |
-| CPU of the loop runs, s | 1368 (whole deck) | 142 + 182 | 172 + 205 | loop (ten-cycle + settling), first clean-clone CI run; a second gave 1350, 149 + 191 and 179 + 204 |
-
-The lock transient below is the whole transistor deck of that sign-off run at tt (schematic), and the tuning curves from `make osc CORNER=tt` (schematic).
+The lock transient below is the whole transistor deck of that run at tt (schematic). The tuning curves come from `make osc CORNER=tt` (schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ## Blocks
 
@@ -58,33 +98,47 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 
 | Cell | Contents | Figures at tt | Run |
 |---|---|---|---|
-| canlume_bias | constant-gm core with start-up, V/R pump reference on an rppd matched to the filter resistor | ib_amp 10.2 uA, ib_pump 20.0 uA, start 33 ns (65 ns worst corner), 124 uW | `make bias` |
+| canlume_bias | constant-gm core with start-up, V/R pump reference on an rppd matched to the filter resistor | ib_amp 10.8 uA, ib_pump 20.1 uA, start 69 ns (106 ns at ss), 124 uW | `make bias` |
 | canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW | `make opamp` |
-| canlume_pump | cascoded mirrors with drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 19.0 uA, servo margin 70 deg or more at tt, ss and ff, 196 uW | `make pump`, `make servo`, `make pulse` |
-| canlume_filter | 18.9 kohm rppd in series with 17 pF, 0.1 pF shunt cap_cmim | zero at 495 kHz | |
-| canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 603 MHz/V, V-to-I margin 67 deg, 2.6 mW | `make osc`, `make vtoi`, `make wake` |
+| canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 79 deg (71 deg at ss), 196 uW | `make pump`, `make servo`, `make pulse` |
+| canlume_filter | 19 kohm rppd in series with 29 pF, 0.1 pF shunt cap_cmim | zero at 289 kHz | |
+| canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make vtoi`, `make wake`, `make jitter` |
 | canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
 | canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
 | canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
-| canlume_pfd | two sg13g2_dfrbp_2 with an a21oi reset, samplers clocked through RC delays | reset pulse 386 ps (281 ps at ff, 546 ps at ss), 38 uW | `make pfd` |
-| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n | no runt for enable or reset at 12 phases, shortest pulse 0.48 of a period | `make clkgate` |
+| canlume_pfd | two sg13g2_dfrbp_2 with a NAND reset through a two-stage delay chain, switch drives from Q, samplers clocked through RC delays | reset pulse 430 ps (311 ps at ff, 606 ps at ss), charge slope 1.08 of Icp through zero, 43 uW | `make pfd`, `make pfdpump` |
+| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path and at once while pd or settle is high | no runt for enable or reset at 12 phases, none at power-on, shortest pulse 0.48 of a period | `make clkgate` |
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
+
+The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results: 39 of 44 pass, and the five misses are listed in `signoff/pending`.
 
 ## Running it
 
-The main job is the whole loop on transistors at the typical corner, with its lock-transient plot in `build/loop/tt/lock_transient.png`:
+The main job is the whole loop on transistors at one corner, with its lock-transient plot in `build/loop/CORNER/lock_transient.png`:
 
-    make loop
+    make loop CORNER=tt
+
+The loop model with its block simulations at one corner, and the jitter estimate with its plot:
+
+    python3 bench/model.py --corner tt
+    make jitter CORNER=tt
 
 The tests:
 
     make test
 
-Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), and the row benches run by hand with `make osc` and `make pump`. Every bench takes `CORNER=tt|ss|ff`.
+Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), and the row benches run by hand with `make osc` and `make pump`. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake and loop benches at the typical, slow and fast corners, runs the pump's fixed-seed mismatch samples and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the pump's fixed-seed mismatch samples, plants the two circuit faults of `tests/faults/` in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list and the run's wall time and total CPU time.
+
+| Fault | Slip | Row that must catch it |
+|---|---|---|
+| `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16 | pump_mismatch |
+| `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter | |
+
+The clean-clone CI run that made these figures ran on 8 cores. Its wall time and total CPU time are printed at the end of `.ci/run`; the loop deck at tt alone took 2659 s of CPU, the osc bench 200 to 245 s a condition, and the model bench about 15 minutes a corner.
 
 ## Requirements
 
@@ -95,9 +149,10 @@ The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff`
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block, and the analog top `canlume_core` |
-| `bench/` | ngspice benches, the whole-loop bench and the design-deck runner |
-| `bench/behavioural/` | behavioural stand-ins of the blocks, used only for loop studies |
+| `bench/` | ngspice benches, the loop, model and jitter benches, the crossings run and the design-deck runner |
+| `bench/behavioural/` | behavioural stand-ins of the blocks, used for loop studies and by the settling run |
+| `model/` | the sampled loop model and the jitter estimate's noise arithmetic |
 | `measure/` | measurement code used by the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
-| `tests/` | unit tests of the measurement code |
+| `doc/` | design review, crossings results, design notes and plots |
+| `tests/` | unit tests of the measurement and model code, and the planted faults |
