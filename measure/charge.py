@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .checks import ascending, number, same_length, vector
+from .checks import ascending, number, same_length, vector, window
 
 
 def window_charge(t, i, start, stop):
@@ -10,12 +10,7 @@ def window_charge(t, i, start, stop):
     time = ascending("t", t, least=2)
     current = vector("i", i, least=2)
     same_length(t=time, i=current)
-    start = number("start", start)
-    stop = number("stop", stop)
-    if stop <= start:
-        raise ValueError(f"window: stop {stop} must follow start {start}")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window [{start}, {stop}] lies outside the waveform [{time[0]}, {time[-1]}]")
+    start, stop = window(start, stop, time)
 
     # clip the samples to the window
     inside = (time > start) & (time < stop)

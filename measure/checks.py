@@ -69,3 +69,14 @@ def same_length(**arrays):
     if len(set(lengths.values())) > 1:
         listing = ", ".join(f"{name} has {length}" for name, length in lengths.items())
         raise ValueError(f"unequal lengths: {listing}")
+
+
+def window(start, stop, time):
+    """Start and stop as floats, stop after start and both inside the time points."""
+    start = number("start", start)
+    stop = number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"window: stop {stop} must follow start {start}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start}, {stop}] s reaches outside the data {time[0]}..{time[-1]} s")
+    return start, stop

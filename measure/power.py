@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .checks import ascending, number, same_length, vector
+from .checks import ascending, number, same_length, vector, window
 
 
 def average_power(t, i, vdd, start, stop):
@@ -18,12 +18,7 @@ def average_power(t, i, vdd, start, stop):
     else:
         supply = vector("vdd", vdd)
         same_length(t=time, vdd=supply)
-    start = number("start", start)
-    stop = number("stop", stop)
-    if stop <= start:
-        raise ValueError(f"window: stop {stop} must follow start {start}")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window [{start}, {stop}] s reaches outside the data {time[0]}..{time[-1]} s")
+    start, stop = window(start, stop, time)
 
     # cut the window at its ends
     power = supply * np.abs(current)

@@ -34,10 +34,14 @@ def test_window_charge_interpolates_the_ends():
 
 
 def test_window_outside_the_waveform_fails():
-    print("window charge: window past the end")
+    print("window charge: window past the end and before the start")
     t = np.linspace(0, 10e-9, 11)
-    with pytest.raises(ValueError, match="outside"):
+    with pytest.raises(ValueError, match="reaches outside the data"):
         window_charge(t, np.zeros(11), 5e-9, 12e-9)
+    with pytest.raises(ValueError, match="reaches outside the data"):
+        window_charge(t + 1e-9, np.zeros(11), 0.5e-9, 5e-9)
+    with pytest.raises(ValueError, match="reaches outside the data"):
+        mean_current(t, np.zeros(11), 5e-9, 12e-9)
 
 
 def test_reversed_window_fails():
@@ -45,6 +49,9 @@ def test_reversed_window_fails():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError, match="must follow"):
         window_charge(t, np.zeros(11), 5e-9, 4e-9)
+    with pytest.raises(ValueError, match="must follow"):
+        window_charge(t, np.zeros(11), 5e-9, 5e-9)
+    assert window_charge(t, np.ones(11), 4e-9, 5e-9) == pytest.approx(1e-9)
 
 
 def test_garbled_waveform_fails():

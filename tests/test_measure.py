@@ -574,8 +574,12 @@ def test_average_power_garbled():
     i = np.array([1, 1, 3, 3]) * 1e-3
     with pytest.raises(ValueError, match="reaches outside the data"):
         measure.average_power(t, i, 1.2, 2e-9, 12e-9)
-    with pytest.raises(ValueError, match="stop"):
+    with pytest.raises(ValueError, match="reaches outside the data"):
+        measure.average_power(t, i, 1.2, -1e-9, 8e-9)
+    with pytest.raises(ValueError, match="must follow"):
         measure.average_power(t, i, 1.2, 8e-9, 2e-9)
+    with pytest.raises(ValueError, match="must follow"):
+        measure.average_power(t, i, 1.2, 2e-9, 2e-9)
     with pytest.raises(ValueError, match="i: non-finite"):
         measure.average_power(t, [1e-3, np.nan, 1e-3, 1e-3], 1.2, 2e-9, 8e-9)
     with pytest.raises(ValueError, match="unequal lengths"):
