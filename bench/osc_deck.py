@@ -6,9 +6,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-VCTRL = (0.45, 0.525, 0.6, 0.675, 0.75)
+ROW_POINTS = (0.45, 0.75)
+MODEL_POINTS = (0.45, 0.525, 0.6, 0.675, 0.75)
 BANDS = 32
 BITS = 5
+
+# Title, Vctrl points and the wait at code 0 after each Vctrl step.
+# The V-to-I gate slews for about 160 ns after the row deck's single 0.3 V step at ss, 1.14 V and -40 C,
+# so that deck waits 200 ns where the model deck waits 80 ns after each 75 mV step.
+DECKS = {
+    "osc.sp": ("Canlume oscillator range at the Vctrl window ends", ROW_POINTS, 200e-9),
+    "osc_model.sp": ("Canlume oscillator tuning range", MODEL_POINTS, 80e-9),
+}
 
 # Period at tt, 1.2 V and 27 C, fitted to a long reference run as
 # (TYPICAL[0] + code * TYPICAL[1]) / (1 + SPEEDUP * (vctrl - 0.45)).
@@ -20,7 +29,7 @@ SLOWEST = 1.7
 
 def period_bound(code, vctrl):
     """Upper bound on the period of a band at a Vctrl point over every condition, in s."""
-    return SLOWEST * (TYPICAL[0] + code * TYPICAL[1]) / (1 + SPEEDUP * (vctrl - VCTRL[0]))
+    return SLOWEST * (TYPICAL[0] + code * TYPICAL[1]) / (1 + SPEEDUP * (vctrl - 0.45))
 
 
 def settle_time(code, settle):
@@ -28,11 +37,11 @@ def settle_time(code, settle):
     return 2.5 * settle if code % 8 == 0 else settle
 
 
-def schedule(first_wait, wait, settle, periods, tail):
+def schedule(points, first_wait, wait, settle, periods, tail):
     """Start, window start and window end of every segment, by Vctrl point and code."""
     segments = []
     now = 0.0
-    for point, vctrl in enumerate(VCTRL):
+    for point, vctrl in enumerate(points):
         for code in range(BANDS):
             begin = now
             if code == 0:
@@ -51,9 +60,10 @@ def pwl(times_values):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def deck(first_wait=80e-9, wait=80e-9, settle=2e-9, periods=2, tail=0.3e-9, step=40e-12, trtol=3, usage=False):
-    """Text of the deck."""
-    segments, stop = schedule(first_wait, wait, settle, periods, tail)
+def deck(name="osc.sp", first_wait=80e-9, wait=None, settle=2e-9, periods=2, tail=0.3e-9, step=40e-12, trtol=3, usage=False):
+    """Text of one of DECKS and its length in s."""
+    title, levels, step_wait = DECKS[name]
+    segments, stop = schedule(levels, first_wait, step_wait if wait is None else wait, settle, periods, tail)
     edge = 100e-12
     ramp = 0.25e-9
 
@@ -70,10 +80,10 @@ def deck(first_wait=80e-9, wait=80e-9, settle=2e-9, periods=2, tail=0.3e-9, step
         bit_lines.append(f"vbit{bit} bit{bit}_in 0 {pwl(points)}")
 
     # Vctrl, stepped in 1 ns as each point's code 0 starts
-    vctrl_points = [(0.0, VCTRL[0])]
+    vctrl_points = [(0.0, levels[0])]
     for point, code, begin, _, _ in segments:
         if code == 0 and point > 0:
-            vctrl_points += [(begin, VCTRL[point - 1]), (begin + 1e-9, VCTRL[point])]
+            vctrl_points += [(begin, levels[point - 1]), (begin + 1e-9, levels[point])]
 
     # window marker, 0.5 at the window's ends
     marker = [(0.0, 0)]
@@ -81,7 +91,7 @@ def deck(first_wait=80e-9, wait=80e-9, settle=2e-9, periods=2, tail=0.3e-9, step
         marker += [(opens - ramp, 0), (opens + ramp, 1), (closes - ramp, 1), (closes + ramp, 0)]
 
     saved = "v(osc) v(window) i(vvco) v(vctrl) " + " ".join(f"v(band{bit})" for bit in range(BITS))
-    text = f"""* Canlume oscillator tuning range
+    text = f"""* {title}
 * Written by bench/osc_deck.py; change the writer and rerun it.
 .include $ROOT/netlist/canlume_bias.spice
 .include $ROOT/netlist/canlume_vco.spice
@@ -121,7 +131,7 @@ cload osc 0 15f
 set wr_singlescale
 set wr_vecnames
 save {saved.replace("i(vvco)", "vvco#branch")}
-echo "running 160 segments"
+echo "running {len(segments)} segments"
 tran {step * 1e12:g}p {stop * 1e9:.1f}n 0 {step * 1e12:g}p
 {"rusage all" + chr(10) if usage else ""}wrdata osc_wave.txt {saved}
 echo "segments written to osc_wave.txt"
@@ -133,10 +143,10 @@ shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read(
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the oscillator bench deck.")
-    parser.add_argument("--out", default=str(ROOT / "bench" / "osc.sp"))
+    parser = argparse.ArgumentParser(description="Write the oscillator bench decks.")
+    parser.add_argument("--folder", default=str(ROOT / "bench"), help="where osc.sp and osc_model.sp go")
     parser.add_argument("--first-wait", type=float, help="s at code 0 before the first window")
-    parser.add_argument("--wait", type=float, help="s at code 0 after each Vctrl step")
+    parser.add_argument("--wait", type=float, help="s at code 0 after each Vctrl step, in place of each deck's own")
     parser.add_argument("--settle", type=float, help="s from a code change to its window")
     parser.add_argument("--periods", type=float, help="window length in slowest periods")
     parser.add_argument("--tail", type=float, help="s from a window's end to the next code")
@@ -144,10 +154,14 @@ def main():
     parser.add_argument("--trtol", type=float)
     parser.add_argument("--usage", action="store_true", help="print ngspice's resource usage")
     args = parser.parse_args()
-    chosen = {name: value for name, value in vars(args).items() if name != "out" and value is not None}
-    text, stop = deck(**chosen)
-    Path(args.out).write_text(text)
-    print(f"osc_deck: wrote {args.out}, {stop * 1e9:.0f} ns")
+    chosen = {name: value for name, value in vars(args).items() if name != "folder" and value is not None}
+
+    # write both decks from the same timing
+    for name in DECKS:
+        text, stop = deck(name, **chosen)
+        path = Path(args.folder) / name
+        path.write_text(text)
+        print(f"osc_deck: wrote {path}, {stop * 1e9:.0f} ns")
     return 0
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator tuning table"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -13,10 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import band_figures, crossings, read_table  # noqa: E402
 from measure.edges import paired_frequency  # noqa: E402
 from measure.vco import band_codes, tuning_table  # noqa: E402
-
-VCTRL = (0.45, 0.525, 0.6, 0.675, 0.75)
-BANDS = 32
-BITS = 5
+from osc_deck import BANDS, BITS, DECKS  # noqa: E402
 
 
 def supply_current(columns):
@@ -36,6 +34,11 @@ def average(time, value, start, stop):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Read the tuning table from an oscillator bench's osc_wave.txt in $SIGNOFF_DIR.")
+    parser.add_argument("--model", action="store_true", help="the wave comes from osc_model.sp, not osc.sp")
+    args = parser.parse_args()
+    deck = "osc_model.sp" if args.model else "osc.sp"
+    _, points, _ = DECKS[deck]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "osc_wave.txt"
     print(f"reading {path}")
@@ -48,9 +51,9 @@ def main():
     # find the measurement windows
     starts = crossings(time, window, 0.5, "rise")
     stops = crossings(time, window, 0.5, "fall")
-    count = len(VCTRL) * BANDS
+    count = len(points) * BANDS
     if len(starts) != count or len(stops) != count or (stops <= starts).any():
-        raise SystemExit(f"osc_post: found {len(starts)} window starts and {len(stops)} stops, expected {count} windows")
+        raise SystemExit(f"osc_post: found {len(starts)} window starts and {len(stops)} stops, expected the {count} windows of {deck}")
     print(f"found {count} segments")
 
     # read the band code and Vctrl in the middle of each window
@@ -72,29 +75,32 @@ def main():
             # average the supply current over whole periods only
             inside = rises[(rises >= start) & (rises <= stop)]
             drawn[index] = average(time, current, inside[0], inside[-1]) * 1e3
-    table = tuning_table(frequency, codes, vctrl, VCTRL, BANDS)
-    supply = tuning_table(drawn, codes, vctrl, VCTRL, BANDS)
+    table = tuning_table(frequency, codes, vctrl, points, BANDS)
+    supply = tuning_table(drawn, codes, vctrl, points, BANDS)
 
     # write the tuning table
     with open(folder / "osc_table.csv", "w") as handle:
         handle.write("band,vctrl,mhz,ma\n")
         for band in range(BANDS):
-            for point, voltage in enumerate(VCTRL):
+            for point, voltage in enumerate(points):
                 handle.write(f"{band},{voltage},{table[band, point]:.2f},{supply[band, point]:.3f}\n")
     print(f"wrote {folder / 'osc_table.csv'}")
 
-    # report the figures
+    # report the figures, the band step over every point read
     figures = band_figures(table)
-    middle_point = VCTRL.index(0.6)
-    steps = table[1:, middle_point] / table[:-1, middle_point] - 1
-    span = (table[:, -1] - table[:, 0]) / table[:, middle_point] / (VCTRL[-1] - VCTRL[0])
+    steps = table[1:] / table[:-1] - 1
     print(f"low_mhz = {figures['low_mhz']:.2f}")
     print(f"high_mhz = {figures['high_mhz']:.2f}")
     print(f"overlap_pct = {figures['overlap_pct']:.2f}")
     print(f"worst_pair = {figures['worst_pair']}")
     print(f"step_max_pct = {steps.max() * 100:.2f}")
-    print(f"kvco_per_f_min = {span.min():.3f}")
-    print(f"kvco_per_f_max = {span.max():.3f}")
+
+    # report Kvco over frequency where the deck reads 0.6 V
+    if 0.6 in points:
+        middle = points.index(0.6)
+        span = (table[:, -1] - table[:, 0]) / table[:, middle] / (points[-1] - points[0])
+        print(f"kvco_per_f_min = {span.min():.3f}")
+        print(f"kvco_per_f_max = {span.max():.3f}")
     return 0
 
 

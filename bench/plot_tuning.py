@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Plot f(Vctrl) of every band from an osc_table.csv.")
-    parser.add_argument("table", help="osc_table.csv of an osc run")
+    parser.add_argument("table", help="osc_table.csv of an osc_model.sp run (make tuning)")
     parser.add_argument("png")
     parser.add_argument("--title", default="Tuning curves")
     args = parser.parse_args()
@@ -26,6 +26,11 @@ def main():
             curves[int(row["band"])].append((float(row["vctrl"]), float(row["mhz"])))
     if len(curves) < 2:
         raise SystemExit(f"plot_tuning: {args.table} holds fewer than two bands")
+
+    # refuse the row bench's two-point table, whose straight lines would pass for curves
+    points = min(len(curve) for curve in curves.values())
+    if points < 3:
+        raise SystemExit(f"plot_tuning: {args.table} has {points} Vctrl points a band, draw from osc_model.sp's table (make tuning)")
 
     # Draw one curve a band, with the four rates
     figure, axes = plt.subplots(figsize=(7, 5), dpi=80)
