@@ -4,7 +4,7 @@ CORNER ?= tt
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all test loop loop-behavioural osc pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design signoff lock clean
+.PHONY: all test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design signoff lock clean
 
 all: test loop
 
@@ -31,16 +31,22 @@ jitter:
 osc:
 	$(DECK) bench/osc.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/osc_$(CORNER) $(PYTHON) bench/osc_post.py
-	$(PYTHON) bench/plot_tuning.py build/design/osc_$(CORNER)/osc_table.csv build/design/osc_$(CORNER)/tuning_$(CORNER).png --title "Tuning curves, $(CORNER) (schematic)"
 
 pump:
 	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/pump_$(CORNER) $(PYTHON) bench/pump_post.py
 
-# Oscillator wake from power-down, with and without the filter bypass
+# Tuning curves at five Vctrl points, as the loop model reads them, with their plot
+tuning:
+	$(DECK) bench/osc_model.sp --corner $(CORNER) > /dev/null
+	SIGNOFF_DIR=build/design/osc_model_$(CORNER) $(PYTHON) bench/osc_post.py --model
+	$(PYTHON) bench/plot_tuning.py build/design/osc_model_$(CORNER)/osc_table.csv build/design/osc_model_$(CORNER)/tuning_$(CORNER).png --title "Tuning curves, $(CORNER) (schematic)"
+
+# Oscillator wake from power-down, with the filter bypass and without it
 wake:
 	$(DECK) bench/vco_wake.sp --corner $(CORNER) > /dev/null
-	SIGNOFF_DIR=build/design/vco_wake_$(CORNER) $(PYTHON) bench/vco_wake_post.py
+	$(DECK) bench/vco_wake_nobypass.sp --corner $(CORNER) > /dev/null
+	$(PYTHON) bench/vco_wake_post.py build/design/vco_wake_$(CORNER) --nobypass build/design/vco_wake_nobypass_$(CORNER)
 
 # Design benches
 clkgate:

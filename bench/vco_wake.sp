@@ -20,27 +20,15 @@ xbias_a vdd_a 0 pd_a ib_pump_a ib_amp_a ib_cmp_a ib_osc_a canlume_bias
 xvco_a vdd_a 0 pd_a settle_a vctrl_a ib_osc_a ib_amp_a high high 0 high 0 osc_a canlume_vco
 cload_a osc_a 0 15f
 
-* copy B, settle never asserted
-vdd_b vdd_b 0 {vdd}
-vpd_b pd_b_in 0 pwl(0 {vdd} {wake} {vdd} {wake+100p} 0)
-rpd_b pd_b_in pd_b 1k
-rsettle_b settle_b 0 1k
-rtune_b tune vctrl_b 1k
-xbias_b vdd_b 0 pd_b ib_pump_b ib_amp_b ib_cmp_b ib_osc_b canlume_bias
-xvco_b vdd_b 0 pd_b settle_b vctrl_b ib_osc_b ib_amp_b high high 0 high 0 osc_b canlume_vco
-cload_b osc_b 0 15f
-
 .control
 set wr_singlescale
 set wr_vecnames
-echo "running the wake of both copies to 2.2 us"
+echo "running the wake of copy A to 2.2 us"
 tran 40p 2.2u 0 40p
-wrdata vco_wake.txt v(osc_a) v(osc_b) v(xvco_a.fix) v(xvco_b.fix)
+wrdata vco_wake.txt v(osc_a) v(xvco_a.fix)
 echo "waveforms written to vco_wake.txt"
 meas tran fix_wait_a find v(xvco_a.fix) at=1.48u
-meas tran fix_wait_b find v(xvco_b.fix) at=1.48u
 meas tran fix_end_a find v(xvco_a.fix) at=2.2u
-meas tran fix_end_b find v(xvco_b.fix) at=2.2u
 shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print('cpu_s', '=', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Oscillator wake figures"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -31,17 +32,25 @@ def rising_edges(time, wave):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "vco_wake.txt"
-    print(f"reading {path}")
-    columns = read_table(path)
-    time = columns["scale"]
-    end = time[-1]
-    print(f"run ends at {end * 1e6:.3f} us, wake at {WAKE * 1e6:.3f} us, settle released on copy A at {(WAKE + WAIT) * 1e6:.3f} us")
+    parser = argparse.ArgumentParser(description="Wake figures of vco_wake.sp, and of vco_wake_nobypass.sp against them.")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder of vco_wake.sp")
+    parser.add_argument("--nobypass", metavar="FOLDER", help="run folder of vco_wake_nobypass.sp")
+    args = parser.parse_args()
 
-    # find the edges of both copies
+    # read copy A, and copy B where asked for
+    waves = {"a": Path(args.folder) / "vco_wake.txt"}
+    if args.nobypass:
+        waves["b"] = Path(args.nobypass) / "vco_wake_nobypass.txt"
     edges = {}
-    for copy in ("a", "b"):
+    for copy, path in waves.items():
+        print(f"reading {path}")
+        columns = read_table(path)
+        time = columns["scale"]
+        if copy == "a":
+            end = time[-1]
+            print(f"run ends at {end * 1e6:.3f} us, wake at {WAKE * 1e6:.3f} us, settle released on copy A at {(WAKE + WAIT) * 1e6:.3f} us")
+        elif abs(time[-1] - end) > 1e-12:
+            raise SystemExit(f"vco_wake_post: copy B ends at {time[-1] * 1e6:.4f} us, copy A at {end * 1e6:.4f} us")
         edges[copy] = rising_edges(time, columns[f"v(osc_{copy})"])
         print(f"copy {copy}: {len(edges[copy])} rising edges")
 
@@ -50,12 +59,13 @@ def main():
     print(f"final_mhz_a = {final / 1e6:.2f}")
 
     # compare each window with it
-    for copy in ("a", "b"):
+    for copy in edges:
         for name, stop in POINTS + (("end", end),):
             frequency = window_frequency(edges[copy], stop - WINDOW, stop)
             print(f"settled_pct_{name}_{copy} = {frequency / final * 100:.2f}")
-    print(f"end_mhz_b = {window_frequency(edges['b'], end - WINDOW, end) / 1e6:.2f}")
-    print("note that copy B is still settling at the end of the run, because its filter time constant is near 5 us")
+    if "b" in edges:
+        print(f"end_mhz_b = {window_frequency(edges['b'], end - WINDOW, end) / 1e6:.2f}")
+        print("note that copy B is still settling at the end of the run, because its filter time constant is near 5 us")
     return 0
 
 

@@ -91,7 +91,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - Nothing controlled the bypass of the 30 kHz bias filter. After a wake from power-down without bypass, the ring runs slow while bit 4 is decided, and the search cannot recover. The oscillator woken from power-down at band 26 with settle held low runs at 58, 55 and 59 % of its final frequency (tt, ss, ff) at the end of the 1.28 us wait, so the case holds. With settle high during the wait it is within 1 % 0.5 us after power-down ends.
      - serious
      - canlume_vco has a settle input that shorts the filter resistor. The sequencer must raise it during every bias wait, power-down exit included.
-     - The project's row wake_settled (bench wake, every corner) and ``make wake``. The sequencer's part waits for the logic.
+     - The project's row wake_settled (bench wake, every corner) for the bypass, and ``make wake``, which also runs ``bench/vco_wake_nobypass.sp``, for the comparison without it. The sequencer's part waits for the logic.
    * - L1
      - At ss and 1.14 V the pump gave 13.8 uA at -40 C where its V/R reference set 17.4 uA, and the ratio rose to 0.93 at 125 C, so Icp x R drifted 17 % over temperature. The ib_pump diode was one 4 um finger, copied into 1 um and 0.5 um fingers whose threshold shift depends on corner and temperature.
      - serious
