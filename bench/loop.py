@@ -11,6 +11,7 @@ import re
 import resource
 import sys
 import time
+import types
 from pathlib import Path
 
 import numpy as np
@@ -36,10 +37,14 @@ WAVE = "loop_wave.txt"
 RUN = "loop_run.json"
 # Method by corner, from the whole deck's CPU time at each corner
 METHOD = {"tt": "whole", "ss": "split", "ff": "split"}
-# The settling run is cheap, so its step waits until the pull-in from the start has settled at the slow corner.
-# At 0.8 us the slow corner's settling run was still 89 ps from its static phase, which the model cannot see.
-STEP_AT = {"whole": 0.8e-6, "split": 1.6e-6}
+# Both runs start on the in-loop Vctrl with the reference on the feedback edge, so only the static phase is left to settle.
+# Started 1 ns late, the whole deck at tt was still 56 ps from its static phase 0.8 us in (doc/notes/loop-model-agreement.md).
+STEP_AT = {"whole": 0.4e-6, "split": 0.8e-6}
 AFTER_STEP = 1.6e-6
+# The ten-cycle run's reference is late for its first cycles and early for the rest
+OFFSET = 0.3e-9
+LATE_CYCLES = 5
+CYCLES = 10
 # Block figures that the model's step response needs, the tuning table at the corner's own temperature only
 NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
@@ -52,66 +57,28 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(BAND_BITS))]
 
 
-def oscillator_edges(setting, name, title, drives, stop):
-    """Run the oscillator alone with its bias cell and a divider-like load, and return its rising edges."""
-    pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
-    body = f"""
-vsupply vdd 0 {setting.vdd}
-rctrl vctrlsrc vctrl 1k
-{drives}
-xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
-xvco vdd 0 pd settle vctrl ib_osc ib_amp {pins} osc canlume_vco
-xload half osc vdd 0 sg13g2_inv_1
-.control
-set wr_singlescale
-set wr_vecnames
-tran 20p {stop:.4e} 0 20p
-wrdata {name}.txt v(osc)
-.endc
-"""
-    setting.simulate(setting.deck(name, title, body), 20)
-    table = measure.read_table(setting.folder / f"{name}.txt")
-    return measure.crossings(table["scale"], table["v(osc)"], setting.vdd / 2)
+def operating_point(table, target):
+    """Band, Vctrl and Kvco that put the oscillator on the target, from a tuning table at one temperature."""
+    # The model's tuning functions read only these fields of its parameters
+    tuning = types.SimpleNamespace(vctrl_points=table["points"], freq=[table["freq"]], temps=[float(table["temp"])],
+                                   temp=float(table["temp"]))
+    middle = [model.frequency(tuning, band, 0.6) for band in range(len(table["freq"]))]
+    code = int(np.argmin(abs(np.array(middle) - target)))
+    log(f"band {code} runs at {middle[code] / 1e6:.1f} MHz with Vctrl at 0.6 V")
+    vctrl = model.lock_vctrl(tuning, code, target)
+    if vctrl is None:
+        raise SystemExit(f"loop: band {code} does not reach {target / 1e6:.0f} MHz inside the tuning table")
+    curve = ([float(volt) for volt in table["points"]], [float(value) for value in table["freq"][code]])
+    log("tuning " + ", ".join(f"{volt} V {value / 1e6:.1f} MHz" for volt, value in zip(*curve)))
+    return code, vctrl, model.kvco(tuning, code, vctrl), curve
 
 
-def oscillator_point(setting, target):
-    """Band and Vctrl that put the oscillator on the target, from two short runs of the oscillator alone."""
-    vdd = setting.vdd
-    bands = np.arange(2 ** BAND_BITS)
-    segment = 24e-9
-    pins = [f"band{bit}" for bit in reversed(range(BAND_BITS))]
-
-    # Step every band at mid-window
-    drives = ["vctrlsrc vctrlsrc 0 0.6", level_sources(["pd", "settle"], [0, 0], vdd)]
-    for index, pin in enumerate(pins):
-        weight = 2 ** (BAND_BITS - 1 - index)
-        points = ["0 0"]
-        for code in bands:
-            level = vdd * ((code // weight) & 1)
-            start = code * segment
-            points.append(f"{start + 0.1e-9:.4e} {level:g} {start + segment:.4e} {level:g}")
-        drives.append(f"v{pin}src {pin}src 0 pwl({' '.join(points)})")
-        drives.append(f"r{pin} {pin}src {pin} 1k")
-    edges = oscillator_edges(setting, "bands", "Oscillator bands at mid-window", "\n".join(drives), len(bands) * segment)
-    at_mid = np.array([measure.window_frequency(edges, code * segment + 10e-9, (code + 1) * segment) for code in bands])
-    code = int(np.argmin(abs(at_mid - target)))
-    log(f"band {code} runs at {at_mid[code] / 1e6:.1f} MHz with Vctrl at 0.6 V")
-
-    # Step Vctrl through the window in that band
-    volts = [0.45, 0.525, 0.6, 0.675, 0.75]
-    hold = 60e-9
-    points = " ".join(f"{index * hold + 0.2e-9:.4e} {volt} {(index + 1) * hold:.4e} {volt}" for index, volt in enumerate(volts))
-    drives = f"vctrlsrc vctrlsrc 0 pwl(0 {volts[0]} {points})\n" + level_sources(["pd", "settle"] + pins, [0, 0] + band_bits(code), vdd)
-    edges = oscillator_edges(setting, "tuning", "Oscillator tuning in one band", drives, len(volts) * hold)
-    freq = np.array([measure.window_frequency(edges, index * hold + 25e-9, (index + 1) * hold) for index in range(len(volts))])
-    log("tuning " + ", ".join(f"{volt} V {value / 1e6:.1f} MHz" for volt, value in zip(volts, freq)))
-    if not freq.min() <= target <= freq.max():
-        raise SystemExit(f"loop: band {code} does not reach {target / 1e6:.0f} MHz inside 0.45 to 0.75 V")
-    fine = np.linspace(volts[0], volts[-1], 3001)
-    curve = np.polyval(np.polyfit(volts, freq, 2), fine)
-    vctrl = float(fine[np.argmin(abs(curve - target))])
-    slope = measure.kvco(np.array(volts), freq, vctrl)
-    return code, vctrl, slope, (volts, freq)
+def tuning_table(setting):
+    """The corner's oscillator table at its own temperature, and the CPU seconds that it took."""
+    before = cpu_now()
+    module = bench_model()
+    table = module.oscillator_table(setting, int(module.corner_temp(setting)))
+    return table, cpu_now() - before
 
 
 def reference_edges(first, stop, step_at, step):
@@ -233,15 +200,36 @@ def timed(setting, path, minutes):
     return cpu_now() - before
 
 
-def feedback_phase(setting, deck_text, name, title):
-    """Run the deck with the PFD disabled and return the first feedback edge after the bias wait."""
+def feedback_phase(setting, deck_text, name, title, output):
+    """Run the deck with the PFD disabled, and return its first feedback edge after the bias wait and its oscillator's frequency."""
     setting.simulate(setting.deck(name, title, deck_text), 60)
     table = measure.read_table(setting.folder / WAVE)
-    fb = measure.crossings(table["scale"], table["v(fb)"], setting.vdd / 2)
+    t = table["scale"]
+    fb = measure.crossings(t, table["v(fb)"], setting.vdd / 2)
     fb = fb[fb > PRERUN_EDGE]
     if len(fb) < 1:
         raise SystemExit(f"loop: the feedback divider gave no edge after {PRERUN_EDGE * 1e9:.0f} ns in the pre-run")
-    return fb[0]
+
+    # Time the oscillator over the pre-run's end, where the bias has settled
+    swing = table[output][t > PRERUN_EDGE]
+    edges = measure.crossings(t, table[output], 0.5 * (swing.max() + swing.min()))
+    return fb[0], measure.window_frequency(edges, PRERUN_EDGE, PRERUN)
+
+
+def tuned_prerun(setting, text_at, vctrl, slope, target, output, name):
+    """Vctrl that puts the run's own oscillator on the target, and the feedback edge there, from two pre-runs."""
+    title = "feedback phase with the PFD disabled"
+    _, freq = feedback_phase(setting, text_at(vctrl), name, f"Pre-run, {title}", output)
+    tuned = vctrl + (target - freq) / slope
+    log(f"{name}: oscillator at {freq / 1e6:.3f} MHz with Vctrl at {vctrl:.4f} V, so the run starts at {tuned:.4f} V")
+
+    fb, freq = feedback_phase(setting, text_at(tuned), f"{name}_tuned", f"Pre-run on the target, {title}", output)
+    error = freq / target - 1
+    log(f"{name}: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm), feedback edge at {fb * 1e9:.3f} ns")
+    # A correction that misses by this much means a misread oscillator, not a curved tuning curve
+    if abs(error) > 2e-3:
+        raise SystemExit(f"loop: the pre-run's oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
+    return tuned, fb
 
 
 def step_edge(ref_edges, step_at):
@@ -295,20 +283,26 @@ def loop_figures(setting, ratio, step_at, output, zero):
     }
 
 
-def characterise_child(setting, jobs):
-    """The model's block simulations, with the CPU seconds that they took."""
+def bench_model():
+    """bench/model.py as a module, apart from the model package of the same name."""
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-    bench_model = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench_model)
-    params = bench_model.characterise(setting, temps=(bench_model.corner_temp(setting),), jobs=jobs, need=NEED)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def characterise_child(setting, jobs, tables):
+    """The model's block simulations, with the CPU seconds that they took."""
+    module = bench_model()
+    params = module.characterise(setting, temps=(module.corner_temp(setting),), jobs=jobs, need=NEED, tables=tables)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return params, cpu_now() + own.ru_utime + own.ru_stime
 
 
-def start_characterise(pool, setting, jobs):
+def start_characterise(pool, setting, jobs, tables=()):
     """Start characterise() in the pool's process, so that its CPU is counted apart from the deck's."""
     log(f"characterising the blocks for the model, {jobs} run{'s' if jobs > 1 else ''} at once")
-    return pool.submit(characterise_child, setting, jobs)
+    return pool.submit(characterise_child, setting, jobs, tables)
 
 
 def new_pool():
@@ -318,30 +312,26 @@ def new_pool():
     return pool
 
 
-def whole_run(setting, args, code, vctrl):
-    """The whole loop on transistors: pull in from 1 ns, step by 1 ns at step_at, end at stop."""
-    saved = "v(ref) v(fb) v(clk_out) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
+def whole_run(setting, args, code, vctrl, slope, table):
+    """The whole loop on transistors: start on the target with the reference on fb, step by 1 ns at step_at, end at stop."""
+    saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
+    pool = new_pool()
 
-    # Find the feedback phase
-    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    fb = feedback_phase(setting, text, "prerun", "Whole loop, feedback phase with the PFD disabled")
-    first = fb + STEP
-    log(f"feedback edge at {fb * 1e9:.3f} ns, reference set 1 ns late at {first * 1e9:.3f} ns")
+    # Find the in-loop Vctrl and the feedback phase there
+    def prerun(volts):
+        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
 
     # Run the deck, and characterise the blocks beside it
-    rises = reference_edges(first, args.stop, args.step_at, STEP)
+    rises = reference_edges(fb, args.stop, args.step_at, STEP)
     text = whole_deck(setting, code, vctrl, args.ratio, rises, args.stop, fb - 5e-9, maxstep, saved)
     path = setting.deck("loop", "Whole loop on transistors", text)
-    pool = new_pool()
     with concurrent.futures.ThreadPoolExecutor(1) as threads:
         deck = threads.submit(timed, setting, path, 180)
-        beside = args.compare and args.jobs > 1
-        characterised = start_characterise(pool, setting, 1) if beside else None
+        characterised = start_characterise(pool, setting, 1, [table]) if args.compare else None
         cpu = deck.result()
     log(f"whole deck took {cpu:.0f} s of CPU")
-    if args.compare and not beside:
-        characterised = start_characterise(pool, setting, 1)
     params, model_cpu = None, None
     if characterised:
         # Keep the deck's figures when the characterisation fails, and leave the comparison out
@@ -351,20 +341,30 @@ def whole_run(setting, args, code, vctrl):
             log(f"the block characterisation failed, so the model is not compared: {error}")
     pool.shutdown()
     figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
-    figures.update(cpu=cpu, params=params, model_cpu=model_cpu, run="whole deck")
+    figures.update(cpu=cpu, run="whole deck", vctrl_start=vctrl, params=params, model_cpu=model_cpu)
     return figures
 
 
-def cycle_run(setting, args, code, vctrl, fb, offset, name):
-    """Run ten reference cycles on transistors with the reference offset from the feedback edge."""
+def ten_cycle_run(setting, args, code, vctrl, slope):
+    """Ten reference cycles on transistors from lock, the reference 0.3 ns late and then 0.3 ns early."""
     saved = "v(ref) v(fb) v(xcore.osc) v(xcore.xfilter.zero) v(clk_out) v(vctrl) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
-    first = fb + offset
-    stop = first + 10.5 / FREF
-    rises = reference_edges(first, stop, 1.0, 0.0)
-    wave = f"{name}_wave.txt"
+    period = 1 / FREF
+
+    # Find the in-loop Vctrl and the feedback phase there
+    def prerun(volts):
+        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
+
+    # Run the late cycles and then the early ones
+    first = fb + OFFSET
+    stop = first + (CYCLES + 0.5) * period
+    rises = reference_edges(first, stop, first + (LATE_CYCLES - 0.5) * period, -2 * OFFSET)
+    wave = "cycles_wave.txt"
     text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, saved, wave)
-    setting.simulate(setting.deck(name, f"Ten reference cycles on transistors, reference {offset * 1e9:+.1f} ns", text), 60)
+    title = f"Ten reference cycles on transistors, reference {OFFSET * 1e9:.1f} ns late and then early"
+    cpu = timed(setting, setting.deck("cycles", title, text), 60)
+    log(f"ten-cycle run took {cpu:.0f} s of CPU")
 
     # Count the osc edges of every feedback period
     table = measure.read_table(setting.folder / wave)
@@ -376,48 +376,25 @@ def cycle_run(setting, args, code, vctrl, fb, offset, name):
     fb_edges = fb_edges[fb_edges > fb - 1e-9]
     osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
     counts = [int(np.sum((osc_edges > low) & (osc_edges <= high))) for low, high in zip(fb_edges[:-1], fb_edges[1:])]
-    per_cycle = [int(np.sum((fb_edges > edge - 0.5 / FREF) & (fb_edges <= edge + 0.5 / FREF))) for edge in ref_edges[:10]]
+    per_cycle = [int(np.sum((fb_edges > edge - 0.5 * period) & (fb_edges <= edge + 0.5 * period))) for edge in ref_edges[:CYCLES]]
+    faults = loop.count_faults(counts, per_cycle, args.ratio, CYCLES)
+    if len(ref_edges) < CYCLES:
+        raise SystemExit(f"loop: the ten-cycle run shows {len(ref_edges)} reference edges, {CYCLES} needed")
 
-    # Read C1 before the first pulse and before the fourth reference edge
+    # Read C1 clear of the pulses, over three late cycles and three early ones
     zero = table["v(xcore.xfilter.zero)"]
-    before = float(np.interp(min(first, fb) - 2e-9, t, zero))
-    later = float(np.interp(first + 3 / FREF - 2e-9, t, zero))
+
+    def c1_before(edge):
+        return float(np.interp(edge - 2e-9, t, zero))
+    late = c1_before(ref_edges[3]) - c1_before(min(first, fb))
+    early = c1_before(ref_edges[LATE_CYCLES + 3]) - c1_before(ref_edges[LATE_CYCLES])
+    faults += loop.correction_faults(late, early)
     delays = [osc_edges[osc_edges < edge][-1] for edge in fb_edges if np.any(osc_edges < edge)]
-    return {
-        "counts": counts,
-        "per_cycle": per_cycle,
-        "step": later - before,
-        "delay": float(np.median(fb_edges[-len(delays):] - np.array(delays))),
-        "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
-    }
-
-
-def ten_cycle_run(setting, args, code, vctrl):
-    """Ten reference cycles on transistors from lock, with the reference 0.3 ns late and 0.3 ns early."""
-    saved = "v(ref) v(fb) v(clk_out) v(vctrl) i(vsupply)"
-    maxstep = 1 / (args.ratio * FREF * 50)
-    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    fb = feedback_phase(setting, text, "prerun", "Whole loop, feedback phase with the PFD disabled")
-
-    # Run both offsets
-    before = cpu_now()
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as threads:
-        late = threads.submit(cycle_run, setting, args, code, vctrl, fb, 0.3e-9, "cycles_late")
-        early = threads.submit(cycle_run, setting, args, code, vctrl, fb, -0.3e-9, "cycles_early")
-        late, early = late.result(), early.result()
-    cpu = cpu_now() - before
-    log(f"ten-cycle runs took {cpu:.0f} s of CPU")
-
-    # Judge the count and the correction
-    faults = []
-    for run, name in ((late, "late"), (early, "early")):
-        faults += [f"reference {name}: {fault}" for fault in loop.count_faults(run["counts"], run["per_cycle"], args.ratio)]
-    faults += loop.correction_faults(late["step"], early["step"])
-    log(f"osc edges a feedback period {sorted(set(late['counts'] + early['counts']))}, "
-        f"C1 moved {late['step'] * 1e3:+.3f} mV with the reference late and {early['step'] * 1e3:+.3f} mV early "
-        f"in three cycles, osc-to-fb delay {late['delay'] * 1e12:.0f} ps")
-    return {"faults": faults, "late_mv": late["step"] * 1e3, "early_mv": early["step"] * 1e3,
-            "delay": late["delay"], "power": late["power"], "cpu": cpu}
+    delay = float(np.median(fb_edges[-len(delays):] - np.array(delays)))
+    log(f"osc edges a feedback period {sorted(set(counts))}, C1 moved {late * 1e3:+.3f} mV with the reference late "
+        f"and {early * 1e3:+.3f} mV early in three cycles each, osc-to-fb delay {delay * 1e12:.0f} ps")
+    return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
+            "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1])}
 
 
 LOAD_DECK = """
@@ -464,21 +441,24 @@ def vtoi_pole(params, vctrl):
     return float(np.interp(vctrl, params.vtoi_vctrl, params.vtoi_pole))
 
 
-def settling_run(setting, args, vctrl, curve, delay, params):
+def settling_run(setting, args, vctrl, slope, curve, delay, params):
     """Settling run with the behavioural oscillator and dividers fitted at this corner."""
     pole = vtoi_pole(params, vctrl)
     c_input = oscillator_input(setting, params)
     log(f"settling run's chain: V-to-I pole {pole / 1e6:.1f} MHz, {c_input * 1e15:.0f} fF on vctrl for the oscillator")
-    settings = (curve, delay, args.ratio, vctrl)
-    text = settling_deck(setting, *settings, [], PRERUN, 1.0, pole, c_input)
-    fb = feedback_phase(setting, text, "settling_prerun", "Settling run, feedback phase with the PFD disabled")
-    first = fb + STEP
-    rises = reference_edges(first, args.stop, args.step_at, STEP)
-    text = settling_deck(setting, *settings, rises, args.stop, fb - 5e-9, pole, c_input)
+
+    # Find the chain's Vctrl on the target and the feedback phase there
+    def prerun(volts):
+        return settling_deck(setting, curve, delay, args.ratio, volts, [], PRERUN, 1.0, pole, c_input)
+    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(osc)", "settling_prerun")
+
+    # Run the deck
+    rises = reference_edges(fb, args.stop, args.step_at, STEP)
+    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, args.stop, fb - 5e-9, pole, c_input)
     cpu = timed(setting, setting.deck("settling", "Settling run, behavioural oscillator and dividers", text), 120)
     log(f"settling run took {cpu:.0f} s of CPU")
     figures = loop_figures(setting, args.ratio, args.step_at, "v(osc)", "v(xfilter.zero)")
-    figures.update(cpu=cpu, run="settling run")
+    figures.update(cpu=cpu, run="settling run", vctrl_start=vctrl)
     return figures
 
 
@@ -584,7 +564,7 @@ def main():
     parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
-                        help="ngspice runs at once: the deck beside the characterisation, or the two ten-cycle runs")
+                        help="ngspice runs at once in the block characterisation")
     parser.add_argument("--no-compare", dest="compare", action="store_false", help="leave out the model")
     parser.add_argument("--compare-only", action="store_true", help="compare the model with the run already in the folder")
     args = parser.parse_args()
@@ -604,42 +584,45 @@ def main():
     started = time.time()
     log(f"corner {setting.corner}, {target / 1e6:.0f} MHz, "
         + (f"behavioural blocks {','.join(setting.behavioural)}" if setting.behavioural else "transistor netlists")
-        + f", {'whole deck' if method == 'whole' else 'settling run and ten-cycle runs'}")
+        + f", {'whole deck' if method == 'whole' else 'ten-cycle run and settling run'}")
 
-    # Find the oscillator's operating point
+    # Take the operating point from the corner's tuning table
+    table, table_cpu = None, 0.0
     if "vco" in setting.behavioural:
-        code, vctrl, slope = 0, 0.6, 600e6
+        code, vctrl, slope, curve = 0, 0.6, 600e6, None
     else:
-        code, vctrl, slope, curve = oscillator_point(setting, target)
-    log(f"start at band {code}, Vctrl {vctrl:.4f} V, Kvco {slope / 1e6:.0f} MHz/V")
+        table, table_cpu = tuning_table(setting)
+        code, vctrl, slope, curve = operating_point(table, target)
+    log(f"start at band {code}, Vctrl {vctrl:.4f} V from the tuning table, Kvco {slope / 1e6:.0f} MHz/V")
     print(f"band = {code}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
     print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
 
     if method == "whole":
-        figures = whole_run(setting, args, code, vctrl)
+        figures = whole_run(setting, args, code, vctrl, slope, table)
         log("lock error, spur, static phase, power and the step response come from the whole deck")
         print(f"cpu_s = {figures['cpu']:.0f}")
     else:
-        cycles = ten_cycle_run(setting, args, code, vctrl)
+        with new_pool() as pool:
+            params, model_cpu = start_characterise(pool, setting, args.jobs, [table]).result()
+        cycles = ten_cycle_run(setting, args, code, vctrl, slope)
         print(f"cycles_late_c1_mv = {cycles['late_mv']:.3f}")
         print(f"cycles_early_c1_mv = {cycles['early_mv']:.3f}")
         print(f"divider_delay_ps = {cycles['delay'] * 1e12:.0f}")
         print(f"cycles_cpu_s = {cycles['cpu']:.0f}")
         if cycles["faults"]:
             for fault in cycles["faults"]:
-                log(f"ten-cycle runs: {fault}")
-            raise SystemExit("loop: the ten-cycle transistor runs show a wrong count or correction, so no lock figure is given")
-        log("ten-cycle runs: every feedback period counts right, and C1 moves against the reference's offset")
-        with new_pool() as pool:
-            params, model_cpu = start_characterise(pool, setting, args.jobs).result()
-        figures = settling_run(setting, args, vctrl, curve, cycles["delay"], params)
+                log(f"ten-cycle run: {fault}")
+            raise SystemExit("loop: the ten-cycle transistor run shows a wrong count or correction, so no lock figure is given")
+        log("ten-cycle run: every feedback period counts right, and C1 moves against the reference's offset")
+        figures = settling_run(setting, args, vctrl, slope, curve, cycles["delay"], params)
         figures.update(power=cycles["power"], params=params, model_cpu=model_cpu)
         log("lock error, spur, static phase and the step response come from the settling run, "
             "with behavioural oscillator and dividers fitted at this corner; power comes from the ten-cycle transistor run")
         print(f"settling_cpu_s = {figures['cpu']:.0f}")
-    if figures.get("model_cpu") is not None:
-        print(f"characterise_cpu_s = {figures['model_cpu']:.0f}")
+    if figures["model_cpu"] is not None:
+        print(f"characterise_cpu_s = {figures['model_cpu'] + table_cpu:.0f}")
+    vctrl = figures["vctrl_start"]
+    print(f"vctrl_start_v = {vctrl:.4f}")
     record(setting, args, code, vctrl, figures)
 
     print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")

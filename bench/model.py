@@ -93,8 +93,8 @@ def bench_body(path):
 def oscillator_table(setting, temp):
     """f(band, V) at one temperature from the osc bench and its table writer."""
     run = child(setting, f"osc_{temp:+d}", temp)
-    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc.sp")), 30)
-    post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py")], cwd=ROOT, capture_output=True, text=True,
+    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc_model.sp")), 30)
+    post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py"), "--model"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(run.folder)}, timeout=300)
     if post.returncode != 0:
         raise SystemExit(f"model: osc_post failed at {temp} C: {post.stderr.strip()[-300:]}")
@@ -355,26 +355,30 @@ def window_trips(setting):
             "trip_hi": found["hi_set"], "trip_hi_release": found["hi_clear"]}
 
 
-def characterise(setting, temps=TEMPS, jobs=2, need=None):
+def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
     """Block simulations at the setting's corner, as model.Parameters.
 
     need limits the work to some of GROUPS; the frequency table is then
     taken at the given temps only. Unmeasured preset and window figures
-    are NaN, and the other groups are always needed by the loop.
+    are NaN, and the other groups are always needed by the loop. tables
+    holds oscillator tables already run, which stand in for the runs at
+    their temperatures.
     """
     need = set(GROUPS if need is None else need)
     unknown = need - set(GROUPS)
     if unknown:
         raise SystemExit(f"model: no such parameter group {sorted(unknown)}")
     need |= {"freq", "pump", "pulse", "divider", "filter", "vtoi"}
-    tasks = [(oscillator_table, (setting, int(temp))) for temp in temps]
+    done = {int(table["temp"]) for table in tables}
+    tasks = [(oscillator_table, (setting, int(temp))) for temp in temps if int(temp) not in done]
     tasks += [(function, (setting,)) for group, function in (
         ("pump", pump_currents), ("pulse", reset_pulse), ("divider", divider_delay), ("filter", filter_values),
         ("vtoi", vtoi_pole), ("preset", preset_source), ("window", window_trips)) if group in need]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         running = [pool.submit(function, *arguments) for function, arguments in tasks]
         results = [job.result() for job in running]
-    tables = [result for result in results if "freq" in result]
+    tables = [table for table in tables if int(table["temp"]) in {int(temp) for temp in temps}]
+    tables += [result for result in results if "freq" in result]
     merged = {}
     for result in results:
         if "freq" not in result:

@@ -25,7 +25,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
    * - 3
      - A loop deck started from a Vctrl interpolated between oscillator points starts 0.1 to 0.4 % off frequency, which moves the overshoot by up to 30 %, so the model comparison fails with a correct model.
      - serious
-     - The deck pulls into lock first, and a real-edged reference steps by 1 ns at 0.8 us. The model starts from the deck's state at the step.
+     - Two pre-runs with the PFD disabled move Vctrl to where the run's own ring is on frequency and find the feedback edge there. The run starts with the reference on that edge, and a real-edged reference steps by 1 ns at 0.4 us (whole deck) or 0.8 us (settling run). The model starts from the run's state at the step.
      - The rows agree_peak and agree_settle at every corner (bench loop): the model starts from the run's own state at the step.
    * - 4
      - With the PFD and pump running against a resistive vmid tap during the band search, the loop pulls fb onto ref for any nearby band, and the search ends at the far edge.
@@ -115,7 +115,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
    * - L5
      - At ss and ff nothing judged the ten-cycle transistor run, so a divider that counted 17 would have left the lock row met. The correction's sign was read inside a dn pulse. The whole deck had never been run at ss or ff.
      - serious
-     - The loop bench prints no lock figure and fails when the count or the correction is wrong. The correction is read on C1's node with the reference 0.3 ns late and 0.3 ns early, which must give opposite signs. The whole deck was timed at 2974 s (ss) and 3406 s (ff) of CPU, so two runs stand in there, and the settling run's oscillator carries the V-to-I pole and vctrl load measured at its corner.
+     - The loop bench prints no lock figure and fails when the count or the correction is wrong. The correction is read on C1's node in one ten-cycle run, with the reference 0.3 ns late for five cycles and 0.3 ns early for the rest, which must give opposite signs. The whole deck was timed at 2974 s (ss) and 3406 s (ff) of CPU, so two runs stand in there, and the settling run's oscillator carries the V-to-I pole and vctrl load measured at its corner.
      - The loop bench at ss and ff (rows lock, ref_spur, agree_peak, agree_settle). ``tests/test_loop.py`` covers a count of 17 and equal or swapped signs.
    * - L6
      - mismatch_pct gave 0.0 % for a sweep that stopped at 0.60 V, for a single point, and for up and down currents of opposite sign.

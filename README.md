@@ -84,7 +84,7 @@ Other figures of the same run:
 | CPU of the loop's block simulations, s | 308 | 295 | 370 | loop |
 | CPU of the model bench, s | 747 | 680 | 896 | model |
 
-The lock transient below is the whole transistor deck of that run at tt (schematic). The tuning curves come from `make osc CORNER=tt` (schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck of that run at tt (schematic). The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -102,7 +102,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW | `make opamp` |
 | canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 79 deg (71 deg at ss), 196 uW | `make pump`, `make servo`, `make pulse` |
 | canlume_filter | 19 kohm rppd in series with 29 pF, 0.1 pF shunt cap_cmim | zero at 289 kHz | |
-| canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make vtoi`, `make wake`, `make jitter` |
+| canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make tuning`, `make vtoi`, `make wake`, `make jitter` |
 | canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
 | canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
 | canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
@@ -127,7 +127,7 @@ The tests:
 
     make test
 
-Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), and the row benches run by hand with `make osc` and `make pump`. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
+Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's five-point oscillator deck. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
 
 ## Sign-off
 

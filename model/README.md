@@ -8,7 +8,7 @@ The model is a sampled description of the canlume loop that steps once per refer
 
 | Field | Meaning | Simulation |
 |---|---|---|
-| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc.sp` at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv` |
+| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc_model.sp` (five Vctrl points) at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv` |
 | pump_vctrl, i_up, i_dn | pump currents against Vctrl, as magnitudes | `bench/pump.sp` |
 | reset_pulse | up and dn overlap at zero phase error | PFD driving the pump, real-edged ref and fb |
 | late_threshold | phase error past which late or early is set | the same run, from the sampler delay |

@@ -19,7 +19,7 @@ Two runs may stand in for the whole deck only where it would take over 30 minute
 
 | Corner | Method | Runs |
 |---|---|---|
-| tt | whole deck | oscillator runs, pre-run, whole deck, with the model's block simulations beside it |
-| ss, ff | two runs | oscillator runs, pre-run, two ten-cycle runs (reference 0.3 ns late and 0.3 ns early), block simulations, settling run |
+| tt | whole deck | tuning table at 27 C, two pre-runs, whole deck, with the model's other block simulations beside it |
+| ss, ff | two runs | tuning table at the corner's temperature, block simulations, two pre-runs and the ten-cycle run (reference 0.3 ns late, then 0.3 ns early), two pre-runs and the settling run |
 
-The ten-cycle runs and the settling run are described in `loop-two-run-checks.md`.
+The ten-cycle run and the settling run are described in `loop-two-run-checks.md`. The tuning table is the model bench's own oscillator run at the corner's temperature, and it serves both the operating point and the model, so the bench runs no oscillator deck of its own.

@@ -2,7 +2,7 @@
 
 ## Method
 
-The loop bench compares its own run with the model after the 1 ns reference step at 0.8 us. It reads the run's state 1 ns before the undelayed reference edge at which the step falls: Vctrl, C1's node and the phase error of the cycle before. It then calls `model.loop.step_response` with the parameters that `characterise()` of `bench/model.py` measured at the same corner, beside or after the run. The corner's tuning table is taken at its own temperature only.
+The loop bench compares its own run with the model after the 1 ns reference step, at 0.4 us in the whole deck and 0.8 us in the settling run. It reads the run's state 1 ns before the undelayed reference edge at which the step falls: Vctrl, C1's node and the phase error of the cycle before. It then calls `model.loop.step_response` with the parameters that `characterise()` of `bench/model.py` measured at the same corner, beside or before the run. The corner's tuning table is taken at its own temperature only.
 
 The run and the model do not rest at the same static phase, so the model gets the run's distance from its own static phase, placed on the model's static phase (found by a model run without a step). Both responses are then measured the same way, as the error less its mean over the last ten cycles, from the undelayed edge:
 
@@ -62,3 +62,17 @@ The settling run costs 615 s of CPU at ff with the later step, against 470 s bef
 ## Typical corner in the clean-clone CI run
 
 The whole deck at tt, with the final filter (19 kohm, 29 pF) and its step still at 0.8 us, gave peak_error_pct = 26.6 and settle_error_pct = 12.3 in the clean-clone run of `.ci/run` on 2026-12-22 (schematic, 2659 s of CPU for the deck). The larger C1 slows the pull-in, so the deck is further from its static phase at the step than with the first filter, which is the cause found above for the settling runs. The row agree_peak stays open at tt (first attempt). The next attempt is to start the tt deck nearer lock (the pull-in from the Vctrl that the pre-run measures in the whole core) rather than to step later, because the deck's CPU time is already near 45 minutes.
+
+## Second attempt: start on frequency, with the reference on fb
+
+The first attempt's runs pulled in from a reference 1 ns late and from a Vctrl read off the oscillator bench, where the ring in the whole core ran 0.27 % (tt) to 0.4 % (ss) fast. The bench now runs two pre-runs of 100 ns with the PFD disabled. The first times the ring in the run's own circuit and moves Vctrl by the frequency error over Kvco, and the second finds the feedback edge at the new Vctrl. The run then starts with C1 and vctrl at that Vctrl and the first reference edge on the feedback edge, so only the static phase is left to settle. The step comes at 0.4 us in the whole deck and 0.8 us in the settling run, which saves CPU time at every corner.
+
+The figures below come from `python3 bench/loop.py --corner tt`, `--corner ss` and `--corner ff` of 2026-12-22 on the schematic netlists, with the final filter, while other runs shared the machine.
+
+| Run | Start Vctrl, end Vctrl | Distance from its static phase at the step | Overshoot, run and model | peak_error_pct | Settling, run and model | settle_error_pct |
+|---|---|---|---|---|---|---|
+| whole deck, tt | 0.6012 V, 0.6004 V | -36.3 ps | 96.6 ps, 113.8 ps | 17.9 | 841 ns, 973 ns | 15.7 |
+| settling run, ss | 0.5774 V, 0.5772 V | -14.2 ps | 110.0 ps, 105.6 ps | 3.9 | 1069 ns, 1045 ns | 2.2 |
+| settling run, ff | 0.5899 V, 0.5896 V | -3.5 ps | 124.6 ps, 120.3 ps | 3.5 | 887 ns, 874 ns | 1.5 |
+
+After the correction the pre-run's ring ran 6 ppm (tt), 16 ppm (ss) and 7 ppm (ff) from 900 MHz. Both settling runs now agree within 4 %. The whole deck at tt meets agree_peak with 17.9 %, against 26.6 % in the first attempt, but it is still 36 ps from its static phase at the step. Its Vctrl ends 0.8 mV below the pre-run's value, so the ring in the locked loop runs about 0.05 % slower than with the PFD disabled, and C1 starts that far from its lock. The C1 error decays with the filter's zero (R times C1 is 0.55 us), so at 0.4 us most of it is still there. A later step would cost about 1.1 s of CPU a nanosecond. Where the 0.8 mV comes from (the pump's pulses on vctrl at the static phase, or the load that the running PFD puts on the bias) has not been traced.

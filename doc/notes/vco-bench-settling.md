@@ -39,6 +39,6 @@ In the reference runs, a reading taken 70 to 127 ns after a Vctrl step differs f
 | Run (schematic, `rundeck.py`) | Largest difference from the reference, 160 readings | Mean difference |
 |---|---|---|
 | first bench, tt | -2.28 % (code 0, 0.525 V) | +0.04 % |
-| new bench, tt (`make osc CORNER=tt`) | -0.090 % (code 31, 0.6 V) | -0.032 % |
+| new bench, tt (`make osc CORNER=tt` at the time, now `make tuning CORNER=tt`) | -0.090 % (code 31, 0.6 V) | -0.032 % |
 | new bench, ss, 1.14 V, -40 C | +0.095 % (code 28, 0.75 V) | -0.010 % |
 
