@@ -18,23 +18,23 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there, although its CPU time is near or over 30 minutes on a loaded machine (2659 s in this run). Lock error, spur, static phase and the step response then come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches, with its reference step at 1.6 us after the pull-in has settled. The count, the correction and the power come from two ten-cycle runs with every block on transistors (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (2173 s of CPU in this run). Every loop run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge. The reference then steps by 1 ns, at 0.4 us in the whole deck and at 0.8 us in the settling run. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
 
 | Row | Limit | tt | ss | ff | Worst case | Bench and run |
 |---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 390.6 MHz | 298.59 MHz | 512 MHz | ff, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
-| range_high | at least 900 MHz | 1239.77 MHz | 1013.02 MHz | 1529.57 MHz | ss, 1.14 V, -40 °C | osc, 6 conditions a corner (schematic) |
-| band_overlap | at least 30 % | 55.06 % | 53.83 % | 57.46 % | ss, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
+| range_high | at least 900 MHz | 1239.68 MHz | 1012.7 MHz | 1529.26 MHz | ss, 1.14 V, -40 °C | osc, 6 conditions a corner (schematic) |
+| band_overlap | at least 30 % | 55 % | 53.84 % | 57.53 % | ss, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
 | pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
 | pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
-| wake_settled (project row) | 99 to 101 % | 100.12 % | 100.08 % | 100.18 % | | wake (schematic) |
-| lock_typical | at most 25 ps | 1.41 ps | | | | loop, whole deck (schematic) |
-| lock | at most 25 ps | 1.41 ps | 4.89 ps | 1.79 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| ref_spur | at most -35 dBc | -70.2 dBc | -57.3 dBc | -59.4 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| wake_settled (project row) | 99 to 101 % | 100.13 % | 100.08 % | 100.17 % | | wake (schematic) |
+| lock_typical | at most 25 ps | 1.40 ps | | | | loop, whole deck (schematic) |
+| lock | at most 25 ps | 1.40 ps | 3.96 ps | 1.09 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| ref_spur | at most -35 dBc | -70.4 dBc | -58.0 dBc | -60.5 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
 | power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop, whole deck (schematic) |
-| agree_peak | at most 20 % | 26.6 % | 10.7 % | 6.1 % | tt, unmet (signoff/pending) | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| agree_settle | at most 20 % | 12.3 % | 4.3 % | 2.1 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| static_phase (stretch) | at most 20 ps | 27.3 ps | 2.3 ps | 29.6 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| agree_peak | at most 20 % | 17.9 % | 3.9 % | 3.5 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| agree_settle | at most 20 % | 15.7 % | 2.2 % | 1.5 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| static_phase (stretch) | at most 20 ps | 30.0 ps | 3.2 ps | 29.2 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
 | bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
@@ -61,8 +61,8 @@ Other figures of the same run:
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
-| Vctrl at the start, V | 0.606 | 0.584 | 0.590 | loop |
-| Vctrl at the end, V | 0.600 | 0.584 | 0.589 | loop |
+| Vctrl at the start, V | 0.601 | 0.577 | 0.590 | loop |
+| Vctrl at the end, V | 0.600 | 0.577 | 0.590 | loop |
 | Kvco at 900 MHz, MHz/V | 601 | 536 | 644 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
@@ -71,18 +71,18 @@ Other figures of the same run:
 | V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
 | Reset pulse, ps | 432 | 607 | 313 | model |
 | Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, ps (run) | 91.7 | 116.8 | 127.6 | loop |
-| Overshoot after the 1 ns step, ps (model) | 116.0 | 104.3 | 119.8 | loop |
-| Settling to 20 ps after the step, ns (run) | 871 | 1088 | 891 | loop |
-| Settling to 20 ps after the step, ns (model) | 979 | 1042 | 873 | loop |
-| C1 in three cycles, reference late, mV |  | -0.417 | -0.733 | loop |
-| C1 in three cycles, reference early, mV |  | 0.165 | 0.327 | loop |
-| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.22 | 4.00 | loop |
-| CPU of the whole deck, s | 2659 |  |  | loop |
-| CPU of the ten-cycle runs, s |  | 742 | 852 | loop |
-| CPU of the settling run, s |  | 551 | 559 | loop |
-| CPU of the loop's block simulations, s | 308 | 295 | 370 | loop |
-| CPU of the model bench, s | 747 | 680 | 896 | model |
+| Overshoot after the 1 ns step, ps (run) | 96.6 | 110.0 | 124.6 | loop |
+| Overshoot after the 1 ns step, ps (model) | 113.8 | 105.6 | 120.3 | loop |
+| Settling to 20 ps after the step, ns (run) | 841 | 1069 | 887 | loop |
+| Settling to 20 ps after the step, ns (model) | 973 | 1045 | 874 | loop |
+| C1 in three cycles, reference late, mV |  | -0.337 | -0.586 | loop |
+| C1 in three cycles, reference early, mV |  | 0.346 | 0.946 | loop |
+| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.01 | loop |
+| CPU of the whole deck, s | 2173 |  |  | loop |
+| CPU of the ten-cycle run, s |  | 298 | 343 | loop |
+| CPU of the settling run, s |  | 438 | 428 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 314 | 288 | 379 | loop |
+| CPU of the model bench, s | 810 | 730 | 943 | model |
 
 The lock transient below is the whole transistor deck of that run at tt (schematic). The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
@@ -136,9 +136,9 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | Fault | Slip | Row that must catch it |
 |---|---|---|
 | `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16 | pump_mismatch |
-| `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter | |
+| `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 
-The clean-clone CI run that made these figures ran on 8 cores. Its wall time and total CPU time are printed at the end of `.ci/run`; the loop deck at tt alone took 2659 s of CPU, the osc bench 200 to 245 s a condition, and the model bench about 15 minutes a corner.
+The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 60 min 33 s of wall time and 197.2 min of CPU in all, under the 200-minute limit with little to spare. The whole deck at tt took 2173 s of CPU, the osc bench 81 to 129 s a condition, the wake bench 635 s over its three corners, and the model bench 730 to 943 s a corner (994 s at tt with the jitter estimate). The model's five-point oscillator deck runs fifteen times in all (three temperatures at each corner, one in the loop bench at each corner, and three in the jitter fault's run) and is the largest single cost.
 
 ## Requirements
 

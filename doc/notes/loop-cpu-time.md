@@ -23,3 +23,17 @@ Two runs may stand in for the whole deck only where it would take over 30 minute
 | ss, ff | two runs | tuning table at the corner's temperature, block simulations, two pre-runs and the ten-cycle run (reference 0.3 ns late, then 0.3 ns early), two pre-runs and the settling run |
 
 The ten-cycle run and the settling run are described in `loop-two-run-checks.md`. The tuning table is the model bench's own oscillator run at the corner's temperature, and it serves both the operating point and the model, so the bench runs no oscillator deck of its own.
+
+## CPU of the whole CI run
+
+The clean-clone run of `.ci/run` on 2026-12-22 before this change took 270.8 min of CPU in all. Four changes brought it to 197.2 min (60 min 33 s of wall time on 8 cores, schematic):
+
+| Change | CPU before | CPU after |
+|---|---|---|
+| osc row deck at the two window ends, the five-point deck kept for the model | 200 to 245 s a condition | 81 to 129 s a condition |
+| wake bench with copy A only, copy B in `make wake` | 510 to 620 s a corner | 635 s over three corners |
+| loop operating point from the tuning table, no oscillator runs of its own | bands and tuning runs at each corner | none |
+| whole deck at tt started on frequency and stepped at 0.4 us | 2659 s | 2173 s |
+| one ten-cycle run in place of two, settling run stepped at 0.8 us | 742 to 852 s and 551 to 559 s | 298 to 343 s and 428 to 438 s |
+
+The 197.2 min leave little room. The largest cost left is the model's five-point oscillator deck, which runs fifteen times in a CI run at 190 to 283 s each.

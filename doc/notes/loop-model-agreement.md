@@ -76,3 +76,5 @@ The figures below come from `python3 bench/loop.py --corner tt`, `--corner ss` a
 | settling run, ff | 0.5899 V, 0.5896 V | -3.5 ps | 124.6 ps, 120.3 ps | 3.5 | 887 ns, 874 ns | 1.5 |
 
 After the correction the pre-run's ring ran 6 ppm (tt), 16 ppm (ss) and 7 ppm (ff) from 900 MHz. Both settling runs now agree within 4 %. The whole deck at tt meets agree_peak with 17.9 %, against 26.6 % in the first attempt, but it is still 36 ps from its static phase at the step. Its Vctrl ends 0.8 mV below the pre-run's value, so the ring in the locked loop runs about 0.05 % slower than with the PFD disabled, and C1 starts that far from its lock. The C1 error decays with the filter's zero (R times C1 is 0.55 us), so at 0.4 us most of it is still there. A later step would cost about 1.1 s of CPU a nanosecond. Where the 0.8 mV comes from (the pump's pulses on vctrl at the static phase, or the load that the running PFD puts on the bias) has not been traced.
+
+The clean-clone run of `.ci/run` on 2026-12-22 of the commit that made this change gave the same figures at every corner (schematic): agree_peak 17.9, 3.9 and 3.5 % and agree_settle 15.7, 2.2 and 1.5 % at tt, ss and ff. agree_peak is met at every corner, with 2.1 points to spare at tt.
