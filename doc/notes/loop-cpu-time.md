@@ -26,7 +26,7 @@ The ten-cycle run and the settling run are described in `loop-two-run-checks.md`
 
 ## CPU of the whole CI run
 
-The clean-clone run of `.ci/run` on 2026-12-22 before this change took 270.8 min of CPU in all. Four changes brought it to 197.2 min (60 min 33 s of wall time on 8 cores, schematic):
+The clean-clone run of `.ci/run` on 2026-12-22 before this change took 270.8 min of CPU in all. Five changes brought it to 197.2 min (60 min 33 s of wall time on 8 cores, schematic):
 
 | Change | CPU before | CPU after |
 |---|---|---|
