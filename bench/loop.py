@@ -312,6 +312,13 @@ def new_pool():
     return pool
 
 
+def whole_start(setting, args, code, vctrl, slope, maxstep, saved):
+    """Vctrl that puts the whole core's ring on the target, and the feedback edge there."""
+    def prerun(volts):
+        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    return tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
+
+
 def whole_run(setting, args, code, vctrl, slope, table):
     """The whole loop on transistors: start on the target with the reference on fb, step by 1 ns at step_at, end at stop."""
     saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
@@ -319,9 +326,7 @@ def whole_run(setting, args, code, vctrl, slope, table):
     pool = new_pool()
 
     # Find the in-loop Vctrl and the feedback phase there
-    def prerun(volts):
-        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
+    vctrl, fb = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
 
     # Run the deck, and characterise the blocks beside it
     rises = reference_edges(fb, args.stop, args.step_at, STEP)
@@ -352,9 +357,7 @@ def ten_cycle_run(setting, args, code, vctrl, slope):
     period = 1 / FREF
 
     # Find the in-loop Vctrl and the feedback phase there
-    def prerun(volts):
-        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
+    vctrl, fb = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
 
     # Run the late cycles and then the early ones
     first = fb + OFFSET
