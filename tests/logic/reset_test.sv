@@ -37,7 +37,7 @@ module reset_test;
     // Run the ring faster for higher codes, and on the reference once the PFD runs
     real half_period;
     always begin
-        half_period = 10.0 / (1.0 + 0.04 * (band - target_band));
+        half_period = 10.0 / (1.0 + 0.04 * (int'(band) - target_band));
         if (half_period < 2.0)
             half_period = 2.0;
         #(half_period) fb_free = ~fb_free;
