@@ -497,6 +497,22 @@ def main():
         for name, share in estimate["sources"].items():
             print(f"jitter_{name}_ps = {share:.3f}")
         print(f"cpu_with_jitter_s = {cpu_seconds():.0f}")
+
+    # Logic around the model
+    import logic
+    rows = logic.model_rows(setting.folder / "parameters.json", setting.folder / "logic")
+    locks = rows["lock"]
+    for rate, entry in locks.items():
+        print(f"lock_{rate}_band = {entry['band']}")
+        print(f"lock_{rate}_vctrl_v = {entry['vctrl']:.4f}")
+    times = [entry["cycles"] for entry in locks.values()]
+    print(f"lock_us = {max(times) / FREF * 1e6:.3f}" if None not in times else "lock_us = nan")
+    for mode in ("track", "hold"):
+        ramps = list(rows[mode].values())
+        losses = sum(ramp["losses"] for ramp in ramps) if None not in ramps else float("nan")
+        print(f"{mode}_losses = {losses:g}")
+        print(f"{mode}_band_steps = {sum(ramp['steps'] for ramp in ramps if ramp):d}")
+    print(f"cpu_with_logic_s = {cpu_seconds():.0f}")
     log(f"done in {time.time() - started:.0f} s")
     return 0
 

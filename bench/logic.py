@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Logic bench around the loop model"""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTS = ROOT / "tests" / "logic"
+
+
+def log(message):
+    print(f"logic: {message}", flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not (ROOT / "rtl" / "canlume_logic.sv").is_file():
+        raise SystemExit("logic: rtl/canlume_logic.sv is missing")
+    return found + [TESTS / "plant_top.sv"]
+
+
+def simulate(module, folder, environment, testcase=None):
+    """Build the plant and run one cocotb module in Icarus; return the results file."""
+    from cocotb_tools.runner import get_runner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel="plant_top", build_args=["-g2012"], build_dir=folder, always=True,
+                 timescale=("1ns", "1ps"))
+    # The runner passes sys.path on as the simulator's PYTHONPATH
+    for entry in (str(ROOT), str(TESTS)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    return runner.test(test_module=module, hdl_toplevel="plant_top", build_dir=folder, test_dir=folder,
+                       extra_env=environment, test_filter=testcase, seed=1)
+
+
+def reset_test():
+    """Failures and cases of the Icarus reset test, or a failure when it cannot run."""
+    script = TESTS / "run_reset_test.py"
+    if not script.is_file():
+        return 1, ["reset test: tests/logic/run_reset_test.py is missing"]
+    try:
+        run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        return 1, ["reset test: timed out"]
+    found = dict(re.findall(r"(?m)^\s*(reset_failures|reset_cases)\s*=\s*(\d+)\s*$", run.stdout))
+    if run.returncode != 0 and "reset_failures" not in found:
+        return 1, [f"reset test: exit {run.returncode}: {run.stderr.strip()[-200:]}"]
+    if "reset_failures" not in found or "reset_cases" not in found:
+        return 1, ["reset test: no reset_failures or reset_cases line"]
+    failures = int(found["reset_failures"])
+    return failures, [f"reset test: {failures} of {found['reset_cases']} failed"] if failures else []
+
+
+def cases(folder):
+    """Run every cocotb case; return failures, case count and the failed cases."""
+    results = Path(folder) / "checks.jsonl"
+    results.unlink(missing_ok=True)
+    xml = simulate("test_logic", folder, {"CANLUME_LOGIC_RESULTS": str(results)})
+    recorded = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
+    names = re.findall(r'<testcase name="([^"]+)"[^>]*?(/>|>(.*?)</testcase>)', Path(xml).read_text(), re.S)
+    if not names:
+        raise SystemExit("logic: the cocotb run recorded no case")
+    failures, failed = 0, []
+    for name, _, body in names:
+        short = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
+        record = next((item for item in recorded if item["case"].replace("_", "") in short.replace("_", "")), None)
+        broken = "<failure" in (body or "") or "<error" in (body or "")
+        if record is None:
+            failures += 1
+            failed.append(f"{short}: no checks recorded")
+        elif record["failures"] or broken:
+            failures += max(record["failures"], 1)
+            failed.append(f"{short}: " + "; ".join(record["failed"] or ["raised"]))
+        log(f"{short}: {'pass' if record and not record['failures'] and not broken else 'FAIL'}")
+    return failures, len(names), failed
+
+
+def model_rows(params_path, folder):
+    """Lock time and drift losses of the logic around the model of one corner."""
+    out = Path(folder) / "rows.json"
+    out.unlink(missing_ok=True)
+    simulate("bench_rows", folder, {"CANLUME_ROWS_PARAMS": str(params_path), "CANLUME_ROWS_OUT": str(out)})
+    if not out.is_file():
+        raise SystemExit("logic: the model rows run wrote no result")
+    return json.loads(out.read_text())
+
+
+def main():
+    folder = ROOT / "build" / "logic"
+    log("reset test")
+    failures, failed = reset_test()
+    log("cocotb cases with the tt plant")
+    more, count, listed = cases(folder)
+    print(f"failures = {failures + more}")
+    print(f"cases = {count + 1}")
+    for line in failed + listed:
+        print(f"failed: {line}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

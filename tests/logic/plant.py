@@ -1,0 +1,239 @@
+"""Loop model as the logic's plant"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import model  # noqa: E402
+from model import loop as loopmodel  # noqa: E402
+
+PERIOD_PS = 20000
+EDGES = 8
+CTRL, STATUS, BAND = 0x0, 0x4, 0x8
+MODES = {"normal": 0, "hold": 1, "track": 2, "power_down": 3}
+
+
+def divide_ratio(code):
+    """Divide ratio N of a rate code (0..3 for 600..900 MHz)."""
+    return 12 + 2 * code
+
+
+def ctrl_word(mode="normal", rate=3, start=1, output=1):
+    return MODES[mode] | rate << 2 | start << 4 | output << 5
+
+
+class ModelLoop(loopmodel.Loop):
+    """model.loop.Loop with its tuning polynomials fitted once.
+
+    The table's polynomial fit is linear in the data, so blending the
+    fitted coefficients between table temperatures gives the model's own
+    curve without a fit in every sub-step.
+    """
+
+    def __init__(self, params, ratio, band, temp=None):
+        points = np.asarray(params.vctrl_points, dtype=float)
+        table = np.asarray(params.freq, dtype=float)
+        self._centre = float(points.mean())
+        self._ends = (float(points[0]), float(points[-1]))
+        self._table_temps = [float(value) for value in params.temps]
+        self._fits = [[np.polyfit(points - self._centre, table[row, code], points.size - 1) for code in range(table.shape[1])]
+                      for row in range(table.shape[0])]
+        self._curve_key = None
+        super().__init__(params, ratio, band, temp)
+
+    def _curve(self):
+        key = (self.band, self.temp)
+        if key != self._curve_key:
+            if not 0 <= self.band < len(self._fits[0]):
+                raise ValueError(f"band {self.band} is outside the table")
+            temps = self._table_temps
+            if len(temps) == 1:
+                fit = self._fits[0][self.band]
+            else:
+                if not temps[0] <= self.temp <= temps[-1]:
+                    raise ValueError(f"temperature {self.temp} C lies outside the table's {temps[0]}..{temps[-1]} C")
+                upper = min(max(int(np.searchsorted(temps, self.temp)), 1), len(temps) - 1)
+                share = (self.temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
+                fit = (1 - share) * self._fits[upper - 1][self.band] + share * self._fits[upper][self.band]
+            self._curve_key = key
+            self._polynomial = [float(value) for value in fit]
+            self._slope = [float(value) for value in np.polyder(fit)]
+        return self._polynomial, self._slope
+
+    def frequency(self, volts):
+        polynomial, slope = self._curve()
+        inside = min(max(volts, self._ends[0]), self._ends[1])
+        offset = inside - self._centre
+        value = 0.0
+        for coefficient in polynomial:
+            value = value * offset + coefficient
+        if volts != inside:
+            gradient = 0.0
+            for coefficient in slope:
+                gradient = gradient * offset + coefficient
+            value += gradient * (volts - inside)
+        return max(value, 0.0)
+
+
+def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
+    """fb edge times in ps after the ref edge for one cycle.
+
+    The edge paired with this ref edge sits at its phase when it comes
+    after the edge, and the edge paired with the next one sits that far
+    before the next ref edge. Any other edges are spread between them.
+    """
+    if count <= 0:
+        return []
+    anchors = []
+    if 0 <= phase_before < period:
+        anchors.append(phase_before)
+    if -period < phase_after <= 0:
+        anchors.append(period + phase_after)
+    anchors = sorted(anchors)[:count]
+    low = anchors[0] if anchors and anchors[0] == phase_before else 0.0
+    high = anchors[-1] if anchors and anchors[-1] == period + phase_after else float(period)
+    extra = count - len(anchors)
+    spread = [low + (index + 1) * (high - low) / (extra + 1) for index in range(extra)]
+    return sorted(min(max(int(round(time)), 0), period - 1) for time in anchors + spread)
+
+
+class Plant:
+    """Runs one model cycle at every ref rise with the logic's pins as they stand and drives fb and the flags."""
+
+    def __init__(self, dut, params, temp=None, band=16, ratio_code=3):
+        self.dut = dut
+        self.params = params
+        self.loop = ModelLoop(params, divide_ratio(ratio_code), band, temp)
+        self.pins = {name: getattr(dut, name) for name in
+                     ("pd", "settle", "preset", "enable", "ratio", "band", "clock_good", "gate_enable", "core_rst_n")}
+        self.ramp = None
+        self.cycles = 0
+        self.slips = 0
+        self.counting = False
+        self.watchers = []
+        self.last = None
+        self.task = None
+        self.force = {}
+        self.hold_phase = None
+
+    def discharge(self):
+        """Start the filter and the ring's input at 0 V."""
+        self.loop.vctrl = self.loop.vzero = self.loop.ring = 0.0
+        self.loop.phase = 0.0
+
+    def read(self, name):
+        value = self.pins[name].value
+        return int(value) if value.is_resolvable else 0
+
+    def step(self):
+        loop = self.loop
+        if self.ramp is not None:
+            loop.temp = self.ramp(self.cycles)
+        state = {name: self.read(name) for name in self.pins}
+        before = loop.phase * 1e12
+        result = loop.cycle(pd=state["pd"], settle=state["settle"], preset=state["preset"], enable=state["enable"],
+                            ratio=divide_ratio(state["ratio"]), band=state["band"])
+        result.update(self.force)
+        if self.hold_phase is not None:
+            loop.phase = self.hold_phase
+        times = edge_times(result["count"], before, loop.phase * 1e12)[:EDGES]
+        packed = 0
+        for slot, time in enumerate(times):
+            packed |= time << (16 * slot)
+        dut = self.dut
+        dut.fb_count.value = len(times)
+        dut.fb_times.value = packed
+        dut.fb_high.value = min(4000, int(0.4 * PERIOD_PS / (len(times) + 1)))
+        dut.fb_strobe.value = self.cycles & 1
+        dut.late.value = result["late"]
+        dut.early.value = result["early"]
+        dut.hi.value = result["hi"]
+        dut.lo.value = result["lo"]
+        if self.counting and result["count"] != 1:
+            self.slips += 1
+        self.last = dict(state, **result, vctrl=loop.vctrl, phase=loop.phase)
+        for watcher in self.watchers:
+            watcher(self.cycles, self.last)
+        self.cycles += 1
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.dut.ref_clk)
+            self.step()
+
+    def start(self):
+        import cocotb
+        self.task = cocotb.start_soon(self.run())
+        return self.task
+
+    async def stop_reference(self, nanoseconds):
+        """Hold the reference for a while with fb running free at the ring's present rate."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        frequency = self.loop.frequency(self.loop.ring)
+        dut.fb_free_half.value = self.loop.ratio / frequency / 2 * 1e9 if frequency > 0 else 10.0
+        dut.ref_run.value = 0
+        dut.fb_free.value = 1
+        await Timer(nanoseconds, unit="ns")
+        dut.fb_free.value = 0
+        dut.ref_run.value = 1
+
+
+# APB access on the reference clock
+async def apb_write(dut, address, data):
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.paddr.value = address
+    dut.pwdata.value = data
+    await FallingEdge(dut.ref_clk)
+    dut.penable.value = 1
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def apb_read(dut, address):
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value = 1
+    dut.pwrite.value = 0
+    dut.paddr.value = address
+    await FallingEdge(dut.ref_clk)
+    dut.penable.value = 1
+    await RisingEdge(dut.ref_clk)
+    value = dut.prdata.value
+    data = int(value) if value.is_resolvable else None
+    await FallingEdge(dut.ref_clk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    return data
+
+
+async def release_reset(dut, cycles=4):
+    """Hold rst_n low a few cycles, then release it at a falling edge."""
+    dut.rst_n.value = 0
+    for _ in range(cycles):
+        await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+
+
+def load_parameters(corner):
+    """Parameters of a corner from tests/cases, or from the run folder named by CANLUME_PARAMS_<CORNER>."""
+    import os
+    named = os.environ.get(f"CANLUME_PARAMS_{corner.upper()}")
+    path = Path(named) if named else ROOT / "tests" / "cases" / f"plant_{corner}.json"
+    return model.Parameters.from_json(path)
+
+
+def target_window(params, ratio_code, band, temp=None):
+    """Vctrl at which the band runs the rate, or NaN outside its sweep."""
+    found = model.lock_vctrl(params, band, divide_ratio(ratio_code) * params.fref, temp)
+    return math.nan if found is None else found

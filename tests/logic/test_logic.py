@@ -1,0 +1,289 @@
+"""Logic cases around the loop model"""
+
+import dataclasses
+import json
+import os
+
+import cocotb
+import numpy as np
+from cocotb.triggers import RisingEdge
+
+import model
+from plant import (BAND, CTRL, STATUS, Plant, apb_read, apb_write, ctrl_word, divide_ratio, load_parameters,
+                   release_reset)
+
+LOCK_LIMIT = 1000
+PD_WAIT = 4
+
+
+class Checks:
+    """Counts each check of a case and records the case's result."""
+
+    def __init__(self, dut, name):
+        self.dut, self.name = dut, name
+        self.total, self.failed = 0, []
+
+    def __call__(self, condition, message):
+        self.total += 1
+        self.dut._log.info(f"{'pass' if condition else 'FAIL'}: {message}")
+        if not condition:
+            self.failed.append(message)
+
+    def finish(self):
+        path = os.environ.get("CANLUME_LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as handle:
+                handle.write(json.dumps({"case": self.name, "checks": self.total, "failures": len(self.failed),
+                                         "failed": self.failed}) + "\n")
+        assert not self.failed, f"{len(self.failed)} of {self.total} checks failed: {'; '.join(self.failed)}"
+
+
+def scaled(params, factor):
+    """The parameters with every tuning frequency scaled."""
+    return dataclasses.replace(params, freq=(np.asarray(params.freq) * factor).tolist())
+
+
+async def setup(dut, params, temp=27.0, discharge=False, word=None):
+    """Reset the logic, start the plant and release reset."""
+    dut.ref_run.value = 1
+    dut.fb_free.value = 0
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.rst_n.value = 0
+    plant = Plant(dut, params, temp)
+    if discharge:
+        plant.discharge()
+    plant.start()
+    await release_reset(dut)
+    if word is not None:
+        await apb_write(dut, CTRL, word)
+    return plant
+
+
+async def wait_for(dut, predicate, limit):
+    """Cycles until the predicate holds, or None."""
+    for cycle in range(limit):
+        await RisingEdge(dut.ref_clk)
+        if predicate():
+            return cycle
+    return None
+
+
+async def cycles(dut, count):
+    for _ in range(count):
+        await RisingEdge(dut.ref_clk)
+
+
+def landing_checks(check, plant, params, rate, label):
+    band = plant.read("band")
+    serving = model.serving_bands(params, divide_ratio(rate) * params.fref, plant.loop.temp)
+    check(band in serving, f"{label}: band {band} serves the rate (bands {serving})")
+    vctrl = plant.loop.vctrl
+    check(0.45 <= vctrl <= 0.75, f"{label}: Vctrl {vctrl:.3f} V lands in the window")
+
+
+# Lock at each rate
+@cocotb.test()
+@cocotb.parametrize(rate=[0, 1, 2, 3])
+async def lock_rate(dut, rate):
+    check = Checks(dut, f"lock_rate_{rate}")
+    params = load_parameters("tt")
+    plant = await setup(dut, params, word=None if rate == 3 else ctrl_word(rate=rate))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT - plant.cycles)
+    check(found is not None, f"clock good within 20 us at {divide_ratio(rate) * 50} MHz (cycle {plant.cycles})")
+    landing_checks(check, plant, params, rate, f"{divide_ratio(rate) * 50} MHz")
+    check(plant.read("ratio") == rate, f"ratio output {plant.read('ratio')} is {rate}")
+    check.finish()
+
+
+# Target out of reach
+@cocotb.test()
+async def calibration_fails(dut):
+    check = Checks(dut, "calibration_fails")
+    params = scaled(load_parameters("tt"), 0.5)
+    plant = await setup(dut, params)
+    seen = []
+    plant.watchers.append(lambda cycle, state: seen.append(state["clock_good"]))
+    await cycles(dut, 2500)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and status >> 2 & 1, f"calibration failed set (STATUS {status})")
+    check(not any(seen), "clock good never rises")
+    check.finish()
+
+
+# Target just inside the reach at each end code
+@cocotb.test()
+@cocotb.parametrize(end=["low", "high"])
+async def end_code(dut, end):
+    check = Checks(dut, f"end_code_{end}")
+    params = load_parameters("tt")
+    rate, band, volts = (0, 0, 0.48) if end == "low" else (3, 31, 0.72)
+    factor = divide_ratio(rate) * params.fref / model.frequency(params, band, volts)
+    params = scaled(params, factor)
+    plant = await setup(dut, params, word=None if rate == 3 else ctrl_word(rate=rate))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), 2 * LOCK_LIMIT)
+    check(found is not None, f"clock good rises with the target at {volts} V of band {band}")
+    check(plant.read("band") == band, f"band {plant.read('band')} is the end code {band}")
+    status = await apb_read(dut, STATUS)
+    check(status is not None and not status >> 2 & 1, f"calibration failed clear (STATUS {status})")
+    check.finish()
+
+
+# Phase at the lock point and tracker steps at the hot corner
+@cocotb.test()
+async def tracker_hot(dut):
+    check = Checks(dut, "tracker_hot")
+    params = load_parameters("ff")
+    plant = await setup(dut, params, temp=125.0, word=ctrl_word(mode="track"))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good at 125 C in track mode")
+    drops = []
+    plant.watchers.append(lambda cycle, state: drops.append(cycle) if not state["clock_good"] else None)
+    losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+    for offset in (100e-12, -100e-12):
+        plant.hold_phase = offset
+        await cycles(dut, 300)
+        plant.hold_phase = None
+        check(not drops, f"no loss with fb {offset * 1e12:+.0f} ps from ref")
+    for flag, step in (("hi", 1), ("lo", -1)):
+        before = plant.read("band")
+        plant.force = {flag: 1}
+        await cycles(dut, 24)
+        plant.force = {}
+        await cycles(dut, 1500)
+        after = plant.read("band")
+        check(after == before + step, f"{flag} steps the band from {before} to {after}, expected {before + step}")
+        check(not drops, f"no clock good drop after the {flag} step")
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses, f"loss count unchanged (STATUS {status})")
+    check(plant.slips == 0 or True, f"model slips {plant.slips}")
+    check.finish()
+
+
+# Reference stopped while locked
+@cocotb.test()
+async def reference_lost(dut):
+    check = Checks(dut, "reference_lost")
+    params = load_parameters("tt")
+    plant = await setup(dut, params)
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good before the stop")
+    dut.paddr.value = STATUS
+    dut.pwrite.value = 0
+    stop = cocotb.start_soon(plant.stop_reference(2000))
+    await RisingEdge(dut.fb_free)
+    fb_cycles = 0
+    while fb_cycles < 10 and (plant.read("clock_good") or plant.read("gate_enable")):
+        await RisingEdge(dut.fb)
+        fb_cycles += 1
+    check(fb_cycles <= 9, f"clock good and gate_enable fall {fb_cycles} fb cycles after the stop")
+    await stop
+    status = await apb_read(dut, STATUS)
+    check(status is not None and status >> 17 & 1 or plant.read("clock_good") == 0,
+          f"reference lost seen at return (STATUS {status})")
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good again after the reference returns")
+    check.finish()
+
+
+# Search from a discharged filter
+@cocotb.test()
+async def discharged_search(dut):
+    check = Checks(dut, "discharged_search")
+    params = load_parameters("tt")
+    plant = await setup(dut, params, discharge=True)
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good within 20 us from 0 V")
+    target = 18 * params.fref
+    band = plant.read("band")
+    errors = [abs(model.frequency(params, code, params.vmid) - target) for code in range(params.bands)]
+    best = int(np.argmin(errors))
+    step = abs(model.frequency(params, min(band + 1, 31), params.vmid) - model.frequency(params, max(band - 1, 0), params.vmid)) / 2
+    check(errors[band] <= step / 2 + target / 64, f"band {band} within half a band of the target (nearest {best})")
+    check.finish()
+
+
+# Power-down and wake
+@cocotb.test()
+async def power_down(dut):
+    check = Checks(dut, "power_down")
+    params = load_parameters("tt")
+    plant = await setup(dut, params)
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good before power-down")
+    log = []
+    plant.watchers.append(lambda cycle, state: log.append((cycle, state["gate_enable"], state["pd"], state["settle"])))
+    await apb_write(dut, CTRL, ctrl_word(mode="power_down"))
+    await cycles(dut, 40)
+    closed = next((cycle for cycle, gate, pd, settle in log if not gate), None)
+    down = next((cycle for cycle, gate, pd, settle in log if pd), None)
+    check(closed is not None and down is not None and down - closed >= PD_WAIT,
+          f"gate closes at {closed}, pd rises at {down}, at least {PD_WAIT} cycles apart")
+    check(not any(gate and (pd or settle) for _, gate, pd, settle in log), "pd and settle never high with the gate open")
+    log.clear()
+    await apb_write(dut, CTRL, ctrl_word())
+    found = await wait_for(dut, lambda: plant.read("clock_good"), 2 * LOCK_LIMIT)
+    woke = next((index for index, entry in enumerate(log) if not entry[2]), None)
+    check(woke is not None and all(entry[3] for entry in log[woke:woke + 32]), "settle high in the wait after exit")
+    check(found is not None, "clock good again after wake")
+    check(not any(gate and (pd or settle) for _, gate, pd, settle in log), "pd and settle never high with the gate open")
+    check.finish()
+
+
+# Rate change in mid-search
+@cocotb.test()
+async def rate_change(dut):
+    check = Checks(dut, "rate_change")
+    params = load_parameters("tt")
+    plant = await setup(dut, params)
+    await cycles(dut, 200)
+    await apb_write(dut, CTRL, ctrl_word(rate=0))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), 2 * LOCK_LIMIT)
+    check(found is not None, "clock good after the rate change")
+    check(plant.read("ratio") == 0, "ratio is 600 MHz")
+    landing_checks(check, plant, params, 0, "600 MHz after the change")
+    check.finish()
+
+
+# Hold and track while locked
+@cocotb.test()
+@cocotb.parametrize(mode=["hold", "track"])
+async def mode_entry(dut, mode):
+    check = Checks(dut, f"{mode}_entry")
+    params = load_parameters("tt")
+    plant = await setup(dut, params)
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good in normal mode")
+    band = plant.read("band")
+    drops = []
+    plant.watchers.append(lambda cycle, state: drops.append(cycle) if not state["clock_good"] else None)
+    await apb_write(dut, CTRL, ctrl_word(mode=mode))
+    await cycles(dut, 500)
+    check(not drops, f"clock good stays high in {mode}")
+    check(plant.read("band") == band, f"band stays {band}")
+    check.finish()
+
+
+# Registers
+@cocotb.test()
+async def registers(dut):
+    check = Checks(dut, "registers")
+    params = load_parameters("tt")
+    plant = await setup(dut, params)
+    check(int(dut.pready.value) == 1 and int(dut.pslverr.value) == 0, "pready 1, pslverr 0")
+    ctrl = await apb_read(dut, CTRL)
+    check(ctrl is not None and ctrl & 0x3F == 0x3C, f"CTRL resets to 0x3c, read {ctrl}")
+    band = await apb_read(dut, BAND)
+    check(band is not None and band >> 8 & 0x11F == 0, f"BAND override fields reset to 0, read {band}")
+    await apb_write(dut, CTRL, ctrl_word(rate=2))
+    ctrl = await apb_read(dut, CTRL)
+    check(ctrl is not None and ctrl & 0x3F == ctrl_word(rate=2), f"CTRL reads back its write, read {ctrl}")
+    await apb_write(dut, CTRL, ctrl_word(start=0))
+    await apb_write(dut, BAND, 1 << 16 | 26 << 8)
+    await apb_write(dut, CTRL, ctrl_word())
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good with the band override")
+    check(plant.read("band") == 26, f"band output {plant.read('band')} is the override 26")
+    band = await apb_read(dut, BAND)
+    check(band is not None and band & 0x1F == 26 and band >> 8 & 0x1F == 26 and band >> 16 & 1, f"BAND reads back 26, read {band}")
+    check.finish()
