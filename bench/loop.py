@@ -9,6 +9,7 @@ import math
 import multiprocessing
 import re
 import resource
+import subprocess
 import sys
 import time
 import types
@@ -45,6 +46,13 @@ AFTER_STEP = 1.6e-6
 OFFSET = 0.3e-9
 LATE_CYCLES = 5
 CYCLES = 10
+# Logic in the whole deck, its sources compiled with the bench's wrapper into the run folder
+LOGIC = "loop_logic"
+LOGIC_RATIO = 18
+LOGIC_INPUTS = ["ref", "logic_rst_n", "fb", "late", "early", "hi", "lo"]
+LOGIC_OUTPUTS = ["pd", "settle", "preset", "enable", "gate_enable", "rst_n", "ratio1", "ratio0",
+                 *(f"band{bit}" for bit in reversed(range(BAND_BITS))), "clock_good"]
+LOGIC_RELEASE = 2e-9
 # Block figures that the model's step response needs, the tuning table at the corner's own temperature only
 NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
@@ -117,6 +125,50 @@ vgatesrc gatesrc 0 pwl(0 0 60n 0 60.1n {vdd})
 rgate gatesrc gate_enable 1k"""
 
 
+def logic_path(setting, vvp):
+    """The logic through d_cosim, its inputs and outputs through bridges with set delays, its pins through 1 kohm."""
+    vdd = setting.vdd
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    sources = " ".join(f"{name}src" for name in LOGIC_OUTPUTS[:-1])
+    resistors = "\n".join(f"r{name} {name}src {name} 1k" for name in LOGIC_OUTPUTS[:-1])
+    release = LOGIC_RELEASE * 1e9
+    return f"""vlogicrst logic_rst_n 0 pwl(0 0 {release:g}n 0 {release + 0.1:g}n {vdd})
+.model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p
+.model logic_sim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
+alogicin [{' '.join(LOGIC_INPUTS)}] [{digital_in}] logic_in
+alogic [{digital_in}] [{digital_out}] logic_sim
+alogicout [{digital_out}] [{sources} clock_good] logic_out
+{resistors}"""
+
+
+def compile_logic(setting, code, sources):
+    """Compile the logic's sources and the bench's wrapper with the band override into the run folder."""
+    files = sorted(Path(sources).glob("*.sv"))
+    if not files:
+        raise SystemExit(f"loop: no logic sources in {sources}")
+    vvp = setting.folder / f"{LOGIC}.vvp"
+    command = ["iverilog", "-g2012", "-s", LOGIC, f"-P{LOGIC}.BAND={code}", "-o", str(vvp),
+               *map(str, files), str(ROOT / "bench" / f"{LOGIC}.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise SystemExit(f"loop: iverilog failed on the logic: {(done.stderr or done.stdout).strip()}")
+    log(f"logic from {len(files)} files in {sources} compiled for band {code}")
+    return vvp
+
+
+def clock_good_rise(t, wave, half):
+    """Time at which clock good rises to stay, or None when it never does or falls again."""
+    rising = measure.crossings(t, wave, half)
+    if rising.size == 0 or wave[-1] < half:
+        return None
+    falling = measure.crossings(t, wave, half, edge="fall")
+    if falling.size and falling[-1] > rising[-1]:
+        return None
+    return float(rising[-1])
+
+
 def reference_path(rises, stop, vdd):
     """Reference through 1 kohm and two kit inverters, so the PFD sees real edges."""
     return f"""{reference_source(rises, stop, vdd)}
@@ -125,14 +177,15 @@ xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
 
 
-def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE):
-    """The whole loop on transistors with its bench and the 200 fF load."""
+def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None):
+    """The whole loop on transistors with its bench and the 200 fF load, driven by the logic when vvp is given."""
     pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    controls = logic_path(setting, vvp) if vvp else control_sources(setting, code, ratio, enable_at)
     return f"""
 .include "{ROOT / 'netlist' / 'canlume_core.spice'}"
 vsupply vdd 0 {setting.vdd}
 {reference_path(rises, stop, setting.vdd)}
-{control_sources(setting, code, ratio, enable_at)}
+{controls}
 xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 {pins}
 + clk_out fb late early hi lo vctrl canlume_core
 cload clk_out 0 200f
@@ -323,14 +376,22 @@ def whole_run(setting, args, code, vctrl, slope, table):
     """The whole loop on transistors: start on the target with the reference on fb, step by 1 ns at step_at, end at stop."""
     saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
+    if args.ratio != LOGIC_RATIO:
+        raise SystemExit(f"loop: the logic starts at its reset rate, so the whole deck runs at N = {LOGIC_RATIO} only")
+    vvp = compile_logic(setting, code, args.logic)
     pool = new_pool()
 
     # Find the in-loop Vctrl and the feedback phase there
     vctrl, fb = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
 
+    # Clock the logic from its reset release, on the grid of the feedback edge
+    first = fb - math.floor((fb - LOGIC_RELEASE - 8e-9) * FREF) / FREF
+    log(f"reference runs from {first * 1e9:.3f} ns, the logic's reset ends at {LOGIC_RELEASE * 1e9:.0f} ns")
+
     # Run the deck, and characterise the blocks beside it
-    rises = reference_edges(fb, args.stop, args.step_at, STEP)
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, args.stop, fb - 5e-9, maxstep, saved)
+    rises = reference_edges(first, args.stop, args.step_at, STEP)
+    text = whole_deck(setting, code, vctrl, args.ratio, rises, args.stop, None, maxstep, saved + " v(clock_good)",
+                      vvp=vvp)
     path = setting.deck("loop", "Whole loop on transistors", text)
     with concurrent.futures.ThreadPoolExecutor(1) as threads:
         deck = threads.submit(timed, setting, path, 180)
@@ -345,9 +406,25 @@ def whole_run(setting, args, code, vctrl, slope, table):
         except (Exception, SystemExit) as error:
             log(f"the block characterisation failed, so the model is not compared: {error}")
     pool.shutdown()
+    clock_good_check(setting)
     figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
     figures.update(cpu=cpu, run="whole deck", vctrl_start=vctrl, params=params, model_cpu=model_cpu)
     return figures
+
+
+def clock_good_check(setting):
+    """Print when clock good rose, and fail unless it rose to stay before the last ten reference cycles."""
+    table = measure.read_table(setting.folder / WAVE)
+    t = table["scale"]
+    half = setting.vdd / 2
+    rise = clock_good_rise(t, table["v(clock_good)"], half)
+    if rise is None:
+        raise SystemExit("loop: clock good never rose to stay, so no lock figure is given")
+    log(f"clock good rose at {rise * 1e6:.3f} us")
+    print(f"clock_good_us = {rise * 1e6:.3f}")
+    tail = measure.crossings(t, table["v(ref)"], half)[-CYCLES - 1]
+    if rise > tail:
+        raise SystemExit(f"loop: clock good rose after the last ten reference cycles began at {tail * 1e6:.3f} us")
 
 
 def ten_cycle_run(setting, args, code, vctrl, slope):
@@ -568,6 +645,7 @@ def main():
     parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
                         help="ngspice runs at once in the block characterisation")
+    parser.add_argument("--logic", default=str(ROOT / "rtl"), help="folder of the logic's sources for the whole deck")
     parser.add_argument("--no-compare", dest="compare", action="store_false", help="leave out the model")
     parser.add_argument("--compare-only", action="store_true", help="compare the model with the run already in the folder")
     args = parser.parse_args()

@@ -114,3 +114,71 @@ def test_overshoot_ignores_the_step_itself():
 def test_overshoot_garbled(err, message):
     with pytest.raises(ValueError, match=message):
         loop.overshoot(err)
+
+
+# whole deck logic
+
+def loop_bench():
+    """bench/loop.py as a module, apart from measure.loop."""
+    import importlib.util
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("loop_bench", root / "bench" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def clock_good_wave(times, levels):
+    t = np.linspace(0, 2e-6, 2001)
+    wave = np.zeros_like(t)
+    for start, level in zip(times, levels):
+        wave[t >= start] = level
+    return t, wave
+
+
+def test_clock_good_rise_once():
+    print("clock_good_rise: one rise that stays")
+    bench = loop_bench()
+    t, wave = clock_good_wave([0.6e-6], [1.2])
+    assert bench.clock_good_rise(t, wave, 0.6) == pytest.approx(0.6e-6, abs=2e-9)
+
+
+def test_clock_good_rise_never_or_dropped():
+    bench = loop_bench()
+    t, wave = clock_good_wave([], [])
+    assert bench.clock_good_rise(t, wave, 0.6) is None
+    t, wave = clock_good_wave([0.6e-6, 1.5e-6], [1.2, 0.0])
+    assert bench.clock_good_rise(t, wave, 0.6) is None
+
+
+def test_clock_good_rise_takes_the_last_rise():
+    bench = loop_bench()
+    t, wave = clock_good_wave([0.5e-6, 0.7e-6, 1.1e-6], [1.2, 0.0, 1.2])
+    assert bench.clock_good_rise(t, wave, 0.6) == pytest.approx(1.1e-6, abs=2e-9)
+
+
+def test_logic_path_sets_every_delay():
+    print("logic_path: one vector each way, bridges with set delays")
+    bench = loop_bench()
+
+    class Corner:
+        vdd = 1.2
+    text = bench.logic_path(Corner, "/run/loop_logic.vvp")
+    assert "rise_delay=1p fall_delay=1p" in text
+    assert "t_rise=100p t_fall=100p" in text
+    assert 'simulation="ivlng"' in text and "delay=1p" in text
+    line = next(row for row in text.split("\n") if row.startswith("alogic "))
+    assert line.count("[") == 2
+    assert len(bench.LOGIC_INPUTS) == 7 and len(bench.LOGIC_OUTPUTS) == 14
+    for pin in bench.LOGIC_OUTPUTS[:-1]:
+        assert f"r{pin} {pin}src {pin} 1k" in text
+
+
+def test_compile_logic_fails_without_sources(tmp_path):
+    bench = loop_bench()
+
+    class Run:
+        folder = tmp_path
+    with pytest.raises(SystemExit, match="no logic sources"):
+        bench.compile_logic(Run, 21, tmp_path / "missing")
