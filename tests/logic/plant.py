@@ -85,23 +85,21 @@ class ModelLoop(loopmodel.Loop):
 def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
     """fb edge times in ps after the ref edge for one cycle.
 
-    The edge paired with this ref edge sits at its phase when it comes
-    after the edge, and the edge paired with the next one sits that far
-    before the next ref edge. Any other edges are spread between them.
+    A lone edge sits at the phase of its ref edge, after this one or
+    before the next. Several edges in a cycle are spread evenly, because
+    the model's pairing holds no meaning when fb runs far off the rate.
     """
     if count <= 0:
         return []
-    anchors = []
-    if 0 <= phase_before < period:
-        anchors.append(phase_before)
-    if -period < phase_after <= 0:
-        anchors.append(period + phase_after)
-    anchors = sorted(anchors)[:count]
-    low = anchors[0] if anchors and anchors[0] == phase_before else 0.0
-    high = anchors[-1] if anchors and anchors[-1] == period + phase_after else float(period)
-    extra = count - len(anchors)
-    spread = [low + (index + 1) * (high - low) / (extra + 1) for index in range(extra)]
-    return sorted(min(max(int(round(time)), 0), period - 1) for time in anchors + spread)
+    if count == 1:
+        if 0 <= phase_before < period:
+            time = phase_before
+        elif -period < phase_after <= 0:
+            time = period + phase_after
+        else:
+            time = period / 2
+        return [min(max(int(round(time)), 0), period - 1)]
+    return [int(round((index + 0.5) * period / count)) for index in range(count)]
 
 
 class Plant:

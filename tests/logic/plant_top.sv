@@ -40,8 +40,10 @@ module plant_top;
   end
 
   // Schedule each slot without blocking, so a pulse may run past the next strobe
+  // Wait 1 ps first, because the plant's writes of one cycle do not land in one order.
   for (genvar slot = 0; slot < EDGES; slot++) begin : pulse_slot
     always @(fb_strobe) begin
+      #0.001;
       if (slot < fb_count) begin
         fb_pulse[slot] <= #(fb_times[16*slot +: 16] / 1000.0) 1'b1;
         fb_pulse[slot] <= #((fb_times[16*slot +: 16] + fb_high) / 1000.0) 1'b0;
