@@ -70,13 +70,13 @@ def cases(folder):
     results.unlink(missing_ok=True)
     xml = simulate("test_logic", folder, {"CANLUME_LOGIC_RESULTS": str(results)})
     recorded = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
-    names = re.findall(r'<testcase name="([^"]+)"[^>]*?(/>|>(.*?)</testcase>)', Path(xml).read_text(), re.S)
+    names = re.findall(r'<testcase\b[^>]*?\bname="([^"]+)"[^>]*?(/>|>(.*?)</testcase>)', Path(xml).read_text(), re.S)
     if not names:
         raise SystemExit("logic: the cocotb run recorded no case")
     failures, failed = 0, []
     for name, _, body in names:
-        short = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
-        record = next((item for item in recorded if item["case"].replace("_", "") in short.replace("_", "")), None)
+        short = name.split(".")[-1]
+        record = next((item for item in recorded if item["case"] == short), None)
         broken = "<failure" in (body or "") or "<error" in (body or "")
         if record is None:
             failures += 1

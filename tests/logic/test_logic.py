@@ -86,7 +86,7 @@ def landing_checks(check, plant, params, rate, label):
 @cocotb.test()
 @cocotb.parametrize(rate=[0, 1, 2, 3])
 async def lock_rate(dut, rate):
-    check = Checks(dut, f"lock_rate_{rate}")
+    check = Checks(dut, f"lock_rate/rate={rate}")
     params = load_parameters("tt")
     plant = await setup(dut, params, word=None if rate == 3 else ctrl_word(rate=rate))
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT - plant.cycles)
@@ -115,7 +115,7 @@ async def calibration_fails(dut):
 @cocotb.test()
 @cocotb.parametrize(end=["low", "high"])
 async def end_code(dut, end):
-    check = Checks(dut, f"end_code_{end}")
+    check = Checks(dut, f"end_code/end={end}")
     params = load_parameters("tt")
     rate, band, volts = (0, 0, 0.48) if end == "low" else (3, 31, 0.72)
     factor = divide_ratio(rate) * params.fref / model.frequency(params, band, volts)
@@ -249,7 +249,7 @@ async def rate_change(dut):
 @cocotb.test()
 @cocotb.parametrize(mode=["hold", "track"])
 async def mode_entry(dut, mode):
-    check = Checks(dut, f"{mode}_entry")
+    check = Checks(dut, f"mode_entry/mode={mode}")
     params = load_parameters("tt")
     plant = await setup(dut, params)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
