@@ -53,6 +53,10 @@ LOGIC_INPUTS = ["ref", "logic_rst_n", "fb", "late", "early", "hi", "lo"]
 LOGIC_OUTPUTS = ["pd", "settle", "preset", "enable", "gate_enable", "rst_n", "ratio1", "ratio0",
                  *(f"band{bit}" for bit in reversed(range(BAND_BITS))), "clock_good"]
 LOGIC_RELEASE = 2e-9
+# d_cosim runs on with no ports when the simulation fails to load, so its log lines are faults
+COSIM_FAULTS = ("Unable to open", "Cannot open", "mismatched XSPICE/co-simulator", "d_cosim failed", "impossible delay",
+                "in the past", "time reversal")
+LOGIC_ALONE = 1.5e-6
 # Block figures that the model's step response needs, the tuning table at the corner's own temperature only
 NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
@@ -148,7 +152,7 @@ def compile_logic(setting, code, sources):
     files = sorted(Path(sources).glob("*.sv"))
     if not files:
         raise SystemExit(f"loop: no logic sources in {sources}")
-    vvp = setting.folder / f"{LOGIC}.vvp"
+    vvp = setting.folder.resolve() / f"{LOGIC}.vvp"
     command = ["iverilog", "-g2012", "-s", LOGIC, f"-P{LOGIC}.BAND={code}", "-o", str(vvp),
                *map(str, files), str(ROOT / "bench" / f"{LOGIC}.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -156,6 +160,46 @@ def compile_logic(setting, code, sources):
         raise SystemExit(f"loop: iverilog failed on the logic: {(done.stderr or done.stdout).strip()}")
     log(f"logic from {len(files)} files in {sources} compiled for band {code}")
     return vvp
+
+
+def cosim_faults(text):
+    """Lines of an ngspice log that show the logic not running as it should."""
+    return [line.strip() for line in text.split("\n") if any(fault in line for fault in COSIM_FAULTS)]
+
+
+def logic_alone(setting, vvp, code):
+    """Run the compiled logic with an ideal reference and feedback in lock, and fail unless it starts the loop."""
+    vdd = setting.vdd
+    period = 1e9 / FREF
+    waves = ["clock_good", "preset", "enable", "settle", "gate_enable", "rst_n", "pd",
+             *(f"band{bit}" for bit in reversed(range(BAND_BITS)))]
+    text = f"""
+vrefsrc ref 0 pulse(0 {vdd} 10n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)
+vfbsrc fb 0 pulse(0 {vdd} 10.2n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)
+{level_sources(["late", "early", "hi", "lo"], [0, 0, 0, 0], vdd)}
+{logic_path(setting, vvp)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {LOGIC_ALONE:.3e}
+wrdata logic_alone.txt {' '.join(f"v({name})" for name in waves)}
+.endc
+"""
+    log_text = setting.simulate(setting.deck("logic_alone", "Logic alone with the loop in lock", text), 10)
+    faults = cosim_faults(log_text)
+    if faults:
+        raise SystemExit(f"loop: the logic does not run in ngspice: {faults[0]}")
+    table = measure.read_table(setting.folder / "logic_alone.txt")
+    t = table["scale"]
+    rise = clock_good_rise(t, table["v(clock_good)"], vdd / 2)
+    final = {name: int(table[f"v({name})"][-1] > vdd / 2) for name in waves}
+    band = sum(final[f"band{bit}"] << bit for bit in range(BAND_BITS))
+    wanted = {"preset": 0, "enable": 1, "settle": 0, "gate_enable": 1, "rst_n": 1, "pd": 0}
+    wrong = [name for name, level in wanted.items() if final[name] != level]
+    if rise is None or band != code or wrong:
+        raise SystemExit(f"loop: the logic alone ends with clock good {final['clock_good']}, band {band} "
+                         f"against {code} and {wrong or 'no'} pins wrong")
+    log(f"logic alone: clock good at {rise * 1e6:.3f} us, band {band}")
 
 
 def clock_good_rise(t, wave, half):
@@ -379,6 +423,7 @@ def whole_run(setting, args, code, vctrl, slope, table):
     if args.ratio != LOGIC_RATIO:
         raise SystemExit(f"loop: the logic starts at its reset rate, so the whole deck runs at N = {LOGIC_RATIO} only")
     vvp = compile_logic(setting, code, args.logic)
+    logic_alone(setting, vvp, code)
     pool = new_pool()
 
     # Find the in-loop Vctrl and the feedback phase there
@@ -406,6 +451,9 @@ def whole_run(setting, args, code, vctrl, slope, table):
         except (Exception, SystemExit) as error:
             log(f"the block characterisation failed, so the model is not compared: {error}")
     pool.shutdown()
+    faults = cosim_faults((setting.folder / "loop.log").read_text())
+    if faults:
+        raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
     clock_good_check(setting)
     figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
     figures.update(cpu=cpu, run="whole deck", vctrl_start=vctrl, params=params, model_cpu=model_cpu)
