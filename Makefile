@@ -4,7 +4,7 @@ CORNER ?= tt
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design signoff lock clean
+.PHONY: all test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
 
 all: test loop
 
@@ -26,6 +26,13 @@ loop-behavioural:
 jitter:
 	$(PYTHON) bench/jitter.py --corner $(CORNER)
 	$(PYTHON) bench/plot_noise.py build/jitter/$(CORNER)/jitter/estimate.json build/jitter/$(CORNER)/phase_noise.png --title "Phase noise at 900 MHz, $(CORNER), estimate from the schematic"
+
+# Logic bench around the loop model and the reset test, then a synthesis check of rtl/
+logic:
+	$(PYTHON) bench/logic.py
+
+synth:
+	yosys -q -p "read_slang rtl/*.sv --top canlume_logic; synth -top canlume_logic; check -assert; tee -o /dev/stdout stat"
 
 # Row benches run by hand at one corner
 osc:

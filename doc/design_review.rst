@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, and a review of the first closed loop added L1 to L9. The last column names the test or run that covers each fault now, or the part that will cover it once it is built. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, and a review of the first closed loop added L1 to L9. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - The feedback count was sampled on the reference edge that the loop aligns with fb. A tracker band step moves the phase a few ns across that edge, the 32-cycle count reads 33 then 31, and every step becomes a loss of lock.
      - serious
      - The count is sampled on the falling reference edge, 10 ns from the lock point.
-     - Logic bench cases with fb 100 ps either side of ref and a band step of each sign, and the row drift_track (logic and model, not built yet).
+     - Logic bench case ``tracker_hot`` (fb 100 ps either side of ref, and a tracker band step of each sign with the ff parameters), the rows drift_track and drift_hold (bench model), and the fault ``logic_fb_count_rising_edge``, which reads the count on the rising edge and must fail the logic bench.
    * - 2
      - The pump's op-amp drives the NMOS mirror gate and senses the replica drain, two high-impedance nodes. Uncompensated, the servo crosses unity near -180 deg and oscillates, while a DC sweep still shows good matching.
      - fatal
@@ -31,12 +31,12 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - With the PFD and pump running against a resistive vmid tap during the band search, the loop pulls fb onto ref for any nearby band, and the search ends at the far edge.
      - fatal
      - Under preset the PFD is disabled, both pump currents go to the dump node and a vmid follower drives vctrl.
-     - ``make pulse`` shows the pump idle under preset. The search from a discharged filter waits for the logic bench.
+     - ``make pulse`` shows the pump idle under preset. Logic bench case ``discharged_search`` starts the model's filter at 0 V and checks the landing band, and the row lock_time runs the search at every corner.
    * - 5
      - A binary search can end a whole band step from the target, so lock lands below the lo trip.
      - serious
      - The final code and its neighbour are counted, and the nearer one is kept.
-     - Logic bench case with the target at each band edge (not built yet).
+     - Logic bench cases ``end_code`` (the target just inside the bank's reach at each end) and ``lock_rate`` (the landing Vctrl at each rate), and the landing band and Vctrl that the model bench prints at every corner.
    * - 6
      - The oscillator rows need 32 bands, five Vctrl points and three temperatures at each corner, far over the CI time if each point is a run.
      - serious
@@ -46,12 +46,12 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - A stopped reference freezes every reference-clocked detector while clk_out drifts with clock good still high.
      - serious
      - A watchdog clocked by fb clears clock good and the gate enable after 8 fb cycles without a reference toggle.
-     - Logic bench case with the reference stopped and restored (not built yet).
+     - Logic bench case ``reference_lost`` (reference stopped while locked, then restored).
    * - 8
      - At an end code the search declared failure from the count at vmid, although the rate is in reach at the window's edge.
      - serious
      - At an end code preset is released, and calibration fails only if lock does not come within 8 us or hi or lo stays set.
-     - Logic bench cases with the target just inside and just outside the bank's reach (not built yet).
+     - Logic bench cases ``end_code`` (just inside the reach at each end) and ``calibration_fails`` (outside it: calibration failed is set and clock good never rises).
    * - 9
      - The ring is slowest at ss with 1.26 V and fastest at ff with 1.14 V, pairings that the three corners do not cover.
      - serious
@@ -61,7 +61,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - A reset that dropped the gate enable and raised pd together stopped the ring before the gate closed, so a runt reached clk_out.
      - serious
      - Reset never raises pd. It drops the enable and clears the gate's flip-flops through rst_n while the ring runs.
-     - ``make clkgate`` (reset and enable at every oscillator phase). The logic reset test waits for the logic.
+     - ``make clkgate`` (reset and enable at every oscillator phase), and the logic's reset test in Icarus (reset in every sequencer state, pd never raised by reset, no X or Z on any output).
    * - 11
      - The fixed oscillator current carried unfiltered bias noise, worth 18 to 25 ps of jitter.
      - fatal
@@ -91,7 +91,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - Nothing controlled the bypass of the 30 kHz bias filter. After a wake from power-down without bypass, the ring runs slow while bit 4 is decided, and the search cannot recover. The oscillator woken from power-down at band 26 with settle held low runs at 58, 55 and 59 % of its final frequency (tt, ss, ff) at the end of the 1.28 us wait, so the case holds. With settle high during the wait it is within 1 % 0.5 us after power-down ends.
      - serious
      - canlume_vco has a settle input that shorts the filter resistor. The sequencer must raise it during every bias wait, power-down exit included.
-     - The project's row wake_settled (bench wake, every corner) for the bypass, and ``make wake``, which also runs ``bench/vco_wake_nobypass.sp``, for the comparison without it. The sequencer's part waits for the logic.
+     - The project's row wake_settled (bench wake, every corner) for the bypass, and ``make wake``, which also runs ``bench/vco_wake_nobypass.sp``, for the comparison without it. Logic bench case ``power_down`` checks that settle is high through the bias wait after a power-down exit and that the gate closes before pd rises.
    * - L1
      - At ss and 1.14 V the pump gave 13.8 uA at -40 C where its V/R reference set 17.4 uA, and the ratio rose to 0.93 at 125 C, so Icp x R drifted 17 % over temperature. The ib_pump diode was one 4 um finger, copied into 1 um and 0.5 um fingers whose threshold shift depends on corner and temperature.
      - serious

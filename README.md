@@ -5,16 +5,19 @@ Canlume is an integer-N charge-pump PLL delivered as IP on SG13G2. It multiplies
 ```
             +-------+ up  +------------------+ vctrl +--------+      +-------------+ osc
  ref ------>|  PFD  |---->| pump + op-amp    |------>| filter |----->| V-to-I, ring|---+--> clock gate --> buffer --> clk_out
-       +--->|       |---->| replica servo    |   |   +--------+      | 5-bit bank  |   |
-       |    +-------+ dn  | vmid follower    |   +--> window comparators (0.45, 0.75 V) --> hi, lo
-       |   late/early     +------------------+                                          |
-       |  fb   +---------------+   +------+                                             |
-       +-------| /6 to /9      |<--| /2   |<--------------------------------------------+
-               +---------------+   +------+
+       +--->|       |---->| replica servo    |   |   +--------+      | 5-bit bank  |   |        ^
+       |    +-------+ dn  | vmid follower    |   +--> window comparators (0.45, 0.75 V) -+    |
+       |   late/early     +------------------+                                          | |    | gate_enable, rst_n
+       |  fb   +---------------+   +------+                                             | |    |
+       +-------| /6 to /9      |<--| /2   |<--------------------------------------------+ |    |
+       |       +---------------+   +------+                                               |    |
+       |                                          hi, lo, late, early                     v    |
+       +-----------------------------------------------------------------------> logic (ref clock, fb watchdog)
+                                                  pd, settle, preset, enable, ratio, band <---+  APB: CTRL, STATUS, BAND
  bias: constant-gm core, V/R pump reference, filtered fixed oscillator current
 ```
 
-A sampled z-domain model of the loop (`model/`) takes every figure from block simulations at the corner and gives the loop's bandwidth, phase margin and jitter estimate. The SystemVerilog logic (sequencer, band search, lock detectors, drift tracker and registers) is not built yet.
+A sampled z-domain model of the loop (`model/`) takes every figure from block simulations at the corner and gives the loop's bandwidth, phase margin and jitter estimate. The SystemVerilog logic in `rtl/`, clocked by the reference, calibrates the bank by counting fb against the reference, waits for lock before it opens the clock gate and raises clock good, and steps the bank in track mode when a window comparator trips.
 
 ## Results
 
@@ -111,6 +114,39 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
 
 The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results: 39 of 44 pass, and the five misses are listed in `signoff/pending`.
+
+## Logic
+
+The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset, enables the PFD, waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb clears clock good and closes the gate after 8 fb cycles without a reference edge and holds the sequencer in reset until the reference returns.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_clk, rst_n | in | reference clock, asynchronous reset (active low) |
+| fb, late, early, hi, lo | in | feedback clock, PFD samplers and window comparators, synchronised inside |
+| psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | APB |
+| prdata[31:0], pready, pslverr | out | APB (pready always high, pslverr always low) |
+| pd, settle, preset, enable, gate_enable, core_rst_n | out | to the pins pd, settle, preset, enable, gate_enable and rst_n of `canlume_core` |
+| ratio[1:0], band[4:0] | out | divider ratio (0 to 3 for 600 to 900 MHz) and oscillator band |
+| clock_good | out | high only while the loop is locked and the gate is open |
+
+| Register | Address | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| CTRL | 0x0 | 1:0 | mode: 0 normal, 1 hold, 2 track, 3 power-down | rw | 0 |
+| | | 3:2 | rate: 0 600 MHz, 1 700, 2 800, 3 900 | rw | 3 |
+| | | 4 | start: 1 calibrates and runs, 0 stops and presets the loop | rw | 1 |
+| | | 5 | output enable | rw | 1 |
+| STATUS | 0x4 | 0 | clock good | ro | 0 |
+| | | 1 | locked | ro | 0 |
+| | | 2 | calibration failed | ro | 0 |
+| | | 7:3 | band in use | ro | 16 |
+| | | 15:8 | loss-of-lock count, saturating | ro | 0 |
+| | | 16 | tracker at limit | ro | 0 |
+| | | 17 | reference lost, held until reset | ro | 0 |
+| BAND | 0x8 | 4:0 | band in use | ro | 16 |
+| | | 12:8 | override value | rw | 0 |
+| | | 16 | override enable: skip the search and use the override value | rw | 0 |
+
+The reset values start the PLL at 900 MHz in normal mode at reset release, with no register write. In track mode the tracker steps the band one code when hi or lo has been set for 16 cycles, towards the code that brings Vctrl back to mid-window, and the late and early test of the loss-of-lock detector is held off for 256 cycles after its own step. Loss of lock (a cycle slip in a 32-cycle window, or late or early in 32 consecutive cycles) closes the gate and drops clock good in every mode. Normal and track mode then calibrate again, and hold keeps the band. Power-down closes the gate, waits 4 cycles and raises pd. A rate change closes the gate and calibrates again. Reset never raises pd, so the ring keeps running while the gate's flip-flops are cleared.
 
 ## Running it
 
