@@ -42,8 +42,14 @@ Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
 | jitter | at most 10 ps | 9.10 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity, schematic parameters |
-| lock_time, drift_track, drift_hold (stretch) | | not measured | | | | need the logic around the model |
-| logic_bench, logic_cases, logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the logic is not built yet |
+| lock_time | at most 20 us | 12.14 us | | | 800 MHz | model bench's logic rows, run outside CI (model, tt parameter set of the schematic) |
+| drift_track | 0 losses | 4 | | | slips counted by the plant, see below | model bench's logic rows, run outside CI (model) |
+| drift_hold (stretch) | 0 losses | 1 | | | | model bench's logic rows, run outside CI (model) |
+| logic_bench | 0 failures | 6 | | | tracker_hot, reference_lost | `make logic`, run outside CI (logic around the model) |
+| logic_cases | at least 8 | 16 | | | | `make logic`, run outside CI |
+| logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
+
+The logic rows above were not part of the clean-clone CI run. They come from `make logic` and from the model bench's logic rows run at tt on the parameter set in `tests/cases/plant_tt.json`, on the commit that added the logic. The logic bench's two failing cases and the slips of the drift ramps are described in `doc/notes/logic-bench-first-run.md`, and none of their causes is traced yet.
 
 The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
@@ -159,6 +165,11 @@ The loop model with its block simulations at one corner, and the jitter estimate
     python3 bench/model.py --corner tt
     make jitter CORNER=tt
 
+The logic bench around the loop model (the cocotb cases and the reset test in Icarus), and a synthesis check of `rtl/` in Yosys:
+
+    make logic
+    make synth
+
 The tests:
 
     make test
@@ -173,22 +184,24 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 |---|---|---|
 | `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16 | pump_mismatch |
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
+| `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
 The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 60 min 33 s of wall time and 197.2 min of CPU in all, under the 200-minute limit with little to spare. The whole deck at tt took 2173 s of CPU, the osc bench 81 to 129 s a condition, the wake bench 635 s over its three corners, and the model bench 730 to 943 s a corner (994 s at tt with the jitter estimate). The model's five-point oscillator deck runs fifteen times in all (three temperatures at each corner, one in the loop bench at each corner, and three in the jitter fault's run) and is the largest single cost.
 
 ## Requirements
 
-The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, and Python 3.11 with numpy, pytest and matplotlib. `.ci/run` installs the Python packages and runs the tests and the sign-off.
+The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with numpy, pytest, matplotlib and cocotb. `.ci/run` installs the Python packages and runs the tests and the sign-off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block, and the analog top `canlume_core` |
+| `rtl/` | the SystemVerilog logic, top `canlume_logic` |
 | `bench/` | ngspice benches, the loop, model and jitter benches, the crossings run and the design-deck runner |
 | `bench/behavioural/` | behavioural stand-ins of the blocks, used for loop studies and by the settling run |
 | `model/` | the sampled loop model and the jitter estimate's noise arithmetic |
 | `measure/` | measurement code used by the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, crossings results, design notes and plots |
-| `tests/` | unit tests of the measurement and model code, and the planted faults |
+| `tests/` | unit tests of the measurement and model code, the logic bench and reset test (`tests/logic/`), the plant's parameter sets (`tests/cases/`) and the planted faults |
