@@ -500,7 +500,7 @@ def main():
 
     # Logic around the model
     import logic
-    rows = logic.model_rows(setting.folder / "parameters.json", setting.folder / "logic")
+    rows = logic.model_rows((setting.folder / "parameters.json").resolve(), (setting.folder / "logic").resolve())
     locks = rows["lock"]
     for rate, entry in locks.items():
         print(f"lock_{rate}_band = {entry['band']}")
