@@ -42,8 +42,8 @@ Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
 | jitter | at most 10 ps | 9.10 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity, schematic parameters |
-| lock_time | at most 20 us | 12.14 us | | | 800 MHz | model bench's logic rows, run outside CI (model, tt parameter set of the schematic) |
-| drift_track | 0 losses | 4 | | | slips counted by the plant, see below | model bench's logic rows, run outside CI (model) |
+| lock_time | at most 20 us | 12.14 us | 12.06 us | 12.18 us | ff, 600 MHz | model bench's logic rows, run outside CI (model, parameters from block simulations of the schematic at each corner) |
+| drift_track | 0 losses | 4 | | at least 4 | slips counted by the plant, see below | model bench's logic rows, run outside CI (model) |
 | drift_hold (stretch) | 0 losses | 1 | | | | model bench's logic rows, run outside CI (model) |
 | logic_bench | 0 failures | 6 | | | tracker_hot, reference_lost | `make logic`, run outside CI (logic around the model) |
 | logic_cases | at least 8 | 16 | | | | `make logic`, run outside CI |
