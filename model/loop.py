@@ -103,6 +103,8 @@ class Loop:
         params = self.params
         if ratio is not None:
             self.ratio = ratio
+        # The ring ran on the old band until this ref edge, so the edges in flight keep its frequency
+        running = self.frequency(self.ring)
         if band is not None:
             self.band = band
         if preset and not (math.isfinite(params.preset_r) and math.isfinite(params.vmid)):
@@ -114,7 +116,7 @@ class Loop:
         early = int(pumping and -self.phase > threshold)
 
         # Oscillator phase, in osc cycles since the edge that launched the fb edge paired with this ref edge
-        start_frequency = 0.0 if pd else self.frequency(self.ring)
+        start_frequency = 0.0 if pd else running
         theta = self._osc
 
         # Pump pulses, then the rest of the cycle in equal sub-steps
