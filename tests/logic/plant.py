@@ -86,19 +86,24 @@ def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
     """fb edge times in ps after the ref edge for one cycle.
 
     A lone edge sits at the phase of its ref edge, after this one or
-    before the next. Several edges in a cycle are spread evenly, because
-    the model's pairing holds no meaning when fb runs far off the rate.
+    before the next, and two edges sit at both phases when both fall in
+    the cycle. Other edges are spread evenly, because the model's pairing
+    holds no meaning when fb runs far off the rate.
     """
+    after_this = 0 <= phase_before < period
+    before_next = -period < phase_after <= 0
     if count <= 0:
         return []
     if count == 1:
-        if 0 <= phase_before < period:
+        if after_this:
             time = phase_before
-        elif -period < phase_after <= 0:
+        elif before_next:
             time = period + phase_after
         else:
             time = period / 2
         return [min(max(int(round(time)), 0), period - 1)]
+    if count == 2 and after_this and before_next and phase_before < period + phase_after:
+        return [int(round(phase_before)), min(int(round(period + phase_after)), period - 1)]
     return [int(round((index + 0.5) * period / count)) for index in range(count)]
 
 
@@ -126,6 +131,22 @@ class Plant:
         self.loop.vctrl = self.loop.vzero = self.loop.ring = 0.0
         self.loop.phase = 0.0
 
+    def place_phase(self, result, held):
+        """Hold fb at hold_phase from the next ref edge on, as a loop in balance at that offset.
+
+        A static offset lasts only while some leak or mismatch cancels the
+        pump's charge, so the filter and the ring go back to their state at
+        the start of the cycle and the frequency stays where it was. The
+        edge paired with the next ref edge moves with the phase, so the
+        cycle gains it when the phase turns early and loses it when it
+        turns late, and every fb edge is still driven exactly once.
+        """
+        loop = self.loop
+        natural = loop.phase
+        loop.vctrl, loop.vzero, loop.ring = held
+        loop.phase = self.hold_phase
+        result["count"] = max(result["count"] + int(self.hold_phase < 0) - int(natural < 0), 0)
+
     def read(self, name):
         value = self.pins[name].value
         return int(value) if value.is_resolvable else 0
@@ -136,11 +157,12 @@ class Plant:
             loop.temp = self.ramp(self.cycles)
         state = {name: self.read(name) for name in self.pins}
         before = loop.phase * 1e12
+        held = (loop.vctrl, loop.vzero, loop.ring)
         result = loop.cycle(pd=state["pd"], settle=state["settle"], preset=state["preset"], enable=state["enable"],
                             ratio=divide_ratio(state["ratio"]), band=state["band"])
         result.update(self.force)
         if self.hold_phase is not None:
-            loop.phase = self.hold_phase
+            self.place_phase(result, held)
         times = edge_times(result["count"], before, loop.phase * 1e12)[:EDGES]
         packed = 0
         for slot, time in enumerate(times):
