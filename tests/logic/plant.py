@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -193,12 +194,21 @@ class Plant:
         self.task = cocotb.start_soon(self.run())
         return self.task
 
-    async def stop_reference(self, nanoseconds):
-        """Hold the reference for a while with fb running free at the ring's present rate."""
+    async def stop_reference(self, nanoseconds, level=0):
+        """Hold the reference at a level for a while with fb running free at the ring's present rate.
+
+        The time of the last ref edge and the free fb period, both in ps,
+        are kept in last_reference and free_period.
+        """
         dut = self.dut
-        await FallingEdge(dut.ref_clk)
+        await RisingEdge(dut.ref_clk)
+        if not level:
+            await FallingEdge(dut.ref_clk)
+        self.last_reference = get_sim_time("ps")
         frequency = self.loop.frequency(self.loop.ring)
-        dut.fb_free_half.value = self.loop.ratio / frequency / 2 * 1e9 if frequency > 0 else 10.0
+        half = self.loop.ratio / frequency / 2 * 1e9 if frequency > 0 else 10.0
+        self.free_period = 2000 * half
+        dut.fb_free_half.value = half
         dut.ref_run.value = 0
         dut.fb_free.value = 1
         await Timer(nanoseconds, unit="ns")

@@ -6,7 +6,8 @@ import os
 
 import cocotb
 import numpy as np
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import First, RisingEdge, ValueChange
+from cocotb.utils import get_sim_time
 
 import model
 from plant import (BAND, CTRL, STATUS, Plant, apb_read, apb_write, ctrl_word, divide_ratio, load_parameters,
@@ -14,6 +15,8 @@ from plant import (BAND, CTRL, STATUS, Plant, apb_read, apb_write, ctrl_word, di
 
 LOCK_LIMIT = 1000
 PD_WAIT = 4
+WATCHDOG_CYCLES = 8
+STOP_NS = 2000
 
 
 class Checks:
@@ -107,6 +110,7 @@ async def calibration_fails(dut):
     await cycles(dut, 2500)
     status = await apb_read(dut, STATUS)
     check(status is not None and status >> 2 & 1, f"calibration failed set (STATUS {status})")
+    check(status is not None and not status >> 17 & 1, f"reference lost clear with fb slow (STATUS {status})")
     check(not any(seen), "clock good never rises")
     check.finish()
 
@@ -126,6 +130,7 @@ async def end_code(dut, end):
     check(plant.read("band") == band, f"band {plant.read('band')} is the end code {band}")
     status = await apb_read(dut, STATUS)
     check(status is not None and not status >> 2 & 1, f"calibration failed clear (STATUS {status})")
+    check(status is not None and not status >> 17 & 1, f"reference lost clear (STATUS {status})")
     check.finish()
 
 
@@ -156,34 +161,80 @@ async def tracker_hot(dut):
         check(not drops, f"no clock good drop after the {flag} step")
     status = await apb_read(dut, STATUS)
     check(status is not None and (status >> 8 & 0xFF) == losses, f"loss count unchanged (STATUS {status})")
+    check(status is not None and not status >> 17 & 1, f"reference lost clear (STATUS {status})")
     check(plant.slips == 0 or True, f"model slips {plant.slips}")
     check.finish()
 
 
-# Reference stopped while locked
+# Reference stopped while locked, once low and once high
 @cocotb.test()
 async def reference_lost(dut):
     check = Checks(dut, "reference_lost")
     params = load_parameters("tt")
     plant = await setup(dut, params)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
-    check(found is not None, "clock good before the stop")
-    dut.paddr.value = STATUS
-    dut.pwrite.value = 0
-    stop = cocotb.start_soon(plant.stop_reference(2000))
-    await RisingEdge(dut.fb_free)
-    fb_cycles = 0
-    while fb_cycles < 10 and (plant.read("clock_good") or plant.read("gate_enable")):
-        await RisingEdge(dut.fb)
-        fb_cycles += 1
-    check(fb_cycles <= 9, f"clock good and gate_enable fall {fb_cycles} fb cycles after the stop")
-    await stop
+    check(found is not None, "clock good before the stops")
     status = await apb_read(dut, STATUS)
-    check(status is not None and status >> 17 & 1 or plant.read("clock_good") == 0,
-          f"reference lost seen at return (STATUS {status})")
-    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
-    check(found is not None, "clock good again after the reference returns")
+    check(status is not None and not status >> 17 & 1, f"reference lost clear while the reference runs (STATUS {status})")
+    for level in (0, 1):
+        await stop_and_return(dut, check, plant, level)
     check.finish()
+
+
+async def stop_and_return(dut, check, plant, level):
+    """Stop the reference at a level, measure the fall of clock good and the gate, and check the recovery."""
+    label = f"stopped {'high' if level else 'low'}"
+
+    # Record every fb rise and every change of clock good and the gate through the stop
+    fb_edges, outputs = [], []
+
+    async def watch_fb():
+        while True:
+            await RisingEdge(dut.fb)
+            fb_edges.append(get_sim_time("ps"))
+
+    async def watch_outputs():
+        while True:
+            await First(ValueChange(dut.clock_good), ValueChange(dut.gate_enable))
+            outputs.append((get_sim_time("ps"), plant.read("clock_good"), plant.read("gate_enable")))
+
+    watchers = [cocotb.start_soon(watch_fb()), cocotb.start_soon(watch_outputs())]
+    await plant.stop_reference(STOP_NS, level)
+    back = get_sim_time("ps")
+    held = {name: plant.read(name) for name in ("settle", "preset", "enable", "core_rst_n")}
+    for watcher in watchers:
+        watcher.cancel()
+
+    # Measure from the last ref edge to the fall of both outputs
+    last = plant.last_reference
+    fall = next((time for time, good, gate in outputs if time >= last and not good and not gate), None)
+    check(fall is not None, f"{label}: clock good and gate_enable fall")
+    if fall is not None:
+        edges = sum(1 for time in fb_edges if last < time <= fall)
+        periods = (fall - last) / plant.free_period
+        check(edges <= WATCHDOG_CYCLES, f"{label}: clock good and gate_enable fall on fb edge {edges} after the last "
+                                        f"ref edge ({(fall - last) / 1000:.1f} ns, {periods:.2f} fb periods)")
+        check(periods <= WATCHDOG_CYCLES, f"{label}: fall {periods:.2f} fb periods after the last ref edge")
+        rises = [time for time, good, gate in outputs if fall < time <= back and (good or gate)]
+        check(not rises, f"{label}: clock good and gate_enable stay low until the reference returns (rises at {rises} ps)")
+    check(held == {"settle": 1, "preset": 1, "enable": 0, "core_rst_n": 0},
+          f"{label}: sequence held in reset at the end of the stop ({held})")
+
+    # Recover when the reference returns
+    returned = plant.cycles
+    log = []
+    plant.watchers.append(lambda cycle, state: log.append(state))
+    await cycles(dut, 8)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and status >> 17 & 1, f"{label}: reference lost flagged after the return (STATUS {status})")
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"{label}: clock good again {plant.cycles - returned} cycles after the reference returns")
+    check(any(state["settle"] for state in log), f"{label}: the sequence starts again from the bias wait")
+    drops = []
+    plant.watchers[:] = [lambda cycle, state: drops.append(cycle) if not state["clock_good"] else None]
+    await cycles(dut, 300)
+    plant.watchers.clear()
+    check(not drops, f"{label}: clock good holds for 300 cycles after the return")
 
 
 # Search from a discharged filter
