@@ -45,11 +45,11 @@ Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2
 | lock_time | at most 20 us | 12.14 us | 12.06 us | 12.18 us | ff, 600 MHz | model bench's logic rows, run outside CI (model, parameters from block simulations of the schematic at each corner) |
 | drift_track | 0 losses | 4 | | at least 4 | slips counted by the plant, see below | model bench's logic rows, run outside CI (model) |
 | drift_hold (stretch) | 0 losses | 1 | | | | model bench's logic rows, run outside CI (model) |
-| logic_bench | 0 failures | 6 | | | tracker_hot, reference_lost | `make logic`, run outside CI (logic around the model) |
+| logic_bench | 0 failures | 0 | | | | `make logic`, run outside CI (logic around the model) |
 | logic_cases | at least 8 | 16 | | | | `make logic`, run outside CI |
 | logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
 
-The logic rows above were not part of the clean-clone CI run. They come from `make logic` and from the model bench's logic rows run at tt on the parameter set in `tests/cases/plant_tt.json`, on the commit that added the logic. The logic bench's two failing cases and the slips of the drift ramps are described in `doc/notes/logic-bench-first-run.md`, and none of their causes is traced yet.
+The logic rows above were not part of the clean-clone CI run. The logic bench's figures come from `make logic` after the mends of its two failing cases, tracker_hot and reference_lost (`doc/notes/logic-bench-tracker-and-watchdog.md`). The lock and drift rows come from the model bench's logic rows run at tt on the parameter set in `tests/cases/plant_tt.json`, on the commit that added the logic. The slips of the drift ramps are described in `doc/notes/logic-bench-first-run.md`, and their cause is not traced yet.
 
 The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
@@ -123,7 +123,7 @@ The blocks were also run at the crossings of the specification's ranges that the
 
 ## Logic
 
-The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset, enables the PFD, waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb clears clock good and closes the gate after 8 fb cycles without a reference edge and holds the sequencer in reset until the reference returns.
+The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset, enables the PFD, waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb samples a Gray count of the falling reference edges, clears clock good and closes the gate within 8 fb cycles of the last reference edge, and holds the sequencer in reset until the reference returns.
 
 | Pin | Direction | Function |
 |---|---|---|
