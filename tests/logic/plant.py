@@ -121,6 +121,7 @@ class Plant:
         self.cycles = 0
         self.slips = 0
         self.counting = False
+        self.paired = None
         self.watchers = []
         self.last = None
         self.task = None
@@ -177,12 +178,44 @@ class Plant:
         dut.early.value = result["early"]
         dut.hi.value = result["hi"]
         dut.lo.value = result["lo"]
-        if self.counting and result["count"] != 1:
-            self.slips += 1
+        if self.counting and state["clock_good"]:
+            self.pair(times)
+        else:
+            self.paired = None
         self.last = dict(state, **result, vctrl=loop.vctrl, phase=loop.phase)
         for watcher in self.watchers:
             watcher(self.cycles, self.last)
         self.cycles += 1
+
+    def pair(self, times):
+        """Pair each fb edge with a ref edge and count a slip whenever the pairing moves by a whole cycle.
+
+        This is the running difference of fb and ref edges read with the
+        place of each fb edge in its cycle. An edge that drifts across the
+        ref edge changes nothing, while a cycle lost or gained moves the
+        pairing for good.
+        """
+        for time in times:
+            # Pair the first edge with the nearer ref edge
+            if self.paired is None:
+                self.paired = self.cycles + (1 if time > PERIOD_PS // 2 else 0)
+
+            # Move the pairing while the edge is a whole period off its ref edge
+            lag = (self.cycles - self.paired) * PERIOD_PS + time
+            while lag >= PERIOD_PS:
+                self.paired += 1
+                self.slips += 1
+                lag -= PERIOD_PS
+            while lag <= -PERIOD_PS:
+                self.paired -= 1
+                self.slips += 1
+                lag += PERIOD_PS
+            self.paired += 1
+
+        # Count the next ref edge as lost when its fb edge has not come by then
+        while self.paired is not None and self.paired <= self.cycles:
+            self.paired += 1
+            self.slips += 1
 
     async def run(self):
         while True:
