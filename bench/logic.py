@@ -92,10 +92,18 @@ def model_rows(params_path, folder):
     """Lock time and drift losses of the logic around the model of one corner."""
     out = Path(folder) / "rows.json"
     out.unlink(missing_ok=True)
+    log(f"lock and drift rows with {params_path}")
     simulate("bench_rows", folder, {"CANLUME_ROWS_PARAMS": str(params_path), "CANLUME_ROWS_OUT": str(out)})
     if not out.is_file():
         raise SystemExit("logic: the model rows run wrote no result")
-    return json.loads(out.read_text())
+    rows = json.loads(out.read_text())
+
+    # Name the ramps that gave no figure
+    for mode in ("track", "hold"):
+        for end, ramp in rows[mode].items():
+            if ramp is None:
+                log(f"{mode} ramp to {float(end):g} C: no lock at 27 C, so no figure")
+    return rows
 
 
 def main():

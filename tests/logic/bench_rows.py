@@ -45,15 +45,17 @@ async def ramp(dut, params, mode, end, previous=None):
     before = await loss_count(dut)
     band = plant.read("band")
 
-    # Log band steps and clock-good drops
+    # Log band steps, clock-good drops and the largest phase error in lock
     steps, drops = [], []
-    last = {"band": band, "clock_good": 1}
+    last = {"band": band, "clock_good": 1, "phase": 0.0}
 
     def watch(cycle, state):
         if state["band"] != last["band"]:
             steps.append((cycle - origin, state["band"]))
         if last["clock_good"] and not state["clock_good"]:
             drops.append(cycle - origin)
+        if state["clock_good"]:
+            last["phase"] = max(last["phase"], abs(state["phase"]))
         last.update(band=state["band"], clock_good=state["clock_good"])
         if cycle + 1 == origin + RAMP_CYCLES:
             done.set()
@@ -70,10 +72,11 @@ async def ramp(dut, params, mode, end, previous=None):
     # Take the drops when the register's count has saturated
     after = await loss_count(dut)
     flags = len(drops) if after == 0xFF else after - before
+    peak = last["phase"] * 1e12
     dut._log.info(f"{mode} to {end} C: {flags} losses (clock good fell at {drops[:8]}), {plant.slips} slips, "
-                  f"band {band} then {steps[:8]}, end Vctrl {plant.loop.vctrl:.3f} V")
+                  f"band {band} then {steps[:8]}, peak phase {peak:.0f} ps, end Vctrl {plant.loop.vctrl:.3f} V")
     return plant, {"losses": flags + plant.slips, "flags": flags, "slips": plant.slips, "steps": len(steps),
-                   "band": band, "end_band": plant.read("band"), "vctrl": plant.loop.vctrl}
+                   "band": band, "end_band": plant.read("band"), "vctrl": plant.loop.vctrl, "peak_phase_ps": peak}
 
 
 @cocotb.test()
