@@ -17,3 +17,5 @@ The watchdog now counts falling reference edges in Gray code and stops its idle 
 ## Drift ramps
 
 At tt the logic reported no loss of lock in either mode, but the model's slip count was 1 (track, to -40 C), 3 (track, to 125 C) and 1 (hold, to 125 C). The plant counts fb edges per reference cycle, and a fb edge that moves across the reference edge is counted 0 in one cycle and 2 in the next, which a per-cycle count reads as two slips. A slip should be read from the running difference of fb and reference edges, which was not done yet.
+
+The plant now counts slips from the pairing of fb and reference edges, and no ramp at tt, ss or ff shows a slip or a loss of lock ("Logic rows: lock time and drift").
