@@ -145,6 +145,7 @@ async def tracker_hot(dut):
     drops = []
     plant.watchers.append(lambda cycle, state: drops.append(cycle) if not state["clock_good"] else None)
     losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+    plant.counting = True
     for offset in (100e-12, -100e-12):
         plant.hold_phase = offset
         await cycles(dut, 300)
@@ -162,7 +163,7 @@ async def tracker_hot(dut):
     status = await apb_read(dut, STATUS)
     check(status is not None and (status >> 8 & 0xFF) == losses, f"loss count unchanged (STATUS {status})")
     check(status is not None and not status >> 17 & 1, f"reference lost clear (STATUS {status})")
-    check(plant.slips == 0 or True, f"model slips {plant.slips}")
+    check(plant.slips == 0, f"model slips {plant.slips}")
     check.finish()
 
 
