@@ -38,9 +38,11 @@ WAVE = "loop_wave.txt"
 RUN = "loop_run.json"
 # Method by corner, from the whole deck's CPU time at each corner
 METHOD = {"tt": "whole", "ss": "split", "ff": "split"}
-# Both runs start on the in-loop Vctrl with the reference on the feedback edge, so only the static phase is left to settle.
-# Started 1 ns late, the whole deck at tt was still 56 ps from its static phase 0.8 us in (doc/notes/loop-model-agreement.md).
-STEP_AT = {"whole": 0.4e-6, "split": 0.8e-6}
+# The settling run starts on the in-loop Vctrl with the reference on the feedback edge, so only the static phase is left to
+# settle; started 1 ns late, a deck was still 56 ps from its static phase 0.8 us in (doc/notes/loop-model-agreement.md).
+# The whole deck starts from the logic's preset, and its clock good rose at 0.82 us at tt, so its step falls
+# 0.6 us later, when the acquisition is a few ps from its end (doc/notes/logic-in-loop-step.md).
+STEP_AT = {"whole": 1.4e-6, "split": 0.8e-6}
 AFTER_STEP = 1.6e-6
 # The ten-cycle run's reference is late for its first cycles and early for the rest
 OFFSET = 0.3e-9
@@ -454,14 +456,14 @@ def whole_run(setting, args, code, vctrl, slope, table):
     faults = cosim_faults((setting.folder / "loop.log").read_text())
     if faults:
         raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
-    clock_good_check(setting)
+    clock_good_check(setting, args.step_at)
     figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
     figures.update(cpu=cpu, run="whole deck", vctrl_start=vctrl, params=params, model_cpu=model_cpu)
     return figures
 
 
-def clock_good_check(setting):
-    """Print when clock good rose, and fail unless it rose to stay before the last ten reference cycles."""
+def clock_good_check(setting, step_at):
+    """Print when clock good rose, and fail unless it rose to stay before the step and the last ten reference cycles."""
     table = measure.read_table(setting.folder / WAVE)
     t = table["scale"]
     half = setting.vdd / 2
@@ -473,6 +475,9 @@ def clock_good_check(setting):
     tail = measure.crossings(t, table["v(ref)"], half)[-CYCLES - 1]
     if rise > tail:
         raise SystemExit(f"loop: clock good rose after the last ten reference cycles began at {tail * 1e6:.3f} us")
+    # The lock figures and the step response are taken after clock good
+    if rise > step_at:
+        raise SystemExit(f"loop: clock good rose after the step at {step_at * 1e6:.3f} us, so the step falls in the acquisition")
 
 
 def ten_cycle_run(setting, args, code, vctrl, slope):
@@ -600,23 +605,24 @@ def compare(params, ratio, code, figures):
     _, resting = model.loop.step_response(params, ratio, code, vctrl, vzero, 0.0, 0.0, cycles)
     static = float(np.mean(resting[-10:]))
     phase = state["phase"] - figures["static"] + static
-    times, errors = model.loop.step_response(params, ratio, code, vctrl, vzero, phase, STEP, cycles)
-    deviation = errors - float(np.mean(errors[-10:]))
-    peak, settle = measure.settling(times, deviation, SETTLED, 0.0)
+    times, at_lock = model.loop.step_response(params, ratio, code, vctrl, vzero, phase, STEP, cycles)
+    at_lock = at_lock - float(np.mean(at_lock[-10:]))
 
-    # Log the model started with C1 as far from its lock as the run's C1 is from its end
-    # step_response() puts C1 on the model's lock, which drops what the run has left to settle at the step
+    # Start C1 as far from the model's lock as the run's C1 is from its end, for the same reason
+    # step_response() puts C1 on the model's lock, which drops what the run has left to settle at the step. The whole
+    # deck starts from the logic's preset, so its C1 is still a millivolt or so from its end when the step falls.
     lock = model.lock_vctrl(params, code, ratio * params.fref, near=vzero)
     offset = vzero - state["vzero_end"]
     start = lock + offset
-    shifted = sampled_run(params, ratio, code, start, start + vctrl - vzero, phase - STEP, cycles)
-    shifted = shifted - float(np.mean(shifted[-10:]))
-    shifted_settle = measure.settling(times, shifted, SETTLED, 0.0)[1]
-    log(f"model with C1 {offset * 1e3:+.2f} mV off its lock, as the run's C1 is from its end: overshoot "
-        f"{loop.overshoot(shifted) * 1e12:.1f} ps, settling "
-        + (f"{shifted_settle * 1e9:.1f} ns" if shifted_settle is not None else "never"))
+    errors = sampled_run(params, ratio, code, start, start + vctrl - vzero, phase - STEP, cycles)
+    deviation = errors - float(np.mean(errors[-10:]))
+    peak, settle = measure.settling(times, deviation, SETTLED, 0.0)
+    at_lock_settle = measure.settling(times, at_lock, SETTLED, 0.0)[1]
+    log(f"model with C1 on its lock instead, {offset * 1e3:+.2f} mV from the run's: overshoot "
+        f"{loop.overshoot(at_lock) * 1e12:.1f} ps, settling "
+        + (f"{at_lock_settle * 1e9:.1f} ns" if at_lock_settle is not None else "never"))
     return {"peak": peak, "overshoot": loop.overshoot(deviation), "settle": settle, "static": static,
-            "response": (times, deviation)}
+            "response": (times, deviation), "c1_offset": offset, "overshoot_at_lock": loop.overshoot(at_lock)}
 
 
 def sampled_run(params, ratio, code, vzero, vctrl, phase, cycles):
@@ -654,6 +660,8 @@ def report_comparison(setting, figures, result):
     print(f"model_overshoot_ps = {result['overshoot'] * 1e12:.1f}")
     print(f"model_peak_ps = {result['peak'] * 1e12:.1f}")
     print(f"model_static_ps = {result['static'] * 1e12:.2f}")
+    print(f"model_c1_offset_mv = {result['c1_offset'] * 1e3:.3f}")
+    print(f"model_overshoot_at_lock_ps = {result['overshoot_at_lock'] * 1e12:.1f}")
     complete = True
     if figures["overshoot"] > 0:
         print(f"peak_error_pct = {percent(result['overshoot'], figures['overshoot']):.1f}")

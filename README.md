@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (2173 s of CPU in this run). Every loop run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge. The reference then steps by 1 ns, at 0.4 us in the whole deck and at 0.8 us in the settling run. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (2173 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
 
 | Row | Limit | tt | ss | ff | Worst case | Bench and run |
 |---|---|---|---|---|---|---|

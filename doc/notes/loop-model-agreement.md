@@ -2,9 +2,9 @@
 
 ## Method
 
-The loop bench compares its own run with the model after the 1 ns reference step, at 0.4 us in the whole deck and 0.8 us in the settling run. It reads the run's state 1 ns before the undelayed reference edge at which the step falls: Vctrl, C1's node and the phase error of the cycle before. It then calls `model.loop.step_response` with the parameters that `characterise()` of `bench/model.py` measured at the same corner, beside or before the run. The corner's tuning table is taken at its own temperature only.
+The loop bench compares its own run with the model after the 1 ns reference step, at 1.4 us in the whole deck (0.4 us before the logic drove it) and 0.8 us in the settling run. It reads the run's state 1 ns before the undelayed reference edge at which the step falls: Vctrl, C1's node and the phase error of the cycle before. It then calls `model.loop.step_response` with the parameters that `characterise()` of `bench/model.py` measured at the same corner, beside or before the run. The corner's tuning table is taken at its own temperature only.
 
-The run and the model do not rest at the same static phase, so the model gets the run's distance from its own static phase, placed on the model's static phase (found by a model run without a step). Both responses are then measured the same way, as the error less its mean over the last ten cycles, from the undelayed edge:
+The run and the model do not rest at the same static phase, so the model gets the run's distance from its own static phase, placed on the model's static phase (found by a model run without a step). Its C1 starts as far from the model's lock as the run's C1 is from its value at the end of the run (see "Whole deck with the logic: where the step falls"); the figures below were taken with C1 on the model's lock, before that change. Both responses are then measured the same way, as the error less its mean over the last ten cycles, from the undelayed edge:
 
 | Figure | Definition |
 |---|---|
