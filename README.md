@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (2173 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (3422 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
 
 | Row | Limit | tt | ss | ff | Worst case | Bench and run |
 |---|---|---|---|---|---|---|
@@ -31,25 +31,25 @@ Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2
 | pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
 | pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
 | wake_settled (project row) | 99 to 101 % | 100.13 % | 100.08 % | 100.17 % | | wake (schematic) |
-| lock_typical | at most 25 ps | 1.40 ps | | | | loop, whole deck (schematic) |
-| lock | at most 25 ps | 1.40 ps | 3.96 ps | 1.09 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| ref_spur | at most -35 dBc | -70.4 dBc | -58.0 dBc | -60.5 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| lock_typical | at most 25 ps | 2.86 ps | | | | loop, whole deck with the logic (schematic) |
+| lock | at most 25 ps | 2.86 ps | 3.96 ps | 1.09 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| ref_spur | at most -35 dBc | -64.9 dBc | -58.0 dBc | -60.5 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
 | power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop, whole deck (schematic) |
-| agree_peak | at most 20 % | 17.9 % | 3.9 % | 3.5 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| agree_settle | at most 20 % | 15.7 % | 2.2 % | 1.5 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| static_phase (stretch) | at most 20 ps | 30.0 ps | 3.2 ps | 29.2 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| agree_peak | at most 20 % | 7.1 % | 10.9 % | 5.3 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| agree_settle | at most 20 % | 1.5 % | 4.2 % | 2.1 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| static_phase (stretch) | at most 20 ps | 21.5 ps | 3.2 ps | 29.2 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
 | bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
 | jitter | at most 10 ps | 9.10 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity, schematic parameters |
-| lock_time | at most 20 us | 12.14 us | 12.06 us | 12.18 us | ff, 600 MHz | model bench's logic rows, run outside CI (model, parameters from block simulations of the schematic at each corner) |
-| drift_track | 0 losses | 4 | | at least 4 | slips counted by the plant, see below | model bench's logic rows, run outside CI (model) |
-| drift_hold (stretch) | 0 losses | 1 | | | | model bench's logic rows, run outside CI (model) |
-| logic_bench | 0 failures | 0 | | | | `make logic`, run outside CI (logic around the model) |
-| logic_cases | at least 8 | 16 | | | | `make logic`, run outside CI |
+| lock_time | at most 20 us | 12.14 us | 12.06 us | 12.18 us | ff, 600 MHz | model bench's logic rows (model, parameters from block simulations of the schematic at each corner) |
+| drift_track | 0 losses | 0 | 0 | 0 | | model bench's logic rows (model) |
+| drift_hold (stretch) | 0 losses | 0 | 0 | 0 | | model bench's logic rows (model) |
+| logic_bench | 0 failures | 0 | | | | logic (RTL around the model) |
+| logic_cases | at least 8 | 16 | | | | logic |
 | logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
 
-The logic rows above were not part of the clean-clone CI run. The logic bench's figures come from `make logic` after the mends of its two failing cases, tracker_hot and reference_lost (`doc/notes/logic-bench-tracker-and-watchdog.md`). The lock and drift rows come from the model bench's logic rows run at tt on the parameter set in `tests/cases/plant_tt.json`, on the commit that added the logic. The slips of the drift ramps are described in `doc/notes/logic-bench-first-run.md`, and their cause is not traced yet.
+The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, below the ends of the tuning and pump tables, where the model extends them in a straight line (`doc/notes/logic-drift-rows.md`). In the whole deck at tt the logic raised clock good at 0.982 us. At the step the deck was still 62 ps from its static phase, with C1 1.21 mV from its end, so the model starts with the same offsets. With C1 on the model's own lock instead, as before this release, the model overshoots 102.8 ps against the deck's 161.1 ps, 36 % apart (`doc/notes/logic-in-loop-step.md`).
 
 The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
@@ -71,7 +71,8 @@ Other figures of the same run:
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
 | Vctrl at the start, V | 0.601 | 0.577 | 0.590 | loop |
-| Vctrl at the end, V | 0.600 | 0.577 | 0.590 | loop |
+| Vctrl at the end, V | 0.599 | 0.577 | 0.590 | loop |
+| Clock good from the logic, us | 0.982 |  |  | loop |
 | Kvco at 900 MHz, MHz/V | 601 | 536 | 644 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
@@ -80,20 +81,22 @@ Other figures of the same run:
 | V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
 | Reset pulse, ps | 432 | 607 | 313 | model |
 | Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, ps (run) | 96.6 | 110.0 | 124.6 | loop |
-| Overshoot after the 1 ns step, ps (model) | 113.8 | 105.6 | 120.3 | loop |
-| Settling to 20 ps after the step, ns (run) | 841 | 1069 | 887 | loop |
-| Settling to 20 ps after the step, ns (model) | 973 | 1045 | 874 | loop |
+| Overshoot after the 1 ns step, ps (run) | 161.1 | 110.0 | 124.6 | loop |
+| Overshoot after the 1 ns step, ps (model) | 149.6 | 98.0 | 118.0 | loop |
+| Overshoot with C1 on the model's lock, ps (model) | 102.8 | 105.6 | 120.3 | loop |
+| C1 from its end at the step, mV (run) | -1.21 | 0.20 | 0.06 | loop |
+| Settling to 20 ps after the step, ns (run) | 1030 | 1069 | 887 | loop |
+| Settling to 20 ps after the step, ns (model) | 1045 | 1024 | 869 | loop |
 | C1 in three cycles, reference late, mV |  | -0.337 | -0.586 | loop |
 | C1 in three cycles, reference early, mV |  | 0.346 | 0.946 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.01 | loop |
-| CPU of the whole deck, s | 2173 |  |  | loop |
-| CPU of the ten-cycle run, s |  | 298 | 343 | loop |
-| CPU of the settling run, s |  | 438 | 428 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 314 | 288 | 379 | loop |
-| CPU of the model bench, s | 810 | 730 | 943 | model |
+| CPU of the whole deck, s | 3422 |  |  | loop |
+| CPU of the ten-cycle run, s |  | 222 | 249 | loop |
+| CPU of the settling run, s |  | 252 | 251 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 186 | 176 | 220 | loop |
+| CPU of the model bench with its logic rows, s | 676 | 512 | 626 | model |
 
-The lock transient below is the whole transistor deck of that run at tt (schematic). The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset through its acquisition and the 1 ns step at 1.4 us. The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -178,7 +181,7 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the pump's fixed-seed mismatch samples, plants the two circuit faults of `tests/faults/` in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list and the run's wall time and total CPU time.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list and the run's wall time and total CPU time.
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
@@ -186,7 +189,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 60 min 33 s of wall time and 197.2 min of CPU in all, under the 200-minute limit with little to spare. The whole deck at tt took 2173 s of CPU, the osc bench 81 to 129 s a condition, the wake bench 635 s over its three corners, and the model bench 730 to 943 s a corner (994 s at tt with the jitter estimate). The model's five-point oscillator deck runs fifteen times in all (three temperatures at each corner, one in the loop bench at each corner, and three in the jitter fault's run) and is the largest single cost.
+The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 74 min 47 s of wall time and 162.2 min of CPU in all, under the 200-minute limit. The whole deck at tt took 3422 s of CPU and sets the wall time, because it runs 3 us with the logic in d_cosim. The model bench took 512 to 676 s a corner with its logic rows and the jitter estimate at tt, the logic bench 9 s, and the three planted faults 506 s of wall time.
 
 ## Requirements
 
