@@ -164,10 +164,11 @@ def test_logic_path_sets_every_delay():
 
     class Corner:
         vdd = 1.2
-    text = bench.logic_path(Corner, "/run/loop_logic.vvp")
+    text = bench.logic_path(Corner, "loop_logic.vvp")
     assert "rise_delay=1p fall_delay=1p" in text
     assert "t_rise=100p t_fall=100p" in text
     assert 'simulation="ivlng"' in text and "delay=1p" in text
+    assert 'sim_args=["loop_logic.vvp"]' in text
     line = next(row for row in text.split("\n") if row.startswith("alogic "))
     assert line.count("[") == 2
     assert len(bench.LOGIC_INPUTS) == 7 and len(bench.LOGIC_OUTPUTS) == 14
