@@ -38,3 +38,8 @@ Clock good came at 0.982 us here against 0.823 us in attempt 1. The watchdog in 
 ## Cost
 
 The deck now runs 3.0 us instead of 2.0 us, and d_cosim slows it, so it took 3896 s of CPU against about 2000 s. The loop bench's time-out in the sign-off configuration went from 90 to 150 minutes. A later step would leave less residue at the step but would add about 13 minutes of CPU for every 0.5 us.
+
+## Open points
+
+- The whole deck still runs the two pre-runs that find the Vctrl at which its ring is on 900 MHz. With the logic's preset on vmid that Vctrl serves only as the deck's initial condition, which the preset overrides in the first cycles, and the pre-runs place the reference's first edge. They cost about three minutes of wall time. Dropping them would move the deck's figures, so it waits for the next run of the deck.
+- The watchdog's count of reference edges repeats the Gray counter of the fb count in shape, on another clock edge. A shared counter module would need an inverted reference clock in the RTL, which the flow would then have to time, so both stay as they are.
