@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-22, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (3422 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (4053 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
 
 | Row | Limit | tt | ss | ff | Worst case | Bench and run |
 |---|---|---|---|---|---|---|
@@ -90,11 +90,11 @@ Other figures of the same run:
 | C1 in three cycles, reference late, mV |  | -0.337 | -0.586 | loop |
 | C1 in three cycles, reference early, mV |  | 0.346 | 0.946 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.01 | loop |
-| CPU of the whole deck, s | 3422 |  |  | loop |
-| CPU of the ten-cycle run, s |  | 222 | 249 | loop |
-| CPU of the settling run, s |  | 252 | 251 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 186 | 176 | 220 | loop |
-| CPU of the model bench with its logic rows, s | 676 | 512 | 626 | model |
+| CPU of the whole deck, s | 4053 |  |  | loop |
+| CPU of the ten-cycle run, s |  | 232 | 282 | loop |
+| CPU of the settling run, s |  | 303 | 322 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 209 | 185 | 229 | loop |
+| CPU of the model bench with its logic rows, s | 726 | 549 | 666 | model |
 
 The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset through its acquisition and the 1 ns step at 1.4 us. The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
@@ -189,7 +189,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 74 min 47 s of wall time and 162.2 min of CPU in all, under the 200-minute limit. The whole deck at tt took 3422 s of CPU and sets the wall time, because it runs 3 us with the logic in d_cosim. The model bench took 512 to 676 s a corner with its logic rows and the jitter estimate at tt, the logic bench 9 s, and the three planted faults 506 s of wall time.
+The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 85 min 10 s of wall time and 180.6 min of CPU in all, under the 200-minute limit. The whole deck at tt took 4053 s of CPU and sets the wall time, because it runs 3 us with the logic in d_cosim. The model bench took 549 to 726 s a corner with its logic rows and the jitter estimate at tt, the logic bench 8 s, and the three planted faults 463 s of wall time. An earlier clean-clone run of the same benches gave every figure above exactly, with 162.2 min of CPU and 3422 s for the whole deck, so the deck's CPU moves by a fifth with the machine's load.
 
 ## Requirements
 
