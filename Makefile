@@ -1,6 +1,11 @@
 # Canlume
 PYTHON ?= python3
 CORNER ?= tt
+RATE ?= 900
+LOOP_DIR = build/loop/$(CORNER)_$(RATE)
+VDD_tt = 1.2
+VDD_ss = 1.14
+VDD_ff = 1.26
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
@@ -12,10 +17,14 @@ all: test loop
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole loop on transistors at one corner, with its plot
+# Whole loop on transistors at one corner and rate, with its plots
 loop:
-	$(PYTHON) bench/loop.py --corner $(CORNER)
-	$(PYTHON) bench/plot_loop.py build/loop/$(CORNER)/loop_wave.txt build/loop/$(CORNER)/lock_transient.png --title "Whole loop on transistors, $(CORNER)"
+	$(PYTHON) bench/loop.py --corner $(CORNER) --rate $(RATE) --folder $(LOOP_DIR)
+	@if [ -f $(LOOP_DIR)/whole/loop_wave.txt ]; then \
+		$(PYTHON) bench/plot_loop.py $(LOOP_DIR)/whole/loop_wave.txt $(LOOP_DIR)/lock_transient.png --vdd $(VDD_$(CORNER)) \
+			--title "Whole loop on transistors with the logic, $(CORNER), $(RATE) MHz"; fi
+	$(PYTHON) bench/plot_loop.py $(LOOP_DIR)/settling/loop_wave.txt $(LOOP_DIR)/step_response.png --vdd $(VDD_$(CORNER)) \
+		--step $(LOOP_DIR)/step_response.txt --title "Settling run and model, $(CORNER), $(RATE) MHz"
 
 # Whole loop on behavioural blocks, for loop studies
 loop-behavioural:

@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import copy
 import importlib.util
 import json
 import math
@@ -11,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 import types
 from pathlib import Path
@@ -24,11 +26,13 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import model  # noqa: E402
+import rundeck  # noqa: E402
 from measure import loop  # noqa: E402
 from setting import Setting, level_sources  # noqa: E402
 
 FREF = 50e6
 RATIOS = {12: "0 0", 14: "0 1", 16: "1 0", 18: "1 1"}
+RATES = {600: 12, 700: 14, 800: 16, 900: 18}
 BAND_BITS = 5
 PRERUN = 100e-9
 PRERUN_EDGE = 60e-9
@@ -36,21 +40,39 @@ STEP = 1e-9
 SETTLED = 20e-12
 WAVE = "loop_wave.txt"
 RUN = "loop_run.json"
-# Method by corner, from the whole deck's CPU time at each corner
-METHOD = {"tt": "whole", "ss": "split", "ff": "split"}
-# The settling run starts on the in-loop Vctrl with the reference on the feedback edge, so only the static phase is left to
-# settle; started 1 ns late, a deck was still 56 ps from its static phase 0.8 us in (doc/notes/loop-model-agreement.md).
-# The whole deck starts from the logic's preset, and its clock good rose at 0.82 us at tt, so its step falls
-# 0.6 us later, when the acquisition is a few ps from its end (doc/notes/logic-in-loop-step.md).
-STEP_AT = {"whole": 1.4e-6, "split": 0.8e-6}
+# Runs by corner: the whole deck at tt only, since it passes 30 minutes of CPU at ss and ff (doc/notes/loop-cpu-time.md)
+METHOD = {"tt": ("whole", "split"), "ss": ("split",), "ff": ("split",)}
+# The settling run starts near the in-loop Vctrl with the reference on the feedback edge, and C1 relaxes from there with
+# R x C1 (0.68 us at ss); at 0.8 us ss was still 0.085 mV from rest (doc/notes/loop-rest-at-step.md)
+STEP_AT = 1.2e-6
 AFTER_STEP = 1.6e-6
+# C1 at rest: under 0.1 mV of movement over ten reference cycles, read clear of the pump's pulses
+REST = 0.1e-3
+REST_SPAN = 10
+C1_READ = 2e-9
+# The settling run's relaxation fit before the step starts after the loop's fast transient
+REST_FIT_START = 0.3e-6
+# The whole deck closes the loop with fb this far late at the PFD's first comparison. The logic raises enable just
+# after a rising reference edge, so an fb edge that comes after it is compared with the next reference edge, and fb is
+# placed early (doc/notes/loop-whole-deck-placement.md).
+START_ERROR = -0.5e-9
+PLACEMENT_FIRST = 12e-9
+# The whole deck runs on from preset release for the acquisition, the rest test and the lock window
+WHOLE_AFTER = 1.2e-6
+# The ten-cycle run's second pre-run, for the in-core Kvco
+KVCO_OFFSET = 0.03
+# Start state of the ring and the dividers in every transistor deck of the core: the ring's three nodes on one level near
+# its trip point and every latch of the dividers at a rail, in a legal state of the count. Left to the operating point,
+# about one start in 200 found no solution (doc/notes/loop-deck-start.md).
+RING_START = 0.53
+DIVIDER_START = {"xdivn.xbit0.m": 0, "xdivn.xbit0.s": 1, "xdivn.xbit1.m": 1, "xdivn.xbit1.s": 0, "xdivn.xbit2.m": 1,
+                 "xdivn.xbit2.s": 0, "xdivn.xbit3.m": 1, "xdivn.xbit3.s": 0, "xdiv2.a": 1, "xdiv2.b": 1, "xdiv2.qb": 0}
 # The ten-cycle run's reference is late for its first cycles and early for the rest
 OFFSET = 0.3e-9
 LATE_CYCLES = 5
 CYCLES = 10
 # Logic in the whole deck, its sources compiled with the bench's wrapper into the run folder
 LOGIC = "loop_logic"
-LOGIC_RATIO = 18
 LOGIC_INPUTS = ["ref", "logic_rst_n", "fb", "late", "early", "hi", "lo"]
 LOGIC_OUTPUTS = ["pd", "settle", "preset", "enable", "gate_enable", "rst_n", "ratio1", "ratio0",
                  *(f"band{bit}" for bit in reversed(range(BAND_BITS))), "clock_good"]
@@ -63,8 +85,18 @@ LOGIC_ALONE = 1.5e-6
 NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
 
 
+OUTPUT = threading.Lock()
+
+
 def log(message):
-    print(f"loop: {message}", flush=True)
+    emit(f"loop: {message}")
+
+
+def emit(line):
+    """Write one whole line, since the whole deck reports from a thread of its own."""
+    with OUTPUT:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
 
 
 def band_bits(code):
@@ -149,18 +181,19 @@ alogicout [{digital_out}] [{sources} clock_good] logic_out
 {resistors}"""
 
 
-def compile_logic(setting, code, sources):
-    """Compile the logic's sources and the bench's wrapper with the band override into the run folder."""
+def compile_logic(setting, code, sources, ratio=18):
+    """Compile the logic's sources and the bench's wrapper with the rate and the band override into the run folder."""
     files = sorted(Path(sources).glob("*.sv"))
     if not files:
         raise SystemExit(f"loop: no logic sources in {sources}")
     vvp = setting.folder.resolve() / f"{LOGIC}.vvp"
-    command = ["iverilog", "-g2012", "-s", LOGIC, f"-P{LOGIC}.BAND={code}", "-o", str(vvp),
+    rate = sorted(RATIOS).index(ratio)
+    command = ["iverilog", "-g2012", "-s", LOGIC, f"-P{LOGIC}.BAND={code}", f"-P{LOGIC}.RATE={rate}", "-o", str(vvp),
                *map(str, files), str(ROOT / "bench" / f"{LOGIC}.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not vvp.is_file():
         raise SystemExit(f"loop: iverilog failed on the logic: {(done.stderr or done.stdout).strip()}")
-    log(f"logic from {len(files)} files in {sources} compiled for band {code}")
+    log(f"logic from {len(files)} files in {sources} compiled for band {code} at N = {ratio}")
     return vvp
 
 
@@ -169,11 +202,12 @@ def cosim_faults(text):
     return [line.strip() for line in text.split("\n") if any(fault in line for fault in COSIM_FAULTS)]
 
 
-def logic_alone(setting, vvp, code):
-    """Run the compiled logic with an ideal reference and feedback in lock, and fail unless it starts the loop."""
+def logic_alone(setting, vvp, code, ratio=18):
+    """Run the compiled logic with an ideal reference and feedback in lock, fail unless it starts the loop at the rate,
+    and return the number of reference edges before preset falls."""
     vdd = setting.vdd
     period = 1e9 / FREF
-    waves = ["clock_good", "preset", "enable", "settle", "gate_enable", "rst_n", "pd",
+    waves = ["clock_good", "preset", "enable", "settle", "gate_enable", "rst_n", "pd", "ratio1", "ratio0",
              *(f"band{bit}" for bit in reversed(range(BAND_BITS)))]
     text = f"""
 vrefsrc ref 0 pulse(0 {vdd} 10n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)
@@ -184,7 +218,7 @@ vfbsrc fb 0 pulse(0 {vdd} 10.2n 0.1n 0.1n {period / 2 - 0.1:g}n {period:g}n)
 set wr_singlescale
 set wr_vecnames
 tran 20p {LOGIC_ALONE:.3e}
-wrdata logic_alone.txt {' '.join(f"v({name})" for name in waves)}
+wrdata logic_alone.txt v(ref) {' '.join(f"v({name})" for name in waves)}
 .endc
 """
     log_text = setting.simulate(setting.deck("logic_alone", "Logic alone with the loop in lock", text), 10)
@@ -196,12 +230,19 @@ wrdata logic_alone.txt {' '.join(f"v({name})" for name in waves)}
     rise = clock_good_rise(t, table["v(clock_good)"], vdd / 2)
     final = {name: int(table[f"v({name})"][-1] > vdd / 2) for name in waves}
     band = sum(final[f"band{bit}"] << bit for bit in range(BAND_BITS))
-    wanted = {"preset": 0, "enable": 1, "settle": 0, "gate_enable": 1, "rst_n": 1, "pd": 0}
+    ratio_pins = [int(bit) for bit in RATIOS[ratio].split()]
+    wanted = {"preset": 0, "enable": 1, "settle": 0, "gate_enable": 1, "rst_n": 1, "pd": 0,
+              "ratio1": ratio_pins[0], "ratio0": ratio_pins[1]}
     wrong = [name for name, level in wanted.items() if final[name] != level]
     if rise is None or band != code or wrong:
         raise SystemExit(f"loop: the logic alone ends with clock good {final['clock_good']}, band {band} "
                          f"against {code} and {wrong or 'no'} pins wrong")
-    log(f"logic alone: clock good at {rise * 1e6:.3f} us, band {band}")
+    released = measure.crossings(t, table["v(preset)"], vdd / 2, edge="fall")
+    if released.size != 1:
+        raise SystemExit(f"loop: preset falls {released.size} times in the logic alone, once expected")
+    edges_before = int(np.sum(measure.crossings(t, table["v(ref)"], vdd / 2) < released[0]))
+    log(f"logic alone: preset falls after reference edge {edges_before}, clock good at {rise * 1e6:.3f} us, band {band}")
+    return edges_before
 
 
 def clock_good_rise(t, wave, half):
@@ -223,8 +264,18 @@ xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
 
 
-def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None):
-    """The whole loop on transistors with its bench and the 200 fF load, driven by the logic when vvp is given."""
+def start_state(vdd):
+    """Initial conditions of the ring's nodes and the dividers' latches in the whole core."""
+    ring = " ".join(f"v(xcore.xvco.ring{stage})={RING_START:g}" for stage in (1, 2, 3))
+    latches = " ".join(f"v(xcore.{node})={level * vdd:g}" for node, level in DIVIDER_START.items())
+    return f"{ring} {latches}"
+
+
+def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None, c1=None):
+    """The whole loop on transistors with its bench and the 200 fF load, driven by the logic when vvp is given.
+
+    vctrl and C1 start on vctrl unless c1 is given.
+    """
     pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     controls = logic_path(setting, vvp) if vvp else control_sources(setting, code, ratio, enable_at)
     return f"""
@@ -235,7 +286,7 @@ vsupply vdd 0 {setting.vdd}
 xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 {pins}
 + clk_out fb late early hi lo vctrl canlume_core
 cload clk_out 0 200f
-.ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl:.4f}
+.ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl if c1 is None else c1:.4f} {start_state(setting.vdd)}
 .save {saved}
 .control
 set wr_singlescale
@@ -293,10 +344,12 @@ def cpu_now():
 
 
 def timed(setting, path, minutes):
-    """Run one deck and return the CPU seconds of the runs that finished meanwhile."""
-    before = cpu_now()
-    setting.simulate(path, minutes)
-    return cpu_now() - before
+    """Run one deck and return the CPU seconds of its transient, from its own log."""
+    text = setting.simulate(path, minutes)
+    found = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
+    if len(found) != 1:
+        raise SystemExit(f"loop: {path.name} printed {len(found)} transient analysis times, one expected")
+    return float(found[0])
 
 
 def feedback_phase(setting, deck_text, name, title, output):
@@ -328,7 +381,7 @@ def tuned_prerun(setting, text_at, vctrl, slope, target, output, name):
     # A correction that misses by this much means a misread oscillator, not a curved tuning curve
     if abs(error) > 2e-3:
         raise SystemExit(f"loop: the pre-run's oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
-    return tuned, fb
+    return tuned, fb, freq
 
 
 def step_edge(ref_edges, step_at):
@@ -366,7 +419,6 @@ def loop_figures(setting, ratio, step_at, output, zero):
     deviation = errors[index:] - static
     peak, settle = measure.settling(after, deviation, SETTLED, 0.0)
     tail = ref_edges[-11]
-    state["vzero_end"] = float(np.mean(table[zero][t > tail]))
     return {
         "lock": measure.lock_error(ref_edges, out_edges, ratio, cycles=10),
         "spur": measure.spur_dbc(ref_edges, out_edges, ratio, cycles=10),
@@ -411,83 +463,164 @@ def new_pool():
     return pool
 
 
+def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_edges):
+    """Shift of the reference grid that closes the loop with fb START_ERROR late, from one pre-run with the logic.
+
+    Until preset falls nothing in the core sees the reference, so a shift of the reference and the logic's clock
+    moves the band step and the release with it, while the ring runs on. The phase at the first comparison then
+    moves by f_old / f_new of the shift, f_old and f_new being the ring's frequencies before and after the band step.
+    """
+    period = 1 / FREF
+    first = PLACEMENT_FIRST
+    stop = first + (release_edges + 0.6) * period
+    rises = reference_edges(first, stop, math.inf, 0.0)
+    text = whole_deck(setting, code, vctrl, ratio, rises, stop, None, maxstep, saved, vvp=vvp)
+    setting.simulate(setting.deck("placement", "Whole loop to its first comparison, for the reference's placement", text), 60)
+    table = measure.read_table(setting.folder / WAVE)
+    t = table["scale"]
+    half = setting.vdd / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
+    if ref_edges.size < release_edges + 1:
+        raise SystemExit(f"loop: the placement pre-run shows {ref_edges.size} reference edges, {release_edges + 1} needed")
+
+    # The band steps one edge before preset falls, and the PFD first compares on the edge after the release
+    step_edge_time = ref_edges[release_edges - 2]
+    compared = ref_edges[release_edges]
+    nearest = fb_edges[np.argmin(abs(fb_edges - compared))] if fb_edges.size else math.nan
+    error = nearest - compared
+    if not abs(error) < period / 2:
+        raise SystemExit("loop: the placement pre-run shows no fb edge near the first comparison")
+    old = measure.window_frequency(osc_edges, step_edge_time - 40e-9, step_edge_time)
+    new = measure.window_frequency(osc_edges, step_edge_time + 3e-9, compared)
+    share = old / new
+    held = float(np.interp(compared - period - C1_READ, t, table["v(vctrl)"]))
+
+    # Shift by the least positive amount that puts fb START_ERROR late
+    fb_period = ratio / new
+    shift = ((error - START_ERROR) % fb_period) / share
+    log(f"placement: fb {error * 1e9:+.3f} ns from the first comparison, ring at {old / 1e6:.1f} MHz before the band step "
+        f"and {new / 1e6:.1f} MHz after, so the reference moves {shift * 1e9:.3f} ns; preset holds vctrl at {held:.4f} V")
+    return first + shift, held
+
+
+def c1_samples(t, zero, ref_edges):
+    """C1's node read once a reference cycle, ahead of each edge and clear of the pump's pulses."""
+    return np.interp(ref_edges - C1_READ, t, zero)
+
+
+def whole_figures(setting, ratio, output, release_at):
+    """Lock figures of the whole deck over the ten cycles after C1 comes to rest behind clock good."""
+    table = measure.read_table(setting.folder / WAVE)
+    t = table["scale"]
+    half = setting.vdd / 2
+    period = 1 / FREF
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    out_edges = measure.crossings(t, table[output], half)
+
+    # Print the phase at the loop's first comparison
+    compared = ref_edges[ref_edges > release_at][0]
+    start_error = fb_edges[np.argmin(abs(fb_edges - compared))] - compared
+    log(f"fb {start_error * 1e9:+.3f} ns from the reference at the loop's first comparison")
+
+    # Find clock good, then C1 at rest behind it
+    rise = clock_good_rise(t, table["v(clock_good)"], half)
+    if rise is None:
+        raise SystemExit("loop: clock good never rose to stay, so no lock figure is given")
+    log(f"clock good rose at {rise * 1e6:.3f} us")
+    after = np.flatnonzero(ref_edges > rise)
+    samples = c1_samples(t, table["v(xcore.xfilter.zero)"], ref_edges[after])
+    rest = loop.rest_point(samples, REST, REST_SPAN)
+    if rest is None:
+        raise SystemExit(f"loop: C1 never came to rest (under {REST * 1e3:.1f} mV over {REST_SPAN} cycles) after clock good")
+    start = int(after[rest])
+    end = start + CYCLES
+    moved = samples[rest + REST_SPAN] - samples[rest]
+    log(f"C1 at rest from {ref_edges[start] * 1e6:.3f} us, {moved * 1e3:+.3f} mV over the lock window, "
+        f"which ends {(t[-1] - ref_edges[end]) * 1e9:.0f} ns before the deck")
+
+    # Read the lock window
+    window = ref_edges[:end + 1]
+    fb_window = fb_edges[fb_edges < ref_edges[end] + period / 2]
+    out_window = out_edges[out_edges < ref_edges[end]]
+    return {
+        "lock": measure.lock_error(window, out_window, ratio, cycles=CYCLES),
+        "spur": measure.spur_dbc(window, out_window, ratio, cycles=CYCLES),
+        "static": measure.static_phase(window, fb_window, cycles=CYCLES),
+        "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[start], ref_edges[end]),
+        "vctrl_end": float(np.mean(table["v(vctrl)"][(t > ref_edges[start]) & (t < ref_edges[end])])),
+        "start_error": start_error, "clock_good": rise, "rest": ref_edges[start], "moved": moved,
+    }
+
+
+def whole_run(setting, args, code, vctrl):
+    """The whole loop on transistors with the logic: reset release, preset, acquisition, clock good, rest and ten cycles."""
+    saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) v(clock_good) v(preset) i(vsupply)"
+    maxstep = 1 / (args.ratio * FREF * 50)
+    vvp = compile_logic(setting, code, args.logic, args.ratio)
+    release_edges = logic_alone(setting, vvp, code, args.ratio)
+
+    # Place the reference, then run from the logic's reset release
+    # The product's preset lasts through a bias wait of 64 cycles and the band search, so C1 starts where preset holds
+    # vctrl. vctrl starts as in the placement pre-run, since the ring's phase at the release follows its start.
+    first, held = whole_placement(setting, vvp, code, vctrl, args.ratio, maxstep, saved, release_edges)
+    release_at = first + (release_edges - 0.5) / FREF
+    stop = release_at + WHOLE_AFTER
+    rises = reference_edges(first, stop, math.inf, 0.0)
+    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, None, maxstep, saved, vvp=vvp, c1=held)
+    cpu = timed(setting, setting.deck("loop", "Whole loop on transistors with the logic", text), 60)
+    log(f"whole deck took {cpu:.0f} s of CPU")
+    faults = cosim_faults((setting.folder / "loop.log").read_text())
+    if faults:
+        raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
+    figures = whole_figures(setting, args.ratio, "v(clk_out)", release_at)
+    figures["cpu"] = cpu
+    return figures
+
+
 def whole_start(setting, args, code, vctrl, slope, maxstep, saved):
-    """Vctrl that puts the whole core's ring on the target, and the feedback edge there."""
+    """Vctrl that puts the whole core's ring on the target, the feedback edge there and the ring's frequency."""
     def prerun(volts):
         return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
     return tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
 
 
-def whole_run(setting, args, code, vctrl, slope, table):
-    """The whole loop on transistors: start on the target with the reference on fb, step by 1 ns at step_at, end at stop."""
-    saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) i(vsupply)"
-    maxstep = 1 / (args.ratio * FREF * 50)
-    if args.ratio != LOGIC_RATIO:
-        raise SystemExit(f"loop: the logic starts at its reset rate, so the whole deck runs at N = {LOGIC_RATIO} only")
-    vvp = compile_logic(setting, code, args.logic)
-    logic_alone(setting, vvp, code)
-    pool = new_pool()
-
-    # Find the in-loop Vctrl and the feedback phase there
-    vctrl, fb = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
-
-    # Clock the logic from its reset release, on the grid of the feedback edge
-    first = fb - math.floor((fb - LOGIC_RELEASE - 8e-9) * FREF) / FREF
-    log(f"reference runs from {first * 1e9:.3f} ns, the logic's reset ends at {LOGIC_RELEASE * 1e9:.0f} ns")
-
-    # Run the deck, and characterise the blocks beside it
-    rises = reference_edges(first, args.stop, args.step_at, STEP)
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, args.stop, None, maxstep, saved + " v(clock_good)",
-                      vvp=vvp)
-    path = setting.deck("loop", "Whole loop on transistors", text)
-    with concurrent.futures.ThreadPoolExecutor(1) as threads:
-        deck = threads.submit(timed, setting, path, 180)
-        characterised = start_characterise(pool, setting, 1, [table]) if args.compare else None
-        cpu = deck.result()
-    log(f"whole deck took {cpu:.0f} s of CPU")
-    params, model_cpu = None, None
-    if characterised:
-        # Keep the deck's figures when the characterisation fails, and leave the comparison out
-        try:
-            params, model_cpu = characterised.result()
-        except (Exception, SystemExit) as error:
-            log(f"the block characterisation failed, so the model is not compared: {error}")
-    pool.shutdown()
-    faults = cosim_faults((setting.folder / "loop.log").read_text())
-    if faults:
-        raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
-    clock_good_check(setting, args.step_at)
-    figures = loop_figures(setting, args.ratio, args.step_at, "v(clk_out)", "v(xcore.xfilter.zero)")
-    figures.update(cpu=cpu, run="whole deck", vctrl_start=vctrl, params=params, model_cpu=model_cpu)
-    return figures
+def pulse_dip(t, vctrl, fb_edge, ref_edge):
+    """vctrl's fall from 1 ns before an fb edge that leads the reference to its lowest point up to 2 ns after it."""
+    before = float(np.interp(fb_edge - 1e-9, t, vctrl))
+    inside = (t >= fb_edge) & (t <= ref_edge + 2e-9)
+    if not inside.any():
+        raise SystemExit("loop: no time point lies inside the first pump pulse")
+    return before - float(vctrl[inside].min())
 
 
-def clock_good_check(setting, step_at):
-    """Print when clock good rose, and fail unless it rose to stay before the step and the last ten reference cycles."""
-    table = measure.read_table(setting.folder / WAVE)
-    t = table["scale"]
-    half = setting.vdd / 2
-    rise = clock_good_rise(t, table["v(clock_good)"], half)
-    if rise is None:
-        raise SystemExit("loop: clock good never rose to stay, so no lock figure is given")
-    log(f"clock good rose at {rise * 1e6:.3f} us")
-    print(f"clock_good_us = {rise * 1e6:.3f}")
-    tail = measure.crossings(t, table["v(ref)"], half)[-CYCLES - 1]
-    if rise > tail:
-        raise SystemExit(f"loop: clock good rose after the last ten reference cycles began at {tail * 1e6:.3f} us")
-    # The lock figures and the step response are taken after clock good
-    if rise > step_at:
-        raise SystemExit(f"loop: clock good rose after the step at {step_at * 1e6:.3f} us, so the step falls in the acquisition")
+def model_dip(params, vctrl, lead):
+    """The model's fall of vctrl over one down pulse of lead seconds and the reset overlap, from rest at vctrl."""
+    up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
+    down = float(np.interp(vctrl, params.pump_vctrl, params.i_dn))
+    after, zero = model.filter.advance(params, vctrl, vctrl, -down, lead)
+    after, _ = model.filter.advance(params, after, zero, up - down, params.reset_pulse)
+    return vctrl - after
 
 
-def ten_cycle_run(setting, args, code, vctrl, slope):
-    """Ten reference cycles on transistors from lock, the reference 0.3 ns late and then 0.3 ns early."""
+def ten_cycle_run(setting, args, code, vctrl, slope, params):
+    """Ten reference cycles on transistors from lock, the reference 0.3 ns late and then 0.3 ns early, with the
+    in-core Kvco and the dip of one pump pulse checked against the model."""
     saved = "v(ref) v(fb) v(xcore.osc) v(xcore.xfilter.zero) v(clk_out) v(vctrl) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
     period = 1 / FREF
 
-    # Find the in-loop Vctrl and the feedback phase there
-    vctrl, fb = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
+    # Find the in-loop Vctrl and the feedback phase there, then the ring's frequency 30 mV above it
+    vctrl, fb, freq = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
+    kvco_text = whole_deck(setting, code, vctrl + KVCO_OFFSET, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    _, offset_freq = feedback_phase(setting, kvco_text, "prerun_kvco", "Pre-run 30 mV above the tuned Vctrl, PFD disabled",
+                                    "v(xcore.osc)")
+    in_core = (offset_freq - freq) / KVCO_OFFSET
+    modelled = (model.frequency(params, code, vctrl + KVCO_OFFSET) - model.frequency(params, code, vctrl)) / KVCO_OFFSET
+    log(f"Kvco from {vctrl:.4f} to {vctrl + KVCO_OFFSET:.4f} V: {in_core / 1e6:.1f} MHz/V in the core, "
+        f"{modelled / 1e6:.1f} MHz/V in the model")
 
     # Run the late cycles and then the early ones
     first = fb + OFFSET
@@ -508,26 +641,34 @@ def ten_cycle_run(setting, args, code, vctrl, slope):
     fb_edges = measure.crossings(t, table["v(fb)"], half)
     fb_edges = fb_edges[fb_edges > fb - 1e-9]
     osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
+    if len(ref_edges) < CYCLES or fb_edges.size == 0:
+        raise SystemExit(f"loop: the ten-cycle run shows {len(ref_edges)} reference edges, {CYCLES} needed")
     counts = [int(np.sum((osc_edges > low) & (osc_edges <= high))) for low, high in zip(fb_edges[:-1], fb_edges[1:])]
     per_cycle = [int(np.sum((fb_edges > edge - 0.5 * period) & (fb_edges <= edge + 0.5 * period))) for edge in ref_edges[:CYCLES]]
     faults = loop.count_faults(counts, per_cycle, args.ratio, CYCLES)
-    if len(ref_edges) < CYCLES:
-        raise SystemExit(f"loop: the ten-cycle run shows {len(ref_edges)} reference edges, {CYCLES} needed")
 
     # Read C1 clear of the pulses, over three late cycles and three early ones
     zero = table["v(xcore.xfilter.zero)"]
 
     def c1_before(edge):
-        return float(np.interp(edge - 2e-9, t, zero))
+        return float(np.interp(edge - C1_READ, t, zero))
     late = c1_before(ref_edges[3]) - c1_before(min(first, fb))
     early = c1_before(ref_edges[LATE_CYCLES + 3]) - c1_before(ref_edges[LATE_CYCLES])
     faults += loop.correction_faults(late, early)
     delays = [osc_edges[osc_edges < edge][-1] for edge in fb_edges if np.any(osc_edges < edge)]
     delay = float(np.median(fb_edges[-len(delays):] - np.array(delays)))
+
+    # Compare the first pulse's dip with the model's for the same lead
+    lead = ref_edges[0] - fb_edges[0]
+    dip = pulse_dip(t, table["v(vctrl)"], fb_edges[0], ref_edges[0])
+    dip_model = model_dip(params, c1_before(fb_edges[0]), lead)
     log(f"osc edges a feedback period {sorted(set(counts))}, C1 moved {late * 1e3:+.3f} mV with the reference late "
         f"and {early * 1e3:+.3f} mV early in three cycles each, osc-to-fb delay {delay * 1e12:.0f} ps")
+    log(f"first pulse, fb {lead * 1e12:.0f} ps ahead: vctrl dips {dip * 1e3:.3f} mV in the core, "
+        f"{dip_model * 1e3:.3f} mV in the model")
     return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
-            "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1])}
+            "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
+            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model}
 
 
 LOAD_DECK = """
@@ -574,8 +715,21 @@ def vtoi_pole(params, vctrl):
     return float(np.interp(vctrl, params.vtoi_vctrl, params.vtoi_pole))
 
 
+def rest_at_step(setting, params, output_table, step_origin):
+    """C1's end value fitted from its relaxation before the step, its distance from it at the step and the misfit."""
+    t = output_table["scale"]
+    ref_edges = measure.crossings(t, output_table["v(ref)"], setting.vdd / 2)
+    before = ref_edges[(ref_edges > REST_FIT_START) & (ref_edges <= step_origin + 1e-12)]
+    samples = c1_samples(t, output_table["v(xfilter.zero)"], before)
+    tau = params.r_filter * params.c1
+    end, distance, misfit = loop.relaxation_fit(before, samples, tau)
+    log(f"C1 before the step: relaxes with R x C1 = {tau * 1e6:.2f} us to {end:.5f} V, {distance * 1e3:+.4f} mV from it "
+        f"at the step, misfit {misfit * 1e3:.4f} mV rms over {before.size} cycles")
+    return end, distance, misfit
+
+
 def settling_run(setting, args, vctrl, slope, curve, delay, params):
-    """Settling run with the behavioural oscillator and dividers fitted at this corner."""
+    """Settling run with the behavioural oscillator and dividers fitted at this corner, stepped at rest."""
     pole = vtoi_pole(params, vctrl)
     c_input = oscillator_input(setting, params)
     log(f"settling run's chain: V-to-I pole {pole / 1e6:.1f} MHz, {c_input * 1e15:.0f} fF on vctrl for the oscillator")
@@ -583,46 +737,37 @@ def settling_run(setting, args, vctrl, slope, curve, delay, params):
     # Find the chain's Vctrl on the target and the feedback phase there
     def prerun(volts):
         return settling_deck(setting, curve, delay, args.ratio, volts, [], PRERUN, 1.0, pole, c_input)
-    vctrl, fb = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(osc)", "settling_prerun")
+    vctrl, fb, _ = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(osc)", "settling_prerun")
 
     # Run the deck
-    rises = reference_edges(fb, args.stop, args.step_at, STEP)
-    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, args.stop, fb - 5e-9, pole, c_input)
+    step_at = STEP_AT
+    stop = step_at + AFTER_STEP
+    rises = reference_edges(fb, stop, step_at, STEP)
+    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, stop, fb - 5e-9, pole, c_input)
     cpu = timed(setting, setting.deck("settling", "Settling run, behavioural oscillator and dividers", text), 120)
     log(f"settling run took {cpu:.0f} s of CPU")
-    figures = loop_figures(setting, args.ratio, args.step_at, "v(osc)", "v(xfilter.zero)")
-    figures.update(cpu=cpu, run="settling run", vctrl_start=vctrl)
+    figures = loop_figures(setting, args.ratio, step_at, "v(osc)", "v(xfilter.zero)")
+
+    # Step only at rest
+    table = measure.read_table(setting.folder / WAVE)
+    end, distance, misfit = rest_at_step(setting, params, table, figures["state"]["origin"])
+    figures.update(cpu=cpu, run="settling run", vctrl_start=vctrl, residual=distance, misfit=misfit)
     return figures
 
 
 def compare(params, ratio, code, figures):
-    """The model's response to the same step from the run's own state, against the run's."""
+    """The model's response to the same step, started on its own lock plus the run's C1 residual and phase before it."""
     state, cycles = figures["state"], figures["cycles"]
-
-    # Hand the model the run's distance from its own static phase, placed on the model's static phase
-    # The static phases differ, so the run's raw phase would add a step that the run never took
-    vctrl, vzero = state["vctrl"], state["vzero"]
-    _, resting = model.loop.step_response(params, ratio, code, vctrl, vzero, 0.0, 0.0, cycles)
-    static = float(np.mean(resting[-10:]))
-    phase = state["phase"] - figures["static"] + static
-    times, at_lock = model.loop.step_response(params, ratio, code, vctrl, vzero, phase, STEP, cycles)
-    at_lock = at_lock - float(np.mean(at_lock[-10:]))
-
-    # Start C1 as far from the model's lock as the run's C1 is from its end, for the same reason
-    # step_response() puts C1 on the model's lock, which drops what the run has left to settle at the step. The whole
-    # deck starts from the logic's preset, so its C1 is still a millivolt or so from its end when the step falls.
-    lock = model.lock_vctrl(params, code, ratio * params.fref, near=vzero)
-    offset = vzero - state["vzero_end"]
-    start = lock + offset
-    errors = sampled_run(params, ratio, code, start, start + vctrl - vzero, phase - STEP, cycles)
+    lock = model.lock_vctrl(params, code, ratio * params.fref, near=state["vzero"])
+    if lock is None:
+        raise SystemExit(f"loop: band {code} does not reach {ratio * params.fref / 1e6:.0f} MHz in the model")
+    start = lock + figures["residual"]
+    errors = sampled_run(params, ratio, code, start, start + state["vctrl"] - state["vzero"], state["phase"] - STEP, cycles)
+    times = np.arange(cycles) / params.fref
     deviation = errors - float(np.mean(errors[-10:]))
     peak, settle = measure.settling(times, deviation, SETTLED, 0.0)
-    at_lock_settle = measure.settling(times, at_lock, SETTLED, 0.0)[1]
-    log(f"model with C1 on its lock instead, {offset * 1e3:+.2f} mV from the run's: overshoot "
-        f"{loop.overshoot(at_lock) * 1e12:.1f} ps, settling "
-        + (f"{at_lock_settle * 1e9:.1f} ns" if at_lock_settle is not None else "never"))
-    return {"peak": peak, "overshoot": loop.overshoot(deviation), "settle": settle, "static": static,
-            "response": (times, deviation), "c1_offset": offset, "overshoot_at_lock": loop.overshoot(at_lock)}
+    return {"peak": peak, "overshoot": loop.overshoot(deviation), "settle": settle, "static": float(np.mean(errors[-10:])),
+            "response": (times, deviation), "lock": lock}
 
 
 def sampled_run(params, ratio, code, vzero, vctrl, phase, cycles):
@@ -652,19 +797,16 @@ def report_comparison(setting, figures, result):
     np.savetxt(setting.folder / "step_response.txt", rows, fmt="%.6e",
                header=f"time_s {run.replace(' ', '_')}_s model_time_s model_s", comments="")
 
-    log(f"model started from the {run}'s state {state['origin'] * 1e9:.1f} ns in: Vctrl {state['vctrl']:.4f} V, "
-        f"C1 {state['vzero']:.4f} V, fb {state['phase'] * 1e12:+.1f} ps from ref "
-        f"({(state['phase'] - figures['static']) * 1e12:+.1f} ps from the run's static phase)")
+    log(f"model started on its own lock, C1 {result['lock']:.5f} V plus the run's {figures['residual'] * 1e3:+.4f} mV, "
+        f"with the run's phase before the step, fb {state['phase'] * 1e12:+.1f} ps from ref")
     log(f"overshoot {figures['overshoot'] * 1e12:.1f} ps ({run}), {result['overshoot'] * 1e12:.1f} ps (model)")
-    print(f"step_overshoot_ps = {figures['overshoot'] * 1e12:.1f}")
-    print(f"model_overshoot_ps = {result['overshoot'] * 1e12:.1f}")
-    print(f"model_peak_ps = {result['peak'] * 1e12:.1f}")
-    print(f"model_static_ps = {result['static'] * 1e12:.2f}")
-    print(f"model_c1_offset_mv = {result['c1_offset'] * 1e3:.3f}")
-    print(f"model_overshoot_at_lock_ps = {result['overshoot_at_lock'] * 1e12:.1f}")
+    emit(f"step_overshoot_ps = {figures['overshoot'] * 1e12:.1f}")
+    emit(f"model_overshoot_ps = {result['overshoot'] * 1e12:.1f}")
+    emit(f"model_peak_ps = {result['peak'] * 1e12:.1f}")
+    emit(f"model_static_ps = {result['static'] * 1e12:.2f}")
     complete = True
     if figures["overshoot"] > 0:
-        print(f"peak_error_pct = {percent(result['overshoot'], figures['overshoot']):.1f}")
+        emit(f"peak_error_pct = {percent(result['overshoot'], figures['overshoot']):.1f}")
     else:
         log(f"the {run} does not overshoot, so peak_error_pct has no base")
         complete = False
@@ -673,55 +815,91 @@ def report_comparison(setting, figures, result):
         complete = False
     else:
         log(f"settling {result['settle'] * 1e9:.1f} ns (model)")
-        print(f"model_settle_ns = {result['settle'] * 1e9:.1f}")
+        emit(f"model_settle_ns = {result['settle'] * 1e9:.1f}")
         if figures["settle"]:
-            print(f"settle_error_pct = {percent(result['settle'], figures['settle']):.1f}")
+            emit(f"settle_error_pct = {percent(result['settle'], figures['settle']):.1f}")
         else:
             complete = False
     return complete
 
 
 def record(setting, args, code, vctrl, figures):
-    """Keep what --compare-only needs beside the run's wave."""
-    data = {"corner": setting.corner, "ratio": args.ratio, "band": code, "vctrl": vctrl,
-            "step_at": args.step_at, "run": figures["run"]}
+    """Keep the run's operating point and the model's parameters beside its waves."""
+    data = {"corner": setting.corner, "ratio": args.ratio, "band": code, "vctrl": vctrl}
     (setting.folder / RUN).write_text(json.dumps(data, indent=1) + "\n")
     if figures.get("params") is not None:
         figures["params"].to_json(setting.folder / "model_parameters.json")
+
+
+def in_core_checks(cycles):
+    """Print the model's Kvco and pulse dip against the ten-cycle run's, for the rows that judge them."""
+    for name, core, modelled in (("kvco", cycles["kvco"], cycles["kvco_model"]), ("dip", cycles["dip"], cycles["dip_model"])):
+        emit(f"in_core_{name}_error_pct = {percent(modelled, core):.2f}")
+    emit(f"in_core_kvco_mhz_per_v = {cycles['kvco'] / 1e6:.1f}")
+    emit(f"model_kvco_mhz_per_v = {cycles['kvco_model'] / 1e6:.1f}")
+    emit(f"in_core_dip_mv = {cycles['dip'] * 1e3:.3f}")
+    emit(f"model_dip_mv = {cycles['dip_model'] * 1e3:.3f}")
+
+
+def two_runs(setting, args, code, vctrl, slope, curve, params):
+    """The ten-cycle transistor run with its in-core checks, then the settling run stepped at rest and the model."""
+    cycles = ten_cycle_run(child(setting, "cycles"), args, code, vctrl, slope, params)
+    emit(f"cycles_late_c1_mv = {cycles['late_mv']:.3f}")
+    emit(f"cycles_early_c1_mv = {cycles['early_mv']:.3f}")
+    emit(f"divider_delay_ps = {cycles['delay'] * 1e12:.0f}")
+    emit(f"cycles_cpu_s = {cycles['cpu']:.0f}")
+    if cycles["faults"]:
+        for fault in cycles["faults"]:
+            log(f"ten-cycle run: {fault}")
+        raise SystemExit("loop: the ten-cycle transistor run shows a wrong count or correction, so no lock figure is given")
+    log("ten-cycle run: every feedback period counts right, and C1 moves against the reference's offset")
+    in_core_checks(cycles)
+    failed = []
+
+    settling = settling_run(child(setting, "settling"), args, vctrl, slope, curve, cycles["delay"], params)
+    settling.update(power=cycles["power"])
+    emit(f"settling_cpu_s = {settling['cpu']:.0f}")
+    emit(f"rest_residual_mv = {settling['residual'] * 1e3:.4f}")
+    emit(f"rest_misfit_mv = {settling['misfit'] * 1e3:.4f}")
+    if not abs(settling["residual"]) < REST:
+        failed.append(f"the settling run is {settling['residual'] * 1e3:+.3f} mV from rest at its step, "
+                      f"{REST * 1e3:.1f} mV allowed")
+    return settling, failed
+
+
+def child(setting, name):
+    """A copy of the setting that runs in a subfolder of its own."""
+    other = copy.copy(setting)
+    other.folder = setting.folder / name
+    other.folder.mkdir(parents=True, exist_ok=True)
+    if not setting.signoff:
+        rundeck.spiceinit(other.folder)
+    return other
 
 
 def main():
     parser = argparse.ArgumentParser(description="Whole PLL loop at one corner.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", default="", help="comma list of blocks to take from bench/behavioural")
-    parser.add_argument("--ratio", type=int, default=18, choices=sorted(RATIOS))
-    parser.add_argument("--stop", type=float, help="end of the run, 1.6 us after the step by default")
-    parser.add_argument("--step-at", type=float, help="time of the 1 ns reference step, by method by default")
+    parser.add_argument("--rate", type=int, default=900, choices=sorted(RATES), help="output rate in MHz")
     parser.add_argument("--folder", help="run folder, build/loop/CORNER by default")
-    parser.add_argument("--method", choices=["whole", "split"], help="whole deck, or the settling and ten-cycle runs")
+    parser.add_argument("--method", choices=["whole", "split"], help="only the whole deck, or only the two runs")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
                         help="ngspice runs at once in the block characterisation")
     parser.add_argument("--logic", default=str(ROOT / "rtl"), help="folder of the logic's sources for the whole deck")
-    parser.add_argument("--no-compare", dest="compare", action="store_false", help="leave out the model")
-    parser.add_argument("--compare-only", action="store_true", help="compare the model with the run already in the folder")
     args = parser.parse_args()
+    args.ratio = RATES[args.rate]
     setting = Setting("loop", args.corner, args.folder, args.behavioural)
-    if args.compare_only:
-        return compare_only(setting, args)
-    method = args.method or METHOD.get(setting.corner, "whole")
-    if method == "split" and setting.behavioural:
-        raise SystemExit("loop: the two-run method takes its oscillator and dividers from the transistor benches")
-    if args.step_at is None:
-        args.step_at = STEP_AT[method]
-    if args.stop is None:
-        args.stop = args.step_at + AFTER_STEP
+    methods = (args.method,) if args.method else METHOD.get(setting.corner, ("whole", "split"))
     if setting.behavioural:
-        args.compare = False
+        if "split" in methods and args.method:
+            raise SystemExit("loop: the two-run method takes its oscillator and dividers from the transistor benches")
+        methods = ("whole",)
     target = args.ratio * FREF
     started = time.time()
     log(f"corner {setting.corner}, {target / 1e6:.0f} MHz, "
         + (f"behavioural blocks {','.join(setting.behavioural)}" if setting.behavioural else "transistor netlists")
-        + f", {'whole deck' if method == 'whole' else 'ten-cycle run and settling run'}")
+        + f", {' and '.join({'whole': 'whole deck', 'split': 'ten-cycle and settling runs'}[name] for name in methods)}")
 
     # Take the operating point from the corner's tuning table
     table, table_cpu = None, 0.0
@@ -731,86 +909,69 @@ def main():
         table, table_cpu = tuning_table(setting)
         code, vctrl, slope, curve = operating_point(table, target)
     log(f"start at band {code}, Vctrl {vctrl:.4f} V from the tuning table, Kvco {slope / 1e6:.0f} MHz/V")
-    print(f"band = {code}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
+    emit(f"band = {code}")
+    emit(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
 
-    if method == "whole":
-        figures = whole_run(setting, args, code, vctrl, slope, table)
-        log("lock error, spur, static phase, power and the step response come from the whole deck")
-        print(f"cpu_s = {figures['cpu']:.0f}")
+    # Start the model's block simulations and the whole deck, each beside the other
+    failed = []
+    with new_pool() as pool, concurrent.futures.ThreadPoolExecutor(1) as threads:
+        whole = threads.submit(whole_run, child(setting, "whole"), args, code, vctrl) if "whole" in methods else None
+        settling = None
+        if "split" in methods:
+            params, model_cpu = start_characterise(pool, setting, 1 if whole else args.jobs, [table]).result()
+            emit(f"characterise_cpu_s = {model_cpu + table_cpu:.0f}")
+            settling, failed = two_runs(setting, args, code, vctrl, slope, curve, params)
+            settling["params"] = params
+        figures = whole.result() if whole else None
+
+    # Print the lock figures: from the whole deck where it ran, else from the settling run
+    if figures:
+        log("lock error, spur, static phase and power come from the whole deck")
+        emit(f"cpu_s = {figures['cpu']:.0f}")
+        emit(f"start_error_ns = {figures['start_error'] * 1e9:.3f}")
+        emit(f"clock_good_us = {figures['clock_good'] * 1e6:.3f}")
+        emit(f"rest_us = {figures['rest'] * 1e6:.3f}")
+        emit(f"rest_c1_moved_mv = {figures['moved'] * 1e3:.4f}")
+        if settling:
+            log("the step response comes from the settling run, with behavioural oscillator and dividers fitted at this "
+                "corner from the same block benches as the model")
+            emit(f"settling_lock_error_ps = {settling['lock'] * 1e12:.2f}")
+            emit(f"settling_static_phase_ps = {abs(settling['static']) * 1e12:.2f}")
     else:
-        with new_pool() as pool:
-            params, model_cpu = start_characterise(pool, setting, args.jobs, [table]).result()
-        cycles = ten_cycle_run(setting, args, code, vctrl, slope)
-        print(f"cycles_late_c1_mv = {cycles['late_mv']:.3f}")
-        print(f"cycles_early_c1_mv = {cycles['early_mv']:.3f}")
-        print(f"divider_delay_ps = {cycles['delay'] * 1e12:.0f}")
-        print(f"cycles_cpu_s = {cycles['cpu']:.0f}")
-        if cycles["faults"]:
-            for fault in cycles["faults"]:
-                log(f"ten-cycle run: {fault}")
-            raise SystemExit("loop: the ten-cycle transistor run shows a wrong count or correction, so no lock figure is given")
-        log("ten-cycle run: every feedback period counts right, and C1 moves against the reference's offset")
-        figures = settling_run(setting, args, vctrl, slope, curve, cycles["delay"], params)
-        figures.update(power=cycles["power"], params=params, model_cpu=model_cpu)
-        log("lock error, spur, static phase and the step response come from the settling run, "
-            "with behavioural oscillator and dividers fitted at this corner; power comes from the ten-cycle transistor run")
-        print(f"settling_cpu_s = {figures['cpu']:.0f}")
-    if figures["model_cpu"] is not None:
-        print(f"characterise_cpu_s = {figures['model_cpu'] + table_cpu:.0f}")
-    vctrl = figures["vctrl_start"]
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    record(setting, args, code, vctrl, figures)
-
-    print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
-    print(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
-    print(f"spur_dbc = {figures['spur']:.1f}")
+        log("lock error, spur, static phase and the step response come from the settling run, with behavioural "
+            "oscillator and dividers fitted at this corner from the same block benches as the model; power comes from "
+            "the ten-cycle transistor run")
+        figures = settling
+    emit(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
+    emit(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
+    emit(f"spur_dbc = {figures['spur']:.1f}")
     # The row bounds the size of the static phase error; the sign says which edge leads
-    print(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
-    print(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
-    print(f"power_mw = {figures['power'] * 1e3:.3f}")
-    complete = step_figures(figures)
-    if args.compare and figures.get("params") is None:
-        complete = False
-    elif args.compare:
-        complete &= report_comparison(setting, figures, compare(figures["params"], args.ratio, code, figures))
+    emit(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
+    emit(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
+    emit(f"power_mw = {figures['power'] * 1e3:.3f}")
+
+    # Print the step response and the model's against it
+    complete = True
+    if settling:
+        emit(f"vctrl_start_v = {settling['vctrl_start']:.4f}")
+        record(setting, args, code, settling["vctrl_start"], settling)
+        complete = step_figures(settling)
+        complete &= report_comparison(setting, settling, compare(settling["params"], args.ratio, code, settling))
+    for failure in failed:
+        log(failure)
     log(f"done in {time.time() - started:.0f} s")
-    return 0 if complete else 1
+    return 0 if complete and not failed else 1
 
 
 def step_figures(figures):
     """Print the run's own step response, and return False when it never settles."""
     log(f"step response from the {figures['run']}")
-    print(f"step_peak_ps = {figures['peak'] * 1e12:.1f}")
+    emit(f"step_peak_ps = {figures['peak'] * 1e12:.1f}")
     if figures["settle"] is None:
         log("the phase error after the step never stays within 20 ps")
         return False
-    print(f"step_settle_ns = {figures['settle'] * 1e9:.1f}")
+    emit(f"step_settle_ns = {figures['settle'] * 1e9:.1f}")
     return True
-
-
-def compare_only(setting, args):
-    """Compare the model with a finished run in the folder, characterising the blocks again unless they are kept."""
-    kept = json.loads((setting.folder / RUN).read_text())
-    if kept["corner"] != setting.corner:
-        raise SystemExit(f"loop: the run in {setting.folder} is at {kept['corner']}, not {setting.corner}")
-
-    stored = setting.folder / "model_parameters.json"
-    if stored.is_file():
-        params = model.Parameters.from_json(stored)
-        log(f"model parameters from {stored.name}")
-    else:
-        with new_pool() as pool:
-            params, model_cpu = start_characterise(pool, setting, args.jobs).result()
-        params.to_json(stored)
-        print(f"characterise_cpu_s = {model_cpu:.0f}")
-    output = "v(clk_out)" if kept["run"] == "whole deck" else "v(osc)"
-    zero = "v(xcore.xfilter.zero)" if kept["run"] == "whole deck" else "v(xfilter.zero)"
-    figures = loop_figures(setting, kept["ratio"], kept["step_at"], output, zero)
-    figures["run"] = kept["run"]
-    complete = step_figures(figures)
-    complete &= report_comparison(setting, figures, compare(params, kept["ratio"], kept["band"], figures))
-    return 0 if complete else 1
 
 
 if __name__ == "__main__":

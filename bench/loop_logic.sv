@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module loop_logic #(
-    parameter int BAND = 16
+    parameter int BAND = 16,
+    parameter int RATE = 3
 ) (
     input  logic [6:0]  pins,
     output logic [13:0] drives
@@ -10,7 +11,9 @@ module loop_logic #(
 
     logic       ref_clk, rst_n, fb, late, early, hi, lo;
     logic       psel, penable;
-    logic [2:0] cycle;
+    logic [3:0] cycle;
+    logic [3:0] address;
+    logic [31:0] data;
     logic       pd, settle, preset, enable, gate_enable, core_rst_n, clock_good;
     logic [1:0] ratio;
     logic [4:0] band;
@@ -19,19 +22,23 @@ module loop_logic #(
     assign {ref_clk, rst_n, fb, late, early, hi, lo} = pins;
     assign drives = {pd, settle, preset, enable, gate_enable, core_rst_n, ratio, band, clock_good};
 
-    // Write the band override once the register reset has cleared
+    // Write the rate and then the band override once the register reset has cleared
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle <= 3'd0;
+            cycle <= 4'd0;
             psel <= 1'b0;
             penable <= 1'b0;
         end else begin
-            if (cycle != 3'd7)
+            if (cycle != 4'd15)
                 cycle <= cycle + 1'b1;
-            psel <= cycle == 3'd3 || cycle == 3'd4;
-            penable <= cycle == 3'd4;
+            psel <= cycle >= 4'd3 && cycle <= 4'd6;
+            penable <= cycle == 4'd4 || cycle == 4'd6;
         end
     end
+
+    // Start, output enable and the rate in CTRL, then the override in BAND
+    assign address = cycle <= 4'd5 ? 4'h0 : 4'h8;
+    assign data = cycle <= 4'd5 ? 32'h0000_0030 | (32'(RATE) << 2) : 32'h0001_0000 | (32'(BAND) << 8);
 
     // Shorten the bias wait and the lock count to fit the deck
     canlume_logic #(
@@ -48,8 +55,8 @@ module loop_logic #(
         .psel(psel),
         .penable(penable),
         .pwrite(1'b1),
-        .paddr(4'h8),
-        .pwdata(32'h0001_0000 | (32'(BAND) << 8)),
+        .paddr(address),
+        .pwdata(data),
         .prdata(),
         .pready(),
         .pslverr(),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, and a review of the first closed loop added L1 to L9. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, and a review of the plan changed after it added P1 to P5. The rows of M1 to M3, M6, M8 and P1 follow with the repairs that they need. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,38 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - minor
      - Every figure of the README's results table is taken from one sign-off run and names its bench, corner and run.
      - The README's results table.
+   * - M4
+     - The agreement rows at tt were set by a figure read after the step: the model's C1 started at the run's offset from the mean of its last ten cycles, 1.6 us after the step, and the deck was stepped 62 ps from its static phase with C1 1.21 mV from its end. The deck's logic ran with a bias wait of 8 and a lock count of 16 cycles, and the README did not say so.
+     - serious
+     - The step comes from the settling run at every corner, stepped only at rest. C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs. The step moved from 0.8 to 1.2 us, where ss was 0.085 mV from rest (``doc/notes/loop-rest-at-step.md``). The README gives the deck's logic parameters beside its figures.
+     - The rows agree_peak and agree_settle at every corner (bench loop), which print rest_residual_mv and rest_misfit_mv. ``tests/test_loop.py`` covers the relaxation fit with a known end value, both signs and a wrong time constant.
+   * - M5
+     - At ss and ff the settling run's oscillator and dividers are built from the model's own tuning table, V-to-I pole and vctrl capacitance, so a wrong Kvco, pole or capacitance in the model passes the agreement rows there.
+     - serious
+     - The README says that the agreement rows test the PFD, pump and filter against the model. The ten-cycle transistor run at every corner measures the in-core Kvco from a pre-run 30 mV above the tuned Vctrl and the vctrl dip of one pump pulse, and the rows in_core_kvco and in_core_dip hold the model to 5 % of each (``doc/notes/loop-in-core-checks.md``). The dip is 53 to 60 % off, so in_core_dip stands unmet in ``signoff/pending`` until the model carries the vctrl capacitance that the pump's pulses see. The V-to-I pole bench's rail and the capacitance at the pulses' speed go with the model repairs.
+     - The rows in_core_kvco and in_core_dip at every corner (bench loop). ``tests/test_loop.py`` covers the dip measurement and the model's dip with known answers.
+   * - M7
+     - The loop bench ran only at 900 MHz, and at 700 MHz and tt the tuned pre-run of the ten-cycle run stopped at t = 0 with every current NaN at Vctrl 0.5974 V.
+     - serious
+     - The deck's wrapper writes the rate over APB before the band override, and ``make loop`` takes ``RATE``. The start of every loop deck is robust by design (see the README and ``doc/notes/loop-deck-start.md``).
+     - ``make loop CORNER=tt RATE=600`` (and 700, 800), run once outside CI with the table by rate in the README.
+   * - P2
+     - A whole deck cut ten cycles after clock good reads the acquisition's tail, about 40 ps of drift over the lock window at tt.
+     - serious
+     - The whole deck at tt runs from reset release through the logic's preset and acquisition to clock good, on until C1 moves less than 0.1 mV in ten cycles, and reads lock, spur, static phase and power over the ten cycles after that. The bench places the reference so that the loop closes with fb 0.5 ns early and starts C1 where preset holds vctrl, which shortens the tail (``doc/notes/loop-whole-deck-placement.md``, ``doc/notes/loop-deck-cost.md``).
+     - The rows lock_typical, lock, ref_spur, power and static_phase at tt (bench loop), which print clock_good_us and rest_us, and fail when clock good never rises or C1 never comes to rest.
+   * - P3
+     - The pre-run's Vctrl is worth 78 to 117 ps of overshoot at 39 ps per mV against a 32 ps band for agree_peak.
+     - serious
+     - The model never starts from the pre-run: it starts on its own lock plus the fitted residual of C1 (row M4).
+     - agree_peak and agree_settle at every corner.
+   * - P4
+     - A check of one frequency at the tuned Vctrl cannot see a slope 20 % low, a wrong V-to-I pole or a vctrl capacitance twice too large.
+     - serious
+     - The in-core Kvco and pulse dip of row M5.
+     - The rows in_core_kvco and in_core_dip.
+   * - P5
+     - A transistor step run at tt that settles, steps and settles again passes the single-run CPU limit.
+     - serious
+     - The step at tt uses the two runs, as at ss and ff. The whole deck at tt keeps the logic, the acquisition, lock, spur, static phase and power.
+     - The CI's longest-run CPU, printed by ``.ci/run``, and the README's CPU figures.

@@ -222,3 +222,47 @@ def overshoot(err):
     if crossed.size == 0:
         return 0.0
     return float(beyond[crossed[0]:].max())
+
+
+def rest_point(samples, tolerance, span=10):
+    """Index of the first sample at rest, or None when the data never comes to rest.
+
+    samples holds one reading a reference cycle. Sample r is at rest when the
+    `span` cycles before it and the `span` cycles after it each move less than
+    tolerance, so a turning point of a slow swing, flat for one span only, is
+    not taken for rest.
+    """
+    values = vector("samples", samples, least=1)
+    span = whole("span", span, 1)
+    tolerance = number("tolerance", tolerance)
+    if tolerance <= 0:
+        raise ValueError(f"tolerance: must be positive, got {tolerance}")
+
+    # test each span before and after
+    for index in range(span, values.size - span):
+        before = abs(values[index] - values[index - span])
+        after = abs(values[index + span] - values[index])
+        if before < tolerance and after < tolerance:
+            return index
+    return None
+
+
+def relaxation_fit(t, samples, tau):
+    """End value, distance from it at the last sample and rms misfit of samples to end + a exp(-t/tau).
+
+    A least-squares fit with the time constant given, so a swing that is
+    not a single relaxation shows as a large misfit.
+    """
+    time = ascending("t", t, least=3)
+    values = vector("samples", samples, least=3)
+    same_length(t=time, samples=values)
+    tau = number("tau", tau)
+    if tau <= 0:
+        raise ValueError(f"tau: must be positive, got {tau}")
+
+    # solve for the end value and the amplitude at the last sample
+    decay = np.exp(-(time - time[-1]) / tau)
+    basis = np.column_stack([np.ones_like(decay), decay])
+    (end, distance), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    misfit = float(np.sqrt(np.mean((basis @ np.array([end, distance]) - values) ** 2)))
+    return float(end), float(distance), misfit

@@ -183,3 +183,105 @@ def test_compile_logic_fails_without_sources(tmp_path):
         folder = tmp_path
     with pytest.raises(SystemExit, match="no logic sources"):
         bench.compile_logic(Run, 21, tmp_path / "missing")
+
+
+def relaxing(tau=0.55e-6, end=0.6, start=3e-3, cycles=120):
+    """C1 read once a reference cycle while it relaxes to end from start above it."""
+    t = np.arange(cycles) * 20e-9
+    return t, end + start * np.exp(-t / tau)
+
+
+def test_rest_point_of_a_relaxation():
+    t, samples = relaxing()
+    index = loop.rest_point(samples, 1e-4, 10)
+    # ten cycles move 3 mV x exp(-t/tau) x (1 - exp(-0.2/0.55)) less than 0.1 mV from t = 1.09 us
+    moved = 3e-3 * np.exp(-(t - 0.2e-6) / 0.55e-6) * (1 - np.exp(-0.2e-6 / 0.55e-6))
+    assert index == int(np.flatnonzero(moved < 1e-4)[0])
+    assert loop.rest_point(-samples, 1e-4, 10) == index
+
+
+def test_rest_point_skips_a_turning_point():
+    t = np.arange(200) * 20e-9
+    # a slow swing is flat at its top, then falls for good
+    samples = np.where(t < 1e-6, 1e-3 * np.sin(np.pi * t / 2e-6), 1e-3 * np.exp(-(t - 1e-6) / 0.2e-6))
+    index = loop.rest_point(samples, 1e-4, 10)
+    assert t[index] > 1.5e-6
+
+
+def test_rest_point_never_at_rest():
+    t, samples = relaxing(tau=5e-6, start=20e-3)
+    assert loop.rest_point(samples, 1e-4, 10) is None
+    assert loop.rest_point([0.6] * 20, 1e-4, 10) is None
+    assert loop.rest_point([0.6] * 21, 1e-4, 10) == 10
+
+
+@pytest.mark.parametrize("samples, tolerance, span, message", [
+    ([0.6, np.nan, 0.6], 1e-4, 1, "non-finite"),
+    ([0.6] * 30, 0.0, 10, "positive"),
+    ([0.6] * 30, 1e-4, 0, "at least 1"),
+    ("garbled", 1e-4, 10, "numeric"),
+])
+def test_rest_point_garbled(samples, tolerance, span, message):
+    with pytest.raises(ValueError, match=message):
+        loop.rest_point(samples, tolerance, span)
+
+
+def test_relaxation_fit_known_end():
+    t, samples = relaxing(cycles=40)
+    end, distance, misfit = loop.relaxation_fit(t, samples, 0.55e-6)
+    assert end == pytest.approx(0.6, abs=1e-9)
+    assert distance == pytest.approx(3e-3 * np.exp(-t[-1] / 0.55e-6), rel=1e-6)
+    assert misfit < 1e-9
+    below, distance_below, _ = loop.relaxation_fit(t, 1.2 - samples, 0.55e-6)
+    assert below == pytest.approx(0.6, abs=1e-9)
+    assert distance_below == pytest.approx(-distance, rel=1e-6)
+
+
+def test_relaxation_fit_wrong_time_constant_misfits():
+    t, samples = relaxing(cycles=40)
+    _, _, right = loop.relaxation_fit(t, samples, 0.55e-6)
+    _, _, wrong = loop.relaxation_fit(t, samples, 0.275e-6)
+    assert wrong > 1e-5 > right
+
+
+@pytest.mark.parametrize("t, samples, tau, message", [
+    ([0, 1e-9, 2e-9, 3e-9], [0.6, 0.6, 0.6], 1e-6, "unequal"),
+    ([0, 2e-9, 1e-9], [0.6, 0.6, 0.6], 1e-6, "monotonic"),
+    ([0, 1e-9, 2e-9], [0.6, 0.6, 0.6], -1e-6, "positive"),
+    ([0, 1e-9], [0.6, 0.6], 1e-6, "at least 3"),
+])
+def test_relaxation_fit_garbled(t, samples, tau, message):
+    with pytest.raises(ValueError, match=message):
+        loop.relaxation_fit(t, samples, tau)
+
+
+def test_pulse_dip_reads_the_lowest_point():
+    bench = loop_bench()
+    t = np.linspace(0, 30e-9, 30001)
+    vctrl = np.full_like(t, 0.6)
+    inside = (t > 10.2e-9) & (t < 11e-9)
+    vctrl[inside] -= 8e-3 * np.sin(np.pi * (t[inside] - 10.2e-9) / 0.8e-9)
+    assert bench.pulse_dip(t, vctrl, 10e-9, 10.4e-9) == pytest.approx(8e-3, rel=1e-3)
+    # a dip before the fb edge or after the window is not the pulse's
+    assert bench.pulse_dip(t, vctrl, 20e-9, 20.4e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pulse_dip_no_point_inside():
+    bench = loop_bench()
+    t = np.array([0.0, 1e-9, 40e-9])
+    with pytest.raises(SystemExit, match="no time point"):
+        bench.pulse_dip(t, np.full(3, 0.6), 10e-9, 10.4e-9)
+
+
+def test_model_dip_is_charge_over_capacitance():
+    bench = loop_bench()
+    from types import SimpleNamespace
+    params = SimpleNamespace(c_vctrl=1e-12, c1=29e-12, r_filter=19e3, reset_pulse=0.4e-9,
+                             pump_vctrl=[0.4, 0.8], i_up=[20e-6, 20e-6], i_dn=[20e-6, 20e-6])
+    dip = bench.model_dip(params, 0.6, 0.3e-9)
+    # 20 uA for 0.3 ns on 1 pF, less the 3 % that leaves for C1 through R in the pulse and the overlap
+    assert dip == pytest.approx(6e-3 * np.exp(-0.55e-9 / (19e3 * 1e-12 * 29 / 30)), rel=2e-3)
+    assert bench.model_dip(params, 0.6, 0.6e-9) == pytest.approx(2 * dip, rel=0.02)
+    # a stronger down current deepens the dip in the reset overlap too
+    params.i_dn = [22e-6, 22e-6]
+    assert bench.model_dip(params, 0.6, 0.3e-9) > dip * 1.1

@@ -1,0 +1,33 @@
+# Whole loop: where the deck's CPU goes
+
+The whole deck at tt had grown to 3 us with the logic in d_cosim, and took 4053 s of CPU in the clean-clone CI run that released it. On another machine of the same kind it took 6810 s, past the 45 minutes that one ngspice run may take. This note records what was measured to find the cost, and what the deck now does.
+
+## The logic's path costs nothing per time point
+
+Short decks of the whole core at tt (schematic, 900 MHz, band 26, 50 steps an output cycle) were run side by side on an idle machine, with the controls either from sources or from the logic through d_cosim.
+
+| Deck | Simulated | Time points | Iterations | CPU |
+|---|---|---|---|---|
+| controls from sources, PFD enabled at 100 ns | 300 ns | 14 601 | 59 153 | 174 s |
+| logic through d_cosim, as in the deck | 300 ns | 19 170 | 70 576 | 212 s |
+| logic, as in the deck | 150 ns | 8 829 | 31 852 | 104 s |
+| logic, bridge input delays 50 ps in place of 1 ps | 150 ns | 8 829 | 31 852 | 115 s |
+| logic, d_cosim output delay 1 ns in place of 1 ps | 150 ns | 8 822 | 31 766 | 113 s |
+| logic, late, early, hi and lo left off the bridge | 150 ns | 8 829 | 31 886 | 117 s |
+| logic, never clocked (reference kept off the bridge) | 150 ns | 8 829 | 31 812 | 114 s |
+
+Every deck costs about 12 ms of CPU a time point, with the logic or without it. The bridge and co-simulation delays and the number of inputs do not change the count of time points, and neither does the logic's activity: the deck whose logic never leaves reset takes the same points. The extra points of the logic's deck come from the state of the core, which the logic holds in preset on band 16 through its bias wait and then releases into an acquisition with large phase errors. The deck is step-limited at 49 points a nanosecond while locked, so its cost is set by its length in simulated time and by the machine's load, which alone moved the same deck's CPU by a factor of up to 1.7.
+
+## Shorter deck
+
+The step response moved out of the whole deck into the settling run at every corner, so the whole deck at tt now ends ten reference cycles after C1 comes to rest. Its tail had been the other cost. The logic released preset at a phase error set by where the ring on band 16 happened to stand, up to half a reference period, and the acquisition from there left C1 2.6 mV from its end at clock good. The relaxation with R x C1 (0.55 us) then needed about 1.3 us more to bring C1 under 0.1 mV of movement in ten cycles, so the deck would have run about 2.3 us.
+
+The bench now places the reference so that the loop closes with fb 0.5 ns late (`doc/notes/loop-whole-deck-placement.md`), and the deck runs 1.2 us from preset release.
+
+| Deck | Simulated | CPU |
+|---|---|---|
+| Whole deck with the step, released main | 3.0 us | 4053 s |
+| Placement pre-run, to the loop's first comparison | 0.24 us | about 250 s |
+| Whole deck to rest and ten cycles | 1.43 us | see the README |
+
+The model's five-point oscillator deck (bench/osc_model.sp) stays the largest repeated cost. It runs nine times in the model bench (three temperatures at three corners), three times in the loop bench (the corner's own temperature) and three times in the jitter fault's rerun of the model bench, at 190 to 283 s each (`doc/notes/vco-model-deck-cost.md`).
