@@ -264,11 +264,12 @@ xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
 
 
-def start_state(vdd):
-    """Initial conditions of the ring's nodes and the dividers' latches in the whole core."""
-    ring = " ".join(f"v(xcore.xvco.ring{stage})={RING_START:g}" for stage in (1, 2, 3))
-    latches = " ".join(f"v(xcore.{node})={level * vdd:g}" for node, level in DIVIDER_START.items())
-    return f"{ring} {latches}"
+def start_state(setting):
+    """Initial conditions of the ring's nodes and the dividers' latches in the whole core, where they are transistors."""
+    nodes = [] if "vco" in setting.behavioural else [f"v(xcore.xvco.ring{stage})={RING_START:g}" for stage in (1, 2, 3)]
+    nodes += [f"v(xcore.{node})={level * setting.vdd:g}" for node, level in DIVIDER_START.items()
+              if node.split(".")[0][1:] not in setting.behavioural]
+    return " ".join(nodes)
 
 
 def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None, c1=None):
@@ -286,7 +287,7 @@ vsupply vdd 0 {setting.vdd}
 xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 {pins}
 + clk_out fb late early hi lo vctrl canlume_core
 cload clk_out 0 200f
-.ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl if c1 is None else c1:.4f} {start_state(setting.vdd)}
+.ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl if c1 is None else c1:.4f} {start_state(setting)}
 .save {saved}
 .control
 set wr_singlescale

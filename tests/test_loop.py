@@ -285,3 +285,13 @@ def test_model_dip_is_charge_over_capacitance():
     # a stronger down current deepens the dip in the reset overlap too
     params.i_dn = [22e-6, 22e-6]
     assert bench.model_dip(params, 0.6, 0.3e-9) > dip * 1.1
+
+
+def test_start_state_follows_the_blocks():
+    bench = loop_bench()
+    from types import SimpleNamespace
+    every = bench.start_state(SimpleNamespace(behavioural=[], vdd=1.14))
+    assert every.count("xcore.xvco.ring") == 3 and every.count("xcore.xdivn.") == 8 and every.count("xcore.xdiv2.") == 3
+    assert "v(xcore.xdivn.xbit0.s)=1.14" in every and "v(xcore.xdiv2.qb)=0" in every
+    assert bench.start_state(SimpleNamespace(behavioural=["vco", "div2", "divn"], vdd=1.2)) == ""
+    assert "xdiv2" not in bench.start_state(SimpleNamespace(behavioural=["div2"], vdd=1.2))
