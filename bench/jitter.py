@@ -2,7 +2,6 @@
 """Jitter estimate"""
 
 import argparse
-import copy
 import importlib.util
 import json
 import math
@@ -63,16 +62,6 @@ INPUT_GROUPS = (
 
 def log(message):
     print(f"jitter: {message}", flush=True)
-
-
-def child(setting, name):
-    """A copy of the setting that runs in its own subfolder."""
-    other = copy.copy(setting)
-    other.folder = setting.folder / name
-    other.folder.mkdir(parents=True, exist_ok=True)
-    if not setting.signoff:
-        rundeck.spiceinit(other.folder)
-    return other
 
 
 def lock_point(params, ratio):
@@ -378,7 +367,7 @@ def cpu_seconds():
 def estimate(setting, params, ratio=18, jobs=2):
     """Random jitter estimate at the rate's lock point, from the schematic, with each source's share."""
     started = cpu_seconds()
-    run = child(setting, "jitter")
+    run = setting.child("jitter")
     band, vctrl, kvco = lock_point(params, ratio)
     target = ratio * params.fref
     log(f"{target / 1e6:.0f} MHz: band {band}, Vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, runs in {run.folder}")

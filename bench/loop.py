@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import copy
 import importlib.util
 import json
 import math
@@ -26,7 +25,6 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 import model  # noqa: E402
-import rundeck  # noqa: E402
 from measure import loop  # noqa: E402
 from setting import Setting, level_sources  # noqa: E402
 
@@ -844,7 +842,7 @@ def in_core_checks(cycles):
 
 def two_runs(setting, args, code, vctrl, slope, curve, params):
     """The ten-cycle transistor run with its in-core checks, then the settling run stepped at rest and the model."""
-    cycles = ten_cycle_run(child(setting, "cycles"), args, code, vctrl, slope, params)
+    cycles = ten_cycle_run(setting.child("cycles"), args, code, vctrl, slope, params)
     emit(f"cycles_late_c1_mv = {cycles['late_mv']:.3f}")
     emit(f"cycles_early_c1_mv = {cycles['early_mv']:.3f}")
     emit(f"divider_delay_ps = {cycles['delay'] * 1e12:.0f}")
@@ -857,7 +855,7 @@ def two_runs(setting, args, code, vctrl, slope, curve, params):
     in_core_checks(cycles)
     failed = []
 
-    settling = settling_run(child(setting, "settling"), args, vctrl, slope, curve, cycles["delay"], params)
+    settling = settling_run(setting.child("settling"), args, vctrl, slope, curve, cycles["delay"], params)
     settling.update(power=cycles["power"])
     emit(f"settling_cpu_s = {settling['cpu']:.0f}")
     emit(f"rest_residual_mv = {settling['residual'] * 1e3:.4f}")
@@ -866,16 +864,6 @@ def two_runs(setting, args, code, vctrl, slope, curve, params):
         failed.append(f"the settling run is {settling['residual'] * 1e3:+.3f} mV from rest at its step, "
                       f"{REST * 1e3:.1f} mV allowed")
     return settling, failed
-
-
-def child(setting, name):
-    """A copy of the setting that runs in a subfolder of its own."""
-    other = copy.copy(setting)
-    other.folder = setting.folder / name
-    other.folder.mkdir(parents=True, exist_ok=True)
-    if not setting.signoff:
-        rundeck.spiceinit(other.folder)
-    return other
 
 
 def main():
@@ -916,7 +904,7 @@ def main():
     # Start the model's block simulations and the whole deck, each beside the other
     failed = []
     with new_pool() as pool, concurrent.futures.ThreadPoolExecutor(1) as threads:
-        whole = threads.submit(whole_run, child(setting, "whole"), args, code, vctrl) if "whole" in methods else None
+        whole = threads.submit(whole_run, setting.child("whole"), args, code, vctrl) if "whole" in methods else None
         settling = None
         if "split" in methods:
             params, model_cpu = start_characterise(pool, setting, 1 if whole else args.jobs, [table]).result()

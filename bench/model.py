@@ -2,7 +2,6 @@
 """Loop model bench"""
 
 import argparse
-import copy
 import importlib.util
 import math
 import os
@@ -61,11 +60,7 @@ def corner_temp(setting):
 
 def child(setting, name, temp=None):
     """A copy of the setting that runs in its own subfolder, at another temperature if asked."""
-    other = copy.copy(setting)
-    other.folder = setting.folder / name
-    other.folder.mkdir(parents=True, exist_ok=True)
-    if not setting.signoff:
-        rundeck.spiceinit(other.folder)
+    other = setting.child(name)
     if temp is not None:
         other.header, found = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", setting.header)
         if found != 1:

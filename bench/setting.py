@@ -1,5 +1,6 @@
 """Corner setting shared by the command benches"""
 
+import copy
 import os
 import subprocess
 from pathlib import Path
@@ -54,6 +55,15 @@ class Setting:
         if not pdk or not Path(pdk, STDCELL).is_file():
             raise SystemExit(f"{self.name}: PDK_ROOT does not hold the SG13G2 standard cells")
         self.stdcell = Path(pdk, STDCELL)
+
+    def child(self, name):
+        """A copy of the setting that runs in a subfolder of its own."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        if not self.signoff:
+            rundeck.spiceinit(other.folder)
+        return other
 
     def deck(self, name, title, body):
         """Write a deck with the corner's models and the cells, and return its path."""

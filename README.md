@@ -21,7 +21,11 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate. At the typical corner the whole loop is one transistor deck. At the slow and fast corners the whole deck took 2974 s and 3406 s of CPU in its timing runs, over the 30 minutes a corner at which two runs may stand in, so the loop bench uses the two-run method there (`doc/notes/loop-cpu-time.md`). The whole deck at tt stays one transistor deck because the row lock_typical needs every block on transistors there (4053 s of CPU in this run). At tt the logic in `rtl/` drives every control pin of the whole deck through d_cosim on Icarus, with the band override set over APB, so the deck starts from the logic's preset and acquires lock on its own. The reference steps by 1 ns at 1.4 us, after clock good, and the bench fails if clock good has not risen by then. The settling run starts on the Vctrl at which its own oscillator runs on 900 MHz, found by two pre-runs with the PFD disabled, with the first reference edge on the feedback edge, and its reference steps by 1 ns at 0.8 us. At ss and ff, lock error, spur, static phase and the step response come from the settling run, whose oscillator and dividers are behavioural and fitted to that corner's transistor benches. The count, the correction and the power come from one ten-cycle run with every block on transistors, its reference late and then early (`doc/notes/loop-two-run-checks.md`, `doc/notes/loop-model-agreement.md`).
+Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate.
+
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more. Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises or C1 never comes to rest. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
+
+A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
 | Row | Limit | tt | ss | ff | Worst case | Bench and run |
 |---|---|---|---|---|---|---|
@@ -159,9 +163,11 @@ The reset values start the PLL at 900 MHz in normal mode at reset release, with 
 
 ## Running it
 
-The main job is the whole loop on transistors at one corner, with its lock-transient plot in `build/loop/CORNER/lock_transient.png`:
+The main job is the loop on transistors at one corner and rate: the whole deck with the logic (at tt), the ten-cycle run and the settling run with the model beside it. It draws the lock transient in `build/loop/CORNER_RATE/lock_transient.png` and the step response in `build/loop/CORNER_RATE/step_response.png`:
 
-    make loop CORNER=tt
+    make loop CORNER=tt RATE=900
+
+`RATE` is 600, 700, 800 or 900 (MHz), and the deck's wrapper writes it over APB with the band override.
 
 The loop model with its block simulations at one corner, and the jitter estimate with its plot:
 

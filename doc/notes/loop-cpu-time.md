@@ -15,14 +15,14 @@ The bench's CPU adds the oscillator runs and the pre-run to the deck. The deck a
 
 ## Method by corner
 
-Two runs may stand in for the whole deck only where it would take over 30 minutes of CPU a corner. Both the slow and the fast deck took 50 to 57 minutes, so `bench/loop.py` uses the two-run method at ss and ff and the whole deck at tt (the `METHOD` table). At tt the deck stayed under 30 minutes in both CI runs but took 45 minutes on the loaded machine, so it sits near the limit. It stays whole there because the row lock_typical needs every block on transistors at tt. Use `--method whole` to run the whole deck at any corner by hand.
+Two runs may stand in for the whole deck only where it would take over 30 minutes of CPU a corner. Both the slow and the fast deck took 50 to 57 minutes, so `bench/loop.py` uses the two-run method there. A deck that also settles, steps and settles again would pass 30 minutes at tt as well, so the step response comes from the two runs at every corner, and the whole deck at tt stops ten cycles after C1 comes to rest (`loop-deck-cost.md`). It stays whole there because the row lock_typical needs every block on transistors at tt. Use `--method whole` or `--method split` to run one of them alone by hand, at any corner.
 
-| Corner | Method | Runs |
-|---|---|---|
-| tt | whole deck | tuning table at 27 C, two pre-runs, whole deck, with the model's other block simulations beside it |
-| ss, ff | two runs | tuning table at the corner's temperature, block simulations, two pre-runs and the ten-cycle run (reference 0.3 ns late, then 0.3 ns early), two pre-runs and the settling run |
+| Corner | Runs |
+|---|---|
+| tt | tuning table at 27 C; beside each other, the whole deck (compiled logic alone, placement pre-run, deck) and the two runs |
+| ss, ff | tuning table at the corner's temperature and the two runs |
 
-The ten-cycle run and the settling run are described in `loop-two-run-checks.md`. The tuning table is the model bench's own oscillator run at the corner's temperature, and it serves both the operating point and the model, so the bench runs no oscillator deck of its own.
+The two runs are the model's block simulations, three pre-runs and the ten-cycle run (reference 0.3 ns late, then 0.3 ns early), then two pre-runs and the settling run (`loop-two-run-checks.md`, `loop-rest-at-step.md`). The tuning table is the model bench's own oscillator run at the corner's temperature, and it serves both the operating point and the model, so the bench runs no oscillator deck of its own.
 
 ## CPU of the whole CI run
 
