@@ -50,9 +50,9 @@ REST_SPAN = 10
 C1_READ = 2e-9
 # The settling run's relaxation fit before the step starts after the loop's fast transient
 REST_FIT_START = 0.3e-6
-# The whole deck closes the loop with fb this far late at the PFD's first comparison. The logic raises enable just
-# after a rising reference edge, so an fb edge that comes after it is compared with the next reference edge, and fb is
-# placed early (doc/notes/loop-whole-deck-placement.md).
+# The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. The logic raises
+# enable just after a rising reference edge, so an fb edge that comes after it is compared with the next reference edge,
+# and fb is placed early (doc/notes/loop-whole-deck-placement.md).
 START_ERROR = -0.5e-9
 PLACEMENT_FIRST = 12e-9
 # The whole deck runs on from preset release for the acquisition, the rest test and the lock window
@@ -463,7 +463,8 @@ def new_pool():
 
 
 def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_edges):
-    """Shift of the reference grid that closes the loop with fb START_ERROR late, from one pre-run with the logic.
+    """Shift of the reference grid that closes the loop with fb START_ERROR after the reference (negative: before it),
+    and the level at which preset holds vctrl, from one pre-run with the logic.
 
     Until preset falls nothing in the core sees the reference, so a shift of the reference and the logic's clock
     moves the band step and the release with it, while the ring runs on. The phase at the first comparison then
@@ -496,7 +497,7 @@ def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_ed
     share = old / new
     held = float(np.interp(compared - period - C1_READ, t, table["v(vctrl)"]))
 
-    # Shift by the least positive amount that puts fb START_ERROR late
+    # Shift by the least positive amount that puts fb START_ERROR from the reference
     fb_period = ratio / new
     shift = ((error - START_ERROR) % fb_period) / share
     log(f"placement: fb {error * 1e9:+.3f} ns from the first comparison, ring at {old / 1e6:.1f} MHz before the band step "
@@ -566,10 +567,11 @@ def whole_run(setting, args, code, vctrl):
     # vctrl. vctrl starts as in the placement pre-run, since the ring's phase at the release follows its start.
     first, held = whole_placement(setting, vvp, code, vctrl, args.ratio, maxstep, saved, release_edges)
     release_at = first + (release_edges - 0.5) / FREF
-    stop = release_at + WHOLE_AFTER
+    stop = release_at + args.tail
     rises = reference_edges(first, stop, math.inf, 0.0)
     text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, None, maxstep, saved, vvp=vvp, c1=held)
-    cpu = timed(setting, setting.deck("loop", "Whole loop on transistors with the logic", text), 60)
+    # The sign-off configuration bounds the bench's own time
+    cpu = timed(setting, setting.deck("loop", "Whole loop on transistors with the logic", text), 180)
     log(f"whole deck took {cpu:.0f} s of CPU")
     faults = cosim_faults((setting.folder / "loop.log").read_text())
     if faults:
@@ -876,6 +878,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
                         help="ngspice runs at once in the block characterisation")
     parser.add_argument("--logic", default=str(ROOT / "rtl"), help="folder of the logic's sources for the whole deck")
+    parser.add_argument("--tail", type=float, default=WHOLE_AFTER, help="length of the whole deck after preset release, s")
     args = parser.parse_args()
     args.ratio = RATES[args.rate]
     setting = Setting("loop", args.corner, args.folder, args.behavioural)
