@@ -35,13 +35,15 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
 | pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
 | wake_settled (project row) | 99 to 101 % | 100.13 % | 100.08 % | 100.17 % | | wake (schematic) |
-| lock_typical | at most 25 ps | 2.86 ps | | | | loop, whole deck with the logic (schematic) |
-| lock | at most 25 ps | 2.86 ps | 3.96 ps | 1.09 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| ref_spur | at most -35 dBc | -64.9 dBc | -58.0 dBc | -60.5 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop, whole deck (schematic) |
-| agree_peak | at most 20 % | 7.1 % | 10.9 % | 5.3 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| agree_settle | at most 20 % | 1.5 % | 4.2 % | 2.1 % | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| static_phase (stretch) | at most 20 ps | 21.5 ps | 3.2 ps | 29.2 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| lock_typical | at most 25 ps | 2.10 ps | | | | loop: whole deck with the logic at tt, ten cycles after rest (schematic) |
+| lock | at most 25 ps | 2.10 ps | 4.26 ps | 1.24 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| ref_spur | at most -35 dBc | -68.4 dBc | -58.3 dBc | -60.3 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
+| power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop: whole deck (schematic) |
+| agree_peak | at most 20 % | 0.5 % | 0.9 % | 0.5 % | | loop: settling run against the model at every corner (schematic, model) |
+| agree_settle | at most 20 % | 3.2 % | 2.2 % | 0.6 % | | loop: settling run against the model at every corner (schematic, model) |
+| static_phase (stretch) | at most 20 ps | 40.7 ps | 3.7 ps | 28.8 ps | | loop: whole deck at tt, settling run at ss and ff (schematic), fb early |
+| in_core_kvco (project row) | at most 5 % | 0.20 % | 0.40 % | 0.27 % | | loop: ten-cycle run against the model (schematic, model) |
+| in_core_dip (project row) | at most 5 % | 57.7 % | 60.3 % | 53.1 % | unmet at every corner, listed in `signoff/pending` | loop: ten-cycle run against the model (schematic, model) |
 | bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
@@ -53,7 +55,9 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | logic_cases | at least 8 | 16 | | | | logic |
 | logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
 
-The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, below the ends of the tuning and pump tables, where the model extends them in a straight line (`doc/notes/logic-drift-rows.md`). In the whole deck at tt the logic raised clock good at 0.982 us. At the step the deck was still 62 ps from its static phase, with C1 1.21 mV from its end, so the model starts with the same offsets. With C1 on the model's own lock instead, as before this release, the model overshoots 102.8 ps against the deck's 161.1 ps, 36 % apart (`doc/notes/logic-in-loop-step.md`).
+The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, below the ends of the tuning and pump tables, where the model extends them in a straight line (`doc/notes/logic-drift-rows.md`).
+
+In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. The in-core dip of one pump pulse is 2.1 to 2.5 times the model's, because the model puts the 0.99 pF that vctrl shows at 1 MHz on the node at once, while the pulse first reaches only part of it (`doc/notes/loop-in-core-checks.md`).
 
 The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
@@ -74,33 +78,35 @@ Other figures of the same run:
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
-| Vctrl at the start, V | 0.601 | 0.577 | 0.590 | loop |
-| Vctrl at the end, V | 0.599 | 0.577 | 0.590 | loop |
-| Clock good from the logic, us | 0.982 |  |  | loop |
+| Vctrl at the settling run's start, V | 0.6038 | 0.5774 | 0.5899 | loop |
+| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5990 | 0.5772 | 0.5896 | loop |
+| fb at the whole deck's first comparison, ns | -0.467 |  |  | loop |
+| Clock good from the logic, us (whole deck) | 0.678 |  |  | loop |
+| C1 at rest, us (whole deck) | 0.898 |  |  | loop |
+| C1 from its fitted end at the step, mV (settling run) | -0.029 | -0.049 | -0.010 | loop |
+| Kvco over 30 mV in the core and in the model, MHz/V | 601.0, 602.2 | 532.7, 534.8 | 642.4, 644.2 | loop |
+| vctrl dip of one pump pulse in the core and in the model, mV | 17.63, 7.46 | 15.28, 6.06 | 19.06, 8.94 | loop |
 | Kvco at 900 MHz, MHz/V | 601 | 536 | 644 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
 | C1, pF | 29.0 | 32.0 | 26.1 | model |
-| Capacitance on vctrl, pF | 0.99 | 1.05 | 0.96 | model |
+| Capacitance on vctrl at 1 MHz, pF | 0.99 | 1.05 | 0.96 | model |
 | V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
 | Reset pulse, ps | 432 | 607 | 313 | model |
 | Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, ps (run) | 161.1 | 110.0 | 124.6 | loop |
-| Overshoot after the 1 ns step, ps (model) | 149.6 | 98.0 | 118.0 | loop |
-| Overshoot with C1 on the model's lock, ps (model) | 102.8 | 105.6 | 120.3 | loop |
-| C1 from its end at the step, mV (run) | -1.21 | 0.20 | 0.06 | loop |
-| Settling to 20 ps after the step, ns (run) | 1030 | 1069 | 887 | loop |
-| Settling to 20 ps after the step, ns (model) | 1045 | 1024 | 869 | loop |
-| C1 in three cycles, reference late, mV |  | -0.337 | -0.586 | loop |
-| C1 in three cycles, reference early, mV |  | 0.346 | 0.946 | loop |
+| Overshoot after the 1 ns step, run and model, ps | 114.3, 113.8 | 107.1, 108.1 | 123.9, 124.4 | loop |
+| Settling to 20 ps after the step, run and model, ns | 1004, 972 | 1074, 1051 | 877, 883 | loop |
+| C1 in three cycles, reference late, mV | -0.445 | -0.338 | -0.583 | loop |
+| C1 in three cycles, reference early, mV | 0.621 | 0.344 | 0.947 | loop |
+| Osc-to-fb delay in the core, ps | 505 | 726 | 364 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.01 | loop |
-| CPU of the whole deck, s | 4053 |  |  | loop |
-| CPU of the ten-cycle run, s |  | 232 | 282 | loop |
-| CPU of the settling run, s |  | 303 | 322 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 209 | 185 | 229 | loop |
-| CPU of the model bench with its logic rows, s | 726 | 549 | 666 | model |
+| CPU of the whole deck, s | 1598 |  |  | loop |
+| CPU of the ten-cycle run, s | 233 | 233 | 255 | loop |
+| CPU of the settling run, s | 300 | 290 | 302 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 172 | 152 | 195 | loop |
+| CPU of the model bench with its logic rows, s | 647 | 480 | 584 | model |
 
-The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset through its acquisition and the 1 ns step at 1.4 us. The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -187,7 +193,7 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list and the run's wall time and total CPU time.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, and the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on.
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
@@ -195,7 +201,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 85 min 10 s of wall time and 180.6 min of CPU in all, under the 200-minute limit. The whole deck at tt took 4053 s of CPU and sets the wall time, because it runs 3 us with the logic in d_cosim. The model bench took 549 to 726 s a corner with its logic rows and the jitter estimate at tt, the logic bench 8 s, and the three planted faults 463 s of wall time. An earlier clean-clone run of the same benches gave every figure above exactly, with 162.2 min of CPU and 3422 s for the whole deck, so the deck's CPU moves by a fifth with the machine's load.
+The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 45 min 50 s of wall time, 143.4 min of CPU in all and 26.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The whole deck simulates 1.43 us and sets the wall time with the tuning table and the placement pre-run ahead of it. The model bench took 480 to 647 s a corner with its logic rows, the jitter estimate at tt included, the logic bench 7 s, and the three planted faults 384 s of wall time. `doc/notes/loop-deck-cost.md` records where the deck's CPU goes.
 
 ## Requirements
 

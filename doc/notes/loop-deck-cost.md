@@ -26,8 +26,10 @@ The bench now places the reference so that the loop closes with fb 0.5 ns late (
 
 | Deck | Simulated | CPU |
 |---|---|---|
-| Whole deck with the step, released main | 3.0 us | 4053 s |
-| Placement pre-run, to the loop's first comparison | 0.24 us | about 250 s |
-| Whole deck to rest and ten cycles | 1.43 us | see the README |
+| Whole deck with the step, in the clean-clone CI run before this change | 3.0 us | 4053 s |
+| Placement pre-run, to the loop's first comparison, in the clean-clone CI run of this change | 0.24 us | 225 s |
+| Whole deck to rest and ten cycles, same run | 1.43 us | 1598 s |
+
+In that run C1 came to rest at 0.898 us and the lock window ended 0.35 us before the deck did. The deck keeps the 1.2 us after preset release, because at 700 MHz the window ended only 70 ns before it. At 600 and 800 MHz the loop locks 10 to 12 mV away from the level at which preset holds vctrl, C1 relaxes over that distance with R x C1, and the deck needs 2.4 us after the release (`--tail`), which the README's table by rate gives.
 
 The model's five-point oscillator deck (bench/osc_model.sp) stays the largest repeated cost. It runs nine times in the model bench (three temperatures at three corners), three times in the loop bench (the corner's own temperature) and three times in the jitter fault's rerun of the model bench, at 190 to 283 s each (`doc/notes/vco-model-deck-cost.md`).
