@@ -59,6 +59,17 @@ The lock and drift rows come from the RTL on Icarus around the loop model, with 
 
 In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. The in-core dip of one pump pulse is 2.1 to 2.5 times the model's, because the model puts the 0.99 pF that vctrl shows at 1 MHz on the node at once, while the pulse first reaches only part of it (`doc/notes/loop-in-core-checks.md`).
 
+The loop bench was also run once at each of the other rates at tt, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run above. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
+
+| Rate | Band | Vctrl in the lock window | fb at the first comparison | Clock good | C1 at rest | Lock error | Spur | Power | Overshoot, run and model | Settling to 20 ps, run and model | agree_peak, agree_settle |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 600 MHz | 17 | 0.6136 V (settling run) | -0.627 ns | 0.616 us | not within 2.65 us | 3.31 ps (settling run) | -62.4 dBc (settling run) | 3.37 mW (ten-cycle run) | 112.5, 113.6 ps | 961, 971 ns | 1.1 %, 1.0 % |
+| 700 MHz | 21 | 0.5963 V | -0.755 ns | 0.743 us | 1.163 us | 4.63 ps | -59.6 dBc | 3.41 mW | 111.9, 113.4 ps | 958, 967 ns | 1.4 %, 1.0 % |
+| 800 MHz | 24 | 0.5848 V | -0.593 ns | 0.890 us | 2.150 us | 4.62 ps | -59.4 dBc | 3.46 mW | 109.2, 113.5 ps | 915, 966 ns | 3.9 %, 5.5 % |
+| 900 MHz | 26 | 0.5990 V | -0.467 ns | 0.678 us | 0.898 us | 2.10 ps | -68.4 dBc | 3.57 mW | 114.3, 113.8 ps | 1004, 972 ns | 0.5 %, 3.2 % |
+
+The lock error, spur and power come from the whole deck where it came to rest. The step response comes from the settling run and the model at every rate. The in-core Kvco agrees with the model's to 0.34 %, 1.00 % and 0.01 % at 600, 700 and 800 MHz, and the in-core dip is 57 to 59 % off the model's at each of them.
+
 The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
 | Source | Share (ps rms) |

@@ -30,6 +30,6 @@ The bench now places the reference so that the loop closes with fb 0.5 ns late (
 | Placement pre-run, to the loop's first comparison, in the clean-clone CI run of this change | 0.24 us | 225 s |
 | Whole deck to rest and ten cycles, same run | 1.43 us | 1598 s |
 
-In that run C1 came to rest at 0.898 us and the lock window ended 0.35 us before the deck did. The deck keeps the 1.2 us after preset release, because at 700 MHz the window ended only 70 ns before it. At 600 and 800 MHz the loop locks 10 to 12 mV away from the level at which preset holds vctrl, C1 relaxes over that distance with R x C1, and the deck needs 2.4 us after the release (`--tail`), which the README's table by rate gives.
+In that run C1 came to rest at 0.898 us and the lock window ended 0.35 us before the deck did. The deck keeps the 1.2 us after preset release, because at 700 MHz the window ended only 70 ns before it. At 600 and 800 MHz the loop locks 14 and 10 mV away from the level at which preset holds vctrl, and C1 relaxes over that distance with R x C1. With 2.4 us after the release (`--tail 2.4e-6`) the deck came to rest at 2.15 us at 800 MHz, and at 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, too late for the ten cycles after it (the README's table by rate).
 
 The model's five-point oscillator deck (bench/osc_model.sp) stays the largest repeated cost. It runs nine times in the model bench (three temperatures at three corners), three times in the loop bench (the corner's own temperature) and three times in the jitter fault's rerun of the model bench, at 190 to 283 s each (`doc/notes/vco-model-deck-cost.md`).
