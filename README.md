@@ -212,7 +212,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 45 min 50 s of wall time, 143.4 min of CPU in all and 26.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The whole deck simulates 1.43 us and sets the wall time with the tuning table and the placement pre-run ahead of it. The model bench took 480 to 647 s a corner with its logic rows, the jitter estimate at tt included, the logic bench 7 s, and the three planted faults 384 s of wall time. `doc/notes/loop-deck-cost.md` records where the deck's CPU goes.
+The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 45 min 50 s of wall time, 143.4 min of CPU in all and 26.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. A second clean-clone run, of the commit that adds the loop bench's `--tail` option with its default unchanged, gave every figure above exactly, with 40 min 26 s of wall time, 121.4 min of CPU and 21.9 min for the whole deck, while the runs at 600 and 800 MHz shared the machine for part of it. The whole deck simulates 1.43 us and sets the wall time with the tuning table and the placement pre-run ahead of it. The model bench took 480 to 647 s a corner with its logic rows, the jitter estimate at tt included, the logic bench 7 s, and the three planted faults 384 s of wall time. `doc/notes/loop-deck-cost.md` records where the deck's CPU goes.
 
 ## Requirements
 
