@@ -25,8 +25,8 @@ The architecture was reviewed before any circuit was designed, by reading and ca
    * - 3
      - A loop deck started from a Vctrl interpolated between oscillator points starts 0.1 to 0.4 % off frequency, which moves the overshoot by up to 30 %, so the model comparison fails with a correct model.
      - serious
-     - The whole deck at tt starts from the logic's preset and acquires lock with the RTL acting through d_cosim, and a real-edged reference steps by 1 ns at 1.4 us, after clock good. In the settling run two pre-runs with the PFD disabled move Vctrl to where the run's own ring is on frequency and find the feedback edge there, the run starts with the reference on that edge, and the reference steps at 0.8 us. The model starts from the run's state at the step, its phase and C1 as far from its own static phase and lock as the run's are from theirs.
-     - The rows agree_peak and agree_settle at every corner (bench loop): the model starts from the run's own state at the step.
+     - The step comes from the settling run at every corner. Two pre-runs with the PFD disabled move Vctrl to where the run's own ring is on frequency and find the feedback edge there, the run starts with the reference on that edge, and a real-edged reference steps by 1 ns at 1.2 us, only at rest. The model starts on its own lock plus C1's fitted residual at the step and the run's phase before it, never from the pre-runs (rows M4 and P3).
+     - The rows agree_peak and agree_settle at every corner (bench loop).
    * - 4
      - With the PFD and pump running against a resistive vmid tap during the band search, the loop pulls fb onto ref for any nearby band, and the search ends at the far edge.
      - fatal
