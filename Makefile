@@ -9,16 +9,25 @@ VDD_ff = 1.26
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
+.PHONY: all packages test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
 
 all: test loop
 
+# Python packages that the benches and tests import
+PACKAGES = build/.packages
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
 # Unit tests of the measurement code
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Whole loop on transistors at one corner and rate, with its plots
-loop:
+loop: $(PACKAGES)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --rate $(RATE) --folder $(LOOP_DIR)
 	@if [ -f $(LOOP_DIR)/whole/loop_wave.txt ]; then \
 		$(PYTHON) bench/plot_loop.py $(LOOP_DIR)/whole/loop_wave.txt $(LOOP_DIR)/lock_transient.png --vdd $(VDD_$(CORNER)) \
@@ -27,17 +36,17 @@ loop:
 		--step $(LOOP_DIR)/step_response.txt --title "Settling run and model, $(CORNER), $(RATE) MHz"
 
 # Whole loop on behavioural blocks, for loop studies
-loop-behavioural:
+loop-behavioural: $(PACKAGES)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural bias,pfd,pump,vco,div2,divn,window,clkgate,outbuf
 
 # Random jitter estimate at 900 MHz, with its phase noise plot
 .PHONY: jitter
-jitter:
+jitter: $(PACKAGES)
 	$(PYTHON) bench/jitter.py --corner $(CORNER)
 	$(PYTHON) bench/plot_noise.py build/jitter/$(CORNER)/jitter/estimate.json build/jitter/$(CORNER)/phase_noise.png --title "Phase noise at 900 MHz, $(CORNER), estimate from the schematic"
 
 # Logic bench around the loop model and the reset test, then a synthesis check of rtl/
-logic:
+logic: $(PACKAGES)
 	$(PYTHON) bench/logic.py
 
 synth:

@@ -216,7 +216,7 @@ The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed
 
 ## Requirements
 
-The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with numpy, pytest, matplotlib and cocotb. `.ci/run` installs the Python packages and runs the tests and the sign-off.
+The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with pip. The Python packages (numpy, pytest, matplotlib and cocotb 2) are listed once in `requirements.txt`. `make loop`, `make test`, `make logic` and `make jitter` install them with pip the first time they run, and `.ci/run` installs the same list through `make packages` before it runs the tests and the sign-off.
 
 ## Layout of the repository
 
