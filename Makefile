@@ -19,7 +19,7 @@ PACKAGES = build/.packages
 packages: $(PACKAGES)
 
 $(PACKAGES): requirements.txt
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p build && touch $@
 
 # Unit tests of the measurement code
