@@ -229,14 +229,14 @@ def noise_control(runs):
 
 
 def spectrum(path):
-    """Frequency, total, flicker part and the device totals of one noise run (densities squared)."""
+    """Frequency, total, flicker part of each device and the device totals of one noise run (densities squared)."""
     columns = read_raw(path)
     names = {name for name, _ in columns}
     frequency = next((values for name, values in columns if name == "frequency"), None)
     total = next((values for name, values in columns if name == "onoise_spectrum"), None)
     if frequency is None or total is None:
         raise SystemExit(f"jitter: {path} holds no noise spectrum")
-    flicker = np.zeros_like(total)
+    flicker = {}
     devices = {}
     for name, values in columns:
         if not name.startswith("onoise_") or name in ("onoise_spectrum",):
@@ -244,7 +244,7 @@ def spectrum(path):
         owner, _, part = name.rpartition("_")
         if owner in names:
             if part in ("flicker", "1overf"):
-                flicker += values ** 2
+                flicker[owner] = flicker.get(owner, 0) + values ** 2
         else:
             devices[name] = values ** 2
     if not devices:
@@ -261,7 +261,7 @@ def on_grid(frequency, density):
 
 
 def ring_noise(setting, band, vctrl, bias, f0):
-    """White density at f0 and flicker density on GRID of each ring node at each bias point."""
+    """White density at f0 of each ring node at each bias point, and each device's flicker density there on GRID."""
     holds = [f"vhold{node} xvco.{node} 0 dc {bias[0][node]:.6f}" for node in NODES]
     holds.append(f"vholdrail xvco.rail 0 dc {bias[0]['rail']:.6f}")
     holds += [f"hsense{node} sense{node} 0 vhold{node} 1" for node in NODES]
@@ -278,15 +278,23 @@ vnoise nin 0 dc 0 ac 1
 """
     clear(setting, [path for _, path, _, _ in runs])
     setting.simulate(setting.deck("ring_noise", "Ring node noise at the bias points", body), 20)
+
+    # Read every run, keeping each device's flicker apart
     white = np.empty((len(NODES), len(bias)))
-    flicker = np.empty((len(NODES), len(bias), GRID.size))
+    parts = {}
     for index in range(len(bias)):
         for place, node in enumerate(NODES):
-            frequency, total, part, _ = spectrum(setting.folder / f"ring_{index:02d}_{node}.raw")
-            flicker[place, index] = on_grid(frequency, part)
+            frequency, total, flicker, _ = spectrum(setting.folder / f"ring_{index:02d}_{node}.raw")
+            for device, density in flicker.items():
+                parts.setdefault(device, np.zeros((len(NODES), len(bias), GRID.size)))[place, index] = on_grid(frequency, density)
             # Read the white part at the oscillation frequency, where the bank's series resistance also counts
+            part = sum(flicker.values(), np.zeros_like(total))
             white[place, index] = np.exp(np.interp(math.log(f0), np.log(frequency), np.log(np.maximum(total - part, 1e-300))))
-    return white, flicker
+    if not parts:
+        raise SystemExit("jitter: the ring noise runs report no flicker part")
+    devices = sorted(parts)
+    names = [device[len("onoise_"):].partition(".")[2].rpartition(".")[0] or device for device in devices]
+    return white, np.stack([parts[device] for device in devices], axis=1), names
 
 
 def input_noise(setting, band, vctrl, rail):
@@ -379,7 +387,7 @@ def estimate(setting, params, ratio=18, jobs=2):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         input_job = pool.submit(input_noise, run, band, vctrl, ring["rail"])
         pump_job = pool.submit(pump_noise, run, vctrl)
-        white, flicker = ring_noise(run, band, vctrl, ring["bias"], 1 / ring["period"])
+        white, flicker, devices = ring_noise(run, band, vctrl, ring["bias"], 1 / ring["period"])
         gain, sources = input_job.result()
         pump = pump_job.result()
 
@@ -389,6 +397,11 @@ def estimate(setting, params, ratio=18, jobs=2):
     h = np.array([[noise.periodic_interp(phases, sensitivity, point[f"phase_{node}"]) for point in ring["bias"]] for node in NODES])
     ring_white, ring_flicker = noise.ring_phase_noise(GRID, h, white, flicker)
     free = {"ring": ring_white + ring_flicker}
+
+    # Name the devices that set the ring's flicker at 1 MHz
+    by_device = noise.device_flicker(GRID, h, flicker)[:, np.argmin(abs(GRID - 1e6))]
+    leaders = {devices[index]: float(by_device[index] / by_device.sum() * 100) for index in np.argsort(by_device)[::-1][:6]}
+    log("ring flicker at 1 MHz by device: " + ", ".join(f"{name} {share:.1f} %" for name, share in leaders.items()))
     f_out = 1 / ring["period"]
 
     # Sources at the oscillator input, referred to Vctrl through the V-to-I gain
@@ -426,7 +439,7 @@ def estimate(setting, params, ratio=18, jobs=2):
     (run.folder / "estimate.json").write_text(json.dumps({
         "figures": figures, "sources_ps": shares, "jitter_ps": jitter_ps, "curves": curves,
         "isf": {"phases": ring["phases"], "h": ring["isf"], "nodes": ring["nodes"]},
-        "bias": ring["bias"], "white": white.tolist()}, indent=1) + "\n")
+        "bias": ring["bias"], "white": white.tolist(), "ring_flicker_devices_pct_1mhz": leaders}, indent=1) + "\n")
     log(f"data written to {run.folder / 'estimate.json'}")
     return {"jitter_ps": jitter_ps, "sources": shares, "curves": curves, "figures": figures}
 

@@ -123,31 +123,47 @@ def periodic_interp(phases, values, at):
 
 
 # Free-running ring
-def ring_phase_noise(freq, h, white, flicker):
-    """One-sided S_phi(f) of the free-running ring in rad^2/Hz, as (white part, flicker part).
-
-    h[node][point] is the impulse sensitivity (rad/C) at the bias points,
-    which must be spread evenly over the cycle; white[node][point] the white
-    current density (A^2/Hz) there, flicker[node][point][f] the flicker
-    density at each offset frequency.
-    """
+def _ring_inputs(freq, h, flicker):
     frequency = _grid(freq)
     sensitivity = np.asarray(h, dtype=float)
     if sensitivity.ndim != 2:
         raise ValueError(f"h: expected [node][point], got shape {sensitivity.shape}")
     sensitivity = _array("h", sensitivity, sensitivity.shape)
+    flicker = _array("flicker", flicker, (sensitivity.shape[0], None, sensitivity.shape[1], frequency.size))
+    if (flicker < 0).any():
+        raise ValueError("flicker densities cannot be negative")
+    return frequency, sensitivity, flicker
+
+
+def device_flicker(freq, h, flicker):
+    """One-sided flicker S_phi(f) of the free-running ring in rad^2/Hz, one row for each device.
+
+    h[node][point] is the impulse sensitivity (rad/C) at the bias points,
+    which must be spread evenly over the cycle, and flicker[node][device][point][f]
+    each device's flicker density (A^2/Hz) into the node at each offset frequency.
+    """
+    frequency, sensitivity, flicker = _ring_inputs(freq, h, flicker)
+
+    # Upconvert each device's flicker through the ISF's mean on its own, then add in power.
+    # A node's total density would let devices that conduct in opposite halves of the cycle cancel.
+    upconverted = np.mean(sensitivity[:, None, :, None] * np.sqrt(flicker), axis=2) ** 2
+    return upconverted.sum(axis=0) / (2 * math.pi * frequency) ** 2
+
+
+def ring_phase_noise(freq, h, white, flicker):
+    """One-sided S_phi(f) of the free-running ring in rad^2/Hz, as (white part, flicker part).
+
+    h and flicker are as in device_flicker, and white[node][point] is the
+    white current density (A^2/Hz) at the bias points.
+    """
+    frequency, sensitivity, _ = _ring_inputs(freq, h, flicker)
     white = _array("white", white, sensitivity.shape)
-    flicker = _array("flicker", flicker, sensitivity.shape + (frequency.size,))
-    if (white < 0).any() or (flicker < 0).any():
-        raise ValueError("white and flicker densities cannot be negative")
-    radian = (2 * math.pi * frequency) ** 2
+    if (white < 0).any():
+        raise ValueError("white densities cannot be negative")
 
-    # white noise folds through the whole ISF
+    # fold white noise through the whole ISF
     folded = np.sum(np.mean(sensitivity ** 2 * white, axis=1))
-
-    # flicker is upconverted through the ISF's mean
-    upconverted = np.sum(np.mean(sensitivity[:, :, None] * np.sqrt(flicker), axis=1) ** 2, axis=0)
-    return folded / radian, upconverted / radian
+    return folded / (2 * math.pi * frequency) ** 2, device_flicker(frequency, sensitivity, flicker).sum(axis=0)
 
 
 # Sources at the oscillator input and the pump

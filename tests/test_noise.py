@@ -17,7 +17,7 @@ def test_white_noise_through_a_sine_isf():
     print("white noise through h = A sin(2 pi x)")
     amplitude, white = 3e12, 4e-22
     h = amplitude * np.sin(2 * math.pi * PHASES)
-    folded, upconverted = noise.ring_phase_noise(GRID, [h], [np.full(16, white)], np.zeros((1, 16, GRID.size)))
+    folded, upconverted = noise.ring_phase_noise(GRID, [h], [np.full(16, white)], np.zeros((1, 1, 16, GRID.size)))
     expected = amplitude ** 2 * white / 2 / (2 * math.pi * GRID) ** 2
     assert np.allclose(folded, expected, rtol=1e-9)
     assert np.all(upconverted == 0)
@@ -27,7 +27,7 @@ def test_flicker_upconverted_through_the_isf_mean():
     print("flicker through h = A (0.2 + sin(2 pi x)), so only the mean 0.2 A upconverts")
     amplitude, coefficient = 2e12, 1e-14
     h = amplitude * (0.2 + np.sin(2 * math.pi * PHASES))
-    flicker = np.broadcast_to(coefficient / GRID, (1, 16, GRID.size))
+    flicker = np.broadcast_to(coefficient / GRID, (1, 1, 16, GRID.size))
     folded, upconverted = noise.ring_phase_noise(GRID, [h], np.zeros((1, 16)), flicker)
     expected = (0.2 * amplitude) ** 2 * coefficient / GRID / (2 * math.pi * GRID) ** 2
     assert np.allclose(upconverted, expected, rtol=1e-9)
@@ -37,8 +37,8 @@ def test_flicker_upconverted_through_the_isf_mean():
 def test_nodes_add_in_power():
     print("three equal nodes give three times one node")
     h = np.cos(2 * math.pi * PHASES) * 1e12
-    one, _ = noise.ring_phase_noise(GRID, [h], [np.full(16, 1e-22)], np.zeros((1, 16, GRID.size)))
-    three, _ = noise.ring_phase_noise(GRID, [h] * 3, np.full((3, 16), 1e-22), np.zeros((3, 16, GRID.size)))
+    one, _ = noise.ring_phase_noise(GRID, [h], [np.full(16, 1e-22)], np.zeros((1, 1, 16, GRID.size)))
+    three, _ = noise.ring_phase_noise(GRID, [h] * 3, np.full((3, 16), 1e-22), np.zeros((3, 1, 16, GRID.size)))
     assert np.allclose(three, 3 * one, rtol=1e-12)
 
 
@@ -47,10 +47,42 @@ def test_noise_follows_the_isf_where_the_current_is():
     h = np.where(PHASES < 0.5, 2e12, 1e12)
     early = np.where(PHASES < 0.5, 1e-22, 0.0)
     late = np.where(PHASES < 0.5, 0.0, 1e-22)
-    zero = np.zeros((1, 16, GRID.size))
+    zero = np.zeros((1, 1, 16, GRID.size))
     first, _ = noise.ring_phase_noise(GRID, [h], [early], zero)
     second, _ = noise.ring_phase_noise(GRID, [h], [late], zero)
     assert np.allclose(first, 4 * second, rtol=1e-12)
+
+
+def test_devices_in_opposite_halves_add_in_power():
+    print("two devices on one node, conducting where h = A sin(2 pi x) has opposite signs")
+    amplitude, coefficient = 3e12, 1e-14
+    h = amplitude * np.sin(2 * math.pi * PHASES)
+    density = coefficient / GRID
+    early = np.where(PHASES < 0.5, 1.0, 0.0)[:, None] * density
+    late = np.where(PHASES < 0.5, 0.0, 1.0)[:, None] * density
+    both = noise.ring_phase_noise(GRID, [h], np.zeros((1, 16)), [[early, late]])[1]
+    first = noise.ring_phase_noise(GRID, [h], np.zeros((1, 16)), [[early]])[1]
+    second = noise.ring_phase_noise(GRID, [h], np.zeros((1, 16)), [[late]])[1]
+    expected = 2 * (amplitude * np.mean(np.sin(2 * math.pi * PHASES) * (PHASES < 0.5))) ** 2 * density / (2 * math.pi * GRID) ** 2
+    assert np.all(first > 0) and np.allclose(first, second, rtol=1e-9)
+    assert np.allclose(both, first + second, rtol=1e-9)
+    assert np.allclose(both, expected, rtol=1e-9)
+
+    print("their sum taken as one node density would cancel")
+    merged = noise.ring_phase_noise(GRID, [h], np.zeros((1, 16)), [[early + late]])[1]
+    assert np.all(merged < 1e-6 * both)
+
+
+def test_device_flicker_keeps_each_device():
+    print("one row for each device, summed over the nodes")
+    h = np.full((2, 16), 1e12)
+    flicker = np.zeros((2, 3, 16, GRID.size))
+    flicker[0, 1] = 1e-20 / GRID
+    flicker[1, 1] = 3e-20 / GRID
+    rows = noise.device_flicker(GRID, h, flicker)
+    assert rows.shape == (3, GRID.size)
+    assert np.all(rows[[0, 2]] == 0)
+    assert np.allclose(rows[1], 1e24 * 4e-20 / GRID / (2 * math.pi * GRID) ** 2, rtol=1e-9)
 
 
 # Impulse sensitivity from edges
@@ -143,10 +175,12 @@ def test_dbc():
 
 # Bad inputs
 @pytest.mark.parametrize("call", [
-    lambda: noise.ring_phase_noise(GRID, [[np.nan] * 16], np.zeros((1, 16)), np.zeros((1, 16, GRID.size))),
-    lambda: noise.ring_phase_noise(GRID, np.ones((1, 16)), np.zeros((1, 15)), np.zeros((1, 16, GRID.size))),
-    lambda: noise.ring_phase_noise(GRID, np.ones((1, 16)), -np.ones((1, 16)), np.zeros((1, 16, GRID.size))),
-    lambda: noise.ring_phase_noise(GRID[::-1], np.ones((1, 16)), np.zeros((1, 16)), np.zeros((1, 16, GRID.size))),
+    lambda: noise.ring_phase_noise(GRID, [[np.nan] * 16], np.zeros((1, 16)), np.zeros((1, 1, 16, GRID.size))),
+    lambda: noise.ring_phase_noise(GRID, np.ones((1, 16)), np.zeros((1, 15)), np.zeros((1, 1, 16, GRID.size))),
+    lambda: noise.ring_phase_noise(GRID, np.ones((1, 16)), -np.ones((1, 16)), np.zeros((1, 1, 16, GRID.size))),
+    lambda: noise.ring_phase_noise(GRID[::-1], np.ones((1, 16)), np.zeros((1, 16)), np.zeros((1, 1, 16, GRID.size))),
+    lambda: noise.ring_phase_noise(GRID, np.ones((1, 16)), np.zeros((1, 16)), np.zeros((1, 16, GRID.size))),
+    lambda: noise.device_flicker(GRID, np.ones((2, 16)), -np.ones((2, 1, 16, GRID.size))),
     lambda: noise.input_phase_noise(GRID, np.ones(GRID.size), 0),
     lambda: noise.input_phase_noise(GRID, "garbled", 600e6),
     lambda: noise.pump_phase_noise([1e-24], 1.5, 20e-6),
