@@ -287,8 +287,8 @@ vnoise nin 0 dc 0 ac 1
             frequency, total, flicker, _ = spectrum(setting.folder / f"ring_{index:02d}_{node}.raw")
             for device, density in flicker.items():
                 parts.setdefault(device, np.zeros((len(NODES), len(bias), GRID.size)))[place, index] = on_grid(frequency, density)
-            # Read the white part at the oscillation frequency, where the bank's series resistance also counts
             part = sum(flicker.values(), np.zeros_like(total))
+            # Read the white part at the oscillation frequency, where the bank's series resistance also counts
             white[place, index] = np.exp(np.interp(math.log(f0), np.log(frequency), np.log(np.maximum(total - part, 1e-300))))
     if not parts:
         raise SystemExit("jitter: the ring noise runs report no flicker part")
@@ -402,6 +402,7 @@ def estimate(setting, params, ratio=18, jobs=2):
     by_device = noise.device_flicker(GRID, h, flicker)[:, np.argmin(abs(GRID - 1e6))]
     leaders = {devices[index]: float(by_device[index] / by_device.sum() * 100) for index in np.argsort(by_device)[::-1][:6]}
     log("ring flicker at 1 MHz by device: " + ", ".join(f"{name} {share:.1f} %" for name, share in leaders.items()))
+
     f_out = 1 / ring["period"]
 
     # Sources at the oscillator input, referred to Vctrl through the V-to-I gain
