@@ -24,14 +24,14 @@ The three nodes are pooled into one ISF, which then serves every node at its own
 
 ### Ring device noise
 
-At 16 bias points spread evenly over one cycle before the first kick, the three ring nodes and the rail are held by sources at the transient's voltages. `.noise` (default sparse solver, since KLU breaks `.noise`) gives the current density into each node's source. The kit's PSP devices report their flicker part by name, so white and flicker are separated exactly. The white part is read at the oscillation frequency, where the bank's series resistance also counts. The flicker part is kept at each offset frequency.
+At 16 bias points spread evenly over one cycle before the first kick, the three ring nodes and the rail are held by sources at the transient's voltages. `.noise` (default sparse solver, since KLU breaks `.noise`) gives the current density into each node's source. The kit's PSP devices report their flicker part by name, so white and flicker are separated exactly. The white part of the node is read at the oscillation frequency, where the bank's series resistance also counts. The flicker part is kept for each device apart, at each offset frequency.
 
 The free-running phase noise, one-sided, is
 
 - white: S_phi(f) = sum over nodes of mean over x of h(x)^2 S_i(x), over (2 pi f)^2,
-- flicker: S_phi(f) = sum over nodes of (mean over x of h(x) sqrt(S_flicker(x, f)))^2, over (2 pi f)^2,
+- flicker: S_phi(f) = sum over nodes and devices of (mean over x of h(x) sqrt(S_flicker,device(x, f)))^2, over (2 pi f)^2,
 
-and L(f) = S_phi(f) / 2.
+and L(f) = S_phi(f) / 2. Each device's flicker is a slow change of its own current, so it is upconverted on its own and the devices are added in power. The node's total density would let the pull-up and the pull-down, which conduct in opposite halves of the cycle where h has opposite signs, cancel in part (`jitter-device-flicker.md`). The bench logs the devices with the largest shares of the ring's flicker at 1 MHz.
 
 ### Noise at the oscillator input
 
@@ -47,42 +47,40 @@ T(f) comes from `model.openloop.loop_gain` at the lock point, with the divider a
 
 ## Results
 
-The estimate at the typical corner comes from the model bench on the schematic, run as `flock /tmp/canlume-signoff.lock signoff sim signoff/canlume.toml model --corner tt`, with the filter at 19.0 kohm and 29.0 pF. The model bench printed jitter_ps = 9.097 and the shares below. The ring ran at 901.5 MHz in band 26 at 0.604 V, where Kvco is 600.8 MHz/V, and the open loop crosses at 1.96 MHz with 57.3 degrees of margin.
+The estimate at the typical corner comes from `python3 bench/jitter.py --corner tt` on the schematic, with its own block simulations and the filter at 19.0 kohm and 29.0 pF. It printed jitter_ps = 9.257 and the shares below. The model bench runs the same estimate at tt and prints jitter_ps and the shares from it. The ring ran at 901.5 MHz in band 26 at 0.604 V, where Kvco is 600.8 MHz/V, and the open loop crosses at 1.96 MHz with 57.3 degrees of margin.
 
 | Source | Share | Figure behind it | Plan's budget |
 |---|---|---|---|
 | fixed current mirror | 6.43 ps | 60 nV/rtHz at the input at 1 MHz | not budgeted |
-| ring | 4.28 ps | free-running L(1 MHz) -94.7 dBc/Hz, 85 % of it flicker | 4.3 ps at -96 dBc/Hz |
+| ring | 4.61 ps | free-running L(1 MHz) -94.0 dBc/Hz, 87 % of it flicker | 4.3 ps at -96 dBc/Hz |
 | V-to-I sense devices | 3.62 ps | 34 nV/rtHz at 1 MHz | not budgeted |
 | filter resistor | 1.84 ps | 17.1 nV/rtHz | 2.1 ps |
 | charge pump | 1.82 ps | Icp 20.3 uA, on for 2.16 % of each period | 1 ps |
 | bias cell | 1.45 ps | 8.1 nV/rtHz at 1 MHz, behind the 470 kohm and 10 pF filter | 0.7 ps |
 | V-to-I amplifier | 0.97 ps | 8.2 nV/rtHz at 1 MHz | 1.2 ps |
 | other at the input | 0.53 ps | window comparators and the idle pump | |
-| total, rss | 9.10 ps | closed-loop L(1 MHz) -94.0 dBc/Hz | 5.1 ps |
+| total, rss | 9.26 ps | closed-loop L(1 MHz) -93.8 dBc/Hz | 5.1 ps |
 
-The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. The filter moved twice during this work, and the same estimate gave 9.03 ps with 19.0 kohm and 17.1 pF (crossing at 1.95 MHz) and 9.59 ps with 16.2 kohm and 23.9 pF (crossing at 1.70 MHz), each from `python3 bench/jitter.py --corner tt` (the first rerun with `--params` from the parameters.json that its block simulations wrote, after canlume_clkgate gained its pd and settle ports).
+The specification allows 10 ps. The input figures are each source's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.458 mS. The flicker of the oscillator's own current mirrors sets the largest shares, as `jitter-fixed-current-flicker.md` explains. Within the ring, the three pull-up PMOS devices XMP1 to XMP3 give 99.3 % of the flicker at 1 MHz and the pull-down NMOS devices 0.7 %. The filter moved twice during this work, and the estimate, while it still took each node's total flicker, gave 9.03 ps with 19.0 kohm and 17.1 pF (crossing at 1.95 MHz) and 9.59 ps with 16.2 kohm and 23.9 pF (crossing at 1.70 MHz), each from `python3 bench/jitter.py --corner tt` (the first rerun with `--params` from the parameters.json that its block simulations wrote, after canlume_clkgate gained its pd and settle ports).
 
-The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.34e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.5 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 16.6 fs against shifts of up to 3.1 ps. The estimate took 232 s of CPU inside the model bench, most of it in the kick transient, and the whole model bench 973 s.
+The ISF peaks at 3.5e12 rad/C and falls to -0.65e12 rad/C. Its mean, 1.34e12 rad/C, is 0.65 of its rms value, so the ring upconverts its flicker strongly. Each node's kicks depart from the curve of the other two nodes by 8.5 % rms at most, and the white densities of the three nodes agree within 1 %. The edge fit left a residual of 16.6 fs against shifts of up to 3.1 ps. The estimate took 97 s of CPU (its cpu_s figure), most of it in the kick transient, and the standalone run with its block simulations 231 s on one core. Keeping each device's flicker apart adds under 0.1 s.
 
 ![Phase noise at tt](../plots/phase_noise_tt.png)
 
 ## Checks
 
-Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the kick transient of the standalone run with the 16.2 kohm filter, gave the ring's share as 4.60 ps against 4.59 ps.
-
-Upconverting each device's flicker on its own, from the per-device parts of the same `.noise` runs, gives 20 % more flicker phase noise than the node totals. In that run the ring's share then becomes 4.95 ps in place of 4.59 ps, its free-running L(1 MHz) -94.0 dBc/Hz and the total 9.76 ps in place of 9.59 ps. The printed estimate keeps the node totals of the method.
+Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against 4.33 ps) in two runs with a development parameter file (`bench/jitter.py --params`), so the ISF is read in its linear range. The noise decks, rerun with 32 bias points in place of 16 on the kick transient of the standalone run with the 16.2 kohm filter, gave the ring's share as 4.60 ps against 4.59 ps. Both checks were made while the estimate took each node's total flicker.
 
 ## What the estimate leaves out
 
 - The noise of the PFD, the dividers, the clock gate and the output buffer, supply noise, and the reference.
 - The ring's noise at the rail node within the cycle. The rail sources are treated as a slow current through Kvco, which holds well below the oscillation frequency.
-- Each ring node's flicker is taken as one source with the node's total density, as the method sets, although its devices are independent (see Checks).
+- A device whose flicker reached two ring nodes would count as two independent sources. In the ring noise decks each ring device feeds only its drain node, so this does not arise.
 - The white part of the capacitor bank's series resistance is read at the oscillation frequency alone, not at each harmonic of the ISF.
 - The pump's noise is taken as stationary over the pulse, and the pump's current noise while idle (only leakage) falls in the input deck.
 
 ## Planted fault
 
-`tests/faults/fixed_current_filter_short.patch` draws the fixed oscillator current's filter resistor at 9 um for 900 um (about 4.7 kohm for 470 kohm), so the bias filter's corner moves from under 30 kHz to about 3 MHz. The sign-off plants it in a copy of the project and reruns the row jitter. On a patched copy, `python3 bench/model.py --corner tt --temps 27` (schematic parameters) gave an estimate of 22.3 ps, with the bias cell's share at 20.2 ps against 1.45 ps in the clean design.
+`tests/faults/fixed_current_filter_short.patch` draws the fixed oscillator current's filter resistor at 9 um for 900 um (about 4.7 kohm for 470 kohm), so the bias filter's corner moves from under 30 kHz to about 3 MHz. The sign-off plants it in a copy of the project and reruns the row jitter. On a patched copy, `python3 bench/jitter.py --corner tt` (schematic parameters from its own block simulations) gave an estimate of 22.4 ps, with the bias cell's share at 20.2 ps against 1.45 ps in the clean design.
 
 A fault on the phase margin was tried first: the loop filter resistor drawn at a tenth of its length gave 9.4 deg on a patched copy at tt. It is not in the sign-off, because a fault reruns its row at every corner it names, and the model bench at three corners costs about half an hour of CPU, while the jitter row runs at tt alone.

@@ -16,6 +16,6 @@ The jitter estimate at 900 MHz puts the largest share on the fixed oscillator cu
 
 Each figure is the device's share of the rail current noise, referred to Vctrl through the V-to-I's DC gain of 1.46 mS. They come from `.noise` of the schematic in the input noise deck of `python3 bench/jitter.py --corner tt` (27 C, band 26 at 0.604 V, ring nodes held at the rail). The device figures were the same in the model bench's run under `signoff sim` that `jitter-estimate.md` reports, which gives the filter resistor's figure. The grouped shares are 60 nV/rtHz for the fixed current and 34 nV/rtHz for the V-to-I sense devices at 1 MHz, against the plan's 10 nV/rtHz for the amplifier.
 
-Through the loop, the estimate gives 6.4 ps for the fixed current and 3.6 ps for the V-to-I sense devices, about what the plan's rule of 1.2 ps for each 10 nV/rtHz at the oscillator input predicts. With the ring at 4.3 ps the total is 9.1 ps, near the specification's 10 ps.
+Through the loop, the estimate gives 6.4 ps for the fixed current and 3.6 ps for the V-to-I sense devices, about what the plan's rule of 1.2 ps for each 10 nV/rtHz at the oscillator input predicts. With the ring at 4.6 ps the total is 9.26 ps, near the specification's 10 ps.
 
 The repair belongs to canlume_vco and is not made here. Flicker falls with gate area, so the mirror devices (XMFD, XMF, XMRF, XMV, XMRV) can be made longer at the same current density, or degenerated with rppd in their sources. Moving the RC filter to the gate of XMRF would filter XMFD and XMF as well and leave only XMRF's own flicker.
