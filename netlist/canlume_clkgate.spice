@@ -36,12 +36,19 @@ XCBP clkb osc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
 XCKN clk clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
 XCKP clk clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
 
-* Start-up clear while the ring starts
-* pd or settle clears the gate at once, because a stopped ring never clocks the retimed clear. The logic raises them only with the gate closed, so no pulse is cut.
+* Supply-ramp detector
+* powerup stays high until a fixed share of vdd turns the sense device on, at 0.65 to 0.82 V over the corners, so it clears the gate on a stopped ring at power-on whatever the ramp rate. settle stays a port for the core's wiring and no longer clears the gate, because a reset raises it while the gate is open.
+XPRT vdd sense vss rhigh w=0.5u l=150u $ 0.6 Mohm, about 1 uA through the divider
+XPRB sense vss vss rhigh w=0.5u l=180u $ 0.55 of vdd on the sense gate, sets the trip
+XPSN powerup sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ weak, so the trip sits well above its threshold
+XPRL vdd powerup vss rhigh w=0.5u l=150u $ 0.6 Mohm load, 2 uA once tripped
+
+* Start-up clear from pd or the detector
+* pd clears the gate at once, because a stopped ring never clocks the retimed clear. The logic raises pd only with the gate closed, so no pulse is cut.
 XSTP1 sp pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up
-XSTP2 startb settle sp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up
+XSTP2 startb powerup sp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ series pull-up
 XSTN1 startb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XSTN2 startb settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+XSTN2 startb powerup vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XRSP1 rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XRSP2 rst startb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XRSN1 rst rst_n rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
