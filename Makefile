@@ -67,6 +67,7 @@ wake:
 # Design benches
 clkgate:
 	$(PYTHON) bench/clkgate_sweep.py --corner $(CORNER)
+	$(PYTHON) bench/clkgate_sequence.py --corner $(CORNER)
 	$(PYTHON) bench/clkgate_power_on.py --corner $(CORNER)
 
 dividers:
