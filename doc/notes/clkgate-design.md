@@ -9,7 +9,8 @@ The block is built from its own transistors only. Each flop is a transmission-ga
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V core supply |
-| pd, settle | input | start-up clear, active high, from the power-down and bias-wait outputs of the logic |
+| pd | input | power-down clear, active high, from the logic |
+| settle | input | not connected inside, kept for the core's wiring |
 | osc | input | oscillator clock, up to 1.1 GHz |
 | enable | input | asynchronous request for clock, active high |
 | rst_n | input | asynchronous reset, active low |
@@ -21,7 +22,9 @@ After `enable` rises, the first pulse on `gated` starts on the third rising edge
 
 When `rst_n` falls, the first flop is cleared at once. The second flop is cleared through a latch that is transparent while `osc` is high. A pulse in flight always completes, and at most one more whole pulse follows, so `gated` is low within 1.5 `osc` periods. `rst_n` does not clear the latch itself, because clearing it while `osc` is high would cut a pulse short.
 
-While `pd` or `settle` is high, the gate is cleared at once in either phase of `osc`: the first flop through its clear, the retiming latch and the second flop through a NAND in the retiming latch's loop, and the output latch through a NAND in its own loop. A stopped or starting ring never clocks the retimed clear, so this is what holds `gated` low at power-on and at the wake from power-down (see `clkgate-power-on.md`). The clear is not retimed and would cut a pulse in flight, so `pd` and `settle` may only rise while the gate is closed. The logic closes the gate 4 cycles before it raises `pd`, and `settle` only rises in a bias wait, with the gate enable low. When `settle` falls, the first flop is released at once and the second flop at the next high phase of `osc`, both with `enable` low.
+While `pd` is high, or while the supply-ramp detector sees the rail below its trip, the gate is cleared at once in either phase of `osc`: the first flop through its clear, the retiming latch and the second flop through a NAND in the retiming latch's loop, and the output latch through a NAND in its own loop. A stopped or starting ring never clocks the retimed clear, so this is what holds `gated` low at power-on and at the wake from power-down (see `clkgate-power-on.md`). The clear is not retimed and would cut a pulse in flight, so `pd` may only rise while the gate is closed. The logic closes the gate 4 cycles before it raises `pd`. The detector trips at 0.72 V at tt, 0.82 V at ss and 0.65 V at ff, far below the supply's lower limit.
+
+A reset or a lost reference drops `gate_enable` and `rst_n` together and raises `settle`, all at once. `settle` does not act on the gate, so the gate closes through the retimed clear of `rst_n` and the pulse in flight completes (see `clkgate-reset-cut.md`).
 
 ## Results
 
@@ -32,6 +35,8 @@ The figures below come from `bench/clkgate_sweep.py` on the netlist with the sta
 | tt | 12 | 576.7 | 534.1 | 0.481 | 0 | 47.6 | 27.9 |
 | ss | 8 | 581.9 | 525.7 | 0.473 | 0 | 43.1 | 25.4 |
 | ff | 8 | 568.6 | 542.4 | 0.488 | 0 | 52.7 | 30.7 |
+
+On the netlist with the supply-ramp detector in place of `settle`, `make clkgate CORNER=tt` gave 576.7 ps shortest high, 534.1 ps shortest low (0.481 of the period), no runts, the same latencies as above, and 51.6 uW enabled and 32.0 uW disabled. The 4 uW added to each power figure is the detector's. This sweep was not repeated at ss and ff.
 
 The reset latency is about 0.2 ns longer than before the start-up clear was added, because `rst_n` now reaches the retiming latch through a NAND and an inverter. It stays under 1.5 periods of `osc`.
 
@@ -47,7 +52,7 @@ At 900 MHz the shortest pulses are the ordinary half periods of `osc`. The 52 % 
 
 Power is the block's own supply at 900 MHz, over four periods with `enable` high and over three periods with `enable` low. The flops and latches are clocked all the time, so more than half of it remains when `enable` is low.
 
-The power-on case, `bench/clkgate_power_on.py`, is described with its figures in `clkgate-power-on.md`. Both run in `make clkgate`.
+The logic's own reset and lost-reference sequences are run by `bench/clkgate_sequence.py`, with its figures in `clkgate-reset-cut.md`. The power-on case, `bench/clkgate_power_on.py`, is described with its figures in `clkgate-power-on.md`. All three run in `make clkgate`.
 
 ## Connection
 
@@ -56,6 +61,7 @@ The power-on case, `bench/clkgate_power_on.py`, is described with its figures in
 | osc | 4.3 fF |
 | enable | 3.3 fF |
 | rst_n | 2.8 fF, measured before the start-up clear was added (now one NAND input) |
-| pd, settle | not measured (one NOR input each) |
+| pd | not measured (one NOR input) |
+| settle | none |
 
-`gated` is driven by a 0.8 um and 1.6 um inverter and is meant to drive `canlume_outbuf` (3.6 fF) over a short route. The block draws no bias current.
+`gated` is driven by a 0.8 um and 1.6 um inverter and is meant to drive `canlume_outbuf` (3.6 fF) over a short route. The block draws no bias current. Its supply-ramp detector draws about 3.4 uA at tt, also in power-down.

@@ -36,3 +36,10 @@ The retimed clear by `rst_n` is unchanged, so a reset still never cuts a pulse i
 The ring runs at band 26 with `vctrl` at half the rail, so its period differs by corner. With the start-up clear, both gates give the same waveform, because `settle` clears every keeper while the rail rises, before the ring starts. The phase sweep of enable and reset still passes at the three corners with the new netlist (see `clkgate-design.md`).
 
 The case holds `pd` low, as the logic does under reset. `pd` reaches the clear through the same NOR as `settle`, but no run with `pd` high has been made, so the wake from power-down is covered by the netlist's structure and not by a run.
+
+## Detector in place of settle
+
+A reset from clock good raises `settle` while the gate is open, so the clear through `settle` cut a pulse in flight (`clkgate-reset-cut.md`). `settle` was therefore taken out of the gate, and the NOR now takes `pd` and the output of a supply-ramp detector in the gate. The detector holds its clear until the rail reaches 0.65 to 0.82 V over the corners. The keepers are cleared while the rail rises, and with `rst_n` low they stay cleared when the ring starts.
+
+On that netlist, `python3 bench/clkgate_power_on.py --corner tt` gave the same figures as the new rows above for both keeper states: no pulse before `enable`, a peak of 0.045 of the supply before it, a first pulse of 0.504 of a period, a shortest pulse of 0.495 and 3.55 ns from `enable` to the first pulse. The run took 6.0 minutes of CPU. It was not repeated at ss and ff. The sequence bench's shorter power-on case, with an ideal ring that starts at 150 ns, passes at all three corners, and it gives one pulse at tt when the detector's load is tied to ground, so it can fail.
+
