@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from clkgate_power_on import HIGH_WHEN_SET, LOW_WHEN_SET, TILT  # noqa: E402
 from setting import Setting  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,12 +21,6 @@ HARNESS = ROOT / "bench" / "clkgate_sequence.sv"
 CASES = ["reset", "lost_reference"]
 PINS = ["pd", "settle", "gate_enable", "core_rst_n"]
 GATE_PORT = {"pd": "pd", "settle": "settle", "gate_enable": "enable", "core_rst_n": "rst_n"}
-
-# Keeper nodes of the gate, high when it powers up enabled
-HIGH_WHEN_SET = ["hold", "holdf", "rst_hold", "rst_holdf", "sync1", "sync2",
-                 "xsync1.a", "xsync1.af", "xsync2.a", "xsync2.af"]
-LOW_WHEN_SET = ["holdb", "rst_holdb", "xsync1.b", "xsync1.c", "xsync1.cf", "xsync2.b", "xsync2.c", "xsync2.cf"]
-TILT = 0.3
 
 FREQUENCY = 900e6
 PERIOD = 1 / FREQUENCY

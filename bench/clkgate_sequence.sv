@@ -17,7 +17,7 @@ module clkgate_sequence;
     string case_name = "";
     real case_start = 0.0;
 
-    // Product parameters, with the registers' reset values of start, out_enable and rate
+    // Run the product parameters on the registers' reset values of start, out_enable and rate
     canlume_logic dut (
         .ref_clk(ref_clk),
         .rst_n(rst_n),
