@@ -32,8 +32,11 @@ XRVR vrcopy 0 0 rppd w=2u l=147u
 set wr_singlescale
 set wr_vecnames
 
-* sweep with up on
-dc vcontrol 0.40 0.82 0.01
+* sweep with up on, from near ground to near the supply
+op
+let top = v(vdd) - 0.05
+set top = $&top
+dc vcontrol 0.05 $top 0.01
 let i_up = i(vcontrol)
 set up_plot = $curplot
 
@@ -43,7 +46,7 @@ alter vup dc=0
 alter vupb dc=$&supply
 alter vdn dc=$&supply
 alter vdnb dc=0
-dc vcontrol 0.40 0.82 0.01
+dc vcontrol 0.05 $top 0.01
 let i_dn = -i(vcontrol)
 let i_up = {$up_plot}.i_up
 let i_supply = -i(vsupply)
