@@ -5,18 +5,21 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 ROW_POINTS = (0.45, 0.75)
-MODEL_POINTS = (0.45, 0.525, 0.6, 0.675, 0.75)
+MODEL_POINTS = (0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825)
 BANDS = 32
 BITS = 5
 
 # Title, Vctrl points and the wait at code 0 after each Vctrl step.
 # The V-to-I gate slews for about 160 ns after the row deck's single 0.3 V step at ss, 1.14 V and -40 C,
-# so that deck waits 200 ns where the model deck waits 80 ns after each 75 mV step.
+# so that deck waits 200 ns where the model deck waits 80 ns after each 75 mV step and 120 ns after its 150 mV step.
+# The model deck reaches 0.3 and 0.825 V because the hold-mode drift ramps take Vctrl to 0.35 and 0.78 V.
 DECKS = {
-    "osc.sp": ("Canlume oscillator range at the Vctrl window ends", ROW_POINTS, 200e-9),
-    "osc_model.sp": ("Canlume oscillator tuning range", MODEL_POINTS, 80e-9),
+    "osc.sp": ("Canlume oscillator range at the Vctrl window ends", ROW_POINTS, (200e-9,)),
+    "osc_model.sp": ("Canlume oscillator tuning range", MODEL_POINTS, (120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 80e-9)),
 }
 
 # Period at tt, 1.2 V and 27 C, fitted to a long reference run as
@@ -38,14 +41,20 @@ def settle_time(code, settle):
 
 
 def schedule(points, first_wait, wait, settle, periods, tail):
-    """Start, window start and window end of every segment, by Vctrl point and code."""
+    """Start, window start and window end of every segment, by Vctrl point and code.
+
+    wait is one time for every Vctrl step, or one for each step in turn.
+    """
+    waits = tuple(wait) if np.iterable(wait) else (wait,) * (len(points) - 1)
+    if len(waits) != len(points) - 1:
+        raise ValueError(f"{len(waits)} waits for the {len(points) - 1} steps between {len(points)} Vctrl points")
     segments = []
     now = 0.0
     for point, vctrl in enumerate(points):
         for code in range(BANDS):
             begin = now
             if code == 0:
-                now += first_wait if point == 0 else wait
+                now += first_wait if point == 0 else waits[point - 1]
             opens = now + settle_time(code, settle)
             closes = opens + periods * period_bound(code, vctrl)
             now = closes + tail

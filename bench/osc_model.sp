@@ -11,167 +11,230 @@ vpd pd 0 0
 xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
 
 * Vctrl through 1 kohm, stepped as each point's code 0 starts
-vctrl_source vctrl_drive 0 pwl(0.0000n 0.45 381.1382n 0.45 382.1382n 0.525 750.7981n 0.525
-+ 751.7981n 0.6 1110.1404n 0.6 1111.1404n 0.675 1460.1581n 0.675
-+ 1461.1581n 0.75)
+vctrl_source vctrl_drive 0 pwl(0.0000n 0.3 408.4600n 0.3 409.4600n 0.45 829.5982n 0.45
++ 830.5982n 0.525 1199.2581n 0.525 1200.2581n 0.6 1558.6003n 0.6
++ 1559.6003n 0.675 1908.6181n 0.675 1909.6181n 0.75 2250.1677n 0.75
++ 2251.1677n 0.825)
 rctrl vctrl_drive vctrl 1k
 
 * band code through kit inverters, held at 0 while Vctrl settles
-vbit0 bit0_in 0 pwl(0.0000n {vdd} 95.7720n {vdd} 95.8720n 0 108.3029n 0
-+ 108.4029n {vdd} 120.5928n {vdd} 120.6928n 0 132.6416n 0
-+ 132.7416n {vdd} 144.4494n {vdd} 144.5494n 0 156.0161n 0
-+ 156.1161n {vdd} 167.3417n {vdd} 167.4417n 0 178.4263n 0
-+ 178.5263n {vdd} 192.2698n {vdd} 192.3698n 0 202.8723n 0
-+ 202.9723n {vdd} 213.2337n {vdd} 213.3337n 0 223.3540n 0
-+ 223.4540n {vdd} 233.2333n {vdd} 233.3333n 0 242.8715n 0
-+ 242.9715n {vdd} 252.2687n {vdd} 252.3687n 0 261.4248n 0
-+ 261.5248n {vdd} 273.3398n {vdd} 273.4398n 0 282.0138n 0
-+ 282.1138n {vdd} 290.4467n {vdd} 290.5467n 0 298.6386n 0
-+ 298.7386n {vdd} 306.5894n {vdd} 306.6894n 0 314.2991n 0
-+ 314.3991n {vdd} 321.7678n {vdd} 321.8678n 0 328.9954n 0
-+ 329.0954n {vdd} 338.9820n {vdd} 339.0820n 0 345.7275n 0
-+ 345.8275n {vdd} 352.2319n {vdd} 352.3319n 0 358.4953n 0
-+ 358.5953n {vdd} 364.5176n {vdd} 364.6176n 0 370.2989n 0
-+ 370.3989n {vdd} 375.8391n {vdd} 375.9391n 0 381.1382n 0
-+ 381.2382n {vdd} 476.3526n {vdd} 476.4526n 0 488.3387n 0
-+ 488.4387n {vdd} 500.0965n {vdd} 500.1965n 0 511.6262n 0
-+ 511.7262n {vdd} 522.9276n {vdd} 523.0276n 0 534.0008n 0
-+ 534.1008n {vdd} 544.8458n {vdd} 544.9458n 0 555.4626n 0
-+ 555.5626n {vdd} 568.8511n {vdd} 568.9511n 0 579.0114n 0
-+ 579.1114n {vdd} 588.9435n {vdd} 589.0435n 0 598.6474n 0
-+ 598.7474n {vdd} 608.1230n {vdd} 608.2230n 0 617.3705n 0
-+ 617.4705n {vdd} 626.3897n {vdd} 626.4897n 0 635.1807n 0
-+ 635.2807n {vdd} 646.7434n {vdd} 646.8434n 0 655.0780n 0
-+ 655.1780n {vdd} 663.1843n {vdd} 663.2843n 0 671.0624n 0
-+ 671.1624n {vdd} 678.7122n {vdd} 678.8122n 0 686.1339n 0
-+ 686.2339n {vdd} 693.3273n {vdd} 693.4273n 0 700.2925n 0
-+ 700.3925n {vdd} 710.0295n {vdd} 710.1295n 0 716.5382n 0
-+ 716.6382n {vdd} 722.8188n {vdd} 722.9188n 0 728.8711n 0
-+ 728.9711n {vdd} 734.6952n {vdd} 734.7952n 0 740.2910n 0
-+ 740.3910n {vdd} 745.6587n {vdd} 745.7587n 0 750.7981n 0
-+ 750.8981n {vdd} 845.5111n {vdd} 845.6111n 0 857.0075n 0
-+ 857.1075n {vdd} 868.2872n {vdd} 868.3872n 0 879.3501n 0
-+ 879.4501n {vdd} 890.1964n {vdd} 890.2964n 0 900.8261n 0
-+ 900.9261n {vdd} 911.2390n {vdd} 911.3390n 0 921.4353n 0
-+ 921.5353n {vdd} 934.4148n {vdd} 934.5148n 0 944.1777n 0
-+ 944.2777n {vdd} 953.7239n {vdd} 953.8239n 0 963.0534n 0
-+ 963.1534n {vdd} 972.1663n {vdd} 972.2663n 0 981.0624n 0
-+ 981.1624n {vdd} 989.7419n {vdd} 989.8419n 0 998.2047n 0
-+ 998.3047n {vdd} 1009.4508n {vdd} 1009.5508n 0 1017.4802n 0
-+ 1017.5802n {vdd} 1025.2929n {vdd} 1025.3929n 0 1032.8890n 0
-+ 1032.9890n {vdd} 1040.2684n {vdd} 1040.3684n 0 1047.4310n 0
-+ 1047.5310n {vdd} 1054.3771n {vdd} 1054.4771n 0 1061.1064n 0
-+ 1061.2064n {vdd} 1070.6190n {vdd} 1070.7190n 0 1076.9150n 0
-+ 1077.0150n {vdd} 1082.9942n {vdd} 1083.0942n 0 1088.8568n 0
-+ 1088.9568n {vdd} 1094.5027n {vdd} 1094.6027n 0 1099.9320n 0
-+ 1100.0320n {vdd} 1105.1445n {vdd} 1105.2445n 0 1110.1404n 0
-+ 1110.2404n {vdd} 1204.4004n {vdd} 1204.5004n 0 1215.4541n 0
-+ 1215.5541n {vdd} 1226.3016n {vdd} 1226.4016n 0 1236.9428n 0
-+ 1237.0428n {vdd} 1247.3778n {vdd} 1247.4778n 0 1257.6065n 0
-+ 1257.7065n {vdd} 1267.6290n {vdd} 1267.7290n 0 1277.4452n 0
-+ 1277.5452n {vdd} 1290.0552n {vdd} 1290.1552n 0 1299.4589n 0
-+ 1299.5589n {vdd} 1308.6564n {vdd} 1308.7564n 0 1317.6476n 0
-+ 1317.7476n {vdd} 1326.4325n {vdd} 1326.5325n 0 1335.0112n 0
-+ 1335.1112n {vdd} 1343.3836n {vdd} 1343.4836n 0 1351.5498n 0
-+ 1351.6498n {vdd} 1362.5097n {vdd} 1362.6097n 0 1370.2634n 0
-+ 1370.3634n {vdd} 1377.8108n {vdd} 1377.9108n 0 1385.1520n 0
-+ 1385.2520n {vdd} 1392.2869n {vdd} 1392.3869n 0 1399.2156n 0
-+ 1399.3156n {vdd} 1405.9380n {vdd} 1406.0380n 0 1412.4541n 0
-+ 1412.5541n {vdd} 1421.7640n {vdd} 1421.8640n 0 1427.8676n 0
-+ 1427.9676n {vdd} 1433.7650n {vdd} 1433.8650n 0 1439.4561n 0
-+ 1439.5561n {vdd} 1444.9410n {vdd} 1445.0410n 0 1450.2196n 0
-+ 1450.3196n {vdd} 1455.2920n {vdd} 1455.3920n 0 1460.1581n 0
-+ 1460.2581n {vdd} 1554.0067n {vdd} 1554.1067n 0 1564.6585n 0
-+ 1564.7585n {vdd} 1575.1135n {vdd} 1575.2135n 0 1585.3717n 0
-+ 1585.4717n {vdd} 1595.4331n {vdd} 1595.5331n 0 1605.2978n 0
-+ 1605.3978n {vdd} 1614.9656n {vdd} 1615.0656n 0 1624.4367n 0
-+ 1624.5367n {vdd} 1636.7110n {vdd} 1636.8110n 0 1645.7885n 0
-+ 1645.8885n {vdd} 1654.6693n {vdd} 1654.7693n 0 1663.3532n 0
-+ 1663.4532n {vdd} 1671.8404n {vdd} 1671.9404n 0 1680.1308n 0
-+ 1680.2308n {vdd} 1688.2244n {vdd} 1688.3244n 0 1696.1212n 0
-+ 1696.2212n {vdd} 1706.8212n {vdd} 1706.9212n 0 1714.3245n 0
-+ 1714.4245n {vdd} 1721.6309n {vdd} 1721.7309n 0 1728.7406n 0
-+ 1728.8406n {vdd} 1735.6535n {vdd} 1735.7535n 0 1742.3696n 0
-+ 1742.4696n {vdd} 1748.8890n {vdd} 1748.9890n 0 1755.2115n 0
-+ 1755.3115n {vdd} 1764.3373n {vdd} 1764.4373n 0 1770.2663n 0
-+ 1770.3663n {vdd} 1775.9985n {vdd} 1776.0985n 0 1781.5339n 0
-+ 1781.6339n {vdd} 1786.8725n {vdd} 1786.9725n 0 1792.0143n 0
-+ 1792.1143n {vdd} 1796.9594n {vdd} 1797.0594n 0)
-vbit1 bit1_in 0 pwl(0.0000n {vdd} 108.3029n {vdd} 108.4029n 0 132.6416n 0
-+ 132.7416n {vdd} 156.0161n {vdd} 156.1161n 0 178.4263n 0
-+ 178.5263n {vdd} 202.8723n {vdd} 202.9723n 0 223.3540n 0
-+ 223.4540n {vdd} 242.8715n {vdd} 242.9715n 0 261.4248n 0
-+ 261.5248n {vdd} 282.0138n {vdd} 282.1138n 0 298.6386n 0
-+ 298.7386n {vdd} 314.2991n {vdd} 314.3991n 0 328.9954n 0
-+ 329.0954n {vdd} 345.7275n {vdd} 345.8275n 0 358.4953n 0
-+ 358.5953n {vdd} 370.2989n {vdd} 370.3989n 0 381.1382n 0
-+ 381.2382n {vdd} 488.3387n {vdd} 488.4387n 0 511.6262n 0
-+ 511.7262n {vdd} 534.0008n {vdd} 534.1008n 0 555.4626n 0
-+ 555.5626n {vdd} 579.0114n {vdd} 579.1114n 0 598.6474n 0
-+ 598.7474n {vdd} 617.3705n {vdd} 617.4705n 0 635.1807n 0
-+ 635.2807n {vdd} 655.0780n {vdd} 655.1780n 0 671.0624n 0
-+ 671.1624n {vdd} 686.1339n {vdd} 686.2339n 0 700.2925n 0
-+ 700.3925n {vdd} 716.5382n {vdd} 716.6382n 0 728.8711n 0
-+ 728.9711n {vdd} 740.2910n {vdd} 740.3910n 0 750.7981n 0
-+ 750.8981n {vdd} 857.0075n {vdd} 857.1075n 0 879.3501n 0
-+ 879.4501n {vdd} 900.8261n {vdd} 900.9261n 0 921.4353n 0
-+ 921.5353n {vdd} 944.1777n {vdd} 944.2777n 0 963.0534n 0
-+ 963.1534n {vdd} 981.0624n {vdd} 981.1624n 0 998.2047n 0
-+ 998.3047n {vdd} 1017.4802n {vdd} 1017.5802n 0 1032.8890n 0
-+ 1032.9890n {vdd} 1047.4310n {vdd} 1047.5310n 0 1061.1064n 0
-+ 1061.2064n {vdd} 1076.9150n {vdd} 1077.0150n 0 1088.8568n 0
-+ 1088.9568n {vdd} 1099.9320n {vdd} 1100.0320n 0 1110.1404n 0
-+ 1110.2404n {vdd} 1215.4541n {vdd} 1215.5541n 0 1236.9428n 0
-+ 1237.0428n {vdd} 1257.6065n {vdd} 1257.7065n 0 1277.4452n 0
-+ 1277.5452n {vdd} 1299.4589n {vdd} 1299.5589n 0 1317.6476n 0
-+ 1317.7476n {vdd} 1335.0112n {vdd} 1335.1112n 0 1351.5498n 0
-+ 1351.6498n {vdd} 1370.2634n {vdd} 1370.3634n 0 1385.1520n 0
-+ 1385.2520n {vdd} 1399.2156n {vdd} 1399.3156n 0 1412.4541n 0
-+ 1412.5541n {vdd} 1427.8676n {vdd} 1427.9676n 0 1439.4561n 0
-+ 1439.5561n {vdd} 1450.2196n {vdd} 1450.3196n 0 1460.1581n 0
-+ 1460.2581n {vdd} 1564.6585n {vdd} 1564.7585n 0 1585.3717n 0
-+ 1585.4717n {vdd} 1605.2978n {vdd} 1605.3978n 0 1624.4367n 0
-+ 1624.5367n {vdd} 1645.7885n {vdd} 1645.8885n 0 1663.3532n 0
-+ 1663.4532n {vdd} 1680.1308n {vdd} 1680.2308n 0 1696.1212n 0
-+ 1696.2212n {vdd} 1714.3245n {vdd} 1714.4245n 0 1728.7406n 0
-+ 1728.8406n {vdd} 1742.3696n {vdd} 1742.4696n 0 1755.2115n 0
-+ 1755.3115n {vdd} 1770.2663n {vdd} 1770.3663n 0 1781.5339n 0
-+ 1781.6339n {vdd} 1792.0143n {vdd} 1792.1143n 0)
-vbit2 bit2_in 0 pwl(0.0000n {vdd} 132.6416n {vdd} 132.7416n 0 178.4263n 0
-+ 178.5263n {vdd} 223.3540n {vdd} 223.4540n 0 261.4248n 0
-+ 261.5248n {vdd} 298.6386n {vdd} 298.7386n 0 328.9954n 0
-+ 329.0954n {vdd} 358.4953n {vdd} 358.5953n 0 381.1382n 0
-+ 381.2382n {vdd} 511.6262n {vdd} 511.7262n 0 555.4626n 0
-+ 555.5626n {vdd} 598.6474n {vdd} 598.7474n 0 635.1807n 0
-+ 635.2807n {vdd} 671.0624n {vdd} 671.1624n 0 700.2925n 0
-+ 700.3925n {vdd} 728.8711n {vdd} 728.9711n 0 750.7981n 0
-+ 750.8981n {vdd} 879.3501n {vdd} 879.4501n 0 921.4353n 0
-+ 921.5353n {vdd} 963.0534n {vdd} 963.1534n 0 998.2047n 0
-+ 998.3047n {vdd} 1032.8890n {vdd} 1032.9890n 0 1061.1064n 0
-+ 1061.2064n {vdd} 1088.8568n {vdd} 1088.9568n 0 1110.1404n 0
-+ 1110.2404n {vdd} 1236.9428n {vdd} 1237.0428n 0 1277.4452n 0
-+ 1277.5452n {vdd} 1317.6476n {vdd} 1317.7476n 0 1351.5498n 0
-+ 1351.6498n {vdd} 1385.1520n {vdd} 1385.2520n 0 1412.4541n 0
-+ 1412.5541n {vdd} 1439.4561n {vdd} 1439.5561n 0 1460.1581n 0
-+ 1460.2581n {vdd} 1585.3717n {vdd} 1585.4717n 0 1624.4367n 0
-+ 1624.5367n {vdd} 1663.3532n {vdd} 1663.4532n 0 1696.1212n 0
-+ 1696.2212n {vdd} 1728.7406n {vdd} 1728.8406n 0 1755.2115n 0
-+ 1755.3115n {vdd} 1781.5339n {vdd} 1781.6339n 0)
-vbit3 bit3_in 0 pwl(0.0000n {vdd} 178.4263n {vdd} 178.5263n 0 261.4248n 0
-+ 261.5248n {vdd} 328.9954n {vdd} 329.0954n 0 381.1382n 0
-+ 381.2382n {vdd} 555.4626n {vdd} 555.5626n 0 635.1807n 0
-+ 635.2807n {vdd} 700.2925n {vdd} 700.3925n 0 750.7981n 0
-+ 750.8981n {vdd} 921.4353n {vdd} 921.5353n 0 998.2047n 0
-+ 998.3047n {vdd} 1061.1064n {vdd} 1061.2064n 0 1110.1404n 0
-+ 1110.2404n {vdd} 1277.4452n {vdd} 1277.5452n 0 1351.5498n 0
-+ 1351.6498n {vdd} 1412.4541n {vdd} 1412.5541n 0 1460.1581n 0
-+ 1460.2581n {vdd} 1624.4367n {vdd} 1624.5367n 0 1696.1212n 0
-+ 1696.2212n {vdd} 1755.2115n {vdd} 1755.3115n 0)
-vbit4 bit4_in 0 pwl(0.0000n {vdd} 261.4248n {vdd} 261.5248n 0 381.1382n 0
-+ 381.2382n {vdd} 635.1807n {vdd} 635.2807n 0 750.7981n 0
-+ 750.8981n {vdd} 998.2047n {vdd} 998.3047n 0 1110.1404n 0
-+ 1110.2404n {vdd} 1351.5498n {vdd} 1351.6498n 0 1460.1581n 0
-+ 1460.2581n {vdd} 1696.1212n {vdd} 1696.2212n 0)
+vbit0 bit0_in 0 pwl(0.0000n {vdd} 97.0994n {vdd} 97.1994n 0 110.9273n 0
++ 111.0273n {vdd} 124.4835n {vdd} 124.5835n 0 137.7680n 0
++ 137.8680n {vdd} 150.7810n {vdd} 150.8810n 0 163.5224n 0
++ 163.6224n {vdd} 175.9921n {vdd} 176.0921n 0 188.1902n 0
++ 188.2902n {vdd} 203.1167n {vdd} 203.2167n 0 214.7716n 0
++ 214.8716n {vdd} 226.1549n {vdd} 226.2549n 0 237.2665n 0
++ 237.3665n {vdd} 248.1066n {vdd} 248.2066n 0 258.6750n 0
++ 258.7750n {vdd} 268.9718n {vdd} 269.0718n 0 278.9970n 0
++ 279.0970n {vdd} 291.7505n {vdd} 291.8505n 0 301.2325n 0
++ 301.3325n {vdd} 310.4428n {vdd} 310.5428n 0 319.3815n 0
++ 319.4815n {vdd} 328.0486n {vdd} 328.1486n 0 336.4441n 0
++ 336.5441n {vdd} 344.5680n {vdd} 344.6680n 0 352.4202n 0
++ 352.5202n {vdd} 363.0008n {vdd} 363.1008n 0 370.3099n 0
++ 370.4099n {vdd} 377.3473n {vdd} 377.4473n 0 384.1130n 0
++ 384.2130n {vdd} 390.6072n {vdd} 390.7072n 0 396.8297n 0
++ 396.9297n {vdd} 402.7807n {vdd} 402.8807n 0 408.4600n 0
++ 408.5600n {vdd} 544.2320n {vdd} 544.3320n 0 556.7629n 0
++ 556.8629n {vdd} 569.0528n {vdd} 569.1528n 0 581.1016n 0
++ 581.2016n {vdd} 592.9094n {vdd} 593.0094n 0 604.4761n 0
++ 604.5761n {vdd} 615.8017n {vdd} 615.9017n 0 626.8863n 0
++ 626.9863n {vdd} 640.7298n {vdd} 640.8298n 0 651.3323n 0
++ 651.4323n {vdd} 661.6937n {vdd} 661.7937n 0 671.8140n 0
++ 671.9140n {vdd} 681.6933n {vdd} 681.7933n 0 691.3315n 0
++ 691.4315n {vdd} 700.7287n {vdd} 700.8287n 0 709.8848n 0
++ 709.9848n {vdd} 721.7998n {vdd} 721.8998n 0 730.4738n 0
++ 730.5738n {vdd} 738.9067n {vdd} 739.0067n 0 747.0986n 0
++ 747.1986n {vdd} 755.0494n {vdd} 755.1494n 0 762.7591n 0
++ 762.8591n {vdd} 770.2278n {vdd} 770.3278n 0 777.4554n 0
++ 777.5554n {vdd} 787.4420n {vdd} 787.5420n 0 794.1875n 0
++ 794.2875n {vdd} 800.6919n {vdd} 800.7919n 0 806.9553n 0
++ 807.0553n {vdd} 812.9776n {vdd} 813.0776n 0 818.7589n 0
++ 818.8589n {vdd} 824.2991n {vdd} 824.3991n 0 829.5982n 0
++ 829.6982n {vdd} 924.8125n {vdd} 924.9125n 0 936.7986n 0
++ 936.8986n {vdd} 948.5565n {vdd} 948.6565n 0 960.0862n 0
++ 960.1862n {vdd} 971.3876n {vdd} 971.4876n 0 982.4608n 0
++ 982.5608n {vdd} 993.3058n {vdd} 993.4058n 0 1003.9226n 0
++ 1004.0226n {vdd} 1017.3111n {vdd} 1017.4111n 0 1027.4714n 0
++ 1027.5714n {vdd} 1037.4035n {vdd} 1037.5035n 0 1047.1074n 0
++ 1047.2074n {vdd} 1056.5830n {vdd} 1056.6830n 0 1065.8305n 0
++ 1065.9305n {vdd} 1074.8497n {vdd} 1074.9497n 0 1083.6406n 0
++ 1083.7406n {vdd} 1095.2034n {vdd} 1095.3034n 0 1103.5379n 0
++ 1103.6379n {vdd} 1111.6443n {vdd} 1111.7443n 0 1119.5223n 0
++ 1119.6223n {vdd} 1127.1722n {vdd} 1127.2722n 0 1134.5939n 0
++ 1134.6939n {vdd} 1141.7873n {vdd} 1141.8873n 0 1148.7525n 0
++ 1148.8525n {vdd} 1158.4895n {vdd} 1158.5895n 0 1164.9982n 0
++ 1165.0982n {vdd} 1171.2788n {vdd} 1171.3788n 0 1177.3311n 0
++ 1177.4311n {vdd} 1183.1552n {vdd} 1183.2552n 0 1188.7510n 0
++ 1188.8510n {vdd} 1194.1187n {vdd} 1194.2187n 0 1199.2581n 0
++ 1199.3581n {vdd} 1293.9711n {vdd} 1294.0711n 0 1305.4675n 0
++ 1305.5675n {vdd} 1316.7472n {vdd} 1316.8472n 0 1327.8101n 0
++ 1327.9101n {vdd} 1338.6564n {vdd} 1338.7564n 0 1349.2861n 0
++ 1349.3861n {vdd} 1359.6990n {vdd} 1359.7990n 0 1369.8952n 0
++ 1369.9952n {vdd} 1382.8748n {vdd} 1382.9748n 0 1392.6377n 0
++ 1392.7377n {vdd} 1402.1839n {vdd} 1402.2839n 0 1411.5134n 0
++ 1411.6134n {vdd} 1420.6263n {vdd} 1420.7263n 0 1429.5224n 0
++ 1429.6224n {vdd} 1438.2019n {vdd} 1438.3019n 0 1446.6647n 0
++ 1446.7647n {vdd} 1457.9108n {vdd} 1458.0108n 0 1465.9402n 0
++ 1466.0402n {vdd} 1473.7529n {vdd} 1473.8529n 0 1481.3490n 0
++ 1481.4490n {vdd} 1488.7283n {vdd} 1488.8283n 0 1495.8910n 0
++ 1495.9910n {vdd} 1502.8370n {vdd} 1502.9370n 0 1509.5664n 0
++ 1509.6664n {vdd} 1519.0790n {vdd} 1519.1790n 0 1525.3750n 0
++ 1525.4750n {vdd} 1531.4542n {vdd} 1531.5542n 0 1537.3168n 0
++ 1537.4168n {vdd} 1542.9627n {vdd} 1543.0627n 0 1548.3919n 0
++ 1548.4919n {vdd} 1553.6045n {vdd} 1553.7045n 0 1558.6003n 0
++ 1558.7003n {vdd} 1652.8603n {vdd} 1652.9603n 0 1663.9141n 0
++ 1664.0141n {vdd} 1674.7616n {vdd} 1674.8616n 0 1685.4028n 0
++ 1685.5028n {vdd} 1695.8378n {vdd} 1695.9378n 0 1706.0665n 0
++ 1706.1665n {vdd} 1716.0890n {vdd} 1716.1890n 0 1725.9052n 0
++ 1726.0052n {vdd} 1738.5152n {vdd} 1738.6152n 0 1747.9189n 0
++ 1748.0189n {vdd} 1757.1163n {vdd} 1757.2163n 0 1766.1075n 0
++ 1766.2075n {vdd} 1774.8925n {vdd} 1774.9925n 0 1783.4712n 0
++ 1783.5712n {vdd} 1791.8436n {vdd} 1791.9436n 0 1800.0098n 0
++ 1800.1098n {vdd} 1810.9697n {vdd} 1811.0697n 0 1818.7234n 0
++ 1818.8234n {vdd} 1826.2708n {vdd} 1826.3708n 0 1833.6120n 0
++ 1833.7120n {vdd} 1840.7469n {vdd} 1840.8469n 0 1847.6755n 0
++ 1847.7755n {vdd} 1854.3979n {vdd} 1854.4979n 0 1860.9141n 0
++ 1861.0141n {vdd} 1870.2240n {vdd} 1870.3240n 0 1876.3276n 0
++ 1876.4276n {vdd} 1882.2250n {vdd} 1882.3250n 0 1887.9161n 0
++ 1888.0161n {vdd} 1893.4010n {vdd} 1893.5010n 0 1898.6796n 0
++ 1898.7796n {vdd} 1903.7520n {vdd} 1903.8520n 0 1908.6181n 0
++ 1908.7181n {vdd} 2002.4667n {vdd} 2002.5667n 0 2013.1184n 0
++ 2013.2184n {vdd} 2023.5734n {vdd} 2023.6734n 0 2033.8317n 0
++ 2033.9317n {vdd} 2043.8931n {vdd} 2043.9931n 0 2053.7578n 0
++ 2053.8578n {vdd} 2063.4256n {vdd} 2063.5256n 0 2072.8967n 0
++ 2072.9967n {vdd} 2085.1710n {vdd} 2085.2710n 0 2094.2485n 0
++ 2094.3485n {vdd} 2103.1293n {vdd} 2103.2293n 0 2111.8132n 0
++ 2111.9132n {vdd} 2120.3004n {vdd} 2120.4004n 0 2128.5908n 0
++ 2128.6908n {vdd} 2136.6844n {vdd} 2136.7844n 0 2144.5812n 0
++ 2144.6812n {vdd} 2155.2812n {vdd} 2155.3812n 0 2162.7845n 0
++ 2162.8845n {vdd} 2170.0909n {vdd} 2170.1909n 0 2177.2006n 0
++ 2177.3006n {vdd} 2184.1135n {vdd} 2184.2135n 0 2190.8296n 0
++ 2190.9296n {vdd} 2197.3490n {vdd} 2197.4490n 0 2203.6715n 0
++ 2203.7715n {vdd} 2212.7973n {vdd} 2212.8973n 0 2218.7262n 0
++ 2218.8262n {vdd} 2224.4584n {vdd} 2224.5584n 0 2229.9939n 0
++ 2230.0939n {vdd} 2235.3325n {vdd} 2235.4325n 0 2240.4743n 0
++ 2240.5743n {vdd} 2245.4194n {vdd} 2245.5194n 0 2250.1677n 0
++ 2250.2677n {vdd} 2343.6409n {vdd} 2343.7409n 0 2353.9261n 0
++ 2354.0261n {vdd} 2364.0230n {vdd} 2364.1230n 0 2373.9319n 0
++ 2374.0319n {vdd} 2383.6526n {vdd} 2383.7526n 0 2393.1851n 0
++ 2393.2851n {vdd} 2402.5295n {vdd} 2402.6295n 0 2411.6858n 0
++ 2411.7858n {vdd} 2423.6539n {vdd} 2423.7539n 0 2432.4339n 0
++ 2432.5339n {vdd} 2441.0257n {vdd} 2441.1257n 0 2449.4294n 0
++ 2449.5294n {vdd} 2457.6449n {vdd} 2457.7449n 0 2465.6723n 0
++ 2465.7723n {vdd} 2473.5115n {vdd} 2473.6115n 0 2481.1626n 0
++ 2481.2626n {vdd} 2491.6256n {vdd} 2491.7256n 0 2498.9004n 0
++ 2499.0004n {vdd} 2505.9871n {vdd} 2506.0871n 0 2512.8856n 0
++ 2512.9856n {vdd} 2519.5960n {vdd} 2519.6960n 0 2526.1182n 0
++ 2526.2182n {vdd} 2532.4523n {vdd} 2532.5523n 0 2538.5983n 0
++ 2538.6983n {vdd} 2547.5561n {vdd} 2547.6561n 0 2553.3257n 0
++ 2553.4257n {vdd} 2558.9072n {vdd} 2559.0072n 0 2564.3006n 0
++ 2564.4006n {vdd} 2569.5058n {vdd} 2569.6058n 0 2574.5229n 0
++ 2574.6229n {vdd} 2579.3518n {vdd} 2579.4518n 0)
+vbit1 bit1_in 0 pwl(0.0000n {vdd} 110.9273n {vdd} 111.0273n 0 137.7680n 0
++ 137.8680n {vdd} 163.5224n {vdd} 163.6224n 0 188.1902n 0
++ 188.2902n {vdd} 214.7716n {vdd} 214.8716n 0 237.2665n 0
++ 237.3665n {vdd} 258.6750n {vdd} 258.7750n 0 278.9970n 0
++ 279.0970n {vdd} 301.2325n {vdd} 301.3325n 0 319.3815n 0
++ 319.4815n {vdd} 336.4441n {vdd} 336.5441n 0 352.4202n 0
++ 352.5202n {vdd} 370.3099n {vdd} 370.4099n 0 384.1130n 0
++ 384.2130n {vdd} 396.8297n {vdd} 396.9297n 0 408.4600n 0
++ 408.5600n {vdd} 556.7629n {vdd} 556.8629n 0 581.1016n 0
++ 581.2016n {vdd} 604.4761n {vdd} 604.5761n 0 626.8863n 0
++ 626.9863n {vdd} 651.3323n {vdd} 651.4323n 0 671.8140n 0
++ 671.9140n {vdd} 691.3315n {vdd} 691.4315n 0 709.8848n 0
++ 709.9848n {vdd} 730.4738n {vdd} 730.5738n 0 747.0986n 0
++ 747.1986n {vdd} 762.7591n {vdd} 762.8591n 0 777.4554n 0
++ 777.5554n {vdd} 794.1875n {vdd} 794.2875n 0 806.9553n 0
++ 807.0553n {vdd} 818.7589n {vdd} 818.8589n 0 829.5982n 0
++ 829.6982n {vdd} 936.7986n {vdd} 936.8986n 0 960.0862n 0
++ 960.1862n {vdd} 982.4608n {vdd} 982.5608n 0 1003.9226n 0
++ 1004.0226n {vdd} 1027.4714n {vdd} 1027.5714n 0 1047.1074n 0
++ 1047.2074n {vdd} 1065.8305n {vdd} 1065.9305n 0 1083.6406n 0
++ 1083.7406n {vdd} 1103.5379n {vdd} 1103.6379n 0 1119.5223n 0
++ 1119.6223n {vdd} 1134.5939n {vdd} 1134.6939n 0 1148.7525n 0
++ 1148.8525n {vdd} 1164.9982n {vdd} 1165.0982n 0 1177.3311n 0
++ 1177.4311n {vdd} 1188.7510n {vdd} 1188.8510n 0 1199.2581n 0
++ 1199.3581n {vdd} 1305.4675n {vdd} 1305.5675n 0 1327.8101n 0
++ 1327.9101n {vdd} 1349.2861n {vdd} 1349.3861n 0 1369.8952n 0
++ 1369.9952n {vdd} 1392.6377n {vdd} 1392.7377n 0 1411.5134n 0
++ 1411.6134n {vdd} 1429.5224n {vdd} 1429.6224n 0 1446.6647n 0
++ 1446.7647n {vdd} 1465.9402n {vdd} 1466.0402n 0 1481.3490n 0
++ 1481.4490n {vdd} 1495.8910n {vdd} 1495.9910n 0 1509.5664n 0
++ 1509.6664n {vdd} 1525.3750n {vdd} 1525.4750n 0 1537.3168n 0
++ 1537.4168n {vdd} 1548.3919n {vdd} 1548.4919n 0 1558.6003n 0
++ 1558.7003n {vdd} 1663.9141n {vdd} 1664.0141n 0 1685.4028n 0
++ 1685.5028n {vdd} 1706.0665n {vdd} 1706.1665n 0 1725.9052n 0
++ 1726.0052n {vdd} 1747.9189n {vdd} 1748.0189n 0 1766.1075n 0
++ 1766.2075n {vdd} 1783.4712n {vdd} 1783.5712n 0 1800.0098n 0
++ 1800.1098n {vdd} 1818.7234n {vdd} 1818.8234n 0 1833.6120n 0
++ 1833.7120n {vdd} 1847.6755n {vdd} 1847.7755n 0 1860.9141n 0
++ 1861.0141n {vdd} 1876.3276n {vdd} 1876.4276n 0 1887.9161n 0
++ 1888.0161n {vdd} 1898.6796n {vdd} 1898.7796n 0 1908.6181n 0
++ 1908.7181n {vdd} 2013.1184n {vdd} 2013.2184n 0 2033.8317n 0
++ 2033.9317n {vdd} 2053.7578n {vdd} 2053.8578n 0 2072.8967n 0
++ 2072.9967n {vdd} 2094.2485n {vdd} 2094.3485n 0 2111.8132n 0
++ 2111.9132n {vdd} 2128.5908n {vdd} 2128.6908n 0 2144.5812n 0
++ 2144.6812n {vdd} 2162.7845n {vdd} 2162.8845n 0 2177.2006n 0
++ 2177.3006n {vdd} 2190.8296n {vdd} 2190.9296n 0 2203.6715n 0
++ 2203.7715n {vdd} 2218.7262n {vdd} 2218.8262n 0 2229.9939n 0
++ 2230.0939n {vdd} 2240.4743n {vdd} 2240.5743n 0 2250.1677n 0
++ 2250.2677n {vdd} 2353.9261n {vdd} 2354.0261n 0 2373.9319n 0
++ 2374.0319n {vdd} 2393.1851n {vdd} 2393.2851n 0 2411.6858n 0
++ 2411.7858n {vdd} 2432.4339n {vdd} 2432.5339n 0 2449.4294n 0
++ 2449.5294n {vdd} 2465.6723n {vdd} 2465.7723n 0 2481.1626n 0
++ 2481.2626n {vdd} 2498.9004n {vdd} 2499.0004n 0 2512.8856n 0
++ 2512.9856n {vdd} 2526.1182n {vdd} 2526.2182n 0 2538.5983n 0
++ 2538.6983n {vdd} 2553.3257n {vdd} 2553.4257n 0 2564.3006n 0
++ 2564.4006n {vdd} 2574.5229n {vdd} 2574.6229n 0)
+vbit2 bit2_in 0 pwl(0.0000n {vdd} 137.7680n {vdd} 137.8680n 0 188.1902n 0
++ 188.2902n {vdd} 237.2665n {vdd} 237.3665n 0 278.9970n 0
++ 279.0970n {vdd} 319.3815n {vdd} 319.4815n 0 352.4202n 0
++ 352.5202n {vdd} 384.1130n {vdd} 384.2130n 0 408.4600n 0
++ 408.5600n {vdd} 581.1016n {vdd} 581.2016n 0 626.8863n 0
++ 626.9863n {vdd} 671.8140n {vdd} 671.9140n 0 709.8848n 0
++ 709.9848n {vdd} 747.0986n {vdd} 747.1986n 0 777.4554n 0
++ 777.5554n {vdd} 806.9553n {vdd} 807.0553n 0 829.5982n 0
++ 829.6982n {vdd} 960.0862n {vdd} 960.1862n 0 1003.9226n 0
++ 1004.0226n {vdd} 1047.1074n {vdd} 1047.2074n 0 1083.6406n 0
++ 1083.7406n {vdd} 1119.5223n {vdd} 1119.6223n 0 1148.7525n 0
++ 1148.8525n {vdd} 1177.3311n {vdd} 1177.4311n 0 1199.2581n 0
++ 1199.3581n {vdd} 1327.8101n {vdd} 1327.9101n 0 1369.8952n 0
++ 1369.9952n {vdd} 1411.5134n {vdd} 1411.6134n 0 1446.6647n 0
++ 1446.7647n {vdd} 1481.3490n {vdd} 1481.4490n 0 1509.5664n 0
++ 1509.6664n {vdd} 1537.3168n {vdd} 1537.4168n 0 1558.6003n 0
++ 1558.7003n {vdd} 1685.4028n {vdd} 1685.5028n 0 1725.9052n 0
++ 1726.0052n {vdd} 1766.1075n {vdd} 1766.2075n 0 1800.0098n 0
++ 1800.1098n {vdd} 1833.6120n {vdd} 1833.7120n 0 1860.9141n 0
++ 1861.0141n {vdd} 1887.9161n {vdd} 1888.0161n 0 1908.6181n 0
++ 1908.7181n {vdd} 2033.8317n {vdd} 2033.9317n 0 2072.8967n 0
++ 2072.9967n {vdd} 2111.8132n {vdd} 2111.9132n 0 2144.5812n 0
++ 2144.6812n {vdd} 2177.2006n {vdd} 2177.3006n 0 2203.6715n 0
++ 2203.7715n {vdd} 2229.9939n {vdd} 2230.0939n 0 2250.1677n 0
++ 2250.2677n {vdd} 2373.9319n {vdd} 2374.0319n 0 2411.6858n 0
++ 2411.7858n {vdd} 2449.4294n {vdd} 2449.5294n 0 2481.1626n 0
++ 2481.2626n {vdd} 2512.8856n {vdd} 2512.9856n 0 2538.5983n 0
++ 2538.6983n {vdd} 2564.3006n {vdd} 2564.4006n 0)
+vbit3 bit3_in 0 pwl(0.0000n {vdd} 188.1902n {vdd} 188.2902n 0 278.9970n 0
++ 279.0970n {vdd} 352.4202n {vdd} 352.5202n 0 408.4600n 0
++ 408.5600n {vdd} 626.8863n {vdd} 626.9863n 0 709.8848n 0
++ 709.9848n {vdd} 777.4554n {vdd} 777.5554n 0 829.5982n 0
++ 829.6982n {vdd} 1003.9226n {vdd} 1004.0226n 0 1083.6406n 0
++ 1083.7406n {vdd} 1148.7525n {vdd} 1148.8525n 0 1199.2581n 0
++ 1199.3581n {vdd} 1369.8952n {vdd} 1369.9952n 0 1446.6647n 0
++ 1446.7647n {vdd} 1509.5664n {vdd} 1509.6664n 0 1558.6003n 0
++ 1558.7003n {vdd} 1725.9052n {vdd} 1726.0052n 0 1800.0098n 0
++ 1800.1098n {vdd} 1860.9141n {vdd} 1861.0141n 0 1908.6181n 0
++ 1908.7181n {vdd} 2072.8967n {vdd} 2072.9967n 0 2144.5812n 0
++ 2144.6812n {vdd} 2203.6715n {vdd} 2203.7715n 0 2250.1677n 0
++ 2250.2677n {vdd} 2411.6858n {vdd} 2411.7858n 0 2481.1626n 0
++ 2481.2626n {vdd} 2538.5983n {vdd} 2538.6983n 0)
+vbit4 bit4_in 0 pwl(0.0000n {vdd} 278.9970n {vdd} 279.0970n 0 408.4600n 0
++ 408.5600n {vdd} 709.8848n {vdd} 709.9848n 0 829.5982n 0
++ 829.6982n {vdd} 1083.6406n {vdd} 1083.7406n 0 1199.2581n 0
++ 1199.3581n {vdd} 1446.6647n {vdd} 1446.7647n 0 1558.6003n 0
++ 1558.7003n {vdd} 1800.0098n {vdd} 1800.1098n 0 1908.6181n 0
++ 1908.7181n {vdd} 2144.5812n {vdd} 2144.6812n 0 2250.1677n 0
++ 2250.2677n {vdd} 2481.1626n {vdd} 2481.2626n 0)
 xbit0 band0 bit0_in vdd 0 sg13g2_inv_1
 xbit1 band1 bit1_in vdd 0 sg13g2_inv_1
 xbit2 band2 bit2_in vdd 0 sg13g2_inv_1
@@ -179,167 +242,231 @@ xbit3 band3 bit3_in vdd 0 sg13g2_inv_1
 xbit4 band4 bit4_in vdd 0 sg13g2_inv_1
 
 * window marker, above 0.5 where a code is measured
-vwindow window 0 pwl(0.0000n 0 84.7500n 0 85.2500n 1 95.2220n 1
-+ 95.7220n 0 97.5220n 0 98.0220n 1 107.7529n 1
-+ 108.2529n 0 110.0529n 0 110.5529n 1 120.0428n 1
-+ 120.5428n 0 122.3428n 0 122.8428n 1 132.0916n 1
-+ 132.5916n 0 134.3916n 0 134.8916n 1 143.8994n 1
-+ 144.3994n 0 146.1994n 0 146.6994n 1 155.4661n 1
-+ 155.9661n 0 157.7661n 0 158.2661n 1 166.7917n 1
-+ 167.2917n 0 169.0917n 0 169.5917n 1 177.8763n 1
-+ 178.3763n 0 183.1763n 0 183.6763n 1 191.7198n 1
-+ 192.2198n 0 194.0198n 0 194.5198n 1 202.3223n 1
-+ 202.8223n 0 204.6223n 0 205.1223n 1 212.6837n 1
-+ 213.1837n 0 214.9837n 0 215.4837n 1 222.8040n 1
-+ 223.3040n 0 225.1040n 0 225.6040n 1 232.6833n 1
-+ 233.1833n 0 234.9833n 0 235.4833n 1 242.3215n 1
-+ 242.8215n 0 244.6215n 0 245.1215n 1 251.7187n 1
-+ 252.2187n 0 254.0187n 0 254.5187n 1 260.8748n 1
-+ 261.3748n 0 266.1748n 0 266.6748n 1 272.7898n 1
-+ 273.2898n 0 275.0898n 0 275.5898n 1 281.4638n 1
-+ 281.9638n 0 283.7638n 0 284.2638n 1 289.8967n 1
-+ 290.3967n 0 292.1967n 0 292.6967n 1 298.0886n 1
-+ 298.5886n 0 300.3886n 0 300.8886n 1 306.0394n 1
-+ 306.5394n 0 308.3394n 0 308.8394n 1 313.7491n 1
-+ 314.2491n 0 316.0491n 0 316.5491n 1 321.2178n 1
-+ 321.7178n 0 323.5178n 0 324.0178n 1 328.4454n 1
-+ 328.9454n 0 333.7454n 0 334.2454n 1 338.4320n 1
-+ 338.9320n 0 340.7320n 0 341.2320n 1 345.1775n 1
-+ 345.6775n 0 347.4775n 0 347.9775n 1 351.6819n 1
-+ 352.1819n 0 353.9819n 0 354.4819n 1 357.9453n 1
-+ 358.4453n 0 360.2453n 0 360.7453n 1 363.9676n 1
-+ 364.4676n 0 366.2676n 0 366.7676n 1 369.7489n 1
-+ 370.2489n 0 372.0489n 0 372.5489n 1 375.2891n 1
-+ 375.7891n 0 377.5891n 0 378.0891n 1 380.5882n 1
-+ 381.0882n 0 465.8882n 0 466.3882n 1 475.8026n 1
-+ 476.3026n 0 478.1026n 0 478.6026n 1 487.7887n 1
-+ 488.2887n 0 490.0887n 0 490.5887n 1 499.5465n 1
-+ 500.0465n 0 501.8465n 0 502.3465n 1 511.0762n 1
-+ 511.5762n 0 513.3762n 0 513.8762n 1 522.3776n 1
-+ 522.8776n 0 524.6776n 0 525.1776n 1 533.4508n 1
-+ 533.9508n 0 535.7508n 0 536.2508n 1 544.2958n 1
-+ 544.7958n 0 546.5958n 0 547.0958n 1 554.9126n 1
-+ 555.4126n 0 560.2126n 0 560.7126n 1 568.3011n 1
-+ 568.8011n 0 570.6011n 0 571.1011n 1 578.4614n 1
-+ 578.9614n 0 580.7614n 0 581.2614n 1 588.3935n 1
-+ 588.8935n 0 590.6935n 0 591.1935n 1 598.0974n 1
-+ 598.5974n 0 600.3974n 0 600.8974n 1 607.5730n 1
-+ 608.0730n 0 609.8730n 0 610.3730n 1 616.8205n 1
-+ 617.3205n 0 619.1205n 0 619.6205n 1 625.8397n 1
-+ 626.3397n 0 628.1397n 0 628.6397n 1 634.6307n 1
-+ 635.1307n 0 639.9307n 0 640.4307n 1 646.1934n 1
-+ 646.6934n 0 648.4934n 0 648.9934n 1 654.5280n 1
-+ 655.0280n 0 656.8280n 0 657.3280n 1 662.6343n 1
-+ 663.1343n 0 664.9343n 0 665.4343n 1 670.5124n 1
-+ 671.0124n 0 672.8124n 0 673.3124n 1 678.1622n 1
-+ 678.6622n 0 680.4622n 0 680.9622n 1 685.5839n 1
-+ 686.0839n 0 687.8839n 0 688.3839n 1 692.7773n 1
-+ 693.2773n 0 695.0773n 0 695.5773n 1 699.7425n 1
-+ 700.2425n 0 705.0425n 0 705.5425n 1 709.4795n 1
-+ 709.9795n 0 711.7795n 0 712.2795n 1 715.9882n 1
-+ 716.4882n 0 718.2882n 0 718.7882n 1 722.2688n 1
-+ 722.7688n 0 724.5688n 0 725.0688n 1 728.3211n 1
-+ 728.8211n 0 730.6211n 0 731.1211n 1 734.1452n 1
-+ 734.6452n 0 736.4452n 0 736.9452n 1 739.7410n 1
-+ 740.2410n 0 742.0410n 0 742.5410n 1 745.1087n 1
-+ 745.6087n 0 747.4087n 0 747.9087n 1 750.2481n 1
-+ 750.7481n 0 835.5481n 0 836.0481n 1 844.9611n 1
-+ 845.4611n 0 847.2611n 0 847.7611n 1 856.4575n 1
-+ 856.9575n 0 858.7575n 0 859.2575n 1 867.7372n 1
-+ 868.2372n 0 870.0372n 0 870.5372n 1 878.8001n 1
-+ 879.3001n 0 881.1001n 0 881.6001n 1 889.6464n 1
-+ 890.1464n 0 891.9464n 0 892.4464n 1 900.2761n 1
-+ 900.7761n 0 902.5761n 0 903.0761n 1 910.6890n 1
-+ 911.1890n 0 912.9890n 0 913.4890n 1 920.8853n 1
-+ 921.3853n 0 926.1853n 0 926.6853n 1 933.8648n 1
-+ 934.3648n 0 936.1648n 0 936.6648n 1 943.6277n 1
-+ 944.1277n 0 945.9277n 0 946.4277n 1 953.1739n 1
-+ 953.6739n 0 955.4739n 0 955.9739n 1 962.5034n 1
-+ 963.0034n 0 964.8034n 0 965.3034n 1 971.6163n 1
-+ 972.1163n 0 973.9163n 0 974.4163n 1 980.5124n 1
-+ 981.0124n 0 982.8124n 0 983.3124n 1 989.1919n 1
-+ 989.6919n 0 991.4919n 0 991.9919n 1 997.6547n 1
-+ 998.1547n 0 1002.9547n 0 1003.4547n 1 1008.9008n 1
-+ 1009.4008n 0 1011.2008n 0 1011.7008n 1 1016.9302n 1
-+ 1017.4302n 0 1019.2302n 0 1019.7302n 1 1024.7429n 1
-+ 1025.2429n 0 1027.0429n 0 1027.5429n 1 1032.3390n 1
-+ 1032.8390n 0 1034.6390n 0 1035.1390n 1 1039.7184n 1
-+ 1040.2184n 0 1042.0184n 0 1042.5184n 1 1046.8810n 1
-+ 1047.3810n 0 1049.1810n 0 1049.6810n 1 1053.8271n 1
-+ 1054.3271n 0 1056.1271n 0 1056.6271n 1 1060.5564n 1
-+ 1061.0564n 0 1065.8564n 0 1066.3564n 1 1070.0690n 1
-+ 1070.5690n 0 1072.3690n 0 1072.8690n 1 1076.3650n 1
-+ 1076.8650n 0 1078.6650n 0 1079.1650n 1 1082.4442n 1
-+ 1082.9442n 0 1084.7442n 0 1085.2442n 1 1088.3068n 1
-+ 1088.8068n 0 1090.6068n 0 1091.1068n 1 1093.9527n 1
-+ 1094.4527n 0 1096.2527n 0 1096.7527n 1 1099.3820n 1
-+ 1099.8820n 0 1101.6820n 0 1102.1820n 1 1104.5945n 1
-+ 1105.0945n 0 1106.8945n 0 1107.3945n 1 1109.5904n 1
-+ 1110.0904n 0 1194.8904n 0 1195.3904n 1 1203.8504n 1
-+ 1204.3504n 0 1206.1504n 0 1206.6504n 1 1214.9041n 1
-+ 1215.4041n 0 1217.2041n 0 1217.7041n 1 1225.7516n 1
-+ 1226.2516n 0 1228.0516n 0 1228.5516n 1 1236.3928n 1
-+ 1236.8928n 0 1238.6928n 0 1239.1928n 1 1246.8278n 1
-+ 1247.3278n 0 1249.1278n 0 1249.6278n 1 1257.0565n 1
-+ 1257.5565n 0 1259.3565n 0 1259.8565n 1 1267.0790n 1
-+ 1267.5790n 0 1269.3790n 0 1269.8790n 1 1276.8952n 1
-+ 1277.3952n 0 1282.1952n 0 1282.6952n 1 1289.5052n 1
-+ 1290.0052n 0 1291.8052n 0 1292.3052n 1 1298.9089n 1
-+ 1299.4089n 0 1301.2089n 0 1301.7089n 1 1308.1064n 1
-+ 1308.6064n 0 1310.4064n 0 1310.9064n 1 1317.0976n 1
-+ 1317.5976n 0 1319.3976n 0 1319.8976n 1 1325.8825n 1
-+ 1326.3825n 0 1328.1825n 0 1328.6825n 1 1334.4612n 1
-+ 1334.9612n 0 1336.7612n 0 1337.2612n 1 1342.8336n 1
-+ 1343.3336n 0 1345.1336n 0 1345.6336n 1 1350.9998n 1
-+ 1351.4998n 0 1356.2998n 0 1356.7998n 1 1361.9597n 1
-+ 1362.4597n 0 1364.2597n 0 1364.7597n 1 1369.7134n 1
-+ 1370.2134n 0 1372.0134n 0 1372.5134n 1 1377.2608n 1
-+ 1377.7608n 0 1379.5608n 0 1380.0608n 1 1384.6020n 1
-+ 1385.1020n 0 1386.9020n 0 1387.4020n 1 1391.7369n 1
-+ 1392.2369n 0 1394.0369n 0 1394.5369n 1 1398.6656n 1
-+ 1399.1656n 0 1400.9656n 0 1401.4656n 1 1405.3880n 1
-+ 1405.8880n 0 1407.6880n 0 1408.1880n 1 1411.9041n 1
-+ 1412.4041n 0 1417.2041n 0 1417.7041n 1 1421.2140n 1
-+ 1421.7140n 0 1423.5140n 0 1424.0140n 1 1427.3176n 1
-+ 1427.8176n 0 1429.6176n 0 1430.1176n 1 1433.2150n 1
-+ 1433.7150n 0 1435.5150n 0 1436.0150n 1 1438.9061n 1
-+ 1439.4061n 0 1441.2061n 0 1441.7061n 1 1444.3910n 1
-+ 1444.8910n 0 1446.6910n 0 1447.1910n 1 1449.6696n 1
-+ 1450.1696n 0 1451.9696n 0 1452.4696n 1 1454.7420n 1
-+ 1455.2420n 0 1457.0420n 0 1457.5420n 1 1459.6081n 1
-+ 1460.1081n 0 1544.9081n 0 1545.4081n 1 1553.4567n 1
-+ 1553.9567n 0 1555.7567n 0 1556.2567n 1 1564.1085n 1
-+ 1564.6085n 0 1566.4085n 0 1566.9085n 1 1574.5635n 1
-+ 1575.0635n 0 1576.8635n 0 1577.3635n 1 1584.8217n 1
-+ 1585.3217n 0 1587.1217n 0 1587.6217n 1 1594.8831n 1
-+ 1595.3831n 0 1597.1831n 0 1597.6831n 1 1604.7478n 1
-+ 1605.2478n 0 1607.0478n 0 1607.5478n 1 1614.4156n 1
-+ 1614.9156n 0 1616.7156n 0 1617.2156n 1 1623.8867n 1
-+ 1624.3867n 0 1629.1867n 0 1629.6867n 1 1636.1610n 1
-+ 1636.6610n 0 1638.4610n 0 1638.9610n 1 1645.2385n 1
-+ 1645.7385n 0 1647.5385n 0 1648.0385n 1 1654.1193n 1
-+ 1654.6193n 0 1656.4193n 0 1656.9193n 1 1662.8032n 1
-+ 1663.3032n 0 1665.1032n 0 1665.6032n 1 1671.2904n 1
-+ 1671.7904n 0 1673.5904n 0 1674.0904n 1 1679.5808n 1
-+ 1680.0808n 0 1681.8808n 0 1682.3808n 1 1687.6744n 1
-+ 1688.1744n 0 1689.9744n 0 1690.4744n 1 1695.5712n 1
-+ 1696.0712n 0 1700.8712n 0 1701.3712n 1 1706.2712n 1
-+ 1706.7712n 0 1708.5712n 0 1709.0712n 1 1713.7745n 1
-+ 1714.2745n 0 1716.0745n 0 1716.5745n 1 1721.0809n 1
-+ 1721.5809n 0 1723.3809n 0 1723.8809n 1 1728.1906n 1
-+ 1728.6906n 0 1730.4906n 0 1730.9906n 1 1735.1035n 1
-+ 1735.6035n 0 1737.4035n 0 1737.9035n 1 1741.8196n 1
-+ 1742.3196n 0 1744.1196n 0 1744.6196n 1 1748.3390n 1
-+ 1748.8390n 0 1750.6390n 0 1751.1390n 1 1754.6615n 1
-+ 1755.1615n 0 1759.9615n 0 1760.4615n 1 1763.7873n 1
-+ 1764.2873n 0 1766.0873n 0 1766.5873n 1 1769.7163n 1
-+ 1770.2163n 0 1772.0163n 0 1772.5163n 1 1775.4485n 1
-+ 1775.9485n 0 1777.7485n 0 1778.2485n 1 1780.9839n 1
-+ 1781.4839n 0 1783.2839n 0 1783.7839n 1 1786.3225n 1
-+ 1786.8225n 0 1788.6225n 0 1789.1225n 1 1791.4643n 1
-+ 1791.9643n 0 1793.7643n 0 1794.2643n 1 1796.4094n 1
-+ 1796.9094n 0 1798.7094n 0 1799.2094n 1 1801.1577n 1
-+ 1801.6577n 0)
+vwindow window 0 pwl(0.0000n 0 84.7500n 0 85.2500n 1 96.5494n 1
++ 97.0494n 0 98.8494n 0 99.3494n 1 110.3773n 1
++ 110.8773n 0 112.6773n 0 113.1773n 1 123.9335n 1
++ 124.4335n 0 126.2335n 0 126.7335n 1 137.2180n 1
++ 137.7180n 0 139.5180n 0 140.0180n 1 150.2310n 1
++ 150.7310n 0 152.5310n 0 153.0310n 1 162.9724n 1
++ 163.4724n 0 165.2724n 0 165.7724n 1 175.4421n 1
++ 175.9421n 0 177.7421n 0 178.2421n 1 187.6402n 1
++ 188.1402n 0 192.9402n 0 193.4402n 1 202.5667n 1
++ 203.0667n 0 204.8667n 0 205.3667n 1 214.2216n 1
++ 214.7216n 0 216.5216n 0 217.0216n 1 225.6049n 1
++ 226.1049n 0 227.9049n 0 228.4049n 1 236.7165n 1
++ 237.2165n 0 239.0165n 0 239.5165n 1 247.5566n 1
++ 248.0566n 0 249.8566n 0 250.3566n 1 258.1250n 1
++ 258.6250n 0 260.4250n 0 260.9250n 1 268.4218n 1
++ 268.9218n 0 270.7218n 0 271.2218n 1 278.4470n 1
++ 278.9470n 0 283.7470n 0 284.2470n 1 291.2005n 1
++ 291.7005n 0 293.5005n 0 294.0005n 1 300.6825n 1
++ 301.1825n 0 302.9825n 0 303.4825n 1 309.8928n 1
++ 310.3928n 0 312.1928n 0 312.6928n 1 318.8315n 1
++ 319.3315n 0 321.1315n 0 321.6315n 1 327.4986n 1
++ 327.9986n 0 329.7986n 0 330.2986n 1 335.8941n 1
++ 336.3941n 0 338.1941n 0 338.6941n 1 344.0180n 1
++ 344.5180n 0 346.3180n 0 346.8180n 1 351.8702n 1
++ 352.3702n 0 357.1702n 0 357.6702n 1 362.4508n 1
++ 362.9508n 0 364.7508n 0 365.2508n 1 369.7599n 1
++ 370.2599n 0 372.0599n 0 372.5599n 1 376.7973n 1
++ 377.2973n 0 379.0973n 0 379.5973n 1 383.5630n 1
++ 384.0630n 0 385.8630n 0 386.3630n 1 390.0572n 1
++ 390.5572n 0 392.3572n 0 392.8572n 1 396.2797n 1
++ 396.7797n 0 398.5797n 0 399.0797n 1 402.2307n 1
++ 402.7307n 0 404.5307n 0 405.0307n 1 407.9100n 1
++ 408.4100n 0 533.2100n 0 533.7100n 1 543.6820n 1
++ 544.1820n 0 545.9820n 0 546.4820n 1 556.2129n 1
++ 556.7129n 0 558.5129n 0 559.0129n 1 568.5028n 1
++ 569.0028n 0 570.8028n 0 571.3028n 1 580.5516n 1
++ 581.0516n 0 582.8516n 0 583.3516n 1 592.3594n 1
++ 592.8594n 0 594.6594n 0 595.1594n 1 603.9261n 1
++ 604.4261n 0 606.2261n 0 606.7261n 1 615.2517n 1
++ 615.7517n 0 617.5517n 0 618.0517n 1 626.3363n 1
++ 626.8363n 0 631.6363n 0 632.1363n 1 640.1798n 1
++ 640.6798n 0 642.4798n 0 642.9798n 1 650.7823n 1
++ 651.2823n 0 653.0823n 0 653.5823n 1 661.1437n 1
++ 661.6437n 0 663.4437n 0 663.9437n 1 671.2640n 1
++ 671.7640n 0 673.5640n 0 674.0640n 1 681.1433n 1
++ 681.6433n 0 683.4433n 0 683.9433n 1 690.7815n 1
++ 691.2815n 0 693.0815n 0 693.5815n 1 700.1787n 1
++ 700.6787n 0 702.4787n 0 702.9787n 1 709.3348n 1
++ 709.8348n 0 714.6348n 0 715.1348n 1 721.2498n 1
++ 721.7498n 0 723.5498n 0 724.0498n 1 729.9238n 1
++ 730.4238n 0 732.2238n 0 732.7238n 1 738.3567n 1
++ 738.8567n 0 740.6567n 0 741.1567n 1 746.5486n 1
++ 747.0486n 0 748.8486n 0 749.3486n 1 754.4994n 1
++ 754.9994n 0 756.7994n 0 757.2994n 1 762.2091n 1
++ 762.7091n 0 764.5091n 0 765.0091n 1 769.6778n 1
++ 770.1778n 0 771.9778n 0 772.4778n 1 776.9054n 1
++ 777.4054n 0 782.2054n 0 782.7054n 1 786.8920n 1
++ 787.3920n 0 789.1920n 0 789.6920n 1 793.6375n 1
++ 794.1375n 0 795.9375n 0 796.4375n 1 800.1419n 1
++ 800.6419n 0 802.4419n 0 802.9419n 1 806.4053n 1
++ 806.9053n 0 808.7053n 0 809.2053n 1 812.4276n 1
++ 812.9276n 0 814.7276n 0 815.2276n 1 818.2089n 1
++ 818.7089n 0 820.5089n 0 821.0089n 1 823.7491n 1
++ 824.2491n 0 826.0491n 0 826.5491n 1 829.0482n 1
++ 829.5482n 0 914.3482n 0 914.8482n 1 924.2625n 1
++ 924.7625n 0 926.5625n 0 927.0625n 1 936.2486n 1
++ 936.7486n 0 938.5486n 0 939.0486n 1 948.0065n 1
++ 948.5065n 0 950.3065n 0 950.8065n 1 959.5362n 1
++ 960.0362n 0 961.8362n 0 962.3362n 1 970.8376n 1
++ 971.3376n 0 973.1376n 0 973.6376n 1 981.9108n 1
++ 982.4108n 0 984.2108n 0 984.7108n 1 992.7558n 1
++ 993.2558n 0 995.0558n 0 995.5558n 1 1003.3726n 1
++ 1003.8726n 0 1008.6726n 0 1009.1726n 1 1016.7611n 1
++ 1017.2611n 0 1019.0611n 0 1019.5611n 1 1026.9214n 1
++ 1027.4214n 0 1029.2214n 0 1029.7214n 1 1036.8535n 1
++ 1037.3535n 0 1039.1535n 0 1039.6535n 1 1046.5574n 1
++ 1047.0574n 0 1048.8574n 0 1049.3574n 1 1056.0330n 1
++ 1056.5330n 0 1058.3330n 0 1058.8330n 1 1065.2805n 1
++ 1065.7805n 0 1067.5805n 0 1068.0805n 1 1074.2997n 1
++ 1074.7997n 0 1076.5997n 0 1077.0997n 1 1083.0906n 1
++ 1083.5906n 0 1088.3906n 0 1088.8906n 1 1094.6534n 1
++ 1095.1534n 0 1096.9534n 0 1097.4534n 1 1102.9879n 1
++ 1103.4879n 0 1105.2879n 0 1105.7879n 1 1111.0943n 1
++ 1111.5943n 0 1113.3943n 0 1113.8943n 1 1118.9723n 1
++ 1119.4723n 0 1121.2723n 0 1121.7723n 1 1126.6222n 1
++ 1127.1222n 0 1128.9222n 0 1129.4222n 1 1134.0439n 1
++ 1134.5439n 0 1136.3439n 0 1136.8439n 1 1141.2373n 1
++ 1141.7373n 0 1143.5373n 0 1144.0373n 1 1148.2025n 1
++ 1148.7025n 0 1153.5025n 0 1154.0025n 1 1157.9395n 1
++ 1158.4395n 0 1160.2395n 0 1160.7395n 1 1164.4482n 1
++ 1164.9482n 0 1166.7482n 0 1167.2482n 1 1170.7288n 1
++ 1171.2288n 0 1173.0288n 0 1173.5288n 1 1176.7811n 1
++ 1177.2811n 0 1179.0811n 0 1179.5811n 1 1182.6052n 1
++ 1183.1052n 0 1184.9052n 0 1185.4052n 1 1188.2010n 1
++ 1188.7010n 0 1190.5010n 0 1191.0010n 1 1193.5687n 1
++ 1194.0687n 0 1195.8687n 0 1196.3687n 1 1198.7081n 1
++ 1199.2081n 0 1284.0081n 0 1284.5081n 1 1293.4211n 1
++ 1293.9211n 0 1295.7211n 0 1296.2211n 1 1304.9175n 1
++ 1305.4175n 0 1307.2175n 0 1307.7175n 1 1316.1972n 1
++ 1316.6972n 0 1318.4972n 0 1318.9972n 1 1327.2601n 1
++ 1327.7601n 0 1329.5601n 0 1330.0601n 1 1338.1064n 1
++ 1338.6064n 0 1340.4064n 0 1340.9064n 1 1348.7361n 1
++ 1349.2361n 0 1351.0361n 0 1351.5361n 1 1359.1490n 1
++ 1359.6490n 0 1361.4490n 0 1361.9490n 1 1369.3452n 1
++ 1369.8452n 0 1374.6452n 0 1375.1452n 1 1382.3248n 1
++ 1382.8248n 0 1384.6248n 0 1385.1248n 1 1392.0877n 1
++ 1392.5877n 0 1394.3877n 0 1394.8877n 1 1401.6339n 1
++ 1402.1339n 0 1403.9339n 0 1404.4339n 1 1410.9634n 1
++ 1411.4634n 0 1413.2634n 0 1413.7634n 1 1420.0763n 1
++ 1420.5763n 0 1422.3763n 0 1422.8763n 1 1428.9724n 1
++ 1429.4724n 0 1431.2724n 0 1431.7724n 1 1437.6519n 1
++ 1438.1519n 0 1439.9519n 0 1440.4519n 1 1446.1147n 1
++ 1446.6147n 0 1451.4147n 0 1451.9147n 1 1457.3608n 1
++ 1457.8608n 0 1459.6608n 0 1460.1608n 1 1465.3902n 1
++ 1465.8902n 0 1467.6902n 0 1468.1902n 1 1473.2029n 1
++ 1473.7029n 0 1475.5029n 0 1476.0029n 1 1480.7990n 1
++ 1481.2990n 0 1483.0990n 0 1483.5990n 1 1488.1783n 1
++ 1488.6783n 0 1490.4783n 0 1490.9783n 1 1495.3410n 1
++ 1495.8410n 0 1497.6410n 0 1498.1410n 1 1502.2870n 1
++ 1502.7870n 0 1504.5870n 0 1505.0870n 1 1509.0164n 1
++ 1509.5164n 0 1514.3164n 0 1514.8164n 1 1518.5290n 1
++ 1519.0290n 0 1520.8290n 0 1521.3290n 1 1524.8250n 1
++ 1525.3250n 0 1527.1250n 0 1527.6250n 1 1530.9042n 1
++ 1531.4042n 0 1533.2042n 0 1533.7042n 1 1536.7668n 1
++ 1537.2668n 0 1539.0668n 0 1539.5668n 1 1542.4127n 1
++ 1542.9127n 0 1544.7127n 0 1545.2127n 1 1547.8419n 1
++ 1548.3419n 0 1550.1419n 0 1550.6419n 1 1553.0545n 1
++ 1553.5545n 0 1555.3545n 0 1555.8545n 1 1558.0503n 1
++ 1558.5503n 0 1643.3503n 0 1643.8503n 1 1652.3103n 1
++ 1652.8103n 0 1654.6103n 0 1655.1103n 1 1663.3641n 1
++ 1663.8641n 0 1665.6641n 0 1666.1641n 1 1674.2116n 1
++ 1674.7116n 0 1676.5116n 0 1677.0116n 1 1684.8528n 1
++ 1685.3528n 0 1687.1528n 0 1687.6528n 1 1695.2878n 1
++ 1695.7878n 0 1697.5878n 0 1698.0878n 1 1705.5165n 1
++ 1706.0165n 0 1707.8165n 0 1708.3165n 1 1715.5390n 1
++ 1716.0390n 0 1717.8390n 0 1718.3390n 1 1725.3552n 1
++ 1725.8552n 0 1730.6552n 0 1731.1552n 1 1737.9652n 1
++ 1738.4652n 0 1740.2652n 0 1740.7652n 1 1747.3689n 1
++ 1747.8689n 0 1749.6689n 0 1750.1689n 1 1756.5663n 1
++ 1757.0663n 0 1758.8663n 0 1759.3663n 1 1765.5575n 1
++ 1766.0575n 0 1767.8575n 0 1768.3575n 1 1774.3425n 1
++ 1774.8425n 0 1776.6425n 0 1777.1425n 1 1782.9212n 1
++ 1783.4212n 0 1785.2212n 0 1785.7212n 1 1791.2936n 1
++ 1791.7936n 0 1793.5936n 0 1794.0936n 1 1799.4598n 1
++ 1799.9598n 0 1804.7598n 0 1805.2598n 1 1810.4197n 1
++ 1810.9197n 0 1812.7197n 0 1813.2197n 1 1818.1734n 1
++ 1818.6734n 0 1820.4734n 0 1820.9734n 1 1825.7208n 1
++ 1826.2208n 0 1828.0208n 0 1828.5208n 1 1833.0620n 1
++ 1833.5620n 0 1835.3620n 0 1835.8620n 1 1840.1969n 1
++ 1840.6969n 0 1842.4969n 0 1842.9969n 1 1847.1255n 1
++ 1847.6255n 0 1849.4255n 0 1849.9255n 1 1853.8479n 1
++ 1854.3479n 0 1856.1479n 0 1856.6479n 1 1860.3641n 1
++ 1860.8641n 0 1865.6641n 0 1866.1641n 1 1869.6740n 1
++ 1870.1740n 0 1871.9740n 0 1872.4740n 1 1875.7776n 1
++ 1876.2776n 0 1878.0776n 0 1878.5776n 1 1881.6750n 1
++ 1882.1750n 0 1883.9750n 0 1884.4750n 1 1887.3661n 1
++ 1887.8661n 0 1889.6661n 0 1890.1661n 1 1892.8510n 1
++ 1893.3510n 0 1895.1510n 0 1895.6510n 1 1898.1296n 1
++ 1898.6296n 0 1900.4296n 0 1900.9296n 1 1903.2020n 1
++ 1903.7020n 0 1905.5020n 0 1906.0020n 1 1908.0681n 1
++ 1908.5681n 0 1993.3681n 0 1993.8681n 1 2001.9167n 1
++ 2002.4167n 0 2004.2167n 0 2004.7167n 1 2012.5684n 1
++ 2013.0684n 0 2014.8684n 0 2015.3684n 1 2023.0234n 1
++ 2023.5234n 0 2025.3234n 0 2025.8234n 1 2033.2817n 1
++ 2033.7817n 0 2035.5817n 0 2036.0817n 1 2043.3431n 1
++ 2043.8431n 0 2045.6431n 0 2046.1431n 1 2053.2078n 1
++ 2053.7078n 0 2055.5078n 0 2056.0078n 1 2062.8756n 1
++ 2063.3756n 0 2065.1756n 0 2065.6756n 1 2072.3467n 1
++ 2072.8467n 0 2077.6467n 0 2078.1467n 1 2084.6210n 1
++ 2085.1210n 0 2086.9210n 0 2087.4210n 1 2093.6985n 1
++ 2094.1985n 0 2095.9985n 0 2096.4985n 1 2102.5793n 1
++ 2103.0793n 0 2104.8793n 0 2105.3793n 1 2111.2632n 1
++ 2111.7632n 0 2113.5632n 0 2114.0632n 1 2119.7504n 1
++ 2120.2504n 0 2122.0504n 0 2122.5504n 1 2128.0408n 1
++ 2128.5408n 0 2130.3408n 0 2130.8408n 1 2136.1344n 1
++ 2136.6344n 0 2138.4344n 0 2138.9344n 1 2144.0312n 1
++ 2144.5312n 0 2149.3312n 0 2149.8312n 1 2154.7312n 1
++ 2155.2312n 0 2157.0312n 0 2157.5312n 1 2162.2345n 1
++ 2162.7345n 0 2164.5345n 0 2165.0345n 1 2169.5409n 1
++ 2170.0409n 0 2171.8409n 0 2172.3409n 1 2176.6506n 1
++ 2177.1506n 0 2178.9506n 0 2179.4506n 1 2183.5635n 1
++ 2184.0635n 0 2185.8635n 0 2186.3635n 1 2190.2796n 1
++ 2190.7796n 0 2192.5796n 0 2193.0796n 1 2196.7990n 1
++ 2197.2990n 0 2199.0990n 0 2199.5990n 1 2203.1215n 1
++ 2203.6215n 0 2208.4215n 0 2208.9215n 1 2212.2473n 1
++ 2212.7473n 0 2214.5473n 0 2215.0473n 1 2218.1762n 1
++ 2218.6762n 0 2220.4762n 0 2220.9762n 1 2223.9084n 1
++ 2224.4084n 0 2226.2084n 0 2226.7084n 1 2229.4439n 1
++ 2229.9439n 0 2231.7439n 0 2232.2439n 1 2234.7825n 1
++ 2235.2825n 0 2237.0825n 0 2237.5825n 1 2239.9243n 1
++ 2240.4243n 0 2242.2243n 0 2242.7243n 1 2244.8694n 1
++ 2245.3694n 0 2247.1694n 0 2247.6694n 1 2249.6177n 1
++ 2250.1177n 0 2334.9177n 0 2335.4177n 1 2343.0909n 1
++ 2343.5909n 0 2345.3909n 0 2345.8909n 1 2353.3761n 1
++ 2353.8761n 0 2355.6761n 0 2356.1761n 1 2363.4730n 1
++ 2363.9730n 0 2365.7730n 0 2366.2730n 1 2373.3819n 1
++ 2373.8819n 0 2375.6819n 0 2376.1819n 1 2383.1026n 1
++ 2383.6026n 0 2385.4026n 0 2385.9026n 1 2392.6351n 1
++ 2393.1351n 0 2394.9351n 0 2395.4351n 1 2401.9795n 1
++ 2402.4795n 0 2404.2795n 0 2404.7795n 1 2411.1358n 1
++ 2411.6358n 0 2416.4358n 0 2416.9358n 1 2423.1039n 1
++ 2423.6039n 0 2425.4039n 0 2425.9039n 1 2431.8839n 1
++ 2432.3839n 0 2434.1839n 0 2434.6839n 1 2440.4757n 1
++ 2440.9757n 0 2442.7757n 0 2443.2757n 1 2448.8794n 1
++ 2449.3794n 0 2451.1794n 0 2451.6794n 1 2457.0949n 1
++ 2457.5949n 0 2459.3949n 0 2459.8949n 1 2465.1223n 1
++ 2465.6223n 0 2467.4223n 0 2467.9223n 1 2472.9615n 1
++ 2473.4615n 0 2475.2615n 0 2475.7615n 1 2480.6126n 1
++ 2481.1126n 0 2485.9126n 0 2486.4126n 1 2491.0756n 1
++ 2491.5756n 0 2493.3756n 0 2493.8756n 1 2498.3504n 1
++ 2498.8504n 0 2500.6504n 0 2501.1504n 1 2505.4371n 1
++ 2505.9371n 0 2507.7371n 0 2508.2371n 1 2512.3356n 1
++ 2512.8356n 0 2514.6356n 0 2515.1356n 1 2519.0460n 1
++ 2519.5460n 0 2521.3460n 0 2521.8460n 1 2525.5682n 1
++ 2526.0682n 0 2527.8682n 0 2528.3682n 1 2531.9023n 1
++ 2532.4023n 0 2534.2023n 0 2534.7023n 1 2538.0483n 1
++ 2538.5483n 0 2543.3483n 0 2543.8483n 1 2547.0061n 1
++ 2547.5061n 0 2549.3061n 0 2549.8061n 1 2552.7757n 1
++ 2553.2757n 0 2555.0757n 0 2555.5757n 1 2558.3572n 1
++ 2558.8572n 0 2560.6572n 0 2561.1572n 1 2563.7506n 1
++ 2564.2506n 0 2566.0506n 0 2566.5506n 1 2568.9558n 1
++ 2569.4558n 0 2571.2558n 0 2571.7558n 1 2573.9729n 1
++ 2574.4729n 0 2576.2729n 0 2576.7729n 1 2578.8018n 1
++ 2579.3018n 0 2581.1018n 0 2581.6018n 1 2583.4426n 1
++ 2583.9426n 0)
 
 * oscillator with the divider and clock gate as its load
 * Tie settle low from the start, so the operating point already holds the filtered fixed current at rest.
@@ -354,8 +481,8 @@ cload osc 0 15f
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(window) vvco#branch v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4)
-echo "running 160 segments"
-tran 40p 1801.7n 0 40p
+echo "running 224 segments"
+tran 40p 2584.0n 0 40p
 wrdata osc_wave.txt v(osc) v(window) i(vvco) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(band4)
 echo "segments written to osc_wave.txt"
 shell exec python3 -c "import os; f = open('/proc/%d/stat' % os.getppid()).read().rsplit(')', 1)[1].split(); print('cpu_s', '=', (int(f[11]) + int(f[12])) / os.sysconf('SC_CLK_TCK'))"

@@ -86,8 +86,9 @@ def main():
                 handle.write(f"{band},{voltage},{table[band, point]:.2f},{supply[band, point]:.3f}\n")
     print(f"wrote {folder / 'osc_table.csv'}")
 
-    # report the figures, the band step over every point read
-    figures = band_figures(table)
+    # report the range over the Vctrl window, the band step over every point read
+    ends = [points.index(0.45), points.index(0.75)]
+    figures = band_figures(table[:, ends])
     steps = table[1:] / table[:-1] - 1
     print(f"low_mhz = {figures['low_mhz']:.2f}")
     print(f"high_mhz = {figures['high_mhz']:.2f}")
@@ -98,7 +99,7 @@ def main():
     # report Kvco over frequency where the deck reads 0.6 V
     if 0.6 in points:
         middle = points.index(0.6)
-        span = (table[:, -1] - table[:, 0]) / table[:, middle] / (points[-1] - points[0])
+        span = (table[:, ends[1]] - table[:, ends[0]]) / table[:, middle] / 0.3
         print(f"kvco_per_f_min = {span.min():.3f}")
         print(f"kvco_per_f_max = {span.max():.3f}")
     return 0

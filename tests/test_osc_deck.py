@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import osc_deck  # noqa: E402
 
 DEFAULTS = dict(first_wait=80e-9, settle=2e-9, periods=2, tail=0.3e-9)
-POINTS = {"osc.sp": (0.45, 0.75), "osc_model.sp": (0.45, 0.525, 0.6, 0.675, 0.75)}
-WAITS = {"osc.sp": 200e-9, "osc_model.sp": 80e-9}
+POINTS = {"osc.sp": (0.45, 0.75), "osc_model.sp": (0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825)}
+WAITS = {"osc.sp": (200e-9,), "osc_model.sp": (120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 80e-9)}
 
 
 def timing(name):
@@ -51,7 +51,7 @@ def test_schedule_windows_follow_their_waits(name):
     for point, code, begin, opens, closes in segments:
         wait = 0.0
         if code == 0:
-            wait = DEFAULTS["first_wait"] if point == 0 else WAITS[name]
+            wait = DEFAULTS["first_wait"] if point == 0 else WAITS[name][point - 1]
         settle = 5e-9 if code % 8 == 0 else 2e-9
         assert opens - begin == pytest.approx(wait + settle)
         assert closes - opens == pytest.approx(2 * osc_deck.period_bound(code, points[point]))
@@ -64,8 +64,10 @@ def test_row_windows_equal_the_model_windows_at_the_ends():
     row, _ = osc_deck.schedule(POINTS["osc.sp"], **timing("osc.sp"))
     model, _ = osc_deck.schedule(POINTS["osc_model.sp"], **timing("osc_model.sp"))
     for point, code, begin, opens, closes in row:
-        match = next(segment for segment in model if segment[:2] == ((0, 4)[point], code))
-        longer = WAITS["osc.sp"] - WAITS["osc_model.sp"] if point == 1 and code == 0 else 0.0
+        match = next(segment for segment in model if segment[:2] == ((1, 5)[point], code))
+        longer = 0.0
+        if code == 0:
+            longer = (DEFAULTS["first_wait"] - WAITS["osc_model.sp"][0], WAITS["osc.sp"][0] - WAITS["osc_model.sp"][4])[point]
         offset = match[2] - begin
         assert (match[3] - offset + longer, match[4] - offset + longer) == pytest.approx((opens, closes), abs=1e-15)
 
