@@ -175,3 +175,43 @@ def test_fb_count_follows_the_frequency_off_lock():
         counts = [loop.cycle(preset=1, enable=0)["count"] for _ in range(64)]
         assert abs(sum(counts) - expected) <= 1
         assert set(counts) <= ({0, 1} if ratio == 24 else {1, 2})
+
+
+def bowed_loop():
+    """Parameters with seven points of a bowed f(V) at two temperatures."""
+    points = [0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825]
+    curve = [800e6 + 600e6 * (point - 0.6) - 400e6 * (point - 0.6) ** 2 for point in points]
+    return linear_loop(vctrl_points=points, temps=[-40.0, 125.0], freq=[[curve], [[0.97 * value for value in curve]]])
+
+
+def test_tuning_spline_passes_through_every_point_and_holds_its_ends():
+    print("tuning curve: through the measured points, flat outside them")
+    params = bowed_loop()
+    points = params.vctrl_points
+    for row, temp in enumerate(params.temps):
+        assert model.frequency(params, 0, points, temp) == pytest.approx(params.freq[row][0], rel=1e-12)
+    assert model.frequency(params, 0, [0.1, 1.0], -40.0) == pytest.approx([params.freq[0][0][0], params.freq[0][0][-1]])
+    assert model.kvco(params, 0, [0.1, 1.0], -40.0) == pytest.approx([0.0, 0.0])
+
+
+def test_tuning_spline_follows_a_parabola_exactly():
+    print("tuning curve: a parabola through the points is read back with its slope")
+    params = bowed_loop()
+    volts = np.linspace(0.3, 0.825, 23)
+    expected = 800e6 + 600e6 * (volts - 0.6) - 400e6 * (volts - 0.6) ** 2
+    assert model.frequency(params, 0, volts, -40.0) == pytest.approx(expected, rel=1e-9)
+    assert model.kvco(params, 0, volts, -40.0) == pytest.approx(600e6 - 800e6 * (volts - 0.6), rel=1e-7)
+    assert model.lock_vctrl(params, 0, 800e6, -40.0) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_plant_frequency_is_the_model_curve():
+    print("tuning curve: the logic plant's fitted curve against the model's, between table temperatures")
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+    pytest.importorskip("cocotb")
+    from plant import ModelLoop
+    params = bowed_loop()
+    loop = ModelLoop(params, 18, 0, 60.0)
+    for volts in np.linspace(0.1, 1.0, 37):
+        assert loop.frequency(float(volts)) == pytest.approx(model.frequency(params, 0, volts, 60.0), rel=1e-12)

@@ -1,5 +1,6 @@
 """Loop model as the logic's plant"""
 
+import bisect
 import math
 import sys
 from pathlib import Path
@@ -31,9 +32,9 @@ def ctrl_word(mode="normal", rate=3, start=1, output=1):
 
 
 class ModelLoop(loopmodel.Loop):
-    """model.loop.Loop with its tuning polynomials fitted once.
+    """model.loop.Loop with its tuning splines fitted once.
 
-    The table's polynomial fit is linear in the data, so blending the
+    The spline through the table is linear in the data, so blending the
     fitted coefficients between table temperatures gives the model's own
     curve without a fit in every sub-step.
     """
@@ -41,10 +42,9 @@ class ModelLoop(loopmodel.Loop):
     def __init__(self, params, ratio, band, temp=None):
         points = np.asarray(params.vctrl_points, dtype=float)
         table = np.asarray(params.freq, dtype=float)
-        self._centre = float(points.mean())
-        self._ends = (float(points[0]), float(points[-1]))
+        self._points = [float(point) for point in points]
         self._table_temps = [float(value) for value in params.temps]
-        self._fits = [[np.polyfit(points - self._centre, table[row, code], points.size - 1) for code in range(table.shape[1])]
+        self._fits = [[model.oscillator.spline(points, table[row, code]) for code in range(table.shape[1])]
                       for row in range(table.shape[0])]
         self._curve_key = None
         super().__init__(params, ratio, band, temp)
@@ -64,23 +64,17 @@ class ModelLoop(loopmodel.Loop):
                 share = (self.temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
                 fit = (1 - share) * self._fits[upper - 1][self.band] + share * self._fits[upper][self.band]
             self._curve_key = key
-            self._polynomial = [float(value) for value in fit]
-            self._slope = [float(value) for value in np.polyder(fit)]
-        return self._polynomial, self._slope
+            self._pieces = [[float(value) for value in row] for row in fit]
+        return self._pieces
 
     def frequency(self, volts):
-        polynomial, slope = self._curve()
-        inside = min(max(volts, self._ends[0]), self._ends[1])
-        offset = inside - self._centre
-        value = 0.0
-        for coefficient in polynomial:
-            value = value * offset + coefficient
-        if volts != inside:
-            gradient = 0.0
-            for coefficient in slope:
-                gradient = gradient * offset + coefficient
-            value += gradient * (volts - inside)
-        return max(value, 0.0)
+        pieces = self._curve()
+        points = self._points
+        inside = min(max(volts, points[0]), points[-1])
+        interval = min(bisect.bisect_right(points, inside) - 1, len(pieces) - 1)
+        offset = inside - points[interval]
+        a, b, c, d = pieces[interval]
+        return max(a + offset * (b + offset * (c + offset * d)), 0.0)
 
 
 def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
