@@ -300,13 +300,16 @@ rusage traniter tranpoints trantime
 def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, pole, c_input):
     """The settling run: PFD, pump, filter, bias and window on transistors, oscillator and dividers behavioural."""
     vdd = setting.vdd
-    volts, freq = curve
-    # Extend the fitted curve linearly to the rails
-    low = freq[0] - (freq[1] - freq[0]) / (volts[1] - volts[0]) * volts[0]
-    high = freq[-1] + (freq[-1] - freq[-2]) / (volts[-1] - volts[-2]) * (vdd - volts[-1])
-    points = [0.0, *volts, vdd]
-    values = [max(low, 1e6), *freq, high]
-    table = " ".join(f"v{index}={volt:g} f{index}={value:.6e}" for index, (volt, value) in enumerate(zip(points, values)))
+    volts, values = curve
+    # Sample the model's spline every 12.5 mV or closer, held at its end values out to the rails
+    grid = np.unique(np.concatenate([np.linspace(low, high, int(np.ceil((high - low) / 0.0125)) + 1)
+                                     for low, high in zip(volts[:-1], volts[1:])]))
+    tuning = types.SimpleNamespace(vctrl_points=list(volts), freq=[[list(values)]], temps=[0.0], temp=0.0)
+    sampled = model.frequency(tuning, 0, grid, 0.0)
+    points = [0.0, *grid, vdd]
+    freq = [sampled[0], *sampled, sampled[-1]]
+    cntl = " ".join(f"{volt:.5g}" for volt in points)
+    table = " ".join(f"{value:.6e}" for value in freq)
     chain = ROOT / "bench" / "behavioural" / "canlume_chain.spice"
     return f"""
 .include "{chain}"
@@ -320,7 +323,9 @@ xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
 xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 xfilter vctrl 0 canlume_filter
 xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
-xchain vctrl osc fb canlume_chain {table} ratio={ratio // 2} delay={delay:.4e} pole={pole:.4e} vhigh={vdd}
+xchain vctrl osc fb canlume_chain ratio={ratio // 2} delay={delay:.4e} pole={pole:.4e} vhigh={vdd}
+.model chain_osc d_osc(cntl_array=[{cntl}] freq_array=[{table}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 * the oscillator's share of the vctrl capacitance, and the divider's input on fb, which the chain leaves out
 cvco vctrl 0 {c_input:.4e}
 cfb fb 0 15f

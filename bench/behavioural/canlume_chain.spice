@@ -1,6 +1,5 @@
 * Behavioural oscillator and dividers
-.subckt canlume_chain vctrl osc fb params: v0=0 v1=0.45 v2=0.525 v3=0.6 v4=0.675 v5=0.75 v6=1.2
-+ f0=0 f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 ratio=9 delay=300p pole=10e6 vhigh=1.2
+.subckt canlume_chain vctrl osc fb params: ratio=9 delay=300p pole=10e6 vhigh=1.2
 
 * V-to-I pole
 * The buffer keeps the RC off vctrl, whose own load is placed beside the chain at the measured value.
@@ -13,9 +12,7 @@ adiv2 dosc dhalf chain_half
 adivn dhalf dfb chain_count
 aout [dosc dfb] [osc fb] chain_dac
 
-* oscillator fitted to the band's f(V)
-.model chain_osc d_osc(cntl_array=[{v0} {v1} {v2} {v3} {v4} {v5} {v6}] freq_array=[{f0} {f1} {f2} {f3} {f4} {f5} {f6}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+* The deck defines chain_osc, the d_osc fitted to the band's f(V), since the number of its points follows the tuning table.
 
 * dividers with the transistor divider's delay on fb
 .model chain_half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
