@@ -40,6 +40,15 @@ jitter:
 logic:
 	$(PYTHON) bench/logic.py
 
+# Plant files of the logic bench, from the model bench's block simulations at each corner
+.PHONY: plant-cases
+plant-cases:
+	@for corner in tt ss ff; do \
+		echo "plant-cases: $$corner"; \
+		$(PYTHON) bench/model.py --corner $$corner --folder build/plant/$$corner --parameters-only \
+			--cases tests/cases/plant_$$corner.json || exit 1; \
+	done
+
 synth:
 	yosys -q -p "read_slang rtl/*.sv --top canlume_logic; synth -top canlume_logic; check -assert; tee -o /dev/stdout stat"
 

@@ -37,6 +37,7 @@ class Parameters:
     late_threshold: float = math.nan
     vtoi_vctrl: list = field(default_factory=lambda: [0.45, 0.6, 0.75])
     source: dict = field(default_factory=dict)
+    generated_by: str = ""
 
     def __post_init__(self):
         self.check()
@@ -55,6 +56,8 @@ class Parameters:
         for name in ("fref", "r_filter", "c1", "c_vctrl", "preset_r"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"parameters: {name} must be positive, got {getattr(self, name)!r}")
+        if not isinstance(self.generated_by, str):
+            raise ValueError(f"parameters: generated_by must be text, got {self.generated_by!r}")
         if self.reset_pulse < 0 or self.divider_delay < 0:
             raise ValueError("parameters: reset_pulse and divider_delay cannot be negative")
 
