@@ -29,7 +29,7 @@ On the way to -40 C no step is needed. Vctrl ends 22 mV (tt), 21 mV (ss) and 17 
 
 ## Hold to 125 C
 
-In hold mode the band stays put, and Vctrl ends at 0.35 to 0.39 V, below the 0.45 V end of the tuning table and below the 0.40 V end of the pump table. Below those ends the model extends f(V) straight with its end slope and holds the pump currents at their 0.40 V values. The zero in hold_losses rests on that extension, which no block simulation backs. Track mode goes below 0.45 V only at ss, where trip_lo lies at 0.414 V, just before its step.
+In hold mode the band stays put, and Vctrl ends at 0.351 V (ss), 0.358 V (tt) and 0.394 V (ff), inside the tuning table, which reaches 0.3 V, and the pump table, which reaches 0.05 V (`model-table-ends.md`). The zero in hold_losses therefore rests on measured points. Track mode goes below 0.45 V only at ss, where trip_lo lies at 0.414 V, just before its step.
 
 ## Slip count
 
