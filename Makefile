@@ -49,6 +49,15 @@ jitter: $(PACKAGES)
 logic: $(PACKAGES)
 	$(PYTHON) bench/logic.py
 
+# Plant files of the logic bench, from the model bench's block simulations at each corner
+.PHONY: plant-cases
+plant-cases:
+	@for corner in tt ss ff; do \
+		echo "plant-cases: $$corner"; \
+		$(PYTHON) bench/model.py --corner $$corner --folder build/plant/$$corner --parameters-only \
+			--cases tests/cases/plant_$$corner.json || exit 1; \
+	done
+
 synth:
 	yosys -q -p "read_slang rtl/*.sv --top canlume_logic; synth -top canlume_logic; check -assert; tee -o /dev/stdout stat"
 
@@ -61,7 +70,7 @@ pump:
 	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/pump_$(CORNER) $(PYTHON) bench/pump_post.py
 
-# Tuning curves at five Vctrl points, as the loop model reads them, with their plot
+# Tuning curves at seven Vctrl points, as the loop model reads them, with their plot
 tuning:
 	$(DECK) bench/osc_model.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/osc_model_$(CORNER) $(PYTHON) bench/osc_post.py --model
