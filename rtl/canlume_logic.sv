@@ -6,7 +6,7 @@ module canlume_logic #(
     parameter int SEARCH_SETTLE = 8,
     parameter int SEARCH_COUNT = 64,
     parameter int LOCK_CYCLES = 64,
-    parameter int END_LOCK_LIMIT = 400,
+    parameter int LOCK_WAIT_LIMIT = 400,
     parameter int WATCHDOG_CYCLES = 8,
     parameter int TRACK_HOLDOFF = 256,
     parameter int TRACK_PERSIST = 16,
@@ -152,7 +152,7 @@ module canlume_logic #(
         .BIAS_WAIT(BIAS_WAIT),
         .SEARCH_SETTLE(SEARCH_SETTLE),
         .SEARCH_COUNT(SEARCH_COUNT),
-        .END_LOCK_LIMIT(END_LOCK_LIMIT),
+        .LOCK_WAIT_LIMIT(LOCK_WAIT_LIMIT),
         .PD_WAIT(PD_WAIT),
         .COUNT_WIDTH(COUNT_WIDTH)
     ) u_sequencer (

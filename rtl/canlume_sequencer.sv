@@ -5,7 +5,7 @@ module canlume_sequencer #(
     parameter int BIAS_WAIT = 64,
     parameter int SEARCH_SETTLE = 8,
     parameter int SEARCH_COUNT = 64,
-    parameter int END_LOCK_LIMIT = 400,
+    parameter int LOCK_WAIT_LIMIT = 400,
     parameter int PD_WAIT = 4,
     parameter int COUNT_WIDTH = 10
 ) (
@@ -72,7 +72,6 @@ module canlume_sequencer #(
     logic [COUNT_WIDTH-1:0]   window_count;
     logic [4:0]               known_code;
     logic [COUNT_WIDTH-1:0]   known_count;
-    logic                     end_check;
     logic                     power_down_request;
     logic                     rate_change;
     logic                     gate_open_state;
@@ -81,7 +80,6 @@ module canlume_sequencer #(
     logic [COUNT_WIDTH:0]     known_error;
     logic [COUNT_WIDTH:0]     window_error;
     logic [4:0]               kept_code;
-    logic [COUNT_WIDTH-1:0]   kept_count;
 
     assign window_count = fb_total - window_start;
     assign power_down_request = mode == MODE_POWER_DOWN;
@@ -102,7 +100,6 @@ module canlume_sequencer #(
     assign known_error = distance(known_count);
     assign window_error = distance(window_count);
     assign kept_code = window_error < known_error ? band : known_code;
-    assign kept_count = window_error < known_error ? window_count : known_count;
 
     // Step through the sequence
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -114,7 +111,6 @@ module canlume_sequencer #(
             window_start <= '0;
             known_code <= 5'd16;
             known_count <= '0;
-            end_check <= 1'b0;
             ratio <= 2'd3;
             band <= 5'd16;
             calibrating <= 1'b0;
@@ -183,14 +179,16 @@ module canlume_sequencer #(
 
                     S_FINAL_COUNT: begin
                         if (timer == TIMER_WIDTH'(SEARCH_COUNT - 1))
-                            keep_code(kept_code, kept_count);
+                            keep_code(kept_code);
                     end
 
+                    // Open on lock, or fail
+                    // Every wait needs hi and lo clear too, because a band out of reach can count lock at a rail.
                     S_LOCK_WAIT: begin
-                        if (locked && (!end_check || (!hi && !lo))) begin
+                        if (locked && !hi && !lo) begin
                             state <= S_OPEN;
                             timer <= '0;
-                        end else if (end_check && timer == TIMER_WIDTH'(END_LOCK_LIMIT - 1)) begin
+                        end else if (timer == TIMER_WIDTH'(LOCK_WAIT_LIMIT - 1)) begin
                             state <= S_FAILED;
                         end
                     end
@@ -260,7 +258,6 @@ module canlume_sequencer #(
     task automatic begin_calibration();
         ratio <= rate;
         timer <= '0;
-        end_check <= 1'b0;
         calibrating <= 1'b1;
         if (override_enable) begin
             band <= override_band;
@@ -296,14 +293,13 @@ module canlume_sequencer #(
             band <= band + 1'b1;
             state <= S_FINAL_SETTLE;
         end else begin
-            keep_code(band, window_count);
+            keep_code(band);
         end
     endtask
 
     // Release preset on the kept code
-    task automatic keep_code(input logic [4:0] code, input logic [COUNT_WIDTH-1:0] count);
+    task automatic keep_code(input logic [4:0] code);
         band <= code;
-        end_check <= (code == 5'd0 || code == 5'd31) && count != COUNT_WIDTH'(SEARCH_COUNT);
         state <= S_LOCK_WAIT;
         timer <= '0;
     endtask

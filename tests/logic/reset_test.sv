@@ -117,7 +117,7 @@ module reset_test;
         repeat (3) @(posedge ref_clk);
         #3 rst_n = 1'b1;
 
-        if (stimulus == 1)
+        if (stimulus == 1 || stimulus == 5)
             late = 1'b1;
         if (stimulus == 2 || stimulus == 3) begin
             wait (dut.u_sequencer.state == 7);
@@ -179,6 +179,7 @@ module reset_test;
         reset_in_state("power-down wait", 10, 3);
         reset_in_state("power-down", 11, 3);
         reset_in_state("calibration failed", 12, 1);
+        reset_in_state("calibration failed mid-bank", 12, 5);
         if (unknown_samples != 0)
             failures = failures + 1;
         cases = cases + 1;
