@@ -16,7 +16,10 @@ class Loop:
 
     State: vctrl and vzero (C1's node) in volts, phase (fb edge minus ref
     edge in seconds, positive when fb is late) and ring (the V-to-I pole's
-    output, the Vctrl that the ring's current follows).
+    output, the Vctrl that the ring's current follows). All three stay
+    between ground and the supply. outside_cycles counts the cycles with
+    the PFD enabled in which vctrl or ring left the span that both the
+    tuning table and the pump table measure.
     """
 
     def __init__(self, params, ratio, band, temp=None):
@@ -32,6 +35,7 @@ class Loop:
         self.phase = 0.0
         self.hi = 0
         self.lo = 0
+        self.outside_cycles = 0
 
     @property
     def phase(self):
@@ -80,9 +84,18 @@ class Loop:
             ring_end = a + b * (duration - tp) + hold * math.exp(-duration / tau) + rest * math.exp(-duration / tp)
             area = a * duration + b * (duration ** 2 / 2 - tp * duration) + hold * tau * (1 - math.exp(-duration / tau)) \
                 + rest * tp * (1 - math.exp(-duration / tp))
-        self.vctrl, self.vzero = loopfilter.advance(self.params, self.vctrl, self.vzero, current, duration)
-        self.ring = ring_end
-        return area / duration if duration > 0 else ring_end
+        # Hold every node between the rails, where the pump and the V-to-I run out of headroom
+        vctrl, vzero = loopfilter.advance(self.params, self.vctrl, self.vzero, current, duration)
+        self.vctrl, self.vzero, self.ring = (self._rail(value) for value in (vctrl, vzero, ring_end))
+        return self._rail(area / duration if duration > 0 else ring_end)
+
+    def _rail(self, volts):
+        return min(max(volts, 0.0), self.params.vdd)
+
+    def measured_span(self):
+        """Lowest and highest Vctrl that both the tuning table and the pump table cover."""
+        params = self.params
+        return (max(params.vctrl_points[0], params.pump_vctrl[0]), min(params.vctrl_points[-1], params.pump_vctrl[-1]))
 
     def _window(self):
         """Window comparators with their hysteresis."""
@@ -124,6 +137,8 @@ class Loop:
         used = sum(duration for duration, _ in intervals)
         intervals += [((self.period - used) / SUBSTEPS, 0.0)] * SUBSTEPS
         times, phases = [0.0], [theta]
+        low, high = self.measured_span()
+        seen = [self.vctrl, self.ring]
         for duration, current in intervals:
             if duration <= 0:
                 continue
@@ -134,7 +149,12 @@ class Loop:
             theta += 0.0 if pd else self.frequency(ring) * duration
             times.append(times[-1] + duration)
             phases.append(theta)
+            seen += [self.vctrl, self.ring, ring]
         times, phases = np.array(times), np.array(phases)
+
+        # Count the cycle when the PFD runs the loop on figures that no table measured
+        if pumping and not low <= min(seen) <= max(seen) <= high:
+            self.outside_cycles += 1
 
         # Count fb edges: the divider launches one at each multiple of the ratio, one divider delay early
         count = 0
