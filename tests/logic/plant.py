@@ -17,6 +17,7 @@ from model import loop as loopmodel  # noqa: E402
 
 PERIOD_PS = 20000
 EDGES = 8
+UNKNOWN_KEPT = 100
 CTRL, STATUS, BAND = 0x0, 0x4, 0x8
 MODES = {"normal": 0, "hold": 1, "track": 2, "power_down": 3}
 
@@ -127,6 +128,9 @@ class Plant:
         self.task = None
         self.force = {}
         self.hold_phase = None
+        self.unknown = []
+        self.unknown_count = 0
+        self.driven = {}
 
     def discharge(self):
         """Start the filter and the ring's input at 0 V."""
@@ -150,18 +154,66 @@ class Plant:
         result["count"] = max(result["count"] + int(self.hold_phase < 0) - int(natural < 0), 0)
 
     def read(self, name):
-        value = self.pins[name].value
-        return int(value) if value.is_resolvable else 0
+        """A logic output as an integer, or None when it is X or Z.
+
+        Each X or Z read is kept in unknown, so that the check after it
+        fails and names the pin.
+        """
+        handle = self.pins[name] if name in self.pins else getattr(self.dut, name)
+        value = handle.value
+        if value.is_resolvable:
+            return int(value)
+        self.unknown_count += 1
+        if len(self.unknown) < UNKNOWN_KEPT:
+            self.unknown.append((self.cycles, name, str(value)))
+        return None
+
+    def unknown_text(self, start=0):
+        """The X or Z reads from the start-th on, each pin once with its first cycle, or an empty string."""
+        count = self.unknown_count - start
+        if count <= 0:
+            return ""
+        first = {}
+        for cycle, name, value in self.unknown[start:]:
+            first.setdefault(name, (cycle, value))
+        named = ", ".join(f"{name} read {value} at cycle {cycle}" for name, (cycle, value) in first.items())
+        return f"{named or 'a logic output read X or Z'} ({count} X or Z reads)"
+
+    @property
+    def outside_cycles(self):
+        return self.loop.outside_cycles
+
+    def outside_text(self):
+        """The cycles outside the measured tables with the Vctrl they reached, for a log line."""
+        span = self.loop.outside_range
+        reach = f", Vctrl {span[0]:.3f} to {span[1]:.3f} V" if span else ""
+        low, high = self.loop.measured_span()
+        return f"{self.loop.outside_cycles} cycles outside {low:.2f} to {high:.2f} V{reach}"
+
+    def retune(self, params):
+        """Go on from the loop's present state with other parameters, as a ring that has changed under the logic."""
+        old = self.loop
+        self.params = params
+        self.loop = ModelLoop(params, old.ratio, old.band, old.temp)
+        for name in ("vctrl", "vzero", "ring", "hi", "lo", "outside_cycles", "outside_range"):
+            setattr(self.loop, name, getattr(old, name))
+        self.loop.phase = old.phase
 
     def step(self):
         loop = self.loop
         if self.ramp is not None:
             loop.temp = self.ramp(self.cycles)
         state = {name: self.read(name) for name in self.pins}
+
+        # Drive the model with the last resolved level of a pin that reads X or Z
+        for name, value in state.items():
+            if value is not None:
+                self.driven[name] = value
+        pins = {name: self.driven.get(name, 0) for name in state}
         before = loop.phase * 1e12
         held = (loop.vctrl, loop.vzero, loop.ring)
-        result = loop.cycle(pd=state["pd"], settle=state["settle"], preset=state["preset"], enable=state["enable"],
-                            ratio=divide_ratio(state["ratio"]), band=state["band"])
+        result = loop.cycle(pd=pins["pd"], settle=pins["settle"], preset=pins["preset"], enable=pins["enable"],
+                            ratio=divide_ratio(pins["ratio"]), band=pins["band"])
         result.update(self.force)
         if self.hold_phase is not None:
             self.place_phase(result, held)

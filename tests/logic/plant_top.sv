@@ -6,7 +6,8 @@ module plant_top;
 
   logic ref_clk = 1'b0;
   logic ref_run = 1'b1;
-  logic rst_n = 1'b0;
+  // Start rst_n unknown, so that the bench's first drive low is an edge and resets the logic at once
+  logic rst_n;
   logic late = 1'b0, early = 1'b0, hi = 1'b0, lo = 1'b0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = 4'h0;

@@ -1,0 +1,68 @@
+"""X and Z reads of the logic bench's plant"""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+pytest.importorskip("cocotb")
+
+from plant import Plant, load_parameters  # noqa: E402
+
+LEVELS = dict(pd=0, settle=0, preset=0, enable=1, ratio=3, band=26, clock_good=1, gate_enable=1, core_rst_n=1)
+DRIVEN = ("fb_count", "fb_times", "fb_high", "fb_strobe", "late", "early", "hi", "lo")
+
+
+class Level:
+    """A pin's value as cocotb gives it: 0, 1, a number, or a string holding X or Z."""
+
+    def __init__(self, level):
+        self.level = level
+        self.is_resolvable = not isinstance(level, str)
+
+    def __int__(self):
+        if not self.is_resolvable:
+            raise ValueError(f"{self.level} is not resolvable")
+        return self.level
+
+    def __str__(self):
+        return str(self.level)
+
+
+def bench(**levels):
+    pins = dict(LEVELS, **levels)
+    handles = {name: SimpleNamespace(value=Level(level)) for name, level in pins.items()}
+    handles.update({name: SimpleNamespace(value=0) for name in DRIVEN})
+    return Plant(SimpleNamespace(**handles), load_parameters("tt"), band=26)
+
+
+def test_resolved_pins_read_as_integers():
+    print("resolved pins read as integers, nothing kept")
+    plant = bench()
+    assert plant.read("band") == 26 and plant.read("clock_good") == 1
+    assert plant.unknown_count == 0 and plant.unknown_text() == ""
+
+
+def test_x_or_z_reads_none_and_names_the_pin():
+    print("X on clock_good and Z on band: None, kept with the cycle")
+    plant = bench(clock_good="x", band="zzzzz")
+    plant.cycles = 7
+    assert plant.read("clock_good") is None
+    assert plant.read("band") is None
+    assert plant.unknown_count == 2
+    assert plant.unknown_text() == "clock_good read x at cycle 7, band read zzzzz at cycle 7 (2 X or Z reads)"
+    assert plant.unknown_text(1) == "band read zzzzz at cycle 7 (1 X or Z reads)"
+    assert plant.unknown_text(2) == ""
+
+
+def test_step_drives_the_model_with_the_last_resolved_level():
+    print("band read X after a resolved cycle: the model keeps band 26")
+    plant = bench()
+    plant.step()
+    plant.dut.band.value = Level("x")
+    plant.step()
+    assert plant.loop.band == 26
+    assert plant.last["band"] is None
+    assert "band read x at cycle 1" in plant.unknown_text()
