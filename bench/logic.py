@@ -84,7 +84,10 @@ def cases(folder):
         elif record["failures"] or broken:
             failures += max(record["failures"], 1)
             failed.append(f"{short}: " + "; ".join(record["failed"] or ["raised"]))
-        log(f"{short}: {'pass' if record and not record['failures'] and not broken else 'FAIL'}")
+        verdict = "pass" if record and not record["failures"] and not broken else "FAIL"
+        outside = "no record" if record is None else record["outside_text"]
+        expected = ", expected" if record and record["outside_expected"] else ""
+        log(f"{short}: {verdict}, {outside}{expected}")
     return failures, len(names), failed
 
 
@@ -98,11 +101,16 @@ def model_rows(params_path, folder):
         raise SystemExit("logic: the model rows run wrote no result")
     rows = json.loads(out.read_text())
 
-    # Name the ramps that gave no figure
+    # Name the rows that the plant took outside its tables, and the ramps that gave no figure
+    for rate, entry in rows["lock"].items():
+        log(f"lock at {rate} MHz: {entry['outside_text']}{', ' + entry['unknown'] if entry['unknown'] else ''}")
     for mode in ("track", "hold"):
         for end, ramp in rows[mode].items():
-            if ramp is None:
-                log(f"{mode} ramp to {float(end):g} C: no lock at 27 C, so no figure")
+            unknown = f", {ramp['unknown']}" if ramp["unknown"] else ""
+            if ramp["losses"] is None:
+                log(f"{mode} ramp to {float(end):g} C: no lock at 27 C, so no figure, {ramp['outside_text']}{unknown}")
+            else:
+                log(f"{mode} ramp to {float(end):g} C: {ramp['outside_text']}{unknown}")
     return rows
 
 

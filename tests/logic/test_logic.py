@@ -14,30 +14,48 @@ from plant import (BAND, CTRL, STATUS, Plant, apb_read, apb_write, ctrl_word, di
                    release_reset)
 
 LOCK_LIMIT = 1000
+LOCK_WAIT_CYCLES = 400
 PD_WAIT = 4
 WATCHDOG_CYCLES = 8
 STOP_NS = 2000
 
 
 class Checks:
-    """Counts each check of a case and records the case's result."""
+    """Counts each check of a case and records the case's result with the plant's cycles outside the tables."""
 
     def __init__(self, dut, name):
         self.dut, self.name = dut, name
         self.total, self.failed = 0, []
+        self.plant = None
+        self.claimed = 0
 
     def __call__(self, condition, message):
+        # Fail the check when a logic output read X or Z since the check before it
+        if self.plant is not None:
+            unknown = self.plant.unknown_text(self.claimed)
+            self.claimed = self.plant.unknown_count
+            if unknown:
+                condition, message = False, f"{message}, but {unknown}"
         self.total += 1
         self.dut._log.info(f"{'pass' if condition else 'FAIL'}: {message}")
         if not condition:
             self.failed.append(message)
 
-    def finish(self):
+    def finish(self, outside_expected=False):
+        """Check the plant's cycles outside the measured tables, unless the case drives the loop there, and record."""
+        outside = None if self.plant is None else self.plant.outside_cycles
+        text = "no plant" if self.plant is None else self.plant.outside_text()
+        if outside_expected:
+            self.dut._log.info(f"{text}, as the band cannot reach the rate")
+        else:
+            self(outside == 0, f"no cycle outside the measured tables ({text})")
+        self(True, "no logic output read X or Z")
         path = os.environ.get("CANLUME_LOGIC_RESULTS")
         if path:
             with open(path, "a") as handle:
                 handle.write(json.dumps({"case": self.name, "checks": self.total, "failures": len(self.failed),
-                                         "failed": self.failed}) + "\n")
+                                         "failed": self.failed, "outside": outside, "outside_text": text,
+                                         "outside_expected": outside_expected}) + "\n")
         assert not self.failed, f"{len(self.failed)} of {self.total} checks failed: {'; '.join(self.failed)}"
 
 
@@ -46,14 +64,15 @@ def scaled(params, factor):
     return dataclasses.replace(params, freq=(np.asarray(params.freq) * factor).tolist())
 
 
-async def setup(dut, params, temp=27.0, discharge=False, word=None):
-    """Reset the logic, start the plant and release reset."""
+async def setup(dut, check, params, temp=27.0, discharge=False, word=None):
+    """Reset the logic, start the plant under the case's checks and release reset."""
     dut.ref_run.value = 1
     dut.fb_free.value = 0
     dut.psel.value = 0
     dut.penable.value = 0
     dut.rst_n.value = 0
     plant = Plant(dut, params, temp)
+    check.plant = plant
     if discharge:
         plant.discharge()
     plant.start()
@@ -91,7 +110,7 @@ def landing_checks(check, plant, params, rate, label):
 async def lock_rate(dut, rate):
     check = Checks(dut, f"lock_rate/rate={rate}")
     params = load_parameters("tt")
-    plant = await setup(dut, params, word=None if rate == 3 else ctrl_word(rate=rate))
+    plant = await setup(dut, check, params, word=None if rate == 3 else ctrl_word(rate=rate))
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT - plant.cycles)
     check(found is not None, f"clock good within 20 us at {divide_ratio(rate) * 50} MHz (cycle {plant.cycles})")
     landing_checks(check, plant, params, rate, f"{divide_ratio(rate) * 50} MHz")
@@ -104,7 +123,7 @@ async def lock_rate(dut, rate):
 async def calibration_fails(dut):
     check = Checks(dut, "calibration_fails")
     params = scaled(load_parameters("tt"), 0.5)
-    plant = await setup(dut, params)
+    plant = await setup(dut, check, params)
     seen = []
     plant.watchers.append(lambda cycle, state: seen.append(state["clock_good"]))
     await cycles(dut, 2500)
@@ -112,7 +131,7 @@ async def calibration_fails(dut):
     check(status is not None and status >> 2 & 1, f"calibration failed set (STATUS {status})")
     check(status is not None and not status >> 17 & 1, f"reference lost clear with fb slow (STATUS {status})")
     check(not any(seen), "clock good never rises")
-    check.finish()
+    check.finish(outside_expected=True)
 
 
 # Target just inside the reach at each end code
@@ -124,7 +143,7 @@ async def end_code(dut, end):
     rate, band, volts = (0, 0, 0.48) if end == "low" else (3, 31, 0.72)
     factor = divide_ratio(rate) * params.fref / model.frequency(params, band, volts)
     params = scaled(params, factor)
-    plant = await setup(dut, params, word=None if rate == 3 else ctrl_word(rate=rate))
+    plant = await setup(dut, check, params, word=None if rate == 3 else ctrl_word(rate=rate))
     found = await wait_for(dut, lambda: plant.read("clock_good"), 2 * LOCK_LIMIT)
     check(found is not None, f"clock good rises with the target at {volts} V of band {band}")
     check(plant.read("band") == band, f"band {plant.read('band')} is the end code {band}")
@@ -139,7 +158,7 @@ async def end_code(dut, end):
 async def tracker_hot(dut):
     check = Checks(dut, "tracker_hot")
     params = load_parameters("ff")
-    plant = await setup(dut, params, temp=125.0, word=ctrl_word(mode="track"))
+    plant = await setup(dut, check, params, temp=125.0, word=ctrl_word(mode="track"))
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
     check(found is not None, "clock good at 125 C in track mode")
     drops = []
@@ -172,7 +191,7 @@ async def tracker_hot(dut):
 async def reference_lost(dut):
     check = Checks(dut, "reference_lost")
     params = load_parameters("tt")
-    plant = await setup(dut, params)
+    plant = await setup(dut, check, params)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
     check(found is not None, "clock good before the stops")
     status = await apb_read(dut, STATUS)
@@ -243,7 +262,7 @@ async def stop_and_return(dut, check, plant, level):
 async def discharged_search(dut):
     check = Checks(dut, "discharged_search")
     params = load_parameters("tt")
-    plant = await setup(dut, params, discharge=True)
+    plant = await setup(dut, check, params, discharge=True)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
     check(found is not None, "clock good within 20 us from 0 V")
     target = 18 * params.fref
@@ -260,7 +279,7 @@ async def discharged_search(dut):
 async def power_down(dut):
     check = Checks(dut, "power_down")
     params = load_parameters("tt")
-    plant = await setup(dut, params)
+    plant = await setup(dut, check, params)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
     check(found is not None, "clock good before power-down")
     log = []
@@ -287,7 +306,7 @@ async def power_down(dut):
 async def rate_change(dut):
     check = Checks(dut, "rate_change")
     params = load_parameters("tt")
-    plant = await setup(dut, params)
+    plant = await setup(dut, check, params)
     await cycles(dut, 200)
     await apb_write(dut, CTRL, ctrl_word(rate=0))
     found = await wait_for(dut, lambda: plant.read("clock_good"), 2 * LOCK_LIMIT)
@@ -303,7 +322,7 @@ async def rate_change(dut):
 async def mode_entry(dut, mode):
     check = Checks(dut, f"mode_entry/mode={mode}")
     params = load_parameters("tt")
-    plant = await setup(dut, params)
+    plant = await setup(dut, check, params)
     found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
     check(found is not None, "clock good in normal mode")
     band = plant.read("band")
@@ -321,8 +340,8 @@ async def mode_entry(dut, mode):
 async def registers(dut):
     check = Checks(dut, "registers")
     params = load_parameters("tt")
-    plant = await setup(dut, params)
-    check(int(dut.pready.value) == 1 and int(dut.pslverr.value) == 0, "pready 1, pslverr 0")
+    plant = await setup(dut, check, params)
+    check(plant.read("pready") == 1 and plant.read("pslverr") == 0, "pready 1, pslverr 0")
     ctrl = await apb_read(dut, CTRL)
     check(ctrl is not None and ctrl & 0x3F == 0x3C, f"CTRL resets to 0x3c, read {ctrl}")
     band = await apb_read(dut, BAND)
@@ -339,3 +358,93 @@ async def registers(dut):
     band = await apb_read(dut, BAND)
     check(band is not None and band & 0x1F == 26 and band >> 8 & 0x1F == 26 and band >> 16 & 1, f"BAND reads back 26, read {band}")
     check.finish()
+
+
+async def failed_lock_wait(dut, check, plant, label, since):
+    """Check that a lock wait begun near cycle since fails after its 8 us, and that clock good stays low from there on."""
+    await cycles(dut, since + LOCK_WAIT_CYCLES - 20 - plant.cycles)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and not status >> 2 & 1, f"{label}: calibration failed still clear 7.6 us into the wait "
+                                                       f"(STATUS {status})")
+    await cycles(dut, since + LOCK_WAIT_CYCLES + 10 - plant.cycles)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and status >> 2 & 1, f"{label}: calibration failed set 8.2 us after the wait began "
+                                                  f"(STATUS {status}, Vctrl {plant.loop.vctrl:.3f} V)")
+    await cycles(dut, 500)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and status >> 2 & 1 and not status & 1,
+          f"{label}: calibration failed kept and clock good low 10 us later (STATUS {status})")
+
+
+# Band override on a band that cannot reach 900 MHz
+@cocotb.test()
+async def override_out_of_reach(dut):
+    check = Checks(dut, "override_out_of_reach")
+    params = load_parameters("tt")
+    plant = await setup(dut, check, params, word=ctrl_word(start=0))
+    seen = []
+    plant.watchers.append(lambda cycle, state: seen.append(state["clock_good"]))
+    band = 24
+    reach = model.frequency(params, band, params.vctrl_points[-1]) / 1e6
+    await apb_write(dut, BAND, 1 << 16 | band << 8)
+    await apb_write(dut, CTRL, ctrl_word())
+    began = await wait_for(dut, lambda: plant.read("enable") == 1, 2 * LOCK_LIMIT)
+    check(began is not None, "the lock wait begins")
+    await failed_lock_wait(dut, check, plant, f"override on band {band} ({reach:.0f} MHz at the table's top)",
+                           plant.cycles)
+    check(plant.read("band") == band, f"band output {plant.read('band')} is the override {band}")
+    check(not any(seen), "clock good never rises")
+    check.finish(outside_expected=True)
+
+
+# Band override on band 26, then a rate change from 900 to 600 MHz
+@cocotb.test()
+async def override_rate_change(dut):
+    check = Checks(dut, "override_rate_change")
+    params = load_parameters("tt")
+    plant = await setup(dut, check, params, word=ctrl_word(start=0))
+    await apb_write(dut, BAND, 1 << 16 | 26 << 8)
+    await apb_write(dut, CTRL, ctrl_word())
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"clock good on band 26 at 900 MHz (Vctrl {plant.loop.vctrl:.3f} V)")
+    seen = []
+    plant.watchers.append(lambda cycle, state: seen.append(state["clock_good"]))
+    await apb_write(dut, CTRL, ctrl_word(rate=0))
+    fell = await wait_for(dut, lambda: plant.read("clock_good") == 0, 10)
+    check(fell is not None, "clock good falls within 10 cycles of the rate change")
+    falls = len(seen)
+    await failed_lock_wait(dut, check, plant, "band 26 at 600 MHz", plant.cycles)
+    check(plant.read("ratio") == 0 and plant.read("band") == 26,
+          f"ratio {plant.read('ratio')} is 600 MHz and band {plant.read('band')} is the override 26")
+    check(not any(seen[falls:]), "clock good never rises after the change")
+    check.finish(outside_expected=True)
+
+
+# Loss in hold mode with the band out of reach
+@cocotb.test()
+async def hold_loss_out_of_reach(dut):
+    check = Checks(dut, "hold_loss_out_of_reach")
+    params = load_parameters("tt")
+    plant = await setup(dut, check, params, word=ctrl_word(mode="hold"))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, "clock good in hold mode")
+    band = plant.read("band")
+    losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+
+    # Slow the ring by 35 %, so that no Vctrl up to the supply brings the held band back to 900 MHz
+    slow = scaled(params, 0.65)
+    reach = model.frequency(slow, band, params.vdd) / 1e6
+    plant.retune(slow)
+    seen = []
+    plant.watchers.append(lambda cycle, state: seen.append(state["clock_good"]))
+    fell = await wait_for(dut, lambda: plant.read("clock_good") == 0, 200)
+    check(fell is not None, f"loss of lock on band {band} within 200 cycles ({reach:.0f} MHz at {params.vdd} V, "
+                            f"fell after {fell} cycles)")
+    lost = plant.cycles
+    falls = len(seen)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses + 1, f"loss counted (STATUS {status})")
+    await failed_lock_wait(dut, check, plant, f"hold on band {band}", lost)
+    check(plant.read("band") == band, f"band {plant.read('band')} held at {band}")
+    check(not any(seen[falls:]), "clock good never rises after the loss")
+    check.finish(outside_expected=True)
