@@ -500,13 +500,23 @@ def main():
     for rate, entry in locks.items():
         print(f"lock_{rate}_band = {entry['band']}")
         print(f"lock_{rate}_vctrl_v = {entry['vctrl']:.4f}")
+        print(f"lock_{rate}_outside_cycles = {entry['outside']}")
+
+    # Void a row that rests on a cycle outside the measured tables or on an X or Z read
+    def trusted(entry):
+        return entry["outside"] == 0 and not entry["unknown"]
+
     times = [entry["cycles"] for entry in locks.values()]
-    print(f"lock_us = {max(times) / FREF * 1e6:.3f}" if None not in times else "lock_us = nan")
+    whole = None not in times and all(trusted(entry) for entry in locks.values())
+    print(f"lock_us = {max(times) / FREF * 1e6:.3f}" if whole else "lock_us = nan")
     for mode in ("track", "hold"):
-        ramps = list(rows[mode].values())
-        losses = sum(ramp["losses"] for ramp in ramps) if None not in ramps else float("nan")
+        ramps = {float(end): ramp for end, ramp in rows[mode].items()}
+        for end, ramp in ramps.items():
+            print(f"{mode}_{'cold' if end < 27 else 'hot'}_outside_cycles = {ramp['outside']}")
+        whole = all(ramp["losses"] is not None and trusted(ramp) for ramp in ramps.values())
+        losses = sum(ramp["losses"] for ramp in ramps.values()) if whole else float("nan")
         print(f"{mode}_losses = {losses:g}")
-        print(f"{mode}_band_steps = {sum(ramp['steps'] for ramp in ramps if ramp):d}")
+        print(f"{mode}_band_steps = {sum(ramp.get('steps', 0) for ramp in ramps.values()):d}")
     print(f"cpu_with_logic_s = {cpu_seconds():.0f}")
     log(f"done in {time.time() - started:.0f} s")
     return 0

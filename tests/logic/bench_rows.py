@@ -36,12 +36,18 @@ async def loss_count(dut):
     return (await apb_read(dut, STATUS)) >> 8 & 0xFF
 
 
+def trust(plant):
+    """The plant's cycles outside the measured tables and its X or Z reads, which void a row's figure."""
+    return {"outside": plant.outside_cycles, "outside_text": plant.outside_text(), "unknown": plant.unknown_text()}
+
+
 async def ramp(dut, params, mode, end, previous=None):
     """Losses, slips and band steps through a 1 ms ramp from 27 C after a fresh calibration."""
     plant, found = await calibrate(dut, params, 27.0, ctrl_word(mode=mode), previous)
     if found is None:
-        dut._log.info(f"{mode} to {end} C: no lock at 27 C (band {plant.read('band')}, Vctrl {plant.loop.vctrl:.3f} V)")
-        return plant, None
+        dut._log.info(f"{mode} to {end} C: no lock at 27 C (band {plant.read('band')}, Vctrl {plant.loop.vctrl:.3f} V, "
+                      f"{plant.outside_text()})")
+        return plant, dict(trust(plant), losses=None)
     before = await loss_count(dut)
     band = plant.read("band")
 
@@ -74,9 +80,10 @@ async def ramp(dut, params, mode, end, previous=None):
     flags = len(drops) if after == 0xFF else after - before
     peak = last["phase"] * 1e12
     dut._log.info(f"{mode} to {end} C: {flags} losses (clock good fell at {drops[:8]}), {plant.slips} slips, "
-                  f"band {band} then {steps[:8]}, peak phase {peak:.0f} ps, end Vctrl {plant.loop.vctrl:.3f} V")
-    return plant, {"losses": flags + plant.slips, "flags": flags, "slips": plant.slips, "steps": len(steps),
-                   "band": band, "end_band": plant.read("band"), "vctrl": plant.loop.vctrl, "peak_phase_ps": peak}
+                  f"band {band} then {steps[:8]}, peak phase {peak:.0f} ps, end Vctrl {plant.loop.vctrl:.3f} V, "
+                  f"{plant.outside_text()}")
+    return plant, dict(trust(plant), losses=flags + plant.slips, flags=flags, slips=plant.slips, steps=len(steps),
+                       band=band, end_band=plant.read("band"), vctrl=plant.loop.vctrl, peak_phase_ps=peak)
 
 
 @cocotb.test()
@@ -88,9 +95,10 @@ async def model_rows(dut):
     # Lock at each rate
     for rate in (0, 1, 2, 3):
         plant, found = await calibrate(dut, params, params.temp, ctrl_word(rate=rate), plant)
-        rows["lock"][divide_ratio(rate) * 50] = {"cycles": found, "band": plant.read("band"), "vctrl": plant.loop.vctrl}
+        rows["lock"][divide_ratio(rate) * 50] = dict(trust(plant), cycles=found, band=plant.read("band"),
+                                                     vctrl=plant.loop.vctrl)
         dut._log.info(f"{divide_ratio(rate) * 50} MHz: clock good after {found} cycles, band {plant.read('band')}, "
-                      f"Vctrl {plant.loop.vctrl:.3f} V")
+                      f"Vctrl {plant.loop.vctrl:.3f} V, {plant.outside_text()}")
 
     # Ramp in each mode
     for mode in ("track", "hold"):
