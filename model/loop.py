@@ -19,7 +19,8 @@ class Loop:
     output, the Vctrl that the ring's current follows). All three stay
     between ground and the supply. outside_cycles counts the cycles with
     the PFD enabled in which vctrl or ring left the span that both the
-    tuning table and the pump table measure.
+    tuning table and the pump table measure, and outside_range holds the
+    lowest and highest of vctrl and ring in those cycles.
     """
 
     def __init__(self, params, ratio, band, temp=None):
@@ -36,6 +37,7 @@ class Loop:
         self.hi = 0
         self.lo = 0
         self.outside_cycles = 0
+        self.outside_range = None
 
     @property
     def phase(self):
@@ -155,6 +157,8 @@ class Loop:
         # Count the cycle when the PFD runs the loop on figures that no table measured
         if pumping and not low <= min(seen) <= max(seen) <= high:
             self.outside_cycles += 1
+            low, high = self.outside_range or (min(seen), max(seen))
+            self.outside_range = (min(low, *seen), max(high, *seen))
 
         # Count fb edges: the divider launches one at each multiple of the ratio, one divider delay early
         count = 0

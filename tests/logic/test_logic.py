@@ -365,11 +365,11 @@ async def failed_lock_wait(dut, check, plant, label, since):
     await cycles(dut, since + LOCK_WAIT_CYCLES - 20 - plant.cycles)
     status = await apb_read(dut, STATUS)
     check(status is not None and not status >> 2 & 1, f"{label}: calibration failed still clear 7.6 us into the wait "
-                                                       f"(STATUS {status})")
+                                                       f"(STATUS {status}, Vctrl {plant.loop.vctrl:.3f} V)")
     await cycles(dut, since + LOCK_WAIT_CYCLES + 10 - plant.cycles)
     status = await apb_read(dut, STATUS)
     check(status is not None and status >> 2 & 1, f"{label}: calibration failed set 8.2 us after the wait began "
-                                                  f"(STATUS {status}, Vctrl {plant.loop.vctrl:.3f} V)")
+                                                  f"(STATUS {status})")
     await cycles(dut, 500)
     status = await apb_read(dut, STATUS)
     check(status is not None and status >> 2 & 1 and not status & 1,
