@@ -242,14 +242,56 @@ def filter_values(setting):
     return {"r_filter": resistor, "c1": c1, "c_vctrl": total, "c2": c2}
 
 
+# Ring rail while the ring runs, at the V-to-I's Vctrl points
+RAIL_DECK = """
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
+vcontrol vctrl 0 pwl(STEPS)
+BANDS
+xvco vdd 0 pd 0 vctrl ib_osc ib_amp band4 band3 band2 band1 band0 osc canlume_vco
+cload osc 0 15f
+.ic v(xvco.ring1)=0.53 v(xvco.ring2)=0.53 v(xvco.ring3)=0.53
+.control
+tran 20p STOP 0 20p
+MEASURES
+.endc
+"""
+# The rail moves by under 1 mV from band 8 to band 31 at tt, so one band in the middle of the bank serves every rate
+RAIL_BAND = 16
+RAIL_SEGMENT = 40e-9
+RAIL_SETTLE = 25e-9
+
+
+def vtoi_rails(setting):
+    """Mean ring rail with the ring running at each V-to-I Vctrl point, from one transient of canlume_vco."""
+    run = child(setting, "vtoi_rail")
+    steps = []
+    for index, point in enumerate(WINDOW):
+        start = index * RAIL_SEGMENT
+        steps.append(f"{start * 1e9:.1f}n {point}" if index == 0 else f"{start * 1e9:.1f}n {WINDOW[index - 1]} "
+                     f"{start * 1e9 + 0.1:.1f}n {point}")
+    bands = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{(RAIL_BAND >> bit) & 1}}}" for bit in range(5))
+    measures = "\n".join(
+        f"meas tran rail_{round(point * 100)} avg v(xvco.rail) from={(index * RAIL_SEGMENT + RAIL_SETTLE) * 1e9:.1f}n "
+        f"to={(index + 1) * RAIL_SEGMENT * 1e9:.1f}n\necho \"rail_{round(point * 100)} = $&rail_{round(point * 100)}\""
+        for index, point in enumerate(WINDOW))
+    body = RAIL_DECK.replace("STEPS", " ".join(steps)).replace("BANDS", bands).replace("MEASURES", measures)
+    body = body.replace("STOP", f"{len(WINDOW) * RAIL_SEGMENT * 1e9:.1f}n")
+    text = run.simulate(run.deck("vtoi_rail", "Ring rail with the ring running", body), 10)
+    names = [f"rail_{round(point * 100)}" for point in WINDOW]
+    found = figures(text, names, "the rail deck")
+    return [found[name] for name in names]
+
+
 # V-to-I pole at three Vctrl points
 VTOI_DECK = """
-.param vc=0.6
+.param vc=0.6 rail_dc=0.76
 vsupply vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
 vcontrol vctrl 0 dc {vc} ac 1
-vrail rail 0 {rail}
+vrail rail 0 {rail_dc}
 xamp vdd 0 sense vctrl gate ib_amp canlume_opamp
 xsense vdd 0 vdd gate sense rail canlume_vco_vtoi
 .control
@@ -259,6 +301,7 @@ POINTS
 
 
 VTOI_POINT = """alterparam vc={volts}
+alterparam rail_dc={rail}
 reset
 ac dec 100 10k 1g
 let gain = db(i(vrail))
@@ -271,19 +314,19 @@ destroy all
 
 
 def vtoi_pole(setting):
-    """The V-to-I's closed-loop pole, Vctrl to ring current, with the rail held where the ring runs."""
+    """The V-to-I's closed-loop pole, Vctrl to ring current, with the rail held where the running ring puts it."""
+    rails = vtoi_rails(setting)
     run = child(setting, "vtoi")
-    rail = re.search(r"(?m)^\.param .*\brail_dc=([0-9.]+)", (ROOT / "bench" / "vtoi_loop.sp").read_text())
-    if not rail:
-        raise SystemExit("model: bench/vtoi_loop.sp sets no rail_dc")
-    steps = "".join(VTOI_POINT.format(volts=point, name=round(point * 100)) for point in WINDOW)
-    body = VTOI_DECK.replace("POINTS", steps).replace("{rail}", rail[1])
+    steps = "".join(VTOI_POINT.format(volts=point, rail=f"{rail:.5f}", name=round(point * 100))
+                    for point, rail in zip(WINDOW, rails))
+    body = VTOI_DECK.replace("POINTS", steps)
     text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10)
     names = [f"pole_{round(point * 100)}" for point in WINDOW]
     found = figures(text, names, "the V-to-I deck")
     poles = [found[name] for name in names]
-    log("V-to-I pole " + ", ".join(f"{pole / 1e6:.1f} MHz at {point} V" for pole, point in zip(poles, WINDOW)))
-    return {"vtoi_pole": poles, "vtoi_vctrl": list(WINDOW)}
+    log("V-to-I pole " + ", ".join(f"{pole / 1e6:.1f} MHz at {point} V (rail {rail:.3f} V)"
+                                   for pole, point, rail in zip(poles, WINDOW, rails)))
+    return {"vtoi_pole": poles, "vtoi_vctrl": list(WINDOW), "vtoi_rail": rails}
 
 
 # Preset source, vmid and the window trips
@@ -477,6 +520,8 @@ def main():
     print(f"c1_pf = {params.c1 * 1e12:.3f}")
     for point, pole in zip(params.vtoi_vctrl, params.vtoi_pole):
         print(f"vtoi_pole_{round(point * 100):03d}_mhz = {pole / 1e6:.2f}")
+    for point, rail in zip(params.vtoi_vctrl, params.vtoi_rail):
+        print(f"vtoi_rail_{round(point * 100):03d}_v = {rail:.4f}")
     print(f"reset_pulse_ps = {params.reset_pulse * 1e12:.1f}")
     print(f"divider_delay_ps = {params.divider_delay * 1e12:.1f}")
     print(f"preset_r_ohm = {params.preset_r:.0f}")

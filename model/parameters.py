@@ -36,6 +36,7 @@ class Parameters:
     trip_hi_release: float = math.nan
     late_threshold: float = math.nan
     vtoi_vctrl: list = field(default_factory=lambda: [0.45, 0.6, 0.75])
+    vtoi_rail: list = field(default_factory=list)
     source: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -84,6 +85,9 @@ class Parameters:
         where = _array("vtoi_vctrl", self.vtoi_vctrl, 1)
         if pole.size != where.size or np.any(pole <= 0):
             raise ValueError(f"parameters: vtoi_pole needs one positive pole for each of {where.size} Vctrl points")
+        # Files written before the rail was measured carry none
+        if len(self.vtoi_rail) and _array("vtoi_rail", self.vtoi_rail, 1).size != where.size:
+            raise ValueError(f"parameters: vtoi_rail needs one rail for each of {where.size} Vctrl points")
 
     @property
     def bands(self):

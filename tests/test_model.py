@@ -175,3 +175,17 @@ def test_fb_count_follows_the_frequency_off_lock():
         counts = [loop.cycle(preset=1, enable=0)["count"] for _ in range(64)]
         assert abs(sum(counts) - expected) <= 1
         assert set(counts) <= ({0, 1} if ratio == 24 else {1, 2})
+
+
+def test_vtoi_rail_is_optional_and_matches_the_poles(tmp_path):
+    print("V-to-I rails: absent in older files, one a Vctrl point when present")
+    path = tmp_path / "parameters.json"
+    linear_loop().to_json(path)
+    data = json.loads(path.read_text())
+    del data["vtoi_rail"]
+    path.write_text(json.dumps(data))
+    assert model.Parameters.from_json(path).vtoi_rail == []
+
+    assert linear_loop(vtoi_rail=[0.74, 0.755, 0.771]).vtoi_rail[1] == 0.755
+    with pytest.raises(ValueError, match="vtoi_rail"):
+        linear_loop(vtoi_rail=[0.76])
