@@ -65,6 +65,9 @@ KVCO_OFFSET = 0.03
 RING_START = 0.53
 DIVIDER_START = {"xdivn.xbit0.m": 0, "xdivn.xbit0.s": 1, "xdivn.xbit1.m": 1, "xdivn.xbit1.s": 0, "xdivn.xbit2.m": 1,
                  "xdivn.xbit2.s": 0, "xdivn.xbit3.m": 1, "xdivn.xbit3.s": 0, "xdiv2.a": 1, "xdiv2.b": 1, "xdiv2.qb": 0}
+# Nodes from fb back to osc through the dividers, each with the direction that carries a rising fb edge. fb follows the
+# slave of the last counter bit, which moves only while ck is high, and half follows qb, which falls only while clk is high.
+DIVIDER_PATH = [("xdivn.xbit3.s", "rise"), ("xdivn.ck", "rise"), ("half", "rise"), ("xdiv2.qb", "fall"), ("xdiv2.clk", "rise")]
 # The ten-cycle run's reference is late for its first cycles and early for the rest
 OFFSET = 0.3e-9
 LATE_CYCLES = 5
@@ -597,6 +600,33 @@ def pulse_dip(t, vctrl, fb_edge, ref_edge):
     return before - float(vctrl[inside].min())
 
 
+def pulse_shape(t, vctrl, dn, up, fb_edge, half, down):
+    """The first pump pulse on vctrl: the capacitance that dn alone charges, the fall when up turns on, and the
+    steps at up's turn-on and at the reset's end, all in the core."""
+    dn_on = measure.crossings(t, dn, half)
+    dn_on = dn_on[dn_on > fb_edge][0]
+    up_on = measure.crossings(t, up, half)
+    up_on = up_on[up_on > dn_on][0]
+    dn_off = measure.crossings(t, dn, half, edge="fall")
+    dn_off = dn_off[dn_off > up_on][0]
+    before = float(np.interp(fb_edge - 1e-9, t, vctrl))
+
+    # Fit the slope over the middle half of dn alone
+    span = up_on - dn_on
+    inside = (t >= dn_on + span / 4) & (t <= dn_on + 3 * span / 4)
+    if inside.sum() < 3:
+        raise SystemExit("loop: too few time points while dn runs alone in the first pulse")
+    slope = np.polyfit(t[inside], vctrl[inside], 1)[0]
+    if not slope < 0:
+        raise SystemExit("loop: vctrl does not fall while dn runs alone in the first pulse")
+
+    # Read the steps 20 ps before and 150 ps after each edge
+    def step(edge):
+        return float(np.interp(edge + 150e-12, t, vctrl) - np.interp(edge - 20e-12, t, vctrl))
+    return {"capacitance": down / -slope, "at_up": before - float(np.interp(up_on - 20e-12, t, vctrl)),
+            "up_step": step(up_on), "off_step": step(dn_off)}
+
+
 def model_dip(params, vctrl, lead):
     """The model's fall of vctrl over one down pulse of lead seconds and the reset overlap, from rest at vctrl."""
     up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
@@ -606,12 +636,21 @@ def model_dip(params, vctrl, lead):
     return vctrl - after
 
 
+def divider_delay(table, fb_edges, osc_edges, half):
+    """Median osc-to-fb delay, each fb edge traced back through the dividers' latches to the osc edge that launched it."""
+    t = table["scale"]
+    path = [measure.crossings(t, table[f"v(xcore.{node})"], half, edge=edge) for node, edge in DIVIDER_PATH]
+    launched = loop.launching_edges(fb_edges, path + [osc_edges])
+    return float(np.median(fb_edges - launched))
+
+
 def ten_cycle_run(setting, args, code, vctrl, slope, params):
     """Ten reference cycles on transistors from lock, the reference 0.3 ns late and then 0.3 ns early, with the
     in-core Kvco and the dip of one pump pulse checked against the model."""
     saved = "v(ref) v(fb) v(xcore.osc) v(xcore.xfilter.zero) v(clk_out) v(vctrl) i(vsupply)"
     maxstep = 1 / (args.ratio * FREF * 50)
     period = 1 / FREF
+    cycles_saved = saved + " " + " ".join(f"v(xcore.{node})" for node, _ in DIVIDER_PATH) + " v(xcore.up) v(xcore.dn)"
 
     # Find the in-loop Vctrl and the feedback phase there, then the ring's frequency 30 mV above it
     vctrl, fb, freq = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
@@ -628,7 +667,7 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     stop = first + (CYCLES + 0.5) * period
     rises = reference_edges(first, stop, first + (LATE_CYCLES - 0.5) * period, -2 * OFFSET)
     wave = "cycles_wave.txt"
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, saved, wave)
+    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, cycles_saved, wave)
     title = f"Ten reference cycles on transistors, reference {OFFSET * 1e9:.1f} ns late and then early"
     cpu = timed(setting, setting.deck("cycles", title, text), 60)
     log(f"ten-cycle run took {cpu:.0f} s of CPU")
@@ -656,20 +695,24 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     late = c1_before(ref_edges[3]) - c1_before(min(first, fb))
     early = c1_before(ref_edges[LATE_CYCLES + 3]) - c1_before(ref_edges[LATE_CYCLES])
     faults += loop.correction_faults(late, early)
-    delays = [osc_edges[osc_edges < edge][-1] for edge in fb_edges if np.any(osc_edges < edge)]
-    delay = float(np.median(fb_edges[-len(delays):] - np.array(delays)))
+    delay = divider_delay(table, fb_edges, osc_edges, half)
 
     # Compare the first pulse's dip with the model's for the same lead
     lead = ref_edges[0] - fb_edges[0]
     dip = pulse_dip(t, table["v(vctrl)"], fb_edges[0], ref_edges[0])
     dip_model = model_dip(params, c1_before(fb_edges[0]), lead)
+    down = float(np.interp(c1_before(fb_edges[0]), params.pump_vctrl, params.i_dn))
+    shape = pulse_shape(t, table["v(vctrl)"], table["v(xcore.dn)"], table["v(xcore.up)"], fb_edges[0], half, down)
     log(f"osc edges a feedback period {sorted(set(counts))}, C1 moved {late * 1e3:+.3f} mV with the reference late "
         f"and {early * 1e3:+.3f} mV early in three cycles each, osc-to-fb delay {delay * 1e12:.0f} ps")
     log(f"first pulse, fb {lead * 1e12:.0f} ps ahead: vctrl dips {dip * 1e3:.3f} mV in the core, "
         f"{dip_model * 1e3:.3f} mV in the model")
+    log(f"first pulse in the core: {shape['capacitance'] * 1e12:.3f} pF on vctrl while dn runs alone, "
+        f"{shape['at_up'] * 1e3:.3f} mV down when up turns on, {shape['up_step'] * 1e3:+.3f} mV at up's turn-on, "
+        f"{shape['off_step'] * 1e3:+.3f} mV at the reset's end")
     return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
             "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
-            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model}
+            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model, "shape": shape}
 
 
 LOAD_DECK = """
@@ -840,6 +883,8 @@ def in_core_checks(cycles):
     emit(f"model_kvco_mhz_per_v = {cycles['kvco_model'] / 1e6:.1f}")
     emit(f"in_core_dip_mv = {cycles['dip'] * 1e3:.3f}")
     emit(f"model_dip_mv = {cycles['dip_model'] * 1e3:.3f}")
+    emit(f"in_core_pulse_c_pf = {cycles['shape']['capacitance'] * 1e12:.3f}")
+    emit(f"in_core_dip_at_up_mv = {cycles['shape']['at_up'] * 1e3:.3f}")
 
 
 def two_runs(setting, args, code, vctrl, slope, curve, params):

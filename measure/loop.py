@@ -266,3 +266,23 @@ def relaxation_fit(t, samples, tau):
     (end, distance), *_ = np.linalg.lstsq(basis, values, rcond=None)
     misfit = float(np.sqrt(np.mean((basis @ np.array([end, distance]) - values) ** 2)))
     return float(end), float(distance), misfit
+
+
+def launching_edges(fb_edges, path):
+    """Time of the edge that launched each fb edge, traced back along the divider path.
+
+    path lists, from fb back to the oscillator, the crossing times of each
+    node in the direction that carries the fb edge. Each step takes the last
+    crossing of the next node before the present one. Tracing through the
+    latches' clocks ties each fb edge to its own osc edge, whatever the total
+    delay, because a latch's node moves only in the clock phase that opened it.
+    """
+    times = edges("fb_edges", fb_edges)
+    for index, node in enumerate(path):
+        crossings = edges(f"path[{index}]", node, least=0)
+        before = np.searchsorted(crossings, times, side="left") - 1
+        missing = times[before < 0]
+        if missing.size:
+            raise ValueError(f"path[{index}]: no crossing before the edge at {missing[0]} s")
+        times = crossings[before]
+    return times

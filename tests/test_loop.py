@@ -295,3 +295,27 @@ def test_start_state_follows_the_blocks():
     assert "v(xcore.xdivn.xbit0.s)=1.14" in every and "v(xcore.xdiv2.qb)=0" in every
     assert bench.start_state(SimpleNamespace(behavioural=["vco", "div2", "divn"], vdd=1.2)) == ""
     assert "xdiv2" not in bench.start_state(SimpleNamespace(behavioural=["div2"], vdd=1.2))
+
+
+# launching_edges
+
+def test_launching_edges_past_one_period():
+    print("launching_edges: 1.37 ns from osc to fb against a 1.11 ns osc period, traced through both dividers")
+    period = 1.11e-9
+    osc = np.arange(80) * period
+    clk = osc + 0.12e-9
+    qb = clk[::2] + 0.2e-9
+    half = qb + 0.1e-9
+    ck = half + 0.15e-9
+    latch = ck[::9][1:] + 0.6e-9
+    fb = latch + 0.2e-9
+    launched = loop.launching_edges(fb, [latch, ck, half, qb, clk, osc])
+    assert np.allclose((fb - launched) * 1e12, 1370, rtol=0, atol=1e-3)
+    assert np.array_equal(launched, osc[::18][1:])
+    nearest = np.array([osc[osc < edge][-1] for edge in fb])
+    assert np.allclose((fb - nearest) * 1e12, 260, rtol=0, atol=1e-3)
+
+
+def test_launching_edges_without_an_earlier_crossing():
+    with pytest.raises(ValueError, match=r"path\[1\]: no crossing"):
+        loop.launching_edges([5e-9], [[4e-9], [4.5e-9]])
