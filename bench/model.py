@@ -286,7 +286,7 @@ def vtoi_rails(setting):
 
 # V-to-I pole at three Vctrl points
 VTOI_DECK = """
-.param vc=0.6 rail_dc=0.76
+.param vc=0.6 rail_dc=RAIL
 vsupply vdd 0 {vdd}
 vpd pd 0 0
 xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
@@ -319,7 +319,7 @@ def vtoi_pole(setting):
     run = child(setting, "vtoi")
     steps = "".join(VTOI_POINT.format(volts=point, rail=f"{rail:.5f}", name=round(point * 100))
                     for point, rail in zip(WINDOW, rails))
-    body = VTOI_DECK.replace("POINTS", steps)
+    body = VTOI_DECK.replace("POINTS", steps).replace("RAIL", f"{rails[1]:.5f}")
     text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10)
     names = [f"pole_{round(point * 100)}" for point in WINDOW]
     found = figures(text, names, "the V-to-I deck")

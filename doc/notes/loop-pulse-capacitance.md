@@ -12,7 +12,7 @@ The V-to-I pole bench held the ring's rail at 0.76 V at every corner. The model 
 | ss | 0.771, 0.783, 0.798 V | 14.0, 16.4, 15.0 MHz |
 | ff | 0.707, 0.724, 0.743 V | 30.5, 38.3, 42.1 MHz |
 
-With the rail held at 0.76 V the poles come out the same to the printed digit. The rail does not explain the dip, and the poles in the model stand. The table comes from `vtoi_pole` of `bench/model.py` run alone at each corner (schematic).
+With the rail held at 0.76 V the poles come out the same to the printed digit, and at 1.0 V the pole at 0.6 V moves only to 25.7 MHz at tt. The rail does not explain the dip, and the poles in the model stand. The table comes from `vtoi_pole` of `bench/model.py` run alone at each corner (schematic).
 
 ## The capacitance that a pulse reaches
 
@@ -22,7 +22,7 @@ The ten-cycle run now reads the first pulse's shape from the pump's own dn and u
 
 ## Switch coupling in the reset overlap
 
-From up's turn-on to the end of the reset overlap, vctrl falls by a further 3.5 mV to its lowest point, though the up and down currents then cancel. At the reset's end it steps back by 4.9 mV within 150 ps, and 1.5 ns after the fb edge it is 7.8 mV down, which is what the charge over the whole vctrl capacitance gives. The extra fall and the return come from the switches' gate edges, which couple charge onto vctrl and take it back. The model has no such charge, so a fast capacitance alone would bring its dip to about 14 mV against the core's 17.6 mV, about 20 % off. in_core_dip therefore stays unmet.
+From up's turn-on to the end of the reset overlap, vctrl falls by a further 3.5 mV to its lowest point, though the up and down currents then cancel. At the reset's end it steps back by 4.9 mV within 150 ps, and 1.5 ns after the fb edge it is 7.8 mV down, which is what the charge over the whole vctrl capacitance gives. The extra fall and the return come from the switches' gate edges, which couple charge onto vctrl and take it back. The model has no such charge, so a fast capacitance alone would bring its dip to about 13.5 mV against the core's 17.6 mV, about 23 % off. in_core_dip therefore stays unmet.
 
 The model needs either the charge that the switches' edges put on vctrl, measured in the PFD-into-pump deck, or a dip read at up's turn-on, where the charge of the lead alone has reached the node. The second tests the pulse capacitance and leaves the coupling out, so the first is the one that keeps the row's meaning.
 
