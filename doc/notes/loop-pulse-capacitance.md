@@ -18,7 +18,7 @@ With the rail held at 0.76 V the poles come out the same to the printed digit, a
 
 The pump's two op-amp inputs sense vctrl through a 26 kohm rppd, so they count in the 1 MHz figure and are hidden from a pulse ("Charge pump: amplifier inputs on vctrl", Fix).
 
-The ten-cycle run now reads the first pulse's shape from the pump's own dn and up drives. While dn runs alone, vctrl falls as 0.566 pF would (`in_core_pulse_c_pf`, tt), and it is 14.12 mV down when up turns on (`in_core_dip_at_up_mv`). Icp times the lead over 0.566 pF is 13.5 mV, 4 % from the core.
+The ten-cycle run now reads the first pulse's shape from the pump's own dn and up drives. While dn runs alone, vctrl falls as 0.566 pF would (`in_core_pulse_c_pf`, tt), and it is 14.12 mV down when up turns on (`in_core_dip_at_up_mv`). Icp times the lead over 0.566 pF is 13.5 mV, 4 % from the core. At ss the run gives 0.507 pF and 11.85 mV, against 13.0 mV from Icp times the lead over 0.507 pF, so even the dip at up's turn-on is 10 % from a fast capacitance alone there.
 
 ## Switch coupling in the reset overlap
 
@@ -28,6 +28,6 @@ The model needs either the charge that the switches' edges put on vctrl, measure
 
 ## The osc-to-fb delay
 
-The ten-cycle run took the last osc edge before each fb edge as its cause, which is right only while the delay is under one oscillator period. It now traces each fb edge back through the nodes that carry it, the last counter bit's slave, ck, half, the divide-by-two's qb and clk, to the osc edge that launched it. The slave moves only while ck is high and qb falls only while clk is high, so each step lands on its own clock edge whatever the total delay. At tt the traced delay is 505 ps, the same as before.
+The ten-cycle run took the last osc edge before each fb edge as its cause, which is right only while the delay is under one oscillator period. It now traces each fb edge back through the nodes that carry it, the last counter bit's slave, ck, half, the divide-by-two's qb and clk, to the osc edge that launched it. The slave moves only while ck is high and qb falls only while clk is high, so each step lands on its own clock edge whatever the total delay. The traced delay is 505 ps at tt, the same as before, and 726 ps at ss, against a 1.11 ns period.
 
 Figures are from `python3 bench/loop.py --corner tt --method split` on the schematic netlists, and from the bench's block runs at the same corner.
