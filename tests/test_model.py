@@ -209,9 +209,22 @@ def test_plant_frequency_is_the_model_curve():
     import sys
     from pathlib import Path
     sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
-    pytest.importorskip("cocotb")
     from plant import ModelLoop
     params = bowed_loop()
     loop = ModelLoop(params, 18, 0, 60.0)
     for volts in np.linspace(0.1, 1.0, 37):
         assert loop.frequency(float(volts)) == pytest.approx(model.frequency(params, 0, volts, 60.0), rel=1e-12)
+
+
+def test_vtoi_rail_is_optional_and_matches_the_poles(tmp_path):
+    print("V-to-I rails: absent in older files, one a Vctrl point when present")
+    path = tmp_path / "parameters.json"
+    linear_loop().to_json(path)
+    data = json.loads(path.read_text())
+    del data["vtoi_rail"]
+    path.write_text(json.dumps(data))
+    assert model.Parameters.from_json(path).vtoi_rail == []
+
+    assert linear_loop(vtoi_rail=[0.74, 0.755, 0.771]).vtoi_rail[1] == 0.755
+    with pytest.raises(ValueError, match="vtoi_rail"):
+        linear_loop(vtoi_rail=[0.76])
