@@ -70,7 +70,7 @@ pump:
 	$(DECK) bench/pump.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/pump_$(CORNER) $(PYTHON) bench/pump_post.py
 
-# Tuning curves at seven Vctrl points, as the loop model reads them, with their plot
+# Tuning curves at nine Vctrl points, as the loop model reads them, with their plot
 tuning:
 	$(DECK) bench/osc_model.sp --corner $(CORNER) > /dev/null
 	SIGNOFF_DIR=build/design/osc_model_$(CORNER) $(PYTHON) bench/osc_post.py --model

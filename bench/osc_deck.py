@@ -9,17 +9,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW_POINTS = (0.45, 0.75)
-MODEL_POINTS = (0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825)
+MODEL_POINTS = (0.15, 0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.9, 1.05)
 BANDS = 32
 BITS = 5
 
 # Title, Vctrl points and the wait at code 0 after each Vctrl step.
 # The V-to-I gate slews for about 160 ns after the row deck's single 0.3 V step at ss, 1.14 V and -40 C,
-# so that deck waits 200 ns where the model deck waits 80 ns after each 75 mV step and 120 ns after its 150 mV step.
-# The model deck reaches 0.3 and 0.825 V because the hold-mode drift ramps take Vctrl to 0.35 and 0.78 V.
+# so that deck waits 200 ns where the model deck waits 80 ns after each 75 mV step and 120 ns after each 150 mV step.
+# The model deck reaches 0.15 and 1.05 V because the first pump pulses after preset release take Vctrl to 0.21 and 0.95 V
+# in the loop model, and the hold-mode drift ramps to 0.35 and 0.78 V.
 DECKS = {
     "osc.sp": ("Canlume oscillator range at the Vctrl window ends", ROW_POINTS, (200e-9,)),
-    "osc_model.sp": ("Canlume oscillator tuning range", MODEL_POINTS, (120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 80e-9)),
+    "osc_model.sp": ("Canlume oscillator tuning range", MODEL_POINTS, (120e-9, 120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 120e-9, 120e-9)),
 }
 
 # Period at tt, 1.2 V and 27 C, fitted to a long reference run as
@@ -32,7 +33,8 @@ SLOWEST = 1.7
 
 def period_bound(code, vctrl):
     """Upper bound on the period of a band at a Vctrl point over every condition, in s."""
-    return SLOWEST * (TYPICAL[0] + code * TYPICAL[1]) / (1 + SPEEDUP * (vctrl - 0.45))
+    # Hold the speed-up at its 0.825 V figure above it, where the V-to-I leaves its linear range
+    return SLOWEST * (TYPICAL[0] + code * TYPICAL[1]) / (1 + SPEEDUP * (min(vctrl, 0.825) - 0.45))
 
 
 def settle_time(code, settle):

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import osc_deck  # noqa: E402
 
 DEFAULTS = dict(first_wait=80e-9, settle=2e-9, periods=2, tail=0.3e-9)
-POINTS = {"osc.sp": (0.45, 0.75), "osc_model.sp": (0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825)}
-WAITS = {"osc.sp": (200e-9,), "osc_model.sp": (120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 80e-9)}
+POINTS = {"osc.sp": (0.45, 0.75), "osc_model.sp": (0.15, 0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.9, 1.05)}
+WAITS = {"osc.sp": (200e-9,), "osc_model.sp": (120e-9, 120e-9, 80e-9, 80e-9, 80e-9, 80e-9, 120e-9, 120e-9)}
 
 
 def timing(name):
@@ -63,11 +63,13 @@ def test_row_windows_equal_the_model_windows_at_the_ends():
     print("deck writer: the row deck's windows are the model deck's at 0.45 and 0.75 V, after its longer wait")
     row, _ = osc_deck.schedule(POINTS["osc.sp"], **timing("osc.sp"))
     model, _ = osc_deck.schedule(POINTS["osc_model.sp"], **timing("osc_model.sp"))
+    ends = [POINTS["osc_model.sp"].index(volts) for volts in POINTS["osc.sp"]]
     for point, code, begin, opens, closes in row:
-        match = next(segment for segment in model if segment[:2] == ((1, 5)[point], code))
+        match = next(segment for segment in model if segment[:2] == (ends[point], code))
         longer = 0.0
         if code == 0:
-            longer = (DEFAULTS["first_wait"] - WAITS["osc_model.sp"][0], WAITS["osc.sp"][0] - WAITS["osc_model.sp"][4])[point]
+            longer = (DEFAULTS["first_wait"] - WAITS["osc_model.sp"][ends[0] - 1],
+                      WAITS["osc.sp"][0] - WAITS["osc_model.sp"][ends[1] - 1])[point]
         offset = match[2] - begin
         assert (match[3] - offset + longer, match[4] - offset + longer) == pytest.approx((opens, closes), abs=1e-15)
 
