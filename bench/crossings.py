@@ -127,7 +127,7 @@ SHOWN = {
 BENCHES = {
     "bias": "bench/bias.sp, supply ramp and a power-down pulse",
     "opamp": "bench/opamp.sp, follower at CM 0.4, 0.6 and 0.8 V on a 10 uA bench bias",
-    "pump": "bench/pump.sp and bench/pump_post.py, DC sweep of both currents over Vctrl 0.40 to 0.82 V",
+    "pump": "bench/pump.sp and bench/pump_post.py, DC sweep of both currents from 50 mV above ground to 50 mV below the supply",
     "pump_servo": "bench/pump_servo.sp, servo loop gain at Vctrl 0.40, 0.45, 0.60, 0.75 and 0.82 V",
     "filter_values": "bench/filter_values.sp, R1, C1 and C2 from the admittance at 100 Hz and 10 MHz, "
                      "with icp_ua of the pump bench, normalised to vdd/1.2 and to the tt run",

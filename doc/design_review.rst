@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, and a review of the plan changed after it added P1 to P5. The rows of M1 to M3, M6, M8 and P1 follow with the repairs that they need. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, and a review of the plan changed after it added P1 to P5. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,21 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - minor
      - Every figure of the README's results table is taken from one sign-off run and names its bench, corner and run.
      - The README's results table.
+   * - M1
+     - The lock wait timed out and checked hi and lo only after a search that ended on an end code. After the band override or a loss in hold mode it waited for ever, and it opened the gate on any lock. In the model the override on band 24 at 900 MHz locked at 0.772 V with hi set, and the override on band 26 after a change to 600 MHz at 0.109 V with lo set.
+     - serious
+     - Every lock wait, after a search, after the override and after a loss in hold mode, opens the gate only on lock with hi and lo clear, and sets calibration failed after 400 cycles (8 us). The end-code register is gone (``doc/notes/logic-lock-wait-timeout.md``).
+     - Logic bench cases ``override_out_of_reach``, ``override_rate_change`` and ``hold_loss_out_of_reach``, each ending with calibration failed set and clock good low, and the reset test's case with calibration failed in the middle of the bank (bench logic, row logic_bench).
+   * - M2
+     - The model had no rails, and its pump and tuning tables went on in straight lines past their measured points, so a loop that cannot lock locked in the logic bench. The hold-mode ramps to 125 C ended below every measured point, and the plant read X or Z on a logic output as 0.
+     - serious
+     - The model holds vctrl, C1's node and the ring's input between ground and the supply. The pump bench sweeps from 50 mV above ground to 50 mV below the supply, the model's tuning deck reads every band at nine points from 0.15 to 1.05 V, where the first pump pulses after preset release and the drift ramps reach, and f(V) is a cubic spline through the measured points that holds its end values outside them. The model counts each cycle with the PFD enabled in which vctrl or the ring's input leaves the span that both tables measure. An X or Z read fails the check that reads it and names the pin (``doc/notes/logic-plant-outside-tables.md``, ``doc/notes/model-table-ends.md``).
+     - Every logic bench case logs its count and fails on any such cycle unless it is one of the three out-of-reach cases. The model bench prints the count for every lock rate and ramp, and lock_us, track_losses and hold_losses print NaN when a row has such a cycle or an X or Z read. The rows drift_track and drift_hold are judged on measured tables. ``tests/test_loop_model.py`` and ``tests/test_plant_read.py`` cover the count, the rails and the X read.
+   * - M3
+     - A reset from rst_n or from the watchdog's lost reference raised settle at once, and settle cleared the gate's output latch through the NOR with pd, so the pulse in flight was cut. On the old netlist the sequence bench found 221 ps against a 546 ps shortest free-running pulse at tt (40.5 %), 47.8 % at ss and 26.7 % at ff.
+     - serious
+     - settle no longer reaches the gate. pd keeps its immediate clear, and a reset or a lost reference closes the gate through the retimed path, because gate_enable falls with them (``doc/notes/clkgate-reset-cut.md``).
+     - The row clkgate_shortest_pulse (bench clkgate, at least 90 % at tt, ss and ff): the RTL's reset and lost-reference sequences, taken from an Icarus run of ``rtl/``, at 12 oscillator phases, with a full-swing cut pulse counted.
    * - M4
      - The agreement rows at tt were set by a figure read after the step: the model's C1 started at the run's offset from the mean of its last ten cycles, 1.6 us after the step, and the deck was stepped 62 ps from its static phase with C1 1.21 mV from its end. The deck's logic ran with a bias wait of 8 and a lock count of 16 cycles, and the README did not say so.
      - serious
@@ -145,13 +160,28 @@ The architecture was reviewed before any circuit was designed, by reading and ca
    * - M5
      - At ss and ff the settling run's oscillator and dividers are built from the model's own tuning table, V-to-I pole and vctrl capacitance, so a wrong Kvco, pole or capacitance in the model passes the agreement rows there.
      - serious
-     - The README says that the agreement rows test the PFD, pump and filter against the model. The ten-cycle transistor run at every corner measures the in-core Kvco from a pre-run 30 mV above the tuned Vctrl and the vctrl dip of one pump pulse, and the rows in_core_kvco and in_core_dip hold the model to 5 % of each (``doc/notes/loop-in-core-checks.md``). The dip is 53 to 60 % off, so in_core_dip stands unmet in ``signoff/pending`` until the model carries the vctrl capacitance that the pump's pulses see. The V-to-I pole bench's rail and the capacitance at the pulses' speed go with the model repairs.
+     - The README says that the agreement rows test the PFD, pump and filter against the model. The ten-cycle transistor run at every corner measures the in-core Kvco from a pre-run 30 mV above the tuned Vctrl and the vctrl dip of one pump pulse, and the rows in_core_kvco and in_core_dip hold the model to 5 % of each (``doc/notes/loop-in-core-checks.md``). The V-to-I pole bench holds the ring's rail where the running ring puts it at each Vctrl point and corner (0.74 to 0.77 V at tt), which leaves the poles unchanged. The ten-cycle run reads the capacitance that one pulse charges, 0.57 pF at tt against 0.99 pF at 1 MHz, and a further dip during the reset overlap from the pump switches' gate charge, which the model does not carry, so in_core_dip stands unmet in ``signoff/pending`` (``doc/notes/loop-pulse-capacitance.md``).
      - The rows in_core_kvco and in_core_dip at every corner (bench loop). ``tests/test_loop.py`` covers the dip measurement and the model's dip with known answers.
+   * - M6
+     - The jitter estimate upconverted flicker through each ring node's total density, so the pull-up and pull-down of a node, which conduct where the impulse sensitivity has opposite signs, partly cancelled. The ring's share read 4.28 ps and the total 9.10 ps at tt.
+     - serious
+     - Each device's flicker is upconverted on its own and the devices are added in power. At tt the ring's share is 4.61 ps and the estimate 9.26 ps, under 9.5 ps, so the fixed-current mirror was left as it is (``doc/notes/jitter-device-flicker.md``).
+     - The row jitter and its table of sources (bench model at tt), and ``tests/test_noise.py``, where two devices in the two halves of the cycle give the sum of their powers.
    * - M7
      - The loop bench ran only at 900 MHz, and at 700 MHz and tt the tuned pre-run of the ten-cycle run stopped at t = 0 with every current NaN at Vctrl 0.5974 V.
      - serious
      - The deck's wrapper writes the rate over APB before the band override, and ``make loop`` takes ``RATE``. The start of every loop deck is robust by design (see the README and ``doc/notes/loop-deck-start.md``).
      - ``make loop CORNER=tt RATE=600`` (and 700, 800), run once outside CI with the table by rate in the README.
+   * - M8
+     - The logic bench's plant files were copied from a run with no committed generator. The window trips lie inside the window at the supply ends, which the README did not give. The ten-cycle run assumed the osc-to-fb delay is under one oscillator period. A newcomer had to install the Python packages by hand.
+     - minor
+     - ``make plant-cases`` writes the three plant files from the model bench's parameters, and each names its command. The README gives the trips and the band reach at 1.14 and 1.26 V. The ten-cycle run traces each fb edge back through the dividers to the osc edge that launched it. ``make loop``, ``make test`` and CI install the packages of ``requirements.txt``.
+     - The plant files' ``generated_by`` field, the README's window table, ``tests/test_loop.py`` (an fb edge launched more than one period earlier), and the ``packages`` target, on which ``make test`` and ``make loop`` depend.
+   * - P1
+     - Under the logic's asynchronous reset no pin can move, so settle's reset value was the only clear of the gate on a stopped ring at power-on, and the same reset from clock good is M3.
+     - serious
+     - The gate has a power-on clear of its own, a supply level detector that holds the gate's flip-flops clear until the supply passes 0.65 to 0.82 V. pd keeps its immediate clear, and settle no longer clears the gate (``doc/notes/clkgate-power-on.md``).
+     - The row clkgate_power_on (bench clkgate, no pulse while the supply ramps from zero with the keepers tilted enabled and the ring stopped, at tt, ss and ff), and ``make clkgate`` with the real bias and ring at one corner.
    * - P2
      - A whole deck cut ten cycles after clock good reads the acquisition's tail, about 40 ps of drift over the lock window at tt.
      - serious
