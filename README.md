@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of this release, on the schematic netlists (no layout is drawn yet). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate.
+The figures below are on the schematic netlists (no layout is drawn yet). Unless a row names another run, they come from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of the previous release (commit 0d24d9a). This release repairs the lock waits, the clock gate's clear, the model's tables and the jitter method. Its rows that these repairs change name their own runs below, and a clean-clone CI run of this release had not ended when this page was written. The model's nine-point tuning table can move bandwidth and phase margin by a few tenths (54.62 deg at tt on the seven-point table of a bench run, against 54.9 deg). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more. Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises or C1 never comes to rest. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
 
@@ -35,6 +35,8 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
 | pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
 | wake_settled (project row) | 99 to 101 % | 100.13 % | 100.08 % | 100.17 % | | wake (schematic) |
+| clkgate_shortest_pulse (project row) | at least 90 % | 96.4 % | 94.8 % | 97.6 % | ss | clkgate: the RTL's reset and lost-reference sequences at 12 oscillator phases, `python3 bench/clkgate_sequence.py` at each corner on this release (schematic) |
+| clkgate_power_on (project row) | 0 pulses | 0 | 0 | 0 | | clkgate: supply ramp from zero with the ring stopped, same runs (schematic) |
 | lock_typical | at most 25 ps | 2.10 ps | | | | loop: whole deck with the logic at tt, ten cycles after rest (schematic) |
 | lock | at most 25 ps | 2.10 ps | 4.26 ps | 1.24 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
 | ref_spur | at most -35 dBc | -68.4 dBc | -58.3 dBc | -60.3 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
@@ -47,15 +49,22 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
 | bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
 | phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
-| jitter | at most 10 ps | 9.10 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity, schematic parameters |
-| lock_time | at most 20 us | 12.14 us | 12.06 us | 12.18 us | ff, 600 MHz | model bench's logic rows (model, parameters from block simulations of the schematic at each corner) |
-| drift_track | 0 losses | 0 | 0 | 0 | | model bench's logic rows (model) |
-| drift_hold (stretch) | 0 losses | 0 | 0 | 0 | | model bench's logic rows (model) |
-| logic_bench | 0 failures | 0 | | | | logic (RTL around the model) |
-| logic_cases | at least 8 | 16 | | | | logic |
+| jitter | at most 10 ps | 9.26 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity with each device's flicker upconverted on its own, `python3 bench/jitter.py --corner tt` on this release, schematic parameters |
+| lock_time | at most 20 us | 12.10 us | 12.22 us | 12.18 us | ss, 600 MHz | the model bench's logic rows on the plant files of `make plant-cases` of this release (model, parameters from block simulations of the schematic at each corner), 0 cycles outside the tables |
+| drift_track | 0 losses | 0 | 0 | 0 | | the same logic rows (model), 0 cycles outside the tables |
+| drift_hold (stretch) | 0 losses | 0 | 0 | 0 | | the same logic rows (model), 0 cycles outside the tables |
+| logic_bench | 0 failures | 0 | | | | logic (RTL around the model), `python3 bench/logic.py` on this release |
+| logic_cases | at least 8 | 19 | | | | logic, the same run (18 cocotb cases and the reset test) |
 | logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
 
-The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, below the ends of the tuning and pump tables, where the model extends them in a straight line (`doc/notes/logic-drift-rows.md`).
+The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
+
+The window comparators trip inside the 0.45 to 0.75 V window at the supply ends, so the logic can use a little less reach than range_low and range_high report. These figures come from the model bench's window deck and the tuning deck at tt and 27 °C at each supply (schematic), run once on this release.
+
+| Supply | lo sets, clears | hi sets, clears | Reach over 0.45 to 0.75 V | Reach between the trips |
+|---|---|---|---|---|
+| 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
+| 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
 In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. The in-core dip of one pump pulse is 2.1 to 2.5 times the model's, because the model puts the 0.99 pF that vctrl shows at 1 MHz on the node at once, while the pulse first reaches only part of it (`doc/notes/loop-in-core-checks.md`).
 
@@ -70,19 +79,19 @@ The loop bench was also run once at each of the other rates at tt, outside CI, w
 
 The lock error, spur and power come from the whole deck where it came to rest. The step response comes from the settling run and the model at every rate. The in-core Kvco agrees with the model's to 0.34 %, 1.00 % and 0.01 % at 600, 700 and 800 MHz, and the in-core dip is 57 to 59 % off the model's at each of them.
 
-The jitter estimate at tt splits into these shares (model bench at tt, schematic parameters, `doc/notes/jitter-estimate.md`). The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
+The jitter estimate at tt splits into these shares (`python3 bench/jitter.py --corner tt` on this release, schematic parameters, `doc/notes/jitter-estimate.md`). The ring's flicker is upconverted device by device and the devices are added in power. The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
 | Source | Share (ps rms) |
 |---|---|
 | Fixed oscillator current mirror | 6.43 |
-| Ring | 4.28 |
+| Ring | 4.61 |
 | V-to-I sense devices | 3.62 |
 | Filter resistor | 1.84 |
 | Charge pump | 1.82 |
 | Bias cell | 1.45 |
 | V-to-I amplifier | 0.97 |
 | Other noise at the oscillator input | 0.53 |
-| Total (rss) | 9.10 |
+| Total (rss) | 9.26 |
 
 Other figures of the same run:
 
@@ -117,7 +126,7 @@ Other figures of the same run:
 | CPU of the loop bench's tuning table and block simulations, s | 172 | 152 | 195 | loop |
 | CPU of the model bench with its logic rows, s | 647 | 480 | 584 | model |
 
-The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's five-point oscillator deck, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -200,7 +209,7 @@ The tests:
 
     make test
 
-Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's five-point oscillator deck. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
+Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's nine-point oscillator deck. `make plant-cases` writes the logic bench's plant files in `tests/cases/` from the model bench's parameters at each corner. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
 
 ## Sign-off
 
