@@ -18,13 +18,13 @@ With the rail held at 0.76 V the poles come out the same to the printed digit, a
 
 The pump's two op-amp inputs sense vctrl through a 26 kohm rppd, so they count in the 1 MHz figure and are hidden from a pulse ("Charge pump: amplifier inputs on vctrl", Fix).
 
-The ten-cycle run now reads the first pulse's shape from the pump's own dn and up drives. While dn runs alone, vctrl falls as 0.566 pF would (`in_core_pulse_c_pf`, tt), and it is 14.12 mV down when up turns on (`in_core_dip_at_up_mv`). Icp times the lead over 0.566 pF is 13.5 mV, 4 % from the core. At ss the run gives 0.507 pF and 11.85 mV, against 13.0 mV from Icp times the lead over 0.507 pF, so even the dip at up's turn-on is 10 % from a fast capacitance alone there.
+The ten-cycle run now reads the first pulse's shape from the pump's own dn and up drives. While dn runs alone, vctrl falls as 0.566 pF would (`in_core_pulse_c_pf`, tt), and it is 14.12 mV down when up turns on (`in_core_dip_at_up_mv`). Icp times the phase advance of fb over 0.566 pF is 13.5 mV, 4 % from the core. At ss the run gives 0.507 pF and 11.85 mV, against 13.0 mV from Icp times the phase advance of fb over 0.507 pF, so even the dip at up's turn-on is 10 % from a fast capacitance alone there.
 
 ## Switch coupling in the reset overlap
 
 From up's turn-on to the end of the reset overlap, vctrl falls by a further 3.5 mV to its lowest point, though the up and down currents then cancel. At the reset's end it steps back by 4.9 mV within 150 ps, and 1.5 ns after the fb edge it is 7.8 mV down, which is what the charge over the whole vctrl capacitance gives. The extra fall and the return come from the switches' gate edges, which couple charge onto vctrl and take it back. The model has no such charge, so a fast capacitance alone would bring its dip to about 13.5 mV against the core's 17.6 mV, about 23 % off. in_core_dip therefore stays unmet.
 
-The model needs either the charge that the switches' edges put on vctrl, measured in the PFD-into-pump deck, or a dip read at up's turn-on, where the charge of the lead alone has reached the node. The second tests the pulse capacitance and leaves the coupling out, so the first is the one that keeps the row's meaning.
+The model needs either the charge that the switches' edges put on vctrl, measured in the PFD-into-pump deck, or a dip read at up's turn-on, where only the charge of fb's phase advance has reached the node. The second tests the pulse capacitance and leaves the coupling out, so the first is the one that keeps the row's meaning.
 
 ## The osc-to-fb delay
 
