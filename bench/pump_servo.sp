@@ -16,12 +16,12 @@ vcontrol vctrl 0 0.6
 
 * pump with the servo loop opened by a Tian probe at the amplifier output
 XCORE vdd 0 up upb dn dnb ib_pump ibq vgn rep dump vctrl canlume_pump_core
-XSERVO vdd 0 rep vctrl amplified ibq canlume_opamp
+XSERVO vdd 0 rep vctrl amplified ibq canlume_opamp_drawn
 vprobe vgn amplified dc 0 ac 1
 iprobe 0 amplified dc 0 ac 0
 
 * dump buffer as in the cell, its input at vctrl
-XDUMP vdd 0 vctrl dump dump ib_amp canlume_opamp
+XDUMP vdd 0 vctrl dump dump ib_amp canlume_opamp_drawn
 XCD dump 0 cap_cmim w=25u l=25u
 
 .nodeset v(vgn)=0.35 v(amplified)=0.35 v(rep)=0.6 v(dump)=0.6

@@ -22,7 +22,6 @@ XMNQ ibq ibq vss vss sg13_lv_nmos w=2u l=1u $ ib_amp reference size, so the ampl
 * up source
 XMP1 pu1 vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ 0.4 % sigma against the replica, about 0.1 V overdrive
 XMP2 pu vbpc pu1 vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ wide for a low drop
-XCWPU pu vss cparasitic c=5f $ wire to the four switches
 
 * up switches
 XSUP1 pu upb vctrl vdd sg13_lv_pmos w=6u l=0.13u $ under 40 mV at 20 uA with its pair
@@ -33,7 +32,6 @@ XSUN2 pu upb dump vss sg13_lv_nmos w=3u l=0.13u $ same as the vctrl side
 * down sink
 XMN1 nd1 vgn vss vss sg13_lv_nmos w=24u l=3u ng=6 $ 0.9 % sigma against the replica, about 0.1 V overdrive
 XMN2 nd vbnc nd1 vss sg13_lv_nmos w=24u l=0.5u ng=6 $ wide for a low drop
-XCWND nd vss cparasitic c=5f $ wire to the four switches
 
 * down switches
 XSDN1 nd dn vctrl vss sg13_lv_nmos w=3u l=0.13u $ carries the current at low Vctrl
@@ -50,12 +48,10 @@ XSRN2 nr vdd rep vss sg13_lv_nmos w=3u l=0.13u $ copy of a down switch
 XSRP2 nr vss rep vdd sg13_lv_pmos w=6u l=0.13u $ copy of a down switch
 XMN2R nr vbnc nr1 vss sg13_lv_nmos w=24u l=0.5u ng=6 $ copy of the down cascode
 XMN1R nr1 vgn vss vss sg13_lv_nmos w=24u l=3u ng=6 $ copy of the down mirror
-XCWREP rep vss cparasitic c=5f $ wire to the amplifier input
 
 * servo compensation
 XRZ vgn vz vss rppd w=1u l=30u $ nulling resistor, about 8 kohm, zero near the second pole
 XCC vz rep cap_cmim w=58u l=58u $ Miller capacitor, 5 pF, 70 deg at ss
-XCWGN vgn vss cparasitic c=5f $ wire across both down mirrors
 .ends canlume_pump_core
 
 .subckt canlume_pump vdd vss up upb dn dnb ib_pump ib_amp preset vmid vctrl
@@ -68,7 +64,7 @@ XCORE vdd vss up upb dn dnb ib_pump ibq vgn rep dump vctrl canlume_pump_core
 XRS vctrl vsense vss rppd w=1u l=100u $ about 26 kohm, 15 ns with the two amplifier inputs
 
 * servo amplifier, replica drain to vctrl
-XSERVO vdd vss rep vsense vgn ibq canlume_opamp
+XSERVO vdd vss rep vsense vgn ibq canlume_opamp_drawn
 
 * preset inverter
 XMIP presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives three small gates
@@ -81,9 +77,8 @@ XMXN2 vmid preset bufin vss sg13_lv_nmos w=0.5u l=0.13u $ only a gate load behin
 XMXP2 vmid presetb bufin vdd sg13_lv_pmos w=1u l=0.13u $ only a gate load behind it
 
 * dump buffer
-XDUMP vdd vss bufin dump dump ib_amp canlume_opamp
+XDUMP vdd vss bufin dump dump ib_amp canlume_opamp_drawn
 XCD dump vss cap_cmim w=25u l=25u $ holds the dump node through a 20 uA step
-XCWDUMP dump vss cparasitic c=5f $ wire to the dump switches
 
 * preset join, vctrl to the dump node
 XMJN vctrl preset dump vss sg13_lv_nmos w=8u l=0.13u $ small against the 19 kohm filter resistor
