@@ -9,7 +9,7 @@ VDD_ff = 1.26
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all packages test loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
+.PHONY: all packages test gds layout-plot loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
 
 all: test loop
 
@@ -113,8 +113,17 @@ design: opamp servo pulse vtoi wake pfd pfdpump clkgate outbuf dividers bias win
 crossings:
 	$(PYTHON) bench/crossings.py
 
+# Pump layout from the kit's PCells, and its picture for the documents
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds:
+	$(KLAYOUT) -r layout/canlume_pump.py
+
+layout-plot:
+	$(KLAYOUT) -r layout/canlume_pump.py -rd image=doc/plots/canlume_pump_layout.png
+
 # Sign-off of every configuration
-signoff:
+signoff: gds
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; signoff run $$config || exit 1; \

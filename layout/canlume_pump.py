@@ -50,16 +50,16 @@ class Sheet:
             self.square(METALS[level], x, y, 0.4)
 
     def link(self, x, y0, low0, y1, low1, level=3):
-        """A vertical wire on level from (x, y0) to (x, y1), with stacks down to the given metals."""
+        """A vertical wire on level from (x, y0) to (x, y1), with stacks to the given metals."""
         self.wire(level, x, y0, x, y1)
-        self.stack(x, y0, min(low0, level), level)
-        self.stack(x, y1, min(low1, level), level)
+        self.stack(x, y0, min(low0, level), max(low0, level))
+        self.stack(x, y1, min(low1, level), max(low1, level))
 
     def run(self, y, x0, low0, x1, low1, level=4):
-        """A horizontal wire on level from (x0, y) to (x1, y), with stacks down to the given metals."""
+        """A horizontal wire on level from (x0, y) to (x1, y), with stacks to the given metals."""
         self.wire(level, x0, y, x1, y)
-        self.stack(x0, y, min(low0, level), level)
-        self.stack(x1, y, min(low1, level), level)
+        self.stack(x0, y, min(low0, level), max(low0, level))
+        self.stack(x1, y, min(low1, level), max(low1, level))
 
     def label(self, level, text, x, y):
         index = self.layout.layer(LAYERS[METALS[level]][0], TEXT)
@@ -236,14 +236,22 @@ def draw_core(layout):
     right_ring = 122.7
     x0 = 3.5
 
-    # up mirror and replica, with the vbp reference and bias fingers
-    unit = lambda nets, gate, ng=2: Unit("pmos", 4, 2, ng, nets, gate)
+    # bias columns on the right
+    bias_column = {"vbp": 100.0, "vbpc": 102.0, "pref": 104.0, "vbnc": 116.5, "ibq": 120.5}
+
+    # up mirror and replica in one array, each unit in a fixed slot
+    unit = lambda nets, gate, ng=2, x=None: Unit("pmos", 4, 2, ng, nets, gate, x)
     dummy = lambda: unit("vdd vdd", "vdd", 1)
+    width = Device.get(layout, "pmos", 4, 2, 2).activ.width()
+    start = x0 + Device.get(layout, "pmos", 4, 2, 1).activ.width() + 0.5 + width / 2
     drains = {"A": "pu1", "B": "pr1"}
-    units = [dummy()] + [unit(f"vdd {drains[side]} vdd", "vbp") for side in mirror_pattern(8)] + [dummy()]
+    array = [unit(f"vdd {drains[side]} vdd", "vbp", x=start + (width + 0.5) * index) for index, side in enumerate(mirror_pattern(8))]
+
+    # vbp reference and bias fingers beside the array
+    units = [dummy()] + array + [dummy()]
     units += [unit("vdd pref vdd", "vbp"), unit("vdd pref vdd", "vbp"), unit("vdd vbnc vdd", "vbp"), unit("vdd ibq", "vbp", 1), dummy()]
     mirror = Row(sheet, units, x0, 36.4, {"vdd": 0.5, "pu1": 1.3, "pr1": 2.1, "pref": 2.9, "vbnc": 2.9, "ibq": 2.9},
-                 reach={"vdd": [left_ring, right_ring], "vbnc": [116.5], "ibq": [120.5]})
+                 reach={"vdd": [left_ring, right_ring], "vbnc": [bias_column["vbnc"]], "ibq": [bias_column["ibq"]]})
 
     # up cascodes under their mirror units
     centers = mirror.centers
@@ -255,13 +263,13 @@ def draw_core(layout):
     units += [unit("pref vbp pref", "vbpc", centers[18]), unit("pref vbp pref", "vbpc", centers[19])]
     units += [Unit("pmos", 1, 2, 1, "vdd vbpc", "vbpc", centers[20])]
     cascode = Row(sheet, units, x0, 31.0, {"vdd": 0.5, "pu1": 1.1, "pr1": 1.7, "pu": 2.3, "vbp": 2.3, "pr": 2.9, "pref": 2.9},
-                  reach={"vdd": [left_ring, right_ring], "pu": [6.5], "vbp": [100.0]})
+                  reach={"vdd": [left_ring, right_ring], "pu": [6.5], "vbp": [bias_column["vbp"]]})
 
     # join the mirror drains to the cascode sources
     for x in (40.0, 60.0, 80.0):
         sheet.link(x, mirror.track("pu1"), 2, cascode.track("pu1"), 2)
         sheet.link(x + 2.0, mirror.track("pr1"), 2, cascode.track("pr1"), 2)
-    sheet.link(104.0, mirror.track("pref"), 2, cascode.track("pref"), 2)
+    sheet.link(bias_column["pref"], mirror.track("pref"), 2, cascode.track("pref"), 2)
 
     # join the two vbp bars and the two vbpc bars
     for row in (mirror, cascode):
@@ -312,7 +320,7 @@ def draw_core(layout):
              Unit("nmos", 1, 8, 1, "vss vbpc", "ib_pump", 105.36 + 4.34), Unit("nmos", 1, 4, 1, "vss vbnc", "vbnc", 114.54 + 2.34),
              Unit("nmos", 2, 1, 1, "vss ibq", "ibq", 119.72 + 0.84)]
     bias = Row(sheet, units, x0, 7.0, {"vss": 0.5, "vbp": 1.3, "vbpc": 1.9}, flip=True,
-               reach={"vss": [right_ring], "vbp": [100.0], "vbpc": [102.0]})
+               reach={"vss": [right_ring], "vbp": [bias_column["vbp"]], "vbpc": [bias_column["vbpc"]]})
 
     # switch drive bus between the wells, shielded by vss tracks
     bus = {"vss": [19.8, 21.6, 23.4], "dn": 20.4, "dnb": 21.0, "up": 22.2, "upb": 22.8}
@@ -359,17 +367,18 @@ def draw_core(layout):
         sheet.stack(4.0, y, 2, 3)
 
     # bias lines down the right side
-    sheet.link(100.0, mirror.bar("vbp", 1)[3], 1, bias.track("vbp"), 2)
-    sheet.stack(100.0, cascode.track("vbp"), 2, 3)
-    sheet.link(102.0, cascode.bar("vbpc", 1)[3], 1, bias.track("vbpc"), 2)
-    sheet.link(116.5, mirror.track("vbnc"), 2, bias.bar("vbnc")[3], 1)
-    sheet.link(120.5, mirror.track("ibq"), 2, bias.bar("ibq")[3], 1)
+    sheet.link(bias_column["vbp"], mirror.bar("vbp", 1)[3], 1, bias.track("vbp"), 2)
+    sheet.stack(bias_column["vbp"], cascode.track("vbp"), 2, 3)
+    sheet.link(bias_column["vbpc"], cascode.bar("vbpc", 1)[3], 1, bias.track("vbpc"), 2)
+    sheet.link(bias_column["vbnc"], mirror.track("vbnc"), 2, bias.bar("vbnc")[3], 1)
+    sheet.link(bias_column["ibq"], mirror.track("ibq"), 2, bias.bar("ibq")[3], 1)
+    sheet.wire(3, bias_column["ibq"], bias.bar("ibq")[3], bias_column["ibq"], -1.0)
     nc_bar = ncascode.bar("vbnc")
-    sheet.run(nc_bar[3], nc_bar[2] - 0.4, 1, 116.5, 3)
-    pins["ibq"] = (3, 120.5, 20.0)
+    sheet.run(nc_bar[3], nc_bar[2] - 0.4, 1, bias_column["vbnc"], 3)
+    pins["ibq"] = (3, bias_column["ibq"], -0.8)
     ib_bar = bias.bar("ib_pump")
-    sheet.stack(ib_bar[1] + 0.6, ib_bar[3], 1, 3)
-    pins["ib_pump"] = (3, ib_bar[1] + 0.6, ib_bar[3])
+    sheet.link(ib_bar[1] + 0.6, ib_bar[3], 1, -1.0, 3)
+    pins["ib_pump"] = (3, ib_bar[1] + 0.6, -0.8)
 
     # rings
     ring(sheet, 1.6, 24.3, 123.0, 42.0, "ntap")
@@ -382,7 +391,9 @@ def draw_core(layout):
         sheet.stack(x, row.track(net), 1, 2)
     sheet.box("Metal1", 0.3, 10.0, 1.9, 10.6)
     sheet.box("Metal1", 60.0, 0.3, 60.6, 1.9)
-    pins["vdd"] = (1, 60.0, 41.7)
+    for x in (left_ring, right_ring):
+        sheet.link(x, 24.6, 1, -1.0, 3)
+    pins["vdd"] = (3, left_ring, -0.8)
     pins["vss"] = (1, 60.0, 0.3)
     for net in ("up", "upb", "dn", "dnb"):
         pins[net] = (2, 0.3, bus[net])
@@ -396,7 +407,8 @@ def draw_core(layout):
     nm_bar = nmirror.bar("vgn")
     sheet.link(nm_bar[2] - 0.4, nm_bar[3], 1, vgn_end.y, 4)
     sheet.run(vgn_end.y, nm_bar[2] - 0.4, 3, vgn_end.x, 1)
-    pins["vgn"] = (3, nm_bar[2] - 0.4, nm_bar[3])
+    sheet.wire(3, nm_bar[2] - 0.4, nm_bar[3], nm_bar[2] - 0.4, -1.0)
+    pins["vgn"] = (3, nm_bar[2] - 0.4, -0.8)
 
     # Miller capacitor, rep on the bottom plate
     cap_x, cap_y = 127.0, 0.0
@@ -410,14 +422,186 @@ def draw_core(layout):
     sheet.wire(6, landing, vgn_end.y, cap_x + 2.0, vgn_end.y, width=1.7)
     sheet.run(rep_y, column["rep"], 3, cap_x - 0.3, 4)
     sheet.stack(cap_x - 0.3, rep_y, 4, 5)
-    pins["rep"] = (4, cap_x - 5.0, rep_y)
+    sheet.wire(4, cap_x - 1.5, rep_y, cap_x - 1.5, -0.8)
+    sheet.stack(cap_x - 1.5, -0.8, 3, 4)
+    sheet.wire(3, cap_x - 1.5, -0.8, cap_x - 1.5, -1.0)
+    pins["rep"] = (3, cap_x - 1.5, -0.8)
     return cell, pins
+
+
+def draw_preset(sheet, x0, top):
+    """Preset inverter, buffer input mux, preset join and the sense resistor, with their rings."""
+    pins = {}
+
+    # pmos row, gates down
+    unit = lambda w, ng, nets, gate, x: Unit("pmos", w, 0.13, ng, nets, gate, x0 + x)
+    units = [unit(4, 4, "vctrl dump vctrl dump vctrl", "presetb", 5.0), unit(1, 1, "vmid bufin", "presetb", 8.5),
+             unit(1, 1, "vdd presetb", "preset", 11.5), unit(1, 1, "vsense bufin", "preset", 14.5)]
+    tracks = {"vdd": 0.5, "presetb": 1.2, "vsense": 1.8, "bufin": 2.4, "vmid": 3.0, "vctrl": 3.6, "dump": 4.2}
+    column = {"vctrl": 3.0, "presetb": 8.5, "preset": 11.5, "vsense": 13.5, "bufin": 16.0, "vmid": 17.5, "dump": 19.0}
+    column = {net: x0 + x for net, x in column.items()}
+    reach = {net: [x] for net, x in column.items()}
+    ring_left, ring_right = x0, x0 + 24.0
+    reach["vdd"] = [ring_left + 0.3]
+    pmos = Row(sheet, units, x0, top - 7.0, tracks, reach=reach)
+
+    # nmos row, gates up
+    unit = lambda w, ng, nets, gate, x: Unit("nmos", w, 0.13, ng, nets, gate, x0 + x)
+    units = [unit(0.5, 1, "vsense bufin", "presetb", 8.5), unit(0.5, 1, "vss presetb", "preset", 11.5),
+             unit(0.5, 1, "vmid bufin", "preset", 14.5), unit(4, 2, "vctrl dump vctrl", "preset", 18.0)]
+    reach["vss"] = [ring_left + 0.3]
+    tracks["vss"] = tracks.pop("vdd")
+    nmos = Row(sheet, units, x0, top - 12.6, tracks, flip=True, reach=reach)
+
+    # gates
+    sheet.link(column["presetb"], nmos.track("presetb"), 2, pmos.track("presetb"), 2)
+    sheet.stack(column["presetb"], nmos.bar("presetb")[3], 1, 3)
+    sheet.stack(column["presetb"], pmos.bar("presetb")[3], 1, 3)
+    sheet.link(column["preset"], nmos.bar("preset")[3], 1, top + 1.0, 3)
+    sheet.stack(column["preset"], pmos.bar("preset")[3], 1, 3)
+
+    # sense resistor in four straight pieces
+    pieces = [x0 + 27.0 + 2.5 * index for index in range(4)]
+    bottom = top - 12.6 - 26.0
+    resistor = sheet.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "25u"})
+    for index, x in enumerate(pieces):
+        sheet.cell.insert(pya.DCellInstArray(resistor.cell_index(), pya.DTrans(pya.DVector(x, bottom))))
+        if index % 2 == 0:
+            sheet.box("Metal1", x + 0.02, bottom - 0.43, x + 2.5 + 0.98, bottom - 0.13)
+        elif index < 3:
+            sheet.box("Metal1", x + 0.02, bottom + 25.13, x + 2.5 + 0.98, bottom + 25.43)
+    ends = {"vctrl": pieces[0] + 0.5, "vsense": pieces[3] + 0.5}
+    for net, x in ends.items():
+        sheet.link(x, bottom + 25.28, 1, top + 1.0, 3)
+
+    # rings and supplies
+    ring(sheet, ring_left, top - 9.5, ring_right, top, "ntap")
+    sheet.box("NWell", ring_left - 0.3, top - 9.8, ring_right + 0.3, top + 0.3)
+    ring(sheet, ring_left, bottom - 3.0, x0 + 38.0, top - 10.4, "ptap")
+    sheet.stack(ring_left + 0.3, pmos.track("vdd"), 1, 2)
+    sheet.stack(ring_left + 0.3, nmos.track("vss"), 1, 2)
+    for net in ("vsense", "bufin", "vmid", "vctrl", "dump"):
+        sheet.link(column[net], nmos.track(net), 2, top + 1.0, 3)
+        sheet.stack(column[net], pmos.track(net), 2, 3)
+    pins = {net: (column[net], top + 1.0) for net in ("vsense", "bufin", "vmid", "vctrl", "dump", "preset")}
+    pins["vctrl_rs"] = (ends["vctrl"], top + 1.0)
+    pins["vsense_rs"] = (ends["vsense"], top + 1.0)
+    sheet.link(ring_left + 2.0, top - 0.3, 1, top + 1.0, 3)
+    sheet.link(ring_left + 0.3, top - 10.7, 1, top + 1.0, 3)
+    pins["vdd"] = (ring_left + 2.0, top + 1.0)
+    pins["vss"] = (ring_left + 0.3, top + 1.0)
+    return pins
+
+
+def place_opamp(sheet, cell, pins, left, top):
+    """An op-amp turned over, its pins up; returns each pin's top centre and its rails' outer ends."""
+    width = cell.dbbox().width()
+    height = cell.dbbox().height()
+    trans = pya.DTrans(pya.DTrans.R180, pya.DVector(left + width, top))
+    sheet.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    found = {}
+    for net, (layer, box) in pins.items():
+        box = box.to_dtype(sheet.layout.dbu).transformed(trans)
+        found[net] = (box.center().x, box.top, box)
+    return found, height
 
 
 def draw_pump(layout):
     cell = layout.create_cell("canlume_pump")
+    sheet = Sheet(layout, cell)
     core, core_pins = draw_core(layout)
     cell.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    from canlume_opamp import draw_opamp
+    opamp, opamp_pins = draw_opamp(layout)
+
+    # rails and signal channel under the core
+    width = core.dbbox().right
+    vss_y, vdd_y = -2.2, -3.8
+    channel = ["vctrl", "dump", "vsense", "bufin", "vgn", "ibq", "rep", "ib_pump", "ib_amp", "preset", "vmid"]
+    track = {net: -5.2 - 0.8 * index for index, net in enumerate(channel)}
+    sheet.wire(4, 0.0, vss_y, width, vss_y, width=1.0)
+    sheet.wire(4, 0.0, vdd_y, width, vdd_y, width=1.0)
+    top = track[channel[-1]] - 1.8
+    taps = {net: [] for net in channel}
+
+    # core pins down to the channel
+    for net in ("vctrl", "dump", "vgn", "ibq", "rep", "ib_pump"):
+        level, x, y = core_pins[net]
+        sheet.link(x, -1.0, 3, track[net], 4)
+        taps[net].append(x)
+    for x in (1.9, 122.7):
+        sheet.stack(x, -1.0, 3, 3)
+        sheet.wire(3, x, -1.0, x, vdd_y)
+        sheet.stack(x, vdd_y, 3, 4)
+    for x in (30.0, 50.0, 100.0, 115.0):
+        sheet.link(x, 0.3, 1, vss_y, 4)
+
+    # preset logic and sense resistor
+    preset = draw_preset(sheet, 3.5, top)
+    for net in ("vsense", "bufin", "vmid", "vctrl", "dump", "preset"):
+        x, y = preset[net]
+        sheet.link(x, y, 3, track[net], 4)
+        taps[net].append(x)
+    for name, net in (("vctrl_rs", "vctrl"), ("vsense_rs", "vsense")):
+        x, y = preset[name]
+        sheet.link(x, y, 3, track[net], 4)
+        taps[net].append(x)
+    sheet.link(preset["vdd"][0], preset["vdd"][1], 3, vdd_y, 4)
+    sheet.link(preset["vss"][0], preset["vss"][1], 3, vss_y, 4)
+
+    # dump buffer and servo amplifier
+    nets = {"dump_amp": {"inp": "bufin", "inn": "dump", "out": "dump", "ib": "ib_amp"},
+            "servo": {"inp": "rep", "inn": "vsense", "out": "vgn", "ib": "ibq"}}
+    for name, left in (("dump_amp", 44.0), ("servo", 130.0)):
+        found, height = place_opamp(sheet, opamp, opamp_pins, left, top)
+        for pin, net in nets[name].items():
+            x, y, box = found[pin]
+            sheet.link(x, y - 0.6, 3, track[net], 4)
+            taps[net].append(x)
+        vss_box, vdd_box = found["vss"][2], found["vdd"][2]
+        sheet.box("Metal2", vss_box.left - 1.2, vss_box.bottom, vss_box.left, vss_box.top)
+        sheet.link(vss_box.left - 0.8, vss_box.center().y, 2, vss_y, 4)
+        sheet.box("Metal2", vdd_box.right, vdd_box.bottom, vdd_box.right + 1.2, vdd_box.top)
+        sheet.link(vdd_box.right + 0.8, vdd_box.center().y, 2, vdd_y, 4)
+
+    # dump capacitor, its top plate on dump
+    cap_x, cap_top = 97.0, top - 0.6
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "25u", "l": "25u"})
+    cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(pya.DVector(cap_x, cap_top - 25.0))))
+    landing_x, landing_y = cap_x + 25.0 + 2.2, cap_top - 5.0
+    sheet.square("TopVia1", landing_x, landing_y, 0.42)
+    sheet.square("Metal5", landing_x, landing_y, 0.7)
+    sheet.wire(6, cap_x + 23.0, landing_y, landing_x, landing_y, width=1.7)
+    sheet.stack(landing_x, landing_y, 3, 5)
+    sheet.link(landing_x, landing_y, 3, track["dump"], 4)
+    taps["dump"].append(landing_x)
+    sheet.stack(cap_x - 0.3, cap_top - 5.0, 3, 5)
+    sheet.link(cap_x - 0.3, cap_top - 5.0, 3, vss_y, 4)
+
+    # guard ring around the whole block
+    bounds = cell.dbbox()
+    edge = bounds.left - 2.4
+    ring(sheet, edge, bounds.bottom - 2.4, bounds.right + 2.4, bounds.top + 2.4, "ptap")
+    for x in (edge + 0.3, bounds.right + 2.1):
+        sheet.stack(x, vss_y, 1, 4)
+    sheet.wire(4, edge + 0.3, vss_y, bounds.right + 2.1, vss_y, width=1.0)
+    sheet.wire(4, edge, vdd_y, 0.0, vdd_y, width=1.0)
+
+    # channel tracks, the ports out to the left edge
+    ports = ("vctrl", "ib_pump", "ib_amp", "preset", "vmid")
+    for net in channel:
+        xs = taps[net] + ([edge] if net in ports else [])
+        sheet.wire(4, min(xs), track[net], max(xs), track[net])
+        if net in ports:
+            sheet.label(4, net, edge + 0.2, track[net])
+
+    # switch drives and supplies at the left edge
+    for net in ("up", "upb", "dn", "dnb"):
+        level, x, y = core_pins[net]
+        sheet.wire(level, edge, y, x, y)
+        sheet.label(level, net, edge + 0.2, y)
+    sheet.label(4, "vdd", edge + 0.5, vdd_y)
+    sheet.label(4, "vss", edge + 0.5, vss_y)
     return cell
 
 
@@ -438,6 +622,17 @@ def main():
     path = os.path.join(folder, f"{name}.gds")
     layout.write(path)
     print(f"{name}: wrote {path}")
+
+    # picture for the documents
+    image = globals().get("image")
+    if image:
+        view = pya.LayoutView()
+        view.load_layout(path, True)
+        view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(os.path.join(ROOT, image), 900, 640)
+        print(f"{name}: wrote {image}")
 
 
 main()
