@@ -19,7 +19,7 @@ METALS = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1"]
 TEXT = 25
 
-# Gate bar below each row, in the row's own frame
+# Gate bar under each row, in the row's own frame
 BAR_POLY = (-0.64, -0.18)
 BAR_METAL = (-0.56, -0.24)
 BAR_Y = -0.40
@@ -72,7 +72,6 @@ class Device:
     cache = {}
 
     def __init__(self, layout, kind, w, l, ng):
-        self.kind = kind
         self.cell = layout.create_cell(kind, "SG13_dev", {"w": f"{round(w * ng, 3):g}u", "l": f"{l:g}u", "ng": ng})
         boxes = {}
         for name in ("Activ", "GatPoly", "Metal1"):
@@ -90,7 +89,7 @@ class Device:
 
     @classmethod
     def get(cls, layout, kind, w, l, ng):
-        key = (kind, w, l, ng)
+        key = (id(layout), kind, w, l, ng)
         if key not in cls.cache:
             cls.cache[key] = Device(layout, kind, w, l, ng)
         return cls.cache[key]
@@ -128,7 +127,7 @@ class Row:
             cursor = left + width + gap
         self.height = max(device.activ.height() for _, device, _ in placed)
 
-        # one pSD over a pmos row, since the gaps are under pSD.b
+        # Cover a PMOS row with one pSD. The PCells' own pSD leaves gaps under pSD.b between units.
         if units[0].kind == "pmos":
             self.local("pSD", placed[0][2] - 0.18, -0.3, cursor - gap + 0.18, self.height + 0.3)
 
@@ -195,7 +194,7 @@ class Row:
         return [bar for bar in self.bars if bar[0] == net][index]
 
     def extent(self):
-        """The rows's bounds, bar and strips included."""
+        """The row's bounds, bar and strips included."""
         low, high = self.y(BAR_POLY[0]), self.y(max([self.height] + list(self.tracks.values())) + 0.3)
         return self.left, min(low, high), self.right, max(low, high)
 
@@ -208,10 +207,10 @@ def ring(sheet, x0, y0, x1, y1, tie, width=0.6):
         sheet.box(layer, x0, y0, x0 + width, y1)
         sheet.box(layer, x1 - width, y0, x1, y1)
     if tie == "ptap":
-        grow = 0.18
-        for outer, inner in ((pya.DBox(x0, y0, x1, y1).enlarged(grow, grow), pya.DBox(x0, y0, x1, y1).enlarged(-width - grow, -width - grow)),):
-            region = pya.Region(outer.to_itype(sheet.layout.dbu)) - pya.Region(inner.to_itype(sheet.layout.dbu))
-            sheet.cell.shapes(sheet.layout.layer(*LAYERS["pSD"])).insert(region)
+        outer = pya.DBox(x0, y0, x1, y1).enlarged(0.18, 0.18)
+        inner = pya.DBox(x0, y0, x1, y1).enlarged(-width - 0.18, -width - 0.18)
+        region = pya.Region(outer.to_itype(sheet.layout.dbu)) - pya.Region(inner.to_itype(sheet.layout.dbu))
+        sheet.cell.shapes(sheet.layout.layer(*LAYERS["pSD"])).insert(region)
     middle = width / 2
     horizontal = [(x0 + 0.5 + step * 0.5, y) for y in (y0 + middle, y1 - middle) for step in range(int((x1 - x0 - 1.0) / 0.5) + 1)]
     vertical = [(x, y0 + width + 0.4 + step * 0.5) for x in (x0 + middle, x1 - middle)
@@ -231,15 +230,16 @@ def draw_core(layout):
     sheet = Sheet(layout, cell)
     pins = {}
 
-    # ring sides and row origin
-    left_ring = 1.9
-    right_ring = 122.7
+    # set the rings, the row origin and the bias columns
+    outer = (0.0, 0.0, 124.6, 43.6)
+    nwell = (1.6, 24.3, 123.0, 42.0)
+    pwell = (1.6, 1.6, 123.0, 19.0)
+    left_ring, right_ring = nwell[0] + 0.3, nwell[2] - 0.3
     x0 = 3.5
-
-    # bias columns on the right
     bias_column = {"vbp": 100.0, "vbpc": 102.0, "pref": 104.0, "vbnc": 116.5, "ibq": 120.5}
 
-    # up mirror and replica in one array, each unit in a fixed slot
+    # draw the up mirror and replica array
+    # Give each array unit a fixed slot, so that a unit of another width leaves its neighbours in place.
     unit = lambda nets, gate, ng=2, x=None: Unit("pmos", 4, 2, ng, nets, gate, x)
     dummy = lambda: unit("vdd vdd", "vdd", 1)
     width = Device.get(layout, "pmos", 4, 2, 2).activ.width()
@@ -247,13 +247,13 @@ def draw_core(layout):
     drains = {"A": "pu1", "B": "pr1"}
     array = [unit(f"vdd {drains[side]} vdd", "vbp", x=start + (width + 0.5) * index) for index, side in enumerate(mirror_pattern(8))]
 
-    # vbp reference and bias fingers beside the array
+    # add the dummies and the vbp reference and bias fingers
     units = [dummy()] + array + [dummy()]
     units += [unit("vdd pref vdd", "vbp"), unit("vdd pref vdd", "vbp"), unit("vdd vbnc vdd", "vbp"), unit("vdd ibq", "vbp", 1), dummy()]
     mirror = Row(sheet, units, x0, 36.4, {"vdd": 0.5, "pu1": 1.3, "pr1": 2.1, "pref": 2.9, "vbnc": 2.9, "ibq": 2.9},
                  reach={"vdd": [left_ring, right_ring], "vbnc": [bias_column["vbnc"]], "ibq": [bias_column["ibq"]]})
 
-    # up cascodes under their mirror units
+    # draw the up cascodes under their mirror units
     centers = mirror.centers
     unit = lambda nets, gate, x, ng=2: Unit("pmos", 4, 0.5, ng, nets, gate, x)
     drains = {"A": ("pu1", "pu"), "B": ("pr1", "pr")}
@@ -265,25 +265,25 @@ def draw_core(layout):
     cascode = Row(sheet, units, x0, 31.0, {"vdd": 0.5, "pu1": 1.1, "pr1": 1.7, "pu": 2.3, "vbp": 2.3, "pr": 2.9, "pref": 2.9},
                   reach={"vdd": [left_ring, right_ring], "pu": [6.5], "vbp": [bias_column["vbp"]]})
 
-    # join the mirror drains to the cascode sources
+    # join mirror drains to cascode sources
     for x in (40.0, 60.0, 80.0):
         sheet.link(x, mirror.track("pu1"), 2, cascode.track("pu1"), 2)
         sheet.link(x + 2.0, mirror.track("pr1"), 2, cascode.track("pr1"), 2)
     sheet.link(bias_column["pref"], mirror.track("pref"), 2, cascode.track("pref"), 2)
 
-    # join the two vbp bars and the two vbpc bars
+    # join the split vbp and vbpc bars
     for row in (mirror, cascode):
         net = row.bars[1][0]
         first, second = row.bar(net, 0), row.bar(net, 1)
         sheet.run(first[3], first[2] - 0.4, 1, second[1] + 0.4, 1, level=2)
 
-    # switch columns
+    # place the switches and their columns
     pitch = 3.0
     drive = [8.0 + pitch * index for index in range(4)]
     replica = [23.0, 26.0]
     column = {"pu": 6.5, "vctrl": 9.5, "nd": 12.5, "dump": 15.5, "shield": 20.0, "pr": 21.5, "rep": 24.5, "nr": 27.5}
 
-    # pmos switches, bars down towards the drive bus
+    # draw the PMOS switches, bars towards the drive bus
     unit = lambda nets, gate, x: Unit("pmos", 3, 0.13, 2, nets, gate, x)
     units = [unit("pu vctrl pu", "upb", drive[0]), unit("pu dump pu", "up", drive[1]),
              unit("nd vctrl nd", "dnb", drive[2]), unit("nd dump nd", "dn", drive[3]),
@@ -292,37 +292,40 @@ def draw_core(layout):
     switch_reach = {"pu": [column["pu"]], "nd": [column["nd"]], "pr": [column["pr"]], "nr": [column["nr"]]}
     pswitch = Row(sheet, units, x0, 26.6, switch_tracks, reach=switch_reach)
 
-    # nmos switches, bars up towards the drive bus
+    # draw the NMOS switches, bars towards the drive bus
     unit = lambda nets, gate, x: Unit("nmos", 3, 0.13, 1, nets, gate, x)
     units = [unit("pu vctrl", "up", drive[0]), unit("pu dump", "upb", drive[1]),
              unit("nd vctrl", "dn", drive[2]), unit("nd dump", "dnb", drive[3]),
              unit("pr rep", "vdd", replica[0]), unit("nr rep", "vdd", replica[1])]
     nswitch = Row(sheet, units, x0, 16.8, switch_tracks, flip=True, reach=switch_reach)
 
-    # down cascodes and mirror with their replicas
+    # draw the down mirror and replica array
     unit = lambda nets, gate, l: Unit("nmos", 4, l, 1, nets, gate)
     drains = {"A": "nd1", "B": "nr1"}
     units = [unit("vss vss", "vss", 3)] + [unit(f"vss {drains[side]}", "vgn", 3) for side in mirror_pattern(6)] + [unit("vss vss", "vss", 3)]
     nmirror = Row(sheet, units, x0, 7.0, {"vss": 0.6, "nd1": 1.6, "nr1": 2.6}, flip=True, reach={"vss": [left_ring]})
+
     unit = lambda nets, gate, x: Unit("nmos", 4, 0.5, 1, nets, gate, x)
     drains = {"A": "nd1 nd", "B": "nr1 nr"}
     units = [unit("vss vss", "vss", nmirror.centers[0])]
     units += [unit(drains[side], "vbnc", x) for side, x in zip(mirror_pattern(6), nmirror.centers[1:13])]
     units += [unit("vss vss", "vss", nmirror.centers[13])]
+
+    # draw the down cascodes over their mirror units
     ncascode = Row(sheet, units, x0, 12.4, {"nd1": 0.5, "nr1": 1.2, "nd": 1.9, "nr": 2.6, "vss": 3.3}, flip=True,
                    reach={"vss": [left_ring]})
     for x in (32.0, 42.0, 52.0):
         sheet.link(x, nmirror.track("nd1"), 2, ncascode.track("nd1"), 2)
         sheet.link(x + 2.0, nmirror.track("nr1"), 2, ncascode.track("nr1"), 2)
 
-    # cascode gate and servo bias references
-    units = [Unit("nmos", 1, 8, 1, "vss vbp", "ib_pump", 87.0 + 4.34), Unit("nmos", 1, 8, 1, "vss vbp", "ib_pump", 96.18 + 4.34),
-             Unit("nmos", 1, 8, 1, "vss vbpc", "ib_pump", 105.36 + 4.34), Unit("nmos", 1, 4, 1, "vss vbnc", "vbnc", 114.54 + 2.34),
-             Unit("nmos", 2, 1, 1, "vss ibq", "ibq", 119.72 + 0.84)]
-    bias = Row(sheet, units, x0, 7.0, {"vss": 0.5, "vbp": 1.3, "vbpc": 1.9}, flip=True,
+    # draw the cascode gate and servo bias references
+    units = [Unit("nmos", 1, 8, 1, "vss vbp", "ib_pump"), Unit("nmos", 1, 8, 1, "vss vbp", "ib_pump"),
+             Unit("nmos", 1, 8, 1, "vss vbpc", "ib_pump"), Unit("nmos", 1, 4, 1, "vss vbnc", "vbnc"),
+             Unit("nmos", 2, 1, 1, "vss ibq", "ibq")]
+    bias = Row(sheet, units, 87.0, 7.0, {"vss": 0.5, "vbp": 1.3, "vbpc": 1.9}, flip=True,
                reach={"vss": [right_ring], "vbp": [bias_column["vbp"]], "vbpc": [bias_column["vbpc"]]})
 
-    # switch drive bus between the wells, shielded by vss tracks
+    # run the drive bus between the wells, vss tracks between its pairs
     bus = {"vss": [19.8, 21.6, 23.4], "dn": 20.4, "dnb": 21.0, "up": 22.2, "upb": 22.8}
     drive_end = drive[3] + 0.6
     for net, y in bus.items():
@@ -336,9 +339,9 @@ def draw_core(layout):
     vss_bar = pswitch.bar("vss")
     sheet.link((vss_bar[1] + 0.6), vss_bar[3], 1, bus["vss"][2], 2)
     vdd_bar = nswitch.bar("vdd")
-    sheet.link((vdd_bar[2] - 0.6), vdd_bar[3], 1, 24.6, 1)
+    sheet.link((vdd_bar[2] - 0.6), vdd_bar[3], 1, nwell[1] + 0.3, 1)
 
-    # pump nodes across both switch rows
+    # join the pump nodes across both switch rows
     sheet.link(column["pu"], cascode.track("pu"), 2, nswitch.track("pu"), 2)
     sheet.stack(column["pu"], pswitch.track("pu"), 2, 3)
     sheet.link(column["nd"], ncascode.track("nd"), 2, pswitch.track("nd"), 2)
@@ -351,22 +354,22 @@ def draw_core(layout):
     sheet.link(column["rep"], pswitch.track("rep"), 2, rep_y, 3)
     sheet.stack(column["rep"], nswitch.track("rep"), 2, 3)
 
-    # outputs down through the nmos rows
+    # take the outputs down through the NMOS rows
     for net in ("vctrl", "dump"):
         sheet.link(column[net], pswitch.track(net), 2, -1.0, 3)
         sheet.stack(column[net], nswitch.track(net), 2, 3)
-        pins[net] = (3, column[net], -0.8)
+        pins[net] = [(3, column[net], -0.8)]
 
-    # vss shield between the drive and replica switches
+    # shield the replica switches from the drive switches
     sheet.link(column["shield"], nswitch.extent()[1], 3, pswitch.extent()[3], 3)
     for y in bus["vss"]:
         sheet.stack(column["shield"], y, 2, 3)
-    sheet.stack(column["shield"], 18.7, 1, 3)
-    sheet.link(4.0, 18.7, 1, bus["vss"][2], 2)
+    sheet.stack(column["shield"], pwell[3] - 0.3, 1, 3)
+    sheet.link(4.0, pwell[3] - 0.3, 1, bus["vss"][2], 2)
     for y in bus["vss"][:2]:
         sheet.stack(4.0, y, 2, 3)
 
-    # bias lines down the right side
+    # run the bias lines down the right side
     sheet.link(bias_column["vbp"], mirror.bar("vbp", 1)[3], 1, bias.track("vbp"), 2)
     sheet.stack(bias_column["vbp"], cascode.track("vbp"), 2, 3)
     sheet.link(bias_column["vbpc"], cascode.bar("vbpc", 1)[3], 1, bias.track("vbpc"), 2)
@@ -375,16 +378,16 @@ def draw_core(layout):
     sheet.wire(3, bias_column["ibq"], bias.bar("ibq")[3], bias_column["ibq"], -1.0)
     nc_bar = ncascode.bar("vbnc")
     sheet.run(nc_bar[3], nc_bar[2] - 0.4, 1, bias_column["vbnc"], 3)
-    pins["ibq"] = (3, bias_column["ibq"], -0.8)
+    pins["ibq"] = [(3, bias_column["ibq"], -0.8)]
     ib_bar = bias.bar("ib_pump")
     sheet.link(ib_bar[1] + 0.6, ib_bar[3], 1, -1.0, 3)
-    pins["ib_pump"] = (3, ib_bar[1] + 0.6, -0.8)
+    pins["ib_pump"] = [(3, ib_bar[1] + 0.6, -0.8)]
 
-    # rings
-    ring(sheet, 1.6, 24.3, 123.0, 42.0, "ntap")
-    sheet.box("NWell", 1.3, 24.0, 123.3, 42.3)
-    ring(sheet, 1.6, 1.6, 123.0, 19.0, "ptap")
-    ring(sheet, 0.0, 0.0, 124.6, 43.6, "ptap")
+    # ring the wells and the core
+    ring(sheet, *nwell, "ntap")
+    sheet.box("NWell", nwell[0] - 0.3, nwell[1] - 0.3, nwell[2] + 0.3, nwell[3] + 0.3)
+    ring(sheet, *pwell, "ptap")
+    ring(sheet, *outer, "ptap")
     for row, net, x in ((mirror, "vdd", left_ring), (mirror, "vdd", right_ring), (cascode, "vdd", left_ring),
                         (cascode, "vdd", right_ring), (nmirror, "vss", left_ring), (ncascode, "vss", left_ring),
                         (bias, "vss", right_ring)):
@@ -392,13 +395,13 @@ def draw_core(layout):
     sheet.box("Metal1", 0.3, 10.0, 1.9, 10.6)
     sheet.box("Metal1", 60.0, 0.3, 60.6, 1.9)
     for x in (left_ring, right_ring):
-        sheet.link(x, 24.6, 1, -1.0, 3)
-    pins["vdd"] = (3, left_ring, -0.8)
-    pins["vss"] = (1, 60.0, 0.3)
+        sheet.link(x, nwell[1] + 0.3, 1, -1.0, 3)
+    pins["vdd"] = [(3, left_ring, -0.8), (3, right_ring, -0.8)]
+    pins["vss"] = [(1, x, 0.3) for x in (30.0, 50.0, 100.0, 115.0)]
     for net in ("up", "upb", "dn", "dnb"):
-        pins[net] = (2, 0.3, bus[net])
+        pins[net] = [(2, 0.3, bus[net])]
 
-    # nulling resistor
+    # lay the nulling resistor between the rows and the capacitor
     resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "30u"})
     trans = pya.DTrans(pya.DTrans.R90, pya.DVector(97.5, 9.8))
     cell.insert(pya.DCellInstArray(resistor.cell_index(), trans))
@@ -408,9 +411,9 @@ def draw_core(layout):
     sheet.link(nm_bar[2] - 0.4, nm_bar[3], 1, vgn_end.y, 4)
     sheet.run(vgn_end.y, nm_bar[2] - 0.4, 3, vgn_end.x, 1)
     sheet.wire(3, nm_bar[2] - 0.4, nm_bar[3], nm_bar[2] - 0.4, -1.0)
-    pins["vgn"] = (3, nm_bar[2] - 0.4, -0.8)
+    pins["vgn"] = [(3, nm_bar[2] - 0.4, -0.8)]
 
-    # Miller capacitor, rep on the bottom plate
+    # lay the Miller capacitor, rep on the bottom plate
     cap_x, cap_y = 127.0, 0.0
     capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "58u", "l": "58u"})
     cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(pya.DVector(cap_x, cap_y + 0.6))))
@@ -425,7 +428,7 @@ def draw_core(layout):
     sheet.wire(4, cap_x - 1.5, rep_y, cap_x - 1.5, -0.8)
     sheet.stack(cap_x - 1.5, -0.8, 3, 4)
     sheet.wire(3, cap_x - 1.5, -0.8, cap_x - 1.5, -1.0)
-    pins["rep"] = (3, cap_x - 1.5, -0.8)
+    pins["rep"] = [(3, cap_x - 1.5, -0.8)]
     return cell, pins
 
 
@@ -433,7 +436,7 @@ def draw_preset(sheet, x0, top):
     """Preset inverter, buffer input mux, preset join and the sense resistor, with their rings."""
     pins = {}
 
-    # pmos row, gates down
+    # draw the PMOS row, gates down
     unit = lambda w, ng, nets, gate, x: Unit("pmos", w, 0.13, ng, nets, gate, x0 + x)
     units = [unit(4, 4, "vctrl dump vctrl dump vctrl", "presetb", 5.0), unit(1, 1, "vmid bufin", "presetb", 8.5),
              unit(1, 1, "vdd presetb", "preset", 11.5), unit(1, 1, "vsense bufin", "preset", 14.5)]
@@ -445,7 +448,7 @@ def draw_preset(sheet, x0, top):
     reach["vdd"] = [ring_left + 0.3]
     pmos = Row(sheet, units, x0, top - 7.0, tracks, reach=reach)
 
-    # nmos row, gates up
+    # draw the NMOS row, gates up
     unit = lambda w, ng, nets, gate, x: Unit("nmos", w, 0.13, ng, nets, gate, x0 + x)
     units = [unit(0.5, 1, "vsense bufin", "presetb", 8.5), unit(0.5, 1, "vss presetb", "preset", 11.5),
              unit(0.5, 1, "vmid bufin", "preset", 14.5), unit(4, 2, "vctrl dump vctrl", "preset", 18.0)]
@@ -453,14 +456,14 @@ def draw_preset(sheet, x0, top):
     tracks["vss"] = tracks.pop("vdd")
     nmos = Row(sheet, units, x0, top - 12.6, tracks, flip=True, reach=reach)
 
-    # gates
+    # join the gates
     sheet.link(column["presetb"], nmos.track("presetb"), 2, pmos.track("presetb"), 2)
     sheet.stack(column["presetb"], nmos.bar("presetb")[3], 1, 3)
     sheet.stack(column["presetb"], pmos.bar("presetb")[3], 1, 3)
     sheet.link(column["preset"], nmos.bar("preset")[3], 1, top + 1.0, 3)
     sheet.stack(column["preset"], pmos.bar("preset")[3], 1, 3)
 
-    # sense resistor in four straight pieces
+    # lay the sense resistor in four straight pieces
     pieces = [x0 + 27.0 + 2.5 * index for index in range(4)]
     bottom = top - 12.6 - 26.0
     resistor = sheet.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "25u"})
@@ -474,7 +477,7 @@ def draw_preset(sheet, x0, top):
     for net, x in ends.items():
         sheet.link(x, bottom + 25.28, 1, top + 1.0, 3)
 
-    # rings and supplies
+    # ring the rows and tie the supplies
     ring(sheet, ring_left, top - 9.5, ring_right, top, "ntap")
     sheet.box("NWell", ring_left - 0.3, top - 9.8, ring_right + 0.3, top + 0.3)
     ring(sheet, ring_left, bottom - 3.0, x0 + 38.0, top - 10.4, "ptap")
@@ -494,7 +497,7 @@ def draw_preset(sheet, x0, top):
 
 
 def place_opamp(sheet, cell, pins, left, top):
-    """An op-amp turned over, its pins up; returns each pin's top centre and its rails' outer ends."""
+    """An op-amp turned over, pins up; gives each pin's centre x, top and box."""
     width = cell.dbbox().width()
     height = cell.dbbox().height()
     trans = pya.DTrans(pya.DTrans.R180, pya.DVector(left + width, top))
@@ -514,7 +517,7 @@ def draw_pump(layout):
     from canlume_opamp import draw_opamp
     opamp, opamp_pins = draw_opamp(layout)
 
-    # rails and signal channel under the core
+    # lay the rails and the signal channel under the core
     width = core.dbbox().right
     vss_y, vdd_y = -2.2, -3.8
     channel = ["vctrl", "dump", "vsense", "bufin", "vgn", "ibq", "rep", "ib_pump", "ib_amp", "preset", "vmid"]
@@ -524,19 +527,17 @@ def draw_pump(layout):
     top = track[channel[-1]] - 1.8
     taps = {net: [] for net in channel}
 
-    # core pins down to the channel
+    # take the core pins down to the channel
     for net in ("vctrl", "dump", "vgn", "ibq", "rep", "ib_pump"):
-        level, x, y = core_pins[net]
+        level, x, y = core_pins[net][0]
         sheet.link(x, -1.0, 3, track[net], 4)
         taps[net].append(x)
-    for x in (1.9, 122.7):
-        sheet.stack(x, -1.0, 3, 3)
-        sheet.wire(3, x, -1.0, x, vdd_y)
-        sheet.stack(x, vdd_y, 3, 4)
-    for x in (30.0, 50.0, 100.0, 115.0):
-        sheet.link(x, 0.3, 1, vss_y, 4)
+    for level, x, y in core_pins["vdd"]:
+        sheet.link(x, -1.0, 3, vdd_y, 4)
+    for level, x, y in core_pins["vss"]:
+        sheet.link(x, y, 1, vss_y, 4)
 
-    # preset logic and sense resistor
+    # place the preset logic and the sense resistor
     preset = draw_preset(sheet, 3.5, top)
     for net in ("vsense", "bufin", "vmid", "vctrl", "dump", "preset"):
         x, y = preset[net]
@@ -549,7 +550,7 @@ def draw_pump(layout):
     sheet.link(preset["vdd"][0], preset["vdd"][1], 3, vdd_y, 4)
     sheet.link(preset["vss"][0], preset["vss"][1], 3, vss_y, 4)
 
-    # dump buffer and servo amplifier
+    # place the dump buffer and the servo amplifier
     nets = {"dump_amp": {"inp": "bufin", "inn": "dump", "out": "dump", "ib": "ib_amp"},
             "servo": {"inp": "rep", "inn": "vsense", "out": "vgn", "ib": "ibq"}}
     for name, left in (("dump_amp", 44.0), ("servo", 130.0)):
@@ -564,7 +565,7 @@ def draw_pump(layout):
         sheet.box("Metal2", vdd_box.right, vdd_box.bottom, vdd_box.right + 1.2, vdd_box.top)
         sheet.link(vdd_box.right + 0.8, vdd_box.center().y, 2, vdd_y, 4)
 
-    # dump capacitor, its top plate on dump
+    # lay the dump capacitor, its top plate on dump
     cap_x, cap_top = 97.0, top - 0.6
     capacitor = layout.create_cell("cmim", "SG13_dev", {"w": "25u", "l": "25u"})
     cell.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(pya.DVector(cap_x, cap_top - 25.0))))
@@ -578,7 +579,7 @@ def draw_pump(layout):
     sheet.stack(cap_x - 0.3, cap_top - 5.0, 3, 5)
     sheet.link(cap_x - 0.3, cap_top - 5.0, 3, vss_y, 4)
 
-    # guard ring around the whole block
+    # ring the whole block
     bounds = cell.dbbox()
     edge = bounds.left - 2.4
     ring(sheet, edge, bounds.bottom - 2.4, bounds.right + 2.4, bounds.top + 2.4, "ptap")
@@ -587,7 +588,7 @@ def draw_pump(layout):
     sheet.wire(4, edge + 0.3, vss_y, bounds.right + 2.1, vss_y, width=1.0)
     sheet.wire(4, edge, vdd_y, 0.0, vdd_y, width=1.0)
 
-    # channel tracks, the ports out to the left edge
+    # draw the channel tracks, ports out to the left edge
     ports = ("vctrl", "ib_pump", "ib_amp", "preset", "vmid")
     for net in channel:
         xs = taps[net] + ([edge] if net in ports else [])
@@ -595,9 +596,9 @@ def draw_pump(layout):
         if net in ports:
             sheet.label(4, net, edge + 0.2, track[net])
 
-    # switch drives and supplies at the left edge
+    # bring the switch drives to the left edge
     for net in ("up", "upb", "dn", "dnb"):
-        level, x, y = core_pins[net]
+        level, x, y = core_pins[net][0]
         sheet.wire(level, edge, y, x, y)
         sheet.label(level, net, edge + 0.2, y)
     sheet.label(4, "vdd", edge + 0.5, vdd_y)
@@ -613,8 +614,9 @@ def main():
     if name == "canlume_pump_core":
         top, pins = draw_core(layout)
         sheet = Sheet(layout, top)
-        for net, (level, x, y) in pins.items():
-            sheet.label(level, net, x, y)
+        for net, places in pins.items():
+            for level, x, y in places:
+                sheet.label(level, net, x, y)
     else:
         top = draw_pump(layout)
     folder = os.path.join(ROOT, "build", "gds")
@@ -623,7 +625,7 @@ def main():
     layout.write(path)
     print(f"{name}: wrote {path}")
 
-    # picture for the documents
+    # save a picture for the documents
     image = globals().get("image")
     if image:
         view = pya.LayoutView()
