@@ -116,11 +116,14 @@ crossings:
 # Pump layout from the kit's PCells, and its picture for the documents
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# Give each KLayout run its own temporary folder. The kit's PCell library writes its preprocessed
+# modules there under fixed names and deletes them, so two runs at once break each other.
 gds:
-	$(KLAYOUT) -r layout/canlume_pump.py
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r layout/canlume_pump.py; status=$$?; rm -rf $$folder; exit $$status
 
 layout-plot:
-	$(KLAYOUT) -r layout/canlume_pump.py -rd image=doc/plots/canlume_pump_layout.png
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r layout/canlume_pump.py -rd image=doc/plots/canlume_pump_layout.png; \
+		status=$$?; rm -rf $$folder; exit $$status
 
 # Sign-off of every configuration
 signoff: gds
