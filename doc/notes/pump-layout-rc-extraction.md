@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the pump extracted with wire resistance (parasitics = "rc", 3797 resistors), the full sign-off run of signoff/canlume_pump.toml lost one of its 18 pump_mismatch runs: at tt, -40 C and 1.14 V ngspice found no operating point ("timestep too small"). The other runs read at most 0.17 % at tt, against 0.03 % on the capacitance-only extraction, and the row took 708 s on two cores, about 19 CPU minutes with the replica-finger fault.
+With the pump extracted with wire resistance (parasitics = "rc", 3797 resistors), the full sign-off run of signoff/canlume_pump.toml lost one of its 18 pump_mismatch runs: at tt, -40 C and 1.14 V ngspice found no operating point ("timestep too small"). The other runs read at most 0.17 % at tt, against 0.03 % on the capacitance-only extraction, and the row alone took 708 s on two cores, 19 CPU minutes for the whole run.
 
 ## Fix
 
