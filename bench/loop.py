@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import model  # noqa: E402
 from measure import loop  # noqa: E402
-from setting import Setting, level_sources  # noqa: E402
+from setting import Setting, level_sources, start_state  # noqa: E402
 
 FREF = 50e6
 RATIOS = {12: "0 0", 14: "0 1", 16: "1 0", 18: "1 1"}
@@ -59,12 +59,6 @@ PLACEMENT_FIRST = 12e-9
 WHOLE_AFTER = 1.2e-6
 # The ten-cycle run's second pre-run, for the in-core Kvco
 KVCO_OFFSET = 0.03
-# Start state of the ring and the dividers in every transistor deck of the core: the ring's three nodes on one level near
-# its trip point and every latch of the dividers at a rail, in a legal state of the count. Left to the operating point,
-# about one start in 200 found no solution (doc/notes/loop-deck-start.md).
-RING_START = 0.53
-DIVIDER_START = {"xdivn.xbit0.m": 0, "xdivn.xbit0.s": 1, "xdivn.xbit1.m": 1, "xdivn.xbit1.s": 0, "xdivn.xbit2.m": 1,
-                 "xdivn.xbit2.s": 0, "xdivn.xbit3.m": 1, "xdivn.xbit3.s": 0, "xdiv2.a": 1, "xdiv2.b": 1, "xdiv2.qb": 0}
 # Nodes from fb back to osc through the dividers, each with the direction that carries a rising fb edge. fb follows the
 # slave of the last counter bit, which moves only while ck is high, and half follows qb, which falls only while clk is high.
 DIVIDER_PATH = [("xdivn.xbit3.s", "rise"), ("xdivn.ck", "rise"), ("half", "rise"), ("xdiv2.qb", "fall"), ("xdiv2.clk", "rise")]
@@ -82,8 +76,8 @@ LOGIC_RELEASE = 2e-9
 COSIM_FAULTS = ("Unable to open", "Cannot open", "mismatched XSPICE/co-simulator", "d_cosim failed", "impossible delay",
                 "in the past", "time reversal")
 LOGIC_ALONE = 1.5e-6
-# Block figures that the model's step response needs, the tuning table at the corner's own temperature only
-NEED = ("freq", "pump", "pulse", "divider", "filter", "vtoi")
+# Block figures that the model's step response and pulse dip need, the tuning table at the corner's own temperature only
+NEED = ("freq", "pump", "pulse", "edge", "divider", "filter", "vtoi")
 
 
 OUTPUT = threading.Lock()
@@ -263,14 +257,6 @@ def reference_path(rises, stop, vdd):
 rref refsrc refin 1k
 xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
-
-
-def start_state(setting):
-    """Initial conditions of the ring's nodes and the dividers' latches in the whole core, where they are transistors."""
-    nodes = [] if "vco" in setting.behavioural else [f"v(xcore.xvco.ring{stage})={RING_START:g}" for stage in (1, 2, 3)]
-    nodes += [f"v(xcore.{node})={level * setting.vdd:g}" for node, level in DIVIDER_START.items()
-              if node.split(".")[0][1:] not in setting.behavioural]
-    return " ".join(nodes)
 
 
 def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None, c1=None):
@@ -632,15 +618,6 @@ def pulse_shape(t, vctrl, dn, up, fb_edge, half, down):
             "up_step": step(up_on), "off_step": step(dn_off)}
 
 
-def model_dip(params, vctrl, lead):
-    """The model's fall of vctrl over one down pulse of lead seconds and the reset overlap, from rest at vctrl."""
-    up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
-    down = float(np.interp(vctrl, params.pump_vctrl, params.i_dn))
-    after, zero = model.filter.advance(params, vctrl, vctrl, -down, lead)
-    after, _ = model.filter.advance(params, after, zero, up - down, params.reset_pulse)
-    return vctrl - after
-
-
 def divider_delay(table, fb_edges, osc_edges, half):
     """Median osc-to-fb delay, each fb edge traced back through the dividers' latches to the osc edge that launched it."""
     t = table["scale"]
@@ -705,7 +682,7 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     # Compare the first pulse's dip with the model's for the same lead
     lead = ref_edges[0] - fb_edges[0]
     dip = pulse_dip(t, table["v(vctrl)"], fb_edges[0], ref_edges[0])
-    dip_model = model_dip(params, c1_before(fb_edges[0]), lead)
+    dip_model = model.loop.pulse_dip(params, c1_before(fb_edges[0]), lead)
     down = float(np.interp(c1_before(fb_edges[0]), params.pump_vctrl, params.i_dn))
     shape = pulse_shape(t, table["v(vctrl)"], table["v(xcore.dn)"], table["v(xcore.up)"], fb_edges[0], half, down)
     log(f"osc edges a feedback period {sorted(set(counts))}, C1 moved {late * 1e3:+.3f} mV with the reference late "
@@ -717,7 +694,8 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
         f"{shape['off_step'] * 1e3:+.3f} mV at the reset's end")
     return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
             "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
-            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model, "shape": shape}
+            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model, "shape": shape,
+            "model_pulse": (params.c_pulse, params.q_edge)}
 
 
 LOAD_DECK = """
@@ -890,6 +868,8 @@ def in_core_checks(cycles):
     emit(f"model_dip_mv = {cycles['dip_model'] * 1e3:.3f}")
     emit(f"in_core_pulse_c_pf = {cycles['shape']['capacitance'] * 1e12:.3f}")
     emit(f"in_core_dip_at_up_mv = {cycles['shape']['at_up'] * 1e3:.3f}")
+    emit(f"model_pulse_c_pf = {cycles['model_pulse'][0] * 1e12:.3f}")
+    emit(f"model_edge_fc = {cycles['model_pulse'][1] * 1e15:.2f}")
 
 
 def two_runs(setting, args, code, vctrl, slope, curve, params):

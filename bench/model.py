@@ -2,6 +2,7 @@
 """Loop model bench"""
 
 import argparse
+import dataclasses
 import importlib.util
 import math
 import os
@@ -21,7 +22,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import rundeck  # noqa: E402
-from setting import Setting  # noqa: E402
+from setting import Setting, level_sources, start_state  # noqa: E402
 
 
 def package():
@@ -43,7 +44,7 @@ FREF = 50e6
 RATIOS = (12, 14, 16, 18)
 WINDOW = (0.45, 0.6, 0.75)
 TEMPS = (-40, 27, 125)
-GROUPS = ("freq", "pump", "pulse", "divider", "filter", "vtoi", "preset", "window")
+GROUPS = ("freq", "pump", "pulse", "edge", "divider", "filter", "vtoi", "preset", "window")
 FIGURE = re.compile(r"(?m)^\s*([a-z_0-9]+)\s+=\s+([-+0-9.eE]+)\s*$")
 
 
@@ -169,6 +170,121 @@ def reset_pulse(setting):
     threshold = found["sample_delay"] - found["clock_to_up"] - pulse
     log(f"reset pulse {pulse * 1e12:.0f} ps, late and early past {threshold * 1e12:.0f} ps")
     return {"reset_pulse": pulse, "late_threshold": threshold}
+
+
+# Capacitance that a pump pulse reaches on vctrl, and the charge of the switches' edges
+EDGE_DECK = """
+vsupply vdd 0 {vdd}
+LEVELS
+vrefsrc refsrc 0 pwl(REF)
+rref refsrc refin 1k
+xrefa refn refin vdd 0 sg13g2_inv_1
+xrefb ref refn vdd 0 sg13g2_inv_2
+vfbsrc fbsrc 0 pwl(FB)
+rfb fbsrc fbin 1k
+xfba fbn fbin vdd 0 sg13g2_inv_1
+xfbb fb_pfd fbn vdd 0 sg13g2_inv_2
+venablesrc enablesrc 0 pwl(0 0 1n 0 1.1n {vdd})
+renable enablesrc enable 1k
+xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 band4 band3 band2 band1 band0
++ clk_out fb late early hi lo vctrl fb_pfd canlume_core_pulse
+cload clk_out 0 200f
+.ic v(vctrl)=EDGE_VCTRL v(xcore.xfilter.zero)=EDGE_VCTRL START
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p STOP 0 20p
+wrdata edge_wave.txt v(xcore.up) v(xcore.dn) v(vctrl)
+rusage trantime
+.endc
+"""
+EDGE_VCTRL = 0.6
+# Two down pulses whose leads bracket the ten-cycle run's first pulse, each from rest. Enable puts about 1 mV on vctrl,
+# which relaxes over some 15 ns, so the first pulse waits for it.
+EDGE_LEADS = (0.2e-9, 0.6e-9)
+EDGE_REFS = (30e-9, 50e-9)
+EDGE_STOP = 54e-9
+
+
+def pulse_core():
+    """canlume_core with its PFD's fb input on a port of its own (fb_pfd), so that the bench places the pump's pulses
+    while every other block and wire on vctrl stays as in the core."""
+    text = (ROOT / "netlist" / "canlume_core.spice").read_text()
+    text, renamed = re.subn(r"(?m)^\.subckt canlume_core\b(.*(?:\n\+.*)*)", r".subckt canlume_core_pulse\1 fb_pfd", text)
+    text, fed = re.subn(r"(?im)^(xpfd(?:\s+\S+){3}\s+)fb(\s)", r"\1fb_pfd\2", text)
+    if renamed != 1 or fed != 1:
+        raise SystemExit("model: canlume_core no longer has one subcircuit header and one xpfd with fb as its fourth pin")
+    return text
+
+
+def edge_source(rises, vdd, stop, edge=100e-12):
+    """PWL points with real edges, high for half a reference period from each rise."""
+    points = ["0 0"]
+    for rise in rises:
+        for start, low, high in ((rise, 0, vdd), (rise + 0.5 / FREF, vdd, 0)):
+            if start < stop:
+                points.append(f"{(start - edge / 2) * 1e9:.4f}n {low:g} {(start + edge / 2) * 1e9:.4f}n {high:g}")
+    return " ".join(points)
+
+
+def edge_dips(setting):
+    """vctrl's fall to its lowest point over each of the EDGE_LEADS down pulses, as (start vctrl, lead, fall), and the
+    step back at each reset's end, from one transient of the core with its PFD fed by the bench.
+
+    The core's ring and dividers run, so the V-to-I sits on the rail that the running ring sets.
+    """
+    run = child(setting, "edge")
+    vdd = setting.vdd
+    pins = ["pd", "settle", "preset", "gate_enable", "rst_n", "ratio1", "ratio0"] + [f"band{bit}" for bit in range(4, -1, -1)]
+    levels = [0, 0, 0, 0, 0, 1, 1] + [(RAIL_BAND >> bit) & 1 for bit in range(4, -1, -1)]
+    bench = EDGE_DECK.replace("LEVELS", level_sources(pins, levels, vdd))
+    bench = bench.replace("REF", edge_source(EDGE_REFS, vdd, EDGE_STOP))
+    bench = bench.replace("FB", edge_source([ref - lead for ref, lead in zip(EDGE_REFS, EDGE_LEADS)], vdd, EDGE_STOP))
+    bench = bench.replace("EDGE_VCTRL", f"{EDGE_VCTRL:g}").replace("START", start_state(setting))
+    body = pulse_core() + bench.replace("STOP", f"{EDGE_STOP * 1e9:g}n")
+    text = run.simulate(run.deck("edge", "Pump pulses on vctrl in the core, PFD fed by the bench", body), 10)
+    cpu = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
+    log(f"edge deck took {float(cpu[0]) if cpu else math.nan:.0f} s of CPU")
+    table = measure.read_table(run.folder / "edge_wave.txt")
+    t, vctrl, up, dn = table["scale"], table["v(vctrl)"], table["v(xcore.up)"], table["v(xcore.dn)"]
+    half = vdd / 2
+
+    # Read each pulse as the ten-cycle run reads the core's
+    falls = [measure.crossings(t, wave, half, edge="fall") for wave in (up, dn)]
+    dips, steps = [], []
+    for ref, lead in zip(EDGE_REFS, EDGE_LEADS):
+        fb = ref - lead
+        start = float(np.interp(fb - 1e-9, t, vctrl))
+        inside = (t >= fb) & (t <= ref + 2e-9)
+        ends = [found[found > fb] for found in falls]
+        if not inside.any() or not all(found.size for found in ends):
+            raise SystemExit(f"model: the edge deck shows no whole pulse with fb {lead * 1e9:g} ns early")
+        off = max(float(found[0]) for found in ends)
+        dips.append((start, lead, start - float(vctrl[inside].min())))
+        steps.append(float(np.interp(off + 150e-12, t, vctrl) - np.interp(off - 20e-12, t, vctrl)))
+    return dips, steps
+
+
+def pulse_fit(params, dips):
+    """c_pulse and q_edge that put the model's pulse dip on each of two measured (start vctrl, lead, fall).
+
+    Charge over capacitance gives (Idn lead + q_edge) / c_pulse = fall at both leads, two linear equations. The
+    model also loses charge through R during the pulse, so each fall is raised by that loss and the two solved again.
+    """
+    (first_v, first_lead, first_fall), (second_v, second_lead, second_fall) = dips
+    first_charge = float(np.interp(first_v, params.pump_vctrl, params.i_dn)) * first_lead
+    second_charge = float(np.interp(second_v, params.pump_vctrl, params.i_dn)) * second_lead
+    lost = [0.0, 0.0]
+    for _ in range(20):
+        capacitance = (second_charge - first_charge) / (second_fall + lost[1] - first_fall - lost[0])
+        charge = capacitance * (first_fall + lost[0]) - first_charge
+        fitted = dataclasses.replace(params, c_pulse=capacitance, q_edge=charge)
+        modelled = [model.loop.pulse_dip(fitted, start, lead) for start, lead, _ in dips]
+        misses = [fall - dip for (_, _, fall), dip in zip(dips, modelled)]
+        if max(abs(miss) for miss in misses) < 1e-7:
+            return capacitance, charge
+        lost = [loss + miss for loss, miss in zip(lost, misses)]
+    raise SystemExit(f"model: the pulse fit misses the edge deck by {max(map(abs, misses)) * 1e3:.3f} mV")
 
 
 # Divider delay, osc edge to fb edge
@@ -399,10 +515,10 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
     """Block simulations at the setting's corner, as model.Parameters.
 
     need limits the work to some of GROUPS; the frequency table is then
-    taken at the given temps only. Unmeasured preset and window figures
-    are NaN, and the other groups are always needed by the loop. tables
-    holds oscillator tables already run, which stand in for the runs at
-    their temperatures.
+    taken at the given temps only. Unmeasured preset, window and edge
+    figures are NaN, and the other groups are always needed by the loop.
+    tables holds oscillator tables already run, which stand in for the runs
+    at their temperatures.
     """
     need = set(GROUPS if need is None else need)
     unknown = need - set(GROUPS)
@@ -427,10 +543,22 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
         raise SystemExit("model: the oscillator tables disagree on their Vctrl points")
     order = sorted(range(len(tables)), key=lambda index: tables[index]["temp"])
     source = {"c2": merged.pop("c2")}
-    return model.Parameters(
+
+    params = model.Parameters(
         corner=setting.corner, vdd=setting.vdd, temp=corner_temp(setting), fref=FREF,
         vctrl_points=tables[0]["points"], temps=[float(tables[index]["temp"]) for index in order],
         freq=[tables[index]["freq"] for index in order], source=source, **merged)
+
+    # Fit the pulse figures last, since the fit runs the model on the other figures
+    if "edge" in need:
+        dips, steps = edge_dips(setting)
+        capacitance, charge = pulse_fit(params, dips)
+        params = dataclasses.replace(params, c_pulse=capacitance, q_edge=charge)
+        log("edge deck: " + ", ".join(f"{fall * 1e3:.3f} mV dip with fb {lead * 1e9:g} ns early" for _, lead, fall in dips)
+            + f", so {params.c_pulse * 1e12:.3f} pF and {params.q_edge * 1e15:.2f} fC of switch edges; vctrl steps back "
+            + " and ".join(f"{step * 1e3:+.3f} mV" for step in steps) + f" at the resets' ends, "
+            f"{params.q_edge / params.c_pulse * 1e3:+.3f} mV in the model")
+    return params
 
 
 def lock_point(params, band, target, temp):
@@ -534,6 +662,8 @@ def main():
     print(f"kvco_900_mhz_per_v = {model.kvco(params, band, locked) / 1e6:.1f}")
     print(f"icp_ua = {model.openloop.pump_current(params, 0.6) * 1e6:.3f}")
     print(f"c_vctrl_pf = {params.c_vctrl * 1e12:.4f}")
+    print(f"c_pulse_pf = {params.c_pulse * 1e12:.4f}")
+    print(f"q_edge_fc = {params.q_edge * 1e15:.3f}")
     print(f"r_filter_kohm = {params.r_filter / 1e3:.3f}")
     print(f"c1_pf = {params.c1 * 1e12:.3f}")
     for point, pole in zip(params.vtoi_vctrl, params.vtoi_pole):

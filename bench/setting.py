@@ -11,6 +11,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "pfd", "pump", "filter", "vco", "div2", "divn", "window", "clkgate", "outbuf"]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# Start state of the ring and the dividers in every transistor deck of the core: the ring's three nodes on one level near
+# its trip point and every latch of the dividers at a rail, in a legal state of the count. Left to the operating point,
+# about one start in 200 found no solution (doc/notes/loop-deck-start.md).
+RING_START = 0.53
+DIVIDER_START = {"xdivn.xbit0.m": 0, "xdivn.xbit0.s": 1, "xdivn.xbit1.m": 1, "xdivn.xbit1.s": 0, "xdivn.xbit2.m": 1,
+                 "xdivn.xbit2.s": 0, "xdivn.xbit3.m": 1, "xdivn.xbit3.s": 0, "xdiv2.a": 1, "xdiv2.b": 1, "xdiv2.qb": 0}
+
+
+def start_state(setting):
+    """Initial conditions of the ring's nodes and the dividers' latches in the whole core, where they are transistors."""
+    nodes = [] if "vco" in setting.behavioural else [f"v(xcore.xvco.ring{stage})={RING_START:g}" for stage in (1, 2, 3)]
+    nodes += [f"v(xcore.{node})={level * setting.vdd:g}" for node, level in DIVIDER_START.items()
+              if node.split(".")[0][1:] not in setting.behavioural]
+    return " ".join(nodes)
+
 
 def level_sources(pins, levels, vdd):
     """Static control inputs as sources through 1 kohm."""

@@ -3,14 +3,15 @@
 import math
 
 
-def advance(params, vctrl, vzero, current, duration):
+def advance(params, vctrl, vzero, current, duration, capacitance=None):
     """Exact state of vctrl and of C1's node after a constant current for duration seconds.
 
-    vctrl carries c_vctrl (C2 and every input on the node) and reaches C1
-    through R. The total charge grows with the current, and the difference
-    of the two voltages settles with R times the series capacitance.
+    vctrl carries c_vctrl (C2 and every input on the node), or the given
+    capacitance, and reaches C1 through R. The total charge grows with the
+    current, and the difference of the two voltages settles with R times
+    the series capacitance.
     """
-    c, c1, r = params.c_vctrl, params.c1, params.r_filter
+    c, c1, r = params.c_vctrl if capacitance is None else capacitance, params.c1, params.r_filter
     charge = c * vctrl + c1 * vzero + current * duration
     series = c * c1 / (c + c1)
     final = current * r * series / c

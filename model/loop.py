@@ -225,6 +225,30 @@ def static_phase(params, vctrl):
     return -params.reset_pulse * (up / down - 1)
 
 
+def pulse_dip(params, vctrl, lead):
+    """Fall of vctrl from rest at vctrl to its lowest point over a down pulse of lead seconds and the reset overlap.
+
+    A pulse this short reaches c_pulse, not c_vctrl, since part of the
+    capacitance on vctrl sits behind resistors. By the time up joins dn, the
+    switches' edges have drawn q_edge from vctrl, chiefly the charge of the
+    pump's switched nodes as dn and then up cross over, and they give it back
+    at the reset's end. The lowest point therefore comes when up turns on,
+
+        dip = (Idn lead + q_edge) / c_pulse,
+
+    or at the end of the overlap when Idn exceeds Iup, in each case less the
+    charge that has left for C1 through R.
+    """
+    if not (math.isfinite(params.c_pulse) and math.isfinite(params.q_edge)):
+        raise ValueError("the parameters hold no pulse capacitance or edge charge, so the pulse dip cannot be modelled")
+    up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
+    down = float(np.interp(vctrl, params.pump_vctrl, params.i_dn))
+    joined, zero = loopfilter.advance(params, vctrl, vctrl, -down, lead, params.c_pulse)
+    joined -= params.q_edge / params.c_pulse
+    ended, _ = loopfilter.advance(params, joined, zero, up - down, params.reset_pulse, params.c_pulse)
+    return vctrl - min(joined, ended)
+
+
 def step_response(params, ratio, band, vctrl, vzero, phase, step, cycles, temp=None):
     """Phase error (fb minus ref, s) at each reference edge after the reference is delayed by step at time 0.
 

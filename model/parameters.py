@@ -35,6 +35,8 @@ class Parameters:
     trip_lo_release: float = math.nan
     trip_hi_release: float = math.nan
     late_threshold: float = math.nan
+    c_pulse: float = math.nan
+    q_edge: float = math.nan
     vtoi_vctrl: list = field(default_factory=lambda: [0.45, 0.6, 0.75])
     vtoi_rail: list = field(default_factory=list)
     source: dict = field(default_factory=dict)
@@ -50,11 +52,13 @@ class Parameters:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"parameters: {name} must be a finite number, got {value!r}")
         # The preset and window figures serve only the logic, so a caller may leave them unmeasured (NaN)
-        for name in ("preset_r", "vmid", "trip_lo", "trip_hi", "trip_lo_release", "trip_hi_release", "late_threshold"):
+        # The pulse figures serve only the shape of one pump pulse on vctrl, so they may be left unmeasured too
+        for name in ("preset_r", "vmid", "trip_lo", "trip_hi", "trip_lo_release", "trip_hi_release", "late_threshold",
+                     "c_pulse", "q_edge"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isinf(value):
                 raise ValueError(f"parameters: {name} must be a number or NaN, got {value!r}")
-        for name in ("fref", "r_filter", "c1", "c_vctrl", "preset_r"):
+        for name in ("fref", "r_filter", "c1", "c_vctrl", "preset_r", "c_pulse"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"parameters: {name} must be positive, got {getattr(self, name)!r}")
         if not isinstance(self.generated_by, str):

@@ -273,20 +273,6 @@ def test_pulse_dip_no_point_inside():
         bench.pulse_dip(t, np.full(3, 0.6), 10e-9, 10.4e-9)
 
 
-def test_model_dip_is_charge_over_capacitance():
-    bench = loop_bench()
-    from types import SimpleNamespace
-    params = SimpleNamespace(c_vctrl=1e-12, c1=29e-12, r_filter=19e3, reset_pulse=0.4e-9,
-                             pump_vctrl=[0.4, 0.8], i_up=[20e-6, 20e-6], i_dn=[20e-6, 20e-6])
-    dip = bench.model_dip(params, 0.6, 0.3e-9)
-    # 20 uA for 0.3 ns on 1 pF, less the 3 % that leaves for C1 through R in the pulse and the overlap
-    assert dip == pytest.approx(6e-3 * np.exp(-0.55e-9 / (19e3 * 1e-12 * 29 / 30)), rel=2e-3)
-    assert bench.model_dip(params, 0.6, 0.6e-9) == pytest.approx(2 * dip, rel=0.02)
-    # a stronger down current deepens the dip in the reset overlap too
-    params.i_dn = [22e-6, 22e-6]
-    assert bench.model_dip(params, 0.6, 0.3e-9) > dip * 1.1
-
-
 def test_start_state_follows_the_blocks():
     bench = loop_bench()
     from types import SimpleNamespace

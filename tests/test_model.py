@@ -8,7 +8,7 @@ import pytest
 
 import model
 from model import filter as loopfilter
-from model.loop import Loop, step_response
+from model.loop import Loop, pulse_dip, step_response
 
 
 def linear_loop(**changes):
@@ -165,6 +165,40 @@ def test_garbled_parameter_file_fails(tmp_path):
         model.Parameters.from_json(path)
 
 
+def test_pulse_dip_is_charge_over_the_pulse_capacitance():
+    print("pulse dip: dn alone and the edge charge on c_pulse, lowest when up turns on")
+    # R at 1 Gohm holds every charge on vctrl to 1e-6 over the pulse
+    params = linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15)
+    # 20 uA for 0.3 ns and 2 fC of edges on 0.5 pF
+    assert pulse_dip(params, 0.6, 0.3e-9) == pytest.approx(16e-3, rel=1e-5)
+    assert pulse_dip(linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15, c_vctrl=3e-12),
+                     0.6, 0.3e-9) == pytest.approx(16e-3, rel=1e-5)
+    # a stronger up current lifts vctrl in the overlap, after the lowest point
+    stronger_up = linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15, i_up=[22e-6, 22e-6])
+    assert pulse_dip(stronger_up, 0.6, 0.3e-9) == pytest.approx(16e-3, rel=1e-5)
+    # 2 uA more down current goes on over the 0.4 ns overlap: (6.6 + 2 + 0.8) fC on 0.5 pF
+    stronger_down = linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15, i_dn=[22e-6, 22e-6])
+    assert pulse_dip(stronger_down, 0.6, 0.3e-9) == pytest.approx(18.8e-3, rel=1e-5)
+
+
+def test_pulse_dip_loses_charge_through_r():
+    print("pulse dip: the share that leaves through R, with C1 held by its size")
+    params = linear_loop(r_filter=19e3, c1=1e-6, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15,
+                         i_dn=[22e-6, 22e-6])
+    tau = 19e3 * 0.5e-12
+    # vctrl is then one RC: 22 uA for 0.3 ns, a 4 mV step, then 2 uA net for the 0.4 ns overlap
+    joined = 22e-6 * 19e3 * (1 - math.exp(-0.3e-9 / tau)) + 4e-3
+    ended = joined * math.exp(-0.4e-9 / tau) + 2e-6 * 19e3 * (1 - math.exp(-0.4e-9 / tau))
+    assert pulse_dip(params, 0.6, 0.3e-9) == pytest.approx(ended, rel=1e-5)
+
+
+def test_pulse_dip_needs_its_figures():
+    with pytest.raises(ValueError, match="pulse capacitance"):
+        pulse_dip(linear_loop(reset_pulse=0.4e-9), 0.6, 0.3e-9)
+    with pytest.raises(ValueError, match="c_pulse"):
+        linear_loop(c_pulse=-0.5e-12)
+
+
 def test_fb_count_follows_the_frequency_off_lock():
     print("fb count with the loop preset off frequency")
     params = linear_loop(c1=100e-12, r_filter=8e3, preset_r=1e3, vmid=0.6)
@@ -228,3 +262,34 @@ def test_vtoi_rail_is_optional_and_matches_the_poles(tmp_path):
     assert linear_loop(vtoi_rail=[0.74, 0.755, 0.771]).vtoi_rail[1] == 0.755
     with pytest.raises(ValueError, match="vtoi_rail"):
         linear_loop(vtoi_rail=[0.76])
+
+
+def model_bench():
+    """bench/model.py as a module, apart from the model package."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "bench" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_pulse_fit_recovers_the_pulse_figures():
+    print("pulse fit: the figures back from the model's own dips at two leads")
+    truth = linear_loop(r_filter=19e3, c1=29e-12, reset_pulse=0.43e-9, c_pulse=0.68e-12, q_edge=4.6e-15,
+                        i_dn=[20.3e-6, 20.4e-6])
+    dips = [(start, lead, pulse_dip(truth, start, lead)) for start, lead in ((0.6, 0.2e-9), (0.598, 0.6e-9))]
+    capacitance, charge = model_bench().pulse_fit(linear_loop(r_filter=19e3, c1=29e-12, reset_pulse=0.43e-9,
+                                                              i_dn=[20.3e-6, 20.4e-6]), dips)
+    assert capacitance == pytest.approx(0.68e-12, rel=1e-4)
+    assert charge == pytest.approx(4.6e-15, rel=1e-4)
+
+
+def test_pulse_core_feeds_the_pfd_from_its_own_port():
+    print("edge deck: the core's netlist with the PFD's fb on a port of its own")
+    text = model_bench().pulse_core()
+    header = text[text.index(".subckt"):text.index("\n\n", text.index(".subckt"))]
+    assert header.startswith(".subckt canlume_core_pulse ") and header.endswith(" vctrl fb_pfd")
+    pfd = next(line for line in text.split("\n") if line.lower().startswith("xpfd "))
+    assert pfd.split()[4] == "fb_pfd" and " fb " not in pfd
+    assert "xdivn vdd vss pd half ratio1 ratio0 fb canlume_divn" in text

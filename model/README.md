@@ -15,11 +15,12 @@ The model is a sampled description of the canlume loop that steps once per refer
 | divider_delay | osc edge to fb edge | `bench/dividers.sp` at 900 MHz |
 | r_filter, c1 | filter resistor and integrating capacitor | AC run of canlume_filter alone at 500 kHz |
 | c_vctrl | every capacitance on vctrl, C2 included | AC run of canlume_core at 1 MHz, less the filter's R and C1 branch |
+| c_pulse, q_edge | the capacitance that one pump pulse reaches on vctrl, and the charge that the switches' edges draw from vctrl as the pulse starts | canlume_core with its PFD fed by the bench, two down pulses of 0.2 and 0.6 ns lead from rest at 0.6 V |
 | vtoi_pole | the V-to-I's closed-loop pole at 0.45, 0.6 and 0.75 V | AC run of the op-amp and canlume_vco_vtoi, Vctrl to ring current |
 | preset_r, vmid | source resistance and voltage that drive vctrl while preset is high | AC run of the pump and window with preset high |
 | trip_lo, trip_hi and their releases | window comparator trips | slow Vctrl ramp through the window |
 
-A missing, non-numeric or misshapen field stops `from_json` with a message that names it. The preset and window figures may be NaN when only the loop dynamics are needed.
+A missing, non-numeric or misshapen field stops `from_json` with a message that names it. The preset, window and pulse figures may be NaN when only the loop dynamics are needed.
 
 ## Open loop
 
@@ -32,6 +33,12 @@ where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope
 ## Sampled loop
 
 `model.loop.Loop(params, ratio, band)` advances one reference cycle per `cycle()` call. In each cycle the pump runs for the phase error plus the reset overlap, with Iup(V) and Idn(V) taken at the cycle's Vctrl. The filter's two capacitors are advanced in closed form over the pulse and then over 16 sub-steps of the rest of the cycle. The V-to-I pole is advanced in closed form alongside, and the oscillator phase is summed from f(band, V, T) over those sub-steps. The divider fires at every N oscillator cycles and its edge leaves one divider delay later. While preset is high, the PFD is off and vctrl is pulled to vmid through the preset's source resistance. While pd is high, the ring stops. `cycle()` returns the fb count and the late, early, hi and lo flags that a logic bench reads.
+
+`model.loop.pulse_dip(params, vctrl, lead)` gives vctrl's fall to its lowest point over one down pulse of the given lead and the reset overlap that follows it,
+
+dip = (Idn · lead + q_edge) / c_pulse,
+
+less the charge that leaves for C1 through R meanwhile. When Idn exceeds Iup, the fall goes on over the overlap. The switches' edges return q_edge at the reset's end, so the sampled loop leaves both figures out and keeps c_vctrl over the whole cycle. The pulse figures are fitted from dips at leads of 0.2 and 0.6 ns, so use `pulse_dip` between them.
 
 `model.loop.step_response` starts the loop in lock and delays the reference by a step. It locks at the model's own Vctrl for the rate and keeps the given vctrl - vzero, because a start even 0.1 % off frequency moves the overshoot by about 30 %.
 

@@ -5,7 +5,7 @@ The settling run's oscillator and dividers are fitted from the same block benche
 | Check | In the core | In the model |
 |---|---|---|
 | Kvco | a third pre-run with the PFD disabled 30 mV above the tuned Vctrl, against the tuned pre-run's frequency | the secant of the model's f(V) over the same two Vctrl values |
-| vctrl dip of one pump pulse | vctrl 1 ns before the first fb edge, which leads the reference by about 0.3 ns, less its lowest value up to 2 ns after the reference edge | the model's filter from rest at the same Vctrl, through a down pulse of the same lead and the reset overlap |
+| vctrl dip of one pump pulse | vctrl 1 ns before the first fb edge, which leads the reference by about 0.3 ns, less its lowest value up to 2 ns after the reference edge | the model's pulse dip from rest at the same Vctrl for the same lead, on the capacitance that a pulse reaches and with the switches' edge charge ("Ten-cycle run: what one pump pulse meets on vctrl", Third attempt) |
 
 ## First figures
 
