@@ -31,3 +31,41 @@ The model needs either the charge that the switches' edges put on vctrl, measure
 The ten-cycle run took the last osc edge before each fb edge as its cause, which is right only while the delay is under one oscillator period. It now traces each fb edge back through the nodes that carry it, the last counter bit's slave, ck, half, the divide-by-two's qb and clk, to the osc edge that launched it. The slave moves only while ck is high and qb falls only while clk is high, so each step lands on its own clock edge whatever the total delay. The traced delay is 505 ps at tt, the same as before, and 726 ps at ss, against a 1.11 ns period.
 
 Figures are from `python3 bench/loop.py --corner tt --method split` on the schematic netlists, and from the bench's block runs at the same corner.
+
+## Third attempt: the pulse capacitance and the switches' edge charge
+
+The model now takes the dip from two figures of the corner beside the 1 MHz c_vctrl. They are the capacitance that one pump pulse reaches on vctrl (c_pulse) and the charge that the switches' edges have drawn from vctrl by the time up joins dn (q_edge). `model.loop.pulse_dip` gives
+
+dip = (Idn × lead + q_edge) / c_pulse,
+
+less the charge that leaves through R meanwhile. Only where Idn exceeds Iup does the fall go on over the overlap. The sampled loop keeps c_vctrl, because the edges give their charge back at the reset's end.
+
+### The edge deck
+
+Both figures come from the edge deck of the model's block simulations. It is canlume_core with the PFD's fb input taken from the bench, so every other block and wire on vctrl is the core's, and the ring and dividers run. vctrl and C1 start at 0.6 V. Two down pulses, with fb 0.2 and 0.6 ns ahead of the reference, start from rest 20 ns apart. Each is read as the ten-cycle run reads the core's, from vctrl 1 ns before the fb edge to its lowest point. c_pulse and q_edge are the two values for which the model's own pulse dip, R included, gives both dips. The deck runs through the corner's header and netlists after the other block simulations, and its transient takes 27 s (ss, run alone) to 38 s (tt, beside another run) of CPU.
+
+### What a pulse meets
+
+Runs of the same deck by hand at tt, with five pulses and the pump's inner nodes probed, show why neither a fitted slope nor a pulse at zero phase error gives the figures. While the dump path carries the pump's currents, the down switches' node nd sits 30 mV below vctrl and the up switches' node pu 31 mV above it. When dn crosses over to vctrl, nd takes charge from it, and over the first 150 ps of dn vctrl falls about twice as fast as later. A slope therefore depends on where it is fitted, 0.57 pF over the core's 350 ps of dn alone and 0.70 pF over the middle of a 1 ns pulse. When up crosses over, pu rises by some 37 mV before the up current reaches vctrl, so vctrl goes on falling for about 70 ps. This is the further fall that the second attempt put down to switch coupling in the overlap. In a pulse at zero phase error both pairs cross over together and neither current runs alone, so that pulse dips only 5.08 mV where the line through the others gives 6.87 mV.
+
+| fb ahead of the reference | 0 | 0.2 ns | 0.375 ns | 0.6 ns | 1 ns |
+|---|---|---|---|---|---|
+| Dip in the edge deck (by hand, five pulses) | 5.08 mV | 12.91 mV | 18.06 mV | 24.46 mV | 35.24 mV |
+| Dip in the model (tt figures below) | 6.87 mV | 12.82 mV | 17.96 mV | 24.45 mV | 35.73 mV |
+
+The model holds to 1.4 % from 0.2 to 1 ns of lead and not at zero, so use the pulse dip only where dn runs alone for 0.2 ns or more. Within 150 ps of the reset's end vctrl steps back by 4.5 to 5.4 mV in the edge deck and in the core, against 6.2 to 6.9 mV of q_edge over c_pulse. At tt the rest comes back within about 0.4 ns, and 1.5 ns after the fb edge the core sits 7.6 mV down, which is the pump's own charge over c_vctrl.
+
+### Figures
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Dip in the edge deck, fb 0.2 ns ahead | 12.834 mV | 11.165 mV | 13.620 mV |
+| Dip in the edge deck, fb 0.6 ns ahead | 24.472 mV | 20.549 mV | 27.988 mV |
+| c_pulse | 0.678 pF | 0.696 pF | 0.659 pF |
+| q_edge | 4.66 fC | 4.44 fC | 4.11 fC |
+| Lead of fb at the core's first pulse | 375 ps | 394 ps | 361 ps |
+| Dip, core | 17.700 mV | 15.345 mV | 19.144 mV |
+| Dip, model | 17.974 mV | 15.744 mV | 19.466 mV |
+| in_core_dip | 1.55 % | 2.60 % | 1.68 % |
+
+The row is met at every corner. The figures come from `python3 bench/loop.py --corner CORNER --method split --jobs 1` on the schematic netlists, with the ss run whole and the tt and ff runs stopped after the ten-cycle run had printed its rows. The schematic has changed since the second attempt, and with the second attempt's model the same tt run gives 7.459 mV against 17.700 mV (57.85 %). The model's block simulations took 303 s of CPU at tt against 268 s without the edge deck.
