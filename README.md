@@ -141,8 +141,8 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | Cell | Contents | Figures at tt | Run |
 |---|---|---|---|
 | canlume_bias | constant-gm core with start-up, V/R pump reference on an rppd matched to the filter resistor | ib_amp 10.8 uA, ib_pump 20.1 uA, start 69 ns (106 ns at ss), 124 uW | `make bias` |
-| canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW | `make opamp` |
-| canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 79 deg (71 deg at ss), 196 uW | `make pump`, `make servo`, `make pulse` |
+| canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW (the pump's drawn copy, extracted: 65 dB, 23.6 MHz, 64.4 deg, 48.0 by 56.5 um, 339 fF of wiring) | `make opamp` |
+| canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 79 deg (71 deg at ss), 196 uW, drawn in 192.1 by 135.9 um (26097 um2) with 1288 fF of extracted wiring | `make pump`, `make servo`, `make pulse`, `make gds` |
 | canlume_filter | 19 kohm rppd in series with 29 pF, 0.1 pF shunt cap_cmim | zero at 289 kHz | |
 | canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make tuning`, `make vtoi`, `make wake`, `make jitter` |
 | canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
@@ -153,6 +153,26 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
 
 The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results: 39 of 44 pass, and the five misses are listed in `signoff/pending`.
+
+## Layout
+
+The charge pump is the one drawn block. `layout/canlume_pump.py` places the kit's SG13_dev PCells by coordinates and draws their wires, and `layout/canlume_opamp.py` draws the op-amp cell that the pump places twice, as its servo amplifier and its dump buffer. `make gds` runs both in KLayout and writes `build/gds/canlume_pump.gds`, which is never committed, and `make layout-plot` draws the picture below.
+
+The up mirror and its replica are 16 two-finger units each in one common-centroid row, with dummies at both ends and their cascodes beneath them in the same order. The reference and bias devices that share the mirror's gate use the same finger and sit beside the row. The down mirror and its replica are 12 one-finger units in a second common-centroid row with their cascodes. Grounded Metal3 lines keep the switch drives away from the mirror gates and the replica drain. Both op-amp input pairs are common-centroid in two rows, and each op-amp's 3.2 pF MIM capacitor lies over its transistors. N-well and substrate ties ring the PMOS and NMOS groups, the pump core and the whole block, and every port is labelled on metal in the top cell.
+
+`signoff run signoff/canlume_pump.toml` signs the layout off as a block of kind analog. The figures below come from its run on commit 1726ab6 (extracted layout, capacitance only).
+
+| Figure | Value |
+|---|---|
+| Size | 192.1 by 135.9 um (canlume_pump.area_um2 26097 um2) |
+| Extracted wiring (canlume_pump.wiring_fF) | 1288 fF, the op-amps' included |
+| DRC (kit KLayout deck) | 0 errors |
+| LVS (Magic and netgen) | match, 87 devices and 11 ports |
+| pump_mismatch, worst of tt, ss and ff at 1.14 and 1.26 V and -40, 27 and 125 °C | 0.0283 % (ff, 1.26 V, 125 °C), 0.0269 % at tt |
+
+With its layout key in `signoff/canlume.toml`, every bench of the IP's sign-off simulates the extracted pump, and the other blocks keep their schematics with estimated wire loads. The pump's servo margin (`make servo`) is measured on the schematic only (`signoff/pending`).
+
+![Charge pump layout](doc/plots/canlume_pump_layout.png)
 
 ## Logic
 
@@ -213,11 +233,12 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, and the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants two layout faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, and the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on.
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
-| `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16 | pump_mismatch |
+| `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16, in the schematic and the layout | pump_mismatch, in both configurations |
+| `tests/faults/pump_cascode_bias_line.patch` | the layout's down-cascode gate bar run to the up cascodes' bias column | LVS of canlume_pump |
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
@@ -225,13 +246,14 @@ The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed
 
 ## Requirements
 
-The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with pip. The Python packages (numpy, pytest, matplotlib and cocotb 2) are listed once in `requirements.txt`. `make loop`, `make test`, `make logic` and `make jitter` install them with pip the first time they run, and `.ci/run` installs the same list through `make packages` before it runs the tests and the sign-off.
+The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, KLayout 0.30 (for `make gds`, with the kit's PCells), Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with pip. The Python packages (numpy, pytest, matplotlib and cocotb 2) are listed once in `requirements.txt`. `make loop`, `make test`, `make logic` and `make jitter` install them with pip the first time they run, and `.ci/run` installs the same list through `make packages` before it runs the tests and the sign-off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block, and the analog top `canlume_core` |
+| `layout/` | the pump's and its op-amp's KLayout scripts |
 | `rtl/` | the SystemVerilog logic, top `canlume_logic` |
 | `bench/` | ngspice benches, the loop, model and jitter benches, the crossings run and the design-deck runner |
 | `bench/behavioural/` | behavioural stand-ins of the blocks, used for loop studies and by the settling run |
