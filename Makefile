@@ -108,6 +108,13 @@ DESIGN_DECK_window = window
 
 design: opamp servo pulse vtoi wake pfd pfdpump clkgate outbuf dividers bias window
 
+# Servo loop margins on the extracted pump, and on its schematic flattened alike, outside CI
+.PHONY: servo-extracted
+servo-extracted: gds
+	signoff extract -j 1 signoff/canlume_pump.toml canlume_pump
+	$(PYTHON) bench/pump_servo_extracted.py --corner $(CORNER)
+	$(PYTHON) bench/pump_servo_extracted.py --corner $(CORNER) --schematic
+
 # Each block's shortest bench at the crossings that the three corners leave out, outside CI
 .PHONY: crossings
 crossings:

@@ -211,6 +211,8 @@ The tests:
 
 Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's nine-point oscillator deck. `make plant-cases` writes the logic bench's plant files in `tests/cases/` from the model bench's parameters at each corner. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
 
+`make servo-extracted CORNER=tt` draws and extracts the pump and measures the servo's phase and gain margins on the extracted pump and on its schematic flattened alike, with the loop opened at the servo amplifier's output. It takes about 40 s of CPU a corner and is not part of CI. Its figures are in the note "Charge pump: servo loop margin on the extracted pump".
+
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, and the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on.
