@@ -15,13 +15,15 @@ vdnb dnb 0 {vdd}
 vcontrol vctrl 0 0.6
 
 * pump with the servo loop opened by a Tian probe at the amplifier output
+* Sense vctrl through the cell's own resistor, whose pole with the amplifier inputs costs margin
 XCORE vdd 0 up upb dn dnb ib_pump ibq vgn rep dump vctrl canlume_pump_core
-XSERVO vdd 0 rep vctrl amplified ibq canlume_opamp_drawn
+XRS vctrl vsense 0 rppd w=1u l=100u
+XSERVO vdd 0 rep vsense amplified ibq canlume_opamp_drawn
 vprobe vgn amplified dc 0 ac 1
 iprobe 0 amplified dc 0 ac 0
 
-* dump buffer as in the cell, its input at vctrl
-XDUMP vdd 0 vctrl dump dump ib_amp canlume_opamp_drawn
+* dump buffer as in the cell, its input at the sense node
+XDUMP vdd 0 vsense dump dump ib_amp canlume_opamp_drawn
 XCD dump 0 cap_cmim w=25u l=25u
 
 .nodeset v(vgn)=0.35 v(amplified)=0.35 v(rep)=0.6 v(dump)=0.6
@@ -46,7 +48,7 @@ foreach level 0.40 0.45 0.60 0.75 0.82
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let gain = mag(loop)
   let phase = 180/pi*cph(loop)
-  let dc_gain_db = db(loop[0])
+  let gain_1khz_db = db(loop[0])
 
   * find crossover and margin
   meas ac ugf when gain=1 fall=1
@@ -54,7 +56,7 @@ foreach level 0.40 0.45 0.60 0.75 0.82
   let servo_ugf_mhz = ugf/1e6
   let servo_pm_deg = 180 + phase_ugf
   echo "vctrl = $level"
-  print dc_gain_db servo_ugf_mhz servo_pm_deg
+  print gain_1khz_db servo_ugf_mhz servo_pm_deg
 end
 .endc
 .end

@@ -142,7 +142,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 |---|---|---|---|
 | canlume_bias | constant-gm core with start-up, V/R pump reference on an rppd matched to the filter resistor | ib_amp 10.8 uA, ib_pump 20.1 uA, start 69 ns (106 ns at ss), 124 uW | `make bias` |
 | canlume_opamp | folded cascode with NMOS and PMOS input pairs | 65 dB, 24 MHz, 67 deg, 8.2 nV/rtHz at 1 MHz, 117 uW (the pump's drawn copy, extracted: 65 dB, 23.6 MHz, 64.4 deg, 48.0 by 56.5 um, 339 fF of wiring) | `make opamp` |
-| canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 79 deg (71 deg at ss), 196 uW, drawn in 192.1 by 135.9 um (26097 um2) with 1288 fF of extracted wiring | `make pump`, `make servo`, `make pulse`, `make gds` |
+| canlume_pump | cascoded mirrors built from one unit finger, drain switches steering to a buffered dump node, replica servo with Miller compensation, preset join to the vmid follower | Icp 20.3 uA at 1.00 to 1.03 of its V/R reference, servo margin 73.8 deg (68.6 deg at ss) at Vctrl 0.82 V on the schematic and 69.4 deg (64.8 deg at ss) extracted, 196 uW, drawn in 192.1 by 135.9 um (26097 um2) with 1288 fF of extracted wiring | `make pump`, `make servo`, `make pulse`, `make gds` |
 | canlume_filter | 19 kohm rppd in series with 29 pF, 0.1 pF shunt cap_cmim | zero at 289 kHz | |
 | canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make tuning`, `make vtoi`, `make wake`, `make jitter` |
 | canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
@@ -170,7 +170,7 @@ The up mirror and its replica are 16 two-finger units each in one common-centroi
 | LVS (Magic and netgen) | match, 87 devices and 11 ports |
 | pump_mismatch, worst of tt, ss and ff at 1.14 and 1.26 V and -40, 27 and 125 °C | 0.0283 % (ff, 1.26 V, 125 °C), 0.0269 % at tt |
 
-With its layout key in `signoff/canlume.toml`, every bench of the IP's sign-off simulates the extracted pump, and the other blocks keep their schematics with estimated wire loads. The pump's servo margin (`make servo`) is measured on the schematic only (`signoff/pending`).
+With its layout key in `signoff/canlume.toml`, every bench of the IP's sign-off simulates the extracted pump, and the other blocks keep their schematics with estimated wire loads. The servo keeps 64.8 deg or more of phase margin on the extracted pump (`make servo-extracted`, ss at Vctrl 0.82 V), 2.8 to 4.5 deg less than on the schematic.
 
 ![Charge pump layout](doc/plots/canlume_pump_layout.png)
 

@@ -53,6 +53,6 @@ At ss and Vctrl 0.82 V, copies of the opened extracted netlist were run by hand 
 
 The devices as drawn, with no wiring at all, give 68.1 deg against 68.6 deg on the schematic. As on the op-amp drawn alone (Op-amp layout: phase margin lost to fold-node straps), most of the loss is wiring on the amplifier's own nodes.
 
-## The design bench leaves out the sense resistor
+## The design bench left out the sense resistor
 
-`make servo` drives the servo's inverting input from vctrl directly and has no XRS, which the cell puts between vctrl and vsense. It therefore reads 2.0 to 5.9 deg more margin than the cell's own schematic, and at Vctrl 0.82 V it gives 79.3 deg against 73.8 deg at tt and 71.6 deg against 68.6 deg at ss. The servo margins in the block table of the README come from `make servo`. On the whole cell they are 73.8 deg (tt) and 68.6 deg (ss) on the schematic, and 69.4 deg and 64.8 deg on the extracted layout.
+`make servo` drove the servo's inverting input from vctrl directly, without the XRS that the cell puts between vctrl and vsense, so it read 2.0 to 5.9 deg more margin than the cell's own schematic (79.3 against 73.8 deg at tt and 71.6 against 68.6 deg at ss, Vctrl 0.82 V). The bench now senses vctrl through XRS and feeds the dump buffer from the sense node, as the cell does. `make servo CORNER=tt` then gives 76.3, 74.5 and 73.8 deg at 0.60, 0.75 and 0.82 V, and `make servo CORNER=ss` 70.5, 69.3 and 68.6 deg, the whole cell's schematic figures above to the printed digit. Its first figure, named dc_gain_db before, is the loop gain at 1 kHz and is now printed as gain_1khz_db.
