@@ -9,7 +9,7 @@ VDD_ff = 1.26
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all packages test gds layout-plot loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
+.PHONY: all packages test gds pump-netlist layout-plot loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
 
 all: test loop
 
@@ -110,8 +110,7 @@ design: opamp servo pulse vtoi wake pfd pfdpump clkgate outbuf dividers bias win
 
 # Servo loop margins on the extracted pump, and on its schematic flattened alike, outside CI
 .PHONY: servo-extracted
-servo-extracted: gds
-	signoff extract -j 1 signoff/canlume_pump.toml canlume_pump
+servo-extracted: pump-netlist
 	$(PYTHON) bench/pump_servo_extracted.py --corner $(CORNER)
 	$(PYTHON) bench/pump_servo_extracted.py --corner $(CORNER) --schematic
 
@@ -128,12 +127,22 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds:
 	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r layout/canlume_pump.py; status=$$?; rm -rf $$folder; exit $$status
 
+# Extract the pump with Magic through signoff, then join its parallel fingers for simulation.
+# The extraction runs from a copy of the pump's configuration without its extracted key, which
+# names the joined netlist that this target writes.
+.PHONY: pump-netlist
+pump-netlist: gds
+	@mkdir -p build/extract
+	sed '/^extracted = /d' signoff/canlume_pump.toml > build/extract/canlume_pump.toml
+	signoff extract -j 1 build/extract/canlume_pump.toml canlume_pump
+	$(PYTHON) layout/merge_fingers.py build/extracted/canlume_pump.spice build/extracted/canlume_pump_merged.spice
+
 layout-plot:
 	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r layout/canlume_pump.py -rd image=doc/plots/canlume_pump_layout.png; \
 		status=$$?; rm -rf $$folder; exit $$status
 
 # Sign-off of every configuration
-signoff: gds
+signoff: pump-netlist
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; signoff run $$config || exit 1; \
