@@ -126,9 +126,11 @@ SHOWN = {
 # What each bench runs, for the page
 BENCHES = {
     "bias": "bench/bias.sp, supply ramp and a power-down pulse",
-    "opamp": "bench/opamp.sp, follower at CM 0.4, 0.6 and 0.8 V on a 10 uA bench bias",
+    "opamp": "bench/opamp.sp, follower at CM 0.4, 0.6 and 0.8 V on a 10 uA bench bias, with canlume_opamp, "
+             "the oscillator's copy and its estimated wire loads",
     "pump": "bench/pump.sp and bench/pump_post.py, DC sweep of both currents from 50 mV above ground to 50 mV below the supply",
-    "pump_servo": "bench/pump_servo.sp, servo loop gain at Vctrl 0.40, 0.45, 0.60, 0.75 and 0.82 V",
+    "pump_servo": "bench/pump_servo.sp, servo loop gain at Vctrl 0.40, 0.45, 0.60, 0.75 and 0.82 V, with vctrl "
+                  "sensed through the cell's rppd resistor and the pump's canlume_opamp_drawn",
     "filter_values": "bench/filter_values.sp, R1, C1 and C2 from the admittance at 100 Hz and 10 MHz, "
                      "with icp_ua of the pump bench, normalised to vdd/1.2 and to the tt run",
     "osc_ends": "bench/osc_ends.sp, band 0 at Vctrl 0.45 V and band 31 at 0.75 V for 150 ns, frequency from 50 to 150 ns",
@@ -490,6 +492,12 @@ def report():
         "bcs passives. The ranges of the specification allow other pairings, so every block's shortest bench is run "
         "once more at the four crossings below." + typical + " The runs are made outside CI by `make crossings` on "
         "the schematic netlists, so every figure on this page comes from the schematic.",
+        "",
+        "The pump is drawn, and its schematic no longer carries estimated wire loads, since the sign-off takes them "
+        "from its extraction. Its figures here are therefore those of the schematic without wiring. The pump's "
+        "op-amp (canlume_opamp_drawn) has the devices of canlume_opamp without its wire loads, so the op-amp rows "
+        "judge both copies at low frequency, and the pump's copy is run in the servo bench. The clock gate's "
+        "power-on case, which exercises its supply-ramp detector, is not run at the crossings.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | rppd and cap_cmim | Pairing |",
         "|---|---|---|---|---|---|",
