@@ -494,7 +494,7 @@ def report():
         "the schematic netlists, so every figure on this page comes from the schematic.",
         "",
         "The pump is drawn, and its schematic no longer carries estimated wire loads, since the sign-off takes them "
-        "from its extraction. Its figures here are therefore those of the schematic without wiring. The pump's "
+        "from its extraction. Its figures here are therefore those of the schematic without wiring. The servo margins of the extracted pump at the crossings are given in the design note Charge pump: servo loop margin on the extracted pump. The pump's "
         "op-amp (canlume_opamp_drawn) has the devices of canlume_opamp without its wire loads, so the op-amp rows "
         "judge both copies at low frequency, and the pump's copy is run in the servo bench. The clock gate's "
         "power-on case, which exercises its supply-ramp detector, is not run at the crossings.",

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings
 import rundeck
 
 ROOT = rundeck.ROOT
@@ -238,10 +239,17 @@ def run(corner, schematic, folder):
 def main():
     parser = argparse.ArgumentParser(description="Servo loop margins of the extracted pump, or of its schematic flattened alike.")
     parser.add_argument("--corner", action="append", choices=["tt", "ss", "ff"], help="repeat for more corners, all three by default")
+    parser.add_argument("--crossing", action="append", choices=sorted(crossings.CROSSINGS), help="run at a crossing of make crossings too")
     parser.add_argument("--schematic", action="store_true", help="flatten the schematic in place of the extracted netlist")
     parser.add_argument("--folder", default=str(ROOT / "build" / "servo_extracted"))
     args = parser.parse_args()
-    for corner in args.corner or ["tt", "ss", "ff"]:
+
+    # Give each crossing to the deck as one more corner
+    known = rundeck.corners
+    extra = {name: crossings.setting(name) for name in args.crossing or []}
+    rundeck.corners = lambda: known() | extra
+    names = (args.corner or []) + (args.crossing or [])
+    for corner in names or ["tt", "ss", "ff"]:
         run(corner, args.schematic, Path(args.folder) / f"{'schematic' if args.schematic else 'extracted'}_{corner}")
     return 0
 

@@ -152,7 +152,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path and at once while pd or settle is high | no runt for enable or reset at 12 phases, none at power-on, shortest pulse 0.48 of a period | `make clkgate` |
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
 
-The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results: 39 of 44 pass, and the five misses are listed in `signoff/pending`.
+The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results of its latest run, made on the schematics (the pump's without wire loads): 39 of 44 pass, and the five misses are listed in `signoff/pending`. On the extracted pump the servo also falls below its 60 deg at the two hot crossings at 1.14 V (56.8 deg at worst, `bench/pump_servo_extracted.py --crossing`), which is listed there too.
 
 ## Layout
 
@@ -229,7 +229,7 @@ The tests:
 
     make test
 
-Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's nine-point oscillator deck. `make plant-cases` writes the logic bench's plant files in `tests/cases/` from the model bench's parameters at each corner. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 45 minutes of CPU on two cores and is not part of CI.
+Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make vtoi`, `make wake`, `make pfd`, `make pfdpump`, `make clkgate`, `make outbuf`, `make dividers`, `make bias`, `make window`), the row benches run by hand with `make osc` and `make pump`, and `make tuning` draws the tuning curves from the model's nine-point oscillator deck. `make plant-cases` writes the logic bench's plant files in `tests/cases/` from the model bench's parameters at each corner. Every bench takes `CORNER=tt|ss|ff`. `make crossings` runs every block's shortest bench at the crossings and rewrites `doc/crossings.md`. It takes about 32 minutes of CPU on two cores and is not part of CI.
 
 `make servo-extracted CORNER=tt` draws and extracts the pump and measures the servo's phase and gain margins on the extracted pump and on its schematic flattened alike, with the loop opened at the servo amplifier's output. It takes about 40 s of CPU a corner and is not part of CI. Its figures are in the note "Charge pump: servo loop margin on the extracted pump".
 

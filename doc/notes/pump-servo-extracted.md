@@ -56,3 +56,20 @@ The devices as drawn, with no wiring at all, give 68.1 deg against 68.6 deg on t
 ## The design bench left out the sense resistor
 
 `make servo` drove the servo's inverting input from vctrl directly, without the XRS that the cell puts between vctrl and vsense, so it read 2.0 to 5.9 deg more margin than the cell's own schematic (79.3 against 73.8 deg at tt and 71.6 against 68.6 deg at ss, Vctrl 0.82 V). The bench now senses vctrl through XRS and feeds the dump buffer from the sense node, as the cell does. `make servo CORNER=tt` then gives 76.3, 74.5 and 73.8 deg at 0.60, 0.75 and 0.82 V, and `make servo CORNER=ss` 70.5, 69.3 and 68.6 deg, the whole cell's schematic figures above to the printed digit. Its first figure, named dc_gain_db before, is the loop gain at 1 kHz and is now printed as gain_1khz_db.
+
+## At the crossings
+
+The crossings of `make crossings` run the servo bench on the schematic only. You repeat them on the extracted pump with `python3 bench/pump_servo_extracted.py --crossing slow_bcs --crossing hot_fast_low` (add `--schematic` for the flattened schematic, and `--crossing cold_slow --crossing fast_wcs` for the other two), after `make gds` and `signoff extract -j 1 signoff/canlume_pump.toml canlume_pump`. The schematic figures agree with the servo rows of the crossings page to within 0.15 deg.
+
+| Crossing | Vctrl (V) | PM, schematic (deg) | PM, extracted (deg) | GM, schematic (dB) | GM, extracted (dB) |
+|---|---|---|---|---|---|
+| slow_bcs (ss, 1.14 V, 125 C, bcs) | 0.60 | 63.4 | 59.5 | 17.2 | 15.2 |
+| slow_bcs | 0.75 | 61.8 | 57.5 | 16.4 | 14.4 |
+| slow_bcs | 0.82 | 61.2 | 56.8 | 16.1 | 14.1 |
+| hot_fast_low (ff, 1.14 V, 125 C, typ) | 0.60 | 65.2 | 61.5 | 19.6 | 17.2 |
+| hot_fast_low | 0.75 | 63.9 | 59.9 | 19.5 | 16.9 |
+| hot_fast_low | 0.82 | 62.8 | 58.7 | 19.3 | 16.5 |
+| cold_slow (ss, 1.14 V, -40 C, typ) | 0.82 | 80.3 | 75.7 | 18.0 | 16.8 |
+| fast_wcs (ff, 1.26 V, -40 C, wcs) | 0.82 | 80.7 | 76.5 | 13.3 | 12.3 |
+
+The two hot crossings at 1.14 V leave only 1.2 to 2.8 deg above the 60 deg budget on the schematic, and the layout takes 3.7 to 4.4 deg there, so the extracted pump misses the budget from Vctrl 0.60 V up at slow_bcs and from 0.75 V up at hot_fast_low. The worst figure is 56.8 deg at slow_bcs and 0.82 V. The ss sign-off corner differs from slow_bcs only in its wcs passives. There the extracted crossover at 0.82 V is 1.92 MHz against 2.60 MHz at slow_bcs, and the margin is 64.8 deg. The block was not changed here.
