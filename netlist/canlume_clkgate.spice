@@ -38,9 +38,13 @@ XCKP clk clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
 
 * Supply-ramp detector
 * powerup stays high until a fixed share of vdd turns the sense device on, at 0.65 to 0.82 V over the corners, so it clears the gate on a stopped ring at power-on whatever the ramp rate. settle stays a port for the core's wiring and no longer clears the gate, because a reset raises it while the gate is open.
+* The foot opens while pd is high, so the detector draws no current in power-down. powerup then rises to the rail and holds the clear with pd, until the foot closes again after pd falls.
+XPIP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, drives the foot only
+XPIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, drives the foot only
+XPFN foot pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ wide, so the trip moves by under 10 mV
 XPRT vdd sense vss rhigh w=0.5u l=150u $ 0.6 Mohm, about 1 uA through the divider
-XPRB sense vss vss rhigh w=0.5u l=180u $ 0.55 of vdd on the sense gate, sets the trip
-XPSN powerup sense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ weak, so the trip sits well above its threshold
+XPRB sense foot vss rhigh w=0.5u l=180u $ 0.55 of vdd on the sense gate, sets the trip
+XPSN powerup sense foot vss sg13_lv_nmos w=0.3u l=2u ng=1 $ weak, so the trip sits well above its threshold
 XPRL vdd powerup vss rhigh w=0.5u l=150u $ 0.6 Mohm load, 2 uA once tripped
 
 * Start-up clear from pd or the detector

@@ -22,7 +22,7 @@ After `enable` rises, the first pulse on `gated` starts on the third rising edge
 
 When `rst_n` falls, the first flop is cleared at once. The second flop is cleared through a latch that is transparent while `osc` is high. A pulse in flight always completes, and at most one more whole pulse follows, so `gated` is low within 1.5 `osc` periods. `rst_n` does not clear the latch itself, because clearing it while `osc` is high would cut a pulse short.
 
-While `pd` is high, or while the supply-ramp detector sees the rail below its trip, the gate is cleared at once in either phase of `osc`: the first flop through its clear, the retiming latch and the second flop through a NAND in the retiming latch's loop, and the output latch through a NAND in its own loop. A stopped or starting ring never clocks the retimed clear, so this is what holds `gated` low at power-on and at the wake from power-down (see `clkgate-power-on.md`). The clear is not retimed and would cut a pulse in flight, so `pd` may only rise while the gate is closed. The logic closes the gate 4 cycles before it raises `pd`. The detector trips at 0.72 V at tt, 0.82 V at ss and 0.65 V at ff, far below the supply's lower limit.
+While `pd` is high, or while the supply-ramp detector sees the rail below its trip, the gate is cleared at once in either phase of `osc`: the first flop through its clear, the retiming latch and the second flop through a NAND in the retiming latch's loop, and the output latch through a NAND in its own loop. A stopped or starting ring never clocks the retimed clear, so this is what holds `gated` low at power-on and at the wake from power-down (see `clkgate-power-on.md`). The clear is not retimed and would cut a pulse in flight, so `pd` may only rise while the gate is closed. The logic closes the gate 4 cycles before it raises `pd`. A foot switched by `pd` turns the detector off in power-down, where its output rests at the clear, and the detector releases its clear within 1.5 ns after `pd` falls. The detector trips at 0.72 V at tt, 0.82 V at ss and 0.65 V at ff, far below the supply's lower limit.
 
 A reset or a lost reference drops `gate_enable` and `rst_n` together and raises `settle`, all at once. `settle` does not act on the gate, so the gate closes through the retimed clear of `rst_n` and the pulse in flight completes (see `clkgate-reset-cut.md`).
 
@@ -61,7 +61,7 @@ The logic's own reset and lost-reference sequences are run by `bench/clkgate_seq
 | osc | 4.3 fF |
 | enable | 3.3 fF |
 | rst_n | 2.8 fF, measured before the start-up clear was added (now one NAND input) |
-| pd | not measured (one NOR input) |
+| pd | not measured (one NOR input and a minimum inverter) |
 | settle | none |
 
-`gated` is driven by a 0.8 um and 1.6 um inverter and is meant to drive `canlume_outbuf` (3.6 fF) over a short route. The block draws no bias current. Its supply-ramp detector draws about 3.4 uA at tt, also in power-down.
+`gated` is driven by a 0.8 um and 1.6 um inverter and is meant to drive `canlume_outbuf` (3.6 fF) over a short route. The block draws no bias current. Its supply-ramp detector draws about 3.4 uA at tt while `pd` is low and is switched off in power-down, where the whole gate draws 0.5 nA at tt once settled (see `clkgate-reset-cut.md`).

@@ -35,7 +35,7 @@ The retimed clear by `rst_n` is unchanged, so a reset still never cuts a pulse i
 
 The ring runs at band 26 with `vctrl` at half the rail, so its period differs by corner. With the start-up clear, both gates give the same waveform, because `settle` clears every keeper while the rail rises, before the ring starts. The phase sweep of enable and reset still passes at the three corners with the new netlist (see `clkgate-design.md`).
 
-The case holds `pd` low, as the logic does under reset. `pd` reaches the clear through the same NOR as `settle`, but no run with `pd` high has been made, so the wake from power-down is covered by the netlist's structure and not by a run.
+The case holds `pd` low, as the logic does under reset. The wake from power-down, with `pd` falling as the ring restarts, is run by `bench/clkgate_power_down.sp` on an ideal ring, with its figures in `clkgate-reset-cut.md`.
 
 ## Detector in place of settle
 
