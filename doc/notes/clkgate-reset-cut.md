@@ -48,12 +48,12 @@ At the exit from power-down the detector's clear outlasts `pd` by 0.57 to 1.45 n
 | Corner | Netlist | Enabled (uW) | Disabled (uW) | Under reset, settled (uA) | Power-down, 70 to 98 ns after `pd` (nA) | Power-down, settled (nA) | Clear after `pd` falls (ns) | Trip (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | before | 50.63 | 31.96 | 3.364 | 3366 | 3364 | 0.11 | 0.712 |
-| ss | before | 45.63 | 28.79 | | 2995 | | 0.19 | 0.795 |
-| ff | before | 56.70 | 35.93 | | 4146 | | 0.08 | 0.643 |
+| ss | before | 45.63 | 28.79 | 2.997 | 2995 | 2992 | 0.19 | 0.795 |
+| ff | before | 56.70 | 35.93 | 4.144 | 4146 | 4144 | 0.08 | 0.643 |
 | tt | after | 50.62 | 31.95 | 3.356 | 8.5 | 0.52 | 0.86 | 0.717 |
 | ss | after | 45.62 | 28.77 | 2.986 | 11.1 | 3.11 | 1.45 | 0.801 |
 | ff | after | 56.69 | 35.92 | 4.136 | 5.7 | 0.76 | 0.57 | 0.649 |
 
-Enabled and disabled are the gate's own supply at 900 MHz over eight and six periods, with the detector's share included, and the foot leaves them within 0.02 uW. The current 70 to 98 ns after `pd` rises is still settling as the detector's nodes charge to the rail, and the settled figure is the operating point of the gate held in power-down. The old netlist at ss and ff was run before the held gate and the operating point were added to the deck, so those cells are empty. The clear after `pd` falls is the time from `pd` to `startb` at half the rail, with the ring parked low. In every run `gated` stayed below 0.003 of the supply from the close to the opening in both gates, and the first pulse after `enable` was whole (0.51 to 0.52 of a period, 2.86 to 2.94 ns after `enable`), the same as on the old netlist.
+Enabled and disabled are the gate's own supply at 900 MHz over eight and six periods, with the detector's share included, and the foot leaves them within 0.02 uW. The current 70 to 98 ns after `pd` rises is still settling as the detector's nodes charge to the rail, and the settled figure is the operating point of the gate held in power-down. The clear after `pd` falls is the time from `pd` to `startb` at half the rail, with the ring parked low. In every run `gated` stayed below 0.003 of the supply from the close to the opening in both gates, and the first pulse after `enable` was whole (0.51 to 0.52 of a period, 2.86 to 2.94 ns after `enable`), the same as on the old netlist.
 
 The sign-off bench gives the figures of the table above unchanged on the new netlist, from `signoff sim signoff/canlume.toml clkgate --corner C`: 96.4 % at tt, 94.8 % at ss and 97.6 % at ff, no runts and no power-on pulse. `make clkgate CORNER=tt` gives 576.7 ps shortest high and 534.1 ps shortest low (0.481 of the period), no runts, 51.6 uW enabled, and no pulse before `enable` in the power-on case from either keeper state.
