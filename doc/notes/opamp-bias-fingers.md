@@ -4,7 +4,7 @@ The op-amp takes its cascode bias from three devices that are narrower than the 
 
 ## Operating point
 
-`bench/opamp_bias.sp` holds followers at CM 0.4, 0.6 and 0.8 V with 10 uA into the ib diode, one follower at CM 0.6 V with 1.25 uA into its diode (the servo amplifier's eighth of ib_amp, as XMNQ gives it in the pump), and two copies of the CM 0.6 V followers whose vcp feed is an exact quarter of the XMB1 current. It was run with `python3 bench/rundeck.py bench/opamp_bias.sp --corner C` at tt, ss and ff, and with `--corner ss --temp -40`, `--corner ff --temp 125` and `--corner tt --vdd 1.14 --temp -40` (schematic). The feed share is the XMB3 current over a quarter of the XMB1 current, which is what the 0.5 um to 2 um width ratio intends. The source and sink figures are the voltage across XMP4 and XMN6, and a margin is the device's vds minus the kit model's vdss.
+`bench/opamp_bias.sp` holds followers at CM 0.4, 0.6 and 0.8 V with 10 uA into the ib diode, one follower at CM 0.6 V with 1.25 uA into its diode (the servo amplifier's eighth of ib_amp, as XMNQ gives it in the pump), and copies of the two CM 0.6 V followers whose vcp feed is an exact quarter of the XMB1 current. It was run with `python3 bench/rundeck.py bench/opamp_bias.sp --corner C` at tt, ss and ff, and with `--corner ss --temp -40`, `--corner ff --temp 125` and `--corner tt --vdd 1.14 --temp -40` (schematic). The feed share is the XMB3 current over a quarter of the XMB1 current, which is what the 0.5 um to 2 um width ratio intends. The source and sink figures are the voltage across XMP4 and XMN6, and a margin is the device's vds minus the kit model's vdss. The replicas are meant to leave about 0.19 V across the sources and 0.2 V across the sinks.
 
 | Condition | Feed share, 10 uA | Feed share, 1.25 uA | Across the sources, CM 0.6 V (V) | Same with an exact feed (V) | Across the sinks, CM 0.6 V (V) |
 |---|---|---|---|---|---|
