@@ -30,13 +30,10 @@ LEAST_GAIN = 0.5
 def schedule(sweep):
     """Phase error of each reference cycle, and the cycles to read.
 
-    With a sweep, zero phase comes first, then the sweep one cycle a point,
-    then zero phase again, and one long up and one long down pulse for Icp
-    last, so their recovery disturbs no cycle that is read. Without one,
-    four cycles at zero phase.
+    Zero phase comes first, then the sweep one cycle a point, then zero
+    phase again, and one long up and one long down pulse for Icp last, so
+    their recovery disturbs no cycle that is read.
     """
-    if not len(sweep):
-        return [0, 0, 0, 0], {"zero": [2, 3], "sweep": []}
     phases = [0, 0, 0] + list(sweep) + [0, 0, LONG, 0, -LONG]
     last = len(phases)
     marks = {"zero": [2, last - 4], "up": last - 3, "down": last - 1}
@@ -92,12 +89,9 @@ def main():
     vdd = rundeck.corners()[args.corner]["vdd"]
     failed = []
 
-    # run each vctrl level, with the sweep and Icp at mid-window only
-    # Icp is taken at 0.6 V alone, because after a 4 ns up pulse at 0.75 V ngspice stopped on a time step.
-    icp = None
+    # run the sweep and Icp at each vctrl level
     for level in LEVELS:
-        sweep = SWEEP if level == 0.6 else SWEEP[:0]
-        phases, marks = schedule(sweep)
+        phases, marks = schedule(SWEEP)
         print(f"pfdpump: {args.corner}, vctrl {level} V, {len(phases)} cycles", flush=True)
         wave = run_level(args.corner, folder / f"vctrl_{level:.2f}", level, phases)
         ref, phase, charge, width = cycles(wave, vdd, len(phases))
@@ -105,17 +99,16 @@ def main():
         tag = f"{round(level * 100):03d}"
 
         # take Icp from the long pulses
-        if "up" in marks:
-            up_edge, down_edge = ref[marks["up"]], ref[marks["down"]] - LONG
-            icp_up = mean_current(t, current, up_edge + 1.5e-9, up_edge + 3.5e-9)
-            icp_down = -mean_current(t, current, down_edge + 1.5e-9, down_edge + 3.5e-9)
-            icp = (icp_up + icp_down) / 2
-            print(f"icp_up_ua = {icp_up * 1e6:.3f}")
-            print(f"icp_dn_ua = {icp_down * 1e6:.3f}")
-            print(f"icp_ua = {icp * 1e6:.3f}")
-            if min(icp_up, icp_down) <= 0:
-                failed.append("pump current not positive")
-                break
+        up_edge, down_edge = ref[marks["up"]], ref[marks["down"]] - LONG
+        icp_up = mean_current(t, current, up_edge + 1.5e-9, up_edge + 3.5e-9)
+        icp_down = -mean_current(t, current, down_edge + 1.5e-9, down_edge + 3.5e-9)
+        icp = (icp_up + icp_down) / 2
+        print(f"icp_up_ua_{tag} = {icp_up * 1e6:.3f}")
+        print(f"icp_dn_ua_{tag} = {icp_down * 1e6:.3f}")
+        print(f"icp_ua_{tag} = {icp * 1e6:.3f}")
+        if min(icp_up, icp_down) <= 0:
+            failed.append(f"pump current not positive at {level} V")
+            continue
 
         # read zero phase twice
         first, again = marks["zero"]
@@ -127,25 +120,23 @@ def main():
         print(f"reset_ps_{tag} = {reset * 1e12:.1f}")
         print(f"offset_ps_{tag} = {-zero / icp * 1e12:.2f}")
         print(f"charge_mismatch_pct_{tag} = {zero / (icp * reset) * 100:.2f}")
-        if not sweep.size:
-            continue
 
         # read the sweep
         read = marks["sweep"]
-        for nominal, value in zip(sweep, charge[read]):
-            print(f"q_fc_at_{'m' if nominal < 0 else 'p'}{abs(nominal) * 1e12:03.0f}ps = {value * 1e15:.3f}")
+        for nominal, value in zip(SWEEP, charge[read]):
+            print(f"q_fc_{tag}_at_{'m' if nominal < 0 else 'p'}{abs(nominal) * 1e12:03.0f}ps = {value * 1e15:.3f}")
         figures = phase_curve(phase[read], charge[read], icp)
-        print(f"slope_ua = {figures['slope'] * 1e6:.3f}")
-        print(f"slope_ratio = {figures['slope_ratio']:.4f}")
-        print(f"least_gain = {figures['least_gain']:.4f}")
-        print(f"greatest_gain = {figures['greatest_gain']:.4f}")
-        print(f"monotonic = {int(figures['monotonic'])}")
+        print(f"slope_ua_{tag} = {figures['slope'] * 1e6:.3f}")
+        print(f"slope_ratio_{tag} = {figures['slope_ratio']:.4f}")
+        print(f"least_gain_{tag} = {figures['least_gain']:.4f}")
+        print(f"greatest_gain_{tag} = {figures['greatest_gain']:.4f}")
+        print(f"monotonic_{tag} = {int(figures['monotonic'])}")
         if not figures["monotonic"]:
-            failed.append("charge does not rise with phase error everywhere")
+            failed.append(f"charge does not rise with phase error everywhere at {level} V")
         if figures["least_gain"] < LEAST_GAIN:
-            failed.append(f"dead zone: least local slope {figures['least_gain']:.3f} of Icp")
+            failed.append(f"dead zone at {level} V: least local slope {figures['least_gain']:.3f} of Icp")
         if abs(figures["slope_ratio"] - 1) > SLOPE_TOLERANCE:
-            failed.append(f"slope through zero {figures['slope_ratio']:.3f} of Icp")
+            failed.append(f"slope through zero {figures['slope_ratio']:.3f} of Icp at {level} V")
 
     for reason in failed:
         print(f"pfdpump: FAIL {reason}", file=sys.stderr)

@@ -53,7 +53,8 @@ rhold vctrl held 10
 vctrlhold held 0 {vhold}
 
 .control
-tran 20p $&tstop
+* Keep the step at 10 ps, since a 20 ps step scattered the local slopes between 10 ps phase points by half of Icp at ff.
+tran 10p $&tstop
 set wr_singlescale
 set wr_vecnames
 wrdata pfd_pump.txt i(vmeter) v(ref) v(fb) v(up) v(dn)

@@ -35,7 +35,7 @@ Every figure below comes from the schematic.
 
 The budget is 400 ps at tt, at least 300 ps at ff and about 550 ps at ss. tt and ss lie above it because the pulse keeps 300 ps at ff, as `doc/notes/pfd-reset-pulse.md` explains.
 
-`make pfdpump` runs `bench/pfd_pump.py`, which drives the real pump (with its bias cell) from this block and holds vctrl with a source through which it reads the charge of each reference cycle. `ref` and `fb` come from 50 ps edges through 1 kohm into two `sg13g2_inv_1`, each with 15 fF of wire, and the phase error is read at the detector's pins. Icp is the mean of the up and down currents in the middle of a 4 ns pulse of the same run. The sweep has 17 points at Vctrl 0.6 V, 10 ps apart within 40 ps of zero and 40 ps apart beyond, one reference cycle each. The slope is the least-squares fit of charge against phase error over -40 to +40 ps. The bench fails when the curve is not monotonic, when a local slope falls below half of Icp (a dead zone), or when the slope is more than 20 % away from Icp.
+`make pfdpump` runs `bench/pfd_pump.py`, which drives the real pump (with its bias cell) from this block and holds vctrl with a source through which it reads the charge of each reference cycle. `ref` and `fb` come from 50 ps edges through 1 kohm into two `sg13g2_inv_1`, each with 15 fF of wire, and the phase error is read at the detector's pins. Vctrl is held at 0.45, 0.6 and 0.75 V in three runs, and each run has the same sweep of 17 points, 10 ps apart within 40 ps of zero and 40 ps apart beyond, one reference cycle each. Icp is the mean of the up and down currents in the middle of a 4 ns pulse at the end of the same run. The slope is the least-squares fit of charge against phase error over -40 to +40 ps. The bench fails when the curve is not monotonic, when a local slope falls below half of Icp (a dead zone), or when the slope is more than 20 % away from Icp.
 
 | Corner | Icp (uA) | Slope / Icp | Local slopes / Icp | Charge at -200 ps and +200 ps (fC) |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The budget is 400 ps at tt, at least 300 ps at ff and about 550 ps at ss. tt and
 | ss | 16.76 | 1.085 | 0.96 to 1.14 | -3.32 and +3.50 |
 | ff | 24.32 | 1.055 | 0.58 to 1.33 | -4.67 and +5.09 |
 
-At ff the slopes of single 10 ps steps alternate between 0.58 and 1.33 of Icp, while over 20 ps they lie between 0.95 and 1.17 and over the 40 ps steps between 0.93 and 1.02. This looks like scatter from the 20 ps time step rather than a property of the circuit, but it was not checked at a finer step.
+These figures are at Vctrl 0.6 V from runs at the bench's earlier 20 ps time step. At ff the slopes of single 10 ps steps alternated between 0.58 and 1.33 of Icp there, which was scatter from the time step. The bench now runs at a 10 ps step and sweeps at all three levels, and its figures are in the note "PFD-into-pump testbench: time step and a stop at 0.75 V".
 
 The charge at zero phase error and the lock offset it implies (minus the charge over Icp) are in `doc/notes/loop-static-phase.md`.
 
