@@ -43,4 +43,4 @@ Every curve is monotonic. The up current was 20.28 to 20.30 uA and the down curr
 | 0.60 | 24.32 | 1.063 | 0.95 to 1.11 | +0.276 and +0.304 | 310 | -4.57 and +5.24 |
 | 0.75 | 24.28 | 1.072 | 0.95 to 1.14 | +0.136 and +0.168 | 309 | -4.70 and +5.11 |
 
-`make pfdpump CORNER=ss` passed at the 10 ps step in 8.5 minutes of CPU. Every curve was monotonic, with local slopes of 0.95 to 1.10 of Icp, a slope of 1.080 to 1.084 through zero and Icp of 16.75 to 16.76 uA, and the zero-phase charge was +0.124, +0.081 and -0.371 fC at 0.45, 0.6 and 0.75 V, with a reset pulse of 604 ps.
+`make pfdpump CORNER=ss` passed at the 10 ps step in 8.5 minutes of CPU. Every curve was monotonic, with local slopes of 0.95 to 1.10 of Icp, a slope of 1.080 to 1.084 through zero and Icp of 16.75 to 16.76 uA, and the zero-phase charge was +0.124, +0.081 and -0.371 fC at 0.45, 0.6 and 0.75 V, with a reset pulse of 602 to 605 ps.
