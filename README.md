@@ -149,7 +149,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
 | canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
 | canlume_pfd | two sg13g2_dfrbp_2 with a NAND reset through a two-stage delay chain, switch drives from Q, samplers clocked through RC delays | reset pulse 430 ps (311 ps at ff, 606 ps at ss), charge slope 1.08 of Icp through zero, 43 uW | `make pfd`, `make pfdpump` |
-| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path, at once while pd is high, and at power-on by its own supply-level detector | no runt for enable or reset at 12 phases, none at power-on, shortest pulse 0.48 of a period | `make clkgate` |
+| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path, at once while pd is high, and at power-on by its own supply-level detector | no runt for enable or reset at 12 phases, none at power-on, shortest pulse 0.48 of a period, 0.5 nA in power-down (3.4 uA before its detector got a foot switched by pd) | `make clkgate` |
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
 
 The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results of its latest run, made on the schematics (the pump's without wire loads): 39 of 44 pass, and the five misses are listed in `signoff/pending`. On the extracted pump the servo also falls below its 60 deg at the two hot crossings at 1.14 V (56.8 deg at worst, `bench/pump_servo_extracted.py --crossing`), which is listed there too.
