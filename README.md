@@ -21,41 +21,45 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The figures below are on the schematic netlists (no layout is drawn yet). Unless a row names another run, they come from one run of `signoff run signoff/canlume.toml` on 2026-12-23, made by `.ci/run` on a clean clone of the previous release (commit 0d24d9a). This release repairs the lock waits, the clock gate's clear, the model's tables and the jitter method. Its rows that these repairs change name their own runs below, and a clean-clone CI run of this release had not ended when this page was written. The model's nine-point tuning table can move bandwidth and phase margin by a few tenths (54.62 deg at tt on the seven-point table of a bench run, against 54.9 deg). The rows of the loop model come from the model with parameters from block simulations of the schematic at the same corner, and the jitter is an estimate.
+The main table below gives each row from the clean-clone CI run of commit 5aeeae6 (`.ci/run`, 2026-12-23), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5292404, with the pump on its schematic, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the schematic runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more. Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises or C1 never comes to rest. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
-| Row | Limit | tt | ss | ff | Worst case | Bench and run |
-|---|---|---|---|---|---|---|
-| range_low | at most 600 MHz | 390.6 MHz | 298.59 MHz | 512 MHz | ff, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
-| range_high | at least 900 MHz | 1239.68 MHz | 1012.7 MHz | 1529.26 MHz | ss, 1.14 V, -40 °C | osc, 6 conditions a corner (schematic) |
-| band_overlap | at least 30 % | 55 % | 53.84 % | 57.53 % | ss, 1.26 V, 125 °C | osc, 6 conditions a corner (schematic) |
-| pump_mismatch | at most 5 % | 0.0272 % | 0.0268 % | 0.029 % | ff, 1.26 V, 125 °C | pump, 6 conditions a corner (schematic) |
-| pump_mismatch_samples | at most 5 % | 2.2494 % | | | tt, worst of 20 mismatch samples | pump (schematic) |
-| wake_settled (project row) | 99 to 101 % | 100.13 % | 100.08 % | 100.17 % | | wake (schematic) |
-| clkgate_shortest_pulse (project row) | at least 90 % | 96.4 % | 94.8 % | 97.6 % | ss | clkgate: the RTL's reset and lost-reference sequences at 12 oscillator phases, `python3 bench/clkgate_sequence.py` at each corner on this release (schematic) |
-| clkgate_power_on (project row) | 0 pulses | 0 | 0 | 0 | | clkgate: supply ramp from zero with the ring stopped, same runs (schematic) |
-| lock_typical | at most 25 ps | 2.10 ps | | | | loop: whole deck with the logic at tt, ten cycles after rest (schematic) |
-| lock | at most 25 ps | 2.10 ps | 4.26 ps | 1.24 ps | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| ref_spur | at most -35 dBc | -68.4 dBc | -58.3 dBc | -60.3 dBc | | loop: whole deck at tt, settling run at ss and ff (schematic) |
-| power | at most 20 mW | 3.57 mW | | | 900 MHz, 200 fF load | loop: whole deck (schematic) |
-| agree_peak | at most 20 % | 0.5 % | 0.9 % | 0.5 % | | loop: settling run against the model at every corner (schematic, model) |
-| agree_settle | at most 20 % | 3.2 % | 2.2 % | 0.6 % | | loop: settling run against the model at every corner (schematic, model) |
-| static_phase (stretch) | at most 20 ps | 40.7 ps | 3.7 ps | 28.8 ps | | loop: whole deck at tt, settling run at ss and ff (schematic), fb early |
-| in_core_kvco (project row) | at most 5 % | 0.20 % | 0.40 % | 0.27 % | | loop: ten-cycle run against the model (schematic, model) |
-| in_core_dip (project row) | at most 5 % | 57.7 % | 60.3 % | 53.1 % | unmet at every corner, listed in `signoff/pending` | loop: ten-cycle run against the model (schematic, model) |
-| bandwidth_low | at least 1 MHz | 1.81 MHz | 1.52 MHz | 1.99 MHz | | model, schematic parameters |
-| bandwidth_high | at most 4 MHz | 2.15 MHz | 1.79 MHz | 2.56 MHz | | model, schematic parameters |
-| phase_margin | at least 50 deg | 54.9 deg | 55.2 deg | 53.5 deg | | model, schematic parameters |
-| jitter | at most 10 ps | 9.26 ps | | | 900 MHz, 10 kHz to 25 MHz | model: estimate from .noise and the ring's impulse sensitivity with each device's flicker upconverted on its own, `python3 bench/jitter.py --corner tt` on this release, schematic parameters |
-| lock_time | at most 20 us | 12.10 us | 12.22 us | 12.18 us | ss, 600 MHz | the model bench's logic rows on the plant files of `make plant-cases` of this release (model, parameters from block simulations of the schematic at each corner), 0 cycles outside the tables |
-| drift_track | 0 losses | 0 | 0 | 0 | | the same logic rows (model), 0 cycles outside the tables |
-| drift_hold (stretch) | 0 losses | 0 | 0 | 0 | | the same logic rows (model), 0 cycles outside the tables |
-| logic_bench | 0 failures | 0 | | | | logic (RTL around the model), `python3 bench/logic.py` on this release |
-| logic_cases | at least 8 | 19 | | | | logic, the same run (18 cocotb cases and the reset test) |
-| logic_setup_slack, logic_hold_slack, logic_route | | not measured | | | | the flow is not built yet |
+| Row | Limit | tt | ss | ff | Worst, extracted pump | Worst, schematic pump (5292404) | Change |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 600 MHz | 390.6 | 298.59 | 512 | 512 | 512 | +0 |
+| range_high | at least 900 MHz | 1239.68 | 1012.7 | 1529.26 | 1012.7 | 1012.7 | +0 |
+| band_overlap | at least 30 % | 55 | 53.84 | 57.53 | 53.84 | 53.84 | +0 |
+| pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.029 | -0.0007 |
+| pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 2.2494 | -0.4272 |
+| lock_typical | at most 25 ps | 1.79 |  |  | 1.79 | 2.34 | -0.55 |
+| lock | at most 25 ps | 1.79 | 3.76 | 1.57 | 3.76 | 3.92 | -0.16 |
+| ref_spur | at most -35 dBc | -87.4 | -59.3 | -64.3 | -59.3 | -58.4 | -0.9 |
+| power | at most 20 mW | 3.573 |  |  | 3.573 | 3.571 | +0.002 |
+| agree_peak | at most 20 % | 4 | 6.7 | 3.2 | 6.7 | 1.6 | +5.1 |
+| agree_settle | at most 20 % | 5.8 | 3.7 | 4.1 | 5.8 | 1.9 | +3.9 |
+| static_phase (stretch) | at most 20 ps | 6.2 | 38.87 | 6.95 | 38.87 | 39.14 | -0.27 |
+| jitter | at most 10 ps | 9.302 |  |  | 9.302 | 9.257 | +0.045 |
+| bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.512 | -0.004 |
+| bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.46 | -0.01 |
+| phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 54.28 | -0.52 |
+| lock_time | at most 20 us | 12.12 | 12.22 | 12.18 | 12.22 | 12.22 | +0 |
+| drift_track | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
+| drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
+| logic_bench | at most 0 | 0 |  |  | 0 | 0 | +0 |
+| logic_cases | at least 8 | 19 |  |  | 19 | 19 | +0 |
+| logic_setup_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
+| logic_hold_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
+| logic_route | at most 0 | not measured | | | | | the flow is not built yet |
+| in_core_kvco | at most 5 % | 0.56 | 0.91 | 0.2 | 0.91 | 0.91 | +0 |
+| in_core_dip | at most 5 % | 1.45 | 0.85 | 0.96 | 1.45 | 60.34 | -58.89 |
+| wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
+| clkgate_shortest_pulse | at least 90 % | 96.4 | 94.8 | 97.6 | 94.8 | 94.8 | +0 |
+| clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
+
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, and the model bench with its logic rows for bandwidth, phase margin, jitter, lock time and drift. The extracted pump moves the phase margin down by about 0.5 deg, raises the agreement errors to 6.7 % at most, and brings in_core_dip inside its limit with the model's pulse terms (`doc/notes/loop-pulse-capacitance.md`). The static phase moves between corners from run to run (`signoff/pending`).
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -244,7 +248,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run that made these figures ran on 8 cores. `.ci/run` printed 45 min 50 s of wall time, 143.4 min of CPU in all and 26.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. A second clean-clone run, of the commit that adds the loop bench's `--tail` option with its default unchanged, gave every figure above exactly, with 40 min 26 s of wall time, 121.4 min of CPU and 21.9 min for the whole deck, while the runs at 600 and 800 MHz shared the machine for part of it. The whole deck simulates 1.43 us and sets the wall time with the tuning table and the placement pre-run ahead of it. The model bench took 480 to 647 s a corner with its logic rows, the jitter estimate at tt included, the logic bench 7 s, and the three planted faults 384 s of wall time. `doc/notes/loop-deck-cost.md` records where the deck's CPU goes.
+The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine. `.ci/run` printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes, so the total is over its budget in that run. The same decks with no pump in them (the model bench's and the loop bench's oscillator tables) took 18 to 25 % more CPU than in the clean-clone run of commit 5292404 on a quieter machine, which printed 47 min 31 s, 167.4 min and 24.9 min. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`). A CI run on an unshared machine has not been made for this commit.
 
 ## Requirements
 
