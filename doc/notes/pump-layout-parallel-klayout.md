@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the first full sign-off run with the drawn op-amps, the replica-finger fault's build (make gds) stopped with "FileNotFoundError: /tmp/bondpad_code_pre.py" in the kit's PCell library, while the other fault's build ran at the same time. On loading, the library writes each preprocessed PCell module into the temporary folder under a fixed name and deletes it afterwards, so one run can delete a file that another is still reading. Twelve rounds of three KLayout runs started together failed twice.
+In the first full sign-off run with the drawn op-amps, the replica-finger fault's build (make gds) stopped with a FileNotFoundError for bondpad_code_pre.py in the temporary folder, raised in the kit's PCell library, while the other fault's build ran at the same time. On loading, the library writes each preprocessed PCell module into the temporary folder under a fixed name and deletes it afterwards, so one run can delete a file that another is still reading. Twelve rounds of three KLayout runs started together failed twice.
 
 ## Fix
 
