@@ -70,7 +70,7 @@ The window comparators trip inside the 0.45 to 0.75 V window at the supply ends,
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. The in-core dip of one pump pulse is 2.1 to 2.5 times the model's, because the model puts the 0.99 pF that vctrl shows at 1 MHz on the node at once, while the pulse first reaches only part of it (`doc/notes/loop-in-core-checks.md`).
+In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. In that run the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
 
 The loop bench was also run once at each of the other rates at tt, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run above. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
 
