@@ -248,7 +248,9 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine. `.ci/run` printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes, so the total is over its budget in that run. The same decks with no pump in them (the model bench's and the loop bench's oscillator tables) took 18 to 25 % more CPU than in the clean-clone run of commit 5292404 on a quieter machine, which printed 47 min 31 s, 167.4 min and 24.9 min. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`). A CI run on an unshared machine has not been made for this commit.
+`make signoff` gives each sign-off a fresh deck store, so that a block deck which the model bench and the loop bench both run at a corner, with the same text and the same included files, runs once and the second bench takes its log and files (`bench/deckstore.py`, `doc/notes/signoff-shared-decks.md`). A deck that reads a file that a fault patches runs again in that fault's copy.
+
+The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine, and printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The clean-clone CI run of commit e5ce385, the same design alone on the machine before the deck store, gave the same figures to the printed digit and printed 54 min 37 s, 196.5 min and 26.6 min; the loop bench's copies of the model bench's decks took 18.7 min of that CPU. STORE_RUN The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 ## Requirements
 
