@@ -250,7 +250,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 
 `make signoff` gives each sign-off a fresh deck store, so that a block deck which the model bench and the loop bench both run at a corner, with the same text and the same included files, runs once and the second bench takes its log and files (`bench/deckstore.py`, `doc/notes/signoff-shared-decks.md`). A deck that reads a file that a fault patches runs again in that fault's copy.
 
-The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine, and printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The clean-clone CI run of commit e5ce385, the same design alone on the machine before the deck store, gave the same figures to the printed digit and printed 54 min 37 s, 196.5 min and 26.6 min; the loop bench's copies of the model bench's decks took 18.7 min of that CPU. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine, and printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The clean-clone CI run of commit e5ce385, the same design alone on the machine before the deck store, gave the same figures to the printed digit and printed 54 min 37 s, 196.5 min and 26.6 min; the loop bench's copies of the model bench's decks took 18.7 min of that CPU. The clean-clone CI run of commit 2697356, with the deck store and the machine otherwise idle, gave every row's worst figure, the pump's area and its wiring capacitance as in the main table and printed 54 min 13 s of wall time, 178.8 min of CPU in all and 29.7 min for the longest single ngspice run, again the whole deck at tt; that run's CPU time moves by a few minutes from machine to machine. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 ## Requirements
 
