@@ -13,3 +13,7 @@ With the drawn pump in the loop, the clean-clone CI run of commit e5ce385, alone
 `make signoff` gives each sign-off a fresh, empty deck store (build/deckstore) and names it to the benches with CANLUME_DECK_STORE. The model bench's block decks are marked shared. The first bench to reach a shared deck runs it under the deck's lock and stores its log and the files that ngspice wrote; a bench that asks for a deck of the same key takes them, or waits on the lock while the first run goes on. The key holds the deck's text, each included file's content down through nested includes with comment lines left out, and the start-up file that ngspice reads; a file of the kit enters by its path and section. A deck that differs in anything ngspice reads runs again, so a fault that signoff plants in a copy of the project reruns every deck that reads the patched file.
 
 Without CANLUME_DECK_STORE, as in `make loop` or `make model`, every deck runs. The loop bench's printed characterise_cpu_s counts only the decks that it ran itself, so it varies with which bench reached a deck first; no row reads it.
+
+## Result
+
+The clean-clone CI run of commit 2697356, the same design with the deck store, alone on the same kind of 8-core machine, printed 178.8 min of CPU in all, 54 min 13 s of wall time and 29.7 min for the longest ngspice run (the whole deck at tt, 26.6 min in the run of e5ce385), and every row's worst figure as before.
