@@ -141,13 +141,11 @@ layout-plot:
 	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r layout/canlume_pump.py -rd image=doc/plots/canlume_pump_layout.png; \
 		status=$$?; rm -rf $$folder; exit $$status
 
-# Sign-off of every configuration. The benches share a fresh store of the decks that two of them run alike
-# (bench/deckstore.py), so each such deck runs once in a sign-off.
+# Sign-off of every configuration
 signoff: pump-netlist
-	@rm -rf build/deckstore && mkdir -p build/deckstore && \
-	for config in signoff/*.toml; do \
+	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; CANLUME_DECK_STORE=$(CURDIR)/build/deckstore signoff run $$config || exit 1; \
+		echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
 lock:

@@ -89,7 +89,7 @@ def bench_body(path):
 def oscillator_table(setting, temp):
     """f(band, V) at one temperature from the osc bench and its table writer."""
     run = child(setting, f"osc_{temp:+d}", temp)
-    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc_model.sp")), 30, shared=True)
+    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc_model.sp")), 30)
     post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py"), "--model"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(run.folder)}, timeout=300)
     if post.returncode != 0:
@@ -116,7 +116,7 @@ def oscillator_table(setting, temp):
 # Pump currents against Vctrl
 def pump_currents(setting):
     run = child(setting, "pump")
-    run.simulate(run.deck("pump", "Pump currents against Vctrl", bench_body(ROOT / "bench" / "pump.sp")), 10, shared=True)
+    run.simulate(run.deck("pump", "Pump currents against Vctrl", bench_body(ROOT / "bench" / "pump.sp")), 10)
     table = measure.read_table(run.folder / "pump_currents.txt")
     vctrl, up, down = table["v(vctrl)"], np.abs(table["i_up"]), np.abs(table["i_dn"])
     if vctrl.size < 10 or vctrl.min() > 0.1 or vctrl.max() < setting.vdd - 0.1:
@@ -164,7 +164,7 @@ echo "clock_to_up = $&clock_to_up"
 
 def reset_pulse(setting):
     run = child(setting, "pulse")
-    text = run.simulate(run.deck("pulse", "PFD reset overlap into the pump", PULSE_DECK), 10, shared=True)
+    text = run.simulate(run.deck("pulse", "PFD reset overlap into the pump", PULSE_DECK), 10)
     found = figures(text, ["up_width", "dn_width", "sample_delay", "clock_to_up"], "the pulse deck")
     pulse = (found["up_width"] + found["dn_width"]) / 2
     threshold = found["sample_delay"] - found["clock_to_up"] - pulse
@@ -242,7 +242,7 @@ def edge_dips(setting):
     bench = bench.replace("FB", edge_source([ref - lead for ref, lead in zip(EDGE_REFS, EDGE_LEADS)], vdd, EDGE_STOP))
     bench = bench.replace("EDGE_VCTRL", f"{EDGE_VCTRL:g}").replace("START", start_state(setting))
     body = pulse_core() + bench.replace("STOP", f"{EDGE_STOP * 1e9:g}n")
-    text = run.simulate(run.deck("edge", "Pump pulses on vctrl in the core, PFD fed by the bench", body), 10, shared=True)
+    text = run.simulate(run.deck("edge", "Pump pulses on vctrl in the core, PFD fed by the bench", body), 10)
     cpu = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
     log(f"edge deck took {float(cpu[0]) if cpu else math.nan:.0f} s of CPU")
     table = measure.read_table(run.folder / "edge_wave.txt")
@@ -290,7 +290,7 @@ def pulse_fit(params, dips):
 # Divider delay, osc edge to fb edge
 def divider_delay(setting):
     run = child(setting, "dividers")
-    text = run.simulate(run.deck("dividers", "Divider delay at 900 MHz", bench_body(ROOT / "bench" / "dividers.sp")), 10, shared=True)
+    text = run.simulate(run.deck("dividers", "Divider delay at 900 MHz", bench_body(ROOT / "bench" / "dividers.sp")), 10)
     found = figures(text, ["delay_ps", "ratio_ok"], "the dividers deck")
     if found["ratio_ok"] != 1:
         raise SystemExit("model: the dividers do not divide by 18 at 900 MHz")
@@ -343,7 +343,7 @@ def filter_values(setting):
     """
     run = child(setting, "filter")
     body = f'.include "{ROOT / "netlist" / "canlume_core.spice"}"\n' + FILTER_DECK
-    text = run.simulate(run.deck("filter", "Filter values and the load on vctrl", body), 10, shared=True)
+    text = run.simulate(run.deck("filter", "Filter values and the load on vctrl", body), 10)
     names = ["filter_re", "filter_im", "zero_re", "zero_im", "load_filter_im", "load_core_im"]
     found = figures(text, names, "the filter deck")
     current = complex(found["filter_re"], found["filter_im"])
@@ -396,7 +396,7 @@ def vtoi_rails(setting):
         for index, point in enumerate(WINDOW))
     body = RAIL_DECK.replace("STEPS", " ".join(steps)).replace("BANDS", bands).replace("MEASURES", measures)
     body = body.replace("STOP", f"{len(WINDOW) * RAIL_SEGMENT * 1e9:.1f}n")
-    text = run.simulate(run.deck("vtoi_rail", "Ring rail with the ring running", body), 10, shared=True)
+    text = run.simulate(run.deck("vtoi_rail", "Ring rail with the ring running", body), 10)
     names = [f"rail_{round(point * 100)}" for point in WINDOW]
     found = figures(text, names, "the rail deck")
     return [found[name] for name in names]
@@ -438,7 +438,7 @@ def vtoi_pole(setting):
     steps = "".join(VTOI_POINT.format(volts=point, rail=f"{rail:.5f}", name=round(point * 100))
                     for point, rail in zip(WINDOW, rails))
     body = VTOI_DECK.replace("POINTS", steps).replace("RAIL", f"{rails[1]:.5f}")
-    text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10, shared=True)
+    text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10)
     names = [f"pole_{round(point * 100)}" for point in WINDOW]
     found = figures(text, names, "the V-to-I deck")
     poles = [found[name] for name in names]
@@ -496,7 +496,7 @@ echo "lo_clear = $&lo_clear"
 
 def preset_source(setting):
     run = child(setting, "preset")
-    text = run.simulate(run.deck("preset", "Preset source and vmid", PRESET_DECK), 10, shared=True)
+    text = run.simulate(run.deck("preset", "Preset source and vmid", PRESET_DECK), 10)
     found = figures(text, ["vmid", "preset_r"], "the preset deck")
     log(f"preset drives vctrl to {found['vmid']:.3f} V through {found['preset_r']:.0f} ohm")
     return {"vmid": found["vmid"], "preset_r": found["preset_r"]}
@@ -504,7 +504,7 @@ def preset_source(setting):
 
 def window_trips(setting):
     run = child(setting, "window")
-    text = run.simulate(run.deck("window", "Window trips on a slow ramp", WINDOW_DECK), 10, shared=True)
+    text = run.simulate(run.deck("window", "Window trips on a slow ramp", WINDOW_DECK), 10)
     found = figures(text, ["hi_set", "hi_clear", "lo_set", "lo_clear"], "the window deck")
     log(f"window trips lo {found['lo_set']:.3f}/{found['lo_clear']:.3f} V, hi {found['hi_set']:.3f}/{found['hi_clear']:.3f} V")
     return {"trip_lo": found["lo_set"], "trip_lo_release": found["lo_clear"],

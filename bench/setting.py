@@ -5,7 +5,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import deckstore
 import rundeck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,31 +87,20 @@ class Setting:
         path.write_text(text)
         return path
 
-    def simulate(self, path, minutes, shared=False):
-        """Run ngspice on one deck and return its log, failing on any error.
-
-        A shared deck, one that another bench of the same sign-off also runs, is taken from the deck store
-        when it is already there (bench/deckstore.py).
-        """
+    def simulate(self, path, minutes):
+        """Run ngspice on one deck and return its log, failing on any error."""
         environment = os.environ | {"OMP_NUM_THREADS": "1"}
         if not self.signoff:
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
         log_path = path.with_suffix(".log")
 
-        def run():
-            # Write the log as ngspice runs, so a long run can be followed
-            with open(log_path, "w") as stream:
-                done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=environment,
-                                      stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
-            text = log_path.read_text()
-            bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal"))
-                   or "Timestep too small" in line or "simulation(s) aborted" in line]
-            if done.returncode != 0 or bad:
-                raise SystemExit(f"{self.name}: ngspice failed on {path.name}: {bad[0] if bad else done.returncode}")
-            return text
-
-        if not shared:
-            return run()
-        starts = [Path(environment.get("SPICE_USERINIT_DIR", self.folder), ".spiceinit"), self.folder / ".spiceinit"]
-        start = "\n".join(place.read_text() if place.is_file() else "" for place in starts)
-        return deckstore.run(path, log_path, start, run)
+        # Write the log as ngspice runs, so a long run can be followed
+        with open(log_path, "w") as stream:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=environment,
+                                  stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        text = log_path.read_text()
+        bad = [line for line in text.split("\n") if line.lstrip().lower().startswith(("error", "fatal"))
+               or "Timestep too small" in line or "simulation(s) aborted" in line]
+        if done.returncode != 0 or bad:
+            raise SystemExit(f"{self.name}: ngspice failed on {path.name}: {bad[0] if bad else done.returncode}")
+        return text
