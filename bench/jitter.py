@@ -26,6 +26,7 @@ from measure.raw import read_raw  # noqa: E402
 from setting import Setting, level_sources  # noqa: E402
 
 BAND_BITS = 5
+BANDS = 1 << BAND_BITS
 NODES = ("ring1", "ring2", "ring3")
 STEPS = 200
 WARMUP = 20e-9
@@ -65,12 +66,18 @@ def log(message):
 
 
 def lock_point(params, ratio):
-    """Band, Vctrl and Kvco of the rate at the corner's own temperature, as the model bench picks them."""
+    """Band, Vctrl and Kvco of the rate at the corner's own temperature: the serving band that locks nearest 0.6 V."""
     target = ratio * params.fref
     bands = model.serving_bands(params, target)
     if not bands:
         raise SystemExit(f"jitter: no band reaches {target / 1e6:.0f} MHz inside the window")
     band = min(bands, key=lambda code: abs(model.lock_vctrl(params, code, target) - 0.6))
+
+    # A band at the table's edge may have a better neighbour outside it
+    codes = params.codes
+    if band in (codes[0], codes[-1]) and 0 < band < BANDS - 1:
+        raise SystemExit(f"jitter: band {band} locks nearest 0.6 V but lies at the edge of the table's bands "
+                         f"{codes[0]} to {codes[-1]}, so a band outside it may lock nearer")
     vctrl = model.lock_vctrl(params, band, target)
     return band, vctrl, model.kvco(params, band, vctrl)
 
@@ -445,8 +452,9 @@ def estimate(setting, params, ratio=18, jobs=2):
     return {"jitter_ps": jitter_ps, "sources": shares, "curves": curves, "figures": figures}
 
 
-def block_figures(setting, jobs):
-    """The model bench's block simulations, limited to what the estimate needs."""
+def block_figures(setting, jobs, ratio=18):
+    """The model bench's block simulations, limited to what the estimate needs: the tuning table of the bands near
+    the rate at the corner's own temperature, the pump, reset pulse, divider, filter and V-to-I."""
     path = ROOT / "bench" / "model.py"
     if not path.is_file():
         raise SystemExit("jitter: bench/model.py is missing, so give the parameters with --params")
@@ -455,7 +463,9 @@ def block_figures(setting, jobs):
     spec.loader.exec_module(bench)
     temp = int(round(bench.corner_temp(setting)))
     log(f"block simulations at {setting.corner}, {temp} C")
-    params = bench.characterise(setting, temps=(temp,), jobs=jobs, need=("freq", "pump", "pulse", "divider", "filter", "vtoi"))
+    table = bench.near_table(setting, temp, ratio * bench.FREF, spread=1)
+    params = bench.characterise(setting, temps=(temp,), jobs=jobs, need=("freq", "pump", "pulse", "divider", "filter", "vtoi"),
+                                tables=[table])
     params.to_json(setting.folder / "parameters.json")
     return params
 
@@ -479,7 +489,7 @@ def main():
     result = estimate(setting, params, jobs=args.jobs)
 
     # Print the estimate
-    print("note: random jitter is an estimate from the schematic (.noise and the impulse sensitivity)")
+    print("note: random jitter is an estimate from .noise and the ring's impulse sensitivity, not a transient noise run")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")
     for name, share in result["sources"].items():
         print(f"jitter_{name}_ps = {share:.3f}")

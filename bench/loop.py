@@ -99,26 +99,26 @@ def band_bits(code):
 
 
 def operating_point(table, target):
-    """Band, Vctrl and Kvco that put the oscillator on the target, from a tuning table at one temperature."""
+    """Band, Vctrl and Kvco that put the oscillator on the target, from the tuning table of the band that the scan found
+    nearest it."""
     # The model's tuning functions read only these fields of its parameters
+    code = table["nearest"]
     tuning = types.SimpleNamespace(vctrl_points=table["points"], freq=[table["freq"]], temps=[float(table["temp"])],
-                                   temp=float(table["temp"]))
-    middle = [model.frequency(tuning, band, 0.6) for band in range(len(table["freq"]))]
-    code = int(np.argmin(abs(np.array(middle) - target)))
-    log(f"band {code} runs at {middle[code] / 1e6:.1f} MHz with Vctrl at 0.6 V")
+                                   temp=float(table["temp"]), band_codes=table["codes"])
+    log(f"band {code} runs at {model.frequency(tuning, code, 0.6) / 1e6:.1f} MHz with Vctrl at 0.6 V")
     vctrl = model.lock_vctrl(tuning, code, target)
     if vctrl is None:
         raise SystemExit(f"loop: band {code} does not reach {target / 1e6:.0f} MHz inside the tuning table")
-    curve = ([float(volt) for volt in table["points"]], [float(value) for value in table["freq"][code]])
+    curve = ([float(volt) for volt in table["points"]], [float(value) for value in table["freq"][table["codes"].index(code)]])
     log("tuning " + ", ".join(f"{volt} V {value / 1e6:.1f} MHz" for volt, value in zip(*curve)))
     return code, vctrl, model.kvco(tuning, code, vctrl), curve
 
 
-def tuning_table(setting):
-    """The corner's oscillator table at its own temperature, and the CPU seconds that it took."""
+def tuning_table(setting, target):
+    """The tuning table at the corner's own temperature of the band nearest the target, and the CPU seconds that it took."""
     before = cpu_now()
     module = bench_model()
-    table = module.oscillator_table(setting, int(module.corner_temp(setting)))
+    table = module.near_table(setting, int(module.corner_temp(setting)), target)
     return table, cpu_now() - before
 
 
@@ -928,7 +928,7 @@ def main():
     if "vco" in setting.behavioural:
         code, vctrl, slope, curve = 0, 0.6, 600e6, None
     else:
-        table, table_cpu = tuning_table(setting)
+        table, table_cpu = tuning_table(setting, target)
         code, vctrl, slope, curve = operating_point(table, target)
     log(f"start at band {code}, Vctrl {vctrl:.4f} V from the tuning table, Kvco {slope / 1e6:.0f} MHz/V")
     emit(f"band = {code}")

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
+import osc_deck  # noqa: E402
 import rundeck  # noqa: E402
 from setting import Setting, level_sources, start_state  # noqa: E402
 
@@ -80,18 +81,35 @@ def figures(text, names, deck):
 
 def bench_body(path):
     """A bench deck without its title, its own includes and its .end, for Setting.deck."""
-    lines = Path(path).read_text().split("\n")[1:]
+    return deck_body(Path(path).read_text())
+
+
+def deck_body(text):
+    """Deck text without its title, its own includes and its .end."""
+    lines = text.split("\n")[1:]
     kept = [line for line in lines if not re.match(r"(?i)\s*\.(include|lib|end)\s*($|\s)", line)]
     return "\n".join(kept)
 
 
 # Oscillator tuning table
-def oscillator_table(setting, temp):
-    """f(band, V) at one temperature from the osc bench and its table writer."""
-    run = child(setting, f"osc_{temp:+d}", temp)
-    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", bench_body(ROOT / "bench" / "osc_model.sp")), 30)
-    post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py"), "--model"], cwd=ROOT, capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(run.folder)}, timeout=300)
+def oscillator_table(setting, temp, codes=None, points=None, name=None):
+    """f(band, V) at one temperature from the osc bench and its table writer.
+
+    codes and points narrow the deck to some bands and some of its Vctrl points; by default it is the whole
+    nine-point deck over every band.
+    """
+    run = child(setting, name or f"osc_{temp:+d}", temp)
+    options = []
+    if codes is None and points is None:
+        body = bench_body(ROOT / "bench" / "osc_model.sp")
+    else:
+        codes = list(range(osc_deck.BANDS) if codes is None else codes)
+        points = list(osc_deck.MODEL_POINTS if points is None else points)
+        body = deck_body(osc_deck.deck("osc_model.sp", codes=codes, points=points)[0])
+        options = ["--codes", ",".join(map(str, codes)), "--points", ",".join(f"{point:g}" for point in points)]
+    run.simulate(run.deck("osc", f"Oscillator tuning at {temp} C", body), 30)
+    post = subprocess.run([sys.executable, str(ROOT / "bench" / "osc_post.py"), "--model", *options], cwd=ROOT,
+                          capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(run.folder)}, timeout=300)
     if post.returncode != 0:
         raise SystemExit(f"model: osc_post failed at {temp} C: {post.stderr.strip()[-300:]}")
     table = {}
@@ -110,7 +128,25 @@ def oscillator_table(setting, temp):
     except KeyError as key:
         raise SystemExit(f"model: osc_table.csv at {temp} C lacks {key}") from None
     log(f"oscillator table at {temp} C: {len(bands)} bands, {freq[0][0] / 1e6:.0f} to {freq[-1][-1] / 1e6:.0f} MHz")
-    return {"points": points, "freq": freq, "temp": temp}
+    return {"points": points, "freq": freq, "temp": temp, "codes": bands}
+
+
+# The band scan reads every code at one Vctrl point, where the logic's search and the loop benches place the rate
+SCAN_POINT = 0.6
+
+
+def near_table(setting, temp, target, spread=0):
+    """Tuning table of the band nearest the target at SCAN_POINT and of `spread` bands either side, at every Vctrl
+    point, from a scan of every band at SCAN_POINT and a deck over those bands alone."""
+    scan = oscillator_table(setting, temp, points=(SCAN_POINT,), name=f"osc_scan_{temp:+d}")
+    middle = np.array([row[0] for row in scan["freq"]])
+    code = scan["codes"][int(np.argmin(abs(middle - target)))]
+    codes = [near for near in range(code - spread, code + spread + 1) if 0 <= near < osc_deck.BANDS]
+    log(f"band scan at {SCAN_POINT} V and {temp} C: band {code} runs nearest {target / 1e6:.0f} MHz, at "
+        f"{middle[scan['codes'].index(code)] / 1e6:.1f} MHz, so the table reads bands {codes[0]} to {codes[-1]}")
+    table = oscillator_table(setting, temp, codes=codes, name=f"osc_{temp:+d}")
+    table["nearest"] = code
+    return table
 
 
 # Pump currents against Vctrl
@@ -541,13 +577,18 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
             merged.update(result)
     if any(table["points"] != tables[0]["points"] for table in tables):
         raise SystemExit("model: the oscillator tables disagree on their Vctrl points")
+    if any(table["codes"] != tables[0]["codes"] for table in tables):
+        raise SystemExit("model: the oscillator tables disagree on their bands")
     order = sorted(range(len(tables)), key=lambda index: tables[index]["temp"])
     source = {"c2": merged.pop("c2")}
 
+    # Name the bands only where a table holds some of them
+    codes = tables[0]["codes"]
     params = model.Parameters(
         corner=setting.corner, vdd=setting.vdd, temp=corner_temp(setting), fref=FREF,
         vctrl_points=tables[0]["points"], temps=[float(tables[index]["temp"]) for index in order],
-        freq=[tables[index]["freq"] for index in order], source=source, **merged)
+        freq=[tables[index]["freq"] for index in order], source=source,
+        band_codes=[] if codes == list(range(osc_deck.BANDS)) else codes, **merged)
 
     # Fit the pulse figures last, since the fit runs the model on the other figures
     if "edge" in need:
@@ -595,17 +636,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def jitter_estimate(setting, params):
-    """The jitter estimate of bench/jitter.py; a missing module fails the bench, never a number."""
-    path = ROOT / "bench" / "jitter.py"
-    if not path.is_file():
-        raise SystemExit("model: bench/jitter.py is missing, so the typical corner has no jitter estimate")
-    spec = importlib.util.spec_from_file_location("jitter", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.estimate(setting, params, ratio=18, jobs=2)
-
-
 def generator(setting, args):
     """The command that writes these parameters, as a plant file says it."""
     command = " ".join(["python3", "bench/model.py", *sys.argv[1:]])
@@ -618,7 +648,6 @@ def main():
     parser.add_argument("--folder", help="run folder, build/model/CORNER by default")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--temps", help="comma list of the tuning table's temperatures, -40,27,125 by default")
-    parser.add_argument("--no-jitter", action="store_true", help="leave the jitter estimate out (prints no jitter figure)")
     parser.add_argument("--parameters-only", action="store_true", help="stop after writing parameters.json")
     parser.add_argument("--cases", help="also write the parameters to this file, as a plant file of the logic bench")
     args = parser.parse_args()
@@ -677,14 +706,6 @@ def main():
     print(f"trip_lo_v = {params.trip_lo:.4f}")
     print(f"trip_hi_v = {params.trip_hi:.4f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
-
-    # Jitter at the typical corner only
-    if setting.corner == "tt" and not args.no_jitter:
-        estimate = jitter_estimate(setting, params)
-        print(f"jitter_ps = {estimate['jitter_ps']:.3f}")
-        for name, share in estimate["sources"].items():
-            print(f"jitter_{name}_ps = {share:.3f}")
-        print(f"cpu_with_jitter_s = {cpu_seconds():.0f}")
 
     # Logic around the model
     import logic

@@ -42,7 +42,7 @@ def settle_time(code, settle):
     return 2.5 * settle if code % 8 == 0 else settle
 
 
-def schedule(points, first_wait, wait, settle, periods, tail):
+def schedule(points, first_wait, wait, settle, periods, tail, codes=range(BANDS)):
     """Start, window start and window end of every segment, by Vctrl point and code.
 
     wait is one time for every Vctrl step, or one for each step in turn.
@@ -53,9 +53,9 @@ def schedule(points, first_wait, wait, settle, periods, tail):
     segments = []
     now = 0.0
     for point, vctrl in enumerate(points):
-        for code in range(BANDS):
+        for index, code in enumerate(codes):
             begin = now
-            if code == 0:
+            if index == 0:
                 now += first_wait if point == 0 else waits[point - 1]
             opens = now + settle_time(code, settle)
             closes = opens + periods * period_bound(code, vctrl)
@@ -71,29 +71,35 @@ def pwl(times_values):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def deck(name="osc.sp", first_wait=80e-9, wait=None, settle=2e-9, periods=2, tail=0.3e-9, step=40e-12, trtol=3, usage=False):
-    """Text of one of DECKS and its length in s."""
+def deck(name="osc.sp", first_wait=80e-9, wait=None, settle=2e-9, periods=2, tail=0.3e-9, step=40e-12, trtol=3, usage=False,
+         codes=range(BANDS), points=None):
+    """Text of one of DECKS and its length in s, over some codes and Vctrl points if asked."""
     title, levels, step_wait = DECKS[name]
-    segments, stop = schedule(levels, first_wait, step_wait if wait is None else wait, settle, periods, tail)
+    if points is not None:
+        if any(point not in levels[1:] for point in points[1:]) or list(points) != sorted(points):
+            raise ValueError(f"points: {points} must rise through the points of {name}, {levels}")
+        step_wait = tuple(step_wait[levels.index(point) - 1] for point in points[1:])
+        levels = tuple(points)
+    segments, stop = schedule(levels, first_wait, step_wait if wait is None else wait, settle, periods, tail, codes)
     edge = 100e-12
     ramp = 0.25e-9
 
     # band bits, each inverter input falls when its bit sets
     bit_lines = []
     for bit in range(BITS):
-        points = [(0.0, "{vdd}")]
-        level = 0
+        level = (codes[0] >> bit) & 1
+        pairs = [(0.0, "0" if level else "{vdd}")]
         for _, code, begin, _, _ in segments:
             value = (code >> bit) & 1
             if value != level and begin > 0:
-                points += [(begin, "0" if level else "{vdd}"), (begin + edge, "{vdd}" if level else "0")]
+                pairs += [(begin, "0" if level else "{vdd}"), (begin + edge, "{vdd}" if level else "0")]
             level = value
-        bit_lines.append(f"vbit{bit} bit{bit}_in 0 {pwl(points)}")
+        bit_lines.append(f"vbit{bit} bit{bit}_in 0 {pwl(pairs)}")
 
     # Vctrl, stepped in 1 ns as each point's code 0 starts
     vctrl_points = [(0.0, levels[0])]
     for point, code, begin, _, _ in segments:
-        if code == 0 and point > 0:
+        if code == codes[0] and point > 0:
             vctrl_points += [(begin, levels[point - 1]), (begin + 1e-9, levels[point])]
 
     # window marker, 0.5 at the window's ends

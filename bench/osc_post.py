@@ -36,9 +36,13 @@ def average(time, value, start, stop):
 def main():
     parser = argparse.ArgumentParser(description="Read the tuning table from an oscillator bench's osc_wave.txt in $SIGNOFF_DIR.")
     parser.add_argument("--model", action="store_true", help="the wave comes from osc_model.sp, not osc.sp")
+    parser.add_argument("--codes", help="comma list of the band codes that the deck steps through, all by default")
+    parser.add_argument("--points", help="comma list of the deck's Vctrl points, its own by default")
     args = parser.parse_args()
     deck = "osc_model.sp" if args.model else "osc.sp"
     _, points, _ = DECKS[deck]
+    points = [float(value) for value in args.points.split(",")] if args.points else list(points)
+    codes = [int(value) for value in args.codes.split(",")] if args.codes else list(range(BANDS))
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "osc_wave.txt"
     print(f"reading {path}")
@@ -51,7 +55,7 @@ def main():
     # find the measurement windows
     starts = crossings(time, window, 0.5, "rise")
     stops = crossings(time, window, 0.5, "fall")
-    count = len(points) * BANDS
+    count = len(points) * len(codes)
     if len(starts) != count or len(stops) != count or (stops <= starts).any():
         raise SystemExit(f"osc_post: found {len(starts)} window starts and {len(stops)} stops, expected the {count} windows of {deck}")
     print(f"found {count} segments")
@@ -60,7 +64,11 @@ def main():
     middle = 0.5 * (starts + stops)
     levels = [columns[f"v(band{index})"] for index in range(BITS)]
     bits = [np.interp(middle, time, level) for level in levels]
-    codes = band_codes(bits, min(level.min() for level in levels), max(level.max() for level in levels))
+    read = band_codes(bits, min(level.min() for level in levels), max(level.max() for level in levels))
+    stray = sorted(set(read.tolist()) - set(codes))
+    if stray:
+        raise SystemExit(f"osc_post: the wave steps through codes {stray}, which the deck does not list")
+    rows = np.array([codes.index(code) for code in read])
     vctrl = np.interp(middle, time, columns["v(vctrl)"])
 
     # measure each window
@@ -75,16 +83,19 @@ def main():
             # average the supply current over whole periods only
             inside = rises[(rises >= start) & (rises <= stop)]
             drawn[index] = average(time, current, inside[0], inside[-1]) * 1e3
-    table = tuning_table(frequency, codes, vctrl, points, BANDS)
-    supply = tuning_table(drawn, codes, vctrl, points, BANDS)
+    table = tuning_table(frequency, rows, vctrl, points, len(codes))
+    supply = tuning_table(drawn, rows, vctrl, points, len(codes))
 
     # write the tuning table
     with open(folder / "osc_table.csv", "w") as handle:
         handle.write("band,vctrl,mhz,ma\n")
-        for band in range(BANDS):
+        for row, band in enumerate(codes):
             for point, voltage in enumerate(points):
-                handle.write(f"{band},{voltage},{table[band, point]:.2f},{supply[band, point]:.3f}\n")
+                handle.write(f"{band},{voltage},{table[row, point]:.2f},{supply[row, point]:.3f}\n")
     print(f"wrote {folder / 'osc_table.csv'}")
+    if len(codes) < BANDS or not {0.45, 0.75} <= set(points):
+        print(f"osc_post: {len(codes)} of {BANDS} bands read at {len(points)} points, so the range figures are left out")
+        return 0
 
     # report the range over the Vctrl window, the band step over every point read
     ends = [points.index(0.45), points.index(0.75)]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, and a review of the plan changed after it added P1 to P5. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, a review of the plan changed after it added P1 to P5, and a review of the drawn-pump landing added the rows from D1 on. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,13 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - serious
      - The step at tt uses the two runs, as at ss and ff. The whole deck at tt keeps the logic, the acquisition, lock, spur, static phase and power.
      - The CI's longest-run CPU, printed by ``.ci/run``, and the README's CPU figures.
+   * - D1
+     - A deck store keyed by each deck's text let the loop bench take the model bench's runs and the other way round (the tuning tables, the edge deck, the pump, pulse, divider, filter and V-to-I decks), so the model side of the agreement and in-core rows, and the settling run's curve, pole and load, came from another bench's run.
+     - serious
+     - The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning deck at the corner's own temperature scans every band at 0.6 V and then reads only the band nearest the rate at all nine Vctrl points (``doc/notes/signoff-shared-decks.md``).
+     - ``make signoff`` and ``.ci/run`` name no store and no bench reads another's folder; the CI's total CPU, printed by ``.ci/run`` and given by bench in the README's cost table.
+   * - D9
+     - CPU was spent twice: the replica finger fault was planted in both configurations, the jitter fault reran the whole model bench with its -40 and 125 C tuning tables for a row that reads none of them, and the whole deck ran about 0.35 us past its lock window.
+     - minor
+     - The replica finger fault is planted once, where the drawn pump is signed off. The jitter row has a bench of its own at tt (``bench/jitter.py``: the tuning table of the bands next to 900 MHz, the block decks that the loop's transfer functions read, the ring's impulse sensitivity and the .noise runs), and the locked limits name its figure jitter.jitter_ps. The whole deck ends when its lock window ends, decided inside the run.
+     - The fault ``fixed_current_filter_short``, which reruns only the jitter bench; the CI's total CPU and the README's cost table.

@@ -8,8 +8,10 @@ import numpy as np
 def _curve(params, band, temp):
     """Measured f(V) of one band at a temperature, interpolated linearly between the table's temperatures."""
     table = np.asarray(params.freq, dtype=float)
-    if not 0 <= band < table.shape[1]:
-        raise ValueError(f"band {band} is outside 0..{table.shape[1] - 1}")
+    codes = list(getattr(params, "band_codes", None) or range(table.shape[1]))
+    if band not in codes:
+        raise ValueError(f"band {band} is not in the frequency table, which holds bands {codes[0]} to {codes[-1]}")
+    band = codes.index(band)
     temps = np.asarray(params.temps, dtype=float)
     temp = params.temp if temp is None else temp
     if temps.size == 1:
@@ -140,7 +142,7 @@ def lock_vctrl(params, band, target, temp=None, near=None):
 def serving_bands(params, target, temp=None, low=0.45, high=0.75):
     """Bands whose f(V) over low..high holds the target at the temperature."""
     found = []
-    for band in range(params.bands):
+    for band in params.codes:
         ends = frequency(params, band, np.array([low, high]), temp)
         if min(ends) <= target <= max(ends):
             found.append(band)

@@ -39,6 +39,7 @@ class Parameters:
     q_edge: float = math.nan
     vtoi_vctrl: list = field(default_factory=lambda: [0.45, 0.6, 0.75])
     vtoi_rail: list = field(default_factory=list)
+    band_codes: list = field(default_factory=list)
     source: dict = field(default_factory=dict)
     generated_by: str = ""
 
@@ -78,6 +79,15 @@ class Parameters:
         if np.any(freq <= 0):
             raise ValueError("parameters: freq holds a value that is not positive")
 
+        # A table of some bands names their codes, one a row of freq
+        if len(self.band_codes):
+            codes = self.band_codes
+            if not all(isinstance(code, int) and not isinstance(code, bool) and code >= 0 for code in codes):
+                raise ValueError(f"parameters: band_codes must be whole codes, got {codes!r}")
+            if len(codes) != freq.shape[1] or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+                raise ValueError(f"parameters: band_codes must name each of the {freq.shape[1]} bands of freq once, "
+                                 f"rising, got {codes!r}")
+
         vctrl = _array("pump_vctrl", self.pump_vctrl, 1)
         for name in ("i_up", "i_dn"):
             current = _array(name, getattr(self, name), 1)
@@ -99,6 +109,11 @@ class Parameters:
     @property
     def bands(self):
         return len(self.freq[0])
+
+    @property
+    def codes(self):
+        """Band codes of freq's rows."""
+        return list(self.band_codes) if len(self.band_codes) else list(range(self.bands))
 
     def to_json(self, path):
         """Write the parameters as JSON."""

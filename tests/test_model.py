@@ -293,3 +293,35 @@ def test_pulse_core_feeds_the_pfd_from_its_own_port():
     pfd = next(line for line in text.split("\n") if line.lower().startswith("xpfd "))
     assert pfd.split()[4] == "fb_pfd" and " fb " not in pfd
     assert "xdivn vdd vss pd half ratio1 ratio0 fb canlume_divn" in text
+
+
+def test_band_codes_name_the_rows_of_a_partial_table():
+    print("tuning table of some bands, read by code")
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    rows = [[800e6 + 100e6 * row + 600e6 * (point - 0.6) for point in points] for row in range(3)]
+    params = linear_loop(freq=[rows], band_codes=[24, 25, 26])
+    assert params.codes == [24, 25, 26]
+    assert model.frequency(params, 25, 0.6) == pytest.approx(900e6)
+    assert model.serving_bands(params, 850e6) == [24, 25]
+    assert model.serving_bands(params, 1e9) == [26]
+    with pytest.raises(ValueError, match="band 23 is not in the frequency table"):
+        model.frequency(params, 23, 0.6)
+
+
+@pytest.mark.parametrize("codes, message", [([24, 25], "name each of the 3 bands"), ([25, 24, 26], "rising"),
+                                            ([24, 25, 26.5], "whole codes")])
+def test_band_codes_must_match_the_table(codes, message):
+    print(f"band codes {codes} against a table of three bands")
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    rows = [[800e6 + 100e6 * row + 600e6 * (point - 0.6) for point in points] for row in range(3)]
+    with pytest.raises(ValueError, match=message):
+        linear_loop(freq=[rows], band_codes=codes)
+
+
+def test_band_codes_survive_the_round_trip(tmp_path):
+    print("band codes written and read back")
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    params = linear_loop(freq=[[[900e6 + 600e6 * (point - 0.6) for point in points]]], band_codes=[26])
+    params.to_json(tmp_path / "parameters.json")
+    again = model.Parameters.from_json(tmp_path / "parameters.json")
+    assert again.codes == [26] and model.frequency(again, 26, 0.6) == pytest.approx(900e6)

@@ -167,3 +167,40 @@ def test_post_fails_without_a_wave(tmp_path):
     print("osc_post: no osc_wave.txt")
     done, figures = run_post(tmp_path)
     assert done.returncode != 0 and not figures
+
+
+def test_subset_deck_reads_its_codes_at_every_point():
+    print("deck writer: three bands at every model point")
+    codes = [25, 26, 27]
+    segments, _ = osc_deck.schedule(POINTS["osc_model.sp"], **timing("osc_model.sp"), codes=codes)
+    assert [(point, code) for point, code, *_ in segments] == [(point, code) for point in range(9) for code in codes]
+    for point, code, begin, opens, _ in segments:
+        wait = 0.0
+        if code == codes[0]:
+            wait = DEFAULTS["first_wait"] if point == 0 else WAITS["osc_model.sp"][point - 1]
+        assert opens - begin == pytest.approx(wait + 2e-9)
+
+
+def test_scan_deck_reads_every_code_at_one_point():
+    print("deck writer: every band at 0.6 V alone")
+    text, stop = osc_deck.deck("osc_model.sp", points=(0.6,))
+    assert "vctrl_source vctrl_drive 0 pwl(0.0000n 0.6)" in text
+    assert text.count("\nxbit") == 5
+    full_text, full_stop = osc_deck.deck("osc_model.sp")
+    assert stop < full_stop / 5
+
+
+def test_subset_deck_takes_the_waits_of_its_own_steps():
+    print("deck writer: waits of a deck over some points")
+    _, stop = osc_deck.deck("osc_model.sp", codes=[26])
+    segments, expected = osc_deck.schedule(POINTS["osc_model.sp"], **timing("osc_model.sp"), codes=[26])
+    assert stop == pytest.approx(expected)
+    with pytest.raises(ValueError, match="must rise through the points"):
+        osc_deck.deck("osc_model.sp", points=(0.6, 0.5))
+
+
+def test_subset_deck_starts_on_its_first_code():
+    print("deck writer: band bits of a deck that starts on band 25")
+    text, _ = osc_deck.deck("osc_model.sp", codes=[25, 26, 27])
+    starts = {line.split()[0]: line.split("pwl(")[1].split()[1].rstrip(")") for line in text.split("\n") if line.startswith("vbit")}
+    assert starts == {f"vbit{bit}": "0" if (25 >> bit) & 1 else "{vdd}" for bit in range(5)}

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ## Running it
 
-The model bench calls `estimate()` from `bench/jitter.py` at the typical corner and prints `jitter_ps` with one `jitter_<source>_ps` line for each source. To run the estimate alone at a corner, with the block simulations it needs and the plot:
+The jitter row has a bench of its own, `bench/jitter.py`, which the sign-off runs at the typical corner. It runs the block decks that the loop's transfer functions read (a band scan at 0.6 V and the tuning table of the band nearest 900 MHz and its two neighbours, at the corner's own temperature, and the pump, reset pulse, divider, filter and V-to-I decks), then the ring's kicks and the .noise runs, and prints `jitter_ps` with one `jitter_<source>_ps` line for each source. To run it at a corner by hand, with the plot:
 
     make jitter CORNER=tt
 
@@ -81,6 +81,6 @@ Kicks of 10 fC in place of 5 fC changed the ring's share by 1 % (4.29 ps against
 
 ## Planted fault
 
-`tests/faults/fixed_current_filter_short.patch` draws the fixed oscillator current's filter resistor at 9 um for 900 um (about 4.7 kohm for 470 kohm), so the bias filter's corner moves from under 30 kHz to about 3 MHz. The sign-off plants it in a copy of the project and reruns the row jitter. On a patched copy, `python3 bench/jitter.py --corner tt` (schematic parameters from its own block simulations) gave an estimate of 22.4 ps, with the bias cell's share at 20.2 ps against 1.45 ps in the clean design.
+`tests/faults/fixed_current_filter_short.patch` draws the fixed oscillator current's filter resistor at 9 um for 900 um (about 4.7 kohm for 470 kohm), so the bias filter's corner moves from under 30 kHz to about 3 MHz. The sign-off plants it in a copy of the project and reruns the row jitter, which runs the jitter bench alone. On a patched copy, `python3 bench/jitter.py --corner tt` (schematic parameters from its own block simulations) gave an estimate of 22.4 ps, with the bias cell's share at 20.2 ps against 1.45 ps in the clean design.
 
 A fault on the phase margin was tried first: the loop filter resistor drawn at a tenth of its length gave 9.4 deg on a patched copy at tt. It is not in the sign-off, because a fault reruns its row at every corner it names, and the model bench at three corners costs about half an hour of CPU, while the jitter row runs at tt alone.

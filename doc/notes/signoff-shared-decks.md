@@ -1,19 +1,19 @@
-# Sign-off: decks that two benches ran alike
+# Sign-off: one bench's results in another
 
 ## What failed
 
-With the drawn pump in the loop, the clean-clone CI run of commit e5ce385, alone on an 8-core machine, printed 196.5 min of CPU in all against its 200 min budget (54 min 37 s of wall time, 26.6 min for the longest ngspice run). The run of 5aeeae6 had printed 209.5 min while another simulation job shared the machine; both gave the same figures to the printed digit.
+With the drawn pump in the loop, the clean-clone CI run of commit e5ce385 printed 196.5 min of CPU in all against its 200 min budget. The next change added a deck store (the former `bench/deckstore.py`): `make signoff` named a fresh store to the benches, and a block deck whose text and included files matched a deck that another bench had already run took that run's log and files in place of its own run. The clean-clone CI run of commit 2697356 then printed 178.8 min.
+
+The store broke the rule that benches share no results. The loop bench took the model bench's tuning table at the corner's temperature, its edge deck and its pump, pulse, divider, filter and V-to-I decks, and the other way round, so the model side of agree_peak, agree_settle and the in-core rows, and the settling run's curve, pole and load, could come from another bench's run.
 
 ## Cause
 
-`signoff run signoff/canlume.toml` runs the model bench and the loop bench at each of tt, ss and ff. The loop bench measures the block figures that its model comparison needs with the model bench's own functions: the oscillator's tuning table at the corner's temperature, the edge deck of the core, and the pump, reset pulse, divider, filter and V-to-I decks. In the run of e5ce385 every one of these 24 decks had the same key as the model bench's deck at that corner (bench/deckstore.py: the same text and the same included files apart from comments), and their waves were identical to the byte where compared (the tuning tables at tt and ff). They took 18.7 min of CPU in the loop bench, 13.1 min of it the three tuning tables.
+The loop bench measured its model's block figures with the model bench's own functions, and those ran the model bench's whole nine-point tuning deck over all 32 bands at the corner's temperature. The three tuning tables took 13.1 of the 18.7 CPU minutes that the loop bench spent on these decks, although the loop bench reads one band of them.
 
 ## Fix
 
-`make signoff` gives each sign-off a fresh, empty deck store (build/deckstore) and names it to the benches with CANLUME_DECK_STORE. The model bench's block decks are marked shared. The first bench to reach a shared deck runs it under the deck's lock and stores its log and the files that ngspice wrote; a bench that asks for a deck of the same key takes them, or waits on the lock while the first run goes on. The key holds the deck's text, each included file's content down through nested includes with comment lines left out, and the start-up file that ngspice reads; a file of the kit enters by its path and section. A deck that differs in anything ngspice reads runs again, so a fault that signoff plants in a copy of the project reruns every deck that reads the patched file.
+The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning table now comes from two short decks at the corner's own temperature. The first reads every band at 0.6 V only and picks the band that runs nearest the rate there, as before. The second reads that band at all nine Vctrl points of the model's deck, with the same waits after each Vctrl step. The settling run's behavioural oscillator, the ten-cycle run's start and the model's side of the comparison read this table. The jitter bench reads the same two decks, with one band either side of the nearest so that it can pick the serving band that locks nearest 0.6 V, and it fails when that band lies at the edge of the bands that it read.
 
-Without CANLUME_DECK_STORE, as in `make loop` or `make model`, every deck runs. The loop bench's printed characterise_cpu_s counts only the decks that it ran itself, so it varies with which bench reached a deck first; no row reads it.
+The model's parameters name the band codes of a partial table (`band_codes`), so a band that was not read fails by name instead of being taken from another row.
 
-## Result
-
-The clean-clone CI run of commit 2697356, the same design with the deck store, alone on the same kind of 8-core machine, printed 178.8 min of CPU in all, 54 min 13 s of wall time and 29.7 min for the longest ngspice run (the whole deck at tt, 26.6 min in the run of e5ce385), and every row's worst figure as before.
+At tt and 27 C the band scan takes 0.36 us of simulated time and the one-band table 0.94 us, against 3.48 us for the whole deck over all bands.
