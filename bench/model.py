@@ -131,20 +131,23 @@ def oscillator_table(setting, temp, codes=None, points=None, name=None):
     return {"points": points, "freq": freq, "temp": temp, "codes": bands}
 
 
-# The band scan reads every code at one Vctrl point, where the logic's search and the loop benches place the rate
+# The band scan reads every code at one Vctrl point, where the logic's search and the loop benches place the rate.
+# The loop and jitter benches work near the lock point, so their table reads the window's points alone, which halves
+# the waits after the Vctrl steps that set the deck's length.
 SCAN_POINT = 0.6
+NEAR_POINTS = (0.45, 0.525, 0.6, 0.675, 0.75)
 
 
 def near_table(setting, temp, target, spread=0):
-    """Tuning table of the band nearest the target at SCAN_POINT and of `spread` bands either side, at every Vctrl
-    point, from a scan of every band at SCAN_POINT and a deck over those bands alone."""
+    """Tuning table of the band nearest the target at SCAN_POINT and of `spread` bands either side, over the Vctrl
+    window, from a scan of every band at SCAN_POINT and a deck over those bands alone."""
     scan = oscillator_table(setting, temp, points=(SCAN_POINT,), name=f"osc_scan_{temp:+d}")
     middle = np.array([row[0] for row in scan["freq"]])
     code = scan["codes"][int(np.argmin(abs(middle - target)))]
     codes = [near for near in range(code - spread, code + spread + 1) if 0 <= near < osc_deck.BANDS]
     log(f"band scan at {SCAN_POINT} V and {temp} C: band {code} runs nearest {target / 1e6:.0f} MHz, at "
         f"{middle[scan['codes'].index(code)] / 1e6:.1f} MHz, so the table reads bands {codes[0]} to {codes[-1]}")
-    table = oscillator_table(setting, temp, codes=codes, name=f"osc_{temp:+d}")
+    table = oscillator_table(setting, temp, codes=codes, points=NEAR_POINTS, name=f"osc_{temp:+d}")
     table["nearest"] = code
     return table
 

@@ -205,7 +205,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
    * - D1
      - A deck store keyed by each deck's text let the loop bench take the model bench's runs and the other way round (the tuning tables, the edge deck, the pump, pulse, divider, filter and V-to-I decks), so the model side of the agreement and in-core rows, and the settling run's curve, pole and load, came from another bench's run.
      - serious
-     - The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning deck at the corner's own temperature scans every band at 0.6 V and then reads only the band nearest the rate at all nine Vctrl points (``doc/notes/signoff-shared-decks.md``).
+     - The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning deck at the corner's own temperature scans every band at 0.6 V and then reads only the band nearest the rate over the Vctrl window (``doc/notes/signoff-shared-decks.md``).
      - ``make signoff`` and ``.ci/run`` name no store and no bench reads another's folder; the CI's total CPU, printed by ``.ci/run`` and given by bench in the README's cost table.
    * - D9
      - CPU was spent twice: the replica finger fault was planted in both configurations, the jitter fault reran the whole model bench with its -40 and 125 C tuning tables for a row that reads none of them, and the whole deck ran about 0.35 us past its lock window.

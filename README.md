@@ -239,16 +239,14 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, model and loop benches at the typical, slow and fast corners, runs the logic bench once and the pump's fixed-seed mismatch samples, plants the three faults of `tests/faults/` (two in circuits, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants two layout faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, and the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on.
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, clkgate, model and loop benches at the typical, slow and fast corners and the jitter bench at the typical corner, runs the logic bench once and the pump's fixed-seed mismatch samples, plants two faults of `tests/faults/` (one in a circuit, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants the other two faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on, and the ngspice CPU of each bench (`.ci/cpu_table.py`).
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
-| `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16, in the schematic and the layout | pump_mismatch, in both configurations |
+| `tests/faults/pump_replica_finger.patch` | the pump's replica up mirror drawn with 15 fingers for 16, in the schematic and the layout | pump_mismatch of `signoff/canlume_pump.toml`, on the extracted pump |
 | `tests/faults/pump_cascode_bias_line.patch` | the layout's down-cascode gate bar run to the up cascodes' bias column | LVS of canlume_pump |
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
-
-`make signoff` gives each sign-off a fresh deck store, so that a block deck which the model bench and the loop bench both run at a corner, with the same text and the same included files, runs once and the second bench takes its log and files (`bench/deckstore.py`, `doc/notes/signoff-shared-decks.md`). A deck that reads a file that a fault patches runs again in that fault's copy.
 
 The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine, and printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The clean-clone CI run of commit e5ce385, the same design alone on the machine before the deck store, gave the same figures to the printed digit and printed 54 min 37 s, 196.5 min and 26.6 min; the loop bench's copies of the model bench's decks took 18.7 min of that CPU. The clean-clone CI run of commit 2697356, with the deck store and the machine otherwise idle, gave every row's worst figure, the pump's area and its wiring capacitance as in the main table and printed 54 min 13 s of wall time, 178.8 min of CPU in all and 29.7 min for the longest single ngspice run, again the whole deck at tt; that run's CPU time moves by a few minutes from machine to machine. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ## Running it
 
-The jitter row has a bench of its own, `bench/jitter.py`, which the sign-off runs at the typical corner. It runs the block decks that the loop's transfer functions read (a band scan at 0.6 V and the tuning table of the band nearest 900 MHz and its two neighbours, at the corner's own temperature, and the pump, reset pulse, divider, filter and V-to-I decks), then the ring's kicks and the .noise runs, and prints `jitter_ps` with one `jitter_<source>_ps` line for each source. To run it at a corner by hand, with the plot:
+The jitter row has a bench of its own, `bench/jitter.py`, which the sign-off runs at the typical corner. It runs the block decks that the loop's transfer functions read (a band scan at 0.6 V and the tuning table of the band nearest 900 MHz and its two neighbours over the Vctrl window, at the corner's own temperature, and the pump, reset pulse, divider, filter and V-to-I decks), then the ring's kicks and the .noise runs, and prints `jitter_ps` with one `jitter_<source>_ps` line for each source. To run it at a corner by hand, with the plot:
 
     make jitter CORNER=tt
 

@@ -12,8 +12,10 @@ The loop bench measured its model's block figures with the model bench's own fun
 
 ## Fix
 
-The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning table now comes from two short decks at the corner's own temperature. The first reads every band at 0.6 V only and picks the band that runs nearest the rate there, as before. The second reads that band at all nine Vctrl points of the model's deck, with the same waits after each Vctrl step. The settling run's behavioural oscillator, the ten-cycle run's start and the model's side of the comparison read this table. The jitter bench reads the same two decks, with one band either side of the nearest so that it can pick the serving band that locks nearest 0.6 V, and it fails when that band lies at the edge of the bands that it read.
+The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning table now comes from two short decks at the corner's own temperature. The first reads every band at 0.6 V only and picks the band that runs nearest the rate there, as before. The second reads that band at the five Vctrl points of the window (0.45 to 0.75 V in steps of 75 mV), with the model deck's waits after each Vctrl step. These loop runs hold Vctrl within a few millivolts of the lock point, so the model deck's points beyond the window serve none of them, and the waits after the Vctrl steps, not the band's windows, set such a deck's length. The settling run's behavioural oscillator, the ten-cycle run's start and the model's side of the comparison read this table. The jitter bench reads the same two decks, with one band either side of the nearest so that it can pick the serving band that locks nearest 0.6 V, and it fails when that band lies at the edge of the bands that it read.
 
 The model's parameters name the band codes of a partial table (`band_codes`), so a band that was not read fails by name instead of being taken from another row.
 
-At tt and 27 C the band scan takes 0.36 us of simulated time and the one-band table 0.94 us, against 3.48 us for the whole deck over all bands.
+The first deck over bands 25 to 27 failed in its table writer, which found codes 1 to 3 in the wave. The deck writer started every band bit at 0, as the full deck does from code 0, and writes a change only after time zero, so the first segment ran on code 0 in place of code 25. Each bit now starts at the first listed code's level.
+
+The band scan takes 0.36 us of simulated time and the one-band table 0.43 us, against 3.48 us for the model's deck over all bands and nine points. In a loop run at ff on this design (`python3 bench/loop.py --corner ff --method split`, schematic pump), the scan took 30 s of CPU and a one-band table over all nine points 118 s, where the model deck had taken about 4.4 min.
