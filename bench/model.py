@@ -11,6 +11,7 @@ import resource
 import subprocess
 import sys
 import time
+import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -550,6 +551,26 @@ def window_trips(setting):
             "trip_hi": found["hi_set"], "trip_hi_release": found["hi_clear"]}
 
 
+# Bands either side of those that serve a rate at 27 C or at the corner's own temperature, which the temperature ramps
+# may step into. The tracker stepped at most twice on the ramps of the drift rows.
+REACH_MARGIN = 3
+
+
+def reach_bands(tables):
+    """Bands that serve any rate in one of the whole tables, with REACH_MARGIN bands either side."""
+    serving = set()
+    for table in tables:
+        tuning = types.SimpleNamespace(vctrl_points=table["points"], freq=[table["freq"]], temps=[float(table["temp"])],
+                                       temp=float(table["temp"]), band_codes=table["codes"], codes=table["codes"])
+        for ratio in RATIOS:
+            serving |= set(model.serving_bands(tuning, ratio * FREF, low=WINDOW[0], high=WINDOW[-1]))
+    if not serving:
+        raise SystemExit("model: no band serves any rate, so the other temperatures' tables have no bands to read")
+    codes = list(range(max(min(serving) - REACH_MARGIN, 0), min(max(serving) + REACH_MARGIN, osc_deck.BANDS - 1) + 1))
+    log(f"bands {min(serving)} to {max(serving)} serve a rate, so the other temperatures read bands {codes[0]} to {codes[-1]}")
+    return codes
+
+
 def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
     """Block simulations at the setting's corner, as model.Parameters.
 
@@ -565,12 +586,22 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
         raise SystemExit(f"model: no such parameter group {sorted(unknown)}")
     need |= {"freq", "pump", "pulse", "divider", "filter", "vtoi"}
     done = {int(table["temp"]) for table in tables}
-    tasks = [(oscillator_table, (setting, int(temp))) for temp in temps if int(temp) not in done]
+
+    # Read every band at 27 C, where the logic's drift ramps calibrate, and at the corner's own temperature, and only
+    # the bands that the rows can reach at the other temperatures
+    whole = {27, int(round(corner_temp(setting)))}
+    first = [int(temp) for temp in temps if int(temp) not in done and (int(temp) in whole or len(temps) == 1)]
+    later = [int(temp) for temp in temps if int(temp) not in done and int(temp) not in first]
+    tasks = [(oscillator_table, (setting, temp)) for temp in first]
     tasks += [(function, (setting,)) for group, function in (
         ("pump", pump_currents), ("pulse", reset_pulse), ("divider", divider_delay), ("filter", filter_values),
         ("vtoi", vtoi_pole), ("preset", preset_source), ("window", window_trips)) if group in need]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         running = [pool.submit(function, *arguments) for function, arguments in tasks]
+        if later:
+            full = [job.result() for job, (function, _) in zip(running, tasks) if function is oscillator_table]
+            codes = reach_bands([table for table in (*tables, *full) if int(table["temp"]) in whole])
+            running += [pool.submit(oscillator_table, setting, temp, codes) for temp in later]
         results = [job.result() for job in running]
     tables = [table for table in tables if int(table["temp"]) in {int(temp) for temp in temps}]
     tables += [result for result in results if "freq" in result]
@@ -580,18 +611,19 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
             merged.update(result)
     if any(table["points"] != tables[0]["points"] for table in tables):
         raise SystemExit("model: the oscillator tables disagree on their Vctrl points")
-    if any(table["codes"] != tables[0]["codes"] for table in tables):
-        raise SystemExit("model: the oscillator tables disagree on their bands")
     order = sorted(range(len(tables)), key=lambda index: tables[index]["temp"])
     source = {"c2": merged.pop("c2")}
 
-    # Name the bands only where a table holds some of them
-    codes = tables[0]["codes"]
+    # Leave a band that a table did not read as NaN, and name the bands only where no table reads them all
+    codes = sorted(set().union(*(table["codes"] for table in tables)))
+    freq = []
+    for index in order:
+        rows = dict(zip(tables[index]["codes"], tables[index]["freq"]))
+        freq.append([rows.get(code, [math.nan] * len(tables[0]["points"])) for code in codes])
     params = model.Parameters(
         corner=setting.corner, vdd=setting.vdd, temp=corner_temp(setting), fref=FREF,
-        vctrl_points=tables[0]["points"], temps=[float(tables[index]["temp"]) for index in order],
-        freq=[tables[index]["freq"] for index in order], source=source,
-        band_codes=[] if codes == list(range(osc_deck.BANDS)) else codes, **merged)
+        vctrl_points=tables[0]["points"], temps=[float(tables[index]["temp"]) for index in order], freq=freq,
+        source=source, band_codes=[] if codes == list(range(osc_deck.BANDS)) else codes, **merged)
 
     # Fit the pulse figures last, since the fit runs the model on the other figures
     if "edge" in need:

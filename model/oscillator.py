@@ -14,15 +14,21 @@ def _curve(params, band, temp):
     band = codes.index(band)
     temps = np.asarray(params.temps, dtype=float)
     temp = params.temp if temp is None else temp
-    if temps.size == 1:
-        if temp != temps[0]:
-            raise ValueError(f"the frequency table holds {temps[0]} C only, not {temp} C")
-        return table[0, band]
+    if temps.size == 1 and temp != temps[0]:
+        raise ValueError(f"the frequency table holds {temps[0]} C only, not {temp} C")
     if not temps[0] <= temp <= temps[-1]:
         raise ValueError(f"temperature {temp} C lies outside the table's {temps[0]}..{temps[-1]} C")
-    upper = int(np.clip(np.searchsorted(temps, temp), 1, temps.size - 1))
-    share = (temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
-    return (1 - share) * table[upper - 1, band] + share * table[upper, band]
+
+    # Take a table's own temperature alone, since a band may be unmeasured at the others
+    if temp in temps:
+        curve = table[int(np.flatnonzero(temps == temp)[0]), band]
+    else:
+        upper = int(np.clip(np.searchsorted(temps, temp), 1, temps.size - 1))
+        share = (temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
+        curve = (1 - share) * table[upper - 1, band] + share * table[upper, band]
+    if not np.isfinite(curve).all():
+        raise ValueError(f"band {codes[band]} was not measured at every temperature that {temp:g} C lies between")
+    return curve
 
 
 @lru_cache(maxsize=16)

@@ -69,15 +69,25 @@ class Parameters:
 
         points = _array("vctrl_points", self.vctrl_points, 1)
         temps = _array("temps", self.temps, 1)
-        freq = _array("freq", self.freq, 3)
+        freq = _array("freq", self.freq, 3, unmeasured=True)
         if points.size < 3 or np.any(np.diff(points) <= 0):
             raise ValueError("parameters: vctrl_points must hold at least 3 rising values")
         if np.any(np.diff(temps) <= 0):
             raise ValueError("parameters: temps must rise")
         if freq.shape[0] != temps.size or freq.shape[2] != points.size:
             raise ValueError(f"parameters: freq has shape {freq.shape}, expected ({temps.size}, bands, {points.size})")
-        if np.any(freq <= 0):
+        if np.any(freq[np.isfinite(freq)] <= 0):
             raise ValueError("parameters: freq holds a value that is not positive")
+
+        # A band may go unmeasured (NaN) at a temperature other than the corner's own, never at the corner's own
+        measured = np.isfinite(freq)
+        partial = ~measured.all(axis=2)
+        if (measured.any(axis=2) & partial).any():
+            raise ValueError("parameters: freq holds a band that is measured at some Vctrl points of a temperature only")
+        for row, temp in enumerate(temps):
+            if partial[row].any() and (temp == self.temp or temps.size == 1):
+                band = int(np.flatnonzero(partial[row])[0])
+                raise ValueError(f"parameters: freq leaves band {band} unmeasured at {temp:g} C, the corner's own temperature")
 
         # A table of some bands names their codes, one a row of freq
         if len(self.band_codes):
@@ -146,15 +156,15 @@ class Parameters:
             raise ValueError(f"{error} (in {path})") from None
 
 
-def _array(name, value, dimensions):
-    """A numeric array of the given rank, or a clear failure."""
+def _array(name, value, dimensions, unmeasured=False):
+    """A numeric array of the given rank, or a clear failure; NaN, written as null, stands for unmeasured if allowed."""
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
         raise ValueError(f"parameters: {name} is not a numeric array") from None
     if array.ndim != dimensions or array.size == 0:
         raise ValueError(f"parameters: {name} must be a {dimensions}-D array, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
+    if np.isinf(array).any() or not (unmeasured or np.all(np.isfinite(array))):
         raise ValueError(f"parameters: {name} holds a value that is not finite")
     return array
 

@@ -325,3 +325,65 @@ def test_band_codes_survive_the_round_trip(tmp_path):
     params.to_json(tmp_path / "parameters.json")
     again = model.Parameters.from_json(tmp_path / "parameters.json")
     assert again.codes == [26] and model.frequency(again, 26, 0.6) == pytest.approx(900e6)
+
+
+def three_temperatures(missing_at=-40.0, corner=27.0):
+    """A linear loop with tables at -40, 27 and 125 C over three bands, band 0 unmeasured at one temperature."""
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    temps = [-40.0, 27.0, 125.0]
+    freq = []
+    for temp in temps:
+        rows = [[(800e6 + 100e6 * row + 600e6 * (point - 0.6)) * (1 - 1e-3 * (temp - 27)) for point in points]
+                for row in range(3)]
+        if temp == missing_at:
+            rows[0] = [math.nan] * len(points)
+        freq.append(rows)
+    return linear_loop(temps=temps, temp=corner, freq=freq)
+
+
+def test_a_band_may_go_unmeasured_away_from_the_corner_temperature():
+    print("band 0 unmeasured at -40 C, read at 27 C and between 27 and 125 C")
+    params = three_temperatures()
+    assert model.frequency(params, 0, 0.6) == pytest.approx(800e6)
+    assert model.frequency(params, 0, 0.6, 60.0) == pytest.approx(800e6 * (1 - 33e-3))
+    assert model.frequency(params, 1, 0.6, -40.0) == pytest.approx(900e6 * (1 + 67e-3))
+    for temp in (-40.0, 0.0):
+        with pytest.raises(ValueError, match="band 0 was not measured"):
+            model.frequency(params, 0, 0.6, temp)
+
+
+def test_a_band_must_be_measured_at_the_corner_temperature():
+    print("band 0 unmeasured at the corner's own temperature")
+    with pytest.raises(ValueError, match="unmeasured at 27 C"):
+        three_temperatures(missing_at=27.0)
+
+
+def test_a_band_is_measured_at_every_point_or_none(tmp_path):
+    print("band 0 missing one Vctrl point at -40 C")
+    params = three_temperatures()
+    freq = [[list(row) for row in table] for table in params.freq]
+    freq[0][0] = [1e9] + [math.nan] * 4
+    with pytest.raises(ValueError, match="some Vctrl points"):
+        linear_loop(temps=params.temps, freq=freq)
+
+
+def test_unmeasured_bands_survive_the_round_trip(tmp_path):
+    print("unmeasured band written as null and read back")
+    params = three_temperatures()
+    params.to_json(tmp_path / "parameters.json")
+    assert "null" in (tmp_path / "parameters.json").read_text()
+    again = model.Parameters.from_json(tmp_path / "parameters.json")
+    assert model.frequency(again, 0, 0.6) == pytest.approx(800e6)
+    with pytest.raises(ValueError, match="band 0 was not measured"):
+        model.frequency(again, 0, 0.6, -40.0)
+
+
+def test_other_temperatures_read_the_serving_bands_and_their_neighbours():
+    print("bands read away from 27 C and the corner: those that serve 600 to 900 MHz, three either side")
+    points = [0.15, 0.3, 0.45, 0.525, 0.6, 0.675, 0.75, 0.9, 1.05]
+    # Band b runs at 400 MHz + 25 MHz b at 0.6 V with 600 MHz/V, so 600 MHz is served by bands 5 to 11 and 900 MHz
+    # by bands 17 to 23 over 0.45 to 0.75 V
+    freq = [[400e6 + 25e6 * code + 600e6 * (point - 0.6) for point in points] for code in range(32)]
+    table = {"points": points, "freq": freq, "temp": 27, "codes": list(range(32))}
+    codes = model_bench().reach_bands([table])
+    assert codes == list(range(2, 27))

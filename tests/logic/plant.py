@@ -45,7 +45,7 @@ class ModelLoop(loopmodel.Loop):
         table = np.asarray(params.freq, dtype=float)
         self._points = [float(point) for point in points]
         self._table_temps = [float(value) for value in params.temps]
-        self._fits = [[model.oscillator.spline(points, table[row, code]) for code in range(table.shape[1])]
+        self._fits = [{code: model.oscillator.spline(points, table[row, index]) for index, code in enumerate(params.codes)}
                       for row in range(table.shape[0])]
         self._curve_key = None
         super().__init__(params, ratio, band, temp)
@@ -53,17 +53,21 @@ class ModelLoop(loopmodel.Loop):
     def _curve(self):
         key = (self.band, self.temp)
         if key != self._curve_key:
-            if not 0 <= self.band < len(self._fits[0]):
+            if self.band not in self._fits[0]:
                 raise ValueError(f"band {self.band} is outside the table")
             temps = self._table_temps
             if len(temps) == 1:
                 fit = self._fits[0][self.band]
+            elif self.temp in temps:
+                fit = self._fits[temps.index(self.temp)][self.band]
             else:
                 if not temps[0] <= self.temp <= temps[-1]:
                     raise ValueError(f"temperature {self.temp} C lies outside the table's {temps[0]}..{temps[-1]} C")
                 upper = min(max(int(np.searchsorted(temps, self.temp)), 1), len(temps) - 1)
                 share = (self.temp - temps[upper - 1]) / (temps[upper] - temps[upper - 1])
                 fit = (1 - share) * self._fits[upper - 1][self.band] + share * self._fits[upper][self.band]
+            if not np.isfinite(fit).all():
+                raise ValueError(f"band {self.band} was not measured at every temperature that {self.temp:g} C lies between")
             self._curve_key = key
             self._pieces = [[float(value) for value in row] for row in fit]
         return self._pieces

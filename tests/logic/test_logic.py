@@ -267,7 +267,7 @@ async def discharged_search(dut):
     check(found is not None, "clock good within 20 us from 0 V")
     target = 18 * params.fref
     band = plant.read("band")
-    errors = [abs(model.frequency(params, code, params.vmid) - target) for code in range(params.bands)]
+    errors = [abs(model.frequency(params, code, params.vmid) - target) for code in params.codes]
     best = int(np.argmin(errors))
     step = abs(model.frequency(params, min(band + 1, 31), params.vmid) - model.frequency(params, max(band - 1, 0), params.vmid)) / 2
     check(errors[band] <= step / 2 + target / 64, f"band {band} within half a band of the target (nearest {best})")

@@ -8,7 +8,8 @@ The model is a sampled description of the canlume loop that steps once per refer
 
 | Field | Meaning | Simulation |
 |---|---|---|
-| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc_model.sp` (five Vctrl points) at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv` |
+| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc_model.sp` (nine Vctrl points from 0.15 to 1.05 V) at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv`. Every band is read at 27 °C and at the corner's own temperature. At the third temperature the deck reads only the bands that serve a rate at either of those and three bands either side, and the others are NaN (null in the file) |
+| band_codes | the band codes of freq's rows, where the table holds only some bands; empty when it holds all 32 | the loop and jitter benches, whose tables read the bands next to one rate over 0.45 to 0.75 V |
 | pump_vctrl, i_up, i_dn | pump currents against Vctrl, as magnitudes | `bench/pump.sp` |
 | reset_pulse | up and dn overlap at zero phase error | PFD driving the pump, real-edged ref and fb |
 | late_threshold | phase error past which late or early is set | the same run, from the sampler delay |
@@ -20,7 +21,7 @@ The model is a sampled description of the canlume loop that steps once per refer
 | preset_r, vmid | source resistance and voltage that drive vctrl while preset is high | AC run of the pump and window with preset high |
 | trip_lo, trip_hi and their releases | window comparator trips | slow Vctrl ramp through the window |
 
-A missing, non-numeric or misshapen field stops `from_json` with a message that names it. The preset, window and pulse figures may be NaN when only the loop dynamics are needed.
+A missing, non-numeric or misshapen field stops `from_json` with a message that names it. The preset, window and pulse figures may be NaN when only the loop dynamics are needed. A band that a table did not read is never taken from another row: `model.frequency` fails by name for a band outside band_codes, or for a band unmeasured at a temperature that the call needs.
 
 ## Open loop
 
@@ -28,7 +29,7 @@ A missing, non-numeric or misshapen field stops `from_json` with a message that 
 
 T = Icp/2π · Z(s) · 2π Kvco / (s N) · 1/(1 + s/ωp) · exp(-s (t_div + T_ref/2)),
 
-where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope of the five-point f(V) (`model.kvco`), ωp is the V-to-I pole at that Vctrl and Icp is the mean of the up and down currents. `model.openloop.margin` returns the unity-gain frequency and the phase margin there.
+where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope of the measured f(V) (`model.kvco`), ωp is the V-to-I pole at that Vctrl and Icp is the mean of the up and down currents. `model.openloop.margin` returns the unity-gain frequency and the phase margin there.
 
 ## Sampled loop
 
