@@ -59,6 +59,8 @@ PLACEMENT_FIRST = 12e-9
 WHOLE_AFTER = 1.2e-6
 # The ten-cycle run's second pre-run, for the in-core Kvco
 KVCO_OFFSET = 0.03
+# The ten-cycle run raises enable this long before the fb edge on which it places the reference
+PLACED_LEAD = 5e-9
 # Nodes from fb back to osc through the dividers, each with the direction that carries a rising fb edge. fb follows the
 # slave of the last counter bit, which moves only while ck is high, and half follows qb, which falls only while clk is high.
 DIVIDER_PATH = [("xdivn.xbit3.s", "rise"), ("xdivn.ck", "rise"), ("half", "rise"), ("xdiv2.qb", "fall"), ("xdiv2.clk", "rise")]
@@ -576,10 +578,50 @@ def whole_run(setting, args, code, vctrl):
 
 
 def whole_start(setting, args, code, vctrl, slope, maxstep, saved):
-    """Vctrl that puts the whole core's ring on the target, the feedback edge there and the ring's frequency."""
-    def prerun(volts):
-        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    return tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
+    """Vctrl that puts the whole core's ring on the target, from one pre-run with the PFD disabled."""
+    target = args.ratio * FREF
+    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    _, freq = feedback_phase(setting, text, "prerun", "Pre-run, feedback phase with the PFD disabled", "v(xcore.osc)")
+    tuned = vctrl + (target - freq) / slope
+    log(f"prerun: oscillator at {freq / 1e6:.3f} MHz with Vctrl at {vctrl:.4f} V, so the run starts at {tuned:.4f} V")
+    return tuned
+
+
+def reference_pairs(rises, stop, vdd, edge=100e-12):
+    """Time and level of every corner of reference_source() after its first, for the given rising edges."""
+    pairs = []
+    for rise in rises:
+        fall = rise + 0.5 / FREF
+        pairs += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd)]
+        if fall < stop:
+            pairs += [(fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return pairs
+
+
+def placed_control(run, half, vdd, period):
+    """Control lines that run the ten-cycle deck to PRERUN with the PFD disabled, find the first fb edge after
+    PRERUN_EDGE as the pre-run on the target did, and then place enable and the reference on a later fb edge, one
+    whole fb period on, which the ring reaches on the target within picoseconds."""
+    first = PLACED_LEAD + OFFSET
+    length = first + (CYCLES + 0.5) * period
+    rises = reference_edges(OFFSET, length, OFFSET + (LATE_CYCLES - 0.5) * period, -2 * OFFSET)
+    pairs = reference_pairs(rises, length, vdd)
+    lets = "\n".join(f"let ref_{index} = placed_fb + {offset:.6e}" for index, (offset, _) in enumerate(pairs))
+    points = " ".join(f"$&ref_{index} {level:g}" for index, (_, level) in enumerate(pairs))
+    return f"""stop when time > {PRERUN:.4e}
+{run}
+meas tran prerun_fb when v(fb)={half:g} rise=1 td={PRERUN_EDGE:.4e}
+let placed_fb = prerun_fb + ceil(({PRERUN:.4e} + {PLACED_LEAD:.4e} - prerun_fb) / {period:.4e}) * {period:.4e}
+{lets}
+let enable_on = placed_fb - {PLACED_LEAD:.4e}
+let enable_up = enable_on + 1e-10
+let placed_end = placed_fb + {length:.6e}
+echo "placed_fb = $&placed_fb"
+alter @vrefsrc[pwl] = [ 0 0 {points} ]
+alter @venablesrc[pwl] = [ 0 0 $&enable_on 0 $&enable_up {vdd:g} ]
+delete all
+stop when time > $&placed_end
+resume"""
 
 
 def pulse_dip(t, vctrl, fb_edge, ref_edge):
@@ -634,35 +676,53 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     period = 1 / FREF
     cycles_saved = saved + " " + " ".join(f"v(xcore.{node})" for node, _ in DIVIDER_PATH) + " v(xcore.up) v(xcore.dn)"
 
-    # Find the in-loop Vctrl and the feedback phase there, then the ring's frequency 30 mV above it
-    vctrl, fb, freq = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
+    # Find the in-loop Vctrl, then the ring's frequency 30 mV above it
+    vctrl = whole_start(setting, args, code, vctrl, slope, maxstep, saved)
     kvco_text = whole_deck(setting, code, vctrl + KVCO_OFFSET, args.ratio, [], PRERUN, 1.0, maxstep, saved)
     _, offset_freq = feedback_phase(setting, kvco_text, "prerun_kvco", "Pre-run 30 mV above the tuned Vctrl, PFD disabled",
                                     "v(xcore.osc)")
+
+    # Run on the target with the PFD disabled, then the late cycles and the early ones from an fb edge after the pause
+    half = setting.vdd / 2
+    bound = PRERUN + PLACED_LEAD + period + OFFSET + (CYCLES + 0.5) * period
+    wave = "cycles_wave.txt"
+    text = whole_deck(setting, code, vctrl, args.ratio, [], bound, 1.0, maxstep, cycles_saved, wave)
+    run = f"tran {maxstep:.3e} {bound:.4e} 0 {maxstep:.3e}"
+    if text.count(run) != 1:
+        raise SystemExit("loop: the ten-cycle deck does not hold its transient line once")
+    text = text.replace(run, placed_control(run, half, setting.vdd, period))
+    title = f"Ten reference cycles on transistors, reference {OFFSET * 1e9:.1f} ns late and then early"
+    cpu = timed(setting, setting.deck("cycles", title, text), 60)
+    log(f"ten-cycle run took {cpu:.0f} s of CPU")
+
+    # Read the ring on the target before the PFD starts, as the pre-run on the target did
+    table = measure.read_table(setting.folder / wave)
+    t = table["scale"]
+    osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
+    swing = table["v(xcore.osc)"][t > PRERUN_EDGE]
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    ring_edges = measure.crossings(t, table["v(xcore.osc)"], 0.5 * (swing.max() + swing.min()))
+    freq = measure.window_frequency(ring_edges, PRERUN_EDGE, PRERUN)
+    error = freq / (args.ratio * FREF) - 1
+    log(f"ten-cycle run: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm) before the PFD starts")
+    if abs(error) > 2e-3:
+        raise SystemExit(f"loop: the ten-cycle run's oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
     in_core = (offset_freq - freq) / KVCO_OFFSET
     modelled = (model.frequency(params, code, vctrl + KVCO_OFFSET) - model.frequency(params, code, vctrl)) / KVCO_OFFSET
     log(f"Kvco from {vctrl:.4f} to {vctrl + KVCO_OFFSET:.4f} V: {in_core / 1e6:.1f} MHz/V in the core, "
         f"{modelled / 1e6:.1f} MHz/V in the model")
 
-    # Run the late cycles and then the early ones
-    first = fb + OFFSET
-    stop = first + (CYCLES + 0.5) * period
-    rises = reference_edges(first, stop, first + (LATE_CYCLES - 0.5) * period, -2 * OFFSET)
-    wave = "cycles_wave.txt"
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, fb - 5e-9, maxstep, cycles_saved, wave)
-    title = f"Ten reference cycles on transistors, reference {OFFSET * 1e9:.1f} ns late and then early"
-    cpu = timed(setting, setting.deck("cycles", title, text), 60)
-    log(f"ten-cycle run took {cpu:.0f} s of CPU")
-
-    # Count the osc edges of every feedback period
-    table = measure.read_table(setting.folder / wave)
-    t = table["scale"]
-    half = setting.vdd / 2
+    # Take the placed fb edge, the one that leads the first reference edge by OFFSET
     ref_edges = measure.crossings(t, table["v(ref)"], half)
-    ref_edges = ref_edges[ref_edges > first - 1e-9]
-    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise SystemExit("loop: the ten-cycle run shows no reference or no fb edge")
+    first = ref_edges[0]
+    fb = fb_edges[np.argmin(abs(fb_edges - (first - OFFSET)))]
+    if abs(first - OFFSET - fb) > 0.1e-9:
+        raise SystemExit(f"loop: the ten-cycle run's reference is {(first - fb) * 1e9:.3f} ns after its placed fb edge, "
+                         f"{OFFSET * 1e9:.1f} ns intended")
+    log(f"ten-cycle run: fb edge at {fb * 1e9:.3f} ns, first reference edge {(first - fb) * 1e12:.0f} ps after it")
     fb_edges = fb_edges[fb_edges > fb - 1e-9]
-    osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
     if len(ref_edges) < CYCLES or fb_edges.size == 0:
         raise SystemExit(f"loop: the ten-cycle run shows {len(ref_edges)} reference edges, {CYCLES} needed")
     counts = [int(np.sum((osc_edges > low) & (osc_edges <= high))) for low, high in zip(fb_edges[:-1], fb_edges[1:])]

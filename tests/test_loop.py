@@ -305,3 +305,21 @@ def test_launching_edges_past_one_period():
 def test_launching_edges_without_an_earlier_crossing():
     with pytest.raises(ValueError, match=r"path\[1\]: no crossing"):
         loop.launching_edges([5e-9], [[4e-9], [4.5e-9]])
+
+
+def test_placed_reference_has_the_corners_of_the_reference_source():
+    print("ten-cycle run: the reference placed inside the run has the corners of a reference written ahead")
+    bench = loop_bench()
+    period = 1 / bench.FREF
+    first = bench.PLACED_LEAD + bench.OFFSET
+    length = first + (bench.CYCLES + 0.5) * period
+    rises = bench.reference_edges(bench.OFFSET, length, bench.OFFSET + (bench.LATE_CYCLES - 0.5) * period, -2 * bench.OFFSET)
+    written = bench.reference_source(rises, length, 1.2).split("pwl(")[1].rstrip(")").split()
+    pairs = bench.reference_pairs(rises, length, 1.2)
+    assert written[:2] == ["0", "0"]
+    assert [float(value) for value in written[2::2]] == pytest.approx([time for time, _ in pairs], abs=1e-16)
+    assert [float(value) for value in written[3::2]] == [level for _, level in pairs]
+    control = bench.placed_control("tran 1p 1n 0 1p", 0.6, 1.2, period)
+    assert control.count("let ref_") == len(pairs)
+    assert control.index("stop when time > 1.0000e-07") < control.index("tran 1p 1n") < control.index("meas tran prerun_fb")
+    assert control.rstrip().endswith("resume")

@@ -8,7 +8,7 @@ The model is a sampled description of the canlume loop that steps once per refer
 
 | Field | Meaning | Simulation |
 |---|---|---|
-| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc_model.sp` (nine Vctrl points from 0.15 to 1.05 V) at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv`. Every band is read at 27 °C and at the corner's own temperature. At the third temperature the deck reads only the bands that serve a rate at either of those and three bands either side, and the others are NaN (null in the file) |
+| freq[temp][band][point] | oscillator frequency at the osc node, before the dividers | `bench/osc_model.sp` (nine Vctrl points from 0.15 to 1.05 V) at -40, 27 and 125 °C and the corner's supply, read from its `osc_table.csv`. Every band is read at 27 °C and at the corner's own temperature. At the other temperatures the deck reads only the bands that serve a rate at either of those and three bands either side, and the others are NaN (null in the file) |
 | band_codes | the band codes of freq's rows, where the table holds only some bands; empty when it holds all 32 | the loop and jitter benches, whose tables read the bands next to one rate over 0.45 to 0.75 V |
 | pump_vctrl, i_up, i_dn | pump currents against Vctrl, as magnitudes | `bench/pump.sp` |
 | reset_pulse | up and dn overlap at zero phase error | PFD driving the pump, real-edged ref and fb |
