@@ -55,8 +55,13 @@ REST_FIT_START = 0.3e-6
 # and fb is placed early (doc/notes/loop-whole-deck-placement.md).
 START_ERROR = -0.5e-9
 PLACEMENT_FIRST = 12e-9
-# The whole deck runs on from preset release for the acquisition, the rest test and the lock window
+# The whole deck ends with its lock window, found inside the run, and runs at most this long after preset release
 WHOLE_AFTER = 1.2e-6
+# The whole deck pauses where each reference edge's source starts to fall, a breakpoint of the source, so that the
+# pauses add no time point. It looks for the edge from this far ahead of it, and ends this many periods after the lock
+# window's last edge, past the fb edges that the static phase reads.
+EDGE_BEFORE = 0.5e-9
+WINDOW_AFTER = 0.75
 # The ten-cycle run's second pre-run, for the in-core Kvco
 KVCO_OFFSET = 0.03
 # Nodes from fb back to osc through the dividers, each with the direction that carries a rising fb edge. fb follows the
@@ -259,13 +264,18 @@ xrefa refn refin vdd 0 sg13g2_inv_1
 xrefb ref refn vdd 0 sg13g2_inv_2"""
 
 
-def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None, c1=None):
+def whole_deck(setting, code, vctrl, ratio, rises, stop, enable_at, maxstep, saved, wave=WAVE, vvp=None, c1=None,
+               window=False):
     """The whole loop on transistors with its bench and the 200 fF load, driven by the logic when vvp is given.
 
-    vctrl and C1 start on vctrl unless c1 is given.
+    vctrl and C1 start on vctrl unless c1 is given. With window, the deck ends after its lock window, stop being
+    only its bound.
     """
     pins = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     controls = logic_path(setting, vvp) if vvp else control_sources(setting, code, ratio, enable_at)
+    run = f"tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}"
+    if window:
+        run = window_control(rises, stop, run, setting.vdd / 2)
     return f"""
 .include "{ROOT / 'netlist' / 'canlume_core.spice'}"
 vsupply vdd 0 {setting.vdd}
@@ -279,11 +289,104 @@ cload clk_out 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
-tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}
+{run}
 wrdata {wave} {saved}
 rusage traniter tranpoints trantime
 .endc
 """
+
+
+def window_checks(rises, stop, edge=100e-12):
+    """Pause times of the whole deck, one a reference edge, and the start of each edge's search.
+
+    A pause falls on the corner where reference_source() starts the edge's fall, written to the same six digits that
+    $& gives back to stop, so the pause adds no breakpoint of its own.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = rises + 0.5 / FREF
+    inside = falls < stop
+    checks = np.array([float(f"{fall - edge / 2:.5e}") for fall in falls[inside]])
+    return checks, rises[inside] - EDGE_BEFORE
+
+
+def window_control(rises, stop, run, half):
+    """Lines of the whole deck's control block that run it, pausing after each reference edge, and end it WINDOW_AFTER
+    of a period after the lock window once C1 is at rest behind clock good.
+
+    At each pause the block reads C1 as c1_samples() does, ahead of the edge that v(ref) shows, while clock good has
+    been high since the pause before, and tests the newest sample with REST_SPAN samples on each side as rest_point()
+    does. Indices come from counts of time points, since a meas that finds nothing prints an error line and $& gives
+    a value to six digits only.
+    """
+    checks, starts = window_checks(rises, stop)
+    if checks.size == 0:
+        raise SystemExit(f"loop: no reference edge lies inside the whole deck's {stop * 1e6:.3f} us")
+    period = 1 / FREF
+
+    def values(name, times, digits):
+        return f"compose {name} values " + " ".join(f"{value:.{digits}e}" for value in times)
+
+    def index(condition):
+        return f"floor(mean({condition}) * length(time) + 0.5)"
+
+    def between(wave, point, scale, at):
+        slope = f"({wave}[{point} + 1] - {wave}[{point}]) / ({scale}[{point} + 1] - {scale}[{point}])"
+        return f"{wave}[{point}] + ({at} - {scale}[{point}]) * {slope}"
+
+    crossing = between("time", "below", "v(ref)", f"{half:g}")
+    sample = between("v(xcore.xfilter.zero)", "point", "time", "read")
+
+    return f"""stop when time > {checks[0]:.5e}
+{run}
+{values("window_checks", checks, 5)}
+{values("window_starts", starts, 9)}
+let window_samples = vector({checks.size})
+let window_count = 0
+let window_good = 0
+let window_end = 0
+let window_step = 0
+dowhile window_step lt length(window_checks)
+  let last = length(time) - 1
+  let good = v(clock_good)[last] ge {half:g}
+  let taken = 0
+  if good & window_good & (v(ref)[last] ge {half:g})
+    let start = window_starts[window_step]
+    let first = {index("time lt start")}
+    if v(ref)[first] lt {half:g}
+      let below = first + {index(f"(time ge start) * (v(ref) lt {half:g})")} - 1
+      let edge = {crossing}
+      let read = edge - {C1_READ:.3e}
+      let point = {index("time le read")} - 1
+      let window_samples[window_count] = {sample}
+      let window_count = window_count + 1
+      let taken = 1
+    end
+  end
+  if taken eq 0
+    let window_count = 0
+  end
+  let window_good = good
+  if window_count gt {2 * REST_SPAN}
+    let middle = window_count - {REST_SPAN + 1}
+    let moved_before = abs(window_samples[middle] - window_samples[middle - {REST_SPAN}])
+    let moved_after = abs(window_samples[window_count - 1] - window_samples[middle])
+    if (moved_before lt {REST:g}) & (moved_after lt {REST:g})
+      let window_end = edge + {WINDOW_AFTER * period:.4e}
+    end
+  end
+  delete all
+  if window_end gt 0
+    stop when time > $&window_end
+    resume
+    break
+  end
+  let window_step = window_step + 1
+  if window_step lt length(window_checks)
+    let pause = window_checks[window_step]
+    stop when time > $&pause
+  end
+  resume
+end"""
 
 
 def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, pole, c_input):
@@ -504,7 +607,21 @@ def c1_samples(t, zero, ref_edges):
     return np.interp(ref_edges - C1_READ, t, zero)
 
 
-def whole_figures(setting, ratio, output, release_at):
+def window_reach(deck_end, ref_edges, end):
+    """How far the deck ran past its lock window's last edge, failing when its wave stops short of the fb edges that
+    the static phase reads there."""
+    period = 1 / FREF
+    if end >= len(ref_edges):
+        raise SystemExit(f"loop: the deck ends at {deck_end * 1e6:.3f} us, {end - len(ref_edges) + 1} reference edges "
+                         "before its lock window's end, so no lock figure is given")
+    past = deck_end - ref_edges[end]
+    if not past > period / 2:
+        raise SystemExit(f"loop: the deck ends {past * 1e9:.1f} ns after its lock window's last edge, short of the "
+                         f"{period / 2 * 1e9:.0f} ns that its fb edges need, so no lock figure is given")
+    return float(past)
+
+
+def whole_figures(setting, ratio, output, release_at, bound=math.inf):
     """Lock figures of the whole deck over the ten cycles after C1 comes to rest behind clock good."""
     table = measure.read_table(setting.folder / WAVE)
     t = table["scale"]
@@ -527,13 +644,17 @@ def whole_figures(setting, ratio, output, release_at):
     after = np.flatnonzero(ref_edges > rise)
     samples = c1_samples(t, table["v(xcore.xfilter.zero)"], ref_edges[after])
     rest = loop.rest_point(samples, REST, REST_SPAN)
+    if rest is None and t[-1] < bound - period:
+        raise SystemExit(f"loop: the deck ended at {t[-1] * 1e6:.3f} us, before its bound at {bound * 1e6:.3f} us, "
+                         "yet its wave shows C1 never at rest after clock good")
     if rest is None:
         raise SystemExit(f"loop: C1 never came to rest (under {REST * 1e3:.1f} mV over {REST_SPAN} cycles) after clock good")
     start = int(after[rest])
     end = start + CYCLES
+    past = window_reach(t[-1], ref_edges, end)
     moved = samples[rest + REST_SPAN] - samples[rest]
     log(f"C1 at rest from {ref_edges[start] * 1e6:.3f} us, {moved * 1e3:+.3f} mV over the lock window, "
-        f"which ends {(t[-1] - ref_edges[end]) * 1e9:.0f} ns before the deck")
+        f"which ends {past * 1e9:.1f} ns before the deck")
 
     # Read the lock window
     window = ref_edges[:end + 1]
@@ -546,6 +667,7 @@ def whole_figures(setting, ratio, output, release_at):
         "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[start], ref_edges[end]),
         "vctrl_end": float(np.mean(table["v(vctrl)"][(t > ref_edges[start]) & (t < ref_edges[end])])),
         "start_error": start_error, "clock_good": rise, "rest": ref_edges[start], "moved": moved,
+        "after_window": past, "deck_end": float(t[-1]),
     }
 
 
@@ -563,15 +685,21 @@ def whole_run(setting, args, code, vctrl):
     release_at = first + (release_edges - 0.5) / FREF
     stop = release_at + args.tail
     rises = reference_edges(first, stop, math.inf, 0.0)
-    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, None, maxstep, saved, vvp=vvp, c1=held)
+    text = whole_deck(setting, code, vctrl, args.ratio, rises, stop, None, maxstep, saved, vvp=vvp, c1=held, window=True)
     # The sign-off configuration bounds the bench's own time
     cpu = timed(setting, setting.deck("loop", "Whole loop on transistors with the logic", text), 180)
     log(f"whole deck took {cpu:.0f} s of CPU")
     faults = cosim_faults((setting.folder / "loop.log").read_text())
     if faults:
         raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
-    figures = whole_figures(setting, args.ratio, "v(clk_out)", release_at)
+    figures = whole_figures(setting, args.ratio, "v(clk_out)", release_at, stop)
     figures["cpu"] = cpu
+
+    # Print where the deck stopped
+    ended = "ran to its bound" if figures["deck_end"] > stop - 1 / FREF else "ended after its lock window"
+    log(f"whole deck {ended} at {figures['deck_end'] * 1e6:.4f} us, bound {stop * 1e6:.4f} us")
+    emit(f"whole_after_window_ns = {figures['after_window'] * 1e9:.1f}")
+    emit(f"whole_stop_us = {figures['deck_end'] * 1e6:.4f}")
     return figures
 
 
