@@ -37,7 +37,7 @@ loop: $(PACKAGES)
 
 # Whole loop on behavioural blocks, for loop studies
 loop-behavioural: $(PACKAGES)
-	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural bias,pfd,pump,vco,div2,divn,window,clkgate,outbuf
+	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural bias,pfd,pump,vco,div2,divn,window,clkgate,outbuf --tail 2.4e-6
 
 # Random jitter estimate at 900 MHz, with its phase noise plot
 .PHONY: jitter

@@ -587,10 +587,12 @@ def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_ed
     # The band steps one edge before preset falls, and the PFD first compares on the edge after the release
     step_edge_time = ref_edges[release_edges - 2]
     compared = ref_edges[release_edges]
+    # Accept an fb edge up to a whole period from the compared edge, since an enabled PFD can pair the first one with
+    # the next reference edge and its down pulse then pushes the next fb edge past half a period
     nearest = fb_edges[np.argmin(abs(fb_edges - compared))] if fb_edges.size else math.nan
     error = nearest - compared
-    if not abs(error) < period / 2:
-        raise SystemExit("loop: the placement pre-run shows no fb edge near the first comparison")
+    if not abs(error) < period:
+        raise SystemExit("loop: the placement pre-run shows no fb edge within a period of the first comparison")
     old = measure.window_frequency(osc_edges, step_edge_time - 40e-9, step_edge_time)
     new = measure.window_frequency(osc_edges, step_edge_time + 3e-9, compared)
     share = old / new
@@ -1096,7 +1098,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2],
                         help="ngspice runs at once in the block characterisation")
     parser.add_argument("--logic", default=str(ROOT / "rtl"), help="folder of the logic's sources for the whole deck")
-    parser.add_argument("--tail", type=float, default=WHOLE_AFTER, help="length of the whole deck after preset release, s")
+    parser.add_argument("--tail", type=float, default=WHOLE_AFTER, help="longest the whole deck runs after preset release, s; it ends with its lock window")
     args = parser.parse_args()
     args.ratio = RATES[args.rate]
     setting = Setting("loop", args.corner, args.folder, args.behavioural)

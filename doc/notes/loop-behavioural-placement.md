@@ -10,6 +10,6 @@ The behavioural oscillator ignores the band, so the band step does not move fb, 
 
 ## Fix
 
-The fb edge that the PFD compares first is the first one after enable rises, and the shift of the reference needs its phase only modulo the fb period. Reading that edge in `whole_placement`, in place of the nearest one, would place the behavioural deck. That change is still to be made.
+The shift of the reference needs fb's phase only modulo the fb period, so `whole_placement` now accepts the fb edge nearest the compared reference edge up to a whole period away. The transistor deck, whose fb lies within half a period there, is placed as before. `make loop-behavioural` also passes `--tail 2.4e-6`.
 
-With the check widened to a whole period in a copy of the bench, the behavioural deck placed fb 1.090 ns early at the first comparison, against 0.5 ns aimed for, since the ring's frequency after the band step was read across the down pulse. Clock good rose at 0.742 us, and C1 came to rest at 1.602 us, past the default tail, so the behavioural deck needs `--tail 2.4e-6`.
+With the check widened to a whole period in a copy of the bench, the behavioural deck placed fb 1.090 ns early at the first comparison, against 0.5 ns aimed for, since the ring's frequency after the band step was read across the down pulse. Clock good rose at 0.742 us, and C1 came to rest at 1.602 us, past the default tail. Taking the first fb edge after enable rises, which the PFD really compares, would place it closer, but the placement pre-run does not save enable.
