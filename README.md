@@ -23,9 +23,9 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 The main table below gives each row from the clean-clone CI run of commit 5aeeae6 (`.ci/run`, 2026-12-23), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5292404, with the pump on its schematic, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the schematic runs that they name, or the previous release's schematic run where they name none.
 
-The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more. Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises or C1 never comes to rest. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
 
-A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
+A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
 | Row | Limit | tt | ss | ff | Worst, extracted pump | Worst, schematic pump (5292404) | Change |
 |---|---|---|---|---|---|---|---|
