@@ -113,13 +113,18 @@ def whole_setting(folder):
     return SimpleNamespace(folder=folder, vdd=1.2)
 
 
+def window_end(folder):
+    """Reference edges of a long wave and the index of its lock window's last edge."""
+    ref = write_wave(folder, 1.2e-6)
+    after = np.flatnonzero(ref > 0.3e-6)
+    samples = 0.6 + 5e-3 * np.exp(-(ref[after] - 2e-9) / 0.1e-6)
+    return ref, after[loop.rest_point(samples, 1e-4, 10)] + 10
+
+
 def test_whole_figures_reads_a_wave_that_ends_after_the_window(tmp_path):
     print("whole_figures: a wave that ends 15 ns after its lock window")
     bench = loop_bench()
-    ref = write_wave(tmp_path, 1.2e-6)
-    after = np.flatnonzero(ref > 0.3e-6)
-    samples = 0.6 + 5e-3 * np.exp(-(ref[after] - 2e-9) / 0.1e-6)
-    end = after[loop.rest_point(samples, 1e-4, 10)] + 10
+    ref, end = window_end(tmp_path)
     write_wave(tmp_path, ref[end] + 15e-9)
     figures = bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
     assert figures["after_window"] == pytest.approx(15e-9, abs=40e-12)
@@ -130,10 +135,7 @@ def test_whole_figures_reads_a_wave_that_ends_after_the_window(tmp_path):
 def test_whole_figures_fails_on_a_wave_cut_inside_the_window(tmp_path):
     print("whole_figures: a wave that stops 5 ns after the lock window's last edge")
     bench = loop_bench()
-    ref = write_wave(tmp_path, 1.2e-6)
-    after = np.flatnonzero(ref > 0.3e-6)
-    samples = 0.6 + 5e-3 * np.exp(-(ref[after] - 2e-9) / 0.1e-6)
-    end = after[loop.rest_point(samples, 1e-4, 10)] + 10
+    ref, end = window_end(tmp_path)
     write_wave(tmp_path, ref[end] + 5e-9)
     with pytest.raises(SystemExit, match="short of the 10 ns"):
         bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
