@@ -21,30 +21,30 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit 5aeeae6 (`.ci/run`, 2026-12-23), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5292404, with the pump on its schematic, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the schematic runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit a1c6735 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
-| Row | Limit | tt | ss | ff | Worst, extracted pump | Worst, schematic pump (5292404) | Change |
+| Row | Limit | tt | ss | ff | Worst | Worst, run of 5aeeae6 | Change |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 390.6 | 298.59 | 512 | 512 | 512 | +0 |
 | range_high | at least 900 MHz | 1239.68 | 1012.7 | 1529.26 | 1012.7 | 1012.7 | +0 |
 | band_overlap | at least 30 % | 55 | 53.84 | 57.53 | 53.84 | 53.84 | +0 |
-| pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.029 | -0.0007 |
-| pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 2.2494 | -0.4272 |
-| lock_typical | at most 25 ps | 1.79 |  |  | 1.79 | 2.34 | -0.55 |
-| lock | at most 25 ps | 1.79 | 3.76 | 1.57 | 3.76 | 3.92 | -0.16 |
-| ref_spur | at most -35 dBc | -87.4 | -59.3 | -64.3 | -59.3 | -58.4 | -0.9 |
-| power | at most 20 mW | 3.573 |  |  | 3.573 | 3.571 | +0.002 |
-| agree_peak | at most 20 % | 4 | 6.7 | 3.2 | 6.7 | 1.6 | +5.1 |
-| agree_settle | at most 20 % | 5.8 | 3.7 | 4.1 | 5.8 | 1.9 | +3.9 |
-| static_phase (stretch) | at most 20 ps | 6.2 | 38.87 | 6.95 | 38.87 | 39.14 | -0.27 |
-| jitter | at most 10 ps | 9.302 |  |  | 9.302 | 9.257 | +0.045 |
-| bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.512 | -0.004 |
-| bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.46 | -0.01 |
-| phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 54.28 | -0.52 |
+| pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.0283 | +0 |
+| pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 1.8222 | +0 |
+| lock_typical | at most 25 ps | 2.59 |  |  | 2.59 | 1.79 | +0.80 |
+| lock | at most 25 ps | 2.59 | 3.47 | 1.31 | 3.47 | 3.76 | -0.29 |
+| ref_spur | at most -35 dBc | -75.2 | -59.4 | -64.9 | -59.4 | -59.3 | -0.1 |
+| power | at most 20 mW | 3.573 |  |  | 3.573 | 3.573 | +0 |
+| agree_peak | at most 20 % | 3.8 | 6.1 | 3.3 | 6.1 | 6.7 | -0.6 |
+| agree_settle | at most 20 % | 4.9 | 4 | 3.9 | 4.9 | 5.8 | -0.9 |
+| static_phase (stretch) | at most 20 ps | 4.48 | 39.21 | 6.98 | 39.21 | 38.87 | +0.34 |
+| jitter | at most 10 ps | 9.319 |  |  | 9.319 | 9.302 | +0.017 |
+| bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.508 | +0 |
+| bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.45 | +0 |
+| phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 53.76 | +0 |
 | lock_time | at most 20 us | 12.12 | 12.22 | 12.18 | 12.22 | 12.22 | +0 |
 | drift_track | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
@@ -53,13 +53,13 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | logic_setup_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
 | logic_hold_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
 | logic_route | at most 0 | not measured | | | | | the flow is not built yet |
-| in_core_kvco | at most 5 % | 0.56 | 0.91 | 0.2 | 0.91 | 0.91 | +0 |
-| in_core_dip | at most 5 % | 1.45 | 0.85 | 0.96 | 1.45 | 60.34 | -58.89 |
+| in_core_kvco | at most 5 % | 0.47 | 0.17 | 0.77 | 0.77 | 0.91 | -0.14 |
+| in_core_dip | at most 5 % | 2.36 | 0.82 | 2.26 | 2.36 | 1.45 | +0.91 |
 | wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
 | clkgate_shortest_pulse | at least 90 % | 96.4 | 94.8 | 97.6 | 94.8 | 94.8 | +0 |
 | clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
 
-The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, and the model bench with its logic rows for bandwidth, phase margin, jitter, lock time and drift. The extracted pump moves the phase margin down by about 0.5 deg, raises the agreement errors to 6.7 % at most, and brings in_core_dip inside its limit with the model's pulse terms (`doc/notes/loop-pulse-capacitance.md`). The static phase moves between corners from run to run (`signoff/pending`).
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time and drift, and the jitter bench at tt for jitter. Against the run of 5aeeae6, the loop and jitter benches now read their own tuning tables over the bands near 900 MHz, the ten-cycle run places its reference inside the run and the whole deck ends with its lock window. The lock error and spur at tt moved from 1.79 to 2.59 ps and from -87.4 to -75.2 dBc over a lock window that starts, as before, when C1 comes to rest at 0.898 us. The deck's pauses move its solution within the solver's tolerance (`doc/notes/loop-deck-cost.md`), and the spur of one ten-cycle window moves by up to 20 dB with where the window falls after rest, so these two figures follow the run's small differences more than the circuit. The static phase moves between corners from run to run (`signoff/pending`).
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -70,7 +70,7 @@ The window comparators trip inside the 0.45 to 0.75 V window at the supply ends,
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt the loop closed with fb 0.467 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.001 mV over the lock window after it. In the settling runs C1 was -0.029 mV (tt), -0.049 mV (ss) and -0.010 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.4 %. In that run the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
+In the whole deck at tt of the CI run of a1c6735 the loop closed with fb 0.483 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.015 mV over the lock window after it. The deck stopped itself at 1.1127 us, 15.0 ns after the lock window's last edge, where it had run to 1.43 us before. In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.8 %. In the schematic runs before the edge deck, the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
 
 The loop bench was also run once at each of the other rates at tt, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run above. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
 
@@ -83,54 +83,55 @@ The loop bench was also run once at each of the other rates at tt, outside CI, w
 
 The lock error, spur and power come from the whole deck where it came to rest. The step response comes from the settling run and the model at every rate. The in-core Kvco agrees with the model's to 0.34 %, 1.00 % and 0.01 % at 600, 700 and 800 MHz, and the in-core dip is 57 to 59 % off the model's at each of them.
 
-The jitter estimate at tt splits into these shares (`python3 bench/jitter.py --corner tt` on this release, schematic parameters, `doc/notes/jitter-estimate.md`). The ring's flicker is upconverted device by device and the devices are added in power. The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
+The jitter estimate at tt splits into these shares (the jitter bench in the CI run of a1c6735, the pump extracted and the other blocks from their schematics, `doc/notes/jitter-estimate.md`). The ring's flicker is upconverted device by device and the devices are added in power. The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
 | Source | Share (ps rms) |
 |---|---|
-| Fixed oscillator current mirror | 6.43 |
-| Ring | 4.61 |
-| V-to-I sense devices | 3.62 |
+| Fixed oscillator current mirror | 6.48 |
+| Ring | 4.65 |
+| V-to-I sense devices | 3.64 |
 | Filter resistor | 1.84 |
-| Charge pump | 1.82 |
+| Charge pump | 1.83 |
 | Bias cell | 1.45 |
-| V-to-I amplifier | 0.97 |
+| V-to-I amplifier | 0.98 |
 | Other noise at the oscillator input | 0.53 |
-| Total (rss) | 9.26 |
+| Total (rss) | 9.32 |
 
-Other figures of the same run:
+Other figures of the CI run of a1c6735 (extracted pump):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
-| Vctrl at the settling run's start, V | 0.6038 | 0.5774 | 0.5899 | loop |
-| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5990 | 0.5772 | 0.5896 | loop |
-| fb at the whole deck's first comparison, ns | -0.467 |  |  | loop |
+| Vctrl at the settling run's start, V | 0.6024 | 0.5755 | 0.5887 | loop |
+| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5990 | 0.5756 | 0.5886 | loop |
+| fb at the whole deck's first comparison, ns | -0.483 |  |  | loop |
 | Clock good from the logic, us (whole deck) | 0.678 |  |  | loop |
 | C1 at rest, us (whole deck) | 0.898 |  |  | loop |
-| C1 from its fitted end at the step, mV (settling run) | -0.029 | -0.049 | -0.010 | loop |
-| Kvco over 30 mV in the core and in the model, MHz/V | 601.0, 602.2 | 532.7, 534.8 | 642.4, 644.2 | loop |
-| vctrl dip of one pump pulse in the core and in the model, mV | 17.63, 7.46 | 15.28, 6.06 | 19.06, 8.94 | loop |
-| Kvco at 900 MHz, MHz/V | 601 | 536 | 644 | model |
+| End of the whole deck, us | 1.1127 |  |  | loop |
+| C1 from its fitted end at the step, mV (settling run) | -0.053 | -0.095 | -0.023 | loop |
+| Kvco over 30 mV in the core and in the model, MHz/V | 601.2, 604.1 | 532.8, 531.9 | 641.0, 646.0 | loop |
+| vctrl dip of one pump pulse in the core and in the model, mV | 15.29, 15.65 | 13.37, 13.48 | 16.91, 17.29 | loop |
+| Kvco at 900 MHz, MHz/V | 597 | 540 | 640 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
 | C1, pF | 29.0 | 32.0 | 26.1 | model |
-| Capacitance on vctrl at 1 MHz, pF | 0.99 | 1.05 | 0.96 | model |
+| Capacitance on vctrl at 1 MHz, pF | 1.03 | 1.09 | 1.01 | model |
 | V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
-| Reset pulse, ps | 432 | 607 | 313 | model |
+| Reset pulse, ps | 430 | 604 | 313 | model |
 | Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, run and model, ps | 114.3, 113.8 | 107.1, 108.1 | 123.9, 124.4 | loop |
-| Settling to 20 ps after the step, run and model, ns | 1004, 972 | 1074, 1051 | 877, 883 | loop |
-| C1 in three cycles, reference late, mV | -0.445 | -0.338 | -0.583 | loop |
-| C1 in three cycles, reference early, mV | 0.621 | 0.344 | 0.947 | loop |
+| Overshoot after the 1 ns step, run and model, ps | 117.1, 112.6 | 114.5, 107.5 | 126.8, 122.6 | loop |
+| Settling to 20 ps after the step, run and model, ns | 1011, 961 | 1005, 1045 | 907, 871 | loop |
+| C1 in three cycles, reference late, mV | -0.481 | -0.370 | -0.632 | loop |
+| C1 in three cycles, reference early, mV | 0.571 | 0.300 | 0.892 | loop |
 | Osc-to-fb delay in the core, ps | 505 | 726 | 364 | loop |
-| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.01 | loop |
-| CPU of the whole deck, s | 1598 |  |  | loop |
-| CPU of the ten-cycle run, s | 233 | 233 | 255 | loop |
-| CPU of the settling run, s | 300 | 290 | 302 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 172 | 152 | 195 | loop |
-| CPU of the model bench with its logic rows, s | 647 | 480 | 584 | model |
+| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.02 | loop |
+| CPU of the whole deck, s | 1357 |  |  | loop |
+| CPU of the ten-cycle run, s | 282 | 307 | 311 | loop |
+| CPU of the settling run, s | 299 | 293 | 296 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 169 | 162 | 186 | loop |
+| CPU of the model bench with its logic rows, s | 826 | 793 | 1065 | model |
 
-The lock transient below is the whole transistor deck of that run at tt (schematic), from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit a1c6735 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -248,7 +249,35 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run of commit 5aeeae6 that made the main table ran on 8 cores, while another simulation job shared the machine, and printed 55 min 18 s of wall time, 209.5 min of CPU in all and 26.5 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. The clean-clone CI run of commit e5ce385, the same design alone on the machine before the deck store, gave the same figures to the printed digit and printed 54 min 37 s, 196.5 min and 26.6 min; the loop bench's copies of the model bench's decks took 18.7 min of that CPU. The clean-clone CI run of commit 2697356, with the deck store and the machine otherwise idle, gave every row's worst figure, the pump's area and its wiring capacitance as in the main table and printed 54 min 13 s of wall time, 178.8 min of CPU in all and 29.7 min for the longest single ngspice run, again the whole deck at tt; that run's CPU time moves by a few minutes from machine to machine. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit a1c6735 that made the main table ran on 8 cores with the machine otherwise idle and printed 36 min 52 s of wall time, 161.0 min of CPU in all and 21.9 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 149.4 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+
+| Bench | ngspice CPU, min | Runs | What it runs |
+|---|---|---|---|
+| loop | 71.3 | 50 | whole deck 21.9 and its placement pre-run 3.6 at tt; ten-cycle runs 13.6, their pre-runs 3.8 and Kvco pre-runs 4.3; settling runs 14.9 and their pre-runs 0.9; band scans 1.2 and one-band tables 2.0; block decks 5.0 |
+| model | 39.0 | 35 | tuning tables 33.5 (tt 10.1, ss 9.7, ff 13.8); block decks 5.5 |
+| osc | 17.8 | 18 | the row deck at six conditions a corner |
+| wake | 6.2 | 3 | |
+| clkgate | 5.4 | 39 | |
+| jitter | 4.1 | 12 | at tt alone |
+| jitter, in the fault fixed_current_filter_short | 3.9 | 11 | the jitter bench alone, at tt |
+| pump, in `signoff/canlume.toml` | 0.9 | 38 | six conditions a corner and 20 mismatch samples |
+| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.7 | 35 | |
+| All | 149.4 | 242 | |
+
+Against the clean-clone CI run of the landed main at 4095853 (185.2 min of CPU, 171.6 min of it in ngspice), this release removed the deck store, so every bench runs each deck whose figures it uses, and cut what measured nothing that a row reads (`doc/notes/signoff-shared-decks.md`).
+
+| Change | CPU, min |
+|---|---|
+| The loop bench's 32-band tuning tables at the corner's temperature, 13.2, replaced by a band scan at 0.6 V and the nearest band over the Vctrl window | -10.0 |
+| The jitter fault reran the whole model bench, 16.2; it now reruns the jitter bench alone | -12.3 |
+| The jitter row's own bench in the sign-off, 4.1, less the estimate's 2.1 that the model bench ran at tt before | +2.0 |
+| The whole deck ends with its lock window (`doc/notes/loop-deck-cost.md`), 30.9 before | -9.0 |
+| The ten-cycle run places its reference inside the run in place of a second pre-run (`doc/notes/loop-ten-cycle-placement.md`); pre-runs and runs 23.4 before | -1.7 |
+| The model bench reads at its other temperatures only the bands that a row can reach (`doc/notes/model-tuning-temperatures.md`), and runs its 27 C tables itself without the store | +7.2 |
+| The loop bench runs its own block decks without the store | +5.0 |
+| The replica finger fault planted once, in `signoff/canlume_pump.toml` | -0.4 |
+
+These changes add up to -19.2 min of ngspice CPU. The other 3 min between the two runs' ngspice totals lie in runs whose decks this release did not shorten, such as the settling runs (16.6 and 15.8 min with their pre-runs) and the placement pre-run (4.2 and 3.6 min), and follow the machine's load.
 
 ## Requirements
 

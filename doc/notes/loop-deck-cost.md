@@ -42,6 +42,7 @@ Each pause falls on the corner where the reference source starts its fall, which
 |---|---|---|
 | Whole deck to rest and ten cycles, clean-clone CI runs (extracted pump) | 1.43 us | 1598 to 1850 s |
 | Whole deck ending with its lock window, run at b95b413 (schematic pump) | 1.113 us | 1204 s |
+| Whole deck ending with its lock window, clean-clone CI run of a1c6735 (extracted pump) | 1.113 us | 1357 s |
 
 The second deck was run with `python3 bench/loop.py --corner tt --method whole`, which simulates the pump's schematic. Clock good rose at 0.678 us and C1 came to rest at 0.898 us, as in the CI run, and the deck stopped at 1.1127 us, 15.0 ns after the lock window and 0.335 us before its bound at 1.4476 us. It took 92 073 time points at 13 ms each. Over the window it gave a lock error of 1.00 ps, a spur of -68.9 dBc, a static phase of 38.75 ps with fb early and a power of 3.571 mW, where the CI run gave 1.79 ps, -87.4 dBc, 6.2 ps and 3.573 mW with the extracted pump. The pauses do not explain the differences in spur and static phase, given the check above. This run does not separate the extracted pump's share from the run-to-run movement of the static phase that `signoff/pending` records.
 

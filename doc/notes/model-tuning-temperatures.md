@@ -7,3 +7,5 @@ Every band must be read at two temperatures only. At 27 C the logic's drift ramp
 The model bench therefore runs the tables at 27 C and at the corner's own temperature first. From them it takes every band that serves one of the four rates over 0.45 to 0.75 V, adds three bands either side, and reads only those at the other temperatures. The model's parameters hold the bands left out as NaN (null in `parameters.json`). `model.frequency` and the logic bench's plant fail and name the band when a call needs a band at a temperature where it was not read, so a ramp that stepped further would void its row instead of reading another band.
 
 In `signoff sim signoff/canlume.toml model --corner ss` (extracted pump) bands 19 to 31 served a rate, the table at -40 C read bands 16 to 31 in 140 s of CPU against 193 s and 198 s for the whole tables at 125 and 27 C, and the rows came out as in the last CI run: bandwidth 1.508 to 1.778 MHz, phase margin 54.79 deg, lock time 12.22 us, no loss in track or hold mode and one band step in track mode.
+
+In the clean-clone CI run of commit a1c6735 the model bench's nine tables took 10.1 min of CPU at tt, 9.7 min at ss and 13.8 min at ff. The other temperatures read bands 12 to 30 at tt, 16 to 31 at ss and 3 to 28 at ff, where bands 6 to 25 serve a rate, so the table at 125 C saves little at ff.

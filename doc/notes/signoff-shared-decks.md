@@ -19,3 +19,7 @@ The model's parameters name the band codes of a partial table (`band_codes`), so
 The first deck over bands 25 to 27 failed in its table writer, which found codes 1 to 3 in the wave. The deck writer started every band bit at 0, as the full deck does from code 0, and writes a change only after time zero, so the first segment ran on code 0 in place of code 25. Each bit now starts at the first listed code's level.
 
 The band scan takes 0.36 us of simulated time and the one-band table 0.43 us, against 3.48 us for the model's deck over all bands and nine points. In a loop run at ff on this design (`python3 bench/loop.py --corner ff --method split`, schematic pump), the scan took 30 s of CPU and a one-band table over all nine points 118 s, where the model deck had taken about 4.4 min.
+
+## Result
+
+The clean-clone CI run of commit a1c6735, with no store, printed 161.0 min of CPU in all, 36 min 52 s of wall time and 21.9 min for the longest ngspice run (the whole deck at tt), against 185.2 min for the landed main with the store. The loop bench's band scans took 1.2 min and its one-band tables 2.0 min at the three corners together, where its 32-band tables had taken 13.2 min. Its own block decks took 5.0 min. The README's cost table gives each bench's share and the other changes of the same release.
