@@ -13,7 +13,6 @@ import subprocess
 import sys
 import threading
 import time
-import types
 from pathlib import Path
 
 import numpy as np
@@ -64,8 +63,10 @@ EDGE_BEFORE = 0.5e-9
 WINDOW_AFTER = 0.75
 # The ten-cycle run's second pre-run, for the in-core Kvco
 KVCO_OFFSET = 0.03
-# The ten-cycle run raises enable this long before the fb edge on which it places the reference
+# The ten-cycle run raises enable this long before the fb edge on which it places the reference, and fails when the ring
+# reaches that edge further than PLACED_MISS from where it predicted it one or two fb periods ahead
 PLACED_LEAD = 5e-9
+PLACED_MISS = 20e-12
 # Nodes from fb back to osc through the dividers, each with the direction that carries a rising fb edge. fb follows the
 # slave of the last counter bit, which moves only while ck is high, and half follows qb, which falls only while clk is high.
 DIVIDER_PATH = [("xdivn.xbit3.s", "rise"), ("xdivn.ck", "rise"), ("half", "rise"), ("xdiv2.qb", "fall"), ("xdiv2.clk", "rise")]
@@ -110,8 +111,7 @@ def operating_point(table, target):
     nearest it."""
     # The model's tuning functions read only these fields of its parameters
     code = table["nearest"]
-    tuning = types.SimpleNamespace(vctrl_points=table["points"], freq=[table["freq"]], temps=[float(table["temp"])],
-                                   temp=float(table["temp"]), band_codes=table["codes"])
+    tuning = model.oscillator.one_table(table["points"], table["freq"], table["temp"], table["codes"])
     log(f"band {code} runs at {model.frequency(tuning, code, 0.6) / 1e6:.1f} MHz with Vctrl at 0.6 V")
     vctrl = model.lock_vctrl(tuning, code, target)
     if vctrl is None:
@@ -137,14 +137,9 @@ def reference_edges(first, stop, step_at, step):
     return rises
 
 
-def reference_source(rises, stop, vdd, edge=100e-12):
+def reference_source(rises, stop, vdd):
     """A PWL source with real edges for the given rising edges, high for half a period."""
-    points = ["0 0"]
-    for rise in rises:
-        fall = rise + 0.5 / FREF
-        points.append(f"{rise - edge / 2:.5e} 0 {rise + edge / 2:.5e} {vdd:g}")
-        if fall < stop:
-            points.append(f"{fall - edge / 2:.5e} {vdd:g} {fall + edge / 2:.5e} 0")
+    points = ["0 0"] + [f"{time:.5e} {level:g}" for time, level in reference_pairs(rises, stop, vdd)]
     return "vrefsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
@@ -398,7 +393,7 @@ def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, p
     # Sample the model's spline every 12.5 mV or closer, held at its end values out to the rails
     grid = np.unique(np.concatenate([np.linspace(low, high, int(np.ceil((high - low) / 0.0125)) + 1)
                                      for low, high in zip(volts[:-1], volts[1:])]))
-    tuning = types.SimpleNamespace(vctrl_points=list(volts), freq=[[list(values)]], temps=[0.0], temp=0.0)
+    tuning = model.oscillator.one_table(volts, [list(values)], 0.0)
     sampled = model.frequency(tuning, 0, grid, 0.0)
     points = [0.0, *grid, vdd]
     freq = [sampled[0], *sampled, sampled[-1]]
@@ -450,15 +445,14 @@ def timed(setting, path, minutes):
     return float(found[0])
 
 
-def feedback_phase(setting, deck_text, name, title, output):
-    """Run the deck with the PFD disabled, and return its first feedback edge after the bias wait and its oscillator's frequency."""
-    setting.simulate(setting.deck(name, title, deck_text), 60)
-    table = measure.read_table(setting.folder / WAVE)
+def disabled_reading(table, output, vdd):
+    """First feedback edge after the bias wait and the oscillator's frequency over the pre-run's end, from a wave whose
+    PFD is disabled up to PRERUN."""
     t = table["scale"]
-    fb = measure.crossings(t, table["v(fb)"], setting.vdd / 2)
+    fb = measure.crossings(t, table["v(fb)"], vdd / 2)
     fb = fb[fb > PRERUN_EDGE]
     if len(fb) < 1:
-        raise SystemExit(f"loop: the feedback divider gave no edge after {PRERUN_EDGE * 1e9:.0f} ns in the pre-run")
+        raise SystemExit(f"loop: the feedback divider gave no edge after {PRERUN_EDGE * 1e9:.0f} ns with the PFD disabled")
 
     # Time the oscillator over the pre-run's end, where the bias has settled
     swing = table[output][t > PRERUN_EDGE]
@@ -466,19 +460,36 @@ def feedback_phase(setting, deck_text, name, title, output):
     return fb[0], measure.window_frequency(edges, PRERUN_EDGE, PRERUN)
 
 
-def tuned_prerun(setting, text_at, vctrl, slope, target, output, name):
-    """Vctrl that puts the run's own oscillator on the target, and the feedback edge there, from two pre-runs."""
-    title = "feedback phase with the PFD disabled"
-    _, freq = feedback_phase(setting, text_at(vctrl), name, f"Pre-run, {title}", output)
+def feedback_phase(setting, deck_text, name, title, output):
+    """Run the deck with the PFD disabled, and return its first feedback edge after the bias wait and its oscillator's frequency."""
+    setting.simulate(setting.deck(name, title, deck_text), 60)
+    return disabled_reading(measure.read_table(setting.folder / WAVE), output, setting.vdd)
+
+
+def corrected_vctrl(setting, text_at, vctrl, slope, target, output, name):
+    """Vctrl that puts the run's own oscillator on the target, from one pre-run at vctrl."""
+    _, freq = feedback_phase(setting, text_at(vctrl), name, "Pre-run, feedback phase with the PFD disabled", output)
     tuned = vctrl + (target - freq) / slope
     log(f"{name}: oscillator at {freq / 1e6:.3f} MHz with Vctrl at {vctrl:.4f} V, so the run starts at {tuned:.4f} V")
+    return tuned
 
-    fb, freq = feedback_phase(setting, text_at(tuned), f"{name}_tuned", f"Pre-run on the target, {title}", output)
+
+def on_target(freq, target, name):
+    """Fail when the oscillator missed the target after the Vctrl correction, and return its error."""
     error = freq / target - 1
-    log(f"{name}: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm), feedback edge at {fb * 1e9:.3f} ns")
     # A correction that misses by this much means a misread oscillator, not a curved tuning curve
     if abs(error) > 2e-3:
-        raise SystemExit(f"loop: the pre-run's oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
+        raise SystemExit(f"loop: the {name}'s oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
+    return error
+
+
+def tuned_prerun(setting, text_at, vctrl, slope, target, output, name):
+    """Vctrl that puts the run's own oscillator on the target, and the feedback edge there, from two pre-runs."""
+    tuned = corrected_vctrl(setting, text_at, vctrl, slope, target, output, name)
+    fb, freq = feedback_phase(setting, text_at(tuned), f"{name}_tuned",
+                              "Pre-run on the target, feedback phase with the PFD disabled", output)
+    error = on_target(freq, target, "pre-run")
+    log(f"{name}: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm), feedback edge at {fb * 1e9:.3f} ns")
     return tuned, fb, freq
 
 
@@ -709,12 +720,9 @@ def whole_run(setting, args, code, vctrl):
 
 def whole_start(setting, args, code, vctrl, slope, maxstep, saved):
     """Vctrl that puts the whole core's ring on the target, from one pre-run with the PFD disabled."""
-    target = args.ratio * FREF
-    text = whole_deck(setting, code, vctrl, args.ratio, [], PRERUN, 1.0, maxstep, saved)
-    _, freq = feedback_phase(setting, text, "prerun", "Pre-run, feedback phase with the PFD disabled", "v(xcore.osc)")
-    tuned = vctrl + (target - freq) / slope
-    log(f"prerun: oscillator at {freq / 1e6:.3f} MHz with Vctrl at {vctrl:.4f} V, so the run starts at {tuned:.4f} V")
-    return tuned
+    def prerun(volts):
+        return whole_deck(setting, code, volts, args.ratio, [], PRERUN, 1.0, maxstep, saved)
+    return corrected_vctrl(setting, prerun, vctrl, slope, args.ratio * FREF, "v(xcore.osc)", "prerun")
 
 
 def reference_pairs(rises, stop, vdd, edge=100e-12):
@@ -829,29 +837,31 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     table = measure.read_table(setting.folder / wave)
     t = table["scale"]
     osc_edges = measure.crossings(t, table["v(xcore.osc)"], half)
-    swing = table["v(xcore.osc)"][t > PRERUN_EDGE]
     fb_edges = measure.crossings(t, table["v(fb)"], half)
-    ring_edges = measure.crossings(t, table["v(xcore.osc)"], 0.5 * (swing.max() + swing.min()))
-    freq = measure.window_frequency(ring_edges, PRERUN_EDGE, PRERUN)
-    error = freq / (args.ratio * FREF) - 1
+    _, freq = disabled_reading(table, "v(xcore.osc)", setting.vdd)
+    error = on_target(freq, args.ratio * FREF, "ten-cycle run")
     log(f"ten-cycle run: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm) before the PFD starts")
-    if abs(error) > 2e-3:
-        raise SystemExit(f"loop: the ten-cycle run's oscillator is {error * 100:+.2f} % off the target after the Vctrl correction")
     in_core = (offset_freq - freq) / KVCO_OFFSET
     modelled = (model.frequency(params, code, vctrl + KVCO_OFFSET) - model.frequency(params, code, vctrl)) / KVCO_OFFSET
     log(f"Kvco from {vctrl:.4f} to {vctrl + KVCO_OFFSET:.4f} V: {in_core / 1e6:.1f} MHz/V in the core, "
         f"{modelled / 1e6:.1f} MHz/V in the model")
 
-    # Take the placed fb edge, the one that leads the first reference edge by OFFSET
+    # Take the fb edge on which the deck placed the reference, and check that the ring reached it where predicted
+    placed = re.findall(r"(?m)^placed_fb = (\S+)$", (setting.folder / "cycles.log").read_text())
     ref_edges = measure.crossings(t, table["v(ref)"], half)
-    if ref_edges.size == 0 or fb_edges.size == 0:
-        raise SystemExit("loop: the ten-cycle run shows no reference or no fb edge")
+    if len(placed) != 1 or ref_edges.size == 0 or fb_edges.size == 0:
+        raise SystemExit("loop: the ten-cycle run printed no placed fb edge, or shows no reference or no fb edge")
+    placed = float(placed[0])
     first = ref_edges[0]
-    fb = fb_edges[np.argmin(abs(fb_edges - (first - OFFSET)))]
-    if abs(first - OFFSET - fb) > 0.1e-9:
-        raise SystemExit(f"loop: the ten-cycle run's reference is {(first - fb) * 1e9:.3f} ns after its placed fb edge, "
-                         f"{OFFSET * 1e9:.1f} ns intended")
-    log(f"ten-cycle run: fb edge at {fb * 1e9:.3f} ns, first reference edge {(first - fb) * 1e12:.0f} ps after it")
+    fb = fb_edges[np.argmin(abs(fb_edges - placed))]
+    if abs(fb - placed) > PLACED_MISS:
+        raise SystemExit(f"loop: the ten-cycle run's fb edge came {(fb - placed) * 1e12:+.0f} ps from where the deck placed "
+                         f"the reference on it, {PLACED_MISS * 1e12:.0f} ps allowed")
+    if not 0 < first - fb < 2 * OFFSET:
+        raise SystemExit(f"loop: the ten-cycle run's first reference edge is {(first - fb) * 1e9:.3f} ns after its placed "
+                         f"fb edge, {OFFSET * 1e9:.1f} ns and the reference path's delay intended")
+    log(f"ten-cycle run: fb edge at {fb * 1e9:.3f} ns, {(fb - placed) * 1e12:+.1f} ps from the deck's prediction, first "
+        f"reference edge {(first - fb) * 1e12:.0f} ps after it")
     fb_edges = fb_edges[fb_edges > fb - 1e-9]
     if len(ref_edges) < CYCLES or fb_edges.size == 0:
         raise SystemExit(f"loop: the ten-cycle run shows {len(ref_edges)} reference edges, {CYCLES} needed")

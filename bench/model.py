@@ -11,7 +11,6 @@ import resource
 import subprocess
 import sys
 import time
-import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -560,8 +559,7 @@ def reach_bands(tables):
     """Bands that serve any rate in one of the whole tables, with REACH_MARGIN bands either side."""
     serving = set()
     for table in tables:
-        tuning = types.SimpleNamespace(vctrl_points=table["points"], freq=[table["freq"]], temps=[float(table["temp"])],
-                                       temp=float(table["temp"]), band_codes=table["codes"], codes=table["codes"])
+        tuning = model.oscillator.one_table(table["points"], table["freq"], table["temp"], table["codes"])
         for ratio in RATIOS:
             serving |= set(model.serving_bands(tuning, ratio * FREF, low=WINDOW[0], high=WINDOW[-1]))
     if not serving:
@@ -588,8 +586,10 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
     done = {int(table["temp"]) for table in tables}
 
     # Read every band at 27 C, where the logic's drift ramps calibrate, and at the corner's own temperature, and only
-    # the bands that the rows can reach at the other temperatures
+    # the bands that the rows can reach at the other temperatures. A list of temperatures with neither reads every band.
     whole = {27, int(round(corner_temp(setting)))}
+    if not whole & {int(temp) for temp in temps}:
+        whole = {int(temp) for temp in temps}
     first = [int(temp) for temp in temps if int(temp) not in done and (int(temp) in whole or len(temps) == 1)]
     later = [int(temp) for temp in temps if int(temp) not in done and int(temp) not in first]
     tasks = [(oscillator_table, (setting, temp)) for temp in first]

@@ -1,5 +1,6 @@
 """Oscillator tuning curves"""
 
+import types
 from functools import lru_cache
 
 import numpy as np
@@ -143,6 +144,14 @@ def lock_vctrl(params, band, target, temp=None, near=None):
     roots = np.array(roots)
     centre = 0.6 if near is None else near
     return float(roots[np.argmin(abs(roots - centre))])
+
+
+def one_table(points, freq, temp, codes=None):
+    """The fields of Parameters that the tuning functions read, for a table of one temperature, freq[band][point], whose
+    rows hold the given band codes, 0 upwards by default."""
+    codes = list(range(len(freq)) if codes is None else codes)
+    return types.SimpleNamespace(vctrl_points=list(points), freq=[freq], temps=[float(temp)], temp=float(temp),
+                                 band_codes=codes, codes=codes)
 
 
 def serving_bands(params, target, temp=None, low=0.45, high=0.75):
