@@ -9,7 +9,7 @@ VDD_ff = 1.26
 DECK = $(PYTHON) bench/rundeck.py
 BLOCKS = bias pfd pump filter vco div2 divn window clkgate outbuf
 
-.PHONY: all packages test gds pump-netlist layout-plot loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth signoff lock clean
+.PHONY: all packages test gds pump-netlist layout-plot loop loop-behavioural osc tuning pump wake opamp servo pulse vtoi pfd pfdpump clkgate outbuf dividers bias window design logic synth flow flow-plot signoff lock clean
 
 all: test loop
 
@@ -60,6 +60,15 @@ plant-cases:
 
 synth:
 	yosys -q -p "read_slang rtl/*.sv --top canlume_logic; synth -top canlume_logic; check -assert; tee -o /dev/stdout stat"
+
+# The logic through the kit's stock OpenROAD flow, in build/flow/, with its figures
+flow:
+	$(PYTHON) flow/run_flow.py --folder build/flow
+
+# Picture of the routed logic from the flow's final GDS
+flow-plot:
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) -r flow/plot_layout.py -rd gds=build/flow/results/ihp-sg13g2/canlume_logic/base/6_final.gds \
+		-rd image=doc/plots/canlume_logic_layout.png; status=$$?; rm -rf $$folder; exit $$status
 
 # Row benches run by hand at one corner
 osc:

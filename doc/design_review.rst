@@ -212,3 +212,8 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - minor
      - The replica finger fault is planted once, where the drawn pump is signed off. The jitter row has a bench of its own at tt (``bench/jitter.py``: the tuning table of the bands next to 900 MHz, the block decks that the loop's transfer functions read, the ring's impulse sensitivity and the .noise runs), and the locked limits name its figure jitter.jitter_ps. The whole deck ends when its lock window ends, decided inside the run.
      - The fault ``fixed_current_filter_short``, which reruns only the jitter bench; the CI's total CPU and the README's cost table.
+   * - D11
+     - The open item preset_level (0.33 ns at clock good at 600 MHz) came from the whole deck's lock count of 16 cycles. With the product's 64 the model gives far less, so the item did not describe the product.
+     - minor
+     - The README says so where it describes the deck's shortened counts. The item stays open with the product's figures from the model (up to 32 ps at clock good at 600 and 800 MHz, inside 25 ps six cycles later, C1 within 0.53 mV of rest), since the lock rows allow 25 ps (``doc/notes/loop-preset-level.md``).
+     - ``python3 bench/preset_level.py`` (the logic around the model at tt with the product's and the deck's counts, at 600 and 800 MHz).

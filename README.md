@@ -23,7 +23,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 The main table below gives each row from the clean-clone CI run of commit a1c6735 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
-The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window.
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
@@ -230,6 +230,11 @@ The logic bench around the loop model (the cocotb cases and the reset test in Ic
     make logic
     make synth
 
+The logic through the kit's stock OpenROAD flow in `build/flow/`, which prints its slack, router violations and area, and the picture of the routed block drawn from its GDS:
+
+    make flow
+    make flow-plot
+
 The tests:
 
     make test
@@ -240,7 +245,7 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, clkgate, model and loop benches at the typical, slow and fast corners and the jitter bench at the typical corner, runs the logic bench once and the pump's fixed-seed mismatch samples, plants two faults of `tests/faults/` (one in a circuit, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants the other two faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on, and the ngspice CPU of each bench (`.ci/cpu_table.py`).
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, clkgate, model and loop benches at the typical, slow and fast corners and the jitter bench at the typical corner, runs the logic bench and the flow once and the pump's fixed-seed mismatch samples, plants two faults of `tests/faults/` (one in a circuit, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants the other two faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on, and the ngspice CPU of each bench (`.ci/cpu_table.py`).
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
@@ -281,7 +286,7 @@ These changes add up to -19.2 min of ngspice CPU. The other 3 min between the tw
 
 ## Requirements
 
-The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, KLayout 0.30 (for `make gds`, with the kit's PCells), Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, and Python 3.11 with pip. The Python packages (numpy, pytest, matplotlib and cocotb 2) are listed once in `requirements.txt`. `make loop`, `make test`, `make logic` and `make jitter` install them with pip the first time they run, and `.ci/run` installs the same list through `make packages` before it runs the tests and the sign-off.
+The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff` command, GNU make, KLayout 0.30 (for `make gds`, with the kit's PCells), Icarus Verilog 13 (iverilog and vvp, also for ngspice's d_cosim), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `FLOW_HOME`, and Python 3.11 with pip. The Python packages (numpy, pytest, matplotlib and cocotb 2) are listed once in `requirements.txt`. `make loop`, `make test`, `make logic` and `make jitter` install them with pip the first time they run, and `.ci/run` installs the same list through `make packages` before it runs the tests and the sign-off.
 
 ## Layout of the repository
 
@@ -290,6 +295,7 @@ The machine needs ngspice 45 with the SG13G2 kit under `PDK_ROOT`, the `signoff`
 | `netlist/` | one hand-written SPICE subcircuit a block, and the analog top `canlume_core` |
 | `layout/` | the pump's and its op-amp's KLayout scripts |
 | `rtl/` | the SystemVerilog logic, top `canlume_logic` |
+| `flow/` | the logic's configuration, constraints and run script for the stock OpenROAD flow |
 | `bench/` | ngspice benches, the loop, model and jitter benches, the crossings run and the design-deck runner |
 | `bench/behavioural/` | behavioural stand-ins of the blocks, used for loop studies and by the settling run |
 | `model/` | the sampled loop model and the jitter estimate's noise arithmetic |
