@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit a1c6735 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit 39eb3e2 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. That run gave every row that the run of commit a1c6735 measured the same figure, and measured the flow's three rows for the first time. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
@@ -50,9 +50,9 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 | +0 |
 | logic_cases | at least 8 | 19 |  |  | 19 | 19 | +0 |
-| logic_setup_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
-| logic_hold_slack | at least 0 ns | not measured | | | | | the flow is not built yet |
-| logic_route | at most 0 | not measured | | | | | the flow is not built yet |
+| logic_setup_slack | at least 0 ns | 3.428 |  |  | 3.428 | not measured | new |
+| logic_hold_slack | at least 0 ns | 0.0895 |  |  | 0.0895 | not measured | new |
+| logic_route | at most 0 | 0 |  |  | 0 | not measured | new |
 | in_core_kvco | at most 5 % | 0.47 | 0.17 | 0.77 | 0.77 | 0.91 | -0.14 |
 | in_core_dip | at most 5 % | 2.36 | 0.82 | 2.26 | 2.36 | 1.45 | +0.91 |
 | wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
@@ -212,6 +212,21 @@ The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the referen
 
 The reset values start the PLL at 900 MHz in normal mode at reset release, with no register write. In track mode the tracker steps the band one code when hi or lo has been set for 16 cycles, towards the code that brings Vctrl back to mid-window, and the late and early test of the loss-of-lock detector is held off for 256 cycles after its own step. Loss of lock (a cycle slip in a 32-cycle window, or late or early in 32 consecutive cycles) closes the gate and drops clock good in every mode. Normal and track mode then calibrate again, and hold keeps the band. Power-down closes the gate, waits 4 cycles and raises pd. A rate change closes the gate and calibrates again. Reset never raises pd, so the ring keeps running while the gate's flip-flops are cleared.
 
+`flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 39eb3e2.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast corners, 5 % derate (flow.setup_slack_ns) | 3.428 ns, the fb counter's increment at the slow corner |
+| Worst hold slack, slow and fast corners, 5 % derate (flow.hold_slack_ns) | 0.0895 ns, at the fast corner |
+| Violations left by the router (flow.route_violations) | 0 |
+| Cell area (flow.area_um2) | 25830 um2 |
+| Block (flow.die_area_um2) | 55990 um2, 236.6 um square, core at 55 % |
+| Cost | 5.7 min of CPU on two threads, 5.2 min of wall time |
+
+`make flow-plot` draws the routed block below from the flow's GDS, here the GDS of the CI run of 39eb3e2.
+
+![Routed logic](doc/plots/canlume_logic_layout.png)
+
 ## Running it
 
 The main job is the loop on transistors at one corner and rate: the whole deck with the logic (at tt), the ten-cycle run and the settling run with the model beside it. It draws the lock transient in `build/loop/CORNER_RATE/lock_transient.png` and the step response in `build/loop/CORNER_RATE/step_response.png`:
@@ -254,35 +269,26 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 
-The clean-clone CI run of commit a1c6735 that made the main table ran on 8 cores with the machine otherwise idle and printed 36 min 52 s of wall time, 161.0 min of CPU in all and 21.9 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 149.4 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 39eb3e2 that made the main table ran on 8 cores with the machine otherwise idle and printed 36 min 16 s of wall time, 166.0 min of CPU in all and 20.9 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 149.0 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 5.7 min (its own figure cpu_s, 342 s) and 5.2 min of wall time (the flow's log), on the two threads that it is given so that CI on two cores stays inside its budget. The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 | Bench | ngspice CPU, min | Runs | What it runs |
 |---|---|---|---|
-| loop | 71.3 | 50 | whole deck 21.9 and its placement pre-run 3.6 at tt; ten-cycle runs 13.6, their pre-runs 3.8 and Kvco pre-runs 4.3; settling runs 14.9 and their pre-runs 0.9; band scans 1.2 and one-band tables 2.0; block decks 5.0 |
-| model | 39.0 | 35 | tuning tables 33.5 (tt 10.1, ss 9.7, ff 13.8); block decks 5.5 |
-| osc | 17.8 | 18 | the row deck at six conditions a corner |
-| wake | 6.2 | 3 | |
-| clkgate | 5.4 | 39 | |
-| jitter | 4.1 | 12 | at tt alone |
-| jitter, in the fault fixed_current_filter_short | 3.9 | 11 | the jitter bench alone, at tt |
-| pump, in `signoff/canlume.toml` | 0.9 | 38 | six conditions a corner and 20 mismatch samples |
+| loop | 71.1 | 49 | whole deck 20.9 and its placement pre-run 4.1 at tt; ten-cycle runs 13.0, their pre-runs 4.5 and Kvco pre-runs 4.3; settling runs 14.4 and their pre-runs 1.0; band scans 1.4 and one-band tables 2.2; block decks 5.2 |
+| model | 38.7 | 34 | tuning tables 33.3 (tt 10.0, ss 9.8, ff 13.5); block decks 5.4 |
+| osc | 18.9 | 18 | the row deck at six conditions a corner |
+| wake | 6.0 | 3 | |
+| clkgate | 4.8 | 39 | |
+| jitter | 4.2 | 13 | at tt alone |
+| jitter, in the fault fixed_current_filter_short | 3.4 | 12 | the jitter bench alone, at tt |
+| pump, in `signoff/canlume.toml` | 1.0 | 38 | six conditions a corner and 20 mismatch samples |
 | pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.7 | 35 | |
-| All | 149.4 | 242 | |
+| All | 149.0 | 242 | |
 
-Against the clean-clone CI run of the landed main at 4095853 (185.2 min of CPU, 171.6 min of it in ngspice), this release removed the deck store, so every bench runs each deck whose figures it uses, and cut what measured nothing that a row reads (`doc/notes/signoff-shared-decks.md`).
+Against the clean-clone CI run of a1c6735 (161.0 min of CPU, 149.4 min of it in ngspice), this release added the flow bench and changed no deck, so its ngspice CPU moved by 0.4 min with the machine's load.
 
 | Change | CPU, min |
 |---|---|
-| The loop bench's 32-band tuning tables at the corner's temperature, 13.2, replaced by a band scan at 0.6 V and the nearest band over the Vctrl window | -10.0 |
-| The jitter fault reran the whole model bench, 16.2; it now reruns the jitter bench alone | -12.3 |
-| The jitter row's own bench in the sign-off, 4.1, less the estimate's 2.1 that the model bench ran at tt before | +2.0 |
-| The whole deck ends with its lock window (`doc/notes/loop-deck-cost.md`), 30.9 before | -9.0 |
-| The ten-cycle run places its reference inside the run in place of a second pre-run (`doc/notes/loop-ten-cycle-placement.md`); pre-runs and runs 23.4 before | -1.7 |
-| The model bench reads at its other temperatures only the bands that a row can reach (`doc/notes/model-tuning-temperatures.md`), and runs its 27 C tables itself without the store | +7.2 |
-| The loop bench runs its own block decks without the store | +5.0 |
-| The replica finger fault planted once, in `signoff/canlume_pump.toml` | -0.4 |
-
-These changes add up to -19.2 min of ngspice CPU. The other 3 min between the two runs' ngspice totals lie in runs whose decks this release did not shorten, such as the settling runs (16.6 and 15.8 min with their pre-runs) and the placement pre-run (4.2 and 3.6 min), and follow the machine's load.
+| The flow bench, run once | +5.7 |
 
 ## Requirements
 
