@@ -31,8 +31,8 @@ The floorplan was chosen from four runs of the same configuration, which differ 
 | 50 %, 0.70 | 60740 | 239 | 20 |
 | 55 %, 0.65 | 55990 | 124 | 5 |
 
-At a placement density of 0.70 the router held one violation from its fourth to its nineteenth iteration before it cleared it, so the routing took twice as long. A density of 0.65 in a core of 55 % routes in five iterations, and the flow uses it.
+At a placement density of 0.70 the router held one violation through 15 iterations (4 to 18, counted from 0) before it cleared it, so the routing took twice as long. A density of 0.65 in a core of 55 % routes in five iterations, and the flow uses it.
 
 ## Result
 
-`signoff sim signoff/canlume.toml flow` on this floorplan gave 3.428 ns of setup slack and 0.0895 ns of hold slack (the worst of both corners, after the derate), no router violation, 25830 um2 of cells and a die of 55990 um2 (236.6 um square). The flow took 5.4 min of CPU and 4.0 min of wall time there. The worst setup path is the fb counter's increment into its Gray register at the slow corner. The worst hold path is a tracker count's own feedback at the fast corner, where the flow's hold repair, aimed at a 0.1 ns margin, stops. The figures come from the flow's own reports (6_report.json, 5_2_route.json, 5_route_drc.rpt), and the bench fails when a report, a corner or the derate is missing.
+`signoff sim signoff/canlume.toml flow` on this floorplan gave 3.428 ns of setup slack and 0.0895 ns of hold slack (the worst of both corners, after the derate), no router violation, 25830 um2 of cells and a die of 55990 um2 (236.6 um square). The flow took 5.7 min of CPU (the bench's cpu_s, 340 s) and 4.0 min of wall time there. The worst setup path is the fb counter's increment into its Gray register at the slow corner. The worst hold path is a tracker count's own feedback at the fast corner, where the flow's hold repair, aimed at a 0.1 ns margin, stops. The figures come from the flow's own reports (6_report.json, 5_2_route.json, 5_route_drc.rpt), and the bench fails when a report, a corner or the derate is missing.
