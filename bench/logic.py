@@ -65,15 +65,15 @@ def reset_test():
 
 
 def cases(folder):
-    """Run every cocotb case; return failures, case count and the failed cases."""
+    """Run every cocotb case; return failures, case count, the failed cases and the listed misses."""
     results = Path(folder) / "checks.jsonl"
     results.unlink(missing_ok=True)
-    xml = simulate("test_logic", folder, {"CANLUME_LOGIC_RESULTS": str(results)})
+    xml = simulate(["test_logic", "test_release"], folder, {"CANLUME_LOGIC_RESULTS": str(results)})
     recorded = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
     names = re.findall(r'<testcase\b[^>]*?\bname="([^"]+)"[^>]*?(/>|>(.*?)</testcase>)', Path(xml).read_text(), re.S)
     if not names:
         raise SystemExit("logic: the cocotb run recorded no case")
-    failures, failed = 0, []
+    failures, failed, listed = 0, [], []
     for name, _, body in names:
         short = name.split(".")[-1]
         record = next((item for item in recorded if item["case"] == short), None)
@@ -84,11 +84,14 @@ def cases(folder):
         elif record["failures"] or broken:
             failures += max(record["failures"], 1)
             failed.append(f"{short}: " + "; ".join(record["failed"] or ["raised"]))
+        if record is not None:
+            listed += [f"{short}: {line}" for line in record.get("listed", [])]
         verdict = "pass" if record and not record["failures"] and not broken else "FAIL"
         outside = "no record" if record is None else record["outside_text"]
         expected = ", expected" if record and record["outside_expected"] else ""
-        log(f"{short}: {verdict}, {outside}{expected}")
-    return failures, len(names), failed
+        misses = f", {len(record['listed'])} listed misses" if record and record.get("listed") else ""
+        log(f"{short}: {verdict}, {outside}{expected}{misses}")
+    return failures, len(names), failed, listed
 
 
 def model_rows(params_path, folder):
@@ -119,13 +122,18 @@ def main():
     log("reset test")
     failures, failed = reset_test()
     log("cocotb cases with the tt plant")
-    more, count, listed = cases(folder)
+    more, count, broken, listed = cases(folder)
     print(f"failures = {failures + more}")
     print(f"cases = {count + 1}")
-    for line in failed + listed:
+    print(f"listed_misses = {len(listed)}")
+    for line in failed + broken:
         print(f"failed: {line}")
+
+    # Print the misses that signoff/pending lists, which fail no case
+    for line in listed:
+        print(f"listed miss: {line}")
     print(f"cpu_s = {cpu_seconds():.0f}")
-    return 0
+    return 1 if failures + more else 0
 
 
 if __name__ == "__main__":

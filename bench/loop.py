@@ -49,10 +49,9 @@ REST_SPAN = 10
 C1_READ = 2e-9
 # The settling run's relaxation fit before the step starts after the loop's fast transient
 REST_FIT_START = 0.3e-6
-# The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. The logic raises
-# enable just after a rising reference edge, so an fb edge that comes after it is compared with the next reference edge,
-# and fb is placed early (doc/notes/loop-whole-deck-placement.md).
-START_ERROR = -0.5e-9
+# The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. Late is the side
+# that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md).
+START_ERROR = 1.0e-9
 PLACEMENT_FIRST = 12e-9
 # The whole deck ends with its lock window, found inside the run, and runs at most this long after preset release
 WHOLE_AFTER = 1.2e-6

@@ -151,7 +151,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - A reset from rst_n or from the watchdog's lost reference raised settle at once, and settle cleared the gate's output latch through the NOR with pd, so the pulse in flight was cut. On the old netlist the sequence bench found 221 ps against a 546 ps shortest free-running pulse at tt (40.5 %), 47.8 % at ss and 26.7 % at ff.
      - serious
      - settle no longer reaches the gate. pd keeps its immediate clear, and a reset or a lost reference closes the gate through the retimed path, because gate_enable falls with them (``doc/notes/clkgate-reset-cut.md``).
-     - The row clkgate_shortest_pulse (bench clkgate, at least 90 % at tt, ss and ff): the RTL's reset and lost-reference sequences, taken from an Icarus run of ``rtl/``, at 12 oscillator phases, with a full-swing cut pulse counted.
+     - The row clkgate_shortest_pulse (bench clkgate, at least 90 % at tt, ss and ff): every opening and close of the RTL, taken from an Icarus run of ``rtl/``, at 12 oscillator phases, with a full-swing cut pulse counted (row D7).
    * - M4
      - The agreement rows at tt were set by a figure read after the step: the model's C1 started at the run's offset from the mean of its last ten cycles, 1.6 us after the step, and the deck was stepped 62 ps from its static phase with C1 1.21 mV from its end. The deck's logic ran with a bias wait of 8 and a lock count of 16 cycles, and the README did not say so.
      - serious
@@ -207,6 +207,21 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - serious
      - The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning deck at the corner's own temperature scans every band at 0.6 V and then reads only the band nearest the rate over the Vctrl window (``doc/notes/signoff-shared-decks.md``).
      - ``make signoff`` and ``.ci/run`` name no store and no bench reads another's folder; the CI's total CPU, printed by ``.ci/run`` and given by bench in the README's cost table.
+   * - D6
+     - The logic raised the PFD's enable on the rising reference edge. When fb followed that edge at the release, about half of all release phases, the PFD compared it with the next reference edge and drove a down pulse of 10 to 20 ns the wrong way. The whole deck at tt with fb 1.36 ns late took vctrl to 0.212 V and clock good to 1.715 us. The logic bench's plant took enable as on for the whole cycle, so it could not tell the two edges apart.
+     - serious
+     - Enable is registered on the falling reference edge, so the PFD pairs fb with its nearest reference edge. The plant times enable's rise inside the cycle and compares the first reference and fb edges after it. Releases near half a period still take vctrl outside 0.40 to 0.80 V, which stands open as release_vctrl_window (``doc/notes/logic-release-enable.md``).
+     - Logic bench case ``release_sweep`` (20 fb phases over the period at every rate, with every corner's plant), the fault ``logic_enable_rising_edge``, which must fail the logic bench, and the whole deck at tt, which closes the loop with fb 1 ns late.
+   * - D7
+     - The clock gate's row tried the reset and the lost-reference sequences, which are one stimulus at the gate's pins (settle up, gate_enable and core_rst_n down in one step). The opening, every close with gate_enable falling first (loss of lock, rate change, start or output enable written 0) and power-down's close were in no row.
+     - serious
+     - The bench takes every opening and close from an Icarus run of ``rtl/``, groups those that give the gate the same pins, and runs each distinct stimulus at 12 oscillator phases: the opening at clock good, out_enable written 0 and 1, reset or lost reference, loss of lock, rate change or start written 0, and power-down with pd.
+     - The row clkgate_shortest_pulse at tt, ss and ff, the shortest pulse over all of them.
+   * - D8
+     - No logic case covered a loss in normal or track mode followed by a new search, a loss in hold mode that relocks, or a rate change from clock good that locks at the new rate, and ``make logic`` exited 0 when cases failed.
+     - minor
+     - The four cases were added. The bench exits with a failure status when a case or the reset test fails, and still prints its count for the logic_bench row.
+     - Logic bench cases ``normal_loss_search``, ``track_loss_search``, ``hold_loss_relock`` and ``locked_rate_change`` (900 to 600 MHz and back).
    * - D9
      - CPU was spent twice: the replica finger fault was planted in both configurations, the jitter fault reran the whole model bench with its -40 and 125 C tuning tables for a row that reads none of them, and the whole deck ran about 0.35 us past its lock window.
      - minor

@@ -310,7 +310,6 @@ module canlume_sequencer #(
             pd <= 1'b0;
             settle <= 1'b1;
             preset <= 1'b1;
-            enable <= 1'b0;
             gate_enable <= 1'b0;
             core_rst_n <= 1'b0;
             clock_good <= 1'b0;
@@ -319,12 +318,22 @@ module canlume_sequencer #(
             pd <= state == S_POWER_DOWN;
             settle <= state == S_BIAS || state == S_PD_WAIT || state == S_POWER_DOWN;
             preset <= !loop_state;
-            enable <= loop_state;
             gate_enable <= state == S_GOOD && out_enable;
             core_rst_n <= gate_open_state || state == S_CLOSE;
             clock_good <= state == S_GOOD && out_enable && gate_enable;
             cal_failed <= state == S_FAILED;
         end
+    end
+
+    // Enable the PFD on the falling reference edge
+    // An enable raised just after a rising edge lets an fb edge that follows that edge reach the PFD, which then
+    // compares it with the next reference edge and pumps the wrong way for most of a period. Raised half a period
+    // from the lock point, the PFD pairs fb with its nearest reference edge.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            enable <= 1'b0;
+        else
+            enable <= loop_state;
     end
 
     assign lock_active = state == S_LOCK_WAIT || gate_open_state;

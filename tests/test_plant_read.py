@@ -35,7 +35,11 @@ def bench(**levels):
     pins = dict(LEVELS, **levels)
     handles = {name: SimpleNamespace(value=Level(level)) for name, level in pins.items()}
     handles.update({name: SimpleNamespace(value=0) for name in DRIVEN})
-    return Plant(SimpleNamespace(**handles), load_parameters("tt"), band=26)
+    plant = Plant(SimpleNamespace(**handles), load_parameters("tt"), band=26)
+
+    # Start with the PFD enabled already, as in a locked loop, so that no release is timed
+    plant.enabled = pins["enable"]
+    return plant
 
 
 def test_resolved_pins_read_as_integers():
@@ -66,3 +70,41 @@ def test_step_drives_the_model_with_the_last_resolved_level():
     assert plant.loop.band == 26
     assert plant.last["band"] is None
     assert "band read x at cycle 1" in plant.unknown_text()
+
+
+def released(monkeypatch, enable_ps, phase_ps):
+    """The plant's first comparison at the reference edge at 40 ns, with enable risen at enable_ps after 20 ns."""
+    import plant as plant_module
+    monkeypatch.setattr(plant_module, "get_sim_time", lambda unit: 40000)
+    plant = bench()
+    plant.enabled = 0
+    plant.enable_rise = 20000 + enable_ps
+    plant.loop.phase = phase_ps * 1e-12
+    plant.release()
+    return plant.releases[-1]
+
+
+def test_release_compares_the_first_fb_edge_after_enable(monkeypatch):
+    print("fb 0.2 ns after the reference edge before the comparison: enable on the falling edge compares the next fb edge")
+    fb_period = 18 / bench().loop.frequency(bench().loop.ring)
+    first = released(monkeypatch, 10000, -19800)
+    assert first["compared"] == pytest.approx(-19.8e-9 + fb_period)
+    assert first["nearest"] == pytest.approx(first["compared"])
+
+    print("the same fb edge with enable on the rising edge is compared with the next reference edge")
+    first = released(monkeypatch, 0, -19800)
+    assert first["compared"] == pytest.approx(-19.8e-9)
+    assert first["nearest"] == pytest.approx(-19.8e-9 + fb_period)
+
+    print("an fb edge after enable is compared whatever the edge")
+    assert released(monkeypatch, 10000, -5000)["compared"] == pytest.approx(-5e-9)
+
+
+def test_release_without_a_seen_enable_rise_fails(monkeypatch):
+    print("enable high with no rise seen in the cycle before: the plant stops")
+    import plant as plant_module
+    monkeypatch.setattr(plant_module, "get_sim_time", lambda unit: 40000)
+    plant = bench()
+    plant.enabled = 0
+    with pytest.raises(RuntimeError, match="its rise was not seen"):
+        plant.release()

@@ -16,7 +16,7 @@ async def calibrate(dut, params, temp, word, previous=None):
     """Reset, release and wait for clock good; return the plant and the cycles from release."""
     # Stop the last plant, because its writes would race the new one's every cycle
     if previous is not None:
-        previous.task.cancel()
+        previous.stop()
 
     dut.rst_n.value = 0
     plant = Plant(dut, params, temp)

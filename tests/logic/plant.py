@@ -48,6 +48,7 @@ class ModelLoop(loopmodel.Loop):
         self._fits = [{code: model.oscillator.spline(points, table[row, index]) for index, code in enumerate(params.codes)}
                       for row in range(table.shape[0])]
         self._curve_key = None
+        self.extremes = None
         super().__init__(params, ratio, band, temp)
 
     def _curve(self):
@@ -71,6 +72,13 @@ class ModelLoop(loopmodel.Loop):
             self._curve_key = key
             self._pieces = [[float(value) for value in row] for row in fit]
         return self._pieces
+
+    def _advance(self, current, duration, pole):
+        ring = super()._advance(current, duration, pole)
+        if self.extremes is not None:
+            low, high = self.extremes
+            self.extremes = (min(low, self.vctrl), max(high, self.vctrl))
+        return ring
 
     def frequency(self, volts):
         pieces = self._curve()
@@ -108,7 +116,11 @@ def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
 
 
 class Plant:
-    """Runs one model cycle at every ref rise with the logic's pins as they stand and drives fb and the flags."""
+    """Runs one model cycle at every ref rise with the logic's pins as they stand and drives fb and the flags.
+
+    The cycle in which enable is first read high starts with the PFD's
+    first comparison, timed from enable's rise (release).
+    """
 
     def __init__(self, dut, params, temp=None, band=16, ratio_code=3):
         self.dut = dut
@@ -124,11 +136,16 @@ class Plant:
         self.watchers = []
         self.last = None
         self.task = None
+        self.watcher = None
         self.force = {}
         self.hold_phase = None
         self.unknown = []
         self.unknown_count = 0
         self.driven = {}
+        self.enabled = 0
+        self.enable_rise = None
+        self.release_phase = None
+        self.releases = []
 
     def discharge(self):
         """Start the filter and the ring's input at 0 V."""
@@ -193,7 +210,7 @@ class Plant:
         old = self.loop
         self.params = params
         self.loop = ModelLoop(params, old.ratio, old.band, old.temp)
-        for name in ("vctrl", "vzero", "ring", "hi", "lo", "outside_cycles", "outside_range"):
+        for name in ("vctrl", "vzero", "ring", "hi", "lo", "outside_cycles", "outside_range", "extremes"):
             setattr(self.loop, name, getattr(old, name))
         self.loop.phase = old.phase
 
@@ -208,6 +225,9 @@ class Plant:
             if value is not None:
                 self.driven[name] = value
         pins = {name: self.driven.get(name, 0) for name in state}
+        if pins["enable"] and not self.enabled:
+            self.release()
+        self.enabled = pins["enable"]
         before = loop.phase * 1e12
         held = (loop.vctrl, loop.vzero, loop.ring)
         result = loop.cycle(pd=pins["pd"], settle=pins["settle"], preset=pins["preset"], enable=pins["enable"],
@@ -236,6 +256,43 @@ class Plant:
         for watcher in self.watchers:
             watcher(self.cycles, self.last)
         self.cycles += 1
+
+    def release(self):
+        """Pick the fb edge that the PFD compares first after its enable rose in the cycle that has just ended.
+
+        The PFD compares the first reference edge and the first fb edge
+        after enable rises. The reference edge is the one this cycle starts
+        on, since enable is launched by an edge of the cycle before. The
+        fb edge that the model pairs with it is the first after the previous
+        reference edge, so when that edge came before enable, the PFD
+        takes the one after it. release_phase, when set, first places fb
+        that many ps after the previous reference edge. Each release is
+        kept in releases with the edge compared and the nearest edge, both
+        in s from this reference edge, and the fb period.
+        """
+        loop = self.loop
+        now = get_sim_time("ps")
+        if self.enable_rise is None or not now - PERIOD_PS <= self.enable_rise < now:
+            raise RuntimeError(f"enable reads high at {now} ps, but its rise was not seen in the cycle before")
+        if self.release_phase is not None:
+            loop.phase = (self.release_phase - PERIOD_PS) * 1e-12
+        frequency = loop.frequency(loop.ring)
+        fb_period = loop.ratio / frequency if frequency > 0 else float("inf")
+        first = loop.phase
+        following = first + fb_period
+        nearest = first if abs(first) <= abs(following) else following
+        compared = first
+        if (PERIOD_PS + first * 1e12) < self.enable_rise - (now - PERIOD_PS):
+            compared = following
+        loop.phase = compared
+        loop.extremes = (loop.vctrl, loop.vctrl)
+        self.releases.append({"cycle": self.cycles, "enable_ps": self.enable_rise - (now - PERIOD_PS),
+                              "compared": compared, "nearest": nearest, "fb_period": fb_period, "vctrl": loop.vctrl})
+
+    async def watch_enable(self):
+        while True:
+            await RisingEdge(self.dut.enable)
+            self.enable_rise = get_sim_time("ps")
 
     def pair(self, times):
         """Pair each fb edge with a ref edge and count a slip whenever the pairing moves by a whole cycle.
@@ -274,8 +331,15 @@ class Plant:
 
     def start(self):
         import cocotb
+        self.watcher = cocotb.start_soon(self.watch_enable())
         self.task = cocotb.start_soon(self.run())
         return self.task
+
+    def stop(self):
+        """Stop driving, so that the next plant alone writes the pins."""
+        for task in (self.task, self.watcher):
+            if task is not None:
+                task.cancel()
 
     async def stop_reference(self, nanoseconds, level=0):
         """Hold the reference at a level for a while with fb running free at the ring's present rate.

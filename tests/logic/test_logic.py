@@ -420,16 +420,22 @@ async def override_rate_change(dut):
     check.finish(outside_expected=True)
 
 
+async def locked(dut, check, mode):
+    """Lock at 900 MHz in a mode with the tt plant; return the parameters, the plant, the band and the loss count."""
+    params = load_parameters("tt")
+    plant = await setup(dut, check, params, word=ctrl_word(mode=mode))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"clock good in {mode} mode")
+    band = plant.read("band")
+    losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+    return params, plant, band, losses
+
+
 # Loss in hold mode with the band out of reach
 @cocotb.test()
 async def hold_loss_out_of_reach(dut):
     check = Checks(dut, "hold_loss_out_of_reach")
-    params = load_parameters("tt")
-    plant = await setup(dut, check, params, word=ctrl_word(mode="hold"))
-    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
-    check(found is not None, "clock good in hold mode")
-    band = plant.read("band")
-    losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+    params, plant, band, losses = await locked(dut, check, "hold")
 
     # Slow the ring by 35 %, so that no Vctrl up to the supply brings the held band back to 900 MHz
     slow = scaled(params, 0.65)
@@ -448,3 +454,179 @@ async def hold_loss_out_of_reach(dut):
     check(plant.read("band") == band, f"band {plant.read('band')} held at {band}")
     check(not any(seen[falls:]), "clock good never rises after the loss")
     check.finish(outside_expected=True)
+
+
+def record(plant):
+    """A list that gathers the state of every cycle from now on."""
+    log = []
+    plant.watchers.append(lambda cycle, state: log.append(state))
+    return log
+
+
+def search_codes(log):
+    """Band codes in the order they were set with the loop under preset."""
+    codes = []
+    for state in log:
+        if state["preset"] and (not codes or codes[-1] != state["band"]):
+            codes.append(state["band"])
+    return codes
+
+
+async def holds_good(dut, check, plant, label, count=500):
+    drops = []
+
+    def watcher(cycle, state):
+        if not state["clock_good"]:
+            drops.append(cycle)
+
+    plant.watchers.append(watcher)
+    await cycles(dut, count)
+    plant.watchers.remove(watcher)
+    check(not drops, f"{label}: clock good holds for {count} cycles (drops at cycles {drops[:5]})")
+
+
+async def loss_counted(dut, check, plant, losses, label):
+    """Wait for clock good to fall after a retune and check the loss count; return the cycles to the fall or None."""
+    start = plant.cycles
+    fell = await wait_for(dut, lambda: plant.read("clock_good") == 0, 200)
+    fell = None if fell is None else plant.cycles - start
+    check(fell is not None, f"{label}: clock good falls within 200 cycles (after {fell} cycles, "
+                            f"Vctrl {plant.loop.vctrl:.3f} V)")
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses + 1, f"{label}: loss counted (STATUS {status})")
+    return fell
+
+
+async def loss_search(dut, check, mode, factor, reason):
+    """Retune the ring under a locked loop, and check the loss, the new search and the lock that follows."""
+    params, plant, band, losses = await locked(dut, check, mode)
+
+    # Retune and wait for the loss
+    retuned = scaled(params, factor)
+    label = f"{mode}, band {band} at {factor:g} times its frequency ({reason(retuned, band)})"
+    plant.retune(retuned)
+    start = plant.cycles
+    log = record(plant)
+    fell = await loss_counted(dut, check, plant, losses, label)
+    lost = plant.cycles
+    outside = plant.outside_cycles
+
+    # Search again and lock on a band that serves the rate
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"{label}: clock good again within {LOCK_LIMIT} cycles of the loss "
+                             f"(after {None if found is None else plant.cycles - lost} cycles)")
+    codes = search_codes(log)
+    check(len(codes) >= 5 and codes[0] == 16, f"{label}: preset rises and the search starts at band 16 and sets a "
+                                               f"code for each bit (codes {codes})")
+    check(plant.read("band") != band, f"{label}: band {plant.read('band')} after the search, not the kept band {band}")
+    landing_checks(check, plant, retuned, 3, f"{label}, after the search")
+    dut._log.info(f"{label}: loss {fell} cycles after the retune, clock good {plant.cycles - start} cycles after it "
+                  f"on band {plant.read('band')}")
+    await holds_good(dut, check, plant, label)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses + 1 and not status >> 2 & 1,
+          f"{label}: one loss in all and calibration failed clear (STATUS {status})")
+    check(plant.outside_cycles == outside, f"{label}: no cycle outside the measured tables from the loss on "
+                                           f"({plant.outside_cycles - outside} after it, {outside} before it while "
+                                           f"band {band} could not hold the rate)")
+
+
+# Loss in normal mode and a new search
+@cocotb.test()
+async def normal_loss_search(dut):
+    check = Checks(dut, "normal_loss_search")
+
+    # Slow the ring by 15 %, so that the kept band needs Vctrl above the window and fb stays late for over 32 cycles
+    def reason(params, band):
+        needed = model.lock_vctrl(params, band, divide_ratio(3) * params.fref)
+        return "out of the table" if needed is None else f"needs {needed:.3f} V for 900 MHz"
+
+    await loss_search(dut, check, "normal", 0.85, reason)
+    check.finish()
+
+
+# Loss in track mode and a new search
+@cocotb.test()
+async def track_loss_search(dut):
+    check = Checks(dut, "track_loss_search")
+
+    # Speed the ring up by half, so that the kept band runs above 900 MHz at every Vctrl of the table and fb slips
+    # A step of 15 or 20 % either way leaves clock good high in track mode, because the tracker steps the band before
+    # the late or early run reaches 32 cycles and its step holds that test off for 256 cycles.
+    def reason(params, band):
+        return f"{model.frequency(params, band, params.vctrl_points[0]) / 1e6:.0f} MHz at {params.vctrl_points[0]} V"
+
+    await loss_search(dut, check, "track", 1.5, reason)
+    check.finish(outside_expected=True)
+
+
+# Loss in hold mode and a relock on the kept band
+@cocotb.test()
+async def hold_loss_relock(dut):
+    check = Checks(dut, "hold_loss_relock")
+    params, plant, band, losses = await locked(dut, check, "hold")
+
+    # Slow the ring by 5 %, which the kept band still reaches inside the window, while fb stays late for over 32 cycles
+    slow = scaled(params, 0.95)
+    needed = model.lock_vctrl(slow, band, divide_ratio(3) * params.fref)
+    label = f"hold, band {band} at 0.95 times its frequency (needs {needed:.3f} V for 900 MHz)"
+    plant.retune(slow)
+    start = plant.cycles
+    log = record(plant)
+    fell = await loss_counted(dut, check, plant, losses, label)
+    lost = plant.cycles
+
+    # Relock on the kept band without a search
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_WAIT_CYCLES)
+    check(found is not None, f"{label}: clock good again within {LOCK_WAIT_CYCLES} cycles of the loss "
+                             f"(after {None if found is None else plant.cycles - lost} cycles)")
+    check(not any(state["preset"] for state in log), f"{label}: preset stays low, so no search runs")
+    bands = sorted({state["band"] for state in log})
+    check(bands == [band], f"{label}: band output stays {band} (bands {bands})")
+    landing_checks(check, plant, slow, 3, f"{label}, after the relock")
+    dut._log.info(f"{label}: loss {fell} cycles after the retune, clock good {plant.cycles - start} cycles after it")
+    await holds_good(dut, check, plant, label)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses + 1 and not status >> 2 & 1,
+          f"{label}: one loss in all and calibration failed clear (STATUS {status})")
+    check.finish()
+
+
+# Rate change from clock good, from 900 to 600 MHz and back
+@cocotb.test()
+@cocotb.parametrize(rate=[0, 3])
+async def locked_rate_change(dut, rate):
+    check = Checks(dut, f"locked_rate_change/rate={rate}")
+    params = load_parameters("tt")
+    first = 3 - rate
+    label = f"{divide_ratio(first) * 50} to {divide_ratio(rate) * 50} MHz"
+    plant = await setup(dut, check, params, word=None if first == 3 else ctrl_word(rate=first))
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"clock good at {divide_ratio(first) * 50} MHz")
+    band = plant.read("band")
+    losses = (await apb_read(dut, STATUS) or 0) >> 8 & 0xFF
+    log = record(plant)
+    await apb_write(dut, CTRL, ctrl_word(rate=rate))
+    written = plant.cycles
+
+    # Close, search at the new rate and open again
+    fell = await wait_for(dut, lambda: plant.read("clock_good") == 0, 10)
+    check(fell is not None, f"{label}: clock good falls within 10 cycles of the write "
+                            f"(after {None if fell is None else plant.cycles - written} cycles)")
+    changed = await wait_for(dut, lambda: plant.read("ratio") == rate, 10)
+    check(changed is not None, f"{label}: ratio output {plant.read('ratio')} is {rate} within 20 cycles of the write")
+    found = await wait_for(dut, lambda: plant.read("clock_good"), LOCK_LIMIT)
+    check(found is not None, f"{label}: clock good again within {LOCK_LIMIT} cycles of the write "
+                             f"(after {None if found is None else plant.cycles - written} cycles)")
+    codes = search_codes(log)
+    check(len(codes) >= 5 and codes[0] == 16, f"{label}: preset rises and the search starts at band 16 and sets a "
+                                               f"code for each bit (codes {codes})")
+    landing_checks(check, plant, params, rate, label)
+    check(plant.read("ratio") == rate, f"{label}: ratio output {plant.read('ratio')} is {rate}")
+    dut._log.info(f"{label}: clock good again {plant.cycles - written} cycles after the write, band {band} to "
+                  f"{plant.read('band')}")
+    await holds_good(dut, check, plant, label)
+    status = await apb_read(dut, STATUS)
+    check(status is not None and (status >> 8 & 0xFF) == losses and not status >> 2 & 1,
+          f"{label}: no loss counted and calibration failed clear (STATUS {status})")
+    check.finish()

@@ -23,7 +23,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 The main table below gives each row from the clean-clone CI run of commit 39eb3e2 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. That run gave every row that the run of commit a1c6735 measured the same figure, and measured the flow's three rows for the first time. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
-The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 0.5 ns early at the PFD's first comparison, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 1 ns late at the PFD's first comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
@@ -154,7 +154,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
 | canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
 | canlume_pfd | two sg13g2_dfrbp_2 with a NAND reset through a two-stage delay chain, switch drives from Q, samplers clocked through RC delays | reset pulse 430 ps (311 ps at ff, 606 ps at ss), charge slope 1.08 of Icp through zero, 43 uW | `make pfd`, `make pfdpump` |
-| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path, at once while pd is high, and at power-on by its own supply-level detector | no runt for enable or reset at 12 phases, none at power-on, shortest pulse 0.48 of a period, 0.5 nA in power-down (3.4 uA before its detector got a foot switched by pd) | `make clkgate` |
+| canlume_clkgate | two retiming flip-flops on osc, latch and AND, cleared by rst_n through the retimed path, at once while pd is high, and at power-on by its own supply-level detector | no runt for any opening or close of the logic at 12 phases, none at power-on, shortest pulse 0.48 of a period, 0.5 nA in power-down (3.4 uA before its detector got a foot switched by pd) | `make clkgate` |
 | canlume_outbuf | four tapered inverters into 200 fF | edges 73 and 67 ps (103 and 96 ps at ss), duty 50 %, 452 uW | `make outbuf` |
 
 The blocks were also run at the crossings of the specification's ranges that the sign-off corners leave out (slow and cold, fast and hot at 1.14 V, and the passives against the transistors). `doc/crossings.md` lists the results of its latest run, made on the schematics (the pump's without wire loads): 39 of 44 pass, and the five misses are listed in `signoff/pending`. On the extracted pump the servo also falls below its 60 deg at the two hot crossings at 1.14 V (56.8 deg at worst, `bench/pump_servo_extracted.py --crossing`), which is listed there too.
@@ -181,7 +181,7 @@ With its layout key in `signoff/canlume.toml`, every bench of the IP's sign-off 
 
 ## Logic
 
-The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset, enables the PFD, waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb samples a Gray count of the falling reference edges, clears clock good and closes the gate within 8 fb cycles of the last reference edge, and holds the sequencer in reset until the reference returns.
+The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset and enables the PFD on the next falling reference edge, so that the PFD compares fb with its nearest reference edge (`doc/notes/logic-release-enable.md`), waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb samples a Gray count of the falling reference edges, clears clock good and closes the gate within 8 fb cycles of the last reference edge, and holds the sequencer in reset until the reference returns.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -260,7 +260,7 @@ Each block has a design bench (`make opamp`, `make servo`, `make pulse`, `make v
 
 ## Sign-off
 
-The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, clkgate, model and loop benches at the typical, slow and fast corners and the jitter bench at the typical corner, runs the logic bench and the flow once and the pump's fixed-seed mismatch samples, plants two faults of `tests/faults/` (one in a circuit, one in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants the other two faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on, and the ngspice CPU of each bench (`.ci/cpu_table.py`).
+The project needs the `signoff` command, the sign-off tool installed on the design machines. `make signoff` runs `signoff run signoff/canlume.toml`, which simulates the osc, pump, wake, clkgate, model and loop benches at the typical, slow and fast corners and the jitter bench at the typical corner, runs the logic bench and the flow once and the pump's fixed-seed mismatch samples, plants three faults of `tests/faults/` (one in a circuit, two in the logic) in copies of the project and holds every figure to the specification's limits. It then runs `signoff run signoff/canlume_pump.toml`, which checks the drawn pump's DRC, LVS and pump_mismatch on its extracted layout and plants the other two faults. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of rows not yet met and parts not yet built, each with its reason. CI prints that list, the run's wall time and total CPU time, the CPU time of its longest ngspice run, which `.ci/cpu_watch.py` reads from /proc while the run goes on, and the ngspice CPU of each bench (`.ci/cpu_table.py`).
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
@@ -268,6 +268,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/pump_cascode_bias_line.patch` | the layout's down-cascode gate bar run to the up cascodes' bias column | LVS of canlume_pump |
 | `tests/faults/fixed_current_filter_short.patch` | the fixed oscillator current's filter resistor drawn a hundredth of its length | jitter |
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
+| `tests/faults/logic_enable_rising_edge.patch` | the PFD's enable registered on the rising reference edge again | logic_bench, through the case release_sweep |
 
 The clean-clone CI run of commit 39eb3e2 that made the main table ran on 8 cores with the machine otherwise idle and printed 36 min 16 s of wall time, 166.0 min of CPU in all and 20.9 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 149.0 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 5.7 min (its own figure cpu_s, 342 s) and 5.2 min of wall time (the flow's log), on the two threads that it is given so that CI on two cores stays inside its budget. The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 

@@ -22,7 +22,7 @@ Every deck costs about 12 ms of CPU a time point, with the logic or without it. 
 
 The step response moved out of the whole deck into the settling run at every corner, so the whole deck at tt now ends ten reference cycles after C1 comes to rest. Its tail had been the other cost. The logic released preset at a phase error set by where the ring on band 16 happened to stand, up to half a reference period, and the acquisition from there left C1 2.6 mV from its end at clock good. The relaxation with R x C1 (0.55 us) then needed about 1.3 us more to bring C1 under 0.1 mV of movement in ten cycles, so the deck would have run about 2.3 us.
 
-The bench now places the reference so that the loop closes with fb 0.5 ns early (`doc/notes/loop-whole-deck-placement.md`), and the deck ran 1.2 us from preset release.
+The bench then placed the reference so that the loop closed with fb 0.5 ns early (`doc/notes/loop-whole-deck-placement.md`; it now places fb 1 ns late), and the deck ran 1.2 us from preset release.
 
 | Deck | Simulated | CPU |
 |---|---|---|
