@@ -42,6 +42,9 @@ PERIOD = 1 / FREQUENCY
 EDGE = 80e-12
 OPEN = 1.5e-9
 STEP = 4e-12
+# Bound the time step at 16 ps, not the 4 ps print step. The error controller still places points along every edge,
+# and at tt the gated edges moved by 1.3 ps at most against a 4 ps bound, at a third of the CPU.
+MAX_STEP = 16e-12
 
 # Gate chains, each a history that the logic can give one gate
 # A distinct close that no chain names runs on a gate of its own after the first opening.
@@ -288,7 +291,7 @@ def sequence_body(plans, phase, vdd, stop, full=False):
         "set wr_singlescale",
         "set wr_vecnames",
         f"echo \"clkgate sequence: events at {phase * 1e12:.1f} ps\"",
-        f"tran {STEP:.3e} {stop:.6e}",
+        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         f"wrdata sequence.txt {waves}",
         ".endc",
     ]

@@ -52,7 +52,7 @@ At 900 MHz the shortest pulses are the ordinary half periods of `osc`. The 52 % 
 
 Power is the block's own supply at 900 MHz, over four periods with `enable` high and over three periods with `enable` low. The flops and latches are clocked all the time, so more than half of it remains when `enable` is low.
 
-`bench/clkgate_sequence.py` runs every way the logic opens and closes the gate, taken from an Icarus run of `rtl/`: the opening at clock good, out_enable written 0 and then 1, a reset or a lost reference (the same pins at the gate), a loss of lock, a rate change or start written 0 (the same pins again), and power-down with its pd. Each distinct stimulus runs at 12 oscillator phases, on two gates that take them in turn, with each wait of whole reference cycles shortened to four or five oscillator periods so that every change lands at the same oscillator phase. At tt the shortest pulse over all of them is 534.1 ps, 96.6 % of the free-running oscillator's 552.8 ps, with no runt (a run of the bench alone, schematic). A run with the logic's own waits (`--full-waits`) matched it within 0.1 ps on all 96 judgements. The reset case's history is in `clkgate-reset-cut.md`. The power-on case, `bench/clkgate_power_on.py`, is described with its figures in `clkgate-power-on.md`. All three run in `make clkgate`.
+`bench/clkgate_sequence.py` runs every way the logic opens and closes the gate, taken from an Icarus run of `rtl/`: the opening at clock good, out_enable written 0 and then 1, a reset or a lost reference (the same pins at the gate), a loss of lock, a rate change or start written 0 (the same pins again), and power-down with its pd. Each distinct stimulus runs at 12 oscillator phases, on two gates that take them in turn, with each wait of whole reference cycles shortened to four or five oscillator periods so that every change lands at the same oscillator phase. At tt the shortest pulse over all of them is 533.4 ps, 96.4 % of the free-running oscillator's 553.1 ps, with no runt (a run of the bench alone, schematic, 118 s of CPU). With the time step bounded at 4 ps in place of 16 ps the same run gave 534.1 ps and 96.6 % at 295 s of CPU, and a run with the logic's own waits (`--full-waits`, 4 ps) matched that within 0.1 ps on all 96 judgements. The reset case's history is in `clkgate-reset-cut.md`. The power-on case, `bench/clkgate_power_on.py`, is described with its figures in `clkgate-power-on.md`. All three run in `make clkgate`.
 
 ## Connection
 
