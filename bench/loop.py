@@ -54,7 +54,7 @@ REST_FIT_START = 0.3e-6
 START_ERROR = 1.0e-9
 PLACEMENT_FIRST = 12e-9
 # The whole deck ends with its lock window, found inside the run, and runs at most this long after preset release.
-# With fb placed 1 ns late, C1 comes to rest about 0.97 us after the release at tt, and its lock window ends 0.18 us
+# With fb placed 1 ns late, C1 comes to rest about 0.97 us after the release at tt, and its lock window ends 0.2 us
 # later, so the bound keeps 0.3 us in hand.
 WHOLE_AFTER = 1.5e-6
 # The whole deck pauses where each reference edge's source starts to fall, a breakpoint of the source, so that the

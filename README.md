@@ -21,45 +21,45 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit 39eb3e2 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. That run gave every row that the run of commit a1c6735 measured the same figure, and measured the flow's three rows for the first time. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 5aeeae6, also with the extracted pump, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit 8d5f030 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 39eb3e2, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The bench places the reference so that the loop closes with fb 1 ns late at the PFD's first comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where the logic's preset holds vctrl (`doc/notes/loop-whole-deck-placement.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
-| Row | Limit | tt | ss | ff | Worst | Worst, run of 5aeeae6 | Change |
+| Row | Limit | tt | ss | ff | Worst | Worst, run of 39eb3e2 | Change |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 390.6 | 298.59 | 512 | 512 | 512 | +0 |
 | range_high | at least 900 MHz | 1239.68 | 1012.7 | 1529.26 | 1012.7 | 1012.7 | +0 |
 | band_overlap | at least 30 % | 55 | 53.84 | 57.53 | 53.84 | 53.84 | +0 |
 | pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.0283 | +0 |
 | pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 1.8222 | +0 |
-| lock_typical | at most 25 ps | 2.59 |  |  | 2.59 | 1.79 | +0.80 |
-| lock | at most 25 ps | 2.59 | 3.47 | 1.31 | 3.47 | 3.76 | -0.29 |
-| ref_spur | at most -35 dBc | -75.2 | -59.4 | -64.9 | -59.4 | -59.3 | -0.1 |
+| lock_typical | at most 25 ps | 1.24 |  |  | 1.24 | 2.59 | -1.35 |
+| lock | at most 25 ps | 1.24 | 3.47 | 1.31 | 3.47 | 3.47 | +0 |
+| ref_spur | at most -35 dBc | -73.3 | -59.4 | -64.9 | -59.4 | -59.4 | +0 |
 | power | at most 20 mW | 3.573 |  |  | 3.573 | 3.573 | +0 |
-| agree_peak | at most 20 % | 3.8 | 6.1 | 3.3 | 6.1 | 6.7 | -0.6 |
-| agree_settle | at most 20 % | 4.9 | 4 | 3.9 | 4.9 | 5.8 | -0.9 |
-| static_phase (stretch) | at most 20 ps | 4.48 | 39.21 | 6.98 | 39.21 | 38.87 | +0.34 |
-| jitter | at most 10 ps | 9.319 |  |  | 9.319 | 9.302 | +0.017 |
+| agree_peak | at most 20 % | 3.8 | 6.1 | 3.3 | 6.1 | 6.1 | +0 |
+| agree_settle | at most 20 % | 4.9 | 4 | 3.9 | 4.9 | 4.9 | +0 |
+| static_phase (stretch) | at most 20 ps | 1.91 | 39.21 | 6.98 | 39.21 | 39.21 | +0 |
+| jitter | at most 10 ps | 9.319 |  |  | 9.319 | 9.319 | +0 |
 | bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.508 | +0 |
 | bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.45 | +0 |
 | phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 53.76 | +0 |
-| lock_time | at most 20 us | 12.12 | 12.22 | 12.18 | 12.22 | 12.22 | +0 |
+| lock_time | at most 20 us | 12.12 | 12.22 | 11.9 | 12.22 | 12.22 | +0 |
 | drift_track | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 | +0 |
-| logic_cases | at least 8 | 19 |  |  | 19 | 19 | +0 |
-| logic_setup_slack | at least 0 ns | 3.428 |  |  | 3.428 | not measured | new |
-| logic_hold_slack | at least 0 ns | 0.0895 |  |  | 0.0895 | not measured | new |
-| logic_route | at most 0 | 0 |  |  | 0 | not measured | new |
-| in_core_kvco | at most 5 % | 0.47 | 0.17 | 0.77 | 0.77 | 0.91 | -0.14 |
-| in_core_dip | at most 5 % | 2.36 | 0.82 | 2.26 | 2.36 | 1.45 | +0.91 |
+| logic_cases | at least 8 | 27 |  |  | 27 | 19 | +8 |
+| logic_setup_slack | at least 0 ns | 3.396 |  |  | 3.396 | 3.428 | -0.032 |
+| logic_hold_slack | at least 0 ns | 0.0875 |  |  | 0.0875 | 0.0895 | -0.0020 |
+| logic_route | at most 0 | 0 |  |  | 0 | 0 | +0 |
+| in_core_kvco | at most 5 % | 0.47 | 0.17 | 0.77 | 0.77 | 0.77 | +0 |
+| in_core_dip | at most 5 % | 2.36 | 0.82 | 2.26 | 2.36 | 2.36 | +0 |
 | wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
-| clkgate_shortest_pulse | at least 90 % | 96.4 | 94.8 | 97.6 | 94.8 | 94.8 | +0 |
+| clkgate_shortest_pulse | at least 90 % | 96.4 | 95.2 | 97.8 | 95.2 | 94.8 | +0.4 |
 | clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
 
-The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time and drift, and the jitter bench at tt for jitter. Against the run of 5aeeae6, the loop and jitter benches now read their own tuning tables over the bands near 900 MHz, the ten-cycle run places its reference inside the run and the whole deck ends with its lock window. The lock error and spur at tt moved from 1.79 to 2.59 ps and from -87.4 to -75.2 dBc over a lock window that starts, as before, when C1 comes to rest at 0.898 us. The deck's pauses move its solution within the solver's tolerance (`doc/notes/loop-deck-cost.md`), and the spur of one ten-cycle window moves by up to 20 dB with where the window falls after rest, so these two figures follow the run's small differences more than the circuit. The static phase moves between corners from run to run (`signoff/pending`).
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time and drift, and the jitter bench at tt for jitter. Against the run of 39eb3e2, the logic now enables the PFD on the falling reference edge and the whole deck closes the loop with fb 1 ns late, where it closed with fb 0.5 ns early. The whole deck's figures at tt moved with it: lock error from 2.59 to 1.24 ps, spur from -75.2 to -73.3 dBc and static phase from 4.48 to 1.91 ps, over a lock window that now starts at 1.215 us. The spur of one ten-cycle window moves by up to 20 dB with where the window falls after rest, so that figure follows the run more than the circuit. The clock gate's row now covers every opening and close of the logic, the logic bench has eight more cases, and the flow's slack moved with the enable's new flop. The lock time at ff moved from 12.18 to 11.90 us, since the model's logic rows now time the PFD's first comparison from enable's rise. Every other figure repeats that of 39eb3e2.
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -70,9 +70,9 @@ The window comparators trip inside the 0.45 to 0.75 V window at the supply ends,
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt of the CI run of a1c6735 the loop closed with fb 0.483 ns early at the PFD's first comparison, the logic raised clock good at 0.678 us, and C1 came to rest at 0.898 us and moved 0.015 mV over the lock window after it. The deck stopped itself at 1.1127 us, 15.0 ns after the lock window's last edge, where it had run to 1.43 us before. In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.8 %. In the schematic runs before the edge deck, the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
+In the whole deck at tt of the CI run of 8d5f030 the loop closed with fb 0.949 ns late at the PFD's first comparison, the first pulse went up, the logic raised clock good at 0.776 us, and C1 came to rest at 1.215 us and moved 0.059 mV over the lock window after it. The deck stopped itself at 1.4305 us, 15.0 ns after the lock window's last edge, after 1735 s of CPU. With the PFD enabled on the rising reference edge and fb 1.36 ns late, the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.8 %. In the schematic runs before the edge deck, the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
 
-The loop bench was also run once at each of the other rates at tt, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run above. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
+The loop bench was also run once at each of the rates at tt on the release of a1c6735, with the PFD enabled on the rising reference edge and fb placed early, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run of a1c6735. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
 
 | Rate | Band | Vctrl in the lock window | fb at the first comparison | Clock good | C1 at rest | Lock error | Spur | Power | Overshoot, run and model | Settling to 20 ps, run and model | agree_peak, agree_settle |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -97,17 +97,17 @@ The jitter estimate at tt splits into these shares (the jitter bench in the CI r
 | Other noise at the oscillator input | 0.53 |
 | Total (rss) | 9.32 |
 
-Other figures of the CI run of a1c6735 (extracted pump):
+Other figures of the CI run of 8d5f030 (extracted pump):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
 | Vctrl at the settling run's start, V | 0.6024 | 0.5755 | 0.5887 | loop |
-| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5990 | 0.5756 | 0.5886 | loop |
-| fb at the whole deck's first comparison, ns | -0.483 |  |  | loop |
-| Clock good from the logic, us (whole deck) | 0.678 |  |  | loop |
-| C1 at rest, us (whole deck) | 0.898 |  |  | loop |
-| End of the whole deck, us | 1.1127 |  |  | loop |
+| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5991 | 0.5756 | 0.5886 | loop |
+| fb at the whole deck's first comparison, ns | +0.949 |  |  | loop |
+| Clock good from the logic, us (whole deck) | 0.776 |  |  | loop |
+| C1 at rest, us (whole deck) | 1.215 |  |  | loop |
+| End of the whole deck, us | 1.4305 |  |  | loop |
 | C1 from its fitted end at the step, mV (settling run) | -0.053 | -0.095 | -0.023 | loop |
 | Kvco over 30 mV in the core and in the model, MHz/V | 601.2, 604.1 | 532.8, 531.9 | 641.0, 646.0 | loop |
 | vctrl dip of one pump pulse in the core and in the model, mV | 15.29, 15.65 | 13.37, 13.48 | 16.91, 17.29 | loop |
@@ -125,13 +125,13 @@ Other figures of the CI run of a1c6735 (extracted pump):
 | C1 in three cycles, reference early, mV | 0.571 | 0.300 | 0.892 | loop |
 | Osc-to-fb delay in the core, ps | 505 | 726 | 364 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.02 | loop |
-| CPU of the whole deck, s | 1357 |  |  | loop |
-| CPU of the ten-cycle run, s | 282 | 307 | 311 | loop |
-| CPU of the settling run, s | 299 | 293 | 296 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 169 | 162 | 186 | loop |
-| CPU of the model bench with its logic rows, s | 826 | 793 | 1065 | model |
+| CPU of the whole deck, s | 1735 |  |  | loop |
+| CPU of the ten-cycle run, s | 305 | 289 | 351 | loop |
+| CPU of the settling run, s | 275 | 282 | 269 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 161 | 150 | 176 | loop |
+| CPU of the model bench with its logic rows, s | 776 | 748 | 1026 | model |
 
-The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit a1c6735 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 8d5f030 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.949 ns late and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -212,18 +212,20 @@ The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the referen
 
 The reset values start the PLL at 900 MHz in normal mode at reset release, with no register write. In track mode the tracker steps the band one code when hi or lo has been set for 16 cycles, towards the code that brings Vctrl back to mid-window, and the late and early test of the loss-of-lock detector is held off for 256 cycles after its own step. Loss of lock (a cycle slip in a 32-cycle window, or late or early in 32 consecutive cycles) closes the gate and drops clock good in every mode. Normal and track mode then calibrate again, and hold keeps the band. Power-down closes the gate, waits 4 cycles and raises pd. A rate change closes the gate and calibrates again. Reset never raises pd, so the ring keeps running while the gate's flip-flops are cleared.
 
-`flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 39eb3e2.
+The logic bench (`make logic`, which exits with a failure status when a check fails) runs 27 cases around the loop model. Its plant times enable's rise inside the reference cycle and applies the PFD's rule that the first reference and fb edges after the rise are compared. The case release_sweep releases the loop at 20 fb phases over the period, at each rate and with each corner's parameters, and fails on a first pulse that pairs fb with the far reference edge. In the CI run of 8d5f030 no release did, and each locked within 120 cycles. Releases with fb near half a period take vctrl outside 0.40 to 0.80 V before clock good (0.368 to 0.870 V in 39 of the 240 releases, model), which the bench prints as listed misses and `signoff/pending` holds as release_vctrl_window (`doc/notes/logic-release-enable.md`). Other cases cover a loss of lock in normal, track and hold mode and a rate change from clock good, each followed by a new lock.
+
+`flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 8d5f030.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow and fast corners, 5 % derate (flow.setup_slack_ns) | 3.428 ns, the fb counter's increment at the slow corner |
-| Worst hold slack, slow and fast corners, 5 % derate (flow.hold_slack_ns) | 0.0895 ns, at the fast corner |
+| Worst setup slack, slow and fast corners, 5 % derate (flow.setup_slack_ns) | 3.396 ns, the fb counter's binary to Gray path at the slow corner |
+| Worst hold slack, slow and fast corners, 5 % derate (flow.hold_slack_ns) | 0.0875 ns, at the fast corner |
 | Violations left by the router (flow.route_violations) | 0 |
-| Cell area (flow.area_um2) | 25830 um2 |
-| Block (flow.die_area_um2) | 55990 um2, 236.6 um square, core at 55 % |
-| Cost | 5.7 min of CPU on two threads, 5.2 min of wall time |
+| Cell area (flow.area_um2) | 25290 um2 |
+| Block (flow.die_area_um2) | 55310 um2, 235.2 um square, core at 55 % |
+| Cost | 5.5 min of CPU on two threads (cpu_s, 327 s) |
 
-`make flow-plot` draws the routed block below from the flow's GDS, here the GDS of the CI run of 39eb3e2.
+`make flow-plot` draws the routed block below from the flow's GDS, here the GDS of the CI run of 8d5f030.
 
 ![Routed logic](doc/plots/canlume_logic_layout.png)
 
@@ -270,26 +272,28 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 | `tests/faults/logic_enable_rising_edge.patch` | the PFD's enable registered on the rising reference edge again | logic_bench, through the case release_sweep |
 
-The clean-clone CI run of commit 39eb3e2 that made the main table ran on 8 cores with the machine otherwise idle and printed 36 min 16 s of wall time, 166.0 min of CPU in all and 20.9 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 149.0 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 5.7 min (its own figure cpu_s, 342 s) and 5.2 min of wall time (the flow's log), on the two threads that it is given so that CI on two cores stays inside its budget. The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 8d5f030 that made the main table ran on 8 cores with the machine otherwise idle and printed 44 min 18 s of wall time, 181.4 min of CPU in all and 27.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 161.5 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 5.5 min (its own figure cpu_s, 327 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 49 s. The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 | Bench | ngspice CPU, min | Runs | What it runs |
 |---|---|---|---|
-| loop | 71.1 | 49 | whole deck 20.9 and its placement pre-run 4.1 at tt; ten-cycle runs 13.0, their pre-runs 4.5 and Kvco pre-runs 4.3; settling runs 14.4 and their pre-runs 1.0; band scans 1.4 and one-band tables 2.2; block decks 5.2 |
-| model | 38.7 | 34 | tuning tables 33.3 (tt 10.0, ss 9.8, ff 13.5); block decks 5.4 |
-| osc | 18.9 | 18 | the row deck at six conditions a corner |
-| wake | 6.0 | 3 | |
-| clkgate | 4.8 | 39 | |
-| jitter | 4.2 | 13 | at tt alone |
-| jitter, in the fault fixed_current_filter_short | 3.4 | 12 | the jitter bench alone, at tt |
-| pump, in `signoff/canlume.toml` | 1.0 | 38 | six conditions a corner and 20 mismatch samples |
-| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.7 | 35 | |
-| All | 149.0 | 242 | |
+| loop | 76.8 | 49 | whole deck 27.8 and its placement pre-run 4.0 at tt; ten-cycle runs 13.4, their pre-runs 4.5 and Kvco pre-runs 4.7; settling runs 13.8 and their pre-runs 0.9; band scans 1.2 and one-band tables 2.0; block decks 4.5 |
+| model | 41.8 | 35 | tuning tables 36.1 (tt 11.1, ss 10.1, ff 14.9); block decks 5.6 |
+| osc | 19.2 | 18 | the row deck at six conditions a corner |
+| wake | 6.9 | 3 | |
+| clkgate | 5.9 | 39 | every opening and close of the logic at 12 phases, and power-on, at each corner |
+| jitter | 4.0 | 13 | at tt alone |
+| jitter, in the fault fixed_current_filter_short | 4.6 | 11 | the jitter bench alone, at tt |
+| pump, in `signoff/canlume.toml` | 1.3 | 38 | six conditions a corner and 20 mismatch samples |
+| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 1.1 | 36 | |
+| All | 161.5 | 243 | |
 
-Against the clean-clone CI run of a1c6735 (161.0 min of CPU, 149.4 min of it in ngspice), this release added the flow bench and changed no deck, so its ngspice CPU moved by 0.4 min with the machine's load.
+Against the clean-clone CI run of 39eb3e2 (166.0 min of CPU, 149.0 min of it in ngspice), this release changed the whole deck, the clock gate's bench and the logic bench. The other benches ran the same decks, so their moves (the tuning tables by 2.8 min) come from the machine's load.
 
 | Change | CPU, min |
 |---|---|
-| The flow bench, run once | +5.7 |
+| Whole deck at tt, fb placed 1 ns late: C1 at rest 0.32 us later, the deck 0.32 us longer | +6.9 |
+| Clock gate bench with every opening and close, its time step bounded at 16 ps | +1.1 |
+| Logic bench with the release sweep at three corners' plants and the relock cases, in the row's run and in each logic fault | 49 s a run (cpu_s), about 40 s of it the sweep (a run of the sweep alone) |
 
 ## Requirements
 
