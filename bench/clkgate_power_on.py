@@ -18,9 +18,8 @@ DECK = ROOT / "bench" / "clkgate_power_on.sp"
 GATE = "$ROOT/netlist/canlume_clkgate.spice"
 
 # Keeper nodes of the gate, high when it powers up enabled
-HIGH_WHEN_SET = ["hold", "holdf", "rst_hold", "rst_holdf", "sync1", "sync2",
-                 "xsync1.a", "xsync1.af", "xsync2.a", "xsync2.af"]
-LOW_WHEN_SET = ["holdb", "rst_holdb", "xsync1.b", "xsync1.c", "xsync1.cf", "xsync2.b", "xsync2.c", "xsync2.cf"]
+HIGH_WHEN_SET = ["hold", "holdf", "sync1", "sync2", "xsync1.a", "xsync2.a"]
+LOW_WHEN_SET = ["holdb", "xsync1.b", "xsync1.c", "xsync2.b", "xsync2.c"]
 
 # The rail starts at zero, so the state is given as a tilt that the keepers resolve as the rail rises.
 TILT = 0.3

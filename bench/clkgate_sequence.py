@@ -39,6 +39,7 @@ CLOCK_GOOD = {"pd": 0, "settle": 0, "gate_enable": 1, "core_rst_n": 1}
 
 FREQUENCY = 900e6
 PERIOD = 1 / FREQUENCY
+SOURCE_START = 0.5e-9
 EDGE = 80e-12
 OPEN = 1.5e-9
 STEP = 4e-12
@@ -63,6 +64,32 @@ HELD_OPEN = 5
 CLOSED = 5
 REST = 2
 TAIL = 2
+
+# Bisection of the step in each close and opening
+# A bisection deck starts each gate on the levels its pins hold just before the change that decides (the first change of
+# a close, gate_enable's rise in an opening), gives it at least LEAD periods of the source and watches it for as long as
+# the phase decks do. Sequences that are the same from there on share one gate. From its operating point the gate takes
+# about two periods to open, so every probe checks that it was open, or closed, for the period before the change.
+LEAD = 2.25
+RESOLUTION = 0.01e-12
+
+# Retiming stages by the node that holds the sampled level, relative to the gate
+STAGES = [("first flop", "xsync1.a"), ("second flop", "xsync2.a"), ("reset hold", "rst_hold"), ("output latch", "hold")]
+
+# Dwell band of a stage node
+DWELL_LOW = 0.3
+DWELL_HIGH = 0.7
+
+# Time constant from gates at OFFSETS before the bisected step, all in one deck so that they see the same time steps.
+# The stage whose dwell grows most towards the step resolves there. The two nearest gates leave mid-rail the same way,
+# and their difference on that stage grows as exp(t / tau) while both are near mid-rail, so tau is fitted to it between
+# FIT_LOW and FIT_HIGH of the supply. The offsets stay above the 0.3 ps by which the step can move from deck to deck.
+OFFSETS = [0.15e-12, 0.4e-12, 1.1e-12, 3e-12]
+FIT_LOW = 0.005
+FIT_HIGH = 0.1
+
+# Allow a place of a group to step this far outside its interval, for the same movement of the step between decks
+PLACE_TOLERANCE = 1e-12
 
 # Rail ramp and ring start of the power-on case
 RAMP = 200e-9
@@ -250,52 +277,240 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(text) + ")"
 
 
-def sequence_body(plans, phase, vdd, stop, full=False):
-    """Deck with every gate chain on a shared oscillator."""
+def gate_lines(name, title, before, changes, vdd):
+    """Deck lines of one gate with its own oscillator driver, its output buffer and its pins."""
+
+    # Give each gate its own driver, so that one gate's close does not move the edges that another gate passes.
     lines = [
+        "",
+        f"* Oscillator of gate {name} through 1 kohm and an inverter pair",
+        f"rosc_{name} src srcr_{name} 1k",
+        f"xn1_{name} oscb_{name} srcr_{name} 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+        f"xp1_{name} oscb_{name} srcr_{name} vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
+        f"xn2_{name} osc_{name} oscb_{name} 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+        f"xp2_{name} osc_{name} oscb_{name} vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
+    ]
+    lines += ["", f"* Gate {name} {title}, its pins through 1 kohm"]
+    for pin in PINS:
+        points = [(0.0, before[pin])] + [(moment, value) for moment, changed, value in changes if changed == pin]
+        node = f"{GATE_PORT[pin]}_{name}"
+        lines += [f"v{node} {node}src 0 {pwl(points, vdd)}", f"r{node} {node}src {node} 1k"]
+    ports = " ".join(f"{GATE_PORT[pin]}_{name}" for pin in ("pd", "settle"))
+    lines += [
+        f"xgate_{name} vdd 0 {ports} osc_{name} enable_{name} rst_n_{name} gated_{name} canlume_clkgate",
+        f"xbuf_{name} vdd 0 gated_{name} out_{name} canlume_outbuf",
+        f"cload_{name} out_{name} 0 200f",
+    ]
+    return lines
+
+
+def source_lines(vdd):
+    """Supply and the shared oscillator source."""
+    return [
         "* Supply and oscillator",
         f"vsup vdd 0 {vdd}",
-        f"vosc src 0 pulse(0 {vdd} 0.5n 60p 60p {PERIOD / 2 - 60e-12:.6e} {PERIOD:.6e})",
+        f"vosc src 0 pulse(0 {vdd} {SOURCE_START * 1e9:g}n 60p 60p {PERIOD / 2 - 60e-12:.6e} {PERIOD:.6e})",
     ]
-    for plan in plans:
-        name = plan["name"]
-        cases, _ = timeline(plan, phase, full)
-        order = ", ".join(case["names"][0] for case in cases)
 
-        # Give each gate its own driver, so that one gate's close does not move the edges that another gate passes.
-        lines += [
-            "",
-            f"* Oscillator of gate {name} through 1 kohm and an inverter pair",
-            f"rosc_{name} src srcr_{name} 1k",
-            f"xn1_{name} oscb_{name} srcr_{name} 0 0 sg13_lv_nmos w=0.6u l=0.13u",
-            f"xp1_{name} oscb_{name} srcr_{name} vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
-            f"xn2_{name} osc_{name} oscb_{name} 0 0 sg13_lv_nmos w=0.6u l=0.13u",
-            f"xp2_{name} osc_{name} oscb_{name} vdd vdd sg13_lv_pmos w=1.2u l=0.13u",
-        ]
-        lines += ["", f"* Gate {name} through {order}, its pins through 1 kohm"]
-        for pin in PINS:
-            points = [(0.0, cases[0]["before"][pin])]
-            points += [(moment, value) for case in cases for moment, changed, value in case["changes"] if changed == pin]
-            node = f"{GATE_PORT[pin]}_{name}"
-            lines += [f"v{node} {node}src 0 {pwl(points, vdd)}", f"r{node} {node}src {node} 1k"]
-        ports = " ".join(f"{GATE_PORT[pin]}_{name}" for pin in ("pd", "settle"))
-        lines += [
-            f"xgate_{name} vdd 0 {ports} osc_{name} enable_{name} rst_n_{name} gated_{name} canlume_clkgate",
-            f"xbuf_{name} vdd 0 gated_{name} out_{name} canlume_outbuf",
-            f"cload_{name} out_{name} 0 200f",
-        ]
-    waves = " ".join(f"v(osc_{plan['name']}) v(gated_{plan['name']})" for plan in plans)
-    lines += [
+
+def control_lines(message, stop, waves, output):
+    """Transient and its written waves."""
+    return [
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"echo \"clkgate sequence: events at {phase * 1e12:.1f} ps\"",
+        f"echo \"clkgate sequence: {message}\"",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata sequence.txt {waves}",
+        f"wrdata {output} {waves}",
         ".endc",
     ]
-    return "\n".join(lines)
+
+
+def sequence_body(plans, phase, vdd, stop, full=False):
+    """Deck with every gate chain on a shared oscillator."""
+    lines = source_lines(vdd)
+    for plan in plans:
+        cases, _ = timeline(plan, phase, full)
+        order = ", ".join(case["names"][0] for case in cases)
+        changes = [change for case in cases for change in case["changes"]]
+        lines += gate_lines(plan["name"], f"through {order}", cases[0]["before"], changes, vdd)
+    waves = " ".join(f"v(osc_{plan['name']}) v(gated_{plan['name']})" for plan in plans)
+    return "\n".join(lines + control_lines(f"events at {phase * 1e12:.1f} ps", stop, waves, "sequence.txt"))
+
+
+def decided(sequence, full=False):
+    """Changes in deck time from the first, and the time of the change that decides the close or opening."""
+    changes = shorten(sequence["changes"], full)
+    if sequence["kind"] == "close":
+        return changes, changes[0][0]
+    rise = next((time for time, pin, value in changes if pin == "gate_enable" and value == 1), None)
+    if rise is None:
+        fail("an opening without a rise of gate_enable")
+    return changes, rise
+
+
+def window(sequence, full=False):
+    """Pin levels just before the deciding change, and the changes from it to the end of the watch, timed from it."""
+    changes, moment = decided(sequence, full)
+    levels = after(sequence["before"], [change for change in changes if change[0] < moment])
+    watch = (CLOSED if sequence["kind"] == "close" else HELD_OPEN) * PERIOD
+    inside = [(time - moment, pin, value) for time, pin, value in changes if moment <= time < moment + watch]
+    return levels, inside, watch
+
+
+def bisect_groups(plans, full=False):
+    """Cases that are the same from their deciding change on, each group with every place it has in the gate chains."""
+    groups = {}
+    for plan in plans:
+        cases, _ = timeline(plan, 0.0, full)
+        for index, ((names, sequence), case) in enumerate(zip(plan["chain"], cases)):
+            levels, inside, watch = window(sequence, full)
+            key = (sequence["kind"], tuple(levels[pin] for pin in PINS),
+                   tuple((round(time * 1e15), pin, value) for time, pin, value in inside))
+            if key not in groups:
+                groups[key] = {"names": [], "kind": sequence["kind"], "levels": levels, "changes": inside,
+                               "watch": watch, "places": []}
+            group = groups[key]
+            for name in names:
+                if name not in group["names"]:
+                    group["names"].append(name)
+            anchor = case["first"] if sequence["kind"] == "close" else case["rise"]
+            group["places"].append({"gate": plan["name"], "index": index, "anchor": anchor})
+    return list(groups.values())
+
+
+def step_between(phases, edges):
+    """Index of the pair of neighbouring phases across which the edge moves on by a period.
+
+    edges are the deciding edge's times from the deciding change at phase zero. The last pair wraps to the first phase
+    one period on. None when the edge does not step exactly once over the period.
+    """
+    values = list(edges) + [edges[0] + PERIOD]
+    found = [index for index in range(len(phases)) if values[index + 1] - values[index] > PERIOD / 2]
+    return found[0] if len(found) == 1 else None
+
+
+def placements(moments):
+    """Deck times of deciding changes, each on the source phase of its own time, all close together after LEAD periods.
+
+    The changes are gathered from the end of the widest gap between their source phases, so the deck ends early.
+    """
+    offsets = [(moment - SOURCE_START) % PERIOD for moment in moments]
+    ordered = sorted(offsets)
+    gaps = [(later - earlier) % PERIOD for earlier, later in zip(ordered, ordered[1:] + ordered[:1])]
+    first = ordered[(gaps.index(max(gaps)) + 1) % len(ordered)]
+    start = math.ceil((LEAD * PERIOD - first) / PERIOD - 1e-9) * PERIOD + first
+
+    # keep offsets a rounding error below the first one at its side, not a period later
+    events = []
+    for offset in offsets:
+        shift = (offset - first) % PERIOD
+        events.append(SOURCE_START + start + (shift - PERIOD if shift > PERIOD - 1e-15 else shift))
+    return events
+
+
+def probe_body(probes, vdd, stop, nodes):
+    """Deck with one gate for each probe, every gate on the shared oscillator."""
+    lines = source_lines(vdd)
+    for probe in probes:
+        changes = [(probe["event"] + time, pin, value) for time, pin, value in probe["changes"]]
+        lines += gate_lines(probe["name"], f"at {probe['phase'] * 1e12:.3f} ps of {probe['case']}", probe["levels"],
+                            changes, vdd)
+    waves = " ".join(f"v(osc_{probe['name']}) v(gated_{probe['name']})" +
+                     "".join(f" v(xgate_{probe['name']}.{node})" for node in nodes) for probe in probes)
+    return "\n".join(lines + control_lines("bisection probes", stop, waves, "probe.txt"))
+
+
+def netlist_text(lines, folder=None, depth=0):
+    """Text of every netlist that the lines include, followed down their own includes."""
+    if depth > 4:
+        fail("netlist includes nest deeper than four files")
+    found = []
+    for line in lines.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if not match:
+            continue
+        path = Path(match[1]) if folder is None else folder / match[1]
+        if not path.is_file():
+            fail(f"an included netlist does not exist: {path}")
+        text = path.read_text()
+        found += [text, netlist_text(text, path.parent, depth + 1)]
+    return "\n".join(found)
+
+
+def subcircuit(text, name):
+    """Lines of a subcircuit, without its own .subckt and .ends lines."""
+    match = re.search(rf"^\s*\.subckt\s+{name}\s.*?$(.*?)^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    return match[1] if match else None
+
+
+def stage_nodes(text):
+    """Retiming stages of the gate netlist, as (label, node) for the nodes that it has."""
+    gate = subcircuit(text, "canlume_clkgate")
+    flop = subcircuit(text, "canlume_clkgate_flop")
+    if gate is None:
+        fail("no canlume_clkgate subcircuit in the netlists")
+    words = {word.lower() for line in gate.splitlines() if not line.lstrip().startswith("*")
+             for word in line.split("$")[0].split()}
+    flop_words = set() if flop is None else {word.lower() for line in flop.splitlines()
+                                             if not line.lstrip().startswith("*") for word in line.split("$")[0].split()}
+    found = []
+    for label, node in STAGES:
+        instance, _, inner = node.rpartition(".")
+        if (instance and instance in words and inner in flop_words) or (not instance and node in words):
+            found.append((label, node))
+    if not found:
+        fail("the gate netlist has none of the retiming stages' nodes")
+    return found
+
+
+def dwell(time, wave, supply, start, stop):
+    """Longest time the node spends inside the dwell band between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    time, wave = time[inside], wave[inside]
+    if time.size < 2:
+        return 0.0
+    levels = (DWELL_LOW * supply, DWELL_HIGH * supply)
+    moments = sorted({time[0], time[-1], *crossings(time, wave, levels[0], "both"),
+                      *crossings(time, wave, levels[1], "both")})
+    longest = 0.0
+    for first, second in zip(moments, moments[1:]):
+        middle = np.interp((first + second) / 2, time, wave)
+        if levels[0] < middle < levels[1]:
+            longest = max(longest, second - first)
+    return float(longest)
+
+
+def divergence(time, first, second, supply, start):
+    """Time constant of the growing difference of two traces from start to its peak, None unless it grows
+    exponentially through the fit band."""
+    after_start = time >= start
+    time, gap = time[after_start], np.abs(first[after_start] - second[after_start])
+    if gap.size < 2:
+        return None
+    peak = int(np.argmax(gap))
+    time, gap = time[:peak + 1], gap[:peak + 1]
+
+    # take the last rise through the fit band before the peak
+    chosen = np.flatnonzero((gap > FIT_LOW * supply) & (gap < FIT_HIGH * supply))
+    below = np.flatnonzero(gap <= FIT_LOW * supply)
+    if below.size:
+        chosen = chosen[chosen > below[-1]]
+    if chosen.size < 4 or gap[chosen[-1]] < 3 * gap[chosen[0]]:
+        return None
+    slope = np.polyfit(time[chosen], np.log(gap[chosen]), 1)[0]
+    return float(1 / slope) if slope > 0 else None
+
+
+def fit_tau(table, probes, stages, supply):
+    """Stage whose dwell grows most from the farthest probe to the nearest, and its tau from the two nearest."""
+    near, second = probes[0], probes[1]
+    far = probes[-1]
+    label = max(near["dwell"], key=lambda stage: near["dwell"][stage] - far["dwell"][stage])
+    node = dict(stages)[label]
+    waves = [table[f"v(xgate_{probe['name']}.{node})"] for probe in (near, second)]
+    return label, divergence(table["scale"], waves[0], waves[1], supply, min(near["event"], second["event"]))
 
 
 def power_on_body(vdd):
@@ -478,6 +693,154 @@ def pin_sequences(folder):
     return sequences
 
 
+def bracket(group, runs, phases):
+    """Phases either side of the group's step at its first place in the chains, with the deciding edge at each.
+
+    Returns None and the reason when a place did not close or open at every phase, or did not step once.
+    """
+    key = "close" if group["kind"] == "close" else "open"
+    steps = []
+    for place in group["places"]:
+        found = runs[(place["gate"], place["index"])]
+        edges = [result[key] + phase for phase, result in found]
+        if any(np.isnan(edge) for edge in edges):
+            return None, f"gate {place['gate']} did not {key} at every phase"
+        index = step_between(phases, edges)
+        if index is None:
+            return None, f"the {key} in gate {place['gate']} does not step by a period exactly once over the phases"
+        steps.append((index, edges))
+    index, edges = steps[0]
+    wrapped = index + 1 == len(phases)
+    group["steps"] = [index for index, _ in steps]
+    group["anchor"] = group["places"][0]["anchor"]
+    group["lo"], group["hi"] = phases[index], PERIOD if wrapped else phases[index + 1]
+    group["edge_lo"], group["edge_hi"] = edges[index], edges[0] + PERIOD if wrapped else edges[index + 1]
+    return group, None
+
+
+def judge_probe(table, probe, supply, stop, stages):
+    """Shortest pulses of one probe, its deciding edge from the deciding change at phase zero, and its stages' dwell."""
+    name = probe["name"]
+    for wave in [f"v(gated_{name})"] + [f"v(xgate_{name}.{node})" for _, node in stages]:
+        if wave not in table:
+            fail(f"no wave {wave} in bisection run {probe['run']}")
+    time, gated = table["scale"], table[f"v(gated_{name})"]
+    if time[-1] < stop - STEP:
+        fail(f"bisection run {probe['run']} ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    event = probe["event"]
+    if probe["kind"] == "close":
+        result = judge_close(time, gated, supply, event, stop)
+        later = [moment for moment, _, _ in probe["changes"] if moment > 0]
+        result["overtaken"] = bool(later) and result["close"] >= later[0]
+        result["edge"] = result["close"] + probe["phase"]
+    else:
+        result = judge_open(time, gated, supply, event, event, stop)
+        result["edge"] = result["open"] + probe["phase"]
+    result["pulse"] = 0.0 if result["runts"] else min(result["high"], result["low"])
+
+    # check that the gate had settled open, or closed, a period before the deciding change
+    found = edges(time, gated, supply / 2)
+    rises = [moment for moment, rising in found if rising and event - PERIOD <= moment < event]
+    result["settled"] = bool(rises) if probe["kind"] == "close" else not any(event - PERIOD <= moment < event
+                                                                             for moment, _ in found)
+    result["dwell"] = {label: dwell(time, table[f"v(xgate_{name}.{node})"], supply, event, stop) for label, node in stages}
+    return result
+
+
+def run_probes(setting, name, title, probes, supply, stages):
+    """One deck of probes, each judged, and the deck's table."""
+    events = placements([probe["group"]["anchor"] + probe["phase"] for probe in probes])
+    for number, (probe, event) in enumerate(zip(probes, events), 1):
+        group = probe["group"]
+        probe.update({"name": f"b{number}", "kind": group["kind"], "event": event, "levels": group["levels"],
+                      "changes": group["changes"], "case": group["names"][0], "run": name})
+    stop = max(probe["event"] + probe["group"]["watch"] for probe in probes)
+    run = setting.child(name)
+    run.simulate(run.deck("probe", title, probe_body(probes, supply, stop, [node for _, node in stages])), 20)
+    table = read_table(run.folder / "probe.txt")
+    for probe in probes:
+        wave = f"v(osc_{probe['name']})"
+        if wave not in table:
+            fail(f"no wave {wave} in {name}")
+        probe["reference"] = free_running(table["scale"], table[wave], supply)
+        probe.update(judge_probe(table, probe, supply, stop, stages))
+        hangs = ", ".join(f"{label} {time * 1e12:.0f}" for label, time in probe["dwell"].items())
+        key = "close" if probe["kind"] == "close" else "open"
+        log(f"{name} {probe['case']} at {probe['phase'] * 1e12:.3f} ps: shortest high {probe['high'] * 1e12:7.1f} ps, "
+            f"low {probe['low'] * 1e12:7.1f} ps, {probe['runts']} runts, {key} {probe[key] * 1e12:7.1f} ps, "
+            f"dwell (ps) {hangs}")
+    return table
+
+
+def probe_failures(probe):
+    """What a probe shows wrong on its own."""
+    where = f"{probe['case']} at the bisected phase {probe['phase'] * 1e12:.3f} ps"
+    key = "close" if probe["kind"] == "close" else "open"
+    if not probe["settled"]:
+        return [f"{where} had not settled {'open' if key == 'close' else 'closed'} before its change"]
+    if np.isnan(probe["edge"]):
+        return [f"{where} did not {key}"]
+    if key == "close" and probe["overtaken"]:
+        return [f"{where} was still closing when its next pin changed"]
+    if key == "open" and probe["early"]:
+        return [f"{where} crossed half the supply {probe['early']} times before gate_enable rose"]
+    return []
+
+
+def bisect(setting, groups, supply, stages, resolution, failures):
+    """Halve each group's step interval, one deck a round with a gate for each group, down to the resolution."""
+    probes = []
+    round_number = 0
+    while True:
+        open_groups = [group for group in groups if not group.get("stopped") and group["hi"] - group["lo"] > resolution]
+        if not open_groups:
+            return probes, round_number
+        round_probes = [{"group": group, "phase": (group["lo"] + group["hi"]) / 2} for group in open_groups]
+        run_probes(setting, f"bisect{round_number:02d}", f"Clock gate bisection round {round_number}", round_probes,
+                   supply, stages)
+        for probe in round_probes:
+            group = probe["group"]
+            probes.append(probe)
+            failures.extend(probe_failures(probe))
+            if not probe["settled"] or np.isnan(probe["edge"]):
+                group["stopped"] = True
+                continue
+            below, above = abs(probe["edge"] - group["edge_lo"]), abs(probe["edge"] - group["edge_hi"])
+            if min(below, above) > PERIOD / 2:
+                failures.append(f"{probe['case']} at the bisected phase {probe['phase'] * 1e12:.3f} ps moved its edge by "
+                                f"{min(below, above) * 1e12:.0f} ps from both ends of the interval")
+                group["stopped"] = True
+            elif below <= above:
+                group["lo"] = probe["phase"]
+            else:
+                group["hi"] = probe["phase"]
+        round_number += 1
+
+
+def tau_round(setting, group, supply, stages, failures):
+    """Gates at OFFSETS before the group's bisected step in one deck, and the stage that resolves there with its tau."""
+    centre = (group["lo"] + group["hi"]) / 2
+    probes = [{"group": group, "phase": centre - offset} for offset in OFFSETS]
+    table = run_probes(setting, "tau", "Clock gate resolution before a step", probes, supply, stages)
+    for probe in probes:
+        failures.extend(probe_failures(probe))
+    group["stage"], group["tau"] = fit_tau(table, probes, stages, supply)
+    return probes
+
+
+def check_places(group, phases):
+    """Whether every other place of the group steps in the interval that the bisected step falls in."""
+    centre = group["anchor"] + (group["lo"] + group["hi"]) / 2
+    wrong = []
+    for place, index in zip(group["places"][1:], group["steps"][1:]):
+        phase = (centre - place["anchor"]) % PERIOD
+        low, high = phases[index], phases[index + 1] if index + 1 < len(phases) else PERIOD
+        if not low - PLACE_TOLERANCE <= phase <= high + PLACE_TOLERANCE:
+            wrong.append(f"gate {place['gate']} steps between {low * 1e12:.1f} and {high * 1e12:.1f} ps, "
+                         f"the bisection puts it at {phase * 1e12:.3f} ps")
+    return wrong
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run every opening and close of the logic into the gate at every osc phase.")
     parser.add_argument("--corner", default="tt")
@@ -485,6 +848,8 @@ def main():
     parser.add_argument("--folder", help="run folder, build/clkgate_sequence/CORNER by default")
     parser.add_argument("--gate", help="another clock gate netlist with the same ports, for comparison")
     parser.add_argument("--full-waits", action="store_true", help="keep the logic's own waits between pin changes")
+    parser.add_argument("--resolution", type=float, default=RESOLUTION * 1e12,
+                        help="width in ps that each step interval is bisected to")
     args = parser.parse_args()
     setting = Setting("clkgate_sequence", args.corner, args.folder)
     if args.gate:
@@ -494,8 +859,14 @@ def main():
         if own not in setting.cells:
             fail("the setting does not include the gate netlist")
         setting.cells = setting.cells.replace(own, f'.include "{Path(args.gate).resolve()}"')
+    if args.resolution <= 0:
+        fail("the bisection resolution must be positive")
+    resolution = args.resolution * 1e-12
     supply = setting.vdd
-    log(f"clkgate sequence at {setting.corner}, {args.phases} phases at {FREQUENCY / 1e6:.0f} MHz")
+    stages = stage_nodes(netlist_text(setting.cells))
+    log(f"clkgate sequence at {setting.corner}, {args.phases} phases at {FREQUENCY / 1e6:.0f} MHz, "
+        f"each step bisected to {args.resolution:g} ps")
+    log("retiming stages watched: " + ", ".join(f"{label} ({node})" for label, node in stages))
 
     # take the pin order and timing from the logic
     sequences = pin_sequences(setting.folder)
@@ -522,9 +893,11 @@ def main():
     # run each phase with every gate
     reference = float("inf")
     results = {}
+    runs = {}
+    judgements = []
     failures = []
-    for step in range(args.phases):
-        phase = step * PERIOD / args.phases
+    phases = [step * PERIOD / args.phases for step in range(args.phases)]
+    for step, phase in enumerate(phases):
         stop = max(timeline(plan, phase, args.full_waits)[1] for plan in plans)
         run = setting.child(f"phase{step:02d}")
         body = sequence_body(plans, phase, supply, stop, args.full_waits)
@@ -536,9 +909,11 @@ def main():
                 fail(f"no wave {wave} in the run at {phase * 1e12:.1f} ps")
             reference = min(reference, free_running(table["scale"], table[wave], supply))
         for plan in plans:
-            for case, found in judge_gate(table, plan, phase, supply, stop, args.full_waits):
+            for index, (case, found) in enumerate(judge_gate(table, plan, phase, supply, stop, args.full_waits)):
                 name = case["names"][0]
                 results.setdefault(name, []).append(found)
+                runs.setdefault((plan["name"], index), []).append((phase, found))
+                judgements.append((found["pulse"], case["names"], phase, f"gate {plan['name']}"))
                 if case["kind"] == "open":
                     timing = f"opened {found['open'] * 1e12:7.1f} ps after gate_enable rose"
                 else:
@@ -555,6 +930,39 @@ def main():
                 elif case["kind"] == "close" and found["overtaken"]:
                     failures.append(f"{where} was still closing when its next pin changed")
 
+    # find each close's and opening's step between neighbouring phases
+    groups = []
+    for group in bisect_groups(plans, args.full_waits):
+        found, reason = bracket(group, runs, phases)
+        names = ", ".join(group["names"])
+        if found is None:
+            failures.append(f"{names} cannot be bisected: {reason}")
+            continue
+        groups.append(found)
+        levels = " ".join(f"{pin}={level}" for pin, level in group["levels"].items())
+        changes = ", ".join(f"{pin} to {value} at +{time * 1e9:.2f} ns" for time, pin, value in group["changes"])
+        kind = "close" if group["kind"] == "close" else "opening"
+        log(f"{names}: the {kind} steps by a period between {group['lo'] * 1e12:.1f} and {group['hi'] * 1e12:.1f} ps "
+            f"at gate {group['places'][0]['gate']}, bisected from {levels} with {changes}")
+
+    # bisect every step at once
+    probes, bisect_runs = bisect(setting, groups, supply, stages, resolution, failures)
+    for probe in probes:
+        judgements.append((probe["pulse"], probe["group"]["names"], probe["phase"], "bisection"))
+
+    # time the stage that resolves at the step of the sequence with the shortest pulse so far
+    least = min(judgements, key=lambda item: item[0])
+    timed = next((group for group in groups if least[1][0] in group["names"] and not group.get("stopped")), None)
+    if timed is not None:
+        extra = tau_round(setting, timed, supply, stages, failures)
+        judgements += [(probe["pulse"], timed["names"], probe["phase"], "before the step") for probe in extra]
+        probes += extra
+    for probe in probes:
+        reference = min(reference, probe["reference"])
+        key = "close" if probe["kind"] == "close" else "open"
+        if not np.isnan(probe[key]):
+            results.setdefault(f"bisected {key}", []).append(probe)
+
     # power up on a stopped ring
     run = setting.child("power_on")
     run.simulate(run.deck("power_on", "Clock gate power-on on a stopped ring", power_on_body(supply)), 10)
@@ -565,8 +973,8 @@ def main():
     # sum up each distinct sequence
     shortest_pulse = float("inf")
     total_runts = 0
-    closes = []
-    opens = []
+    closes = [probe["close"] for probe in results.get("bisected close", [])]
+    opens = [probe["open"] for probe in results.get("bisected open", [])]
     for names, sequence in stimuli:
         found = results.get(names[0], [])
         if len(found) < args.phases:
@@ -583,15 +991,53 @@ def main():
         shortest_pulse = min(shortest_pulse, pulse)
         total_runts += count
 
+    # sum up each bisected step
+    widths = []
+    for group in groups:
+        names = ", ".join(group["names"])
+        own = [probe for probe in probes if probe["group"] is group]
+        if not own:
+            continue
+        centre = (group["lo"] + group["hi"]) / 2
+        widths.append(group["hi"] - group["lo"])
+        pulse = min(probe["pulse"] for probe in own)
+        count = sum(probe["runts"] for probe in own)
+        shortest_pulse = min(shortest_pulse, pulse)
+        total_runts += count
+        label = max(own[-1]["dwell"], key=lambda stage: own[-1]["dwell"][stage] - own[0]["dwell"][stage])
+        if group is timed:
+            label = group["stage"]
+        group["hang"] = max(probe["dwell"][label] for probe in own)
+        log(f"{names}: step at {centre * 1e12:.3f} ps (interval {(group['hi'] - group['lo']) * 1e12:.4f} ps), "
+            f"shortest pulse {pulse * 1e12:.1f} ps over {len(own)} probes, {count} runts, the {label} resolves there "
+            f"and dwells up to {group['hang'] * 1e12:.0f} ps in the middle of the supply")
+        for problem in check_places(group, phases):
+            failures.append(f"{names}: {problem}")
+    least = min(judgements, key=lambda item: item[0])
+    log(f"shortest pulse {least[0] * 1e12:.1f} ps in {', '.join(least[1])} at {least[2] * 1e12:.3f} ps ({least[3]})")
+    if timed is not None:
+        fit = f"tau {timed['tau'] * 1e12:.1f} ps" if timed["tau"] else "no exponential fit"
+        log(f"at the step of {', '.join(timed['names'])} the {timed['stage']} resolves, {fit}, from the gates "
+            f"{OFFSETS[0] * 1e12:g} and {OFFSETS[1] * 1e12:g} ps before the step")
+
     # print the figures
     print(f"free_running_min_pulse_ps = {reference * 1e12:.1f}")
     print(f"min_pulse_ps = {shortest_pulse * 1e12:.1f}")
     print(f"shortest_pulse_pct = {100 * shortest_pulse / reference:.1f}")
+    print(f"shortest_phase_ps = {least[2] * 1e12:.3f}")
     print(f"runts = {total_runts}")
     if closes:
         print(f"close_max_periods = {max(closes) / PERIOD:.2f}")
     if opens:
         print(f"open_max_periods = {max(opens) / PERIOD:.2f}")
+    print(f"bisected_cases = {len(widths)}")
+    print(f"bisect_runs = {bisect_runs}")
+    if widths:
+        print(f"bisect_resolution_ps = {max(widths) * 1e12:.4f}")
+    if timed is not None:
+        print(f"resolve_hang_ps = {timed['hang'] * 1e12:.0f}")
+        if timed["tau"]:
+            print(f"resolve_tau_ps = {timed['tau'] * 1e12:.1f}")
     print(f"power_on_pulses = {power['pulses']}")
     if failures:
         log("FAIL " + "; ".join(failures))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench around the loop model"""
 
+import argparse
 import json
 import os
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
+CORNERS = ("tt", "ss", "ff")
 
 
 def log(message):
@@ -21,6 +23,12 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_folder():
+    """The sign-off's run folder when there is one, build/logic otherwise."""
+    named = os.environ.get("SIGNOFF_DIR")
+    return Path(named) / "logic" if named else ROOT / "build" / "logic"
 
 
 def sources():
@@ -46,13 +54,13 @@ def simulate(module, folder, environment, testcase=None):
                        extra_env=environment, test_filter=testcase, seed=1)
 
 
-def reset_test():
-    """Failures and cases of the Icarus reset test, or a failure when it cannot run."""
+def reset_test(folder):
+    """Failures and cases of the Icarus reset test in folder, or a failure when it cannot run."""
     script = TESTS / "run_reset_test.py"
     if not script.is_file():
         return 1, ["reset test: tests/logic/run_reset_test.py is missing"]
     try:
-        run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=600)
+        run = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True, timeout=600)
     except subprocess.TimeoutExpired:
         return 1, ["reset test: timed out"]
     found = dict(re.findall(r"(?m)^\s*(reset_failures|reset_cases)\s*=\s*(\d+)\s*$", run.stdout))
@@ -117,10 +125,102 @@ def model_rows(params_path, folder):
     return rows
 
 
+def model_release(params_path, folder, corner, listing=None):
+    """Release sweep of one corner on the model bench's parameters; return its record.
+
+    listing names another list of the releases known to leave the window.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "checks.jsonl"
+    results.unlink(missing_ok=True)
+    log(f"release sweep at {corner} with {params_path}")
+    environment = {"CANLUME_RELEASE_PARAMS": str(Path(params_path).resolve()), "CANLUME_RELEASE_CORNER": corner,
+                   "CANLUME_LOGIC_RESULTS": str(results)}
+    if listing is not None:
+        environment["CANLUME_RELEASE_LIST"] = str(listing)
+    simulate("test_release", folder, environment)
+    recorded = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
+    if len(recorded) != 1 or "sweep" not in recorded[0]:
+        raise SystemExit(f"logic: the release sweep at {corner} recorded {len(recorded)} results, not one")
+    found = recorded[0]
+    sweep = found["sweep"]
+    log(f"release sweep at {corner}: {found['failures']} of {found['checks']} checks failed, "
+        f"{len(sweep['leaving'])} of {sweep['releases']} releases outside the window, {len(found['listed'])} listed")
+    for line in found["failed"]:
+        log(f"release sweep at {corner}, failed: {line}")
+    return found
+
+
+def list_text(listing):
+    """The release list as JSON with one release a line."""
+    parts = [f' "generated_by": {json.dumps(listing["generated_by"])}']
+    for source in ("logic_bench", "model_bench"):
+        corners = []
+        for corner, entries in listing[source].items():
+            rows = ",\n".join(f"   {json.dumps(entry)}" for entry in entries)
+            corners.append(f'  "{corner}": [\n{rows}\n  ]' if entries else f'  "{corner}": []')
+        parts.append(f' "{source}": {{\n' + ",\n".join(corners) + "\n }")
+    return "{\n" + ",\n".join(parts) + "\n}\n"
+
+
+def release_list(path, model_parameters, folder):
+    """Write the releases that leave the window, from the sweep on the plants and on each model parameter file."""
+    folder = Path(folder).resolve() / "release_list"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Run every sweep against an empty list, so that each release leaving the window is recorded
+    empty = folder / "empty.json"
+    empty.write_text(json.dumps({"logic_bench": {corner: [] for corner in CORNERS},
+                                 "model_bench": {corner: [] for corner in model_parameters}}) + "\n")
+    results = folder / "checks.jsonl"
+    results.unlink(missing_ok=True)
+    log("release sweep on the committed plants")
+    simulate("test_release", folder / "logic_bench", {"CANLUME_LOGIC_RESULTS": str(results),
+                                                       "CANLUME_RELEASE_LIST": str(empty)})
+    recorded = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
+    for corner, params_path in model_parameters.items():
+        recorded.append(model_release(params_path, folder / f"model_bench_{corner}", corner, listing=empty))
+
+    # Gather the releases by source and corner
+    command = ["python3", "bench/logic.py", "--release-list", str(path)]
+    command += [f"--model-parameters {corner}={params_path}" for corner, params_path in model_parameters.items()]
+    listing = {"generated_by": f"generated by {' '.join(command)}; regenerate, never edit", "logic_bench": {},
+               "model_bench": {}}
+    for found in recorded:
+        sweep = found.get("sweep")
+        if sweep is None:
+            raise SystemExit(f"logic: {found['case']} recorded no sweep")
+        listing[sweep["source"]][sweep["corner"]] = sweep["leaving"]
+    missing = [f"{source} {corner}" for source, corners in (("logic_bench", CORNERS), ("model_bench", model_parameters))
+               for corner in corners if corner not in listing[source]]
+    if missing:
+        raise SystemExit(f"logic: no sweep recorded for {', '.join(missing)}")
+    Path(path).write_text(list_text(listing))
+    for source in ("logic_bench", "model_bench"):
+        for corner, entries in listing[source].items():
+            log(f"{source} at {corner}: {len(entries)} releases outside the window")
+    log(f"list written to {path}")
+    return 0
+
+
 def main():
-    folder = ROOT / "build" / "logic"
+    parser = argparse.ArgumentParser(description="Logic bench around the loop model, and the reset test.")
+    parser.add_argument("--folder", help="run folder, the sign-off's or build/logic by default")
+    parser.add_argument("--release-list", metavar="PATH",
+                        help="only write the releases that leave the window to PATH, from fresh sweeps")
+    parser.add_argument("--model-parameters", metavar="CORNER=PATH", action="append", default=[],
+                        help="with --release-list, also sweep at CORNER on the model bench's parameters in PATH")
+    args = parser.parse_args()
+    if args.release_list:
+        if any("=" not in item for item in args.model_parameters):
+            parser.error("--model-parameters takes CORNER=PATH")
+        pairs = dict(item.split("=", 1) for item in args.model_parameters)
+        return release_list(args.release_list, pairs, args.folder or run_folder())
+
+    folder = Path(args.folder).resolve() if args.folder else run_folder()
     log("reset test")
-    failures, failed = reset_test()
+    failures, failed = reset_test(folder / "reset_test")
     log("cocotb cases with the tt plant")
     more, count, broken, listed = cases(folder)
     print(f"failures = {failures + more}")

@@ -50,8 +50,9 @@ C1_READ = 2e-9
 # The settling run's relaxation fit before the step starts after the loop's fast transient
 REST_FIT_START = 0.3e-6
 # The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. Late is the side
-# that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md).
-START_ERROR = 1.0e-9
+# that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md). A release 1 ns
+# late lifts C1 by 2.5 mV, which takes the deck about 2 us to relax (doc/notes/loop-whole-deck-release-order.md).
+START_ERROR = 0.2e-9
 PLACEMENT_FIRST = 12e-9
 # The whole deck ends with its lock window, found inside the run, and runs at most this long after preset release.
 # With fb placed 1 ns late, C1 comes to rest about 0.97 us after the release at tt, and its lock window ends 0.2 us
@@ -85,6 +86,8 @@ LOGIC_RELEASE = 2e-9
 COSIM_FAULTS = ("Unable to open", "Cannot open", "mismatched XSPICE/co-simulator", "d_cosim failed", "impossible delay",
                 "in the past", "time reversal")
 LOGIC_ALONE = 1.5e-6
+# The operating point's message that ngspice reports at a deck's first pause after gmin stepping
+STALE_PAUSE = "Too many iterations without convergence"
 # Block figures that the model's step response and pulse dip need, the tuning table at the corner's own temperature only
 NEED = ("freq", "pump", "pulse", "edge", "divider", "filter", "vtoi")
 
@@ -198,6 +201,29 @@ def compile_logic(setting, code, sources, ratio=18):
 def cosim_faults(text):
     """Lines of an ngspice log that show the logic not running as it should."""
     return [line.strip() for line in text.split("\n") if any(fault in line for fault in COSIM_FAULTS)]
+
+
+def solver_faults(text):
+    """Lines of a paused deck's log where the transient stopped for anything but its own pause.
+
+    ngspice keeps the message of the operating point's failed Newton attempt, the one that sends it to gmin
+    stepping, and prints it in place of "pause requested" at the first pause. That one line is let through, and
+    every other stop of the analysis is a fault.
+    """
+    lines = [line.strip() for line in text.split("\n")]
+    stepped = "Dynamic gmin stepping completed" in text
+    stops = [index for index, line in enumerate(lines) if line.startswith("doAnalyses:")]
+    faults = []
+    for count, index in enumerate(stops):
+        line = lines[index]
+        if line == "doAnalyses: pause requested":
+            continue
+        stale = (count == 0 and stepped and line == f"doAnalyses: {STALE_PAUSE}"
+                 and index > 0 and "condition met: stop" in lines[index - 1])
+        if not stale:
+            faults.append(line)
+    faults += [line for line in lines if "Timestep too small" in line or "timestep too small" in line]
+    return faults
 
 
 def logic_alone(setting, vvp, code, ratio=18):
@@ -705,9 +731,13 @@ def whole_run(setting, args, code, vctrl):
     # The sign-off configuration bounds the bench's own time
     cpu = timed(setting, setting.deck("loop", "Whole loop on transistors with the logic", text), 180)
     log(f"whole deck took {cpu:.0f} s of CPU")
-    faults = cosim_faults((setting.folder / "loop.log").read_text())
+    log_text = (setting.folder / "loop.log").read_text()
+    faults = cosim_faults(log_text)
     if faults:
         raise SystemExit(f"loop: the logic did not run as it should in the deck: {faults[0]}")
+    stops = solver_faults(log_text)
+    if stops:
+        raise SystemExit(f"loop: the whole deck's transient stopped other than at its pauses: {stops[0]}")
     figures = whole_figures(setting, args.ratio, "v(clk_out)", release_at, stop)
     figures["cpu"] = cpu
 

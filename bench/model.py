@@ -766,6 +766,19 @@ def main():
         losses = sum(ramp["losses"] for ramp in ramps.values()) if whole else float("nan")
         print(f"{mode}_losses = {losses:g}")
         print(f"{mode}_band_steps = {sum(ramp.get('steps', 0) for ramp in ramps.values()):d}")
+
+    # Release sweep on these parameters
+    release = logic.model_release((setting.folder / "parameters.json").resolve(), (setting.folder / "release").resolve(),
+                                  setting.corner)
+    sweep = release["sweep"]
+    log(f"release: lowest Vctrl at {sweep['vctrl_low'][1]}, highest at {sweep['vctrl_high'][1]}, "
+        f"longest first pulse at {sweep['first_pulse'][1]}")
+    print(f"release_failures = {release['failures']}")
+    print(f"release_listed = {len(release['listed'])}")
+    print(f"release_outside = {len(sweep['leaving'])}")
+    print(f"release_vctrl_low_v = {sweep['vctrl_low'][0]:.4f}")
+    print(f"release_vctrl_high_v = {sweep['vctrl_high'][0]:.4f}")
+    print(f"release_first_pulse_ns = {sweep['first_pulse'][0] * 1e9:.2f}")
     print(f"cpu_with_logic_s = {cpu_seconds():.0f}")
     log(f"done in {time.time() - started:.0f} s")
     return 0

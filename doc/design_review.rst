@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, a review of the plan changed after it added P1 to P5, and a review of the drawn-pump landing added the rows from D1 on. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, a review of the plan changed after it added P1 to P5, a review of the drawn-pump landing added the rows whose numbers start with D, and a review of the release landing added E1 to E5. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - The logic raised the PFD's enable on the rising reference edge. When fb followed that edge at the release, about half of all release phases, the PFD compared it with the next reference edge and drove a down pulse of 10 to 20 ns the wrong way. The whole deck at tt with fb 1.36 ns late took vctrl to 0.212 V and clock good to 1.715 us. The logic bench's plant took enable as on for the whole cycle, so it could not tell the two edges apart.
      - serious
      - Enable is registered on the falling reference edge, so the PFD pairs fb with its nearest reference edge. The plant times enable's rise inside the cycle and compares the first reference and fb edges after it. Releases near half a period still take vctrl outside 0.40 to 0.80 V, which stands open as release_vctrl_window (``doc/notes/logic-release-enable.md``).
-     - Logic bench case ``release_sweep`` (20 fb phases over the period at every rate, with every corner's plant), the fault ``logic_enable_rising_edge``, which must fail the logic bench, and the whole deck at tt, which closes the loop with fb 1 ns late.
+     - Logic bench case ``release_sweep`` (20 fb phases over the period at every rate, with every corner's plant), the fault ``logic_enable_rising_edge``, which must fail the logic bench, and the whole deck at tt, which closes the loop with fb late (0.2 ns since row E1; the sweep covers the other phases).
    * - D7
      - The clock gate's row tried the reset and the lost-reference sequences, which are one stimulus at the gate's pins (settle up, gate_enable and core_rst_n down in one step). The opening, every close with gate_enable falling first (loss of lock, rate change, start or output enable written 0) and power-down's close were in no row.
      - serious
@@ -232,3 +232,28 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - minor
      - The README says so where it describes the deck's shortened counts. The item stays open with the product's figures from the model (up to 32 ps at clock good at 600 and 800 MHz, inside 25 ps six cycles later, C1 within 0.53 mV of rest), since the lock rows allow 25 ps (``doc/notes/loop-preset-level.md``).
      - ``python3 bench/preset_level.py`` (the logic around the model at tt with the product's and the deck's counts, at 600 and 800 MHz).
+   * - E1
+     - The logic raised the PFD's enable half a period before it released preset: preset was registered on the rising reference edge from the state before the edge, and enable on the next falling edge from the state after it. The whole deck at tt therefore named the second comparison the first (fb +0.949 ns reported, +1.034 ns at the real first comparison) and read preset's held level inside a live pulse, so C1 started 5 to 9 mV below its lock value and relaxed for the whole run. The plant's release cycle read preset high and pumped nothing on the comparison that the sweep judged.
+     - serious
+     - Enable is registered on the falling reference edge from the state after preset has fallen (``enable <= loop_state && !preset``), so preset falls, then half a period, then the first comparison, and no pump pulse starts while the vmid follower holds vctrl. The plant records preset's fall and pumps the first comparison's charge. The whole deck closes the loop with fb 0.2 ns late, since its first comparison now pumps and a later start lifts C1 further than the deck can relax (``doc/notes/loop-whole-deck-release-order.md``).
+     - The whole deck at tt (bench loop), which reads the first comparison on the edge where enable rises and preset's held level before preset falls, and fails when C1 never comes to rest; the fault ``logic_enable_rising_edge`` (enable raised on the rising edge with the old order), which must fail the logic bench; the logic bench's ``release_sweep``, whose plant fails a first pulse that starts with preset high.
+   * - E2
+     - The clock gate's reset and lost-reference close had a metastable window. When the reset reached the gate just before a falling oscillator edge, the reset-hold latch, with half a period to resolve, hung near mid-rail and the output latch closed on a half level: a cut pulse at tt and runts at ss inside a fraction of a picosecond of phase, which the row's 12 phases never hit.
+     - serious
+     - The bench finds, for each opening and close, the phase across which the gate's first or last pulse steps by a period, bisects it to 0.01 ps, judges the row there too and prints the resolving stage's time constant; on the gate before the fix it gave 50.2 % at tt and a runt at ss. rst_n now clears only the first flop, the reset-hold latch is gone, and each latch of both flops holds through a clocked inverter, so every stage that meets an asynchronous change has a whole period and a time constant of 2 to 5 % of it (``doc/notes/clkgate-reset-metastable.md``, ``doc/notes/clkgate-reset-request.md``).
+     - The row clkgate_shortest_pulse at tt, ss and ff (bench clkgate), over the 12 phases and every bisected phase, and the row clkgate_power_on.
+   * - E3
+     - The logic bench's release sweep ran on plant files committed from an older schematic run, so it never saw this sign-off's blocks or the extracted pump.
+     - moderate
+     - The model bench runs the release sweep at each corner around the parameters that it has just measured there (``bench/logic.py``'s model release), with a row of its own. The logic bench keeps its sweep on the committed plants, whose first lines name their generator, so that each logic fault reruns a short bench.
+     - The row release_sweep_model at tt, ss and ff (bench model).
+   * - E4
+     - The release sweep listed its out-of-window releases by value, so a new release leaving 0.40 to 0.80 V passed silently.
+     - moderate
+     - The list names each out-of-window release by corner, rate and phase (``tests/cases/release_outside.json``, with its generator), and any release outside the window that is not on it fails; the listed ones stay bounded by the sweep's reach.
+     - The logic bench's ``release_sweep`` and the model bench's release sweep, and ``tests/test_release_list.py``.
+   * - E5
+     - Smaller slips: the jitter fault's first lines named the model bench; the logic bench and its reset test wrote to build/logic under sign-off; the flow note's result section held an older run's figures; the flow's corner check also matched the power section's lines; the enable note's count of failed checks was stale; the whole deck's log showed "Too many iterations without convergence" at its first pause, which nothing flagged.
+     - minor
+     - Each was corrected. The convergence message is the operating point's gmin-stepping message, printed again at the first pause; the deck's reader takes that one message at the first pause as stale and fails on any other solver stop (``doc/notes/loop-first-pause-message.md``).
+     - ``make test`` (``tests/test_flow_reports.py``, ``tests/test_loop.py``, ``tests/test_plant_read.py``) and the logic bench's run folder under sign-off.

@@ -37,6 +37,18 @@ def number(metrics, key, path):
     return float(value)
 
 
+def timed_corners(text):
+    """Corners named by the report's path checks, leaving out the power section, which names both corners whatever
+    was timed."""
+    parts = re.split(r"(?m)^finish (.+)$", text)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    checks = [name for name in sections if name.startswith("report_checks -path_delay min")
+              or name.startswith("report_checks -path_delay max")]
+    if not checks:
+        fail("6_finish.rpt has no report_checks -path_delay min or max section")
+    return {corner for name in checks for corner in re.findall(r"(?m)^Corner: (\w+)$", sections[name])}
+
+
 def figures(folder):
     """Read the run's figures from its own reports; fail on any that is missing or unreadable."""
     logs = folder / "logs" / RUN
@@ -47,7 +59,7 @@ def figures(folder):
     finish = reports / "6_finish.rpt"
     if not finish.is_file():
         fail(f"{finish.relative_to(ROOT)} is missing")
-    corners = set(re.findall(r"(?m)^Corner: (\w+)$", finish.read_text()))
+    corners = timed_corners(finish.read_text())
     if not {"slow", "fast"} <= corners:
         fail(f"6_finish.rpt times the corners {sorted(corners)}, not slow and fast")
     sdc = results / "6_final.sdc"

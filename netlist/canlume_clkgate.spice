@@ -1,40 +1,39 @@
 * Canlume glitch-free clock gate
 
 * Static flop, rising edge, asynchronous clear
-.subckt canlume_clkgate_flop vdd vss d q clk clkb rst_n rst
+* Each latch holds through a clocked inverter, so that its loop has two nodes and leaves mid-rail fast when it samples a moving input.
+.subckt canlume_clkgate_flop vdd vss d q clk clkb rst
 
 * Master, transparent while clk is low
-XMTN d clkb a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XMTP d clk a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XMAP1 b a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XMAP2 b rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XMAN1 b a ma vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ stacked pull-down
-XMAN2 ma rst_n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ stacked pull-down
-XMFN af b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
-XMFP af b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
-XMKN af clk a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
-XMKP af clkb a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+XMTN d clkb a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate, no keeper to overcome
+XMTP d clk a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate, no keeper to overcome
+XMCL a rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clear, overrides the keeper's pull-up stack
+XMAN b a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ loop gain, sets the time constant
+XMAP b a vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ loop gain, trip near mid-rail
+XMFP1 mp b vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XMFP2 a clkb mp vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XMFN2 a clk mn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XMFN1 mn b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
 
 * Slave, transparent while clk is high
-XSTN b clk c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XSTP b clkb c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XSAP1 sa rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ stacked pull-up
-XSAP2 q c sa vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ stacked pull-up
-XSAN1 q c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XSAN2 q rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-XSFN cf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
-XSFP cf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
-XSKN cf clkb c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
-XSKP cf clk c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+XSTN b clk c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate, no keeper to overcome
+XSTP b clkb c vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate, no keeper to overcome
+XSAN q c vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ loop gain, sets the time constant
+XSAP q c vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ loop gain, trip near mid-rail
+XSCL q rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clear, overrides the inverter's pull-up
+XSFP1 sp q vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XSFP2 c clk sp vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XSFN2 c clkb sn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
+XSFN1 sn q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ clocked keeper, as strong as the inverter
 .ends canlume_clkgate_flop
 
 .subckt canlume_clkgate vdd vss pd settle osc enable rst_n gated
 
-* Local clock and reset phases
-XCBN clkb osc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
-XCBP clkb osc vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
-XCKN clk clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives ten pass gates
-XCKP clk clkb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ drives ten pass gates
+* Local clock phases
+XCBN clkb osc vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ ten clocked gates, small load on osc
+XCBP clkb osc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ten clocked gates, small load on osc
+XCKN clk clkb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ ten clocked gates
+XCKP clk clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ten clocked gates
 
 * Supply-ramp detector
 * powerup stays high until a fixed share of vdd turns the sense device on, at 0.65 to 0.82 V over the corners, so it clears the gate on a stopped ring at power-on whatever the ramp rate. settle stays a port for the core's wiring and no longer clears the gate, because a reset raises it while the gate is open.
@@ -55,30 +54,18 @@ XSTN1 startb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XSTN2 startb powerup vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 XRSP1 rst rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
 XRSP2 rst startb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-XRSN1 rst rst_n rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
+XRSN1 rst rst_n rs vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down, drives two clears
 XRSN2 rs startb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ stacked pull-down
-XRCN clear_n rst vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ drives the first flop and the retiming gate
-XRCP clear_n rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives the first flop and the retiming gate
-
-* Retime reset into the high phase of osc
-* The second flop and the latch input may only change while the latch is opaque. A reset edge close to the falling edge of osc then has half a period to settle before the latch closes. The inverter in its loop is a NAND with startb, so the start-up clear reaches the second flop and rst_hold in either phase of osc.
-XRTN clear_n clk rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XRTP clear_n clkb rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
-XRIP1 rst_holdb rst_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives four gates of the second flop
-XRIP2 rst_holdb startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ start-up clear
-XRIN1 rst_holdb rst_hold ri vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked pull-down
-XRIN2 ri startb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked pull-down
-XRFN rst_holdf rst_holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper
-XRFP rst_holdf rst_holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper
-XRKN rst_holdf clkb rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper gate
-XRKP rst_holdf clk rst_hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate
+XSIN start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, start-up only
+XSIP start startb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 $ minimum, start-up only
 
 * Two-flop synchronizer for enable
-XSYNC1 vdd vss enable sync1 clk clkb clear_n rst canlume_clkgate_flop
-XSYNC2 vdd vss sync1 sync2 clk clkb rst_hold rst_holdb canlume_clkgate_flop
+* rst_n clears only the first flop. The second samples it on the next rising edge of osc like any change of enable, so a reset at any phase meets a stage with a whole period to resolve.
+XSYNC1 vdd vss enable sync1 clk clkb rst canlume_clkgate_flop
+XSYNC2 vdd vss sync1 sync2 clk clkb start canlume_clkgate_flop
 
 * Latch, transparent while osc is low
-* rst_n never clears the latch directly. The cleared second flop reaches it in the next low phase of osc, so a pulse in flight completes. Only the start-up clear acts at once, through the NAND in the keeper loop.
+* The second flop changes only just after a rising edge of osc, while the latch is opaque, so the latch never closes on a moving input. Only the start-up clear acts at once, through the NAND in the keeper loop.
 XLTN sync2 clkb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum pass gate
 XLTP sync2 clk hold vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum pass gate
 XLIP1 holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum

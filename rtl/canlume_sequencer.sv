@@ -325,15 +325,17 @@ module canlume_sequencer #(
         end
     end
 
-    // Enable the PFD on the falling reference edge
+    // Enable the PFD on the falling reference edge after preset has fallen
     // An enable raised just after a rising edge lets an fb edge that follows that edge reach the PFD, which then
     // compares it with the next reference edge and pumps the wrong way for most of a period. Raised half a period
-    // from the lock point, the PFD pairs fb with its nearest reference edge.
+    // from the lock point, the PFD pairs fb with its nearest reference edge. Gating it with the registered preset
+    // keeps every pump pulse off while the vmid follower still holds vctrl, so the release order is preset, half a
+    // period, then the first comparison, and enable falls half a period before preset rises again.
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             enable <= 1'b0;
         else
-            enable <= loop_state;
+            enable <= loop_state && !preset;
     end
 
     assign lock_active = state == S_LOCK_WAIT || gate_open_state;

@@ -296,3 +296,301 @@ def test_free_running_pulse_is_the_half_period():
 def test_pwl_steps_with_the_logic_edge():
     text = bench.pwl([(0.0, 1), (1e-9, 0), (2e-9, 0)], SUPPLY)
     assert text == f"pwl(0 1.2 1.000000e-09 1.2 {1e-9 + bench.EDGE:.6e} 0)"
+
+
+# Bisection of each step
+
+PRESENT_GATE = """.subckt canlume_clkgate_flop vdd vss d q clk clkb rst_n rst
+XMTN d clkb a vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMAP1 b a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends canlume_clkgate_flop
+.subckt canlume_clkgate vdd vss pd settle osc enable rst_n gated
+XRTN clear_n clk rst_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSYNC1 vdd vss enable sync1 clk clkb clear_n rst canlume_clkgate_flop
+XSYNC2 vdd vss sync1 sync2 clk clkb rst_hold rst_holdb canlume_clkgate_flop
+XLTN sync2 clkb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends canlume_clkgate
+"""
+
+
+def test_step_is_found_between_neighbouring_phases():
+    print("bisection: the edge moves on by a period between the fourth and fifth phase")
+    phases = [step * bench.PERIOD / 12 for step in range(12)]
+    edges = [2e-9] * 4 + [2e-9 + bench.PERIOD] * 8
+    assert bench.step_between(phases, edges) == 3
+
+
+def test_step_in_the_wrap_is_found_at_the_last_pair():
+    print("bisection: an edge that steps between the last phase and the first one a period on")
+    phases = [step * bench.PERIOD / 12 for step in range(12)]
+    assert bench.step_between(phases, [2e-9] * 12) == 11
+
+
+def test_two_steps_are_not_bisected():
+    print("bisection: an edge that steps twice over a period")
+    phases = [step * bench.PERIOD / 12 for step in range(12)]
+    edges = [2e-9] * 3 + [2e-9 + bench.PERIOD] * 3 + [2e-9 + 2 * bench.PERIOD] * 6
+    assert bench.step_between(phases, edges) is None
+
+
+def test_placements_keep_each_source_phase():
+    print("bisection: deck times on the source phase of each change, after the lead")
+    period = bench.PERIOD
+    moments = [11.5e-9 + 0.3e-12, 5.944e-9, 28.1667e-9, 11.5e-9 + 0.3e-12 + 1e-25]
+    events = bench.placements(moments)
+    for moment, event in zip(moments, events):
+        offset = (event - moment) % period
+        assert min(offset, period - offset) < 1e-18
+    assert min(events) >= bench.SOURCE_START + bench.LEAD * period
+    assert max(events) - min(events) < period
+    assert events[0] == pytest.approx(events[3], abs=1e-18)
+
+
+def test_placements_gather_across_the_period_edge():
+    print("bisection: changes at 0.9 and 0.1 of a period land 0.2 periods apart")
+    period = bench.PERIOD
+    events = bench.placements([bench.SOURCE_START + 0.1 * period, bench.SOURCE_START + 0.9 * period])
+    assert events[0] - events[1] == pytest.approx(0.2 * period, rel=1e-9)
+
+
+def test_window_of_an_opening_starts_at_the_rise():
+    print("bisection: the opening at clock good starts from core_rst_n high and gate_enable low")
+    found = sequences()
+    levels, inside, watch = bench.window(found["clock_good"])
+    assert levels == {"pd": 0, "settle": 0, "gate_enable": 0, "core_rst_n": 1}
+    assert inside == [(0.0, "gate_enable", 1)]
+    assert watch == pytest.approx(bench.HELD_OPEN * bench.PERIOD)
+
+
+def test_window_of_a_close_keeps_its_later_changes():
+    print("bisection: power-down keeps its reset four periods after the close starts, not its pd")
+    levels, inside, watch = bench.window(sequences()["power_down"])
+    assert levels == bench.CLOCK_GOOD
+    assert [(pin, value) for _, pin, value in inside] == [("gate_enable", 0), ("settle", 1), ("core_rst_n", 0)]
+    assert inside[1][0] == pytest.approx(bench.WAIT * bench.PERIOD)
+    assert all(time < watch for time, _, _ in inside)
+
+
+def test_groups_share_one_gate_when_the_same_from_the_deciding_change():
+    print("bisection: clock good and out_enable written 1 open alike, five groups in all")
+    plans = bench.gate_plans(bench.distinct(sequences()))
+    groups = bench.bisect_groups(plans)
+    assert [group["names"] for group in groups] == [["clock_good", "output_enabled"], ["output_disabled"],
+                                                    ["power_down"], ["loss_of_lock", "rate_change", "start_cleared"],
+                                                    ["reset", "lost_reference"]]
+    opening = groups[0]
+    assert [(place["gate"], place["index"]) for place in opening["places"]] == [("1", 0), ("1", 2), ("2", 0), ("2", 2)]
+    cases, _ = bench.timeline(plans[0], 0.0)
+    assert opening["places"][1]["anchor"] == pytest.approx(cases[2]["rise"])
+
+
+def judged(edges, kind="close"):
+    """Phase-run results with the deciding edge at each phase, as judge_gate gives them."""
+    phases = [step * bench.PERIOD / len(edges) for step in range(len(edges))]
+    key = "close" if kind == "close" else "open"
+    return phases, [(phase, {key: edge - phase}) for phase, edge in zip(phases, edges)]
+
+
+def test_bracket_takes_the_interval_and_its_edges():
+    print("bisection: the interval and edges either side from the phase runs")
+    phases, found = judged([2e-9] * 5 + [2e-9 + bench.PERIOD] * 7)
+    group = {"kind": "close", "places": [{"gate": "1", "index": 1, "anchor": 11.5e-9}]}
+    result, reason = bench.bracket(group, {("1", 1): found}, phases)
+    assert reason is None
+    assert (result["lo"], result["hi"]) == (phases[4], phases[5])
+    assert result["edge_lo"] == pytest.approx(2e-9)
+    assert result["edge_hi"] == pytest.approx(2e-9 + bench.PERIOD)
+
+
+def test_bracket_in_the_wrap_ends_a_period_on():
+    print("bisection: a step after the last phase ends at a whole period")
+    phases, found = judged([2e-9] * 12)
+    group = {"kind": "close", "places": [{"gate": "1", "index": 1, "anchor": 11.5e-9}]}
+    result, _ = bench.bracket(group, {("1", 1): found}, phases)
+    assert result["hi"] == bench.PERIOD
+    assert result["edge_hi"] == pytest.approx(2e-9 + bench.PERIOD)
+
+
+def test_bracket_of_a_gate_that_never_closed_fails():
+    print("bisection: a place that did not close at one phase cannot be bisected")
+    phases, found = judged([2e-9] * 5 + [float("nan")] + [2e-9 + bench.PERIOD] * 6)
+    group = {"kind": "close", "places": [{"gate": "2", "index": 3, "anchor": 28e-9}]}
+    result, reason = bench.bracket(group, {("2", 3): found}, phases)
+    assert result is None
+    assert "did not close" in reason
+
+
+def fake_round(step, hang=None):
+    """A stand-in for one deck of probes: each probe's edge is the group's low edge below the step phase, else its high."""
+
+    def run(setting, name, title, probes, supply, stages):
+        for probe in probes:
+            group = probe["group"]
+            high = probe["phase"] >= step
+            probe.update({"name": "b1", "kind": group["kind"], "case": group["names"][0], "run": name,
+                          "settled": True, "overtaken": False, "early": 0, "runts": 0,
+                          "edge": group["edge_hi"] if high else group["edge_lo"], "pulse": 500e-12,
+                          "dwell": {"reset hold": hang(probe["phase"]) if hang else 0.0}})
+            probe["close"] = probe["edge"] - probe["phase"]
+        return {}
+
+    return run
+
+
+def test_bisection_closes_in_on_the_step(monkeypatch):
+    print("bisection: a step at 40.1234 ps is found to the resolution in fourteen rounds")
+    step = 40.1234e-12
+    monkeypatch.setattr(bench, "run_probes", fake_round(step))
+    group = {"names": ["output_disabled"], "kind": "close", "lo": 0.0, "hi": bench.PERIOD / 12,
+             "edge_lo": 2e-9, "edge_hi": 2e-9 + bench.PERIOD}
+    failures = []
+    probes, rounds = bench.bisect(None, [group], SUPPLY, [], bench.RESOLUTION, failures)
+    assert failures == []
+    assert rounds == 14
+    assert len(probes) == 14
+    assert group["hi"] - group["lo"] <= bench.RESOLUTION
+    assert group["lo"] <= step <= group["hi"]
+
+
+def test_bisection_stops_a_group_whose_probe_did_not_close(monkeypatch):
+    print("bisection: a probe that never closes is listed and ends its group")
+    run = fake_round(40e-12)
+
+    def broken(setting, name, title, probes, supply, stages):
+        run(setting, name, title, probes, supply, stages)
+        probes[0]["edge"] = float("nan")
+        return {}
+
+    monkeypatch.setattr(bench, "run_probes", broken)
+    group = {"names": ["reset"], "kind": "close", "lo": 0.0, "hi": bench.PERIOD / 12,
+             "edge_lo": 2e-9, "edge_hi": 2e-9 + bench.PERIOD}
+    failures = []
+    probes, rounds = bench.bisect(None, [group], SUPPLY, [], bench.RESOLUTION, failures)
+    assert rounds == 1
+    assert group["stopped"]
+    assert failures == ["reset at the bisected phase 46.296 ps did not close"]
+
+
+def test_other_places_must_step_where_the_bisection_does():
+    print("bisection: a second place of a group that steps in another interval is listed")
+    period = bench.PERIOD
+    phases = [step * period / 12 for step in range(12)]
+    group = {"anchor": 10e-9, "lo": 40e-12, "hi": 40.005e-12,
+             "places": [{"gate": "1", "anchor": 10e-9}, {"gate": "2", "anchor": 10e-9 + 2 * period + 100e-12},
+                        {"gate": "2", "anchor": 10e-9 + 3 * period}],
+             "steps": [0, 11, 4]}
+    wrong = bench.check_places(group, phases)
+    assert len(wrong) == 1
+    assert wrong[0].startswith("gate 2 steps between 370.4 and 463.0 ps")
+
+
+def test_dwell_is_the_longest_stay_in_the_middle():
+    print("bisection: a node held at mid-rail for 300 ps")
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = np.interp(time, [0, 0.5e-9, 0.52e-9, 0.82e-9, 0.84e-9, 2e-9], [SUPPLY, SUPPLY, 0.6, 0.6, 0, 0])
+    assert bench.dwell(time, wave, SUPPLY, 0.4e-9, 2e-9) == pytest.approx(0.316e-9, abs=2e-12)
+    assert bench.dwell(time, wave, SUPPLY, 0.9e-9, 2e-9) == 0.0
+
+
+def escape(time, start, offset, tau):
+    """A node that sits at mid-rail from start and leaves it upwards as offset times exp((t - start) / tau)."""
+    wave = np.where(time < start, 0.0, SUPPLY / 2 + offset * np.exp((time - start) / tau))
+    return np.clip(wave, 0, SUPPLY)
+
+
+def test_divergence_gives_the_time_constant():
+    print("bisection: two gates that leave mid-rail the same way, 0.1 and 0.3 mV off it, with tau 45 ps")
+    time = np.arange(0, 2e-9, 2e-12)
+    tau = bench.divergence(time, escape(time, 0.4e-9, 1e-4, 45e-12), escape(time, 0.4e-9, 3e-4, 45e-12), SUPPLY, 0.3e-9)
+    assert tau == pytest.approx(45e-12, rel=0.02)
+
+
+def test_traces_that_do_not_part_give_no_time_constant():
+    time = np.arange(0, 2e-9, 2e-12)
+    wave = escape(time, 0.4e-9, 1e-4, 45e-12)
+    assert bench.divergence(time, wave, wave + 1e-3, SUPPLY, 0.3e-9) is None
+
+
+def tau_table(tau):
+    """Waves of four gates before a step: the reset hold leaves mid-rail later the nearer the gate is."""
+    time = np.arange(0, 3e-9, 2e-12)
+    table = {"scale": time}
+    for number, offset in enumerate(bench.OFFSETS, 1):
+        table[f"v(xgate_b{number}.rst_hold)"] = escape(time, 0.5e-9, 1e-4 * offset / 1e-12, tau)
+        table[f"v(xgate_b{number}.hold)"] = np.where(time < 0.6e-9, 0.0, SUPPLY)
+    return table
+
+
+def test_tau_is_fitted_on_the_stage_that_dwells_longer_near_the_step():
+    print("bisection: the reset hold dwells longer nearer the step, the output latch does not")
+    table = tau_table(60e-12)
+    probes = [{"name": f"b{number}", "event": 0.45e-9,
+               "dwell": {"reset hold": 100e-12 - 60e-12 * math.log(offset / 1e-12), "output latch": 30e-12}}
+              for number, offset in enumerate(bench.OFFSETS, 1)]
+    stages = [("reset hold", "rst_hold"), ("output latch", "hold")]
+    label, tau = bench.fit_tau(table, probes, stages, SUPPLY)
+    assert label == "reset hold"
+    assert tau == pytest.approx(60e-12, rel=0.02)
+
+
+def test_tau_round_fits_its_own_probes(monkeypatch):
+    print("bisection: four gates before the step, their pulses judged like any probe")
+    step = 40e-12
+    fake = fake_round(step, hang=lambda phase: -45e-12 * math.log(step - phase))
+
+    def run(setting, name, title, probes, supply, stages):
+        fake(setting, name, title, probes, supply, stages)
+        for number, probe in enumerate(probes, 1):
+            probe.update({"name": f"b{number}", "event": 0.45e-9})
+        return tau_table(45e-12)
+
+    monkeypatch.setattr(bench, "run_probes", run)
+    group = {"names": ["reset"], "kind": "close", "lo": step - 0.002e-12, "hi": step + 0.002e-12,
+             "edge_lo": 2e-9, "edge_hi": 2e-9 + bench.PERIOD}
+    failures = []
+    probes = bench.tau_round(None, group, SUPPLY, [("reset hold", "rst_hold")], failures)
+    assert failures == []
+    assert [probe["phase"] for probe in probes] == pytest.approx([step - offset for offset in bench.OFFSETS], abs=1e-17)
+    assert group["stage"] == "reset hold"
+    assert group["tau"] == pytest.approx(45e-12, rel=0.02)
+
+
+def test_stage_nodes_follow_the_netlist():
+    print("bisection: the present gate has the reset hold, a gate without it does not")
+    labels = [label for label, _ in bench.stage_nodes(PRESENT_GATE)]
+    assert labels == ["first flop", "second flop", "reset hold", "output latch"]
+    mended = PRESENT_GATE.replace("XRTN clear_n clk rst_hold", "XQIN request requestb").replace("rst_hold rst_holdb", "a b")
+    assert [label for label, _ in bench.stage_nodes(mended)] == ["first flop", "second flop", "output latch"]
+
+
+def test_netlist_without_the_gate_fails():
+    with pytest.raises(SystemExit, match="no canlume_clkgate subcircuit"):
+        bench.stage_nodes(".subckt canlume_outbuf vdd vss in out\n.ends\n")
+
+
+def test_included_netlists_are_read_down_their_includes(tmp_path):
+    print("bisection: the gate found through a netlist that includes it")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "gate.spice").write_text(PRESENT_GATE)
+    (tmp_path / "top.spice").write_text('* top\n.include "cells/gate.spice"\n')
+    text = bench.netlist_text(f'.include "{tmp_path / "top.spice"}"\n')
+    assert len(bench.stage_nodes(text)) == 4
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(SystemExit, match="does not exist"):
+        bench.netlist_text(f'.include "{tmp_path / "none.spice"}"\n')
+
+
+def test_probe_of_a_gate_that_was_not_open_is_not_settled():
+    print("bisection: a close whose gate passed no pulse in the period before its change")
+    time = np.arange(0, 12e-9, STEP)
+    event = 4e-9
+    probe = {"name": "b1", "run": "bisect00", "kind": "close", "event": event, "phase": 0.0, "changes": [(0.0, "gate_enable", 0)]}
+    table = {"scale": time, "v(gated_b1)": clock(time, start=event + 0.2e-9, stop=event + 2e-9)}
+    found = bench.judge_probe(table, probe, SUPPLY, 12e-9, [])
+    assert not found["settled"]
+    table["v(gated_b1)"] = clock(time, stop=event + 2e-9)
+    found = bench.judge_probe(table, probe, SUPPLY, 12e-9, [])
+    assert found["settled"]
+    assert found["edge"] == pytest.approx(found["close"])

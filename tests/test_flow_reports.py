@@ -91,6 +91,19 @@ def test_one_corner_fails(run):
         flow.figures(run)
 
 
+def test_power_section_corner_ignored(run):
+    power = "finish report_power\nCorner: slow\nCorner: fast\n"
+    (run / "reports" / flow.RUN / "6_finish.rpt").write_text(TIMING.replace("Corner: fast", "Corner: slow") + power)
+    with pytest.raises(SystemExit, match="not slow and fast"):
+        flow.figures(run)
+
+
+def test_no_timing_section_fails(run):
+    (run / "reports" / flow.RUN / "6_finish.rpt").write_text("finish report_power\nCorner: slow\nCorner: fast\n")
+    with pytest.raises(SystemExit, match="no report_checks"):
+        flow.figures(run)
+
+
 def test_missing_derate_fails(run):
     (run / "results" / flow.RUN / "6_final.sdc").write_text(SDC.replace("set_timing_derate -late 1.0500\n", ""))
     with pytest.raises(SystemExit, match="derates"):

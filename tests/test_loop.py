@@ -323,3 +323,37 @@ def test_placed_reference_has_the_corners_of_the_reference_source():
     assert control.count("let ref_") == len(pairs)
     assert control.index("stop when time > 1.0000e-07") < control.index("tran 1p 1n") < control.index("meas tran prerun_fb")
     assert control.rstrip().endswith("resume")
+
+
+# whole deck's pauses
+
+PAUSED_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+10: condition met: stop  when time > 4.52246e-08
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+11: condition met: stop  when time > 6.52246e-08
+doAnalyses: pause requested
+
+simulation interrupted
+"""
+
+
+def test_solver_faults_first_pause_after_gmin_stepping():
+    assert loop_bench().solver_faults(PAUSED_LOG) == []
+
+
+def test_solver_faults_message_without_gmin_stepping():
+    text = PAUSED_LOG.replace("Note: Dynamic gmin stepping completed\n", "")
+    assert loop_bench().solver_faults(text) == ["doAnalyses: Too many iterations without convergence"]
+
+
+def test_solver_faults_message_at_a_later_pause():
+    text = PAUSED_LOG + "12: condition met: stop  when time > 8.5e-08\ndoAnalyses: Too many iterations without convergence\n"
+    assert loop_bench().solver_faults(text) == ["doAnalyses: Too many iterations without convergence"]
+
+
+def test_solver_faults_timestep_too_small():
+    text = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-21: trouble with node xcore.osc\n"
+    assert len(loop_bench().solver_faults(text)) == 2

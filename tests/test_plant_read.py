@@ -72,15 +72,19 @@ def test_step_drives_the_model_with_the_last_resolved_level():
     assert "band read x at cycle 1" in plant.unknown_text()
 
 
-def released(monkeypatch, enable_ps, phase_ps):
-    """The plant's first comparison at the reference edge at 40 ns, with enable risen at enable_ps after 20 ns."""
+def released(monkeypatch, enable_ps, phase_ps, preset=0, preset_fall=None):
+    """The plant's first comparison at the reference edge at 40 ns, with enable risen at enable_ps after 20 ns.
+
+    preset is its level read at 40 ns and preset_fall the time of its fall in ps, if any.
+    """
     import plant as plant_module
     monkeypatch.setattr(plant_module, "get_sim_time", lambda unit: 40000)
     plant = bench()
     plant.enabled = 0
     plant.enable_rise = 20000 + enable_ps
+    plant.preset_fall = preset_fall
     plant.loop.phase = phase_ps * 1e-12
-    plant.release()
+    plant.release(preset)
     return plant.releases[-1]
 
 
@@ -108,3 +112,19 @@ def test_release_without_a_seen_enable_rise_fails(monkeypatch):
     plant.enabled = 0
     with pytest.raises(RuntimeError, match="its rise was not seen"):
         plant.release()
+
+
+def test_release_judges_preset_at_the_first_pulse(monkeypatch):
+    print("preset fell on the reference edge before enable: the first pulse reaches the loop")
+    first = released(monkeypatch, 10000, -5000, preset_fall=20000)
+    assert first["preset_ps"] == -20000 and not first["preset_held"]
+
+    print("preset read high at the compared edge: the first pulse is held")
+    first = released(monkeypatch, 10000, -5000, preset=1)
+    assert first["preset_held"] and first["preset_ps"] is None
+
+    print("fb early, preset falling after the fb edge: held")
+    assert released(monkeypatch, 10000, -5000, preset_fall=36000)["preset_held"]
+
+    print("fb late, preset falling before the reference edge: not held")
+    assert not released(monkeypatch, 10000, 3000, preset_fall=36000)["preset_held"]

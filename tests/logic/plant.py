@@ -118,8 +118,13 @@ def edge_times(count, phase_before, phase_after, period=PERIOD_PS):
 class Plant:
     """Runs one model cycle at every ref rise with the logic's pins as they stand and drives fb and the flags.
 
-    The cycle in which enable is first read high starts with the PFD's
-    first comparison, timed from enable's rise (release).
+    The pins are read before the edge's own updates land, so a pin
+    registered on the rising edge reaches the model one cycle late. The
+    logic releases preset on a rising edge and raises enable on the falling
+    edge after it, so the cycle in which preset falls runs under preset
+    with nothing pumping, and vctrl rests at vmid through it. The cycle in
+    which enable is first read high starts with the PFD's first
+    comparison, timed from enable's rise (release).
     """
 
     def __init__(self, dut, params, temp=None, band=16, ratio_code=3):
@@ -136,7 +141,7 @@ class Plant:
         self.watchers = []
         self.last = None
         self.task = None
-        self.watcher = None
+        self.edge_tasks = []
         self.force = {}
         self.hold_phase = None
         self.unknown = []
@@ -144,6 +149,7 @@ class Plant:
         self.driven = {}
         self.enabled = 0
         self.enable_rise = None
+        self.preset_fall = None
         self.release_phase = None
         self.releases = []
 
@@ -226,7 +232,7 @@ class Plant:
                 self.driven[name] = value
         pins = {name: self.driven.get(name, 0) for name in state}
         if pins["enable"] and not self.enabled:
-            self.release()
+            self.release(pins["preset"])
         self.enabled = pins["enable"]
         before = loop.phase * 1e12
         held = (loop.vctrl, loop.vzero, loop.ring)
@@ -257,7 +263,7 @@ class Plant:
             watcher(self.cycles, self.last)
         self.cycles += 1
 
-    def release(self):
+    def release(self, preset=0):
         """Pick the fb edge that the PFD compares first after its enable rose in the cycle that has just ended.
 
         The PFD compares the first reference edge and the first fb edge
@@ -266,9 +272,16 @@ class Plant:
         fb edge that the model pairs with it is the first after the previous
         reference edge, so when that edge came before enable, the PFD
         takes the one after it. release_phase, when set, first places fb
-        that many ps after the previous reference edge. Each release is
-        kept in releases with the edge compared and the nearest edge, both
-        in s from this reference edge, and the fb period.
+        that many ps after the previous reference edge.
+
+        The comparison's pulse reaches the loop only when preset has
+        fallen before the pulse starts, at the compared fb edge when fb
+        is early and at the reference edge otherwise. preset is its level
+        read at this edge. Each release is kept in releases with the edge
+        compared and the nearest edge, both in s from this reference
+        edge, the fb period, preset's fall in ps from this reference edge
+        (None when no fall was seen) and whether preset was still high
+        when the pulse started.
         """
         loop = self.loop
         now = get_sim_time("ps")
@@ -285,14 +298,26 @@ class Plant:
         if (PERIOD_PS + first * 1e12) < self.enable_rise - (now - PERIOD_PS):
             compared = following
         loop.phase = compared
+
+        # Judge preset at the start of the first pulse
+        start = now + min(compared, 0.0) * 1e12
+        fall = None if self.preset_fall is None else self.preset_fall - now
+        held = bool(preset) or (self.preset_fall is not None and self.preset_fall >= start)
+
         loop.extremes = (loop.vctrl, loop.vctrl)
         self.releases.append({"cycle": self.cycles, "enable_ps": self.enable_rise - (now - PERIOD_PS),
-                              "compared": compared, "nearest": nearest, "fb_period": fb_period, "vctrl": loop.vctrl})
+                              "compared": compared, "nearest": nearest, "fb_period": fb_period, "vctrl": loop.vctrl,
+                              "preset_ps": fall, "preset_held": held})
 
     async def watch_enable(self):
         while True:
             await RisingEdge(self.dut.enable)
             self.enable_rise = get_sim_time("ps")
+
+    async def watch_preset(self):
+        while True:
+            await FallingEdge(self.dut.preset)
+            self.preset_fall = get_sim_time("ps")
 
     def pair(self, times):
         """Pair each fb edge with a ref edge and count a slip whenever the pairing moves by a whole cycle.
@@ -331,13 +356,13 @@ class Plant:
 
     def start(self):
         import cocotb
-        self.watcher = cocotb.start_soon(self.watch_enable())
+        self.edge_tasks = [cocotb.start_soon(self.watch_enable()), cocotb.start_soon(self.watch_preset())]
         self.task = cocotb.start_soon(self.run())
         return self.task
 
     def stop(self):
         """Stop driving, so that the next plant alone writes the pins."""
-        for task in (self.task, self.watcher):
+        for task in (self.task, *self.edge_tasks):
             if task is not None:
                 task.cancel()
 

@@ -1,30 +1,32 @@
 #!/usr/bin/env python3
 """Reset test runner."""
 
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RUN_DIR = ROOT / "build" / "logic" / "reset_test"
+RUN_DIR = (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build") / "logic" / "reset_test"
 RESULT = re.compile(r"^reset_test failures (\d+) cases (\d+)$")
 
 
 def main():
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else RUN_DIR
+    folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         print("reset test: no sources in rtl/", file=sys.stderr)
         return 1
-    image = RUN_DIR / "reset_test.vvp"
+    image = folder / "reset_test.vvp"
     if image.exists():
         image.unlink()
 
     # Compile
     print(f"reset test: compiling {len(sources)} files", flush=True)
     command = ["iverilog", "-g2012", "-o", str(image), *sources, str(ROOT / "tests" / "logic" / "reset_test.sv")]
-    compiled = subprocess.run(command, cwd=RUN_DIR, capture_output=True, text=True)
+    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if compiled.returncode != 0 or not image.exists():
         print(compiled.stdout + compiled.stderr, file=sys.stderr)
         print("reset test: compile failed", file=sys.stderr)
@@ -32,7 +34,7 @@ def main():
 
     # Run and echo the cases
     print("reset test: running", flush=True)
-    process = subprocess.Popen(["vvp", "-n", str(image)], cwd=RUN_DIR, stdout=subprocess.PIPE,
+    process = subprocess.Popen(["vvp", "-n", str(image)], cwd=folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True)
     result = None
     for line in process.stdout:

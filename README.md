@@ -181,7 +181,7 @@ With its layout key in `signoff/canlume.toml`, every bench of the IP's sign-off 
 
 ## Logic
 
-The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset and enables the PFD on the next falling reference edge, so that the PFD compares fb with its nearest reference edge (`doc/notes/logic-release-enable.md`), waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb samples a Gray count of the falling reference edges, clears clock good and closes the gate within 8 fb cycles of the last reference edge, and holds the sequencer in reset until the reference returns.
+The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the reference clock and drives every control pin of `canlume_core`. Its registers sit on an APB port clocked by the same reference, with no wait states. After reset release it presets the loop for a bias wait of 64 cycles with settle high, searches the band from bit 4 down (8 settling and 64 counting cycles a bit, fb counted against 64), counts the final code's neighbour and keeps the nearer code. It then releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, from the registered preset, so that no pump pulse starts while the vmid follower holds vctrl and the PFD compares fb with its nearest reference edge (`doc/notes/logic-release-enable.md`). It waits for 64 cycles with neither late nor early and one fb edge a cycle, opens the clock gate and raises clock good. The fb count is a Gray counter read on the falling reference edge, 10 ns from the lock point, so a band step that moves fb across the reference edge does not change it. A watchdog on fb samples a Gray count of the falling reference edges, clears clock good and closes the gate within 8 fb cycles of the last reference edge, and holds the sequencer in reset until the reference returns.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -212,7 +212,7 @@ The logic in `rtl/` (top `canlume_logic`, one module a file) runs on the referen
 
 The reset values start the PLL at 900 MHz in normal mode at reset release, with no register write. In track mode the tracker steps the band one code when hi or lo has been set for 16 cycles, towards the code that brings Vctrl back to mid-window, and the late and early test of the loss-of-lock detector is held off for 256 cycles after its own step. Loss of lock (a cycle slip in a 32-cycle window, or late or early in 32 consecutive cycles) closes the gate and drops clock good in every mode. Normal and track mode then calibrate again, and hold keeps the band. Power-down closes the gate, waits 4 cycles and raises pd. A rate change closes the gate and calibrates again. Reset never raises pd, so the ring keeps running while the gate's flip-flops are cleared.
 
-The logic bench (`make logic`, which exits with a failure status when a check fails) runs 27 cases around the loop model. Its plant times enable's rise inside the reference cycle and applies the PFD's rule that the first reference and fb edges after the rise are compared. The case release_sweep releases the loop at 20 fb phases over the period, at each rate and with each corner's parameters, and fails on a first pulse that pairs fb with the far reference edge. In the CI run of 8d5f030 no release did, and each locked within 120 cycles. Releases with fb near half a period take vctrl outside 0.40 to 0.80 V before clock good (0.368 to 0.870 V in 39 of the 240 releases, model), which the bench prints as listed misses and `signoff/pending` holds as release_vctrl_window (`doc/notes/logic-release-enable.md`). Other cases cover a loss of lock in normal, track and hold mode and a rate change from clock good, each followed by a new lock.
+The logic bench (`make logic`, which exits with a failure status when a check fails) runs 27 cases around the loop model, on the plant files in `tests/cases/` that `make plant-cases` writes from the model bench's parameters. Its plant times enable's rise and preset's fall inside the reference cycle and applies the PFD's rule that the first reference and fb edges after enable's rise are compared. The case release_sweep releases the loop at 20 fb phases over the period, at each rate and with each corner's plant, and fails on a first pulse that starts while preset is still high or pairs fb with the far reference edge. The model bench runs the same sweep at its own corner on the parameters that it has just measured, for the row release_sweep_model. Releases with fb near half a period take vctrl outside 0.40 to 0.80 V before clock good. Each of them is listed by corner, rate and phase in `tests/cases/release_outside.json` and printed as a listed miss, `signoff/pending` holds them as release_vctrl_window, and a release that leaves the window and is not on the list fails (`doc/notes/logic-release-enable.md`). Other cases cover a loss of lock in normal, track and hold mode and a rate change from clock good, each followed by a new lock.
 
 `flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 8d5f030.
 

@@ -43,3 +43,5 @@ A reset from clock good raises `settle` while the gate is open, so the clear thr
 
 On that netlist, `python3 bench/clkgate_power_on.py --corner tt` gave the same figures as the new rows above for both keeper states: no pulse before `enable`, a peak of 0.045 of the supply before it, a first pulse of 0.504 of a period, a shortest pulse of 0.495 and 3.55 ns from `enable` to the first pulse. The run took 6.0 minutes of CPU. It was not repeated at ss and ff. The sequence bench's shorter power-on case, with an ideal ring that starts at 150 ns, passes at all three corners, and it gives one pulse at tt when the detector's load is tied to ground, so it can fail.
 
+
+After the flops were rebuilt with clocked keepers and `rst_n` was limited to the first flop (`clkgate-reset-metastable.md`), `python3 bench/clkgate_power_on.py --corner tt` gave the same figures for both keeper states: no pulse before `enable`, a peak of 0.045 of the supply before it, a first pulse of 0.504 of a period, a shortest pulse of 0.495 and 3.55 ns from `enable` to the first pulse, at 458 s of CPU. It was not repeated at ss and ff. The sequence bench's power-on case gave no pulse at all three corners on the same netlist.

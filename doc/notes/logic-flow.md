@@ -35,4 +35,4 @@ At a placement density of 0.70 the router held one violation through 15 iteratio
 
 ## Result
 
-`signoff sim signoff/canlume.toml flow` on this floorplan gave 3.428 ns of setup slack and 0.0895 ns of hold slack (the worst of both corners, after the derate), no router violation, 25830 um2 of cells and a die of 55990 um2 (236.6 um square). The flow took 5.7 min of CPU (the bench's cpu_s, 340 s) and 4.0 min of wall time there. The worst setup path is the fb counter's increment into its Gray register at the slow corner. The worst hold path is a tracker count's own feedback at the fast corner, where the flow's hold repair, aimed at a 0.1 ns margin, stops. The figures come from the flow's own reports (6_report.json, 5_2_route.json, 5_route_drc.rpt), and the bench fails when a report, a corner or the derate is missing.
+`python3 flow/run_flow.py --folder build/flow_self`, run on the logic of this release (the PFD's enable gated by the registered preset), gave 3.423 ns of setup slack and 0.0857 ns of hold slack (the worst of both corners, after the derate), no router violation, 25800 um2 of cells and a die of 56742 um2 (238.2 um square). The flow took 5.2 min of CPU (the bench's cpu_s, 313 s) on its two threads. The worst setup path is the fb counter's increment into its Gray register (binary[1] to gray[7]) at the slow corner. The worst hold path is the fb counter's own feedback (binary[3]) at the fast corner, where the flow's hold repair, aimed at a 0.1 ns margin, stops. The README gives the figures of the clean-clone CI run. The figures come from the flow's own reports (6_report.json, 5_2_route.json, 5_route_drc.rpt), and the bench fails when a report, a timed corner or the derate is missing. The corners are read from the report's path checks only, since the power section of 6_finish.rpt names both corners whatever was timed.
