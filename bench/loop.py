@@ -50,13 +50,14 @@ C1_READ = 2e-9
 # The settling run's relaxation fit before the step starts after the loop's fast transient
 REST_FIT_START = 0.3e-6
 # The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. Late is the side
-# that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md). A release 1 ns
-# late lifts C1 by 2.5 mV, which takes the deck about 2 us to relax (doc/notes/loop-whole-deck-release-order.md).
+# that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md). The first
+# comparison pumps since preset falls before enable rises, and a release 1 ns late lifted C1 by 2.5 mV, more than the
+# deck could relax in 1.5 us (doc/notes/loop-whole-deck-release-order.md).
 START_ERROR = 0.2e-9
 PLACEMENT_FIRST = 12e-9
-# The whole deck ends with its lock window, found inside the run, and runs at most this long after preset release.
-# With fb placed 1 ns late, C1 comes to rest about 0.97 us after the release at tt, and its lock window ends 0.2 us
-# later, so the bound keeps 0.3 us in hand.
+# The whole deck ends with its lock window, found inside the run, and runs at most this long after enable rises.
+# With fb placed 0.2 ns late and C1 started at rest under preset, C1 comes to rest 1.15 us after enable rises at tt,
+# and its lock window ends 0.2 us later, so the bound keeps 0.12 us in hand.
 WHOLE_AFTER = 1.5e-6
 # The whole deck pauses where each reference edge's source starts to fall, a breakpoint of the source, so that the
 # pauses add no time point. It looks for the edge from this far ahead of it, and ends this many periods after the lock
@@ -634,14 +635,34 @@ def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_ed
     old = measure.window_frequency(osc_edges, step_edge_time - 40e-9, step_edge_time)
     new = measure.window_frequency(osc_edges, step_edge_time + 3e-9, compared)
     share = old / new
-    held = float(np.interp(compared - period - C1_READ, t, table["v(vctrl)"]))
+    read = compared - period - C1_READ
+    held = float(np.interp(read, t, table["v(vctrl)"]))
+    c1_then = float(np.interp(read, t, table["v(xcore.xfilter.zero)"]))
 
     # Shift by the least positive amount that puts fb START_ERROR from the reference
     fb_period = ratio / new
     shift = ((error - START_ERROR) % fb_period) / share
     log(f"placement: fb {error * 1e9:+.3f} ns from the first comparison, ring at {old / 1e6:.1f} MHz before the band step "
-        f"and {new / 1e6:.1f} MHz after, so the reference moves {shift * 1e9:.3f} ns; preset holds vctrl at {held:.4f} V")
-    return first + shift, held
+        f"and {new / 1e6:.1f} MHz after, so the reference moves {shift * 1e9:.3f} ns; preset holds vctrl at {held:.4f} V "
+        f"with C1 at {c1_then:.4f} V")
+    return first + shift, held, c1_then
+
+
+def preset_rest(setting, held, c1_then):
+    """C1's level at which it sits at rest under preset: the level that preset holds vctrl at with C1 on that level.
+
+    The vmid follower holds vctrl through its output resistance r, and C1 pulls on vctrl through the filter's R, so the
+    held level moves with C1 by s = r / (r + R). One reading h at C1 = c then gives the level c* = (h - s c) / (1 - s)
+    at which the held level and C1 agree and no current flows through R.
+    """
+    module = bench_model()
+    preset = module.preset_source(setting)
+    resistor = module.filter_values(setting)["r_filter"]
+    share = preset["preset_r"] / (preset["preset_r"] + resistor)
+    level = (held - share * c1_then) / (1 - share)
+    log(f"preset: vctrl held through {preset['preset_r']:.0f} ohm against R {resistor / 1e3:.2f} kohm, so it moves "
+        f"{share:.3f} of C1's offset; C1 at rest under preset at {level:.4f} V")
+    return level
 
 
 def c1_samples(t, zero, ref_edges):
@@ -678,6 +699,17 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
     start_error = fb_edges[np.argmin(abs(fb_edges - compared))] - compared
     log(f"fb {start_error * 1e9:+.3f} ns from the reference at the loop's first comparison")
 
+    # Print how far C1 moved over the ten cycles before preset fell, as the rest test reads it
+    before = ref_edges[ref_edges < release_at][-(REST_SPAN + 1):]
+    if before.size < REST_SPAN + 1:
+        raise SystemExit(f"loop: the deck shows {before.size} reference edges before preset falls, "
+                         f"{REST_SPAN + 1} needed to read C1 there")
+    start_samples = c1_samples(t, table["v(xcore.xfilter.zero)"], before)
+    start_moved = float(start_samples[-1] - start_samples[0])
+    start_held = float(np.interp(before[-1] - C1_READ, t, table["v(vctrl)"]))
+    log(f"C1 at {start_samples[-1]:.5f} V as preset falls, {start_moved * 1e3:+.3f} mV over the {REST_SPAN} cycles "
+        f"before, vctrl held at {start_held:.5f} V")
+
     # Find clock good, then C1 at rest behind it
     rise = clock_good_rise(t, table["v(clock_good)"], half)
     if rise is None:
@@ -708,7 +740,8 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
         "static": measure.static_phase(window, fb_window, cycles=CYCLES),
         "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[start], ref_edges[end]),
         "vctrl_end": float(np.mean(table["v(vctrl)"][(t > ref_edges[start]) & (t < ref_edges[end])])),
-        "start_error": start_error, "clock_good": rise, "rest": ref_edges[start], "moved": moved,
+        "start_error": start_error, "start_c1": float(start_samples[-1]), "start_moved": start_moved,
+        "start_held": start_held, "clock_good": rise, "rest": ref_edges[start], "moved": moved,
         "after_window": past, "deck_end": float(t[-1]),
     }
 
@@ -723,7 +756,8 @@ def whole_run(setting, args, code, vctrl):
     # Place the reference, then run from the logic's reset release
     # The product's preset lasts through a bias wait of 64 cycles and the band search, so C1 starts where preset holds
     # vctrl. vctrl starts as in the placement pre-run, since the ring's phase at the release follows its start.
-    first, held = whole_placement(setting, vvp, code, vctrl, args.ratio, maxstep, saved, release_edges)
+    first, held, c1_then = whole_placement(setting, vvp, code, vctrl, args.ratio, maxstep, saved, release_edges)
+    held = preset_rest(setting, held, c1_then)
     release_at = first + (release_edges - 0.5) / FREF
     stop = release_at + args.tail
     rises = reference_edges(first, stop, math.inf, 0.0)
@@ -1182,6 +1216,8 @@ def main():
         log("lock error, spur, static phase and power come from the whole deck")
         emit(f"cpu_s = {figures['cpu']:.0f}")
         emit(f"start_error_ns = {figures['start_error'] * 1e9:.3f}")
+        emit(f"start_c1_moved_mv = {figures['start_moved'] * 1e3:.4f}")
+        emit(f"start_c1_over_held_mv = {(figures['start_c1'] - figures['start_held']) * 1e3:.3f}")
         emit(f"clock_good_us = {figures['clock_good'] * 1e6:.3f}")
         emit(f"rest_us = {figures['rest'] * 1e6:.3f}")
         emit(f"rest_c1_moved_mv = {figures['moved'] * 1e3:.4f}")

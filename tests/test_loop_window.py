@@ -126,7 +126,7 @@ def test_whole_figures_reads_a_wave_that_ends_after_the_window(tmp_path):
     bench = loop_bench()
     ref, end = window_end(tmp_path)
     write_wave(tmp_path, ref[end] + 15e-9)
-    figures = bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
+    figures = bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.25e-6, 1.2e-6)
     assert figures["after_window"] == pytest.approx(15e-9, abs=40e-12)
     assert figures["rest"] == pytest.approx(ref[end - 10], abs=1e-10)
     assert figures["static"] == pytest.approx(5e-12, abs=1e-12)
@@ -138,7 +138,7 @@ def test_whole_figures_fails_on_a_wave_cut_inside_the_window(tmp_path):
     ref, end = window_end(tmp_path)
     write_wave(tmp_path, ref[end] + 5e-9)
     with pytest.raises(SystemExit, match="short of the 10 ns"):
-        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
+        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.25e-6, 1.2e-6)
 
 
 def test_whole_figures_fails_on_a_deck_that_ended_before_rest(tmp_path):
@@ -146,9 +146,9 @@ def test_whole_figures_fails_on_a_deck_that_ended_before_rest(tmp_path):
     bench = loop_bench()
     write_wave(tmp_path, 0.6e-6, tau=1e-6)
     with pytest.raises(SystemExit, match="before its bound at 1.200 us"):
-        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
+        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.25e-6, 1.2e-6)
     with pytest.raises(SystemExit, match="C1 never came to rest"):
-        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 0.6e-6)
+        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.25e-6, 0.6e-6)
 
 
 # the control block in ngspice
@@ -217,3 +217,11 @@ def test_window_control_ends_where_rest_point_finds_the_window(tmp_path, goods, 
         return
     end = after[rest] + 10
     assert t[-1] - ref[end] == pytest.approx(15e-9, abs=30e-12)
+
+
+def test_whole_figures_fails_without_ten_cycles_before_the_release(tmp_path):
+    print("whole_figures: a release five reference edges into the wave, too early to read C1 before it")
+    bench = loop_bench()
+    write_wave(tmp_path, 1.2e-6)
+    with pytest.raises(SystemExit, match="5 reference edges before preset falls, 11 needed"):
+        bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)

@@ -16,4 +16,6 @@ With the reference placed, the first deck at tt still did not come to rest in 1.
 
 The second deck placed fb 0.5 ns late, and the deck found it 0.600 ns late at the first comparison, 0.4 ns from the pre-run's prediction, because the pre-run had started vctrl and C1 on the tuning table's Vctrl and the ring's start follows the operating point. After the release vctrl fell by 80 mV and C1 by 9 mV, about the charge of a 13 ns down pulse, fb went 3 ns late and clock good rose only at 0.901 us. The logic raised enable just after a rising reference edge, 0.1 to 0.2 ns after it in the deck, so an fb edge 0.6 ns after that reference edge reached a PFD that was already enabled and was compared with the next reference edge, 19.4 ns later. The deck then placed fb 0.5 ns early, on the side that this logic handled.
 
-The logic now raises enable on the falling reference edge (note "Logic: the PFD's enable at the loop's release"), and the deck places fb 1 ns late, on the side that the old logic got wrong. It starts vctrl on the tuning table's Vctrl in both the pre-run and the deck, with C1 alone on the level at which preset holds vctrl. In a run of the whole deck at tt on the schematic pump (`python3 bench/loop.py --corner tt --method whole`), fb was 0.937 ns late at the first comparison, the first pulse went up, clock good rose at 0.756 us and C1 came to rest at 1.075 us. The deck ended at 1.2905 us after 1698 s of CPU.
+The logic then raised enable on the falling reference edge (note "Logic: the PFD's enable at the loop's release"), and the deck placed fb 1 ns late, on the side that the old logic got wrong. It started vctrl on the tuning table's Vctrl in both the pre-run and the deck, with C1 alone on the level at which preset holds vctrl. In a run of the whole deck at tt on the schematic pump (`python3 bench/loop.py --corner tt --method whole`), fb was 0.937 ns late at the first comparison, the first pulse went up, clock good rose at 0.756 us and C1 came to rest at 1.075 us. The deck ended at 1.2905 us after 1698 s of CPU.
+
+Last, the logic moved enable to the falling edge after preset falls, so the first comparison pumps. The deck now places fb 0.2 ns late and starts C1 where it rests under preset (note "Whole deck: the release with preset before enable").
