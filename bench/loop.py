@@ -555,9 +555,10 @@ def loop_figures(setting, ratio, step_at, output, zero):
     deviation = errors[index:] - static
     peak, settle = measure.settling(after, deviation, SETTLED, 0.0)
     tail = ref_edges[-11]
-    return {
+    last = ref_edges.size - 1
+    spur = rest_spur(t, ref_edges, out_edges, {"vctrl": table["v(vctrl)"]}, ratio, last - 2 * CYCLES, last)
+    return spur | {
         "lock": measure.lock_error(ref_edges, out_edges, ratio, cycles=10),
-        "spur": measure.spur_dbc(ref_edges, out_edges, ratio, cycles=10),
         "static": static,
         "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, tail, ref_edges[-1]),
         "peak": peak,
@@ -663,6 +664,18 @@ def window_reach(deck_end, ref_edges, end):
     return float(past)
 
 
+def rest_spur(t, ref_edges, out_edges, nodes, ratio, first, last):
+    """The spur over every ten-cycle window between two reference edges at rest, the floor that the run's edge noise
+    sets under it, and each node's f_ref ripple over the same windows."""
+    spurs, noise = measure.spur_windows(ref_edges, out_edges, ratio, first, last, CYCLES)
+    return {
+        "spur": float(spurs.max()), "spurs": spurs, "edge_noise": noise,
+        "spur_floor": measure.spur_floor(ref_edges, ratio, first, last, noise, CYCLES),
+        "ripple": {name: float(measure.ripple_windows(t, wave, ref_edges, first, last, CYCLES).max())
+                   for name, wave in nodes.items()},
+    }
+
+
 def whole_figures(setting, ratio, output, release_at, bound=math.inf):
     """Lock figures of the whole deck over the ten cycles after C1 comes to rest behind clock good."""
     table = measure.read_table(setting.folder / WAVE)
@@ -702,9 +715,8 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
     window = ref_edges[:end + 1]
     fb_window = fb_edges[fb_edges < ref_edges[end] + period / 2]
     out_window = out_edges[out_edges < ref_edges[end]]
-    return {
+    figures = {
         "lock": measure.lock_error(window, out_window, ratio, cycles=CYCLES),
-        "spur": measure.spur_dbc(window, out_window, ratio, cycles=CYCLES),
         "static": measure.static_phase(window, fb_window, cycles=CYCLES),
         "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[start], ref_edges[end]),
         "vctrl_end": float(np.mean(table["v(vctrl)"][(t > ref_edges[start]) & (t < ref_edges[end])])),
@@ -712,10 +724,16 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
         "after_window": past, "deck_end": float(t[-1]),
     }
 
+    # Read the spur over the rest test's cycles and the lock window
+    ripple = {"vctrl": table["v(vctrl)"], "sense": table["v(xcore.xvco.sense)"]}
+    figures.update(rest_spur(t, ref_edges, out_window, ripple, ratio, start - REST_SPAN, end))
+    return figures
+
 
 def whole_run(setting, args, code, vctrl):
     """The whole loop on transistors with the logic: reset release, preset, acquisition, clock good, rest and ten cycles."""
-    saved = "v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) v(clock_good) v(preset) i(vsupply)"
+    saved = ("v(ref) v(fb) v(clk_out) v(xcore.osc) v(vctrl) v(xcore.xfilter.zero) v(xcore.xvco.sense) v(clock_good) "
+             "v(preset) i(vsupply)")
     maxstep = 1 / (args.ratio * FREF * 50)
     vvp = compile_logic(setting, code, args.logic, args.ratio)
     release_edges = logic_alone(setting, vvp, code, args.ratio)
@@ -1198,6 +1216,7 @@ def main():
     emit(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     emit(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
     emit(f"spur_dbc = {figures['spur']:.1f}")
+    spur_detail(figures, slope)
     # The row bounds the size of the static phase error; the sign says which edge leads
     emit(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
     emit(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
@@ -1214,6 +1233,21 @@ def main():
         log(failure)
     log(f"done in {time.time() - started:.0f} s")
     return 0 if complete and not failed else 1
+
+
+def spur_detail(figures, slope):
+    """Print the spur of each window at rest, its floor, and the f_ref ripple of the nodes before the ring."""
+    spurs = figures["spurs"]
+    log("spur of each ten-cycle window at rest, sliding by a cycle: " + ", ".join(f"{spur:.1f}" for spur in spurs) + " dBc")
+    emit(f"spur_window_step_db = {np.abs(np.diff(spurs)).max():.1f}")
+    emit(f"spur_floor_dbc = {figures['spur_floor']:.1f}")
+    emit(f"edge_noise_fs = {figures['edge_noise'] * 1e15:.1f}")
+
+    # A ripple of amplitude A on the ring's input modulates it by beta = Kvco A / f_ref
+    for name, amplitude in figures["ripple"].items():
+        beta = slope * amplitude / FREF
+        emit(f"{name}_ripple_uv = {amplitude * 1e6:.2f}")
+        emit(f"{name}_ripple_spur_dbc = {20 * math.log10(beta / 2) if beta > 0 else -200.0:.1f}")
 
 
 def step_figures(figures):

@@ -1,7 +1,7 @@
 """Canlume waveform measurements"""
 
 from .edges import crossings, window_frequency
-from .loop import lock_error, phase_error_series, settling, spur_dbc, static_phase
+from .loop import lock_error, phase_error_series, ripple_windows, settling, spur_dbc, spur_floor, spur_windows, static_phase
 from .power import average_power
 from .pump import mismatch_pct
 from .table import read_table
@@ -15,9 +15,12 @@ __all__ = [
     "lock_error",
     "mismatch_pct",
     "phase_error_series",
+    "ripple_windows",
     "read_table",
     "settling",
     "spur_dbc",
+    "spur_floor",
+    "spur_windows",
     "static_phase",
     "window_frequency",
 ]

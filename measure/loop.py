@@ -62,30 +62,125 @@ def lock_error(ref_edges, out_edges, n, cycles=10):
     return float((deviation.max() - deviation.min()) / 2)
 
 
+# Degree of the polynomial that takes the window's slow phase out
+# A quartic leaves under 1 dB of a 2 ps wander at 2 MHz, the loop's bandwidth, in a -80 dBc spur over ten cycles.
+DRIFT_DEGREE = 4
+
+
+def _ripple(index, deviation, n):
+    """f_ref amplitude of the pattern that repeats every n edges, fitted beside a slow drift, and the fit's residuals.
+
+    The least-squares fit holds one value for each of the n edges of a reference period and a polynomial in time of
+    degree DRIFT_DEGREE without its constant, so the loop's wander over the window does not leak into the f_ref bin.
+    """
+    span = max(index.max() - index.min(), 1)
+    time = (index - index.mean()) / span
+    columns = [(index % n == k).astype(float) for k in range(n)]
+    columns += [time ** power for power in range(1, DRIFT_DEGREE + 1)]
+    basis = np.array(columns).T
+    coefficients, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    pattern = coefficients[:n]
+    amplitude = abs(2 / n * np.sum(pattern * np.exp(-2j * np.pi * np.arange(n) / n)))
+    return float(amplitude), deviation - basis @ coefficients
+
+
+def _sideband(amplitude, n, reference):
+    """dBc of a phase modulation of the n x reference output by an edge-time amplitude, floored at -200 dBc."""
+    beta = 2 * np.pi * n * reference * amplitude
+    if not beta > 0:
+        return -200.0
+    return float(max(20 * np.log10(beta / 2), -200.0))
+
+
+def _locked_grid(ref_edges, out_edges, n, cycles):
+    """The window, grid indices and deviations of _output_grid(), failing unless every grid point holds one edge."""
+    window, index, deviation = _output_grid(ref_edges, out_edges, n, cycles)
+    if not np.array_equal(index, np.arange(n * int(cycles))):
+        raise ValueError(f"out_edges: {index.size} edges on {n * int(cycles)} grid points, the output is not locked at n x f_ref")
+    return window, index, deviation
+
+
 def spur_dbc(ref_edges, out_edges, n, cycles=10):
     """Reference spur in dBc at the output from edge times, floored at -200 dBc.
 
     Takes the f_ref Fourier component of the edge deviations over the last
-    `cycles` reference periods as a phase modulation of index beta and returns
-    20 log10(beta/2).
+    `cycles` reference periods, with the window's slow drift fitted out, as a
+    phase modulation of index beta and returns 20 log10(beta/2).
     """
+    return _window_spur(ref_edges, out_edges, n, cycles)[0]
+
+
+def _window_spur(ref_edges, out_edges, n, cycles):
+    """spur_dbc() and the edge deviations that its fit leaves."""
     n = whole("n", n, 1)
     if n < 3:
         raise ValueError(f"n: {n} output edges a period cannot resolve the f_ref component, needs n >= 3")
-    window, index, deviation = _output_grid(ref_edges, out_edges, n, cycles)
-    if not np.array_equal(index, np.arange(n * int(cycles))):
-        raise ValueError(f"out_edges: {index.size} edges on {n * int(cycles)} grid points, the output is not locked at n x f_ref")
+    window, index, deviation = _locked_grid(ref_edges, out_edges, n, cycles)
+    amplitude, residual = _ripple(index, deviation, n)
+    return _sideband(amplitude, n, (window.size - 1) / (window[-1] - window[0])), residual
 
-    # take the f_ref component over whole periods
-    angle = 2 * np.pi * index / n
-    amplitude = abs(2 / index.size * np.sum(deviation * np.exp(-1j * angle)))
 
-    # convert to a sideband level
-    reference = (window.size - 1) / (window[-1] - window[0])
-    beta = 2 * np.pi * n * reference * amplitude
-    if beta <= 0:
-        return -200.0
-    return float(max(20 * np.log10(beta / 2), -200.0))
+def spur_windows(ref_edges, out_edges, n, first, last, cycles=10):
+    """Spur in dBc of every window of `cycles` reference periods that starts at or after ref edge `first` and ends at
+    or before ref edge `last`, sliding by one period, and the rms of the edge deviations that the fits leave.
+    """
+    reference = edges("ref_edges", ref_edges, least=2)
+    output = edges("out_edges", out_edges)
+    first, last, cycles = whole("first", first, 0), whole("last", last, 0), whole("cycles", cycles, 1)
+    if last >= reference.size or last - first < cycles:
+        raise ValueError(f"ref edges {first} to {last} of {reference.size} hold no window of {cycles} cycles")
+    spurs, residuals = [], []
+    for end in range(first + cycles, last + 1):
+        spur, residual = _window_spur(reference[:end + 1], output, n, cycles)
+        spurs.append(spur)
+        residuals.append(residual)
+    return np.array(spurs), float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
+
+
+def spur_floor(ref_edges, n, first, last, noise, cycles=10, seed=1):
+    """Worst spur in dBc that spur_windows() reads from edges with no spur and white edge noise of rms `noise`.
+
+    The edges sit on the n x f_ref grid of the given reference edges, so the windows are those of the run.
+    """
+    reference = edges("ref_edges", ref_edges, least=2)
+    noise = number("noise", noise)
+    if noise < 0:
+        raise ValueError(f"noise: must not be negative, got {noise}")
+    n = whole("n", n, 1)
+    steps = np.diff(reference) / n
+    grid = (reference[:-1, None] + steps[:, None] * (np.arange(n) + 0.5)).ravel()
+    synthetic = grid + np.random.default_rng(seed).normal(0.0, noise, grid.size)
+    spurs, _ = spur_windows(reference, synthetic, n, first, last, cycles)
+    return float(spurs.max())
+
+
+def ripple_windows(t, values, ref_edges, first, last, cycles=10, points=64):
+    """f_ref amplitude of a node's voltage over the same windows as spur_windows(), drift fitted out as there.
+
+    The node is read at `points` instants a reference period, placed on each period's own edges.
+    """
+    time = ascending("t", t)
+    level = vector("values", values)
+    same_length(t=time, values=level)
+    reference = edges("ref_edges", ref_edges, least=2)
+    first, last, cycles = whole("first", first, 0), whole("last", last, 0), whole("cycles", cycles, 1)
+    points = whole("points", points, 3)
+    if last >= reference.size or last - first < cycles:
+        raise ValueError(f"ref edges {first} to {last} of {reference.size} hold no window of {cycles} cycles")
+    if reference[first] < time[0] or reference[last] > time[-1]:
+        raise ValueError(f"t: the wave from {time[0]} to {time[-1]} s does not cover ref edges {first} to {last}")
+
+    # read the node on each period's grid
+    steps = np.diff(reference[first:last + 1]) / points
+    instants = (reference[first:last, None] + steps[:, None] * np.arange(points)).ravel()
+    samples = np.interp(instants, time, level)
+
+    # fit each window
+    amplitudes = []
+    for start in range(last - first - cycles + 1):
+        index = np.arange(start * points, (start + cycles) * points)
+        amplitudes.append(_ripple(index, samples[index], points)[0])
+    return np.array(amplitudes)
 
 
 def _pairs(fixed, moving, period):

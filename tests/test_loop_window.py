@@ -102,6 +102,7 @@ def write_wave(folder, end, good_at=0.3e-6, tau=0.1e-6):
     columns = {
         "v(ref)": square(t, ref, PERIOD / 2), "v(fb)": square(t, ref + 5e-12, PERIOD / 2),
         "v(clk_out)": square(t, out, PERIOD / 36), "v(vctrl)": zero, "v(xcore.xfilter.zero)": zero,
+        "v(xcore.xvco.sense)": zero,
         "v(clock_good)": square(t, [good_at], 10), "i(vsupply)": np.full_like(t, -1e-3),
     }
     rows = np.column_stack([t, *columns.values()])
@@ -130,6 +131,8 @@ def test_whole_figures_reads_a_wave_that_ends_after_the_window(tmp_path):
     assert figures["after_window"] == pytest.approx(15e-9, abs=40e-12)
     assert figures["rest"] == pytest.approx(ref[end - 10], abs=1e-10)
     assert figures["static"] == pytest.approx(5e-12, abs=1e-12)
+    assert figures["spurs"].size == 11
+    assert set(figures["ripple"]) == {"vctrl", "sense"}
 
 
 def test_whole_figures_fails_on_a_wave_cut_inside_the_window(tmp_path):

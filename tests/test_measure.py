@@ -493,6 +493,88 @@ def test_spur_dbc_garbled():
         measure.spur_dbc(ref[:5], out, 18)
 
 
+def wandering_loop(n, beta, wander, rate, count=25):
+    """Modulated output edges over `count` reference periods, moved by a slow phase wander of amplitude `wander` s."""
+    ref = clock(REF_PERIOD, count)
+    out = modulated_edges(n, beta, (count - 1) * n + 1)
+    return ref, out + wander * np.sin(2 * np.pi * rate * out + 1.1)
+
+
+def plain_bin_dbc(ref, out, n, end):
+    """The f_ref bin of one window without the drift fit, as the spur was read before."""
+    window = ref[end - 10:end + 1]
+    inside = out[(out >= window[0] - REF_PERIOD / (2 * n)) & (out < window[-1] - REF_PERIOD / (2 * n))]
+    index = np.arange(inside.size)
+    deviation = inside - (window[0] + index * REF_PERIOD / n)
+    amplitude = abs(2 / index.size * np.sum(deviation * np.exp(-2j * np.pi * index / n)))
+    return 20 * math.log10(np.pi * n / REF_PERIOD * amplitude)
+
+
+@pytest.mark.parametrize("rate", [0.5e6, 1e6, 2e6])
+def test_spur_windows_known_spur_under_wander(rate):
+    beta = 2 * 10 ** (-80 / 20)
+    ref, out = wandering_loop(18, beta, 2e-12, rate)
+    spurs, _ = measure.spur_windows(ref, out, 18, 2, 22)
+    assert spurs.size == 11
+    assert np.all(abs(spurs + 80) < 1.5)
+    assert np.all(abs(np.diff(spurs)) < 3)
+
+
+def test_spur_windows_wander_moves_the_plain_bin():
+    beta = 2 * 10 ** (-80 / 20)
+    ref, out = wandering_loop(18, beta, 2e-12, 1e6)
+    plain = [plain_bin_dbc(ref, out, 18, end) for end in range(12, 23)]
+    assert max(plain) - min(plain) > 6
+
+
+def test_spur_windows_residual_is_the_edge_noise():
+    ref, out = wandering_loop(18, 0.0, 0.0, 1e6)
+    noisy = out + np.random.default_rng(3).normal(0.0, 50e-15, out.size)
+    _, residual = measure.spur_windows(ref, noisy, 18, 2, 22)
+    assert residual == pytest.approx(50e-15, rel=0.15)
+
+
+def test_spur_floor_follows_the_noise():
+    ref = clock(REF_PERIOD, 25)
+    low = measure.spur_floor(ref, 18, 2, 22, 50e-15)
+    high = measure.spur_floor(ref, 18, 2, 22, 100e-15)
+    assert -110 < low < -85
+    assert high - low == pytest.approx(6.02, abs=0.2)
+    assert measure.spur_floor(ref, 18, 2, 22, 0.0) == -200.0
+
+
+def test_spur_windows_garbled():
+    ref, out = wandering_loop(18, 0.0, 0.0, 1e6)
+    with pytest.raises(ValueError, match="hold no window"):
+        measure.spur_windows(ref, out, 18, 2, 11)
+    with pytest.raises(ValueError, match="hold no window"):
+        measure.spur_windows(ref, out, 18, 2, 25)
+    with pytest.raises(ValueError, match="not locked"):
+        measure.spur_windows(ref, np.delete(out, 100), 18, 2, 22)
+    with pytest.raises(ValueError, match="must not be negative"):
+        measure.spur_floor(ref, 18, 2, 22, -1e-15)
+
+
+# ripple_windows
+
+def test_ripple_windows_known_amplitude_under_drift():
+    ref = clock(REF_PERIOD, 25)
+    t = np.linspace(0, ref[-1], 200001)
+    vctrl = 0.6 + 1e-4 * np.cos(2 * np.pi * t / REF_PERIOD + 0.4) + 2e-3 * np.sin(2 * np.pi * 1e6 * t)
+    amplitudes = measure.ripple_windows(t, vctrl, ref, 2, 22)
+    assert amplitudes.size == 11
+    assert np.all(abs(amplitudes / 1e-4 - 1) < 0.02)
+
+
+def test_ripple_windows_garbled():
+    ref = clock(REF_PERIOD, 25)
+    t = np.linspace(0, ref[-1], 2001)
+    with pytest.raises(ValueError, match="does not cover"):
+        measure.ripple_windows(t[:1000], np.zeros(1000), ref, 2, 22)
+    with pytest.raises(ValueError, match="unequal lengths"):
+        measure.ripple_windows(t, np.zeros(5), ref, 2, 22)
+
+
 # static_phase
 
 def test_static_phase_late_is_positive():
