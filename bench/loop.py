@@ -793,24 +793,13 @@ stop when time > $&placed_end
 resume"""
 
 
-def pulse_dip(t, vctrl, fb_edge, ref_edge):
-    """vctrl's fall from 1 ns before an fb edge that leads the reference to its lowest point up to 2 ns after it."""
-    before = float(np.interp(fb_edge - 1e-9, t, vctrl))
-    inside = (t >= fb_edge) & (t <= ref_edge + 2e-9)
-    if not inside.any():
-        raise SystemExit("loop: no time point lies inside the first pump pulse")
-    return before - float(vctrl[inside].min())
-
-
 def pulse_shape(t, vctrl, dn, up, fb_edge, half, down):
     """The first pump pulse on vctrl: the capacitance that dn alone charges, the fall when up turns on, and the
-    steps at up's turn-on and at the reset's end, all in the core."""
+    step at up's turn-on, all in the core."""
     dn_on = measure.crossings(t, dn, half)
     dn_on = dn_on[dn_on > fb_edge][0]
     up_on = measure.crossings(t, up, half)
     up_on = up_on[up_on > dn_on][0]
-    dn_off = measure.crossings(t, dn, half, edge="fall")
-    dn_off = dn_off[dn_off > up_on][0]
     before = float(np.interp(fb_edge - 1e-9, t, vctrl))
 
     # Fit the slope over the middle half of dn alone
@@ -821,12 +810,17 @@ def pulse_shape(t, vctrl, dn, up, fb_edge, half, down):
     slope = np.polyfit(t[inside], vctrl[inside], 1)[0]
     if not slope < 0:
         raise SystemExit("loop: vctrl does not fall while dn runs alone in the first pulse")
+    step = float(np.interp(up_on + 150e-12, t, vctrl) - np.interp(up_on - 20e-12, t, vctrl))
+    return {"capacitance": down / -slope, "at_up": before - float(np.interp(up_on - 20e-12, t, vctrl)), "up_step": step}
 
-    # Read the steps 20 ps before and 150 ps after each edge
-    def step(edge):
-        return float(np.interp(edge + 150e-12, t, vctrl) - np.interp(edge - 20e-12, t, vctrl))
-    return {"capacitance": down / -slope, "at_up": before - float(np.interp(up_on - 20e-12, t, vctrl)),
-            "up_step": step(up_on), "off_step": step(dn_off)}
+
+def pulse_checks(params, reading):
+    """The model's dip, step back and level for a pulse read in the core, and the error of each against the core's,
+    in percent."""
+    start, lead = reading["start"], reading["lead"]
+    modelled = {"dip": model.loop.pulse_dip(params, start, lead), "step": model.loop.pulse_step(params),
+                "level": model.loop.pulse_level(params, start, lead, reading["level_at"])}
+    return modelled, {name: percent(value, reading[name]) for name, value in modelled.items()}
 
 
 def divider_delay(table, fb_edges, osc_edges, half):
@@ -873,9 +867,9 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     error = on_target(freq, args.ratio * FREF, "ten-cycle run")
     log(f"ten-cycle run: oscillator at {freq / 1e6:.3f} MHz ({error * 1e6:+.0f} ppm) before the PFD starts")
     in_core = (offset_freq - freq) / KVCO_OFFSET
-    modelled = (model.frequency(params, code, vctrl + KVCO_OFFSET) - model.frequency(params, code, vctrl)) / KVCO_OFFSET
+    kvco_model = (model.frequency(params, code, vctrl + KVCO_OFFSET) - model.frequency(params, code, vctrl)) / KVCO_OFFSET
     log(f"Kvco from {vctrl:.4f} to {vctrl + KVCO_OFFSET:.4f} V: {in_core / 1e6:.1f} MHz/V in the core, "
-        f"{modelled / 1e6:.1f} MHz/V in the model")
+        f"{kvco_model / 1e6:.1f} MHz/V in the model")
 
     # Take the fb edge on which the deck placed the reference, and check that the ring reached it where predicted
     placed = re.findall(r"(?m)^placed_fb = (\S+)$", (setting.folder / "cycles.log").read_text())
@@ -910,23 +904,27 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     faults += loop.correction_faults(late, early)
     delay = divider_delay(table, fb_edges, osc_edges, half)
 
-    # Compare the first pulse's dip with the model's for the same lead
-    lead = ref_edges[0] - fb_edges[0]
-    dip = pulse_dip(t, table["v(vctrl)"], fb_edges[0], ref_edges[0])
-    dip_model = model.loop.pulse_dip(params, c1_before(fb_edges[0]), lead)
-    down = float(np.interp(c1_before(fb_edges[0]), params.pump_vctrl, params.i_dn))
+    # Compare the first pulse with the model's for the same lead
+    try:
+        reading = loop.pulse_readings(t, table["v(vctrl)"], table["v(xcore.up)"], table["v(xcore.dn)"], fb_edges[0],
+                                      ref_edges[0], half)
+    except ValueError as error:
+        raise SystemExit(f"loop: the ten-cycle run's first pulse: {error}") from None
+    reading["lead"] = ref_edges[0] - fb_edges[0]
+    modelled, errors = pulse_checks(params, reading)
+    down = float(np.interp(reading["start"], params.pump_vctrl, params.i_dn))
     shape = pulse_shape(t, table["v(vctrl)"], table["v(xcore.dn)"], table["v(xcore.up)"], fb_edges[0], half, down)
     log(f"osc edges a feedback period {sorted(set(counts))}, C1 moved {late * 1e3:+.3f} mV with the reference late "
         f"and {early * 1e3:+.3f} mV early in three cycles each, osc-to-fb delay {delay * 1e12:.0f} ps")
-    log(f"first pulse, fb {lead * 1e12:.0f} ps ahead: vctrl dips {dip * 1e3:.3f} mV in the core, "
-        f"{dip_model * 1e3:.3f} mV in the model")
+    log(f"first pulse, fb {reading['lead'] * 1e12:.0f} ps ahead: " + ", ".join(
+        f"{name} {reading[name] * 1e3:.3f} mV in the core and {modelled[name] * 1e3:.3f} mV in the model"
+        for name in ("dip", "step", "level")))
     log(f"first pulse in the core: {shape['capacitance'] * 1e12:.3f} pF on vctrl while dn runs alone, "
-        f"{shape['at_up'] * 1e3:.3f} mV down when up turns on, {shape['up_step'] * 1e3:+.3f} mV at up's turn-on, "
-        f"{shape['off_step'] * 1e3:+.3f} mV at the reset's end")
+        f"{shape['at_up'] * 1e3:.3f} mV down when up turns on, {shape['up_step'] * 1e3:+.3f} mV at up's turn-on")
     return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
             "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
-            "kvco": in_core, "kvco_model": modelled, "dip": dip, "dip_model": dip_model, "shape": shape,
-            "model_pulse": (params.c_pulse, params.q_edge)}
+            "kvco": in_core, "kvco_model": kvco_model, "pulse": reading, "pulse_model": modelled, "pulse_errors": errors,
+            "shape": shape, "params": params}
 
 
 LOAD_DECK = """
@@ -1090,17 +1088,25 @@ def record(setting, args, code, vctrl, figures):
 
 
 def in_core_checks(cycles):
-    """Print the model's Kvco and pulse dip against the ten-cycle run's, for the rows that judge them."""
-    for name, core, modelled in (("kvco", cycles["kvco"], cycles["kvco_model"]), ("dip", cycles["dip"], cycles["dip_model"])):
-        emit(f"in_core_{name}_error_pct = {percent(modelled, core):.2f}")
+    """Print the model's Kvco and pulse against the ten-cycle run's, for the rows that judge them.
+
+    in_core_dip judges the worst of the pulse's dip, step back and level.
+    """
+    pulse, modelled, errors, params = cycles["pulse"], cycles["pulse_model"], cycles["pulse_errors"], cycles["params"]
+    emit(f"in_core_kvco_error_pct = {percent(cycles['kvco_model'], cycles['kvco']):.2f}")
+    emit(f"in_core_dip_error_pct = {max(errors.values()):.2f}")
     emit(f"in_core_kvco_mhz_per_v = {cycles['kvco'] / 1e6:.1f}")
     emit(f"model_kvco_mhz_per_v = {cycles['kvco_model'] / 1e6:.1f}")
-    emit(f"in_core_dip_mv = {cycles['dip'] * 1e3:.3f}")
-    emit(f"model_dip_mv = {cycles['dip_model'] * 1e3:.3f}")
+    emit(f"in_core_pulse_lead_ps = {pulse['lead'] * 1e12:.1f}")
+    for name in ("dip", "step", "level"):
+        emit(f"in_core_{name}_mv = {pulse[name] * 1e3:.3f}")
+        emit(f"model_{name}_mv = {modelled[name] * 1e3:.3f}")
+        emit(f"pulse_{name}_error_pct = {errors[name]:.2f}")
     emit(f"in_core_pulse_c_pf = {cycles['shape']['capacitance'] * 1e12:.3f}")
     emit(f"in_core_dip_at_up_mv = {cycles['shape']['at_up'] * 1e3:.3f}")
-    emit(f"model_pulse_c_pf = {cycles['model_pulse'][0] * 1e12:.3f}")
-    emit(f"model_edge_fc = {cycles['model_pulse'][1] * 1e15:.2f}")
+    emit(f"model_pulse_c_pf = {params.c_pulse * 1e12:.3f}")
+    emit(f"model_edge_fc = {params.q_edge * 1e15:.2f}")
+    emit(f"model_return_fc = {params.q_return * 1e15:.2f}")
 
 
 def two_runs(setting, args, code, vctrl, slope, curve, params):

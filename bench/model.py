@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import measure  # noqa: E402
 import osc_deck  # noqa: E402
 import rundeck  # noqa: E402
-from setting import Setting, level_sources, start_state  # noqa: E402
+from setting import Setting  # noqa: E402
 
 
 def package():
@@ -211,10 +211,12 @@ def reset_pulse(setting):
     return {"reset_pulse": pulse, "late_threshold": threshold}
 
 
-# Capacitance that a pump pulse reaches on vctrl, and the charge of the switches' edges
+# Capacitance that a pump pulse reaches on vctrl, and the charges of the switches' edges
 EDGE_DECK = """
 vsupply vdd 0 {vdd}
-LEVELS
+vpd pd 0 0
+vpreset preset 0 0
+xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
 vrefsrc refsrc 0 pwl(REF)
 rref refsrc refin 1k
 xrefa refn refin vdd 0 sg13g2_inv_1
@@ -222,38 +224,47 @@ xrefb ref refn vdd 0 sg13g2_inv_2
 vfbsrc fbsrc 0 pwl(FB)
 rfb fbsrc fbin 1k
 xfba fbn fbin vdd 0 sg13g2_inv_1
-xfbb fb_pfd fbn vdd 0 sg13g2_inv_2
+xfbb fb fbn vdd 0 sg13g2_inv_2
 venablesrc enablesrc 0 pwl(0 0 1n 0 1.1n {vdd})
 renable enablesrc enable 1k
-xcore vdd 0 ref pd settle preset enable gate_enable rst_n ratio1 ratio0 band4 band3 band2 band1 band0
-+ clk_out fb late early hi lo vctrl fb_pfd canlume_core_pulse
-cload clk_out 0 200f
-.ic v(vctrl)=EDGE_VCTRL v(xcore.xfilter.zero)=EDGE_VCTRL START
+xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
+xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
+xfilter vctrl 0 canlume_filter
+xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
+xamp vdd 0 sense vctrl gate ib_amp canlume_opamp
+xsense vdd 0 vdd gate sense rail canlume_vco_vtoi
+vrail rail 0 RAIL
+XCW1 vctrl 0 cparasitic c=40f
+XCW4 fb 0 cparasitic c=15f
+XCW5 up 0 cparasitic c=5f
+XCW6 upb 0 cparasitic c=5f
+XCW7 dn 0 cparasitic c=5f
+XCW8 dnb 0 cparasitic c=5f
+XCW10 vmid 0 cparasitic c=10f
+XCW11 ib_pump 0 cparasitic c=10f
+XCW12 ib_amp 0 cparasitic c=20f
+XCW13 ib_osc 0 cparasitic c=10f
+XCW14 ib_cmp 0 cparasitic c=10f
+clate late 0 2f
+cearly early 0 2f
+chi hi 0 2f
+clo lo 0 2f
+.ic v(vctrl)=EDGE_VCTRL v(xfilter.zero)=EDGE_VCTRL
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p STOP 0 20p
-wrdata edge_wave.txt v(xcore.up) v(xcore.dn) v(vctrl)
+tran 10p STOP 0 10p
+wrdata edge_wave.txt v(ref) v(fb) v(up) v(dn) v(vctrl)
 rusage trantime
 .endc
 """
 EDGE_VCTRL = 0.6
 # Two down pulses whose leads bracket the ten-cycle run's first pulse, each from rest. Enable puts about 1 mV on vctrl,
-# which relaxes over some 15 ns, so the first pulse waits for it.
+# which relaxes over some 15 ns, so the first pulse waits for it, and each pulse's fall relaxes with R and the
+# capacitance on vctrl, about 19 ns, so the second waits two of those.
 EDGE_LEADS = (0.2e-9, 0.6e-9)
-EDGE_REFS = (30e-9, 50e-9)
-EDGE_STOP = 54e-9
-
-
-def pulse_core():
-    """canlume_core with its PFD's fb input on a port of its own (fb_pfd), so that the bench places the pump's pulses
-    while every other block and wire on vctrl stays as in the core."""
-    text = (ROOT / "netlist" / "canlume_core.spice").read_text()
-    text, renamed = re.subn(r"(?m)^\.subckt canlume_core\b(.*(?:\n\+.*)*)", r".subckt canlume_core_pulse\1 fb_pfd", text)
-    text, fed = re.subn(r"(?im)^(xpfd(?:\s+\S+){3}\s+)fb(\s)", r"\1fb_pfd\2", text)
-    if renamed != 1 or fed != 1:
-        raise SystemExit("model: canlume_core no longer has one subcircuit header and one xpfd with fb as its fourth pin")
-    return text
+EDGE_REFS = (30e-9, 70e-9)
+EDGE_STOP = 74e-9
 
 
 def edge_source(rises, vdd, stop, edge=100e-12):
@@ -266,62 +277,63 @@ def edge_source(rises, vdd, stop, edge=100e-12):
     return " ".join(points)
 
 
-def edge_dips(setting):
-    """vctrl's fall to its lowest point over each of the EDGE_LEADS down pulses, as (start vctrl, lead, fall), and the
-    step back at each reset's end, from one transient of the core with its PFD fed by the bench.
+def edge_readings(setting, rail):
+    """Each of the EDGE_LEADS down pulses on vctrl, read as the ten-cycle run reads the core's, from one transient of
+    the PFD into the pump with the filter, the window comparators and the V-to-I's input on vctrl.
 
-    The core's ring and dividers run, so the V-to-I sits on the rail that the running ring sets.
+    The V-to-I's rail is held where the running ring puts it, and every wire load on the pump's and the PFD's nodes is
+    the core's.
     """
     run = child(setting, "edge")
     vdd = setting.vdd
-    pins = ["pd", "settle", "preset", "gate_enable", "rst_n", "ratio1", "ratio0"] + [f"band{bit}" for bit in range(4, -1, -1)]
-    levels = [0, 0, 0, 0, 0, 1, 1] + [(RAIL_BAND >> bit) & 1 for bit in range(4, -1, -1)]
-    bench = EDGE_DECK.replace("LEVELS", level_sources(pins, levels, vdd))
-    bench = bench.replace("REF", edge_source(EDGE_REFS, vdd, EDGE_STOP))
+    bench = EDGE_DECK.replace("REF", edge_source(EDGE_REFS, vdd, EDGE_STOP))
     bench = bench.replace("FB", edge_source([ref - lead for ref, lead in zip(EDGE_REFS, EDGE_LEADS)], vdd, EDGE_STOP))
-    bench = bench.replace("EDGE_VCTRL", f"{EDGE_VCTRL:g}").replace("START", start_state(setting))
-    body = pulse_core() + bench.replace("STOP", f"{EDGE_STOP * 1e9:g}n")
-    text = run.simulate(run.deck("edge", "Pump pulses on vctrl in the core, PFD fed by the bench", body), 10)
+    bench = bench.replace("RAIL", f"{rail:.5f}").replace("EDGE_VCTRL", f"{EDGE_VCTRL:g}")
+    body = bench.replace("STOP", f"{EDGE_STOP * 1e9:g}n")
+    text = run.simulate(run.deck("edge", "Pump pulses on vctrl, PFD into the pump, filter and vctrl's loads", body), 10)
     cpu = re.findall(r"(?m)^Transient analysis time = ([0-9.eE+-]+)", text)
-    log(f"edge deck took {float(cpu[0]) if cpu else math.nan:.0f} s of CPU")
+    if len(cpu) != 1:
+        raise SystemExit("model: the edge deck printed no transient time")
+    log(f"edge deck took {float(cpu[0]):.1f} s of CPU")
     table = measure.read_table(run.folder / "edge_wave.txt")
-    t, vctrl, up, dn = table["scale"], table["v(vctrl)"], table["v(xcore.up)"], table["v(xcore.dn)"]
+    t, vctrl, up, dn = table["scale"], table["v(vctrl)"], table["v(up)"], table["v(dn)"]
     half = vdd / 2
 
-    # Read each pulse as the ten-cycle run reads the core's
-    falls = [measure.crossings(t, wave, half, edge="fall") for wave in (up, dn)]
-    dips, steps = [], []
+    # Take each lead at the PFD's inputs, where the ten-cycle run takes the core's, since fb carries the core's wire
+    refs, fbs = (measure.crossings(t, table[name], half) for name in ("v(ref)", "v(fb)"))
+    readings = []
     for ref, lead in zip(EDGE_REFS, EDGE_LEADS):
-        fb = ref - lead
-        start = float(np.interp(fb - 1e-9, t, vctrl))
-        inside = (t >= fb) & (t <= ref + 2e-9)
-        ends = [found[found > fb] for found in falls]
-        if not inside.any() or not all(found.size for found in ends):
-            raise SystemExit(f"model: the edge deck shows no whole pulse with fb {lead * 1e9:g} ns early")
-        off = max(float(found[0]) for found in ends)
-        dips.append((start, lead, start - float(vctrl[inside].min())))
-        steps.append(float(np.interp(off + 150e-12, t, vctrl) - np.interp(off - 20e-12, t, vctrl)))
-    return dips, steps
+        if not (refs.size and fbs.size):
+            raise SystemExit("model: the edge deck shows no reference or no fb edge at the PFD")
+        ref_edge, fb_edge = refs[np.argmin(abs(refs - ref))], fbs[np.argmin(abs(fbs - ref + lead))]
+        if max(abs(ref_edge - ref), abs(fb_edge - ref + lead)) > 0.5e-9:
+            raise SystemExit(f"model: the edge deck's PFD inputs show no edges near the pulse with fb {lead * 1e9:g} ns early")
+        try:
+            found = measure.loop.pulse_readings(t, vctrl, up, dn, fb_edge, ref_edge, half)
+        except ValueError as error:
+            raise SystemExit(f"model: the edge deck's pulse with fb {lead * 1e9:g} ns early: {error}") from None
+        readings.append(found | {"lead": ref_edge - fb_edge})
+    return readings
 
 
-def pulse_fit(params, dips):
-    """c_pulse and q_edge that put the model's pulse dip on each of two measured (start vctrl, lead, fall).
+def pulse_fit(params, readings):
+    """Parameters with c_pulse and q_edge that put the model's pulse dip on the dips of two readings, and q_return
+    that puts its step back on their mean step back.
 
-    Charge over capacitance gives (Idn lead + q_edge) / c_pulse = fall at both leads, two linear equations. The
-    model also loses charge through R during the pulse, so each fall is raised by that loss and the two solved again.
+    Charge over capacitance gives (Idn lead + q_edge) / c_pulse = dip at both leads, two linear equations. The
+    model also loses charge through R during the pulse, so each dip is raised by that loss and the two solved again.
     """
-    (first_v, first_lead, first_fall), (second_v, second_lead, second_fall) = dips
-    first_charge = float(np.interp(first_v, params.pump_vctrl, params.i_dn)) * first_lead
-    second_charge = float(np.interp(second_v, params.pump_vctrl, params.i_dn)) * second_lead
+    first, second = readings
+    charges = [float(np.interp(reading["start"], params.pump_vctrl, params.i_dn)) * reading["lead"] for reading in readings]
     lost = [0.0, 0.0]
     for _ in range(20):
-        capacitance = (second_charge - first_charge) / (second_fall + lost[1] - first_fall - lost[0])
-        charge = capacitance * (first_fall + lost[0]) - first_charge
+        capacitance = (charges[1] - charges[0]) / (second["dip"] + lost[1] - first["dip"] - lost[0])
+        charge = capacitance * (first["dip"] + lost[0]) - charges[0]
         fitted = dataclasses.replace(params, c_pulse=capacitance, q_edge=charge)
-        modelled = [model.loop.pulse_dip(fitted, start, lead) for start, lead, _ in dips]
-        misses = [fall - dip for (_, _, fall), dip in zip(dips, modelled)]
+        misses = [reading["dip"] - model.loop.pulse_dip(fitted, reading["start"], reading["lead"]) for reading in readings]
         if max(abs(miss) for miss in misses) < 1e-7:
-            return capacitance, charge
+            step = float(np.mean([reading["step"] for reading in readings]))
+            return dataclasses.replace(fitted, q_return=step * capacitance)
         lost = [loss + miss for loss, miss in zip(lost, misses)]
     raise SystemExit(f"model: the pulse fit misses the edge deck by {max(map(abs, misses)) * 1e3:.3f} mV")
 
@@ -627,13 +639,16 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
 
     # Fit the pulse figures last, since the fit runs the model on the other figures
     if "edge" in need:
-        dips, steps = edge_dips(setting)
-        capacitance, charge = pulse_fit(params, dips)
-        params = dataclasses.replace(params, c_pulse=capacitance, q_edge=charge)
-        log("edge deck: " + ", ".join(f"{fall * 1e3:.3f} mV dip with fb {lead * 1e9:g} ns early" for _, lead, fall in dips)
-            + f", so {params.c_pulse * 1e12:.3f} pF and {params.q_edge * 1e15:.2f} fC of switch edges; vctrl steps back "
-            + " and ".join(f"{step * 1e3:+.3f} mV" for step in steps) + f" at the resets' ends, "
-            f"{params.q_edge / params.c_pulse * 1e3:+.3f} mV in the model")
+        rail = float(np.interp(EDGE_VCTRL, params.vtoi_vctrl, params.vtoi_rail))
+        readings = edge_readings(setting, rail)
+        params = pulse_fit(params, readings)
+        log("edge deck: " + ", ".join(f"{reading['dip'] * 1e3:.3f} mV dip, {reading['step'] * 1e3:+.3f} mV step back and "
+                                      f"{reading['level'] * 1e3:.3f} mV level with fb {reading['lead'] * 1e12:.0f} ps early"
+                                      for reading in readings))
+        log(f"pulse fit: {params.c_pulse * 1e12:.3f} pF, {params.q_edge * 1e15:.2f} fC drawn by the switch edges and "
+            f"{params.q_return * 1e15:.2f} fC given back at the reset's end; the model's levels " + " and ".join(
+                f"{model.loop.pulse_level(params, reading['start'], reading['lead'], reading['level_at']) * 1e3:.3f} mV"
+                for reading in readings) + f" on {params.c_vctrl * 1e12:.3f} pF")
     return params
 
 
@@ -728,6 +743,7 @@ def main():
     print(f"c_vctrl_pf = {params.c_vctrl * 1e12:.4f}")
     print(f"c_pulse_pf = {params.c_pulse * 1e12:.4f}")
     print(f"q_edge_fc = {params.q_edge * 1e15:.3f}")
+    print(f"q_return_fc = {params.q_return * 1e15:.3f}")
     print(f"r_filter_kohm = {params.r_filter / 1e3:.3f}")
     print(f"c1_pf = {params.c1 * 1e12:.3f}")
     for point, pole in zip(params.vtoi_vctrl, params.vtoi_pole):

@@ -3,6 +3,7 @@
 import numpy as np
 
 from .checks import ascending, edges, number, same_length, vector, whole
+from .edges import crossings
 
 
 def _output_grid(ref_edges, out_edges, n, cycles):
@@ -286,3 +287,51 @@ def launching_edges(fb_edges, path):
             raise ValueError(f"path[{index}]: no crossing before the edge at {missing[0]} s")
         times = crossings[before]
     return times
+
+
+# One down pulse on vctrl: where its start, lowest point, step back and level are read
+PULSE_START = 1e-9
+PULSE_WINDOW = 2e-9
+STEP_BEFORE = 20e-12
+STEP_AFTER = 150e-12
+LEVEL_AFTER = 0.5e-9
+
+
+def pulse_readings(t, vctrl, up, dn, fb_edge, ref_edge, half):
+    """Start, dip, step back and level of vctrl over one down pulse, fb leading the reference.
+
+    The start is vctrl 1 ns before the fb edge and the dip its fall to the
+    lowest point up to 2 ns after the reference edge. The reset ends where
+    the later of up and dn falls after the reference edge, and the step back
+    is vctrl's rise from 20 ps before that to 150 ps after it. The level is
+    vctrl's fall from the start to 0.5 ns after the reset's end, once the
+    step back and the charge sharing after it are over, and level_at is that
+    time from the fb edge.
+    """
+    time = ascending("t", t, least=3)
+    waves = {"vctrl": vector("vctrl", vctrl, least=3), "up": vector("up", up, least=3), "dn": vector("dn", dn, least=3)}
+    same_length(t=time, **waves)
+    fb_edge, ref_edge, half = number("fb_edge", fb_edge), number("ref_edge", ref_edge), number("half", half)
+    if not 0 < ref_edge - fb_edge < PULSE_WINDOW:
+        raise ValueError(f"fb_edge: must lead ref_edge by under {PULSE_WINDOW * 1e9:g} ns, "
+                         f"got {(ref_edge - fb_edge) * 1e9:.3f} ns")
+
+    # Find the pulse's lowest point and the reset's end
+    inside = (time >= fb_edge) & (time <= ref_edge + PULSE_WINDOW)
+    if not inside.any():
+        raise ValueError("t: no time point lies inside the pulse")
+    falls = [crossings(time, waves[name], half, edge="fall") for name in ("up", "dn")]
+    falls = [found[found > ref_edge] for found in falls]
+    if not all(found.size for found in falls):
+        raise ValueError("up, dn: no fall of both after the reference edge, so the reset never ends")
+    end = max(float(found[0]) for found in falls)
+    if time[-1] < end + LEVEL_AFTER or time[0] > fb_edge - PULSE_START:
+        raise ValueError("t: does not span the pulse from its start to its level")
+
+    # Read the four figures
+    wave = waves["vctrl"]
+    start = float(np.interp(fb_edge - PULSE_START, time, wave))
+    step = float(np.interp(end + STEP_AFTER, time, wave) - np.interp(end - STEP_BEFORE, time, wave))
+    level = start - float(np.interp(end + LEVEL_AFTER, time, wave))
+    return {"start": start, "dip": start - float(wave[inside].min()), "step": step, "level": level, "end": end,
+            "level_at": end + LEVEL_AFTER - fb_edge}

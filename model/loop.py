@@ -231,22 +231,65 @@ def pulse_dip(params, vctrl, lead):
     A pulse this short reaches c_pulse, not c_vctrl, since part of the
     capacitance on vctrl sits behind resistors. By the time up joins dn, the
     switches' edges have drawn q_edge from vctrl, chiefly the charge of the
-    pump's switched nodes as dn and then up cross over, and they give it back
-    at the reset's end. The lowest point therefore comes when up turns on,
+    pump's switched nodes as dn and then up cross over. The lowest point
+    therefore comes when up turns on,
 
         dip = (Idn lead + q_edge) / c_pulse,
 
     or at the end of the overlap when Idn exceeds Iup, in each case less the
     charge that has left for C1 through R.
     """
-    if not (math.isfinite(params.c_pulse) and math.isfinite(params.q_edge)):
-        raise ValueError("the parameters hold no pulse capacitance or edge charge, so the pulse dip cannot be modelled")
-    up = float(np.interp(vctrl, params.pump_vctrl, params.i_up))
-    down = float(np.interp(vctrl, params.pump_vctrl, params.i_dn))
+    _pulse_figures(params, "c_pulse", "q_edge")
+    up, down = _pump(params, vctrl)
     joined, zero = loopfilter.advance(params, vctrl, vctrl, -down, lead, params.c_pulse)
     joined -= params.q_edge / params.c_pulse
     ended, _ = loopfilter.advance(params, joined, zero, up - down, params.reset_pulse, params.c_pulse)
     return vctrl - min(joined, ended)
+
+
+def pulse_step(params):
+    """Rise of vctrl as the reset ends, when the switches' edges give q_return back onto c_pulse,
+
+        step = q_return / c_pulse.
+
+    q_return is less than q_edge. The rest of the edges' charge and the
+    pump's own charge then spread over c_vctrl within about 0.4 ns.
+    """
+    _pulse_figures(params, "c_pulse", "q_return")
+    return params.q_return / params.c_pulse
+
+
+def pulse_level(params, vctrl, lead, after):
+    """Fall of vctrl from rest at vctrl to its level `after` seconds past the fb edge of a down pulse of lead seconds.
+
+    Once the charge has spread, only the pump's own charge is left, and it
+    sits on c_vctrl,
+
+        level = (Idn lead + (Idn - Iup) reset) / c_vctrl,
+
+    less the charge that has left for C1 through R by then.
+    """
+    rest = after - lead - params.reset_pulse
+    if rest < 0:
+        raise ValueError(f"the level is read {after * 1e9:g} ns after the fb edge, before the reset ends")
+    up, down = _pump(params, vctrl)
+    joined, zero = loopfilter.advance(params, vctrl, vctrl, -down, lead)
+    ended, zero = loopfilter.advance(params, joined, zero, up - down, params.reset_pulse)
+    settled, _ = loopfilter.advance(params, ended, zero, 0.0, rest)
+    return vctrl - settled
+
+
+def _pump(params, vctrl):
+    """Up and down currents at vctrl."""
+    return (float(np.interp(vctrl, params.pump_vctrl, params.i_up)),
+            float(np.interp(vctrl, params.pump_vctrl, params.i_dn)))
+
+
+def _pulse_figures(params, *names):
+    """Fail by name when a pulse figure was left unmeasured."""
+    missing = [name for name in names if not math.isfinite(getattr(params, name))]
+    if missing:
+        raise ValueError(f"the parameters hold no {' or '.join(missing)}, so the pulse cannot be modelled")
 
 
 def step_response(params, ratio, band, vctrl, vzero, phase, step, cycles, temp=None):

@@ -37,6 +37,7 @@ class Parameters:
     late_threshold: float = math.nan
     c_pulse: float = math.nan
     q_edge: float = math.nan
+    q_return: float = math.nan
     vtoi_vctrl: list = field(default_factory=lambda: [0.45, 0.6, 0.75])
     vtoi_rail: list = field(default_factory=list)
     band_codes: list = field(default_factory=list)
@@ -55,7 +56,7 @@ class Parameters:
         # The preset and window figures serve only the logic, so a caller may leave them unmeasured (NaN)
         # The pulse figures serve only the shape of one pump pulse on vctrl, so they may be left unmeasured too
         for name in ("preset_r", "vmid", "trip_lo", "trip_hi", "trip_lo_release", "trip_hi_release", "late_threshold",
-                     "c_pulse", "q_edge"):
+                     "c_pulse", "q_edge", "q_return"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isinf(value):
                 raise ValueError(f"parameters: {name} must be a number or NaN, got {value!r}")

@@ -255,22 +255,135 @@ def test_relaxation_fit_garbled(t, samples, tau, message):
         loop.relaxation_fit(t, samples, tau)
 
 
-def test_pulse_dip_reads_the_lowest_point():
-    bench = loop_bench()
-    t = np.linspace(0, 30e-9, 30001)
+def down_pulse(t, fb_edge=10e-9, ref_edge=10.4e-9):
+    """vctrl, up and dn of a down pulse: an 8 mV sine dip, up from the reference edge, a step back of about 5 mV at the
+    reset's end 0.5 ns after the reference edge, and a level 3 mV down."""
     vctrl = np.full_like(t, 0.6)
-    inside = (t > 10.2e-9) & (t < 11e-9)
-    vctrl[inside] -= 8e-3 * np.sin(np.pi * (t[inside] - 10.2e-9) / 0.8e-9)
-    assert bench.pulse_dip(t, vctrl, 10e-9, 10.4e-9) == pytest.approx(8e-3, rel=1e-3)
-    # a dip before the fb edge or after the window is not the pulse's
-    assert bench.pulse_dip(t, vctrl, 20e-9, 20.4e-9) == pytest.approx(0.0, abs=1e-12)
+    end = ref_edge + 0.5e-9
+    inside = (t > fb_edge + 0.2e-9) & (t < end)
+    vctrl[inside] -= 8e-3 * np.sin(np.pi * (t[inside] - fb_edge - 0.2e-9) / (end - fb_edge - 0.2e-9) / 2)
+    vctrl[t >= end] -= 3e-3
+    up = np.where((t > ref_edge + 0.1e-9) & (t < end), 1.2, 0.0)
+    dn = np.where((t > fb_edge + 0.1e-9) & (t < end - 10e-12), 1.2, 0.0)
+    return vctrl, up, dn
 
 
-def test_pulse_dip_no_point_inside():
+def test_pulse_readings_of_a_down_pulse():
+    print("pulse readings: start, lowest point, step back at the reset's end and level")
+    t = np.linspace(0, 30e-9, 30001)
+    vctrl, up, dn = down_pulse(t)
+    found = loop.pulse_readings(t, vctrl, up, dn, 10e-9, 10.4e-9, 0.6)
+    assert found["start"] == pytest.approx(0.6, abs=1e-12)
+    assert found["dip"] == pytest.approx(8e-3, rel=1e-3)
+    assert found["end"] == pytest.approx(10.9e-9, abs=2e-12)
+    assert found["step"] == pytest.approx(0.597 - np.interp(found["end"] - 20e-12, t, vctrl), rel=1e-9)
+    assert found["step"] == pytest.approx(5e-3, rel=3e-3)
+    assert found["level"] == pytest.approx(3e-3, rel=1e-9)
+    assert found["level_at"] == pytest.approx(found["end"] + loop.LEVEL_AFTER - 10e-9, abs=1e-15)
+
+
+def test_pulse_readings_fail_without_the_whole_pulse():
+    t = np.linspace(0, 30e-9, 30001)
+    vctrl, up, dn = down_pulse(t)
+    with pytest.raises(ValueError, match="must lead"):
+        loop.pulse_readings(t, vctrl, up, dn, 10.4e-9, 10e-9, 0.6)
+    with pytest.raises(ValueError, match="reset never ends"):
+        loop.pulse_readings(t, vctrl, up, np.zeros_like(t), 10e-9, 10.4e-9, 0.6)
+    short = t < 11.2e-9
+    with pytest.raises(ValueError, match="does not span"):
+        loop.pulse_readings(t[short], vctrl[short], up[short], dn[short], 10e-9, 10.4e-9, 0.6)
+    with pytest.raises(ValueError, match="no time point"):
+        loop.pulse_readings(np.array([0.0, 1e-9, 40e-9]), np.full(3, 0.6), np.zeros(3), np.zeros(3), 10e-9, 10.4e-9, 0.6)
+
+
+
+# pulse fit judged against the core
+
+def model_bench():
+    """bench/model.py as a module, apart from the model package."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "bench" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def dip_limit():
+    """The in_core_dip row's limit, in percent."""
+    import tomllib
+    from pathlib import Path
+    rows = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "canlume.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "in_core_dip")
+
+
+def pulse_truth(**changes):
+    """Loop parameters near the tt figures, with the pump pulse's own."""
+    import model
+    points = [0.45, 0.525, 0.6, 0.675, 0.75]
+    values = dict(
+        corner="test", vdd=1.2, temp=27.0, fref=50e6, vctrl_points=points, temps=[27.0],
+        freq=[[[900e6 + 600e6 * (point - 0.6) for point in points]]],
+        pump_vctrl=[0.3, 0.9], i_up=[20.1e-6, 20.2e-6], i_dn=[20.3e-6, 20.4e-6],
+        reset_pulse=0.43e-9, divider_delay=0.5e-9, r_filter=19e3, c1=29e-12, c_vctrl=0.99e-12,
+        vtoi_pole=[1.3e8, 1.6e8, 1.7e8], preset_r=1e3, vmid=0.6, trip_lo=0.45, trip_hi=0.75,
+        c_pulse=0.68e-12, q_edge=4.6e-15, q_return=3.4e-15,
+    )
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def modelled_pulse(params, start, lead):
+    """One pulse's readings as the model gives them."""
+    from model.loop import pulse_dip, pulse_level, pulse_step
+    level_at = lead + params.reset_pulse + loop.LEVEL_AFTER
+    return {"start": start, "lead": lead, "dip": pulse_dip(params, start, lead), "step": pulse_step(params),
+            "level": pulse_level(params, start, lead, level_at), "level_at": level_at}
+
+
+def judged_error(inputs, capsys):
+    """in_core_dip_error_pct of a model fitted on the given inputs, against the true model's pulse at 375 ps of lead."""
+    import dataclasses
+    truth = pulse_truth()
+    readings = [modelled_pulse(truth, start, lead) for start, lead in ((0.6, 0.2e-9), (0.6, 0.6e-9))]
+    blank = dataclasses.replace(inputs, c_pulse=float("nan"), q_edge=float("nan"), q_return=float("nan"))
+    fitted = model_bench().pulse_fit(blank, readings)
+
+    # Judge the fit as the ten-cycle run does, on a pulse between the fitted leads
     bench = loop_bench()
-    t = np.array([0.0, 1e-9, 40e-9])
-    with pytest.raises(SystemExit, match="no time point"):
-        bench.pulse_dip(t, np.full(3, 0.6), 10e-9, 10.4e-9)
+    core = modelled_pulse(truth, 0.5985, 0.375e-9)
+    modelled, errors = bench.pulse_checks(fitted, core)
+    capsys.readouterr()
+    bench.in_core_checks({"kvco": 640e6, "kvco_model": 641e6, "pulse": core, "pulse_model": modelled,
+                          "pulse_errors": errors, "shape": {"capacitance": 0.57e-12, "at_up": 14e-3}, "params": fitted})
+    emitted = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    for name in ("dip", "step", "level"):
+        assert float(emitted[f"pulse_{name}_error_pct"]) == pytest.approx(errors[name], abs=0.006)
+    return float(emitted["in_core_dip_error_pct"]), errors
+
+
+def shown(errors):
+    return ", ".join(f"{name} {value:.2f} %" for name, value in errors.items())
+
+
+def test_pulse_fit_on_the_true_inputs_meets_the_row(capsys):
+    error, errors = judged_error(pulse_truth(), capsys)
+    print(f"pulse fit on the true pump and c_vctrl: {shown(errors)} off, row at {error:.2f} %")
+    assert error < 0.01
+
+
+@pytest.mark.parametrize("scaled, changes", [
+    ("Icp halved", lambda truth: dict(i_up=[value / 2 for value in truth.i_up], i_dn=[value / 2 for value in truth.i_dn])),
+    ("c_vctrl doubled", lambda truth: dict(c_vctrl=2 * truth.c_vctrl)),
+])
+def test_pulse_fit_on_scaled_inputs_fails_the_row(scaled, changes, capsys):
+    error, errors = judged_error(pulse_truth(**changes(pulse_truth())), capsys)
+    print(f"pulse fit with {scaled}: {shown(errors)} off, row at {error:.2f} %")
+
+    # Check that the level alone shows the scale, since the fit puts the dips and the step back
+    assert errors["dip"] < 0.5 and errors["step"] < 0.01
+    assert errors["level"] > 40
+    assert error > dip_limit()
 
 
 def test_start_state_follows_the_blocks():

@@ -8,7 +8,7 @@ import pytest
 
 import model
 from model import filter as loopfilter
-from model.loop import Loop, pulse_dip, step_response
+from model.loop import Loop, pulse_dip, pulse_level, pulse_step, step_response
 
 
 def linear_loop(**changes):
@@ -193,10 +193,38 @@ def test_pulse_dip_loses_charge_through_r():
 
 
 def test_pulse_dip_needs_its_figures():
-    with pytest.raises(ValueError, match="pulse capacitance"):
+    with pytest.raises(ValueError, match="c_pulse or q_edge"):
         pulse_dip(linear_loop(reset_pulse=0.4e-9), 0.6, 0.3e-9)
+    with pytest.raises(ValueError, match="q_return"):
+        pulse_step(linear_loop(c_pulse=0.5e-12, q_edge=2e-15))
     with pytest.raises(ValueError, match="c_pulse"):
         linear_loop(c_pulse=-0.5e-12)
+
+
+def test_pulse_step_is_the_returned_charge_over_the_pulse_capacitance():
+    print("pulse step back: q_return on c_pulse, whatever c_vctrl")
+    assert pulse_step(linear_loop(c_pulse=0.5e-12, q_edge=2e-15, q_return=1.5e-15)) == pytest.approx(3e-3, rel=1e-12)
+    assert pulse_step(linear_loop(c_pulse=0.5e-12, q_edge=2e-15, q_return=1.5e-15, c_vctrl=3e-12)) \
+        == pytest.approx(3e-3, rel=1e-12)
+
+
+def test_pulse_level_is_the_pump_charge_over_c_vctrl():
+    print("pulse level: the pump's own charge on c_vctrl, the edges and c_pulse left out")
+    # 20 uA for 0.3 ns on 1 pF, R at 1 Gohm, and 2 uA more down over the 0.4 ns overlap
+    params = linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_pulse=0.5e-12, q_edge=2e-15, q_return=1.5e-15)
+    assert pulse_level(params, 0.6, 0.3e-9, 1.5e-9) == pytest.approx(6e-3, rel=1e-5)
+    assert pulse_level(linear_loop(r_filter=1e9, reset_pulse=0.4e-9, c_vctrl=2e-12), 0.6, 0.3e-9, 1.5e-9) \
+        == pytest.approx(3e-3, rel=1e-5)
+    stronger_down = linear_loop(r_filter=1e9, reset_pulse=0.4e-9, i_dn=[22e-6, 22e-6])
+    assert pulse_level(stronger_down, 0.6, 0.3e-9, 1.5e-9) == pytest.approx(7.4e-3, rel=1e-5)
+
+    # With C1 held by its size, vctrl relaxes through R with R c_vctrl once the pump stops
+    params = linear_loop(r_filter=19e3, c1=1e-6, reset_pulse=0.4e-9)
+    tau = 19e3 * 1e-12
+    pumped = 20e-6 * 19e3 * (1 - math.exp(-0.3e-9 / tau))
+    assert pulse_level(params, 0.6, 0.3e-9, 1.5e-9) == pytest.approx(pumped * math.exp(-1.2e-9 / tau), rel=1e-5)
+    with pytest.raises(ValueError, match="before the reset ends"):
+        pulse_level(params, 0.6, 0.3e-9, 0.6e-9)
 
 
 def test_fb_count_follows_the_frequency_off_lock():
@@ -275,24 +303,37 @@ def model_bench():
 
 
 def test_pulse_fit_recovers_the_pulse_figures():
-    print("pulse fit: the figures back from the model's own dips at two leads")
+    print("pulse fit: the figures back from the model's own dips and step at two leads")
     truth = linear_loop(r_filter=19e3, c1=29e-12, reset_pulse=0.43e-9, c_pulse=0.68e-12, q_edge=4.6e-15,
-                        i_dn=[20.3e-6, 20.4e-6])
-    dips = [(start, lead, pulse_dip(truth, start, lead)) for start, lead in ((0.6, 0.2e-9), (0.598, 0.6e-9))]
-    capacitance, charge = model_bench().pulse_fit(linear_loop(r_filter=19e3, c1=29e-12, reset_pulse=0.43e-9,
-                                                              i_dn=[20.3e-6, 20.4e-6]), dips)
-    assert capacitance == pytest.approx(0.68e-12, rel=1e-4)
-    assert charge == pytest.approx(4.6e-15, rel=1e-4)
+                        q_return=3.4e-15, i_dn=[20.3e-6, 20.4e-6])
+    readings = [{"start": start, "lead": lead, "dip": pulse_dip(truth, start, lead), "step": pulse_step(truth)}
+                for start, lead in ((0.6, 0.2e-9), (0.598, 0.6e-9))]
+    fitted = model_bench().pulse_fit(linear_loop(r_filter=19e3, c1=29e-12, reset_pulse=0.43e-9, i_dn=[20.3e-6, 20.4e-6]),
+                                     readings)
+    assert fitted.c_pulse == pytest.approx(0.68e-12, rel=1e-4)
+    assert fitted.q_edge == pytest.approx(4.6e-15, rel=1e-4)
+    assert fitted.q_return == pytest.approx(3.4e-15, rel=1e-4)
 
 
-def test_pulse_core_feeds_the_pfd_from_its_own_port():
-    print("edge deck: the core's netlist with the PFD's fb on a port of its own")
-    text = model_bench().pulse_core()
-    header = text[text.index(".subckt"):text.index("\n\n", text.index(".subckt"))]
-    assert header.startswith(".subckt canlume_core_pulse ") and header.endswith(" vctrl fb_pfd")
-    pfd = next(line for line in text.split("\n") if line.lower().startswith("xpfd "))
-    assert pfd.split()[4] == "fb_pfd" and " fb " not in pfd
-    assert "xdivn vdd vss pd half ratio1 ratio0 fb canlume_divn" in text
+def test_edge_deck_places_the_loads_on_vctrl_as_the_core_does():
+    print("edge deck: every block and wire on vctrl and on the PFD's and pump's nodes as canlume_core places them")
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+
+    def instances(text, kept):
+        found = set()
+        for line in text.split("\n"):
+            words = line.split("$")[0].lower().split()
+            if words and words[0][0] == "x" and kept(words):
+                found.add(" ".join("0" if word == "vss" else word for word in words))
+        return found
+
+    deck = instances(model_bench().EDGE_DECK, lambda words: True)
+    core = instances((root / "netlist" / "canlume_core.spice").read_text(),
+                     lambda words: words[0] in ("xpfd", "xpump", "xfilter", "xwindow", "xbias")
+                     or (words[-2] == "cparasitic" and words[1] not in ("osc", "half", "gated")))
+    oscillator = instances((root / "netlist" / "canlume_vco.spice").read_text(), lambda words: words[0] == "xamp")
+    assert core and oscillator and core | oscillator <= deck
 
 
 def test_band_codes_name_the_rows_of_a_partial_table():

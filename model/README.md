@@ -16,7 +16,7 @@ The model is a sampled description of the canlume loop that steps once per refer
 | divider_delay | osc edge to fb edge | `bench/dividers.sp` at 900 MHz |
 | r_filter, c1 | filter resistor and integrating capacitor | AC run of canlume_filter alone at 500 kHz |
 | c_vctrl | every capacitance on vctrl, C2 included | AC run of canlume_core at 1 MHz, less the filter's R and C1 branch |
-| c_pulse, q_edge | the capacitance that one pump pulse reaches on vctrl, and the charge that the switches' edges draw from vctrl as the pulse starts | canlume_core with its PFD fed by the bench, two down pulses of 0.2 and 0.6 ns lead from rest at 0.6 V |
+| c_pulse, q_edge, q_return | the capacitance that one pump pulse reaches on vctrl, the charge that the switches' edges draw from vctrl as the pulse starts, and the charge that they give back as the reset ends | the PFD into the pump with the filter, the window comparators and the V-to-I's input on vctrl, placed and wired as in canlume_core and driven by the bench, two down pulses of about 0.2 and 0.6 ns lead from rest at 0.6 V |
 | vtoi_pole | the V-to-I's closed-loop pole at 0.45, 0.6 and 0.75 V | AC run of the op-amp and canlume_vco_vtoi, Vctrl to ring current |
 | preset_r, vmid | source resistance and voltage that drive vctrl while preset is high | AC run of the pump and window with preset high |
 | trip_lo, trip_hi and their releases | window comparator trips | slow Vctrl ramp through the window |
@@ -39,7 +39,15 @@ where Z is c_vctrl in parallel with R in series with C1, Kvco is the local slope
 
 dip = (Idn · lead + q_edge) / c_pulse,
 
-less the charge that leaves for C1 through R meanwhile. When Idn exceeds Iup, the fall goes on over the overlap. The switches' edges return q_edge at the reset's end, so the sampled loop leaves both figures out and keeps c_vctrl over the whole cycle. The pulse figures are fitted from dips at leads of 0.2 and 0.6 ns, so use `pulse_dip` between them.
+less the charge that leaves for C1 through R meanwhile. When Idn exceeds Iup, the fall goes on over the overlap. `model.loop.pulse_step(params)` gives the rise of vctrl as the reset ends,
+
+step = q_return / c_pulse,
+
+and `model.loop.pulse_level(params, vctrl, lead, after)` gives the fall left a given time after the fb edge, once the pulse's charge has spread over the whole node,
+
+level = (Idn · lead + (Idn − Iup) · reset) / c_vctrl,
+
+less the charge that has left through R by then. The edges' charge is not in the level, so the sampled loop leaves all three pulse figures out and keeps c_vctrl over the whole cycle. The pulse figures are fitted from dips at leads of about 0.2 and 0.6 ns, so use `pulse_dip` between them.
 
 `model.loop.step_response` starts the loop in lock and delays the reference by a step. It locks at the model's own Vctrl for the rate and keeps the given vctrl - vzero, because a start even 0.1 % off frequency moves the overshoot by about 30 %.
 

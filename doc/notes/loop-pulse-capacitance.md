@@ -69,3 +69,7 @@ The model holds to 1.4 % from 0.2 to 1 ns of lead and not at zero, so use the pu
 | in_core_dip | 1.55 % | 2.60 % | 1.68 % |
 
 The row is met at every corner. The figures come from `python3 bench/loop.py --corner CORNER --method split --jobs 1` on the schematic netlists, with the ss run whole and the tt and ff runs stopped after the ten-cycle run had printed its rows. The schematic has changed since the second attempt, and with the second attempt's model the same tt run gives 7.459 mV against 17.700 mV (57.85 %). The model's block simulations took 303 s of CPU at tt against 268 s without the edge deck.
+
+## Since
+
+The edge deck of this note was the whole core, on which the row was also judged, so the fit absorbed any error common to the core's pulses. The pulse terms now come from a deck that is not the core, and the row judges the dip, the step back and the level (note "Loop: the model's pump pulse fitted off the core").
