@@ -207,6 +207,16 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - serious
      - The store is removed, and every bench runs each deck whose figures it uses in its own run folder. The loop bench's tuning deck at the corner's own temperature scans every band at 0.6 V and then reads only the band nearest the rate over the Vctrl window (``doc/notes/signoff-shared-decks.md``).
      - ``make signoff`` and ``.ci/run`` name no store and no bench reads another's folder; the CI's total CPU, printed by ``.ci/run`` and given by bench in the README's cost table.
+   * - D2
+     - The model's pulse capacitance and edge charge were solved exactly from two down pulses of the whole core, and in_core_dip judged a down pulse of the same core between them, so the row could not fail: a model with Icp halved or c_vctrl doubled still met it at about 1.5 %, and c_vctrl was not in the dip's formula.
+     - serious
+     - The pulse terms (c_pulse, q_edge and q_return) are fitted on an edge deck that is not the core: the PFD into the pump with the filter, the window comparators and the V-to-I's input on vctrl, and the core's wire loads. The row judges the worst of the core's dip, its step back at the reset's end and its level 0.5 ns after it, which c_vctrl sets. The row is unmet at ff and stands in ``signoff/pending`` with its figure and the next attempt in the model (``doc/notes/loop-pulse-fit-off-core.md``).
+     - The row in_core_dip at tt, ss and ff (bench loop, ten-cycle run), and ``tests/test_loop.py``, in which a fit on inputs with Icp halved or c_vctrl doubled fails the row.
+   * - D5
+     - ref_spur was the 50 MHz bin of one ten-cycle window, and the loop's slow phase wander leaked into it: in one whole deck at tt, sliding the window after rest by a cycle at a time moved the figure from -87.4 to -67.4 dBc.
+     - serious
+     - Each window's drift is fitted out beside the periodic pattern, and the bench reports the worst of the eleven ten-cycle windows across the twenty cycles at rest, the largest step between adjacent windows, the floor that the run's edge noise sets on the same windows, and the 50 MHz component of vctrl and, in the whole deck, of the sense node (``doc/notes/loop-spur-windows.md``).
+     - The row ref_spur at tt, ss and ff (bench loop), with spur_window_step_db and spur_floor_dbc beside it, and ``tests/test_measure.py`` (a known spur under a 2 ps wander).
    * - D6
      - The logic raised the PFD's enable on the rising reference edge. When fb followed that edge at the release, about half of all release phases, the PFD compared it with the next reference edge and drove a down pulse of 10 to 20 ns the wrong way. The whole deck at tt with fb 1.36 ns late took vctrl to 0.212 V and clock good to 1.715 us. The logic bench's plant took enable as on for the whole cycle, so it could not tell the two edges apart.
      - serious
