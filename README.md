@@ -21,27 +21,27 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit 8d5f030 (`.ci/run`, 2026-12-24), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 39eb3e2, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit 20e67d2 (`.ci/run`, 2026-12-25), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 8d5f030, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
-The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, spur, static phase and power are read over those ten cycles, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, static phase and power are read over those ten cycles, and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
-A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also measures two of the model's parameters in the core, the Kvco over 30 mV and the vctrl dip of one pump pulse, which the rows in_core_kvco and in_core_dip hold to 5 % (`doc/notes/loop-in-core-checks.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
+A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
-| Row | Limit | tt | ss | ff | Worst | Worst, run of 39eb3e2 | Change |
+| Row | Limit | tt | ss | ff | Worst | Worst, run of 8d5f030 | Change |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 390.6 | 298.59 | 512 | 512 | 512 | +0 |
 | range_high | at least 900 MHz | 1239.68 | 1012.7 | 1529.26 | 1012.7 | 1012.7 | +0 |
 | band_overlap | at least 30 % | 55 | 53.84 | 57.53 | 53.84 | 53.84 | +0 |
 | pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.0283 | +0 |
 | pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 1.8222 | +0 |
-| lock_typical | at most 25 ps | 1.24 |  |  | 1.24 | 2.59 | -1.35 |
-| lock | at most 25 ps | 1.24 | 3.47 | 1.31 | 3.47 | 3.47 | +0 |
-| ref_spur | at most -35 dBc | -73.3 | -59.4 | -64.9 | -59.4 | -59.4 | +0 |
-| power | at most 20 mW | 3.573 |  |  | 3.573 | 3.573 | +0 |
-| agree_peak | at most 20 % | 3.8 | 6.1 | 3.3 | 6.1 | 6.1 | +0 |
-| agree_settle | at most 20 % | 4.9 | 4 | 3.9 | 4.9 | 4.9 | +0 |
-| static_phase (stretch) | at most 20 ps | 1.91 | 39.21 | 6.98 | 39.21 | 39.21 | +0 |
-| jitter | at most 10 ps | 9.319 |  |  | 9.319 | 9.319 | +0 |
+| lock_typical | at most 25 ps | 2.73 |  |  | 2.73 | 1.24 | +1.49 |
+| lock | at most 25 ps | 2.73 | 3.78 | 1.33 | 3.78 | 3.47 | +0.31 |
+| ref_spur | at most -35 dBc | -73.1 | -63.3 | -65.8 | -63.3 | -59.4 | -3.9 |
+| power | at most 20 mW | 3.579 |  |  | 3.579 | 3.573 | +0.006 |
+| agree_peak | at most 20 % | 3.7 | 6 | 3.5 | 6 | 6.1 | -0.1 |
+| agree_settle | at most 20 % | 4.8 | 5.2 | 4.1 | 5.2 | 4.9 | +0.3 |
+| static_phase (stretch) | at most 20 ps | 12.51 | 39.48 | 6.85 | 39.48 | 39.21 | +0.27 |
+| jitter | at most 10 ps | 9.32 |  |  | 9.32 | 9.319 | +0.001 |
 | bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.508 | +0 |
 | bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.45 | +0 |
 | phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 53.76 | +0 |
@@ -49,17 +49,18 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | drift_track | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 | +0 |
-| logic_cases | at least 8 | 27 |  |  | 27 | 19 | +8 |
-| logic_setup_slack | at least 0 ns | 3.396 |  |  | 3.396 | 3.428 | -0.032 |
-| logic_hold_slack | at least 0 ns | 0.0875 |  |  | 0.0875 | 0.0895 | -0.0020 |
+| logic_cases | at least 8 | 27 |  |  | 27 | 27 | +0 |
+| logic_setup_slack | at least 0 ns | 3.423 |  |  | 3.423 | 3.396 | +0.027 |
+| logic_hold_slack | at least 0 ns | 0.08574 |  |  | 0.08574 | 0.0875 | -0.00176 |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 | +0 |
-| in_core_kvco | at most 5 % | 0.47 | 0.17 | 0.77 | 0.77 | 0.77 | +0 |
-| in_core_dip | at most 5 % | 2.36 | 0.82 | 2.26 | 2.36 | 2.36 | +0 |
+| in_core_kvco | at most 5 % | 0.51 | 0.2 | 0.62 | 0.62 | 0.77 | -0.15 |
+| in_core_dip | at most 5 % | 16.02 | 18.25 | 14.48 | 18.25 | 2.36 | +15.89 |
 | wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
-| clkgate_shortest_pulse | at least 90 % | 96.4 | 95.2 | 97.8 | 95.2 | 94.8 | +0.4 |
+| clkgate_shortest_pulse | at least 90 % | 96.4 | 95.1 | 97.6 | 95.1 | 95.2 | -0.1 |
 | clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
+| release_sweep_model | at most 0 checks | 0 | 0 | 0 | 0 |  |  |
 
-The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time and drift, and the jitter bench at tt for jitter. Against the run of 39eb3e2, the logic now enables the PFD on the falling reference edge and the whole deck closes the loop with fb 1 ns late, where it closed with fb 0.5 ns early. The whole deck's figures at tt moved with it: lock error from 2.59 to 1.24 ps, spur from -75.2 to -73.3 dBc and static phase from 4.48 to 1.91 ps, over a lock window that now starts at 1.215 us. The spur of one ten-cycle window moves by up to 20 dB with where the window falls after rest, so that figure follows the run more than the circuit. The clock gate's row now covers every opening and close of the logic, the logic bench has eight more cases, and the flow's slack moved with the enable's new flop. The lock time at ff moved from 12.18 to 11.90 us, since the model's logic rows now time the PFD's first comparison from enable's rise. Every other figure repeats that of 39eb3e2.
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time, drift and its release sweep, and the jitter bench at tt for jitter. Against the run of 8d5f030, the logic now releases preset before it raises the PFD's enable, so the whole deck's first comparison pumps, and the deck closes the loop with fb 0.2 ns late and starts C1 at rest under preset. Its figures at tt moved with it: lock error from 1.24 to 2.73 ps and static phase from 1.91 to 12.51 ps, over a lock window that now starts at 1.397 us. ref_spur is now the worst of the eleven ten-cycle windows across the twenty cycles at rest, each with its drift fitted out, and at ss it moved from -59.4 to -63.3 dBc. in_core_dip now judges the model's dip, step back and level against pulse terms fitted off the core, and it misses at every corner (16.02, 18.25 and 14.48 %), from the level. It stands in `signoff/pending` with its figure. The clock gate's row is judged at the bisected phases as well, on the mended gate, and the model bench's release sweep has a row of its own, release_sweep_model, with no failed check at any corner. The settling run at ss gave 3.78 ps of lock error against 3.47 ps and agree_settle 5.2 % against 4.0 %, with the deck's text in `bench/loop.py` unchanged, and the cause was not traced. The flow's slack moved by 0.027 and -0.002 ns. Every other figure repeats that of 8d5f030.
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -70,7 +71,27 @@ The window comparators trip inside the 0.45 to 0.75 V window at the supply ends,
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt of the CI run of 8d5f030 the loop closed with fb 0.949 ns late at the PFD's first comparison, the first pulse went up, the logic raised clock good at 0.776 us, and C1 came to rest at 1.215 us and moved 0.059 mV over the lock window after it. The deck stopped itself at 1.4305 us, 15.0 ns after the lock window's last edge, after 1735 s of CPU. With the PFD enabled on the rising reference edge and fb 1.36 ns late, the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.8 %. In the schematic runs before the edge deck, the in-core dip of one pump pulse was 2.1 to 2.5 times the model's, because the model put the 0.99 pF that vctrl shows at 1 MHz on the node at once. The model now takes the capacitance that a pulse reaches and the switches' edge charge from an edge deck of the core at each corner, fitted at 0.2 and 0.6 ns of lead, so the row tests the model's pulse between those leads (`doc/notes/loop-pulse-capacitance.md`).
+In the whole deck at tt of the CI run of 20e67d2 C1 stood 0.085 mV above the vctrl that preset held and moved -0.082 mV over the ten cycles before preset fell, inside the 0.1 mV of the rest test. The loop closed with fb 0.220 ns late at the PFD's first comparison, the first pulses lifted C1 to 600.15 mV by 0.417 us, the logic raised clock good at 0.677 us, and C1 came to rest at 1.397 us and moved -0.050 mV over the lock window after it. The deck stopped itself at 1.6116 us, 15.0 ns after the lock window's last edge, after 1482 s of CPU (`doc/notes/loop-whole-deck-release-order.md`). With the PFD enabled on the rising reference edge and fb 1.36 ns late, the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.62 %.
+
+The spur at each corner, from the same CI run (extracted pump), beside runs of `python3 bench/loop.py --corner CORNER` on the schematic pump (whole deck at tt, settling run at ss and ff), both read over the eleven windows at rest (`doc/notes/loop-spur-windows.md`):
+
+| Corner | Spur, extracted pump | Largest step between windows | Floor from the run's edge noise | Spur, schematic pump |
+|---|---|---|---|---|
+| tt | -73.1 dBc | 1.6 dB | -86.7 dBc | -67.2 dBc |
+| ss | -63.3 dBc | 2.0 dB | -78.4 dBc | -63.0 dBc |
+| ff | -65.8 dBc | 0.8 dB | -90.5 dBc | -61.1 dBc |
+
+At tt the sense node's 50 MHz component, 35.96 uV on the extracted pump and 68.9 uV on the schematic one, gives -73.3 and -67.6 dBc through Kvco, within 0.4 dB of the spur at the output. The ripple is the charge that the pump's switches draw from vctrl as the reset's overlap starts and give back at its end, 2.52 fC drawn on the extracted pump against 4.19 fC on the schematic at tt (the model's edge-deck fit), so the extracted pump's spur is 6 dB lower there.
+
+The in-core pulse, from the same CI run, against the model with its pulse terms fitted on the edge deck:
+
+| Corner | Lead of fb | Dip, core and model | Step back, core and model | Level, core and model | in_core_dip |
+|---|---|---|---|---|---|
+| tt | 379 ps | 15.352, 15.259 mV | 2.299, 2.366 mV | 8.232, 6.913 mV | 16.02 % |
+| ss | 398 ps | 13.384, 12.956 mV | 2.170, 2.233 mV | 6.922, 5.659 mV | 18.25 % |
+| ff | 367 ps | 16.884, 17.080 mV | 2.100, 2.017 mV | 9.720, 8.313 mV | 14.48 % |
+
+The dip and the step back hold to 4 %, and the level misses. The model holds the pump's charge on the 1 MHz c_vctrl, while 0.5 ns after the reset's end the core's charge sits on less than that, and the switches' edges leave a net charge that the model gives back whole (`doc/notes/loop-pulse-fit-off-core.md`).
 
 The loop bench was also run once at each of the rates at tt on the release of a1c6735, with the PFD enabled on the rising reference edge and fb placed early, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run of a1c6735. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
 
@@ -97,20 +118,21 @@ The jitter estimate at tt splits into these shares (the jitter bench in the CI r
 | Other noise at the oscillator input | 0.53 |
 | Total (rss) | 9.32 |
 
-Other figures of the CI run of 8d5f030 (extracted pump):
+Other figures of the CI run of 20e67d2 (extracted pump):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
 | Vctrl at the settling run's start, V | 0.6024 | 0.5755 | 0.5887 | loop |
 | Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5991 | 0.5756 | 0.5886 | loop |
-| fb at the whole deck's first comparison, ns | +0.949 |  |  | loop |
-| Clock good from the logic, us (whole deck) | 0.776 |  |  | loop |
-| C1 at rest, us (whole deck) | 1.215 |  |  | loop |
-| End of the whole deck, us | 1.4305 |  |  | loop |
+| fb at the whole deck's first comparison, ns | +0.220 |  |  | loop |
+| C1 less the held vctrl as preset falls, and its move over the ten cycles before, mV (whole deck) | +0.085, -0.082 |  |  | loop |
+| Clock good from the logic, us (whole deck) | 0.677 |  |  | loop |
+| C1 at rest, us (whole deck) | 1.397 |  |  | loop |
+| End of the whole deck, us | 1.6116 |  |  | loop |
 | C1 from its fitted end at the step, mV (settling run) | -0.053 | -0.095 | -0.023 | loop |
-| Kvco over 30 mV in the core and in the model, MHz/V | 601.2, 604.1 | 532.8, 531.9 | 641.0, 646.0 | loop |
-| vctrl dip of one pump pulse in the core and in the model, mV | 15.29, 15.65 | 13.37, 13.48 | 16.91, 17.29 | loop |
+| Kvco over 30 mV in the core and in the model, MHz/V | 601.1, 604.1 | 532.9, 531.9 | 642.0, 646.0 | loop |
+| Pulse terms from the edge deck: c_pulse, pF, and the edges' charge drawn and given back, fC | 0.662, 2.52, 1.57 | 0.640, 1.71, 1.43 | 0.681, 2.77, 1.37 | loop |
 | Kvco at 900 MHz, MHz/V | 597 | 540 | 640 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
@@ -119,19 +141,19 @@ Other figures of the CI run of 8d5f030 (extracted pump):
 | V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
 | Reset pulse, ps | 430 | 604 | 313 | model |
 | Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, run and model, ps | 117.1, 112.6 | 114.5, 107.5 | 126.8, 122.6 | loop |
-| Settling to 20 ps after the step, run and model, ns | 1011, 961 | 1005, 1045 | 907, 871 | loop |
-| C1 in three cycles, reference late, mV | -0.481 | -0.370 | -0.632 | loop |
-| C1 in three cycles, reference early, mV | 0.571 | 0.300 | 0.892 | loop |
+| Overshoot after the 1 ns step, run and model, ps | 117.0, 112.6 | 114.3, 107.4 | 126.9, 122.5 | loop |
+| Settling to 20 ps after the step, run and model, ns | 1009, 961 | 993, 1045 | 909, 871 | loop |
+| C1 in three cycles, reference late, mV | -0.483 | -0.371 | -0.632 | loop |
+| C1 in three cycles, reference early, mV | 0.572 | 0.299 | 0.895 | loop |
 | Osc-to-fb delay in the core, ps | 505 | 726 | 364 | loop |
-| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.57 | 3.23 | 4.02 | loop |
-| CPU of the whole deck, s | 1735 |  |  | loop |
-| CPU of the ten-cycle run, s | 305 | 289 | 351 | loop |
-| CPU of the settling run, s | 275 | 282 | 269 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 161 | 150 | 176 | loop |
-| CPU of the model bench with its logic rows, s | 776 | 748 | 1026 | model |
+| Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.58 | 3.24 | 4.03 | loop |
+| CPU of the whole deck, s | 1482 |  |  | loop |
+| CPU of the ten-cycle run, s | 218 | 201 | 227 | loop |
+| CPU of the settling run, s | 224 | 223 | 229 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 130 | 123 | 136 | loop |
+| CPU of the model bench with its logic rows and release sweep, s | 543 | 529 | 719 | model |
 
-The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 8d5f030 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.949 ns late and the acquisition to rest and the lock window. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 20e67d2 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.220 ns late and the acquisition to rest and the lock window. The phase before the release only counts the free-running ring against the reference. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -214,18 +236,18 @@ The reset values start the PLL at 900 MHz in normal mode at reset release, with 
 
 The logic bench (`make logic`, which exits with a failure status when a check fails) runs 27 cases around the loop model, on the plant files in `tests/cases/` that `make plant-cases` writes from the model bench's parameters. Its plant times enable's rise and preset's fall inside the reference cycle and applies the PFD's rule that the first reference and fb edges after enable's rise are compared. The case release_sweep releases the loop at 20 fb phases over the period, at each rate and with each corner's plant, and fails on a first pulse that starts while preset is still high or pairs fb with the far reference edge. The model bench runs the same sweep at its own corner on the parameters that it has just measured, for the row release_sweep_model. Releases with fb near half a period take vctrl outside 0.40 to 0.80 V before clock good. Each of them is listed by corner, rate and phase in `tests/cases/release_outside.json` and printed as a listed miss, `signoff/pending` holds them as release_vctrl_window, and a release that leaves the window and is not on the list fails (`doc/notes/logic-release-enable.md`). Other cases cover a loss of lock in normal, track and hold mode and a rate change from clock good, each followed by a new lock.
 
-`flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 8d5f030.
+`flow/run_flow.py` takes `rtl/` through the kit's stock OpenROAD flow (`make flow`), with the constraints in `flow/constraint.sdc`. The flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) cell corners in one session, with every delay derated by 5 % late and early. The reference is a 20 ns clock and fb a 5.5 ns clock, the fastest band divided by 12 with the dividers' margin. Only Gray-coded counts and the watchdog's flag cross between them, each into a synchroniser, under a 5 ns maximum delay. The bench flow of the sign-off runs the same script and reads its figures from the flow's own reports, and it fails when a report, a corner or the derate is missing (`doc/notes/logic-flow.md`). The figures below come from the flow bench in the CI run of 20e67d2.
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, slow and fast corners, 5 % derate (flow.setup_slack_ns) | 3.396 ns, the fb counter's binary to Gray path at the slow corner |
-| Worst hold slack, slow and fast corners, 5 % derate (flow.hold_slack_ns) | 0.0875 ns, at the fast corner |
+| Worst setup slack, slow and fast corners, 5 % derate (flow.setup_slack_ns) | 3.423 ns, the fb counter's binary to Gray path at the slow corner |
+| Worst hold slack, slow and fast corners, 5 % derate (flow.hold_slack_ns) | 0.0857 ns, at the fast corner |
 | Violations left by the router (flow.route_violations) | 0 |
-| Cell area (flow.area_um2) | 25290 um2 |
-| Block (flow.die_area_um2) | 55310 um2, 235.2 um square, core at 55 % |
-| Cost | 5.5 min of CPU on two threads (cpu_s, 327 s) |
+| Cell area (flow.area_um2) | 25800 um2 |
+| Block (flow.die_area_um2) | 56740 um2, 238.2 um square, core at 55 % |
+| Cost | 4.8 min of CPU on two threads (cpu_s, 285 s) |
 
-`make flow-plot` draws the routed block below from the flow's GDS, here the GDS of the CI run of 8d5f030.
+`make flow-plot` draws the routed block below from the flow's GDS, here the GDS of the CI run of 20e67d2.
 
 ![Routed logic](doc/plots/canlume_logic_layout.png)
 
@@ -272,28 +294,29 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 | `tests/faults/logic_enable_rising_edge.patch` | the PFD's enable registered on the rising reference edge again | logic_bench, through the case release_sweep |
 
-The clean-clone CI run of commit 8d5f030 that made the main table ran on 8 cores with the machine otherwise idle and printed 44 min 18 s of wall time, 181.4 min of CPU in all and 27.8 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 161.5 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 5.5 min (its own figure cpu_s, 327 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 49 s. The rest went to Python, Icarus for the logic bench and the model's logic rows, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 20e67d2 that made the main table ran on 8 cores beside light editing work and printed 36 min 43 s of wall time, 139.5 min of CPU in all and 24.2 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 123.0 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 4.8 min (its own figure cpu_s, 285 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 32 s. The rest went to Python, Icarus for the logic bench, the model's logic rows and its release sweep, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 | Bench | ngspice CPU, min | Runs | What it runs |
 |---|---|---|---|
-| loop | 76.8 | 49 | whole deck 27.8 and its placement pre-run 4.0 at tt; ten-cycle runs 13.4, their pre-runs 4.5 and Kvco pre-runs 4.7; settling runs 13.8 and their pre-runs 0.9; band scans 1.2 and one-band tables 2.0; block decks 4.5 |
-| model | 41.8 | 35 | tuning tables 36.1 (tt 11.1, ss 10.1, ff 14.9); block decks 5.6 |
-| osc | 19.2 | 18 | the row deck at six conditions a corner |
-| wake | 6.9 | 3 | |
-| clkgate | 5.9 | 39 | every opening and close of the logic at 12 phases, and power-on, at each corner |
-| jitter | 4.0 | 13 | at tt alone |
-| jitter, in the fault fixed_current_filter_short | 4.6 | 11 | the jitter bench alone, at tt |
-| pump, in `signoff/canlume.toml` | 1.3 | 38 | six conditions a corner and 20 mismatch samples |
-| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 1.1 | 36 | |
-| All | 161.5 | 243 | |
+| loop | 61.5 | 52 | whole deck 24.2, its placement pre-run 3.0 and its preset, filter and logic decks 0.2 at tt; ten-cycle runs 9.4, their pre-runs 3.3 and Kvco pre-runs 3.2; settling runs 11.3 and their pre-runs 0.7; band scans 1.0 and one-band tables 1.7; block decks 3.5, the edge deck 1.5 of it |
+| model | 29.2 | 36 | tuning tables 25.6 (tt 7.8, ss 7.4, ff 10.4); block decks 3.6, the edge deck 1.3 of it |
+| osc | 14.3 | 18 | the row deck at six conditions a corner |
+| clkgate | 6.6 | 84 | every opening and close of the logic at 12 phases, the bisection rounds, the time-constant probe and power-on, at each corner |
+| wake | 4.5 | 3 | |
+| jitter | 3.2 | 13 | at tt alone |
+| jitter, in the fault fixed_current_filter_short | 2.8 | 12 | the jitter bench alone, at tt |
+| pump, in `signoff/canlume.toml` | 0.5 | 29 | six conditions a corner and 20 mismatch samples |
+| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.5 | 30 | |
+| All | 123.0 | 279 | |
 
-Against the clean-clone CI run of 39eb3e2 (166.0 min of CPU, 149.0 min of it in ngspice), this release changed the whole deck, the clock gate's bench and the logic bench. The other benches ran the same decks, so their moves (the tuning tables by 2.8 min) come from the machine's load.
+Against the clean-clone CI run of 8d5f030 (181.4 min of CPU, 161.5 min of it in ngspice), this release changed the whole deck, the clock gate's bench, the edge deck of both benches and the model bench's release sweep. The benches that ran the same decks took about a quarter less CPU (osc 19.2 to 14.3 min, the tuning tables 36.1 to 25.6 min), so the machine ran faster in this run, and the changes below are read against that.
 
 | Change | CPU, min |
 |---|---|
-| Whole deck at tt, fb placed 1 ns late: C1 at rest 0.32 us later, the deck 0.32 us longer | +6.9 |
-| Clock gate bench with every opening and close, its time step bounded at 16 ps | +1.1 |
-| Logic bench with the release sweep at three corners' plants and the relock cases, in the row's run and in each logic fault | 49 s a run (cpu_s), about 40 s of it the sweep (a run of the sweep alone) |
+| Whole deck at tt, fb placed 0.2 ns late with the first comparison pumping and C1 started at rest under preset: C1 at rest 0.18 us later, the deck 0.18 us longer | 27.8 to 24.2 |
+| Clock gate bench with the bisected phases of every opening and close (45 more runs) | 5.9 to 6.6 |
+| Edge deck, now the PFD into the pump with vctrl's loads in place of the whole core, in the loop and model benches | 2.8 at three corners |
+| Model bench's release sweep at its own corner | about 15 s a corner, in Icarus |
 
 ## Requirements
 

@@ -33,9 +33,24 @@ Runs of `python3 bench/loop.py --corner CORNER --method split` (schematic). The 
 | Level, core and model | 7.432, 7.206 mV (3.0 %) | 6.129, 5.873 mV (4.2 %) | 9.239, 8.691 mV (5.93 %) |
 | in_core_dip | 3.0 % | 4.2 % | 5.93 % |
 
-The row is met at tt and ss and missed at ff, so it stands unmet in `signoff/pending` with its figure.
+On the schematic pump the row is met at tt and ss and missed at ff. On the extracted pump, which the sign-off simulates, it is missed at every corner (below), so it stands unmet in `signoff/pending` with its figures.
 
 The level is where the model is wrong, and the edge deck shows it without the core. There the model's level is 21.2 % high at 0.18 ns of lead and 9.0 % low at 0.58 ns at tt (37.4 % and -9.4 % at ss): the deck's level grows with the lead 17 to 26 % faster than the model's (tt, ss and ff), so 0.5 ns after the reset's end the pump's charge sits on less than c_vctrl, and drawn back to zero lead it ends about 1.3 mV above its start at every corner, a net charge from the switches' edges that the model gives back whole. The core's pulses at 0.37 to 0.40 ns of lead sit where these two errors nearly cancel, which is why tt and ss pass. From 0.5 to 2 ns after the reset's end the core's vctrl also falls at 0.75 to 1.74 mV/ns against 0.25 to 0.51 mV/ns in the model, whose only path is R to C1, so the charge goes on spreading over a few nanoseconds, through something that the lumped c_vctrl and R do not hold (not traced yet).
+
+## On the extracted pump
+
+The clean-clone CI run of 20e67d2 (extracted pump, every other block on its schematic) misses at every corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| c_pulse, q_edge, q_return | 0.662 pF, 2.52 fC, 1.57 fC | 0.640 pF, 1.71 fC, 1.43 fC | 0.681 pF, 2.77 fC, 1.37 fC |
+| Core's first pulse: lead | 379 ps | 398 ps | 367 ps |
+| Dip, core and model | 15.352, 15.259 mV | 13.384, 12.956 mV | 16.884, 17.080 mV |
+| Step back, core and model | 2.299, 2.366 mV | 2.170, 2.233 mV | 2.100, 2.017 mV |
+| Level, core and model | 8.232, 6.913 mV | 6.922, 5.659 mV | 9.720, 8.313 mV |
+| in_core_dip | 16.02 % | 18.25 % | 14.48 % |
+
+The extracted switches draw and give back less charge than the schematic's (a step back of 2.1 to 2.3 mV against 4.6 to 4.9 mV), and the model's level falls 14 to 18 % short of the core's at every corner, where on the schematic pump it fell 3 to 6 % short. The dip and the step back hold to 4 %.
 
 ## Next attempt
 

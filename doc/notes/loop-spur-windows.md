@@ -28,4 +28,14 @@ At tt the sense node's 50 MHz component gives -67.6 dBc through Kvco, within 0.4
 
 Folded over the lock window's cycles, vctrl at tt dips by 6.6 mV within 0.4 ns of the reference edge and is back 0.5 mV above its mean by 1 ns, and moves less than 0.2 mV over the rest of the cycle. The dip is the charge that the pump's switches draw as the reset's overlap starts, about 4.2 fC on the 0.66 pF that a pulse reaches (the pulse fit of the edge deck at tt), and most of it comes back as the reset ends. The ripple's 50 MHz component, and the spur, therefore come from that edge charge's brief excursion, not from a net charge per cycle, which is zero at rest.
 
-The extracted pump's figures stand in the README's results, from the clean-clone CI run that it names.
+## On the extracted pump
+
+The clean-clone CI run of 20e67d2 (extracted pump, every other block on its schematic) gave these figures:
+
+| Corner | Worst spur | Largest step between windows | Floor | vctrl at 50 MHz | sense at 50 MHz | Spur from sense |
+|---|---|---|---|---|---|---|
+| tt (whole deck) | -73.1 dBc | 1.6 dB | -86.7 dBc | 86.98 uV | 35.96 uV | -73.3 dBc |
+| ss (settling run) | -63.3 dBc | 2.0 dB | -78.4 dBc | 213.98 uV | | |
+| ff (settling run) | -65.8 dBc | 0.8 dB | -90.5 dBc | 123.62 uV | | |
+
+Every window moves the spur by 2 dB or less from its neighbour. The extracted pump's switches draw 2.52 fC from vctrl at tt where the schematic's draw 4.19 fC (the edge deck's fit, note "Loop: the model's pump pulse fitted off the core"). The sense node's ripple roughly halves with it, and the spur at tt falls by 5.9 dB, from -67.2 to -73.1 dBc. At ff vctrl's ripple falls by 4.8 dB and the spur by 4.7 dB. At ss vctrl's ripple falls by 4.6 dB but the spur moves by only 0.3 dB, and the edge noise that the fits leave rises from 112.5 to 276.5 fs. That case was not traced, and the floor stays 15 dB below the spur there.
