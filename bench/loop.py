@@ -49,6 +49,20 @@ REST_SPAN = 10
 C1_READ = 2e-9
 # The settling run's relaxation fit before the step starts after the loop's fast transient
 REST_FIT_START = 0.3e-6
+# Nodes of the settling run whose f_ref ripple the spur lines print
+SETTLING_RIPPLE = ("vctrl", "sense")
+# The core's estimated wire loads on the nodes that the settling run holds on transistors
+SETTLING_WIRES = """XCW1 vctrl 0 cparasitic c=40f
+XCW4 fb 0 cparasitic c=15f
+XCW5 up 0 cparasitic c=5f
+XCW6 upb 0 cparasitic c=5f
+XCW7 dn 0 cparasitic c=5f
+XCW8 dnb 0 cparasitic c=5f
+XCW10 vmid 0 cparasitic c=10f
+XCW11 ib_pump 0 cparasitic c=10f
+XCW12 ib_amp 0 cparasitic c=20f
+XCW13 ib_osc 0 cparasitic c=10f
+XCW14 ib_cmp 0 cparasitic c=10f"""
 # The whole deck closes the loop with fb this far after the reference at the PFD's first comparison. Late is the side
 # that an enable raised on the rising reference edge got wrong (doc/notes/loop-whole-deck-placement.md). The first
 # comparison pumps since preset falls before enable rises, and a release 1 ns late lifted C1 by 2.5 mV, more than the
@@ -414,8 +428,9 @@ dowhile window_step lt length(window_checks)
 end"""
 
 
-def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, pole, c_input):
-    """The settling run: PFD, pump, filter, bias and window on transistors, oscillator and dividers behavioural."""
+def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, rail):
+    """The settling run: PFD, pump, filter, bias, window and the V-to-I on transistors, the ring and dividers
+    behavioural and driven from the V-to-I's sense node."""
     vdd = setting.vdd
     volts, values = curve
     # Sample the model's spline every 12.5 mV or closer, held at its end values out to the rails
@@ -428,6 +443,7 @@ def settling_deck(setting, curve, delay, ratio, vctrl, rises, stop, enable_at, p
     cntl = " ".join(f"{volt:.5g}" for volt in points)
     table = " ".join(f"{value:.6e}" for value in freq)
     chain = ROOT / "bench" / "behavioural" / "canlume_chain.spice"
+    saved = "v(ref) v(fb) v(osc) " + " ".join(f"v({node})" for node in SETTLING_RIPPLE) + " v(xfilter.zero) i(vsupply)"
     return f"""
 .include "{chain}"
 vsupply vdd 0 {vdd}
@@ -440,19 +456,22 @@ xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
 xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
 xfilter vctrl 0 canlume_filter
 xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
-xchain vctrl osc fb canlume_chain ratio={ratio // 2} delay={delay:.4e} pole={pole:.4e} vhigh={vdd}
+* wire the V-to-I as canlume_vco does, powered up
+xamp vdd 0 sense vctrl gate ib_amp canlume_opamp
+xsense vdd 0 vdd gate sense rail canlume_vco_vtoi
+* Hold the ring's rail where the running ring puts it, since no bench gives the ring's load on the rail.
+vrail rail 0 {rail:.5f}
+xchain sense osc fb canlume_chain ratio={ratio // 2} delay={delay:.4e} vhigh={vdd}
 .model chain_osc d_osc(cntl_array=[{cntl}] freq_array=[{table}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-* the oscillator's share of the vctrl capacitance, and the divider's input on fb, which the chain leaves out
-cvco vctrl 0 {c_input:.4e}
-cfb fb 0 15f
+{SETTLING_WIRES}
 .ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f}
-.save v(ref) v(fb) v(osc) v(vctrl) v(xfilter.zero) i(vsupply)
+.save {saved}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p {stop:.4e} 0 200p
-wrdata {WAVE} v(ref) v(fb) v(osc) v(vctrl) v(xfilter.zero) i(vsupply)
+wrdata {WAVE} {saved}
 rusage traniter tranpoints trantime
 .endc
 """
@@ -557,7 +576,8 @@ def loop_figures(setting, ratio, step_at, output, zero):
     peak, settle = measure.settling(after, deviation, SETTLED, 0.0)
     tail = ref_edges[-11]
     last = ref_edges.size - 1
-    spur = rest_spur(t, ref_edges, out_edges, {"vctrl": table["v(vctrl)"]}, ratio, last - 2 * CYCLES, last)
+    nodes = {name: table[f"v({name})"] for name in SETTLING_RIPPLE}
+    spur = rest_spur(t, ref_edges, out_edges, nodes, ratio, last - 2 * CYCLES, last)
     return spur | {
         "lock": measure.lock_error(ref_edges, out_edges, ratio, cycles=10),
         "static": static,
@@ -979,48 +999,9 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
             "shape": shape, "params": params}
 
 
-LOAD_DECK = """
-vfilter alone 0 dc 0.6 ac 1
-xalone alone 0 canlume_filter
-vsupply vdd 0 {vdd}
-vcontrol vctrl 0 dc 0.6 ac 1
-rpd pd 0 1k
-rpreset preset 0 1k
-renable enable 0 1k
-rref ref 0 1k
-rfb fb 0 1k
-xbias vdd 0 pd ib_pump ib_amp ib_cmp ib_osc canlume_bias
-xpfd vdd 0 ref fb enable up upb dn dnb late early canlume_pfd
-xpump vdd 0 up upb dn dnb ib_pump ib_amp preset vmid vctrl canlume_pump
-xfilter vctrl 0 canlume_filter
-xwindow vdd 0 pd vctrl ib_cmp vmid hi lo canlume_window
-.control
-ac lin 1 1meg 1meg
-let alone_im = imag(-i(vfilter))
-let blocks_im = imag(-i(vcontrol))
-echo "alone_im = $&alone_im"
-echo "blocks_im = $&blocks_im"
-.endc
-"""
-
-
-def oscillator_input(setting, params):
-    """Capacitance on vctrl that the settling run's chain leaves out: the model's total less the settling run's own."""
-    text = setting.simulate(setting.deck("settling_load", "Load on vctrl of the settling run's blocks", LOAD_DECK), 10)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(alone_im|blocks_im) = (\S+)$", text)}
-    if set(found) != {"alone_im", "blocks_im"}:
-        raise SystemExit("loop: the load deck printed no alone_im or blocks_im")
-    own = params.source["c2"] + (found["blocks_im"] - found["alone_im"]) / (2 * math.pi * 1e6)
-    missing = params.c_vctrl - own
-    if not 0 < missing < params.c_vctrl:
-        raise SystemExit(f"loop: the settling run's blocks load vctrl with {own * 1e15:.0f} fF "
-                         f"against {params.c_vctrl * 1e15:.0f} fF in the whole core")
-    return missing
-
-
-def vtoi_pole(params, vctrl):
-    """The V-to-I pole at vctrl, interpolated between the measured points."""
-    return float(np.interp(vctrl, params.vtoi_vctrl, params.vtoi_pole))
+def vtoi_rail(params, vctrl):
+    """The ring's rail at vctrl with the ring running, interpolated between the rail deck's points."""
+    return float(np.interp(vctrl, params.vtoi_vctrl, params.vtoi_rail))
 
 
 def rest_at_step(setting, params, output_table, step_origin):
@@ -1037,22 +1018,24 @@ def rest_at_step(setting, params, output_table, step_origin):
 
 
 def settling_run(setting, args, vctrl, slope, curve, delay, params):
-    """Settling run with the behavioural oscillator and dividers fitted at this corner, stepped at rest."""
-    pole = vtoi_pole(params, vctrl)
-    c_input = oscillator_input(setting, params)
-    log(f"settling run's chain: V-to-I pole {pole / 1e6:.1f} MHz, {c_input * 1e15:.0f} fF on vctrl for the oscillator")
+    """Settling run with the V-to-I on transistors and the behavioural oscillator and dividers fitted at this corner,
+    stepped at rest."""
+    log(f"settling run: V-to-I on transistors, its rail held at {vtoi_rail(params, vctrl):.4f} V; the model takes "
+        f"the V-to-I pole {model.openloop.vtoi_pole(params, vctrl) / 1e6:.1f} MHz and {params.c_vctrl * 1e12:.3f} pF "
+        "on vctrl from its own block benches")
 
     # Find the chain's Vctrl on the target and the feedback phase there
     def prerun(volts):
-        return settling_deck(setting, curve, delay, args.ratio, volts, [], PRERUN, 1.0, pole, c_input)
+        return settling_deck(setting, curve, delay, args.ratio, volts, [], PRERUN, 1.0, vtoi_rail(params, volts))
     vctrl, fb, _ = tuned_prerun(setting, prerun, vctrl, slope, args.ratio * FREF, "v(osc)", "settling_prerun")
 
     # Run the deck
     step_at = STEP_AT
     stop = step_at + AFTER_STEP
     rises = reference_edges(fb, stop, step_at, STEP)
-    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, stop, fb - 5e-9, pole, c_input)
-    cpu = timed(setting, setting.deck("settling", "Settling run, behavioural oscillator and dividers", text), 120)
+    text = settling_deck(setting, curve, delay, args.ratio, vctrl, rises, stop, fb - 5e-9, vtoi_rail(params, vctrl))
+    cpu = timed(setting, setting.deck("settling", "Settling run, V-to-I on transistors, behavioural ring and dividers",
+                                      text), 120)
     log(f"settling run took {cpu:.0f} s of CPU")
     figures = loop_figures(setting, args.ratio, step_at, "v(osc)", "v(xfilter.zero)")
 
@@ -1246,14 +1229,14 @@ def main():
         emit(f"rest_us = {figures['rest'] * 1e6:.3f}")
         emit(f"rest_c1_moved_mv = {figures['moved'] * 1e3:.4f}")
         if settling:
-            log("the step response comes from the settling run, with behavioural oscillator and dividers fitted at this "
-                "corner from the same block benches as the model")
+            log("the step response comes from the settling run, with the V-to-I on transistors and a behavioural "
+                "oscillator and dividers fitted at this corner from the same block benches as the model")
             emit(f"settling_lock_error_ps = {settling['lock'] * 1e12:.2f}")
             emit(f"settling_static_phase_ps = {abs(settling['static']) * 1e12:.2f}")
     else:
-        log("lock error, spur, static phase and the step response come from the settling run, with behavioural "
-            "oscillator and dividers fitted at this corner from the same block benches as the model; power comes from "
-            "the ten-cycle transistor run")
+        log("lock error, spur, static phase and the step response come from the settling run, with the V-to-I on "
+            "transistors and a behavioural oscillator and dividers fitted at this corner from the same block benches "
+            "as the model; power comes from the ten-cycle transistor run")
         figures = settling
     emit(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     emit(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")

@@ -470,3 +470,80 @@ def test_solver_faults_message_at_a_later_pause():
 def test_solver_faults_timestep_too_small():
     text = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-21: trouble with node xcore.osc\n"
     assert len(loop_bench().solver_faults(text)) == 2
+
+
+# settling deck
+
+def settling_text(bench, rail=0.7612):
+    from types import SimpleNamespace
+    curve = ([0.45, 0.525, 0.6, 0.675, 0.75], [780e6, 840e6, 900e6, 955e6, 1005e6])
+    return bench.settling_deck(SimpleNamespace(vdd=1.2), curve, 700e-12, 18, 0.6, [], 1e-7, 1.0, rail)
+
+
+def instance(text, name):
+    return next(line.split() for line in text.split("\n") if line.split()[:1] == [name])
+
+
+def test_settling_deck_holds_the_vtoi_on_transistors():
+    print("settling deck: op-amp and V-to-I devices as canlume_vco wires them, rail held, ring driven from sense")
+    bench = loop_bench()
+    text = settling_text(bench)
+    assert instance(text, "xamp") == "xamp vdd 0 sense vctrl gate ib_amp canlume_opamp".split()
+    assert instance(text, "xsense") == "xsense vdd 0 vdd gate sense rail canlume_vco_vtoi".split()
+    assert instance(text, "vrail") == "vrail rail 0 0.76120".split()
+    chain = instance(text, "xchain")
+    assert chain[1:5] == ["sense", "osc", "fb", "canlume_chain"]
+    assert "vctrl" not in chain
+
+
+def test_settling_deck_has_no_model_pole_or_load():
+    print("settling deck: no V-to-I pole and no load capacitor from the model, vctrl loaded by its wire alone")
+    bench = loop_bench()
+    text = settling_text(bench)
+    assert "pole" not in text.lower()
+    assert "cvco" not in text
+    loads = [line.split() for line in text.split("\n") if line[:1].lower() == "c" or "cparasitic" in line]
+    assert [line[0] for line in loads if "vctrl" in line[1:3]] == ["XCW1"]
+
+
+def test_settling_deck_keeps_the_core_wire_loads():
+    from pathlib import Path
+    bench = loop_bench()
+    text = settling_text(bench)
+    core = (Path(bench.ROOT) / "netlist" / "canlume_core.spice").read_text()
+    # osc, half and gated are behavioural or absent in the settling run
+    for line in core.split("\n"):
+        fields = line.split()
+        if fields[:1] and fields[0].startswith("XCW") and fields[1] not in ("osc", "half", "gated"):
+            assert f"{fields[0]} {fields[1]} 0 cparasitic {fields[4]}" in text
+
+
+def test_settling_chain_reads_its_control_port_alone():
+    print("canlume_chain: the d_osc reads the control port with no buffer or RC in front of it")
+    from pathlib import Path
+    bench = loop_bench()
+    chain = (Path(bench.ROOT) / "bench" / "behavioural" / "canlume_chain.spice").read_text()
+    header = instance(chain, ".subckt")
+    assert header[1:5] == ["canlume_chain", "control", "osc", "fb"]
+    assert not any(param.startswith("pole=") for param in header)
+    assert instance(chain, "aosc")[1] == "control"
+    elements = [line.split()[0].lower() for line in chain.split("\n") if line.strip() and line.split()[0][0] not in "*."]
+    assert all(name.startswith("a") for name in elements)
+
+
+def test_settling_deck_writes_every_ripple_node():
+    bench = loop_bench()
+    text = settling_text(bench)
+    assert "sense" in bench.SETTLING_RIPPLE and "vctrl" in bench.SETTLING_RIPPLE
+    written = next(line for line in text.split("\n") if line.startswith("wrdata"))
+    saved = next(line for line in text.split("\n") if line.startswith(".save"))
+    for node in bench.SETTLING_RIPPLE:
+        assert f"v({node})" in written.split() and f"v({node})" in saved.split()
+
+
+def test_settling_deck_rail_follows_the_rail_deck():
+    from types import SimpleNamespace
+    bench = loop_bench()
+    params = SimpleNamespace(vtoi_vctrl=[0.45, 0.6, 0.75], vtoi_rail=[0.70, 0.76, 0.82])
+    assert bench.vtoi_rail(params, 0.6) == pytest.approx(0.76)
+    assert bench.vtoi_rail(params, 0.525) == pytest.approx(0.73)

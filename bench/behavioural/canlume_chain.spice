@@ -1,12 +1,8 @@
 * Behavioural oscillator and dividers
-.subckt canlume_chain vctrl osc fb params: ratio=9 delay=300p pole=10e6 vhigh=1.2
+.subckt canlume_chain control osc fb params: ratio=9 delay=300p vhigh=1.2
 
-* V-to-I pole
-* The buffer keeps the RC off vctrl, whose own load is placed beside the chain at the measured value.
-ebuffer drive 0 vctrl 0 1
-rpole drive control 1k
-cpole control 0 {1 / (2 * 3.14159265 * 1000 * pole)}
-
+* oscillator on the V-to-I's output
+* The deck drives control from the transistor V-to-I's sense node, which the d_osc input reads without loading it.
 aosc control dosc chain_osc
 adiv2 dosc dhalf chain_half
 adivn dhalf dfb chain_count
