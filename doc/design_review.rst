@@ -212,6 +212,11 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - serious
      - The pulse terms (c_pulse, q_edge and q_return) are fitted on an edge deck that is not the core: the PFD into the pump with the filter, the window comparators and the V-to-I's input on vctrl, and the core's wire loads. The row judges the worst of the core's dip, its step back at the reset's end and its level 0.5 ns after it, which c_vctrl sets. The row is unmet at ff and stands in ``signoff/pending`` with its figure and the next attempt in the model (``doc/notes/loop-pulse-fit-off-core.md``).
      - The row in_core_dip at tt, ss and ff (bench loop, ten-cycle run), and ``tests/test_loop.py``, in which a fit on inputs with Icp halved or c_vctrl doubled fails the row.
+   * - D3
+     - The settling run took vctrl's load and the V-to-I's pole from the model's own figures, so agree_peak and agree_settle could not see an error in either: c_vctrl doubled moved the model's overshoot by 67 % and both rows still passed.
+     - serious
+     - The settling run keeps the V-to-I on transistors (canlume_opamp and canlume_vco_vtoi with their bias, the ring's rail held where the running ring puts it) and drives only the behavioural ring and dividers from the sense node, so the run's vctrl load and V-to-I response come from transistors and the model's from its own benches. The sense node's 50 MHz component is printed at every corner (``doc/notes/loop-settling-vtoi.md``).
+     - The rows agree_peak and agree_settle at tt, ss and ff (bench loop, settling run); with the model's c_vctrl doubled, agree_peak reads 44.0 % (ss) and 51.9 % (ff) on the run's own wave. ``tests/test_loop.py`` checks that the deck holds the transistor V-to-I and no model pole or load.
    * - D5
      - ref_spur was the 50 MHz bin of one ten-cycle window, and the loop's slow phase wander leaked into it: in one whole deck at tt, sliding the window after rest by a cycle at a time moved the figure from -87.4 to -67.4 dBc.
      - serious

@@ -25,7 +25,7 @@ The main table below gives each row from the clean-clone CI run of commit 20e67d
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, static phase and power are read over those ten cycles, and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
-A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias and window on transistors, and a behavioural oscillator and dividers fitted at the corner from the same block benches as the model. The agreement rows therefore test the PFD, pump and filter against the model, not the oscillator. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
+A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias, window and the oscillator's V-to-I on transistors, and a behavioural ring and dividers fitted at the corner from the same block benches as the model, the ring driven from the V-to-I's sense node (`doc/notes/loop-settling-vtoi.md`). The agreement rows therefore test the PFD, pump, filter, vctrl's load and the V-to-I's response against the model, not the ring. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
 | Row | Limit | tt | ss | ff | Worst | Worst, run of 8d5f030 | Change |
 |---|---|---|---|---|---|---|---|
