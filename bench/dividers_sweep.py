@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rundeck
 
 DECK = rundeck.ROOT / "bench" / "dividers.sp"
-FIGURES = ["ratio_ok", "first_ok", "half_ok", "count1", "half_duty", "delay_ps", "div2_delay_ps", "divn_delay_ps", "power_uw", "power_div2_uw", "power_divn_uw", "power_pd_nw"]
+FIGURES = ["ratio_ok", "first_ok", "half_ok", "count1", "half_duty", "fb_rise_ps", "delay_ps", "div2_delay_ps", "divn_delay_ps", "power_uw", "power_div2_uw", "power_divn_uw", "power_pd_nw"]
 
 # corner, vdd, temp, input frequency, ratios
 PLAN = [("tt", None, None, 900e6, [0, 1, 2, 3])]

@@ -90,8 +90,13 @@ Xbit2 vdd vss d2 ck ckb q2b q2 canlume_divn_flop
 Xbit3 vdd vss d3 ck ckb q3b q3 canlume_divn_flop
 
 * Take fb from the q3 register, so its rising edge is one clock-to-output after half.
-XMPF fb q3b vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ about 25 fF of PFD inputs and wire, near 120 ps edges at ss
-XMNF fb q3b vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 $ about 25 fF of PFD inputs and wire, near 120 ps edges at ss
+* Three inverters turn q3b into fb, tapered and skewed for the rising edge of fb, the only edge the PFD uses. One inverter on q3b gave fb a 60 ps edge at the PFD against 24 ps for the reference, which moves the zero-charge phase.
+XMPF1 fb1 q3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ light load on the flop's slave output, skewed to rise
+XMNF1 fb1 q3b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, the falling edge of fb1 is not timed
+XMPF2 fb2 fb1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ taper near three
+XMNF2 fb2 fb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ taper near three, skewed to fall
+XMPF3 fb fb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ about 25 fF of PFD inputs and wire, 24 ps rise like the reference
+XMNF3 fb fb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=6 $ skewed to rise, falls in about 45 ps at tt
 XCW3 fb vss cparasitic c=5f
 
 .ends canlume_divn

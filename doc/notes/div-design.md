@@ -31,11 +31,11 @@ Bits q2 to q0 count up. The carry out of state 7 sets q3 for one clock, and whil
 | 10 | 1 | 1 to 8 | 16 |
 | 11 | 0 | 0 to 8 | 18 |
 
-No reset is needed. A state from 9 to 15 leaves for a state below 8 within two clocks, and every state below 8 lies on the way to the cycle. fb is taken from the q3 flip-flop through one inverter, so its rising edge follows the rising edge of half by one clock-to-output delay, whatever the ratio. The flip-flops are static transmission-gate master-slave cells (`canlume_divn_flop`), and each next-state function is one complex gate. A NOR of half and pd makes the local clock, which stops high while powered down.
+No reset is needed. A state from 9 to 15 leaves for a state below 8 within two clocks, and every state below 8 lies on the way to the cycle. fb is taken from the q3 flip-flop through three tapered inverters, so its rising edge follows the rising edge of half by one clock-to-output delay and the driver's delay, whatever the ratio. The driver is skewed for the rising edge of fb, the only edge that the PFD uses (`doc/notes/div-fb-driver.md`). The flip-flops are static transmission-gate master-slave cells (`canlume_divn_flop`), and each next-state function is one complex gate. A NOR of half and pd makes the local clock, which stops high while powered down.
 
 ## Device count
 
-`canlume_div2` has 20 transistors. `canlume_divn` has 110 (four flip-flops of 16 and 46 in the clock, logic and output).
+`canlume_div2` has 20 transistors. `canlume_divn` has 114 (four flip-flops of 16 and 50 in the clock, logic and fb driver).
 
 ## Results
 
@@ -43,13 +43,13 @@ All figures come from schematic simulation of the dividers testbench, with a pul
 
 | corner | osc | ratio | count per fb | delay | div2 / divn delay | power |
 |---|---|---|---|---|---|---|
-| tt | 900 MHz | 00 to 11 | 12, 14, 16, 18 | 460 ps | 162 / 298 ps | 82 to 87 uW |
+| tt | 900 MHz | 00 to 11 | 12, 14, 16, 18 | 486 ps | 162 / 324 ps | 85 to 92 uW |
 | ss | 1.8 GHz | 00 to 11 | 12, 14, 16, 18 | 662 ps | 229 / 433 ps | 147 to 156 uW |
 | ff | 400 MHz | 00 to 11 | 12, 14, 16, 18 | 345 ps | 126 / 218 ps | 41 to 43 uW |
 | ss, 1.14 V, -40 C | 1.8 GHz | 11 | 18 | 638 ps | 221 / 418 ps | 146 uW |
 | ff, 1.26 V, 125 C | 400 MHz | 11 | 18 | 377 ps | 137 / 240 ps | 43 uW |
 
-At tt and 900 MHz the divide-by-two draws 47 uW and the counter 35 to 40 uW. The fb rising edge takes 88 ps (10 to 90 %) at tt and 120 ps at ss. Half has a duty cycle of 51 to 56 %. While powered down with osc still running, both cells together draw less than 300 nW at every corner run (the highest at ff, 125 C).
+At tt and 900 MHz the divide-by-two draws 47 uW and the counter 38 to 44 uW. The fb rising edge takes 36 ps (10 to 90 %) at tt. The tt row comes from the fb driver of `doc/notes/div-fb-driver.md`, and the other rows were run with the single fb inverter before it, which added 26 ps less delay at tt and gave fb an 88 ps edge at tt and 120 ps at ss. Half has a duty cycle of 51 to 56 %. While powered down with osc still running, both cells together draw less than 300 nW at every corner run (the highest at ff, 125 C).
 
 The chain still counted correctly at ss with osc at 3.0 GHz (ratios 00 and 11, half duty cycle 60 %) and miscounted at 3.3 GHz (ratio 11). At ff, 1.26 V and 125 C, where the TSPC dynamic nodes leak most, it counted correctly down to 25 MHz, the lowest rate run.
 
