@@ -44,12 +44,12 @@ All figures come from schematic simulation of the dividers testbench, with a pul
 | corner | osc | ratio | count per fb | delay | div2 / divn delay | power |
 |---|---|---|---|---|---|---|
 | tt | 900 MHz | 00 to 11 | 12, 14, 16, 18 | 486 ps | 162 / 324 ps | 85 to 92 uW |
-| ss | 1.8 GHz | 00 to 11 | 12, 14, 16, 18 | 662 ps | 229 / 433 ps | 147 to 156 uW |
-| ff | 400 MHz | 00 to 11 | 12, 14, 16, 18 | 345 ps | 126 / 218 ps | 41 to 43 uW |
-| ss, 1.14 V, -40 C | 1.8 GHz | 11 | 18 | 638 ps | 221 / 418 ps | 146 uW |
-| ff, 1.26 V, 125 C | 400 MHz | 11 | 18 | 377 ps | 137 / 240 ps | 43 uW |
+| ss | 1.8 GHz | 00 to 11 | 12, 14, 16, 18 | 694 ps | 229 / 465 ps | 152 to 164 uW |
+| ff | 400 MHz | 00 to 11 | 12, 14, 16, 18 | 371 ps | 126 / 245 ps | 42 to 46 uW |
+| ss, 1.14 V, -40 C | 1.8 GHz | 11 | 18 | 672 ps | 221 / 452 ps | 151 uW |
+| ff, 1.26 V, 125 C | 400 MHz | 11 | 18 | 403 ps | 137 / 265 ps | 45 uW |
 
-At tt and 900 MHz the divide-by-two draws 47 uW and the counter 38 to 44 uW. The fb rising edge takes 36 ps (10 to 90 %) at tt. The tt row comes from the fb driver of `doc/notes/div-fb-driver.md`, and the other rows were run with the single fb inverter before it, which added 26 ps less delay at tt and gave fb an 88 ps edge at tt and 120 ps at ss. Half has a duty cycle of 51 to 56 %. While powered down with osc still running, both cells together draw less than 300 nW at every corner run (the highest at ff, 125 C).
+At tt and 900 MHz the divide-by-two draws 47 uW and the counter 38 to 44 uW. The fb rising edge takes 36 ps (10 to 90 %) at tt, 47 ps at ss and 61 ps at ff. Half has a duty cycle of 51 to 56 %. While powered down with osc still running, both cells together draw 474 nW at ff, 1.26 V and 125 C, the highest of the corners run, where they drew less than 300 nW before the fb driver (`doc/notes/div-fb-driver.md`).
 
 The chain still counted correctly at ss with osc at 3.0 GHz (ratios 00 and 11, half duty cycle 60 %) and miscounted at 3.3 GHz (ratio 11). At ff, 1.26 V and 125 C, where the TSPC dynamic nodes leak most, it counted correctly down to 25 MHz, the lowest rate run.
 

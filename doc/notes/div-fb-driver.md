@@ -32,6 +32,17 @@ Each candidate was run on a copy of the dividers testbench at tt and ratio 11, w
 
 The driver adds 26 ps of delay and 2 to 5 uW, the most at ratio 00, where fb runs fastest. Every ratio counted right from the first period.
 
+`python3 bench/dividers_sweep.py --corner ss` and `--corner ff` (schematic) gave the rows below, against the figures of `doc/notes/div-design.md` before the change.
+
+| Corner | osc to fb delay, before and after | Power, before and after | fb rise, 10 to 90 %, after | Powered down, after |
+|---|---|---|---|---|
+| ss, 1.8 GHz | 662 and 694 ps | 147 to 156 and 152 to 164 uW | 47 ps | 25 nW |
+| ff, 400 MHz | 345 and 371 ps | 41 to 43 and 42 to 46 uW | 61 ps | -4 nW |
+| ss, 1.14 V, -40 C | 638 and 672 ps | 146 and 151 uW | 40 ps | 16 nW |
+| ff, 1.26 V, 125 C | 377 and 403 ps | 43 and 45 uW | 75 ps | 474 nW |
+
+At ff, 1.26 V and 125 C the powered-down draw is 474 nW against less than 300 nW before. The final stage adds 16 um of device width, whose leakage is the likely cause, and that was not checked. The fb edge at ff is slower than at tt in the bench's reading, and the cause was not traced. The powered-down figure at ff is the bench's average of a current near zero and carries its sign.
+
 The counter's speed is unchanged. With `python3 bench/rundeck.py bench/dividers.sp --corner ss --param fin=3.0e9 --param ratio=3` the chain counted 18 in every period at 3.0 GHz (half duty cycle 60 %) and 10 at 3.3 GHz, as before the change.
 
 ## Zero-charge phase
