@@ -14,6 +14,7 @@ import sys
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -77,6 +78,8 @@ DIVIDER_PATH = [("xdivn.xbit3.s", "rise"), ("xdivn.ck", "rise"), ("half", "rise"
 OFFSET = 0.3e-9
 LATE_CYCLES = 5
 CYCLES = 10
+# Cycles on each side that the zero-charge phase reads, the first of each side
+READ_CYCLES = 3
 # Logic in the whole deck, its sources compiled with the bench's wrapper into the run folder
 LOGIC = "loop_logic"
 LOGIC_INPUTS = ["ref", "logic_rst_n", "fb", "late", "early", "hi", "lo"]
@@ -649,16 +652,21 @@ def whole_placement(setting, vvp, code, vctrl, ratio, maxstep, saved, release_ed
     return first + shift, held, c1_then
 
 
-def preset_rest(setting, held, c1_then):
+def block_figures(setting):
+    """The preset source, the filter and the pump's currents from the block benches, run in the setting's folder."""
+    module = bench_model()
+    # Print the block benches' lines through emit(), since print() writes a line in two parts that the other thread can split
+    module.log = lambda message: emit(f"model: {message}")
+    return module.preset_source(setting), module.filter_values(setting), module.pump_currents(setting)
+
+
+def preset_rest(held, c1_then, preset, resistor):
     """C1's level at which it sits at rest under preset: the level that preset holds vctrl at with C1 on that level.
 
     The vmid follower holds vctrl through its output resistance r, and C1 pulls on vctrl through the filter's R, so the
     held level moves with C1 by s = r / (r + R). One reading h at C1 = c then gives the level c* = (h - s c) / (1 - s)
     at which the held level and C1 agree and no current flows through R.
     """
-    module = bench_model()
-    preset = module.preset_source(setting)
-    resistor = module.filter_values(setting)["r_filter"]
     share = preset["preset_r"] / (preset["preset_r"] + resistor)
     level = (held - share * c1_then) / (1 - share)
     log(f"preset: vctrl held through {preset['preset_r']:.0f} ohm against R {resistor / 1e3:.2f} kohm, so it moves "
@@ -730,6 +738,7 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
     log(f"clock good rose at {rise * 1e6:.3f} us")
     after = np.flatnonzero(ref_edges > rise)
     samples = c1_samples(t, table["v(xcore.xfilter.zero)"], ref_edges[after])
+    vctrl_samples = c1_samples(t, table["v(vctrl)"], ref_edges[after])
     rest = loop.rest_point(samples, REST, REST_SPAN)
     if rest is None and t[-1] < bound - period:
         raise SystemExit(f"loop: the deck ended at {t[-1] * 1e6:.3f} us, before its bound at {bound * 1e6:.3f} us, "
@@ -754,6 +763,7 @@ def whole_figures(setting, ratio, output, release_at, bound=math.inf):
         "vctrl_end": float(np.mean(table["v(vctrl)"][(t > ref_edges[start]) & (t < ref_edges[end])])),
         "start_error": start_error, "start_c1": float(start_samples[-1]), "start_moved": start_moved,
         "start_held": start_held, "clock_good": rise, "rest": ref_edges[start], "moved": moved,
+        "vctrl_moved": float(vctrl_samples[rest + REST_SPAN] - vctrl_samples[rest]),
         "after_window": past, "deck_end": float(t[-1]),
     }
 
@@ -770,12 +780,13 @@ def whole_run(setting, args, code, vctrl):
     maxstep = 1 / (args.ratio * FREF * 50)
     vvp = compile_logic(setting, code, args.logic, args.ratio)
     release_edges = logic_alone(setting, vvp, code, args.ratio)
+    preset, values, currents = block_figures(setting)
 
     # Place the reference, then run from the logic's reset release
     # The product's preset lasts through a bias wait of 64 cycles and the band search, so C1 starts where preset holds
     # vctrl. vctrl starts as in the placement pre-run, since the ring's phase at the release follows its start.
     first, held, c1_then = whole_placement(setting, vvp, code, vctrl, args.ratio, maxstep, saved, release_edges)
-    held = preset_rest(setting, held, c1_then)
+    held = preset_rest(held, c1_then, preset, values["r_filter"])
     release_at = first + (release_edges - 0.5) / FREF
     stop = release_at + args.tail
     rises = reference_edges(first, stop, math.inf, 0.0)
@@ -792,13 +803,39 @@ def whole_run(setting, args, code, vctrl):
         raise SystemExit(f"loop: the whole deck's transient stopped other than at its pauses: {stops[0]}")
     figures = whole_figures(setting, args.ratio, "v(clk_out)", release_at, stop)
     figures["cpu"] = cpu
+    figures["at_rest"] = drift_free_phase(figures, values, currents)
 
     # Print where the deck stopped
     ended = "ran to its bound" if figures["deck_end"] > stop - 1 / FREF else "ended after its lock window"
     log(f"whole deck {ended} at {figures['deck_end'] * 1e6:.4f} us, bound {stop * 1e6:.4f} us")
     emit(f"whole_after_window_ns = {figures['after_window'] * 1e9:.1f}")
     emit(f"whole_stop_us = {figures['deck_end'] * 1e6:.4f}")
+
+    # Print the static phase with C1's drift over the lock window taken out
+    at_rest = figures["at_rest"]
+    log(f"lock window: fb {figures['static'] * 1e12:+.2f} ps late on average, C1 {figures['moved'] * 1e3:+.4f} mV and vctrl "
+        f"{figures['vctrl_moved'] * 1e3:+.4f} mV over {REST_SPAN} cycles, {at_rest['charge'] * 1e15:+.3f} fC net on "
+        f"{values['c1'] * 1e12:.2f} pF and {values['c_vctrl'] * 1e12:.3f} pF, Icp {at_rest['icp'] * 1e6:.2f} uA at "
+        f"{figures['vctrl_end']:.4f} V, so fb {at_rest['phase'] * 1e12:+.2f} ps late at zero charge")
+    emit(f"whole_fb_late_raw_ps = {figures['static'] * 1e12:.2f}")
+    emit(f"whole_drift_phase_ps = {(figures['static'] - at_rest['phase']) * 1e12:.2f}")
+    emit(f"whole_rest_charge_fc = {at_rest['charge'] * 1e15:.4f}")
+    emit(f"whole_icp_ua = {at_rest['icp'] * 1e6:.2f}")
+    emit(f"whole_fb_late_ps = {at_rest['phase'] * 1e12:.2f}")
     return figures
+
+
+def drift_free_phase(figures, values, currents):
+    """The whole deck's static phase with C1's drift over the lock window taken out, with the net charge and the pump
+    current at the lock window's vctrl that it takes."""
+    icp = model.openloop.pump_current(SimpleNamespace(**currents), figures["vctrl_end"])
+    try:
+        charge = float(loop.cycle_charges([0.0, figures["moved"]], [0.0, figures["vctrl_moved"]], values["c1"],
+                                          values["c_vctrl"])[0])
+        phase = loop.drift_corrected_phase(figures["static"], charge, REST_SPAN, icp)
+    except ValueError as error:
+        raise SystemExit(f"loop: the whole deck's static phase at zero charge: {error}") from None
+    return {"phase": phase, "charge": charge, "icp": icp}
 
 
 def whole_start(setting, args, code, vctrl, slope, maxstep, saved):
@@ -954,6 +991,9 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     late = c1_before(ref_edges[3]) - c1_before(min(first, fb))
     early = c1_before(ref_edges[LATE_CYCLES + 3]) - c1_before(ref_edges[LATE_CYCLES])
     faults += loop.correction_faults(late, early)
+    rest = zero_charge(t, zero, table["v(vctrl)"], ref_edges, fb_edges, params)
+    if isinstance(rest, str):
+        faults.append(rest)
     delay = divider_delay(table, fb_edges, osc_edges, half)
 
     # Compare the first pulse with the model's for the same lead
@@ -976,7 +1016,44 @@ def ten_cycle_run(setting, args, code, vctrl, slope, params):
     return {"faults": faults, "late_mv": late * 1e3, "early_mv": early * 1e3, "delay": delay, "cpu": cpu, "vctrl": vctrl,
             "power": measure.average_power(t, table["i(vsupply)"], setting.vdd, ref_edges[1], ref_edges[-1]),
             "kvco": in_core, "kvco_model": kvco_model, "pulse": reading, "pulse_model": modelled, "pulse_errors": errors,
-            "shape": shape, "params": params}
+            "shape": shape, "params": params, "rest": None if isinstance(rest, str) else rest}
+
+
+def zero_charge(t, zero, vctrl, ref_edges, fb_edges, params):
+    """The core's zero-charge phase from the ten-cycle run, or the fault that stops it.
+
+    Each cycle's phase is its fb edge minus its reference edge, both read from the wave, and its net charge is read on
+    C1 and vctrl ahead of the earlier of the two edges. The phase is interpolated between the first READ_CYCLES cycles
+    with the reference late and the first READ_CYCLES with it early. The same is done with C1's steps alone, which
+    count part of each cycle's charge in the next, and C1's steps over every cycle are fitted with that spill as a
+    check that needs no capacitance on vctrl.
+    """
+    try:
+        times, phases = measure.phase_error_series(ref_edges[:CYCLES], fb_edges)
+    except ValueError as error:
+        return f"no phase a cycle: {error}"
+    if times.size != CYCLES or not np.array_equal(times, ref_edges[:CYCLES]):
+        return f"{times.size} of the first {CYCLES} reference edges have an fb edge beside them"
+
+    # Read C1 and vctrl ahead of each cycle's first edge
+    reads = np.minimum(times, times + phases) - C1_READ
+    zero_samples, vctrl_samples = np.interp(reads, t, zero), np.interp(reads, t, vctrl)
+    late = slice(0, READ_CYCLES)
+    early = slice(LATE_CYCLES, LATE_CYCLES + READ_CYCLES)
+    try:
+        charges = loop.cycle_charges(zero_samples, vctrl_samples, params.c1, params.c_vctrl)
+        phase, gain = loop.zero_charge_phase(phases[late], charges[late], phases[early], charges[early])
+        steps = loop.cycle_charges(zero_samples, vctrl_samples, params.c1, 0.0)
+        c1_phase, _ = loop.zero_charge_phase(phases[late], steps[late], phases[early], steps[early])
+        spill_phase, _, spill = loop.spill_fit(phases[:steps.size], steps)
+    except ValueError as error:
+        return f"no zero-charge phase: {error}"
+    tau = params.r_filter * params.c1 * params.c_vctrl / (params.c1 + params.c_vctrl)
+    return {"phase": phase, "gain": gain, "c1_phase": c1_phase, "phases": phases, "charges": charges,
+            "spill_phase": spill_phase, "spill": spill, "spill_rc": math.exp(-(1 / FREF - C1_READ) / tau),
+            "late_phase": float(np.mean(phases[late])), "early_phase": float(np.mean(phases[early])),
+            "late_charge": float(np.mean(charges[late])), "early_charge": float(np.mean(charges[early])),
+            "icp": model.openloop.pump_current(params, float(np.mean(vctrl_samples)))}
 
 
 LOAD_DECK = """
@@ -1174,6 +1251,7 @@ def two_runs(setting, args, code, vctrl, slope, curve, params):
         raise SystemExit("loop: the ten-cycle transistor run shows a wrong count or correction, so no lock figure is given")
     log("ten-cycle run: every feedback period counts right, and C1 moves against the reference's offset")
     in_core_checks(cycles)
+    zero_charge_figures(cycles["rest"])
     failed = []
 
     settling = settling_run(setting.child("settling"), args, vctrl, slope, curve, cycles["delay"], params)
@@ -1184,7 +1262,28 @@ def two_runs(setting, args, code, vctrl, slope, curve, params):
     if not abs(settling["residual"]) < REST:
         failed.append(f"the settling run is {settling['residual'] * 1e3:+.3f} mV from rest at its step, "
                       f"{REST * 1e3:.1f} mV allowed")
+    settling["zero_charge"] = cycles["rest"]["phase"]
     return settling, failed
+
+
+def zero_charge_figures(rest):
+    """Print the ten-cycle run's phase and net charge a cycle on each side, and its zero-charge phase."""
+    log("ten-cycle run, fb late and net charge a cycle: " + ", ".join(
+        f"{phase * 1e12:+.1f} ps {charge * 1e15:+.3f} fC" for phase, charge in zip(rest["phases"], rest["charges"])))
+    log(f"ten-cycle run: {rest['gain'] * 1e6:.2f} uA of charge a second of phase against Icp {rest['icp'] * 1e6:.2f} uA in "
+        f"the model, zero charge with fb {rest['phase'] * 1e12:+.2f} ps late ({rest['c1_phase'] * 1e12:+.2f} ps from "
+        f"C1's steps alone)")
+    emit(f"cycles_late_phase_ps = {rest['late_phase'] * 1e12:.1f}")
+    emit(f"cycles_early_phase_ps = {rest['early_phase'] * 1e12:.1f}")
+    emit(f"cycles_late_charge_fc = {rest['late_charge'] * 1e15:.3f}")
+    emit(f"cycles_early_charge_fc = {rest['early_charge'] * 1e15:.3f}")
+    emit(f"cycles_charge_gain_ua = {rest['gain'] * 1e6:.2f}")
+    emit(f"cycles_c1_only_fb_late_ps = {rest['c1_phase'] * 1e12:.2f}")
+    log(f"ten-cycle run: C1's steps fitted with {rest['spill']:.3f} of each cycle's charge spilling into the next, "
+        f"{rest['spill_rc']:.3f} from R and the capacitance on vctrl")
+    emit(f"cycles_spill_fb_late_ps = {rest['spill_phase'] * 1e12:.2f}")
+    emit(f"cycles_spill = {rest['spill']:.3f}")
+    emit(f"cycles_fb_late_ps = {rest['phase'] * 1e12:.2f}")
 
 
 def main():
@@ -1237,7 +1336,8 @@ def main():
 
     # Print the lock figures: from the whole deck where it ran, else from the settling run
     if figures:
-        log("lock error, spur, static phase and power come from the whole deck")
+        log("lock error, spur, static phase and power come from the whole deck, the static phase with C1's drift over "
+            "the lock window taken out")
         emit(f"cpu_s = {figures['cpu']:.0f}")
         emit(f"start_error_ns = {figures['start_error'] * 1e9:.3f}")
         emit(f"start_c1_moved_mv = {figures['start_moved'] * 1e3:.4f}")
@@ -1249,19 +1349,23 @@ def main():
             log("the step response comes from the settling run, with behavioural oscillator and dividers fitted at this "
                 "corner from the same block benches as the model")
             emit(f"settling_lock_error_ps = {settling['lock'] * 1e12:.2f}")
-            emit(f"settling_static_phase_ps = {abs(settling['static']) * 1e12:.2f}")
+        static = figures["at_rest"]["phase"]
     else:
-        log("lock error, spur, static phase and the step response come from the settling run, with behavioural "
-            "oscillator and dividers fitted at this corner from the same block benches as the model; power comes from "
-            "the ten-cycle transistor run")
+        log("lock error, spur and the step response come from the settling run, with behavioural oscillator and "
+            "dividers fitted at this corner from the same block benches as the model; power comes from the ten-cycle "
+            "transistor run, and the static phase is its zero-charge phase")
         figures = settling
+        static = settling["zero_charge"]
+    if settling:
+        emit(f"settling_static_phase_ps = {abs(settling['static']) * 1e12:.2f}")
+        emit(f"settling_fb_late_ps = {settling['static'] * 1e12:.2f}")
     emit(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     emit(f"lock_error_ps = {figures['lock'] * 1e12:.2f}")
     emit(f"spur_dbc = {figures['spur']:.1f}")
     spur_detail(figures, slope)
     # The row bounds the size of the static phase error; the sign says which edge leads
-    emit(f"static_phase_ps = {abs(figures['static']) * 1e12:.2f}")
-    emit(f"fb_late_ps = {figures['static'] * 1e12:.2f}")
+    emit(f"static_phase_ps = {abs(static) * 1e12:.2f}")
+    emit(f"fb_late_ps = {static * 1e12:.2f}")
     emit(f"power_mw = {figures['power'] * 1e3:.3f}")
 
     # Print the step response and the model's against it

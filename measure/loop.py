@@ -430,3 +430,93 @@ def pulse_readings(t, vctrl, up, dn, fb_edge, ref_edge, half):
     level = start - float(np.interp(end + LEVEL_AFTER, time, wave))
     return {"start": start, "dip": start - float(wave[inside].min()), "step": step, "level": level, "end": end,
             "level_at": end + LEVEL_AFTER - fb_edge}
+
+
+def cycle_charges(zero, vctrl, c1, c_vctrl):
+    """Net charge into the filter between successive readings of C1's node and vctrl, read at the same instants.
+
+    The charge is C1 times the step of its node plus the capacitance on vctrl times the step of vctrl. A pulse's
+    charge lands on vctrl and reaches C1 through R over tens of nanoseconds, so C1's step alone counts part of one
+    cycle's charge in the next.
+    """
+    level = vector("zero", zero, least=2)
+    control = vector("vctrl", vctrl, least=2)
+    same_length(zero=level, vctrl=control)
+    c1, c_vctrl = number("c1", c1), number("c_vctrl", c_vctrl)
+    if not c1 > 0:
+        raise ValueError(f"c1: must be positive, got {c1}")
+    if c_vctrl < 0:
+        raise ValueError(f"c_vctrl: must not be negative, got {c_vctrl}")
+    return c1 * np.diff(level) + c_vctrl * np.diff(control)
+
+
+def zero_charge_phase(late_phases, late_charges, early_phases, early_charges):
+    """Phase at which the pump's net charge a cycle is zero, and the charge a second of phase there.
+
+    Each side holds the measured phase (fb edge minus ref edge) and the net charge of its cycles, the reference late
+    on one side and early on the other. The phase is interpolated on the straight line through the two sides' means,
+    which must lie on either side of zero charge.
+    """
+    sides = {}
+    for side, phases, charges in (("late", late_phases, late_charges), ("early", early_phases, early_charges)):
+        phase = vector(f"{side}_phases", phases)
+        charge = vector(f"{side}_charges", charges)
+        same_length(**{f"{side}_phases": phase, f"{side}_charges": charge})
+        sides[side] = (float(np.mean(phase)), float(np.mean(charge)))
+    (late_phase, late_charge), (early_phase, early_charge) = sides["late"], sides["early"]
+
+    # Interpolate only between the two sides
+    if not late_phase < early_phase:
+        raise ValueError(f"phases: fb must come later with the reference early, got {late_phase:.4g} s late and "
+                         f"{early_phase:.4g} s early")
+    if not late_charge < 0 < early_charge:
+        raise ValueError(f"charges: must be negative with the reference late and positive early, got {late_charge:.4g} "
+                         f"and {early_charge:.4g} C a cycle")
+    gain = (early_charge - late_charge) / (early_phase - late_phase)
+    return late_phase - late_charge / gain, float(gain)
+
+
+def drift_corrected_phase(phase, charge, cycles, current):
+    """Phase at zero net charge from the mean phase over `cycles` in which the pump put `charge` into the filter.
+
+    A net charge Q over n cycles is Q / n a cycle, which a pump of current Icp delivers Q / (n Icp) from its
+    zero-charge phase, fb late for positive charge.
+    """
+    phase, charge, current = number("phase", phase), number("charge", charge), number("current", current)
+    cycles = whole("cycles", cycles, 1)
+    if not current > 0:
+        raise ValueError(f"current: must be positive, got {current}")
+    return phase - charge / (cycles * current)
+
+
+# Shares of a cycle's charge still on vctrl at the next reading that spill_fit() tries
+SPILLS = np.arange(0.0, 0.9 + 1e-9, 0.005)
+
+
+def spill_fit(phases, steps):
+    """Zero-charge phase, step a second of phase and spill from C1's steps alone over cycles that start from rest.
+
+    A pulse's charge lands on vctrl and reaches C1 through R, so a share r of it is still on vctrl at the next reading
+    and reaches C1 as r, r^2 and so on in the later cycles. C1's step in cycle k is then s_k = r s_(k-1) + (1 - r) q_k.
+    For each r of SPILLS the charges q_k are recovered from the steps and fitted by a straight line in the cycle's phase,
+    and the r of least misfit is taken. Fails when that r is the largest tried or the line does not rise.
+    """
+    phase = vector("phases", phases, least=3)
+    step = vector("steps", steps, least=3)
+    same_length(phases=phase, steps=step)
+    if np.ptp(phase) == 0:
+        raise ValueError("phases: all equal, so no line can be fitted")
+    basis = np.column_stack([np.ones_like(phase), phase])
+
+    # Fit the line at every spill
+    fits = []
+    for spill in SPILLS:
+        charge = (step - spill * np.concatenate([[0.0], step[:-1]])) / (1 - spill)
+        coefficients, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+        fits.append((float(np.sum((basis @ coefficients - charge) ** 2)), spill, *coefficients))
+    _, spill, offset, gain = min(fits)
+    if spill == SPILLS[-1]:
+        raise ValueError(f"steps: the least misfit lies at the largest spill tried, {spill:.3f}")
+    if not gain > 0:
+        raise ValueError(f"steps: the charge does not rise with the phase, {gain:.4g} a second")
+    return float(-offset / gain), float(gain), float(spill)

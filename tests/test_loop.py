@@ -470,3 +470,164 @@ def test_solver_faults_message_at_a_later_pause():
 def test_solver_faults_timestep_too_small():
     text = PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07, timestep = 1.25e-21: trouble with node xcore.osc\n"
     assert len(loop_bench().solver_faults(text)) == 2
+
+
+# static phase at rest
+
+C1 = 29e-12
+C_VCTRL = 1e-12
+R_FILTER = 19e3
+ICP = 20e-6
+
+
+def filter_readings(charges, period=20e-9, read_before=2e-9):
+    """C1's node and vctrl read before each pulse of a filter that takes each cycle's charge on vctrl and passes it to C1
+    through R, starting at rest at 0.6 V."""
+    tau = R_FILTER * C1 * C_VCTRL / (C1 + C_VCTRL)
+    zero, vctrl = 0.6, 0.6
+    zeros, vctrls = [zero], [vctrl]
+    for charge in charges:
+        vctrl += charge / C_VCTRL
+        total = C1 * zero + C_VCTRL * vctrl
+        mean = total / (C1 + C_VCTRL)
+        apart = (vctrl - zero) * np.exp(-(period - read_before) / tau)
+        zero, vctrl = mean - apart * C_VCTRL / (C1 + C_VCTRL), mean + apart * C1 / (C1 + C_VCTRL)
+        zeros.append(zero)
+        vctrls.append(vctrl)
+    return np.array(zeros), np.array(vctrls)
+
+
+def ten_cycles(rest_phase=-7e-12):
+    """Phases of five late and five early cycles, fb moving as the loop pulls it, and the filter's readings for a pump
+    that delivers Icp from the given zero-charge phase."""
+    phases = np.concatenate([-0.38e-9 + 12e-12 * np.arange(5), 0.21e-9 + 15e-12 * np.arange(5)])
+    zero, vctrl = filter_readings(ICP * (phases - rest_phase))
+    return phases, zero, vctrl
+
+
+def test_cycle_charges_conserve_the_pump_charge():
+    print("cycle_charges: each cycle's charge from C1 and vctrl, part of it still on vctrl at the reading")
+    charges = np.array([-6e-15, -5e-15, 4e-15, 4e-15, 0.0])
+    zero, vctrl = filter_readings(charges)
+    assert loop.cycle_charges(zero, vctrl, C1, C_VCTRL) == pytest.approx(charges, abs=1e-21)
+    alone = loop.cycle_charges(zero, vctrl, C1, 0.0)
+    assert abs(alone[0] - charges[0]) > 0.3 * abs(charges[0])
+
+
+def test_zero_charge_phase_recovered():
+    print("zero_charge_phase: a pump at rest 7 ps ahead, read from three late and three early cycles")
+    phases, zero, vctrl = ten_cycles(-7e-12)
+    charges = loop.cycle_charges(zero, vctrl, C1, C_VCTRL)
+    late, early = slice(0, 3), slice(5, 8)
+    phase, gain = loop.zero_charge_phase(phases[late], charges[late], phases[early], charges[early])
+    assert phase == pytest.approx(-7e-12, abs=1e-15)
+    assert gain == pytest.approx(ICP, rel=1e-6)
+
+    # C1's steps alone lose the charge still on vctrl and carry the late side's into the first early cycle
+    alone = loop.cycle_charges(zero, vctrl, C1, 0.0)
+    biased, _ = loop.zero_charge_phase(phases[late], alone[late], phases[early], alone[early])
+    assert abs(biased + 7e-12) > 10e-12
+
+
+def test_zero_charge_phase_follows_the_rest_phase():
+    for rest_phase in (-25e-12, 0.0, 18e-12):
+        phases, zero, vctrl = ten_cycles(rest_phase)
+        charges = loop.cycle_charges(zero, vctrl, C1, C_VCTRL)
+        phase, _ = loop.zero_charge_phase(phases[:5], charges[:5], phases[5:9], charges[5:9])
+        assert phase == pytest.approx(rest_phase, abs=1e-15)
+
+
+def test_drift_corrected_phase_known_answer():
+    print("drift_corrected_phase: C1 and vctrl up 0.1 mV over ten cycles with fb 12 ps late")
+    zero = np.array([0.6, 0.6001])
+    vctrl = np.array([0.6003, 0.6004])
+    charge = float(loop.cycle_charges(zero, vctrl, C1, C_VCTRL).sum())
+    assert charge == pytest.approx(3e-15, rel=1e-6)
+    # 3 fC over ten cycles is 0.3 fC a cycle, which 20 uA delivers in 15 ps
+    assert loop.drift_corrected_phase(12e-12, charge, 10, ICP) == pytest.approx(-3e-12, abs=1e-18)
+    assert loop.drift_corrected_phase(12e-12, -charge, 10, ICP) == pytest.approx(27e-12, abs=1e-18)
+    assert loop.drift_corrected_phase(12e-12, 0.0, 10, ICP) == 12e-12
+
+
+@pytest.mark.parametrize("zero, vctrl, c1, c_vctrl, message", [
+    ([0.6, 0.61], [0.6, 0.61, 0.62], C1, C_VCTRL, "unequal"),
+    ([0.6], [0.6], C1, C_VCTRL, "at least 2"),
+    ([0.6, np.nan], [0.6, 0.6], C1, C_VCTRL, "non-finite"),
+    ([0.6, 0.61], [0.6, 0.61], 0.0, C_VCTRL, "c1: must be positive"),
+    ([0.6, 0.61], [0.6, 0.61], C1, -1e-12, "c_vctrl: must not be negative"),
+    ("garbled", [0.6, 0.61], C1, C_VCTRL, "numeric"),
+])
+def test_cycle_charges_garbled(zero, vctrl, c1, c_vctrl, message):
+    with pytest.raises(ValueError, match=message):
+        loop.cycle_charges(zero, vctrl, c1, c_vctrl)
+
+
+@pytest.mark.parametrize("late_phases, late_charges, early_phases, early_charges, message", [
+    ([-0.3e-9], [-6e-15], [0.3e-9], [-1e-15], "must be negative with the reference late and positive early"),
+    ([-0.3e-9], [1e-15], [0.3e-9], [6e-15], "must be negative with the reference late and positive early"),
+    ([-0.3e-9], [-6e-15], [0.3e-9], [0.0], "must be negative with the reference late and positive early"),
+    ([0.3e-9], [-6e-15], [-0.3e-9], [6e-15], "fb must come later"),
+    ([-0.3e-9, -0.29e-9], [-6e-15], [0.3e-9], [6e-15], "unequal"),
+    ([], [], [0.3e-9], [6e-15], "at least 1"),
+    ([-0.3e-9], [-6e-15], [np.inf], [6e-15], "non-finite"),
+    ([-0.3e-9], [-6e-15], [[0.3e-9]], [6e-15], "1-D"),
+])
+def test_zero_charge_phase_garbled(late_phases, late_charges, early_phases, early_charges, message):
+    with pytest.raises(ValueError, match=message):
+        loop.zero_charge_phase(late_phases, late_charges, early_phases, early_charges)
+
+
+@pytest.mark.parametrize("phase, charge, cycles, current, message", [
+    (12e-12, 3e-15, 10, 0.0, "current: must be positive"),
+    (12e-12, 3e-15, 10, -20e-6, "current: must be positive"),
+    (12e-12, 3e-15, 0, ICP, "cycles: must be at least 1"),
+    (12e-12, 3e-15, 2.5, ICP, "whole number"),
+    (np.nan, 3e-15, 10, ICP, "phase: non-finite"),
+    (12e-12, None, 10, ICP, "charge: not a number"),
+    (12e-12, [3e-15], 10, ICP, "charge: expected a scalar"),
+])
+def test_drift_corrected_phase_garbled(phase, charge, cycles, current, message):
+    with pytest.raises(ValueError, match=message):
+        loop.drift_corrected_phase(phase, charge, cycles, current)
+
+
+def test_spill_fit_recovers_the_rest_phase_from_c1_alone():
+    print("spill_fit: C1's steps alone over nine cycles from rest, the spill fitted")
+    phases, zero, vctrl = ten_cycles(-7e-12)
+    steps = loop.cycle_charges(zero, vctrl, C1, 0.0)
+    phase, gain, spill = loop.spill_fit(phases[:9], steps[:9])
+    tau = R_FILTER * C1 * C_VCTRL / (C1 + C_VCTRL)
+    assert spill == pytest.approx(np.exp(-18e-9 / tau), abs=0.005)
+    assert phase == pytest.approx(-7e-12, abs=0.2e-12)
+    assert gain == pytest.approx(ICP * C1 / (C1 + C_VCTRL), rel=0.01)
+
+
+def test_spill_fit_without_spill():
+    phases = np.array([-0.38e-9, -0.35e-9, -0.3e-9, 0.2e-9, 0.25e-9])
+    phase, gain, spill = loop.spill_fit(phases, ICP * (phases - 4e-12))
+    assert spill == 0.0
+    assert phase == pytest.approx(4e-12, abs=1e-18)
+    assert gain == pytest.approx(ICP)
+
+
+@pytest.mark.parametrize("phases, steps, message", [
+    ([-0.3e-9, 0.3e-9], [-6e-15, 6e-15], "at least 3"),
+    ([-0.3e-9, 0.0, 0.1e-9, 0.3e-9], [-6e-15, 0.0, 6e-15], "unequal"),
+    ([0.3e-9, 0.3e-9, 0.3e-9], [-6e-15, 0.0, 6e-15], "all equal"),
+    ([-0.3e-9, 0.0, 0.3e-9], [6e-15, 0.0, -6e-15], "does not rise"),
+    ([-0.3e-9, 0.0, 0.3e-9], [-6e-15, np.nan, 6e-15], "non-finite"),
+])
+def test_spill_fit_garbled(phases, steps, message):
+    with pytest.raises(ValueError, match=message):
+        loop.spill_fit(phases, steps)
+
+
+def test_spill_fit_beyond_the_spills_tried():
+    print("spill_fit: steps that keep 97 % of each charge for later cycles")
+    phases = np.array([-0.38e-9, -0.36e-9, -0.3e-9, 0.2e-9, 0.25e-9, 0.3e-9])
+    steps, held = [], 0.0
+    for charge in ICP * phases:
+        held = 0.97 * held + 0.03 * charge
+        steps.append(held)
+    with pytest.raises(ValueError, match="largest spill tried, 0.900"):
+        loop.spill_fit(phases, steps)

@@ -228,3 +228,82 @@ def test_whole_figures_fails_without_ten_cycles_before_the_release(tmp_path):
     write_wave(tmp_path, 1.2e-6)
     with pytest.raises(SystemExit, match="5 reference edges before preset falls, 11 needed"):
         bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.1e-6, 1.2e-6)
+
+
+# static phase at rest
+
+def test_whole_figures_reads_vctrl_over_the_lock_window(tmp_path):
+    bench = loop_bench()
+    ref, end = window_end(tmp_path)
+    write_wave(tmp_path, ref[end] + 15e-9)
+    figures = bench.whole_figures(whole_setting(tmp_path), 18, "v(clk_out)", 0.25e-6, 1.2e-6)
+    assert figures["vctrl_moved"] == pytest.approx(figures["moved"], rel=1e-9)
+
+
+def test_drift_free_phase_known_answer():
+    print("drift_free_phase: fb 12 ps late while C1 and vctrl rise 0.1 mV over the lock window")
+    bench = loop_bench()
+    figures = {"static": 12e-12, "moved": 1e-4, "vctrl_moved": 1e-4, "vctrl_end": 0.6}
+    values = {"c1": 29e-12, "c_vctrl": 1e-12}
+    currents = {"pump_vctrl": [0.0, 1.2], "i_up": [19e-6, 19e-6], "i_dn": [21e-6, 21e-6]}
+    at_rest = bench.drift_free_phase(figures, values, currents)
+    # 3 fC over ten cycles from a 20 uA pump is 15 ps
+    assert at_rest["icp"] == pytest.approx(20e-6)
+    assert at_rest["charge"] == pytest.approx(3e-15, rel=1e-9)
+    assert at_rest["phase"] == pytest.approx(-3e-12, abs=1e-18)
+    figures["moved"] = math.nan
+    with pytest.raises(SystemExit, match="zero charge: zero: non-finite"):
+        bench.drift_free_phase(figures, values, currents)
+
+
+def ten_cycle_wave(rest_phase, c1=29e-12, c_vctrl=1e-12, icp=20e-6, tau=18e-9):
+    """Reference and fb edges of the ten-cycle run, fb drifting from where the reference was placed, and C1 and vctrl
+    stepping once a cycle with the charge of a pump at rest at rest_phase, part of it left on vctrl at each reading."""
+    k = np.arange(11)
+    placed = 100e-9 + k * PERIOD
+    ref = placed + np.where(k < 5, 0.38e-9, -0.22e-9)
+    fb = placed + 9e-12 * k ** 1.5
+    phases = fb - ref
+    first = np.minimum(ref, fb)
+    t = np.arange(0, 330e-9, 10e-12)
+    zero, vctrl = np.full_like(t, 0.6), np.full_like(t, 0.6)
+    level, control = 0.6, 0.6
+    for index in range(10):
+        control += icp * (phases[index] - rest_phase) / c_vctrl
+        after = t > first[index] + 0.5e-9
+        held = after & (t <= first[index + 1] - 1e-9)
+        total = (c1 * level + c_vctrl * control) / (c1 + c_vctrl)
+        apart = (control - level) * np.exp(-(t[held] - first[index]) / tau)
+        zero[held] = total - apart * c_vctrl / (c1 + c_vctrl)
+        vctrl[held] = total + apart * c1 / (c1 + c_vctrl)
+        zero[after & ~held], vctrl[after & ~held] = zero[held][-1], vctrl[held][-1]
+        level, control = zero[held][-1], vctrl[held][-1]
+    params = SimpleNamespace(c1=c1, c_vctrl=c_vctrl, r_filter=tau * (c1 + c_vctrl) / (c1 * c_vctrl), pump_vctrl=[0.0, 1.2],
+                             i_up=[icp, icp], i_dn=[icp, icp])
+    return t, zero, vctrl, ref, fb, params
+
+
+def test_zero_charge_reads_the_phases_from_the_edges():
+    print("zero_charge: fb drifting off its placed edge, a pump at rest 6 ps ahead")
+    bench = loop_bench()
+    t, zero, vctrl, ref, fb, params = ten_cycle_wave(-6e-12)
+    rest = bench.zero_charge(t, zero, vctrl, ref, fb, params)
+    assert rest["phases"] == pytest.approx(fb[:10] - ref[:10], abs=1e-18)
+    assert rest["phase"] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert rest["gain"] == pytest.approx(20e-6, rel=1e-3)
+    assert abs(rest["c1_phase"] + 6e-12) > 10e-12
+    assert rest["spill"] == pytest.approx(rest["spill_rc"], abs=0.01)
+    assert rest["spill_phase"] == pytest.approx(-6e-12, abs=1.5e-12)
+
+    # The phases placed on the reference, without the drift, miss it
+    assumed = np.where(np.arange(10) < 5, -0.38e-9, 0.22e-9)
+    placed, _ = loop.zero_charge_phase(assumed[:3], rest["charges"][:3], assumed[5:8], rest["charges"][5:8])
+    assert abs(placed + 6e-12) > 10e-12
+
+
+def test_zero_charge_fails_without_an_fb_edge():
+    bench = loop_bench()
+    t, zero, vctrl, ref, fb, params = ten_cycle_wave(0.0)
+    assert "have an fb edge beside them" in bench.zero_charge(t, zero, vctrl, ref, fb[:6], params)
+    flat = np.full_like(t, 0.6)
+    assert bench.zero_charge(t, flat, flat, ref, fb, params).startswith("no zero-charge phase: charges")
