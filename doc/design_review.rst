@@ -217,6 +217,11 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - serious
      - The settling run keeps the V-to-I on transistors (canlume_opamp and canlume_vco_vtoi with their bias, the ring's rail held where the running ring puts it) and drives only the behavioural ring and dividers from the sense node, so the run's vctrl load and V-to-I response come from transistors and the model's from its own benches. The sense node's 50 MHz component is printed at every corner (``doc/notes/loop-settling-vtoi.md``).
      - The rows agree_peak and agree_settle at tt, ss and ff (bench loop, settling run); with the model's c_vctrl doubled, agree_peak reads 44.0 % (ss) and 51.9 % (ff) on the run's own wave. ``tests/test_loop.py`` checks that the deck holds the transistor V-to-I and no model pole or load.
+   * - D4
+     - The static phase was not read at rest. At ss and ff it was the settling run's last ten cycles, 1.6 us after the step, where the model was still 5 to 17 ps from its own static phase, and that run's fb was a 40 ps behavioural edge that left out the divider's slow fb edge. At tt the whole deck's rest test allowed about 14 ps of drift against the 20 ps row.
+     - serious (stretch row)
+     - At tt the whole deck's lock-window phase is corrected by C1's and vctrl's remaining drift over the window (the net charge over Icp); at every corner the ten-cycle run gives the whole core's zero-charge phase, interpolated between its late and early cycles from each cycle's charge on C1 and vctrl. The row reads the first at tt and the second at ss and ff, each with its sign (``doc/notes/loop-static-phase-at-rest.md``). The next attempt on the circuit is the divider's three-inverter fb driver (``doc/notes/div-fb-driver.md``). The vctrl-side dummies stay in ``signoff/pending``, since they need the drawn pump redrawn.
+     - The stretch row static_phase at tt, ss and ff (bench loop), and ``tests/test_loop.py`` (a known zero-charge phase and a known drift correction recovered from synthetic cycles).
    * - D5
      - ref_spur was the 50 MHz bin of one ten-cycle window, and the loop's slow phase wander leaked into it: in one whole deck at tt, sliding the window after rest by a cycle at a time moved the figure from -87.4 to -67.4 dBc.
      - serious
