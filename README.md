@@ -23,9 +23,9 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 The main table below gives each row from the clean-clone CI run of commit 20e67d2 (`.ci/run`, 2026-12-25), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 8d5f030, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
-The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error, static phase and power are read over those ten cycles, and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
+The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error and power are read over those ten cycles, the static phase over the same cycles with C1's and vctrl's remaining drift taken out (the net charge over Icp), and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
-A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias, window and the oscillator's V-to-I on transistors, and a behavioural ring and dividers fitted at the corner from the same block benches as the model, the ring driven from the V-to-I's sense node (`doc/notes/loop-settling-vtoi.md`). The agreement rows therefore test the PFD, pump, filter, vctrl's load and the V-to-I's response against the model, not the ring. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
+A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and, from the ten-cycle run, static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias, window and the oscillator's V-to-I on transistors, and a behavioural ring and dividers fitted at the corner from the same block benches as the model, the ring driven from the V-to-I's sense node (`doc/notes/loop-settling-vtoi.md`). The agreement rows therefore test the PFD, pump, filter, vctrl's load and the V-to-I's response against the model, not the ring. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. From each cycle's charge on C1 and vctrl on both sides it also gives the whole core's zero-charge phase, the static phase that the row reads at ss and ff (`doc/notes/loop-static-phase-at-rest.md`). It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
 | Row | Limit | tt | ss | ff | Worst | Worst, run of 8d5f030 | Change |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ A whole deck that settles, steps and settles again would pass 30 minutes of CPU 
 | clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
 | release_sweep_model | at most 0 checks | 0 | 0 | 0 | 0 |  |  |
 
-The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock, spur and static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time, drift and its release sweep, and the jitter bench at tt for jitter. Against the run of 8d5f030, the logic now releases preset before it raises the PFD's enable, so the whole deck's first comparison pumps, and the deck closes the loop with fb 0.2 ns late and starts C1 at rest under preset. Its figures at tt moved with it: lock error from 1.24 to 2.73 ps and static phase from 1.91 to 12.51 ps, over a lock window that now starts at 1.397 us. ref_spur is now the worst of the eleven ten-cycle windows across the twenty cycles at rest, each with its drift fitted out, and at ss it moved from -59.4 to -63.3 dBc. in_core_dip now judges the model's dip, step back and level against pulse terms fitted off the core, and it misses at every corner (16.02, 18.25 and 14.48 %), from the level. It stands in `signoff/pending` with its figure. The clock gate's row is judged at the bisected phases as well, on the mended gate, and the model bench's release sweep has a row of its own, release_sweep_model, with no failed check at any corner. The settling run at ss gave 3.78 ps of lock error against 3.47 ps and agree_settle 5.2 % against 4.0 %, with the deck's text in `bench/loop.py` unchanged, and the cause was not traced. The flow's slack moved by 0.027 and -0.002 ns. Every other figure repeats that of 8d5f030.
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock and spur, the whole deck at tt and the ten-cycle runs at ss and ff for static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time, drift and its release sweep, and the jitter bench at tt for jitter. Against the run of 8d5f030, the logic now releases preset before it raises the PFD's enable, so the whole deck's first comparison pumps, and the deck closes the loop with fb 0.2 ns late and starts C1 at rest under preset. Its figures at tt moved with it: lock error from 1.24 to 2.73 ps and static phase from 1.91 to 12.51 ps, over a lock window that now starts at 1.397 us. ref_spur is now the worst of the eleven ten-cycle windows across the twenty cycles at rest, each with its drift fitted out, and at ss it moved from -59.4 to -63.3 dBc. in_core_dip now judges the model's dip, step back and level against pulse terms fitted off the core, and it misses at every corner (16.02, 18.25 and 14.48 %), from the level. It stands in `signoff/pending` with its figure. The clock gate's row is judged at the bisected phases as well, on the mended gate, and the model bench's release sweep has a row of its own, release_sweep_model, with no failed check at any corner. The settling run at ss gave 3.78 ps of lock error against 3.47 ps and agree_settle 5.2 % against 4.0 %, with the deck's text in `bench/loop.py` unchanged, and the cause was not traced. The flow's slack moved by 0.027 and -0.002 ns. Every other figure repeats that of 8d5f030.
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -173,7 +173,7 @@ Each block is one hand-written subcircuit in `netlist/`. The figures come from t
 | canlume_filter | 19 kohm rppd in series with 29 pF, 0.1 pF shunt cap_cmim | zero at 289 kHz | |
 | canlume_vco | V-to-I (op-amp, PMOS, 3 kohm rppd), filtered fixed current with the settle bypass, three-stage starved ring, 5-bit cap_cmim bank | 900 MHz at band 26, Kvco 601 MHz/V, V-to-I pole 26 MHz, 2.6 mW | `make osc`, `make tuning`, `make vtoi`, `make wake`, `make jitter` |
 | canlume_div2 | TSPC divider by 2 | counts to 3.0 GHz at ss | `make dividers` |
-| canlume_divn | self-starting synchronous divider by 6 to 9 | osc to fb delay 460 ps, 82 to 87 uW with div2 | `make dividers` |
+| canlume_divn | self-starting synchronous divider by 6 to 9, fb driven through three tapered inverters | osc to fb delay 486 ps, fb rising in 36 ps (10 to 90 %), 85 to 92 uW with div2 | `make dividers` |
 | canlume_window | rppd ladder at 0.375, 0.5 and 0.625 of vdd, two comparators with hysteresis | trips at 0.439/0.459 V and 0.741/0.759 V, 30 uW | `make window` |
 | canlume_pfd | two sg13g2_dfrbp_2 with a NAND reset through a two-stage delay chain, switch drives from Q, samplers clocked through RC delays | reset pulse 430 ps (311 ps at ff, 606 ps at ss), charge slope 1.08 of Icp through zero, 43 uW | `make pfd`, `make pfdpump` |
 | canlume_clkgate | two retiming flip-flops on osc whose latches hold through clocked inverters, latch and AND; rst_n clears only the first flop and the close goes through the second, the whole gate is cleared at once while pd is high and at power-on by its own supply-level detector | no runt for any opening or close of the logic at 12 phases or at the phases where its first or last pulse steps (bisected to 0.01 ps), none at power-on, shortest pulse 0.48 of a period, resolving stage's time constant 43.5 ps (55.2 ps at ss), 0.5 nA in power-down (3.4 uA before its detector got a foot switched by pd) | `make clkgate` |
