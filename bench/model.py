@@ -469,15 +469,22 @@ POINTS
 """
 
 
+# The V-to-I has more than one pole, so its lag near the loop's crossover exceeds that of a single pole at its -3 dB
+# frequency (12.8 degrees at 2.5 MHz at ss, against 8.9 for a pole at 16 MHz). The model takes the single pole that
+# gives the measured lag at PHASE_AT, inside the loop's 1.5 to 2.5 MHz bandwidth.
+PHASE_AT = 2e6
 VTOI_POINT = """alterparam vc={volts}
 alterparam rail_dc={rail}
 reset
 ac dec 100 10k 1g
 let gain = db(i(vrail))
+let lag = -ph(i(vrail))
 meas ac gain_dc find gain at=10k
 let corner = gain_dc - 3
 meas ac pole when gain=$&corner
-echo "pole_{name} = $&pole"
+meas ac delay find lag at={phase_at}
+echo "corner_{name} = $&pole"
+echo "lag_{name} = $&delay"
 destroy all
 """
 
@@ -486,15 +493,22 @@ def vtoi_pole(setting):
     """The V-to-I's closed-loop pole, Vctrl to ring current, with the rail held where the running ring puts it."""
     rails = vtoi_rails(setting)
     run = child(setting, "vtoi")
-    steps = "".join(VTOI_POINT.format(volts=point, rail=f"{rail:.5f}", name=round(point * 100))
+    steps = "".join(VTOI_POINT.format(volts=point, rail=f"{rail:.5f}", name=round(point * 100), phase_at=f"{PHASE_AT:g}")
                     for point, rail in zip(WINDOW, rails))
     body = VTOI_DECK.replace("POINTS", steps).replace("RAIL", f"{rails[1]:.5f}")
     text = run.simulate(run.deck("vtoi", "V-to-I pole", body), 10)
-    names = [f"pole_{round(point * 100)}" for point in WINDOW]
-    found = figures(text, names, "the V-to-I deck")
-    poles = [found[name] for name in names]
-    log("V-to-I pole " + ", ".join(f"{pole / 1e6:.1f} MHz at {point} V (rail {rail:.3f} V)"
-                                   for pole, point, rail in zip(poles, WINDOW, rails)))
+    keys = [round(point * 100) for point in WINDOW]
+    found = figures(text, [f"{kind}_{key}" for key in keys for kind in ("corner", "lag")], "the V-to-I deck")
+
+    # Take the single pole with the measured lag at PHASE_AT
+    lags = [found[f"lag_{key}"] for key in keys]
+    if not all(0 < lag < math.pi / 2 for lag in lags):
+        raise SystemExit(f"model: the V-to-I deck gave lags of {lags} rad at {PHASE_AT:g} Hz, outside 0 to 90 degrees")
+    poles = [PHASE_AT / math.tan(lag) for lag in lags]
+    log("V-to-I pole " + ", ".join(
+        f"{pole / 1e6:.1f} MHz at {point} V ({math.degrees(lag):.1f} deg at {PHASE_AT / 1e6:g} MHz, "
+        f"-3 dB at {found[f'corner_{key}'] / 1e6:.1f} MHz, rail {rail:.3f} V)"
+        for pole, lag, key, point, rail in zip(poles, lags, keys, WINDOW, rails)))
     return {"vtoi_pole": poles, "vtoi_vctrl": list(WINDOW), "vtoi_rail": rails}
 
 

@@ -17,7 +17,7 @@ The model is a sampled description of the canlume loop that steps once per refer
 | r_filter, c1 | filter resistor and integrating capacitor | AC run of canlume_filter alone at 500 kHz |
 | c_vctrl | every capacitance on vctrl, C2 included | AC run of canlume_core at 1 MHz, less the filter's R and C1 branch |
 | c_pulse, q_edge, q_return | the capacitance that one pump pulse reaches on vctrl, the charge that the switches' edges draw from vctrl as the pulse starts, and the charge that they give back as the reset ends | the PFD into the pump with the filter, the window comparators and the V-to-I's input on vctrl, placed and wired as in canlume_core and driven by the bench, two down pulses of about 0.2 and 0.6 ns lead from rest at 0.6 V |
-| vtoi_pole | the V-to-I's closed-loop pole at 0.45, 0.6 and 0.75 V | AC run of the op-amp and canlume_vco_vtoi, Vctrl to ring current |
+| vtoi_pole | the single pole that gives the V-to-I's closed-loop lag at 2 MHz, at 0.45, 0.6 and 0.75 V | AC run of the op-amp and canlume_vco_vtoi, Vctrl to ring current |
 | preset_r, vmid | source resistance and voltage that drive vctrl while preset is high | AC run of the pump and window with preset high |
 | trip_lo, trip_hi and their releases | window comparator trips | slow Vctrl ramp through the window |
 
