@@ -21,46 +21,46 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit 20e67d2 (`.ci/run`, 2026-12-25), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 8d5f030, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit 6cb1ed2 (`.ci/run`, 2026-12-25), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 20e67d2, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error and power are read over those ten cycles, the static phase over the same cycles with C1's and vctrl's remaining drift taken out (the net charge over Icp), and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
 A whole deck that settles, steps and settles again would pass 30 minutes of CPU at every corner, so the step response comes from the specification's two runs at every corner, tt included, as do lock error, spur and, from the ten-cycle run, static phase at ss and ff (`doc/notes/loop-cpu-time.md`). The settling run has the PFD, pump, filter, bias, window and the oscillator's V-to-I on transistors, and a behavioural ring and dividers fitted at the corner from the same block benches as the model, the ring driven from the V-to-I's sense node (`doc/notes/loop-settling-vtoi.md`). The agreement rows therefore test the PFD, pump, filter, vctrl's load and the V-to-I's response against the model, not the ring. Its reference steps by 1 ns at 1.2 us, only at rest: C1's end value is fitted from its relaxation before the step with R x C1, and the bench fails when C1 is 0.1 mV or more from it at the step. The model starts on its own lock plus that distance, with the run's phase before the step, and is told nothing from after the step or from the pre-runs (`doc/notes/loop-rest-at-step.md`). The ten-cycle run has every block on transistors, its reference 0.3 ns late and then early, placed inside the run on an fb edge after a pause with the PFD disabled (`doc/notes/loop-ten-cycle-placement.md`), and checks the divider's count and the sign of the correction. From each cycle's charge on C1 and vctrl on both sides it also gives the whole core's zero-charge phase, the static phase that the row reads at ss and ff (`doc/notes/loop-static-phase-at-rest.md`). It also checks two parts of the model against the core, each to 5 %. in_core_kvco compares the Kvco over 30 mV. in_core_dip compares the first pump pulse on vctrl (its dip, its step back at the reset's end and its level 0.5 ns after that), with the model's pulse terms fitted on an edge deck that is not the core (`doc/notes/loop-in-core-checks.md`, `doc/notes/loop-pulse-fit-off-core.md`). Every loop deck starts the ring and the dividers in a defined state, so no start depends on the operating point that the solver happens to find (`doc/notes/loop-deck-start.md`).
 
-| Row | Limit | tt | ss | ff | Worst | Worst, run of 8d5f030 | Change |
+| Row | Limit | tt | ss | ff | Worst | Worst, run of 20e67d2 | Change |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 600 MHz | 390.6 | 298.59 | 512 | 512 | 512 | +0 |
 | range_high | at least 900 MHz | 1239.68 | 1012.7 | 1529.26 | 1012.7 | 1012.7 | +0 |
 | band_overlap | at least 30 % | 55 | 53.84 | 57.53 | 53.84 | 53.84 | +0 |
 | pump_mismatch | at most 5 % | 0.0269 | 0.0267 | 0.0283 | 0.0283 | 0.0283 | +0 |
 | pump_mismatch_samples | at most 5 % | 1.8222 |  |  | 1.8222 | 1.8222 | +0 |
-| lock_typical | at most 25 ps | 2.73 |  |  | 2.73 | 1.24 | +1.49 |
-| lock | at most 25 ps | 2.73 | 3.78 | 1.33 | 3.78 | 3.47 | +0.31 |
-| ref_spur | at most -35 dBc | -73.1 | -63.3 | -65.8 | -63.3 | -59.4 | -3.9 |
-| power | at most 20 mW | 3.579 |  |  | 3.579 | 3.573 | +0.006 |
-| agree_peak | at most 20 % | 3.7 | 6 | 3.5 | 6 | 6.1 | -0.1 |
-| agree_settle | at most 20 % | 4.8 | 5.2 | 4.1 | 5.2 | 4.9 | +0.3 |
-| static_phase (stretch) | at most 20 ps | 12.51 | 39.48 | 6.85 | 39.48 | 39.21 | +0.27 |
-| jitter | at most 10 ps | 9.32 |  |  | 9.32 | 9.319 | +0.001 |
-| bandwidth_low | at least 1 MHz | 1.779 | 1.508 | 2.039 | 1.508 | 1.508 | +0 |
-| bandwidth_high | at most 4 MHz | 2.136 | 1.778 | 2.45 | 2.45 | 2.45 | +0 |
-| phase_margin | at least 50 deg | 54.12 | 54.79 | 53.76 | 53.76 | 53.76 | +0 |
-| lock_time | at most 20 us | 12.12 | 12.22 | 11.9 | 12.22 | 12.22 | +0 |
+| lock_typical | at most 25 ps | 2.75 |  |  | 2.75 | 2.73 | +0.02 |
+| lock | at most 25 ps | 2.75 | 2.86 | 1.5 | 2.86 | 3.78 | -0.92 |
+| ref_spur | at most -35 dBc | -72.4 | -75.5 | -68.3 | -68.3 | -63.3 | -5.0 |
+| power | at most 20 mW | 3.582 |  |  | 3.582 | 3.579 | +0.003 |
+| agree_peak | at most 20 % | 4.5 | 14 | 2.9 | 14 | 6 | +8 |
+| agree_settle | at most 20 % | 0.7 | 1.7 | 2.7 | 2.7 | 5.2 | -2.5 |
+| static_phase (stretch) | at most 20 ps | 12.5 | 33.12 | 11.15 | 33.12 | 39.48 | -6.36 |
+| jitter | at most 10 ps | 9.523 |  |  | 9.523 | 9.32 | +0.203 |
+| bandwidth_low | at least 1 MHz | 1.773 | 1.501 | 2.035 | 1.501 | 1.508 | -0.007 |
+| bandwidth_high | at most 4 MHz | 2.125 | 1.766 | 2.441 | 2.441 | 2.45 | -0.009 |
+| phase_margin | at least 50 deg | 51.61 | 51.87 | 51.36 | 51.36 | 53.76 | -2.40 |
+| lock_time | at most 20 us | 12.1 | 12.22 | 11.9 | 12.22 | 12.22 | +0 |
 | drift_track | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | drift_hold (stretch) | at most 0 | 0 | 0 | 0 | 0 | 0 | +0 |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 | +0 |
 | logic_cases | at least 8 | 27 |  |  | 27 | 27 | +0 |
-| logic_setup_slack | at least 0 ns | 3.423 |  |  | 3.423 | 3.396 | +0.027 |
-| logic_hold_slack | at least 0 ns | 0.08574 |  |  | 0.08574 | 0.0875 | -0.00176 |
+| logic_setup_slack | at least 0 ns | 3.423 |  |  | 3.423 | 3.423 | +0 |
+| logic_hold_slack | at least 0 ns | 0.08574 |  |  | 0.08574 | 0.08574 | +0 |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 | +0 |
-| in_core_kvco | at most 5 % | 0.51 | 0.2 | 0.62 | 0.62 | 0.77 | -0.15 |
-| in_core_dip | at most 5 % | 16.02 | 18.25 | 14.48 | 18.25 | 2.36 | +15.89 |
+| in_core_kvco | at most 5 % | 0.52 | 0.2 | 0.66 | 0.66 | 0.62 | +0.04 |
+| in_core_dip | at most 5 % | 19.61 | 23.48 | 16.35 | 23.48 | 18.25 | +5.23 |
 | wake_settled | 99 to 101 % | 100.13 | 100.08 | 100.17 | 100.17 | 100.17 | +0 |
-| clkgate_shortest_pulse | at least 90 % | 96.4 | 95.1 | 97.6 | 95.1 | 95.2 | -0.1 |
+| clkgate_shortest_pulse | at least 90 % | 96.4 | 95.1 | 97.6 | 95.1 | 95.1 | +0 |
 | clkgate_power_on | 0 to 0 pulses | 0 | 0 | 0 | 0 | 0 | +0 |
-| release_sweep_model | at most 0 checks | 0 | 0 | 0 | 0 |  |  |
+| release_sweep_model | at most 0 checks | 0 | 0 | 0 | 0 | 0 | +0 |
 
-The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock and spur, the whole deck at tt and the ten-cycle runs at ss and ff for static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time, drift and its release sweep, and the jitter bench at tt for jitter. Against the run of 8d5f030, the logic now releases preset before it raises the PFD's enable, so the whole deck's first comparison pumps, and the deck closes the loop with fb 0.2 ns late and starts C1 at rest under preset. Its figures at tt moved with it: lock error from 1.24 to 2.73 ps and static phase from 1.91 to 12.51 ps, over a lock window that now starts at 1.397 us. ref_spur is now the worst of the eleven ten-cycle windows across the twenty cycles at rest, each with its drift fitted out, and at ss it moved from -59.4 to -63.3 dBc. in_core_dip now judges the model's dip, step back and level against pulse terms fitted off the core, and it misses at every corner (16.02, 18.25 and 14.48 %), from the level. It stands in `signoff/pending` with its figure. The clock gate's row is judged at the bisected phases as well, on the mended gate, and the model bench's release sweep has a row of its own, release_sweep_model, with no failed check at any corner. The settling run at ss gave 3.78 ps of lock error against 3.47 ps and agree_settle 5.2 % against 4.0 %, with the deck's text in `bench/loop.py` unchanged, and the cause was not traced. The flow's slack moved by 0.027 and -0.002 ns. Every other figure repeats that of 8d5f030.
+The sources of each row are those of the method above: osc, pump and wake at six conditions a corner, the whole deck at tt and the settling runs at ss and ff for lock and spur, the whole deck at tt and the ten-cycle runs at ss and ff for static phase, the settling run against the model at every corner for agree_peak and agree_settle, the ten-cycle run for in_core_kvco and in_core_dip, the model bench with its logic rows for bandwidth, phase margin, lock time, drift and its release sweep, and the jitter bench at tt for jitter. Against the run of 20e67d2, the settling run has the oscillator's V-to-I on transistors, so the agreement rows see vctrl's load and the V-to-I's response from transistors. The model's V-to-I pole is now the single pole with the V-to-I's measured lag at 2 MHz (11.2 MHz at ss and 0.6 V, where the -3 dB frequency is 16.4 MHz), since the pole at the -3 dB frequency gave the loop too little lag and agree_peak read 23.5 % at ss (`doc/notes/model-vtoi-lag.md`). Phase margin moved from 53.76 to 51.36 deg with it. The static phase is read at rest from transistor edges: at tt from the whole deck with C1's and vctrl's drift taken out, at ss and ff as the ten-cycle run's zero-charge phase (`doc/notes/loop-static-phase-at-rest.md`). The divider drives fb through three tapered inverters, which brings fb's edge to the reference's and adds 26 ps of osc-to-fb delay at tt (`doc/notes/div-fb-driver.md`). The model's added lag takes one more release a corner outside 0.40 to 0.80 V in the release sweep, and the list of such releases was written again. Every other row moved with these changes, as the table gives.
 
 The lock and drift rows come from the RTL on Icarus around the loop model, with that corner's parameters. Every ramp ended with no loss of lock from the logic and no slip of the model. In track mode the band stepped once on the way to 125 °C at tt and ss and twice at ff, and never on the way to -40 °C. In hold mode the ramp to 125 °C ends with Vctrl at 0.35 to 0.39 V, inside the tuning table, which the model reads at nine points from 0.15 to 1.05 V, and the pump table, swept to 50 mV from each rail. The model counts every cycle in which the PFD runs the loop outside those tables, and a lock or drift row with such a cycle prints NaN (`doc/notes/logic-drift-rows.md`, `doc/notes/model-table-ends.md`). Every lock wait ends in calibration failed after 8 us unless the loop locks with hi and lo clear (`doc/notes/logic-lock-wait-timeout.md`).
 
@@ -71,27 +71,27 @@ The window comparators trip inside the 0.45 to 0.75 V window at the supply ends,
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt of the CI run of 20e67d2 C1 stood 0.085 mV above the vctrl that preset held and moved -0.082 mV over the ten cycles before preset fell, inside the 0.1 mV of the rest test. The loop closed with fb 0.220 ns late at the PFD's first comparison, the first pulses lifted C1 to 600.15 mV by 0.417 us, the logic raised clock good at 0.677 us, and C1 came to rest at 1.397 us and moved -0.050 mV over the lock window after it. The deck stopped itself at 1.6116 us, 15.0 ns after the lock window's last edge, after 1482 s of CPU (`doc/notes/loop-whole-deck-release-order.md`). With the PFD enabled on the rising reference edge and fb 1.36 ns late, the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.053 mV (tt), -0.095 mV (ss) and -0.023 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.62 %.
+In the whole deck at tt of the CI run of 6cb1ed2 C1 stood 0.092 mV above the vctrl that preset held and moved -0.082 mV over the ten cycles before preset fell, inside the 0.1 mV of the rest test. The loop closed with fb 0.218 ns late at the PFD's first comparison, the logic raised clock good at 0.677 us, and C1 came to rest at 1.357 us and moved -0.055 mV over the lock window after it. The deck stopped itself at 1.5716 us, 15.0 ns after the lock window's last edge, after 1589 s of CPU (`doc/notes/loop-whole-deck-release-order.md`). With the PFD enabled on the rising reference edge and fb 1.36 ns late, the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.044 mV (tt), -0.082 mV (ss) and -0.030 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.003 mV rms or less. The in-core Kvco agrees with the model's to 0.66 %.
 
-The spur at each corner, from the same CI run (extracted pump), beside runs of `python3 bench/loop.py --corner CORNER` on the schematic pump (whole deck at tt, settling run at ss and ff), both read over the eleven windows at rest (`doc/notes/loop-spur-windows.md`):
+The spur at each corner, from the same CI run (extracted pump), beside runs of `python3 bench/loop.py --corner CORNER` on the schematic pump (whole deck at tt, settling run at ss and ff), both read over the eleven windows at rest (`doc/notes/loop-spur-windows.md`). The schematic runs at ss and ff are those of `doc/notes/loop-settling-vtoi.md`, with the V-to-I on transistors, before the fb driver and the model's new V-to-I pole:
 
 | Corner | Spur, extracted pump | Largest step between windows | Floor from the run's edge noise | Spur, schematic pump |
 |---|---|---|---|---|
-| tt | -73.1 dBc | 1.6 dB | -86.7 dBc | -67.2 dBc |
-| ss | -63.3 dBc | 2.0 dB | -78.4 dBc | -63.0 dBc |
-| ff | -65.8 dBc | 0.8 dB | -90.5 dBc | -61.1 dBc |
+| tt | -72.4 dBc | 0.8 dB | -88.5 dBc | -67.2 dBc |
+| ss | -75.5 dBc | 2.0 dB | -88.7 dBc | -68.0 dBc |
+| ff | -68.3 dBc | 0.4 dB | -98.1 dBc | -70.7 dBc |
 
-At tt the sense node's 50 MHz component, 35.96 uV on the extracted pump and 68.9 uV on the schematic one, gives -73.3 and -67.6 dBc through Kvco, within 0.4 dB of the spur at the output. The ripple is the charge that the pump's switches draw from vctrl as the reset's overlap starts and give back at its end, 2.52 fC drawn on the extracted pump against 4.19 fC on the schematic at tt (the model's edge-deck fit), so the extracted pump's spur is 6 dB lower there.
+At tt the sense node's 50 MHz component, 36.70 uV on the extracted pump and 68.9 uV on the schematic one, gives -73.1 and -67.6 dBc through Kvco, within 0.7 dB of the spur at the output. The ripple is the charge that the pump's switches draw from vctrl as the reset's overlap starts and give back at its end, 2.52 fC drawn on the extracted pump against 4.19 fC on the schematic at tt (the model's edge-deck fit), so the extracted pump's spur is 5 dB lower there.
 
 The in-core pulse, from the same CI run, against the model with its pulse terms fitted on the edge deck:
 
 | Corner | Lead of fb | Dip, core and model | Step back, core and model | Level, core and model | in_core_dip |
 |---|---|---|---|---|---|
-| tt | 379 ps | 15.352, 15.259 mV | 2.299, 2.366 mV | 8.232, 6.913 mV | 16.02 % |
-| ss | 398 ps | 13.384, 12.956 mV | 2.170, 2.233 mV | 6.922, 5.659 mV | 18.25 % |
-| ff | 367 ps | 16.884, 17.080 mV | 2.100, 2.017 mV | 9.720, 8.313 mV | 14.48 % |
+| tt | 378 ps | 15.819, 15.234 mV | 2.326, 2.366 mV | 8.581, 6.898 mV | 19.61 % |
+| ss | 399 ps | 13.994, 12.960 mV | 2.150, 2.233 mV | 7.398, 5.661 mV | 23.48 % |
+| ff | 368 ps | 17.337, 17.125 mV | 2.118, 2.017 mV | 9.973, 8.343 mV | 16.35 % |
 
-The dip and the step back hold to 4 %, and the level misses. The model holds the pump's charge on the 1 MHz c_vctrl, while 0.5 ns after the reset's end the core's charge sits on less than that, and the switches' edges leave a net charge that the model gives back whole (`doc/notes/loop-pulse-fit-off-core.md`).
+The dip holds to 7.4 % and the step back to 4.8 %, and the level misses. The model holds the pump's charge on the 1 MHz c_vctrl, while 0.5 ns after the reset's end the core's charge sits on less than that, and the switches' edges leave a net charge that the model gives back whole (`doc/notes/loop-pulse-fit-off-core.md`).
 
 The loop bench was also run once at each of the rates at tt on the release of a1c6735, with the PFD enabled on the rising reference edge and fb placed early, outside CI, with `python3 bench/loop.py --corner tt --rate RATE` (the same decks as `make loop CORNER=tt RATE=RATE`, schematic). At 900 MHz the figures are those of the CI run of a1c6735. At 600 and 800 MHz the loop locks 14 mV and 10 mV from the level at which preset holds vctrl, so C1 relaxes for longer, and the whole deck ran again alone with 2.4 us after preset release (`--method whole --tail 2.4e-6`, 2778 s and 2912 s of CPU, past the 45 minutes that one run may take in CI). At 600 MHz C1 moved less than 0.1 mV in ten cycles only from about 2.45 us, and the deck ended at 2.65 us, before the ten cycles after it, so the bench gave no whole-deck lock figure there. The lock error and spur at 600 MHz below come from the settling run.
 
@@ -118,42 +118,43 @@ The jitter estimate at tt splits into these shares (the jitter bench in the CI r
 | Other noise at the oscillator input | 0.53 |
 | Total (rss) | 9.32 |
 
-Other figures of the CI run of 20e67d2 (extracted pump):
+Other figures of the CI run of 6cb1ed2 (extracted pump):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band for 900 MHz | 26 | 28 | 23 | loop |
 | Vctrl at the settling run's start, V | 0.6024 | 0.5755 | 0.5887 | loop |
-| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5991 | 0.5756 | 0.5886 | loop |
-| fb at the whole deck's first comparison, ns | +0.220 |  |  | loop |
-| C1 less the held vctrl as preset falls, and its move over the ten cycles before, mV (whole deck) | +0.085, -0.082 |  |  | loop |
+| Vctrl over the lock window, V (whole deck at tt, settling run at ss and ff) | 0.5991 | 0.5751 | 0.5885 | loop |
+| fb at the whole deck's first comparison, ns | +0.218 |  |  | loop |
+| C1 less the held vctrl as preset falls, and its move over the ten cycles before, mV (whole deck) | +0.092, -0.082 |  |  | loop |
 | Clock good from the logic, us (whole deck) | 0.677 |  |  | loop |
-| C1 at rest, us (whole deck) | 1.397 |  |  | loop |
-| End of the whole deck, us | 1.6116 |  |  | loop |
-| C1 from its fitted end at the step, mV (settling run) | -0.053 | -0.095 | -0.023 | loop |
-| Kvco over 30 mV in the core and in the model, MHz/V | 601.1, 604.1 | 532.9, 531.9 | 642.0, 646.0 | loop |
+| C1 at rest, us (whole deck) | 1.357 |  |  | loop |
+| Static phase at rest, fb late, ps (whole deck at tt with the drift out; ten-cycle zero-charge phase at every corner) | +12.50; +16.02 | +33.12 | +11.15 | loop |
+| End of the whole deck, us | 1.5716 |  |  | loop |
+| C1 from its fitted end at the step, mV (settling run) | -0.044 | -0.082 | -0.030 | loop |
+| Kvco over 30 mV in the core and in the model, MHz/V | 601.0, 604.1 | 532.9, 531.9 | 641.7, 646.0 | loop |
 | Pulse terms from the edge deck: c_pulse, pF, and the edges' charge drawn and given back, fC | 0.662, 2.52, 1.57 | 0.640, 1.71, 1.43 | 0.681, 2.77, 1.37 | loop |
 | Kvco at 900 MHz, MHz/V | 597 | 540 | 640 | model |
 | Pump current at 0.6 V, uA | 20.3 | 16.8 | 24.5 | model |
 | Filter R, kohm | 19.0 | 21.4 | 17.0 | model |
 | C1, pF | 29.0 | 32.0 | 26.1 | model |
 | Capacitance on vctrl at 1 MHz, pF | 1.03 | 1.09 | 1.01 | model |
-| V-to-I pole at 0.6 V, MHz | 25.8 | 16.4 | 38.3 | model |
+| V-to-I pole at 0.6 V, single pole with the lag at 2 MHz (-3 dB frequency), MHz | 16.4 (25.8) | 11.2 (16.4) | 23.1 (38.3) | model |
 | Reset pulse, ps | 430 | 604 | 313 | model |
-| Divider delay, ps | 460 | 663 | 333 | model |
-| Overshoot after the 1 ns step, run and model, ps | 117.0, 112.6 | 114.3, 107.4 | 126.9, 122.5 | loop |
-| Settling to 20 ps after the step, run and model, ns | 1009, 961 | 993, 1045 | 909, 871 | loop |
-| C1 in three cycles, reference late, mV | -0.483 | -0.371 | -0.632 | loop |
-| C1 in three cycles, reference early, mV | 0.572 | 0.299 | 0.895 | loop |
-| Osc-to-fb delay in the core, ps | 505 | 726 | 364 | loop |
+| Divider delay, ps | 486 | 695 | 354 | model |
+| Overshoot after the 1 ns step, run and model, ps | 128.2, 122.4 | 139.7, 120.2 | 134.7, 130.8 | loop |
+| Settling to 20 ps after the step, run and model, ns | 949, 955 | 1056, 1038 | 892, 868 | loop |
+| C1 in three cycles, reference late, mV | -0.503 | -0.396 | -0.654 | loop |
+| C1 in three cycles, reference early, mV | 0.566 | 0.283 | 0.891 | loop |
+| Osc-to-fb delay in the core, ps | 531 | 757 | 386 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.58 | 3.24 | 4.03 | loop |
-| CPU of the whole deck, s | 1482 |  |  | loop |
-| CPU of the ten-cycle run, s | 218 | 201 | 227 | loop |
-| CPU of the settling run, s | 224 | 223 | 229 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 130 | 123 | 136 | loop |
-| CPU of the model bench with its logic rows and release sweep, s | 543 | 529 | 719 | model |
+| CPU of the whole deck, s | 1589 |  |  | loop |
+| CPU of the ten-cycle run, s | 258 | 233 | 274 | loop |
+| CPU of the settling run with the V-to-I on transistors, s | 250 | 267 | 246 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 131 | 131 | 142 | loop |
+| CPU of the model bench with its logic rows and release sweep, s | 537 | 526 | 705 | model |
 
-The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 20e67d2 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.220 ns late and the acquisition to rest and the lock window. The phase before the release only counts the free-running ring against the reference. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
+The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 6cb1ed2 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.218 ns late and the acquisition to rest and the lock window. The phase before the release only counts the free-running ring against the reference. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of the previous release, schematic), and the phase noise by source from `make jitter CORNER=tt` (estimate, schematic parameters).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -294,7 +295,7 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 | `tests/faults/logic_enable_rising_edge.patch` | the PFD's enable registered on the rising reference edge again | logic_bench, through the case release_sweep |
 
-The clean-clone CI run of commit 20e67d2 that made the main table ran on 8 cores beside light editing work and printed 36 min 43 s of wall time, 139.5 min of CPU in all and 24.2 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 123.0 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 4.8 min (its own figure cpu_s, 285 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 32 s. The rest went to Python, Icarus for the logic bench, the model's logic rows and its release sweep, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 6cb1ed2 that made the main table ran on 8 cores and printed 36 min 56 s of wall time, 139.2 min of CPU in all and 24.6 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 122.0 min of that CPU (the bench table below is that of the run of 20e67d2, which took 123.0 min), split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 4.8 min (its own figure cpu_s, 285 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 32 s. The rest went to Python, Icarus for the logic bench, the model's logic rows and its release sweep, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 | Bench | ngspice CPU, min | Runs | What it runs |
 |---|---|---|---|
