@@ -35,7 +35,7 @@ Runs of `python3 bench/loop.py --corner CORNER --method split` (schematic). The 
 
 On the schematic pump the row is met at tt and ss and missed at ff. On the extracted pump, which the sign-off simulates, it is missed at every corner (below), so it stands unmet in `signoff/pending` with its figures.
 
-The level is where the model is wrong, and the edge deck shows it without the core. There the model's level is 21.2 % high at 0.18 ns of lead and 9.0 % low at 0.58 ns at tt (37.4 % and -9.4 % at ss): the deck's level grows with the lead 17 to 26 % faster than the model's (tt, ss and ff), so 0.5 ns after the reset's end the pump's charge sits on less than c_vctrl, and drawn back to zero lead it ends about 1.3 mV above its start at every corner, a net charge from the switches' edges that the model gives back whole. The core's pulses at 0.37 to 0.40 ns of lead sit where these two errors nearly cancel, which is why tt and ss pass. From 0.5 to 2 ns after the reset's end the core's vctrl also falls at 0.75 to 1.74 mV/ns against 0.25 to 0.51 mV/ns in the model, whose only path is R to C1, so the charge goes on spreading over a few nanoseconds, through something that the lumped c_vctrl and R do not hold (not traced yet).
+The level is where the model is wrong, and the edge deck shows it without the core. There the model's level is 21.2 % high with fb 0.18 ns ahead and 9.0 % low at 0.58 ns at tt (37.4 % and -9.4 % at ss): the deck's level grows with fb's advance 17 to 26 % faster than the model's (tt, ss and ff), so 0.5 ns after the reset's end the pump's charge sits on less than c_vctrl, and drawn back to zero advance it ends about 1.3 mV above its start at every corner, a net charge from the switches' edges that the model gives back whole. The core's pulses with fb 0.37 to 0.40 ns ahead sit where these two errors nearly cancel, which is why tt and ss pass. From 0.5 to 2 ns after the reset's end the core's vctrl also falls at 0.75 to 1.74 mV/ns against 0.25 to 0.51 mV/ns in the model, whose only path is R to C1, so the charge goes on spreading over a few nanoseconds, through something that the lumped c_vctrl and R do not hold (not traced yet).
 
 ## On the extracted pump
 
