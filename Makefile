@@ -128,6 +128,11 @@ servo-extracted: pump-netlist
 crossings:
 	$(PYTHON) bench/crossings.py
 
+# The loop's bandwidth and phase margin at every supply and temperature crossing of tt, ss and ff, outside CI
+.PHONY: margin-crossings
+margin-crossings: pump-netlist
+	$(PYTHON) bench/margin_crossings.py --workers $(or $(WORKERS),2)
+
 # Pump layout from the kit's PCells, and its picture for the documents
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

@@ -39,13 +39,14 @@ def level_sources(pins, levels, vdd):
 class Setting:
     """Where the bench runs and what it simulates."""
 
-    def __init__(self, name, corner="tt", folder=None, behavioural=""):
+    def __init__(self, name, corner="tt", folder=None, behavioural="", vdd=None, temp=None, pump=None):
         self.name = name
         self.signoff = "SIGNOFF_DIR" in os.environ
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
             self.behavioural = []
@@ -53,8 +54,10 @@ class Setting:
             self.corner = corner
             self.folder = Path(folder) if folder else ROOT / "build" / name / corner
             self.folder.mkdir(parents=True, exist_ok=True)
-            self.vdd = rundeck.corners()[corner]["vdd"]
-            self.header = rundeck.header(corner)
+            # Supply and temperature may move off the corner's own, for the crossings
+            self.vdd = rundeck.corners()[corner]["vdd"] if vdd is None else vdd
+            self.temp = float(rundeck.corners()[corner]["temp"] if temp is None else temp)
+            self.header = rundeck.header(corner, vdd=vdd, temp=temp)
             self.behavioural = [block for block in behavioural.split(",") if block]
             unknown = set(self.behavioural) - set(CELLS)
             if unknown:
@@ -62,7 +65,14 @@ class Setting:
             lines = []
             for block in CELLS:
                 place = "bench/behavioural" if block in self.behavioural else "netlist"
-                lines.append(f'.include "{ROOT / place / f"canlume_{block}.spice"}"')
+                path = ROOT / place / f"canlume_{block}.spice"
+
+                # Take the drawn pump's extracted netlist where one is given
+                if block == "pump" and pump is not None:
+                    path = Path(pump).resolve()
+                    if not path.is_file():
+                        raise SystemExit(f"{self.name}: no pump netlist {path}")
+                lines.append(f'.include "{path}"')
             self.cells = "\n".join(lines) + "\n"
         if not self.signoff:
             rundeck.spiceinit(self.folder)

@@ -428,3 +428,31 @@ def test_other_temperatures_read_the_serving_bands_and_their_neighbours():
     table = {"points": points, "freq": freq, "temp": 27, "codes": list(range(32))}
     codes = model_bench().reach_bands([table])
     assert codes == list(range(2, 27))
+
+
+def test_filter_deck_core_keeps_every_load_on_vctrl():
+    print("filter deck: canlume_core less the dividers, clock gate and buffer, with their outputs tied down")
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    core = (root / "netlist" / "canlume_core.spice").read_text()
+
+    def instances(text):
+        return {line.split("$")[0].strip().lower() for line in text.split("\n") if line.lower().startswith(("x", "r"))}
+
+    kept = instances(model_bench().vctrl_core(core))
+    whole = instances(core)
+    left = {line for line in whole if line.split()[0] in ("xdiv2", "xdivn", "xgate", "xbuf")}
+    assert len(left) == 4
+    assert whole - left <= kept
+    assert not left & kept
+    assert {line.split()[1] for line in kept if line.startswith("rtie_")} == {"half", "fb", "gated", "clk_out"}
+    assert ".subckt canlume_core_vctrl " in model_bench().vctrl_core(core)
+
+
+def test_filter_deck_core_fails_without_a_block_to_leave_out():
+    print("filter deck: a core without its clock gate is not the core that the deck was written for")
+    from pathlib import Path
+    core = (Path(__file__).resolve().parent.parent / "netlist" / "canlume_core.spice").read_text()
+    changed = "\n".join(line for line in core.split("\n") if not line.lower().startswith("xgate "))
+    with pytest.raises(SystemExit, match="no instance xgate"):
+        model_bench().vctrl_core(changed)
