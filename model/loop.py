@@ -48,6 +48,7 @@ class Loop:
         """Set the phase error and place the oscillator's phase to match it."""
         self._phase = value
         self._osc = self.frequency(self.ring) * (self.params.divider_delay - value)
+        self._launched = None
 
     def frequency(self, volts):
         return oscillator.frequency(self.params, self.band, volts, self.temp)
@@ -166,8 +167,17 @@ class Loop:
             delay = params.divider_delay
             earliest = phases[0] - start_frequency * delay
             latest = float(np.interp(self.period - delay, times, phases))
+
+            # Start where the last cycle's count ended. Its end was read on the ring's path through the cycle and the
+            # start above runs straight back at the start frequency, so an edge within a few fs of the ref edge
+            # would otherwise be counted in both cycles or in neither.
+            if self._launched is not None:
+                earliest = self._launched
             count = math.ceil(latest / self.ratio) - math.ceil(earliest / self.ratio)
             self._pair(times, phases, start_frequency, self.frequency(self.ring))
+            self._launched = latest - (phases[-1] - self._osc)
+        else:
+            self._launched = None
         self._window()
         return {"count": count, "late": late, "early": early, "hi": self.hi, "lo": self.lo}
 

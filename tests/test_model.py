@@ -456,3 +456,32 @@ def test_filter_deck_core_fails_without_a_block_to_leave_out():
     changed = "\n".join(line for line in core.split("\n") if not line.lower().startswith("xgate "))
     with pytest.raises(SystemExit, match="no instance xgate"):
         model_bench().vctrl_core(changed)
+
+
+def test_fb_edge_at_the_ref_edge_is_counted_once():
+    print("fb count: an edge that arrives a few fs before the ref edge, with the ring still moving, counts in one cycle")
+
+    def moving(gap, phase):
+        loop = Loop(linear_loop(divider_delay=0.5e-9, vtoi_pole=[10e6] * 3), 18, 0)
+        loop.vctrl = loop.vzero = 0.6 + gap
+        loop.ring = 0.6
+        loop.phase = phase
+        return loop
+
+    checked = 0
+    for gap in (0.001, -0.002):
+        probe = moving(gap, 0.0)
+        probe.cycle(enable=0)
+        centre = moving(gap, -probe.phase)
+        centre.cycle(enable=0)
+        start = -probe.phase - centre.phase
+        for step in range(-200, 201):
+            # Sweep the first cycle's end over 10 fs either side of its ref edge
+            loop = moving(gap, start + step * 5e-17)
+            loop.cycle(enable=0)
+            middle = loop.phase
+            count = loop.cycle(enable=0)["count"]
+            expected = 1 + int(middle >= 0 and loop.phase <= 0) - int(middle < 0 and loop.phase > 0)
+            assert count == expected, f"gap {gap} V, fb {middle * 1e15:+.3f} fs from the ref edge: {count} edges"
+            checked += 1
+    assert checked == 802
