@@ -127,7 +127,7 @@ SHOWN = {
 BENCHES = {
     "bias": "bench/bias.sp, supply ramp and a power-down pulse",
     "opamp": "bench/opamp.sp, follower at CM 0.4, 0.6 and 0.8 V on a 10 uA bench bias, with canlume_opamp, "
-             "the oscillator's copy and its estimated wire loads",
+             "the oscillator's copy, which differs from the pump's in its output mirror's sinks and its estimated wire loads",
     "pump": "bench/pump.sp and bench/pump_post.py, DC sweep of both currents from 50 mV above ground to 50 mV below the supply",
     "pump_servo": "bench/pump_servo.sp, servo loop gain at Vctrl 0.40, 0.45, 0.60, 0.75 and 0.82 V, with vctrl "
                   "sensed through the cell's rppd resistor and the pump's canlume_opamp_drawn",
@@ -475,6 +475,24 @@ def cause(block, crossing):
     return CAUSES.get((block, crossing)) or CAUSES.get((block, "*"))
 
 
+def run_table(data, cpu_s, at_once):
+    """The page's Run section: commit, start, CPU and wall time, and the files run as they stood."""
+    lines = [
+        "",
+        "## Run",
+        "",
+        "| Item | Value |",
+        "|---|---|",
+        f"| Commit | {data['commit']} |",
+        f"| Started | {data['started']} |",
+        f"| CPU time of all simulations | {cpu_s:.0f} s |",
+        f"| Wall time | {data['wall_s']:.0f} s, {at_once} |",
+    ]
+    if data["changed"]:
+        lines.append("| Run as they stood, differing from the commit | " + ", ".join(data["changed"]) + " |")
+    return lines
+
+
 def report():
     """Write doc/crossings.md from the saved results."""
     data = json.loads(RESULTS.read_text())
@@ -495,8 +513,9 @@ def report():
         "",
         "The pump is drawn, and its schematic no longer carries estimated wire loads, since the sign-off takes them "
         "from its extraction. Its figures here are therefore those of the schematic without wiring. The servo margins of the extracted pump at the crossings are given in the design note Charge pump: servo loop margin on the extracted pump. The pump's "
-        "op-amp (canlume_opamp_drawn) has the devices of canlume_opamp without its wire loads, so the op-amp rows "
-        "judge both copies at low frequency, and the pump's copy is run in the servo bench. The clock gate's "
+        "op-amp (canlume_opamp_drawn) shares every device of canlume_opamp but the output mirror's sinks (XMN5 and "
+        "XMN6, 8 um by 2 um against 4 um by 1 um) and has none of its wire loads, so the op-amp rows judge the "
+        "oscillator's copy, and the pump's copy is run in the servo bench. The clock gate's "
         "power-on case, which exercises its supply-ramp detector, is not run at the crossings.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | rppd and cap_cmim | Pairing |",
@@ -551,19 +570,7 @@ def report():
         else:
             limit = bound(low, high)
         lines.append(f"| {block} | {bench} | {shown(figure)} | {limit} | {source} |")
-    lines += [
-        "",
-        "## Run",
-        "",
-        "| Item | Value |",
-        "|---|---|",
-        f"| Commit | {data['commit']} |",
-        f"| Started | {data['started']} |",
-        f"| CPU time of all simulations | {data['cpu_s']:.0f} s |",
-        f"| Wall time | {data['wall_s']:.0f} s, at most {data['workers']} simulators at once |",
-    ]
-    if data["changed"]:
-        lines.append("| Run as they stood, differing from the commit | " + ", ".join(data["changed"]) + " |")
+    lines += run_table(data, data["cpu_s"], f"at most {data['workers']} simulators at once")
     lines += [
         "",
         "Every run takes a copy of netlist/ and of the decks at its start, so a block that changes during the run "

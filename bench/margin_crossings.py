@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
+import crossings  # noqa: E402
 from setting import Setting  # noqa: E402
 
 BUILD = ROOT / "build" / "margin_crossings"
@@ -140,19 +141,7 @@ def report():
         "",
     ]
     lines += [f"- {text}" for text in failed] or ["Every crossing met the bandwidth and phase margin limits."]
-    lines += [
-        "",
-        "## Run",
-        "",
-        "| Item | Value |",
-        "|---|---|",
-        f"| Commit | {data['commit']} |",
-        f"| Started | {data['started']} |",
-        f"| CPU time of all simulations | {cpu:.0f} s |",
-        f"| Wall time | {data['wall_s']:.0f} s, {data['workers']} process and supply groups at once |",
-    ]
-    if data["changed"]:
-        lines.append("| Run as they stood, differing from the commit | " + ", ".join(data["changed"]) + " |")
+    lines += crossings.run_table(data, cpu, f"{data['workers']} process and supply groups at once")
     lines += [
         "",
         "The run folders, with every deck, log and parameters.json, are kept under build/margin_crossings/, one folder "

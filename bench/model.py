@@ -494,8 +494,8 @@ POINTS
 
 
 # The V-to-I has more than one pole, so its lag near the loop's crossover exceeds that of a single pole at its -3 dB
-# frequency (12.8 degrees at 2.5 MHz at ss, against 8.9 for a pole at 16 MHz). The model takes the single pole that
-# gives the measured lag at PHASE_AT, inside the loop's 1.5 to 2.5 MHz bandwidth.
+# frequency (5.1 degrees at 2 MHz at ss and 0.6 V, against 3.4 for a pole at 33.8 MHz). The model takes the single
+# pole that gives the measured lag at PHASE_AT, inside the loop's 1.5 to 2.5 MHz bandwidth.
 PHASE_AT = 2e6
 VTOI_POINT = """alterparam vc={volts}
 alterparam rail_dc={rail}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, a review of the plan changed after it added P1 to P5, a review of the drawn-pump landing added the rows whose numbers start with D, and a review of the release landing added E1 to E5. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
+The architecture was reviewed before any circuit was designed, by reading and calculation. Every fault below was shown with a failing case, and the architecture carries its fix. A second review of the plan added the cases R2-1 and R2-2, a review of the first closed loop added L1 to L9, a review of the logic landing added M1 to M8, a review of the plan changed after it added P1 to P5, a review of the drawn-pump landing added the rows whose numbers start with D, a review of the release landing added E1 to E5, and a run at the supply and temperature crossings added F1. The last column names the test or run that covers each fault. Parts that are not built yet stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The architecture was reviewed before any circuit was designed, by reading and ca
      - minor
      - Each was corrected. The convergence message is the operating point's gmin-stepping message, printed again at the first pause; the deck's reader takes that one message at the first pause as stale and fails on any other solver stop (``doc/notes/loop-first-pause-message.md``).
      - ``make test`` (``tests/test_flow_reports.py``, ``tests/test_loop.py``, ``tests/test_plant_read.py``) and the logic bench's run folder under sign-off.
+   * - F1
+     - At ss, 1.26 V and -40 C the crossover reached 2.5 MHz and the phase margin 47.9 deg.
+     - moderate
+     - The V-to-I's lag was halved (``doc/notes/loop-phase-margin-crossings.md``).
+     - Row phase_margin_crossing (bench margin) and ``make margin-crossings``.

@@ -36,8 +36,8 @@ XMP6 out vcp foldp2 vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion for the to
 * fold into the nmos cascodes and the output mirror
 XMN3 mirror vcn foldn1 vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion for the bottom of the output swing
 XMN4 out vcn foldn2 vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion for the bottom of the output swing
-XMN5 foldn1 mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 $ 11 uA, up to 40 uA with only the pmos pair on
-XMN6 foldn2 mirror vss vss sg13_lv_nmos w=8u l=2u ng=2 $ 11 uA, up to 40 uA with only the pmos pair on
+XMN5 foldn1 mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 11 uA, up to 40 uA with only the pmos pair on, short for a fast mirror
+XMN6 foldn2 mirror vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 11 uA, up to 40 uA with only the pmos pair on, short for a fast mirror
 
 * set the dominant pole
 XC1 out vss cap_cmim w=46u l=46u $ 3.2 pF, about 20 MHz with a 1 pF load

@@ -92,5 +92,8 @@ XRV sense vss vss rppd w=2u l=22u $ 3 kohm, low so the sense pole sits far above
 XCW1 sense vss cparasitic c=5f
 XMRV rail gate vdd vdd sg13_lv_pmos w=256u l=0.5u ng=32 $ four copies of XMV, 0.8 mA at 0.6 V
 XMDG gate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u $ overrides the op-amp output in power-down
-XMCG vdd gate vdd vdd sg13_lv_pmos w=60u l=45u ng=6 $ about 25 pF, brings the loop crossover under the op-amp's second pole
+* Keep the gate capacitor's fingers short. A long channel adds kilohms of its own resistance in series, which the
+* kit's default quasi-static model leaves out.
+XMCG vdd lead vdd vdd sg13_lv_pmos w=400u l=3u ng=40 $ about 13.5 pF, sets the loop crossover near 30 MHz at tt
+XRZ gate lead vss rppd w=10u l=6u $ 160 ohm, zero near 70 MHz against the op-amp's next poles
 .ends canlume_vco_vtoi

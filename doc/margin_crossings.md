@@ -8,40 +8,37 @@ The bandwidth is the open loop's unity-gain frequency, where the phase margin is
 
 | Transistors, passives | vdd (V) | Temperature (C) | Bandwidth (MHz) | Least phase margin (deg) | Where | Icp at 0.6 V (uA), R (kohm), load on vctrl (pF) | V-to-I pole at 0.45, 0.6, 0.75 V (MHz) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt, typ | 1.14 | -40 | 1.936 to 2.324 | 50.61 | 800 MHz, band 28, 0.450 V | 19.42, 18.85, 1.036 | 16.4, 18.9, 17.6 | pass |
-| tt, typ | 1.14 | 27 | 1.748 to 2.068 | 51.61 | 900 MHz, band 28, 0.450 V | 19.15, 19.03, 1.052 | 13.8, 15.5, 14.5 | pass |
-| tt, typ | 1.14 | 125 | 1.494 to 1.762 | 52.82 | 700 MHz, band 20, 0.750 V | 18.65, 19.42, 1.083 | 11.1, 12.2, 11.5 | pass |
-| tt, typ | 1.26 | -40 | 2.086 to 2.514 | 49.68 | 700 MHz, band 25, 0.450 V | 21.84, 18.85, 1.011 | 17.8, 20.9, 22.4 | **fail** |
-| tt, typ | 1.26 | 27 | 1.838 to 2.203 | 51.24 | 600 MHz, band 19, 0.450 V | 21.51, 19.03, 1.024 | 14.9, 17.2, 18.1 | pass |
-| tt, typ | 1.26 | 125 | 1.569 to 1.793 | 53.36 | 700 MHz, band 19, 0.460 V | 20.95, 19.42, 1.053 | 12.0, 13.5, 14.0 | pass |
-| ss, wcs | 1.14 | -40 | 1.932 to 2.394 | 48.21 | 800 MHz, band 31, 0.450 V | 17.41, 20.73, 1.046 | 14.6, 16.8, 15.1 | **fail** |
-| ss, wcs | 1.14 | 27 | 1.779 to 2.095 | 50.01 | 900 MHz, band 31, 0.450 V | 17.19, 20.93, 1.065 | 12.4, 14.0, 12.8 | pass |
-| ss, wcs | 1.14 | 125 | 1.501 to 1.766 | 51.87 | 600 MHz, band 22, 0.750 V | 16.77, 21.36, 1.094 | 10.1, 11.2, 10.3 | pass |
-| ss, wcs | 1.26 | -40 | 2.068 to 2.545 | 47.89 | 600 MHz, band 26, 0.450 V | 19.62, 20.73, 1.016 | 15.8, 18.8, 20.0 | **fail** |
-| ss, wcs | 1.26 | 27 | 1.880 to 2.255 | 49.41 | 800 MHz, band 29, 0.450 V | 19.35, 20.93, 1.030 | 13.4, 15.7, 16.4 | **fail** |
-| ss, wcs | 1.26 | 125 | 1.573 to 1.819 | 52.67 | 600 MHz, band 21, 0.476 V | 18.88, 21.36, 1.059 | 10.9, 12.4, 12.8 | pass |
-| ff, bcs | 1.14 | -40 | 1.901 to 2.325 | 51.57 | 900 MHz, band 26, 0.450 V | 21.86, 16.97, 1.024 | 18.4, 21.0, 20.2 | pass |
-| ff, bcs | 1.14 | 27 | 1.700 to 2.044 | 52.42 | 800 MHz, band 21, 0.450 V | 21.53, 17.13, 1.041 | 15.3, 17.1, 16.3 | pass |
-| ff, bcs | 1.14 | 125 | 1.485 to 1.754 | 53.11 | 600 MHz, band 7, 0.750 V | 20.94, 17.48, 1.075 | 12.3, 13.5, 12.8 | pass |
-| ff, bcs | 1.26 | -40 | 2.035 to 2.441 | 51.36 | 900 MHz, band 25, 0.450 V | 24.54, 16.97, 1.006 | 19.8, 23.1, 24.7 | pass |
-| ff, bcs | 1.26 | 27 | 1.809 to 2.158 | 52.30 | 800 MHz, band 20, 0.450 V | 24.14, 17.13, 1.019 | 16.4, 18.8, 19.7 | pass |
-| ff, bcs | 1.26 | 125 | 1.531 to 1.768 | 53.54 | 700 MHz, band 12, 0.455 V | 23.48, 17.48, 1.049 | 13.1, 14.8, 15.3 | pass |
+| tt, typ | 1.14 | -40 | 1.954 to 2.364 | 54.42 | 800 MHz, band 28, 0.450 V | 19.42, 18.85, 1.036 | 34.3, 39.8, 37.0 | pass |
+| tt, typ | 1.14 | 27 | 1.691 to 2.086 | 55.83 | 800 MHz, band 26, 0.450 V | 19.15, 19.03, 1.051 | 28.4, 32.3, 30.1 | pass |
+| tt, typ | 1.14 | 125 | 1.399 to 1.708 | 57.57 | 700 MHz, band 20, 0.458 V | 18.65, 19.42, 1.081 | 22.6, 25.0, 23.4 | pass |
+| tt, typ | 1.26 | -40 | 2.088 to 2.535 | 53.70 | 700 MHz, band 25, 0.450 V | 21.84, 18.85, 1.011 | 37.2, 44.5, 48.0 | pass |
+| tt, typ | 1.26 | 27 | 1.847 to 2.208 | 55.54 | 600 MHz, band 19, 0.450 V | 21.51, 19.03, 1.024 | 30.8, 36.0, 38.0 | pass |
+| tt, typ | 1.26 | 125 | 1.560 to 1.798 | 57.57 | 700 MHz, band 19, 0.460 V | 20.95, 19.42, 1.052 | 24.4, 27.8, 28.8 | pass |
+| ss, wcs | 1.14 | -40 | 1.945 to 2.422 | 52.71 | 800 MHz, band 31, 0.450 V | 17.41, 20.73, 1.045 | 29.9, 34.8, 31.1 | pass |
+| ss, wcs | 1.14 | 27 | 1.744 to 2.111 | 54.84 | 600 MHz, band 25, 0.450 V | 17.19, 20.93, 1.065 | 25.1, 28.7, 26.1 | pass |
+| ss, wcs | 1.14 | 125 | 1.458 to 1.738 | 56.98 | 900 MHz, band 29, 0.463 V | 16.77, 21.36, 1.093 | 20.3, 22.5, 20.7 | pass |
+| ss, wcs | 1.26 | -40 | 2.060 to 2.531 | 52.58 | 600 MHz, band 26, 0.450 V | 19.62, 20.73, 1.015 | 32.6, 39.4, 42.1 | pass |
+| ss, wcs | 1.26 | 27 | 1.889 to 2.288 | 54.06 | 700 MHz, band 27, 0.450 V | 19.35, 20.93, 1.030 | 27.3, 32.3, 34.0 | pass |
+| ss, wcs | 1.26 | 125 | 1.584 to 1.835 | 56.97 | 600 MHz, band 21, 0.476 V | 18.88, 21.36, 1.058 | 22.0, 25.3, 26.1 | pass |
+| ff, bcs | 1.14 | -40 | 1.916 to 2.349 | 55.19 | 900 MHz, band 26, 0.450 V | 21.86, 16.97, 1.023 | 38.9, 44.8, 43.2 | pass |
+| ff, bcs | 1.14 | 27 | 1.650 to 2.047 | 56.36 | 800 MHz, band 21, 0.450 V | 21.53, 17.13, 1.040 | 31.9, 36.0, 34.2 | pass |
+| ff, bcs | 1.14 | 125 | 1.445 to 1.674 | 57.47 | 900 MHz, band 20, 0.453 V | 20.94, 17.48, 1.074 | 25.2, 27.8, 26.4 | pass |
+| ff, bcs | 1.26 | -40 | 2.032 to 2.455 | 54.97 | 900 MHz, band 25, 0.450 V | 24.54, 16.97, 1.006 | 42.1, 49.8, 53.6 | pass |
+| ff, bcs | 1.26 | 27 | 1.825 to 2.181 | 56.02 | 600 MHz, band 12, 0.450 V | 24.14, 17.13, 1.019 | 34.4, 39.9, 42.0 | pass |
+| ff, bcs | 1.26 | 125 | 1.542 to 1.781 | 57.39 | 700 MHz, band 12, 0.455 V | 23.48, 17.48, 1.048 | 27.1, 30.8, 32.0 | pass |
 
 ## Failures
 
-- tt, typ at 1.26 V and -40 C: pm_min_deg 49.681
-- ss, wcs at 1.14 V and -40 C: pm_min_deg 48.208
-- ss, wcs at 1.26 V and -40 C: pm_min_deg 47.888
-- ss, wcs at 1.26 V and 27 C: pm_min_deg 49.415
+Every crossing met the bandwidth and phase margin limits.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Commit | 065c73a |
-| Started | 2026-12-25 15:26 UTC |
-| CPU time of all simulations | 6774 s |
-| Wall time | 1273 s, 6 process and supply groups at once |
-| Run as they stood, differing from the commit | bench/model.py, bench/setting.py, bench/margin_crossings.py |
+| Commit | e874374 |
+| Started | 2026-12-25 17:04 UTC |
+| CPU time of all simulations | 7960 s |
+| Wall time | 2644 s, 5 process and supply groups at once |
+| Run as they stood, differing from the commit | bench/vtoi_loop.sp, netlist/canlume_opamp.spice, netlist/canlume_vco.spice |
 
 The run folders, with every deck, log and parameters.json, are kept under build/margin_crossings/, one folder a process and supply. `python3 bench/margin_crossings.py --report` rewrites this page from the saved results without simulating, and `python3 bench/model.py --margin-only --corner ss --vdd 1.26 --temp -40` repeats one crossing alone.

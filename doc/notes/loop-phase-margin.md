@@ -1,6 +1,6 @@
 # Loop: phase margin with the V-to-I pole
 
-The loop's open gain at the PFD carries three losses besides the third-order filter: the sampling delay of half a reference period (10 ns), the divider delay (0.33 to 0.66 ns) and the closed-loop pole of the oscillator's V-to-I (14 to 42 MHz). At a 2 MHz crossover the sampling delay alone costs about 7 deg and the V-to-I pole 3 to 8 deg, while the filter as first drawn (R 19 kohm, C1 17 pF, about 1 pF on vctrl) gives at most 64 deg. The phase margin row needs 50 deg in every band that serves a rate, at Vctrl 0.45, 0.6 and 0.75 V, and a few degrees more are kept for the drawn pump's parasitics.
+The loop's open gain at the PFD carries three losses besides the third-order filter: the sampling delay of half a reference period (10 ns), the divider delay (0.33 to 0.66 ns) and the closed-loop pole of the oscillator's V-to-I. At a 2 MHz crossover the sampling delay alone costs about 7 deg. The V-to-I of the time, with its pole at 14 to 42 MHz, cost a further 3 to 8 deg, while the filter as first drawn (R 19 kohm, C1 17 pF, about 1 pF on vctrl) gave at most 64 deg. The phase margin row needs 50 deg in every band that serves a rate, at Vctrl 0.45, 0.6 and 0.75 V, and a few degrees more are kept for the drawn pump's parasitics.
 
 ## Margin as first drawn
 
@@ -16,7 +16,7 @@ The margin is least where the bandwidth is highest, because the delay's cost gro
 
 ## Fix
 
-C1 was enlarged from 106.5 um to 139 um square (29 pF), and the resistor stays at 147 um (19 kohm). The larger C1 puts the zero near 290 kHz and widens the spread between the zero and the third pole, while the crossover stays where Icp x R sets it. The V-to-I was left as it is, because its own loop keeps only 61.5 deg at ff and 0.82 V (`make vtoi CORNER=ff`), so a faster V-to-I would break its 60 deg limit there.
+C1 was enlarged from 106.5 um to 139 um square (29 pF), and the resistor stays at 147 um (19 kohm). The larger C1 puts the zero near 290 kHz and widens the spread between the zero and the third pole, while the crossover stays where Icp x R sets it. The V-to-I was left as it was, because its own loop then kept only 61.5 deg at ff and 0.82 V (`make vtoi CORNER=ff`), and a faster V-to-I on the same compensation would have broken its 60 deg limit there. Its compensation was redesigned later for a faster V-to-I with more margin, as the note "VCO: V-to-I bandwidth for the loop's phase margin" describes.
 
 A shorter resistor was tried first. With R at 125 um (16.2 kohm) and C1 at 126 um (24 pF), the sign-off runs gave 55.4, 55.8 and 54.1 deg at tt, ss and ff, because the lower crossover also cuts what the delay and the V-to-I pole cost. The lower bandwidth lets more of the noise at the oscillator input through, however, and the jitter estimate at tt rose from 9.00 ps to 9.57 ps against the 10 ps limit. Both figures come from the jitter bench's free-running noise at tt (`python3 bench/jitter.py --corner tt --params ...`, schematic), closed once with each filter. The trade between R and C1 is shown below (model, tt jitter and least margin of each corner, tuning tables from the runs of the first table).
 

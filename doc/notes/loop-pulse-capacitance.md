@@ -12,7 +12,7 @@ The V-to-I pole bench held the ring's rail at 0.76 V at every corner. The model 
 | ss | 0.771, 0.783, 0.798 V | 14.0, 16.4, 15.0 MHz |
 | ff | 0.707, 0.724, 0.743 V | 30.5, 38.3, 42.1 MHz |
 
-With the rail held at 0.76 V the poles come out the same to the printed digit, and at 1.0 V the pole at 0.6 V moves only to 25.7 MHz at tt. The rail does not explain the dip, and the poles in the model stand. The table comes from `vtoi_pole` of `bench/model.py` run alone at each corner (schematic).
+With the rail held at 0.76 V the poles come out the same to the printed digit, and at 1.0 V the pole at 0.6 V moves only to 25.7 MHz at tt. The rail does not explain the dip, and the poles in the model stand. The table comes from `vtoi_pole` of `bench/model.py` run alone at each corner (schematic, on the V-to-I with its earlier 25 pF gate capacitor).
 
 ## The capacitance that a pulse reaches
 

@@ -6,7 +6,7 @@ vctrl's load and the V-to-I's response in the run therefore come from transistor
 
 ## The ring's rail
 
-A source holds the ring's rail at the level that the running ring puts it at the run's Vctrl, interpolated between the three points of the model bench's rail deck (canlume_vco running in band 16), as the edge deck holds it. No bench gives the ring's load on its rail as a current against voltage, and a behavioural load would also need the fixed-current copy XMRF that shares the rail. The rail reaches the V-to-I's loop only through the drain of the copy XMRV, whose gate carries the 25 pF of XMCG, and with the V-to-I deck's rail held at 1.0 V instead of the running ring's 0.755 V, the pole at 0.6 V moved from 25.8 to 25.7 MHz at tt (`loop-pulse-capacitance.md`).
+A source holds the ring's rail at the level that the running ring puts it at the run's Vctrl, interpolated between the three points of the model bench's rail deck (canlume_vco running in band 16), as the edge deck holds it. No bench gives the ring's load on its rail as a current against voltage, and a behavioural load would also need the fixed-current copy XMRF that shares the rail. The rail reaches the V-to-I's loop only through the drain of the copy XMRV, whose gate is the op-amp's compensated output. On the V-to-I with its earlier 25 pF gate capacitor, holding the V-to-I deck's rail at 1.0 V instead of the running ring's 0.755 V moved the pole at 0.6 V from 25.8 to 25.7 MHz at tt (note "Ten-cycle run: what one pump pulse meets on vctrl").
 
 ## What the run had before
 

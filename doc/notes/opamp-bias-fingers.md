@@ -23,7 +23,7 @@ At the servo's bias the sources keep only 0.07 to 0.13 V and run 23 to 46 mV bel
 
 ## Gain
 
-`make opamp CORNER=C` (schematic) gave the figures of the op-amp's design note at tt, ss and ff. The same bench on two copies of the netlist, one with the exact quarter feed and one with XMB8 as a 2 um by 8 um finger and XMB7 as a 4 um by 4 um finger, gave the following open-loop gains.
+`make opamp CORNER=C` (schematic) gave the figures that the op-amp's design note carried at tt, ss and ff before the oscillator's copy got shorter output-mirror sinks. Those are still the pump's copy's figures. The same bench on two copies of the netlist, one with the exact quarter feed and one with XMB8 as a 2 um by 8 um finger and XMB7 as a 4 um by 4 um finger, gave the following open-loop gains.
 
 | Condition | Netlist, CM 0.4 / 0.6 / 0.8 V (dB) | Exact feed (dB) | Wide triode replicas (dB) |
 |---|---|---|---|

@@ -4,7 +4,7 @@ The oscillator bench reads each band's frequency in a window after a change of b
 
 ## Faults of the first bench
 
-The first bench stepped Vctrl and moved to code 0 at the same moment, then read code 0 from 7 to 23 ns later. The V-to-I loop had not settled by then. Its gate node carries 25 pF, and the op-amp pulls the sense node onto Vctrl with a slightly underdamped response (0.1 to 0.9 mV of overshoot on a 75 mV step). The table below gives the frequency error of a reading against the same code read late in the same group, from the reference runs described below (schematic, 20 ps step, 9 ns windows).
+The first bench stepped Vctrl and moved to code 0 at the same moment, then read code 0 from 7 to 23 ns later. The V-to-I loop had not settled by then. Its gate node then carried a 25 pF capacitor, and the op-amp pulled the sense node onto Vctrl with a slightly underdamped response (0.1 to 0.9 mV of overshoot on a 75 mV step). The table below gives the frequency error of a reading against the same code read late in the same group, from the reference runs described below (schematic, 20 ps step, 9 ns windows).
 
 | Time after the Vctrl step | tt, 1.2 V, 27 C | ss, 1.14 V, -40 C |
 |---|---|---|
@@ -23,6 +23,8 @@ Finally, the first bench used a fixed 40 ps step. At tt, with Vctrl at 0.75 V, c
 ## Fix
 
 The bench now holds code 0 for 80 ns after each Vctrl step, and for 80 ns after the start of the run while the ring starts, and reads code 0 only after that wait. A 20 ns wait at the start read code 0 at 0.45 V 0.25 % low at ss, 1.14 V and -40 C. The code then counts up with short segments, because a code change settles much faster than a Vctrl step.
+
+Every figure of this note was taken with the V-to-I's earlier 25 pF gate capacitor. Its present compensation, a 13.5 pF capacitor with a series resistor, settles faster after a Vctrl step (note "VCO: V-to-I bandwidth for the loop's phase margin"), so the waits hold with margin.
 
 A code change settles within 2 ns to 0.08 %, except where bit 3 or 4 sets (codes 8, 16 and 24). The change from 15 to 16 switches the whole bank, and code 16 reads up to 2.3 % low 1 ns after the change, 0.22 % high after 2 ns and 0.06 % after 4 ns (reference run at tt, windows of two periods). Those three codes get 5 ns, the others 2 ns.
 

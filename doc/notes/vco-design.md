@@ -21,11 +21,11 @@ The ring current is 0.8 mA from ib_osc (filtered, then copied 40 times) plus 4 V
 
 ## V-to-I
 
-canlume_opamp drives the gate of XMV, so that its drain resistor Rv carries vctrl. The gate carries a 25 pF PMOS capacitor, which sets the loop crossover between 8 and 21 MHz with at least 61 degrees of margin at tt, ss and ff (bench/vtoi_loop.sp). The closed V-to-I has a bandwidth of 12 to 41 MHz from vctrl to ring current.
+canlume_opamp drives the gate of XMV, so that its drain resistor Rv carries vctrl. The gate carries a 13.5 pF PMOS capacitor (XMCG) in series with a 160 ohm rppd resistor (XRZ). They set the loop crossover between 15 and 45 MHz over the corners and Vctrl 0.40 to 0.82 V, with at least 62.9 degrees of phase margin and 8.8 dB of gain margin (bench/vtoi_loop.sp, schematic). The closed V-to-I has a bandwidth of 28 to 123 MHz from vctrl to ring current over the tuning range. The note "VCO: V-to-I bandwidth for the loop's phase margin" gives the sizing and the figures at each corner.
 
 ## Fixed current and settle
 
-The gate of the fixed copy (XMF) is filtered by 470 kohm and about 10 pF of NMOS gate, with a corner of 25 kHz at tt and 27 kHz at ff. You must hold settle high after power-up until the node has charged. In a transient at tt, with pd released at 100 ns and settle released at 600 ns, the frequency was within 0.3 % of its final value at 500 ns. The op-amp slewing the 25 pF gate and the start of the bias cell set this time, not the filter.
+The gate of the fixed copy (XMF) is filtered by 470 kohm and about 10 pF of NMOS gate, with a corner of 25 kHz at tt and 27 kHz at ff. You must hold settle high after power-up until the node has charged. With settle held high from the release of pd, the frequency at tt is within 0.16 % of its final value 0.5 us after the release, and within 0.12 % at the end of a 1.28 us wait (`make wake CORNER=tt`, schematic).
 
 ## Bands
 
