@@ -60,8 +60,8 @@ class Checks:
 
 
 def scaled(params, factor):
-    """The parameters with every tuning frequency scaled."""
-    return dataclasses.replace(params, freq=(np.asarray(params.freq) * factor).tolist())
+    """The parameters with every tuning frequency scaled, a band left unmeasured at a temperature staying NaN."""
+    return dataclasses.replace(params, freq=(np.asarray(params.freq, dtype=float) * factor).tolist())
 
 
 async def setup(dut, check, params, temp=27.0, discharge=False, word=None):
