@@ -605,8 +605,8 @@ def window_trips(setting):
 REACH_MARGIN = 3
 
 
-def reach_bands(tables):
-    """Bands that serve any rate in one of the whole tables, with REACH_MARGIN bands either side."""
+def reach_bands(tables, margin=REACH_MARGIN):
+    """Bands that serve any rate in one of the whole tables, with margin bands either side."""
     serving = set()
     for table in tables:
         tuning = model.oscillator.one_table(table["points"], table["freq"], table["temp"], table["codes"])
@@ -614,19 +614,21 @@ def reach_bands(tables):
             serving |= set(model.serving_bands(tuning, ratio * FREF, low=WINDOW[0], high=WINDOW[-1]))
     if not serving:
         raise SystemExit("model: no band serves any rate, so the other temperatures' tables have no bands to read")
-    codes = list(range(max(min(serving) - REACH_MARGIN, 0), min(max(serving) + REACH_MARGIN, osc_deck.BANDS - 1) + 1))
+    codes = list(range(max(min(serving) - margin, 0), min(max(serving) + margin, osc_deck.BANDS - 1) + 1))
     log(f"bands {min(serving)} to {max(serving)} serve a rate, so the other temperatures read bands {codes[0]} to {codes[-1]}")
     return codes
 
 
-def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
+def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=(), serving_only=False):
     """Block simulations at the setting's corner, as model.Parameters.
 
     need limits the work to some of GROUPS; the frequency table is then
     taken at the given temps only. Unmeasured preset, window and edge
     figures are NaN, and the other groups are always needed by the loop.
     tables holds oscillator tables already run, which stand in for the runs
-    at their temperatures.
+    at their temperatures. serving_only reads every band at the corner's own
+    temperature alone, and at the others only the bands that serve a rate
+    there, which is all that the open loop's figures read.
     """
     need = set(GROUPS if need is None else need)
     unknown = need - set(GROUPS)
@@ -637,7 +639,7 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
 
     # Read every band at 27 C, where the logic's drift ramps calibrate, and at the corner's own temperature, and only
     # the bands that the rows can reach at the other temperatures. A list of temperatures with neither reads every band.
-    whole = {27, int(round(corner_temp(setting)))}
+    whole = {int(round(corner_temp(setting)))} if serving_only else {27, int(round(corner_temp(setting)))}
     if not whole & {int(temp) for temp in temps}:
         whole = {int(temp) for temp in temps}
     first = [int(temp) for temp in temps if int(temp) not in done and (int(temp) in whole or len(temps) == 1)]
@@ -650,7 +652,8 @@ def characterise(setting, temps=TEMPS, jobs=2, need=None, tables=()):
         running = [pool.submit(function, *arguments) for function, arguments in tasks]
         if later:
             full = [job.result() for job, (function, _) in zip(running, tasks) if function is oscillator_table]
-            codes = reach_bands([table for table in (*tables, *full) if int(table["temp"]) in whole])
+            codes = reach_bands([table for table in (*tables, *full) if int(table["temp"]) in whole],
+                                0 if serving_only else REACH_MARGIN)
             running += [pool.submit(oscillator_table, setting, temp, codes) for temp in later]
         results = [job.result() for job in running]
     tables = [table for table in tables if int(table["temp"]) in {int(temp) for temp in temps}]
@@ -785,7 +788,8 @@ def main():
 
     # Measure the blocks
     temps = tuple(int(value) for value in args.temps.split(",")) if args.temps else TEMPS
-    params = characterise(setting, temps=temps, jobs=args.jobs, need=MARGIN_NEED if args.margin_only else None)
+    params = characterise(setting, temps=temps, jobs=args.jobs, need=MARGIN_NEED if args.margin_only else None,
+                          serving_only=args.margin_only)
     params.generated_by = generator(setting, args)
     params.to_json(setting.folder / "parameters.json")
     log(f"parameters written to {setting.folder / 'parameters.json'}")

@@ -428,6 +428,7 @@ def test_other_temperatures_read_the_serving_bands_and_their_neighbours():
     table = {"points": points, "freq": freq, "temp": 27, "codes": list(range(32))}
     codes = model_bench().reach_bands([table])
     assert codes == list(range(2, 27))
+    assert model_bench().reach_bands([table], 0) == list(range(5, 24))
 
 
 def test_filter_deck_core_keeps_every_load_on_vctrl():
