@@ -1,6 +1,6 @@
 # Loop: phase margin at the supply and temperature crossings
 
-The phase margin row binds at every crossing of 1.14 and 1.26 V with -40, 27 and 125 C, and the model bench ran only at the three sign-off corners. The model bench now takes `--margin-only`, which runs the blocks that the open loop reads, and the sign-off runs it at ss with 1.26 V and -40 C (rows phase_margin_crossing, bandwidth_low_crossing and bandwidth_high_crossing). `make margin-crossings` runs all eighteen crossings of tt, ss and ff on the extracted pump and writes `doc/margin_crossings.md`.
+The phase margin row binds at every crossing of 1.14 and 1.26 V with -40, 27 and 125 C, and the model bench ran only at the three sign-off corners. The model bench now takes `--margin-only`, which runs the blocks that the open loop reads, and the sign-off runs it at ss with 1.26 V and -40 C (rows phase_margin_crossing, bandwidth_low_crossing and bandwidth_high_crossing). It reads every band at the crossing's temperature and, at 27 and 125 C, only the bands that serve a rate at the crossing, whose lock points set each band's reach. `make margin-crossings` runs all eighteen crossings of tt, ss and ff on the extracted pump and writes `doc/margin_crossings.md`.
 
 ## Fault
 
