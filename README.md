@@ -21,7 +21,7 @@ A sampled z-domain model of the loop (`model/`) takes every figure from block si
 
 ## Results
 
-The main table below gives each row from the clean-clone CI run of commit 133b3fe (`.ci/run`, 2026-12-25), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 6cb1ed2, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
+The main table below gives each row from the clean-clone CI run of commit 261ddf2 (`.ci/run`, 2026-12-26), in which the drawn pump is simulated from its extracted layout (Magic's capacitance, parallel fingers joined) and every other block from its schematic with estimated wire loads. Beside it stands the worst figure of the same row in the clean-clone CI run of commit 6cb1ed2, the release before, and the change. The rows of the loop model come from the model with parameters from block simulations at the same corner, the extracted pump included, and the jitter is an estimate. The paragraphs and tables after the main table describe the runs that they name, or the previous release's schematic run where they name none.
 
 The loop on transistors is judged by three runs. At tt the whole deck has every block on transistors and the logic in `rtl/` driving every control pin through d_cosim on Icarus, with the rate and the band override written over APB. It runs from the logic's reset release through its preset and the acquisition to clock good, on until C1 is at rest (moving less than 0.1 mV over ten reference cycles, read clear of the pump's pulses), and ten reference cycles more, where the run itself ends the deck (`doc/notes/loop-deck-cost.md`). Lock error and power are read over those ten cycles, the static phase over the same cycles with C1's and vctrl's remaining drift taken out (the net charge over Icp), and the spur over every ten-cycle window across the rest test's ten cycles and the lock window, and the bench fails when clock good never rises, when C1 never comes to rest or when the wave stops short of the lock window. The logic releases preset on a rising reference edge and raises the PFD's enable on the falling edge after it, so the first comparison pumps. The bench places the reference so that the loop closes with fb 0.2 ns late at that comparison, the side that a PFD enabled on the rising reference edge pulls the wrong way, and starts C1 where it rests under preset, the level at which the vmid follower holds vctrl with C1 on it (`doc/notes/loop-whole-deck-placement.md`, `doc/notes/loop-whole-deck-release-order.md`). In this deck the logic runs with a bias wait of 8 cycles and a lock count of 16 cycles, where the product has 64 and 64, to keep the deck inside its CPU budget. The bias cell starts in 69 ns at tt, inside the 160 ns wait, and the rest test, not the lock count, opens the lock window. The shorter lock count makes the deck's clock good come early in the acquisition. In the loop model at tt and 600 MHz the phase error at clock good is 0.25 ns with the deck's counts and 31 ps with the product's, while C1 comes to rest about 2.5 us after the loop closes with either (`python3 bench/preset_level.py`, model, note "Loop: C1 and the phase at clock good"). The deck's phase at clock good and its time from clock good to rest therefore describe the deck, not the product.
 
@@ -74,7 +74,7 @@ The window comparators' trips follow the supply, so at each supply end one trip 
 | 1.14 V | 0.416, 0.438 V | 0.723, 0.702 V | 316.9 to 1352.5 MHz | 308.5 to 1328.9 MHz |
 | 1.26 V | 0.461, 0.483 V | 0.799, 0.777 V | 331.9 to 1399.1 MHz | 334.4 to 1440.2 MHz |
 
-In the whole deck at tt of the CI run of 133b3fe C1 stood 0.048 mV above the vctrl that preset held and moved -0.072 mV over the ten cycles before preset fell, inside the 0.1 mV of the rest test. The loop closed with fb 0.224 ns late at the PFD's first comparison, the logic raised clock good at 0.677 us, and C1 came to rest at 1.497 us and moved -0.053 mV over the lock window after it. The deck stopped itself at 1.7115 us, 15.0 ns after the lock window's last edge, after 2444 s of CPU (`doc/notes/loop-whole-deck-release-order.md`). With the PFD enabled on the rising reference edge and fb 1.36 ns late, an earlier release of the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.036 mV (tt), -0.083 mV (ss) and -0.031 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.006 mV rms or less. The in-core Kvco agrees with the model's to 0.84 %.
+In the whole deck at tt of the CI run of 261ddf2 C1 stood 0.048 mV above the vctrl that preset held and moved -0.072 mV over the ten cycles before preset fell, inside the 0.1 mV of the rest test. The loop closed with fb 0.224 ns late at the PFD's first comparison, the logic raised clock good at 0.677 us, and C1 came to rest at 1.497 us and moved -0.053 mV over the lock window after it. The deck stopped itself at 1.7115 us, 15.0 ns after the lock window's last edge, after 1778 s of CPU (`doc/notes/loop-whole-deck-release-order.md`). With the PFD enabled on the rising reference edge and fb 1.36 ns late, an earlier release of the same deck had taken vctrl to 0.212 V and raised clock good at 1.715 us (`doc/notes/logic-release-enable.md`). In the settling runs C1 was -0.036 mV (tt), -0.083 mV (ss) and -0.031 mV (ff) from its fitted end at the step, against the 0.1 mV allowed, which leaves little margin at ss, with a misfit of 0.006 mV rms or less. The in-core Kvco agrees with the model's to 0.84 %.
 
 The spur at each corner, from the same CI run (extracted pump), read over the eleven windows at rest (`doc/notes/loop-spur-windows.md`), beside the 50 MHz component of the V-to-I's sense node, whose voltage the ring's current follows, and the spur that it gives through Kvco:
 
@@ -107,21 +107,21 @@ The loop bench was also run once at each of the rates at tt on the release of a1
 
 The lock error, spur and power come from the whole deck where it came to rest. The step response comes from the settling run and the model at every rate. The in-core Kvco agrees with the model's to 0.34 %, 1.00 % and 0.01 % at 600, 700 and 800 MHz, and the in-core dip is 57 to 59 % off the model's at each of them.
 
-The jitter estimate at tt splits into these shares (the jitter bench in the CI run of 133b3fe, the pump extracted and the other blocks from their schematics, `doc/notes/jitter-estimate.md`). The ring's flicker is upconverted device by device and the devices are added in power. The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
+The jitter estimate at tt splits into these shares (the jitter bench in the CI run of 261ddf2, the pump extracted and the other blocks from their schematics, `doc/notes/jitter-estimate.md`). The ring's flicker is upconverted device by device and the devices are added in power. The fixed-current mirror and the V-to-I's sense devices were not in the plan's budget, and their flicker noise passes the 30 kHz bias filter.
 
 | Source | Share (ps rms) |
 |---|---|
-| Fixed oscillator current mirror | 6.43 |
+| Fixed oscillator current mirror | 6.42 |
 | Ring | 4.35 |
 | V-to-I sense devices | 3.58 |
 | Filter resistor | 1.82 |
 | Charge pump | 1.82 |
-| Bias cell | 1.45 |
+| Bias cell | 1.44 |
 | V-to-I amplifier | 0.99 |
 | Other noise at the oscillator input | 0.53 |
 | Total (rss) | 9.11 |
 
-Other figures of the CI run of 133b3fe (extracted pump):
+Other figures of the CI run of 261ddf2 (extracted pump):
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -151,13 +151,13 @@ Other figures of the CI run of 133b3fe (extracted pump):
 | C1 in three cycles, reference early, mV | 0.549 | 0.289 | 0.877 | loop |
 | Osc-to-fb delay in the core, ps | 531 | 757 | 385 | loop |
 | Power at 900 MHz, mW (whole deck at tt, ten-cycle run at ss and ff) | 3.58 | 3.24 | 4.03 | loop |
-| CPU of the whole deck, s | 2444 |  |  | loop |
-| CPU of the ten-cycle run, s | 329 | 297 | 416 | loop |
-| CPU of the settling run with the V-to-I on transistors, s | 440 | 446 | 391 | loop |
-| CPU of the loop bench's tuning table and block simulations, s | 216 | 217 | 228 | loop |
-| CPU of the model bench with its logic rows and release sweep, s | 925 | 937 | 1208 | model |
+| CPU of the whole deck, s | 1778 |  |  | loop |
+| CPU of the ten-cycle run, s | 245 | 255 | 255 | loop |
+| CPU of the settling run with the V-to-I on transistors, s | 306 | 301 | 293 | loop |
+| CPU of the loop bench's tuning table and block simulations, s | 136 | 131 | 145 | loop |
+| CPU of the model bench with its logic rows and release sweep, s | 726 | 698 | 911 | model |
 
-The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 133b3fe (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.224 ns late and the acquisition to rest and the lock window. The phase before the release only counts the free-running ring against the reference. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of an earlier release, schematic, whose V-to-I had the same DC transfer), and the phase noise by source from the same CI run's jitter bench at tt (estimate, extracted pump), drawn by `bench/plot_noise.py`.
+The lock transient below is the whole transistor deck at tt of the clean-clone CI run of commit 261ddf2 (extracted pump), drawn by `bench/plot_loop.py` from that run's wave, from the logic's preset on band 16 through the band step, the release with fb 0.224 ns late and the acquisition to rest and the lock window. The phase before the release only counts the free-running ring against the reference. The tuning curves come from `make tuning CORNER=tt` (the model's oscillator deck, drawn from the five-point deck of an earlier release, schematic, whose V-to-I had the same DC transfer), and the phase noise by source from the same CI run's jitter bench at tt (estimate, extracted pump), drawn by `bench/plot_noise.py`.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -300,29 +300,33 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | `tests/faults/logic_fb_count_rising_edge.patch` | the fb count read on the rising reference edge, where fb sits in lock | logic_bench |
 | `tests/faults/logic_enable_rising_edge.patch` | the PFD's enable registered on the rising reference edge again | logic_bench, through the case release_sweep |
 
-The clean-clone CI run of commit 6cb1ed2 that made the main table ran on 8 cores and printed 36 min 56 s of wall time, 139.2 min of CPU in all and 24.6 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 122.0 min of that CPU (the bench table below is that of the run of 20e67d2, which took 123.0 min), split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 4.8 min (its own figure cpu_s, 285 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 32 s. The rest went to Python, Icarus for the logic bench, the model's logic rows and its release sweep, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
+The clean-clone CI run of commit 261ddf2 that made the main table ran on 8 cores and printed 42 min 6 s of wall time, 167.8 min of CPU in all and 28.6 min of CPU for the longest single ngspice run, the whole deck at tt, against 60, 200 and 45 minutes. ngspice took 148.6 min of that CPU, split by bench as below (`.ci/cpu_table.py` on the watcher's record). The flow bench took 4.8 min (its own figure cpu_s, 288 s), on the two threads that it is given so that CI on two cores stays inside its budget, and the logic bench 46 s. The rest went to Python, Icarus for the logic bench, the model's logic rows and its release sweep, KLayout, Magic and Netgen. The extracted pump is simulated with its parallel fingers joined, because Magic's 416 separate fingers had put the whole deck alone past 42 min of CPU (`doc/notes/pump-layout-simulation-cost.md`).
 
 | Bench | ngspice CPU, min | Runs | What it runs |
 |---|---|---|---|
-| loop | 61.5 | 52 | whole deck 24.2, its placement pre-run 3.0 and its preset, filter and logic decks 0.2 at tt; ten-cycle runs 9.4, their pre-runs 3.3 and Kvco pre-runs 3.2; settling runs 11.3 and their pre-runs 0.7; band scans 1.0 and one-band tables 1.7; block decks 3.5, the edge deck 1.5 of it |
-| model | 29.2 | 36 | tuning tables 25.6 (tt 7.8, ss 7.4, ff 10.4); block decks 3.6, the edge deck 1.3 of it |
-| osc | 14.3 | 18 | the row deck at six conditions a corner |
-| clkgate | 6.6 | 84 | every opening and close of the logic at 12 phases, the bisection rounds, the time-constant probe and power-on, at each corner |
-| wake | 4.5 | 3 | |
-| jitter | 3.2 | 13 | at tt alone |
-| jitter, in the fault fixed_current_filter_short | 2.8 | 12 | the jitter bench alone, at tt |
-| pump, in `signoff/canlume.toml` | 0.5 | 29 | six conditions a corner and 20 mismatch samples |
-| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.5 | 30 | |
-| All | 123.0 | 279 | |
+| loop | 70.0 | 48 | whole deck 28.6, its placement pre-run 3.0 and its preset, filter and logic decks 0.2 at tt; ten-cycle runs 10.5, their pre-runs 3.1 and Kvco pre-runs 3.2; settling runs 14.2 and their pre-runs 0.8; band scans 1.1 and one-band tables 2.0; block decks 3.4, the edge deck 1.5 of it |
+| model | 33.3 | 36 | tuning tables 29.5 (tt 8.9, ss 8.5, ff 12.0); block decks 3.9, the edge deck 1.5 of it |
+| osc | 16.5 | 18 | the row deck at six conditions a corner |
+| margin | 7.8 | 8 | at ss, 1.26 V and -40 °C: tuning tables 7.1 (every band at -40 °C 3.3, the serving bands at 27 and 125 °C 1.9 each); block decks 0.7 |
+| clkgate | 7.7 | 84 | every opening and close of the logic at 12 phases, the bisection rounds, the time-constant probe and power-on, at each corner |
+| wake | 5.4 | 3 | |
+| jitter | 3.4 | 13 | at tt alone |
+| jitter, in the fault fixed_current_filter_short | 3.2 | 13 | the jitter bench alone, at tt |
+| pump, in `signoff/canlume.toml` | 0.7 | 38 | six conditions a corner and 20 mismatch samples |
+| pump, in `signoff/canlume_pump.toml` and its fault pump_replica_finger | 0.7 | 36 | |
+| unit tests | 0.0 | 1 | a toy deck of `tests/` |
+| All | 148.6 | 298 | |
 
-Against the clean-clone CI run of 8d5f030 (181.4 min of CPU, 161.5 min of it in ngspice), this release changed the whole deck, the clock gate's bench, the edge deck of both benches and the model bench's release sweep. The benches that ran the same decks took about a quarter less CPU (osc 19.2 to 14.3 min, the tuning tables 36.1 to 25.6 min), so the machine ran faster in this run, and the changes below are read against that.
+Against the clean-clone CI run of 6cb1ed2 (139.2 min of CPU, 122.0 min of it in ngspice), this release adds the margin bench and gives the V-to-I its new compensation, which every deck with the oscillator's V-to-I on transistors simulates. The clock gate's bench, whose decks did not change, took 7.7 min against 6.6 min in the run of 20e67d2, so the machine ran about a sixth slower in this run, and the changes below, from each bench's own CPU figures, are read against that.
 
-| Change | CPU, min |
+| Change | CPU, s |
 |---|---|
-| Whole deck at tt, fb placed 0.2 ns late with the first comparison pumping and C1 started at rest under preset: C1 at rest 0.18 us later, the deck 0.18 us longer | 27.8 to 24.2 |
-| Clock gate bench with the bisected phases of every opening and close (45 more runs) | 5.9 to 6.6 |
-| Edge deck, now the PFD into the pump with vctrl's loads in place of the whole core, in the loop and model benches | 2.8 at three corners |
-| Model bench's release sweep at its own corner | about 15 s a corner, in Icarus |
+| Margin bench at ss, 1.26 V and -40 °C, new | 480 |
+| Whole deck at tt, which ran to 1.7115 us against 1.5716 us, C1 coming to rest 0.14 us later | 1589 to 1778 |
+| Settling runs at tt, ss and ff | 763 to 900 |
+| Ten-cycle runs at tt, ss and ff | 765 to 755 |
+| Loop bench's tuning tables and block simulations at tt, ss and ff | 404 to 412 |
+| Model bench with its logic rows and release sweep at tt, ss and ff | 1768 to 2335 |
 
 ## Requirements
 
