@@ -334,7 +334,7 @@ def test_two_steps_are_not_bisected():
 
 
 def test_placements_keep_each_source_phase():
-    print("bisection: deck times on the source phase of each change, after the lead")
+    print("bisection: deck times on the source phase of each change, after the opening source periods")
     period = bench.PERIOD
     moments = [11.5e-9 + 0.3e-12, 5.944e-9, 28.1667e-9, 11.5e-9 + 0.3e-12 + 1e-25]
     events = bench.placements(moments)
